@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""DCO range bench: every band at the lowest and highest fine code."""
+"""DCO range bench: every band at the lowest and highest fine code, after the bias has settled."""
 
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,47 +15,75 @@ from model.measure import band_overlap_pct, frequency, read_wrdata  # noqa: E402
 BANDS = range(16)
 FINE_CODES = (0, 255)
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BUFFER = "sky130_fd_sc_hd__buf_2"
 CODE_PINS = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
-SETTLE_NS = 2.5
+
+# One run for each fine code, one after the other, steps through the bands. The source gate and the
+# bias take about 150 ns to settle from the operating point (the ring drifts 0.5 % meanwhile), so
+# band 0 is held that long. A band step moves neither and settles within 10 ns. A fine step kicks
+# the source gate for over 100 ns, which is why the fine code never changes within a run.
+SETTLE_NS = 150.0
+HOLD_NS = 18.0
+USE_NS = 14.0
+# 50 steps a period at the fastest band of each run
+STEP_PS = {0: 13.0, 255: 11.5}
+# largest change of frequency between the two halves of a measured window
+DRIFT_LIMIT_PCT = 0.1
 
 
-def stop_ns(band):
-    """Four and a half periods of the slowest corner after settling (bands step by about 5 %)."""
-    return round(SETTLE_NS + 4.5 * 0.72 * 1.05 ** band, 3)
+def band_start_ns(band):
+    return 0.0 if band == 0 else SETTLE_NS + (band - 1) * HOLD_NS
 
 
-def step_ps(band):
-    """About 50 time steps a period at the fastest corner."""
-    return round(12.0 * 1.045 ** band, 2)
+def band_end_ns(band):
+    return SETTLE_NS + band * HOLD_NS
 
 
-def data_name(band, fine):
-    return f"dco_b{band:02d}_f{fine:03d}.txt"
+def data_name(fine):
+    return f"dco_f{fine:03d}.txt"
 
 
-def code_levels(band, fine):
-    bits = [(band >> i) & 1 for i in range(4)] + [(fine >> i) & 1 for i in range(8)]
-    return dict(zip(CODE_PINS, bits))
+def kit_buffer(cells):
+    """The kit buffer cell that drives the code inputs, copied out of the cell library."""
+    text = Path(cells).read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(f".subckt {BUFFER} "))
+    end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
+    return "\n".join(["* kit buffer cell copied from the standard-cell library", *text[start:end + 1]]) + "\n"
 
 
-def deck(header, netlist, cells):
+def band_source(pin, bit, supply):
+    """Band line stepped at each band's start, through the run."""
+    points = []
+    for band in BANDS:
+        level = supply if (band >> bit) & 1 else 0.0
+        start = band_start_ns(band)
+        if band:
+            points += [f"{start:g}n {points[-1].split()[1]}", f"{start + 0.05:g}n {level:g}"]
+        else:
+            points.append(f"0 {level:g}")
+    return f"V{pin} {pin}_source 0 pwl({' '.join(points)})"
+
+
+def deck(header, netlist, buffer, fine, supply):
     lines = [
-        "* DCO range bench",
+        f"* DCO range bench, fine code {fine}",
         f".include {header}",
         f".include {netlist}",
-        f".include {cells}",
+        f".include {buffer}",
         "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "",
-        "* static inputs, each through a kit buffer",
+        "* band lines step through a kit buffer each, the other inputs are held",
     ]
-    drivers = CODE_PINS + ["en", "inj", "inj_pd", "inj_rep"]
-    for pin in drivers:
-        level = "{vdd}" if pin == "en" else "0"
-        lines.append(f"V{pin} {pin}_source 0 {level}")
-        lines.append(f"Xbuffer_{pin} {pin}_source vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+    for pin in CODE_PINS + ["en", "inj", "inj_pd", "inj_rep"]:
+        if pin.startswith("band"):
+            lines.append(band_source(pin, int(pin[4:]), supply))
+            lines.append(f"Xbuffer_{pin} {pin}_source vss vss vdd vdd {pin} {BUFFER}")
+        else:
+            on = pin == "en" or (pin.startswith("fine") and (fine >> int(pin[4:])) & 1)
+            lines.append(f"V{pin} {pin} 0 {'{vdd}' if on else '0'}")
     lines += [
         "",
         "* blocks",
@@ -70,21 +99,54 @@ def deck(header, netlist, cells):
         "",
         "* kick the ring off its balanced point",
         ".ic v(out000)=0 v(out180)={vdd}",
+        ".options method=trap",
         "",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        f"tran {STEP_PS[fine]:g}p {band_end_ns(15):g}n 0 {STEP_PS[fine]:g}p",
+        f"wrdata {data_name(fine)} v(out000) v(out180)",
+        "quit",
+        ".endc",
+        "",
+        ".end",
+        "",
     ]
-    for band in BANDS:
-        for fine in FINE_CODES:
-            for pin, bit in code_levels(band, fine).items():
-                lines.append(f"alter V{pin} dc = {'$&vdd_level' if bit else '0'}")
-            lines.append(f"tran {step_ps(band):g}p {stop_ns(band):g}n")
-            lines.append(f"wrdata {data_name(band, fine)} v(out000) v(out180)")
-            lines.append("destroy all")
-    lines += ["quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+def simulate(work, fine, text):
+    """One run; returns its CPU seconds, or raises on a failed run."""
+    name = f"dco_f{fine:03d}"
+    (work / f"{name}.sp").write_text(text)
+    (work / data_name(fine)).unlink(missing_ok=True)
+    with open(work / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise RuntimeError(f"ngspice exited with {code} on {name}.sp")
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_bands(path):
+    """Frequency of each band over the end of its hold, and the change between the window's halves."""
+    wave = read_wrdata(path)
+    t = wave["time"]
+    v = wave["v(out000)"] - wave["v(out180)"]
+    found = {}
+    for band in BANDS:
+        end = band_end_ns(band) * 1e-9
+        start = end - USE_NS * 1e-9
+        middle = 0.5 * (start + end)
+        whole = frequency(t[t <= end], v[t <= end], 0.0, settle=start)
+        first = frequency(t[t <= middle], v[t <= middle], 0.0, settle=start)
+        second = frequency(t[t <= end], v[t <= end], 0.0, settle=middle)
+        found[band] = (whole, 100.0 * (second - first) / whole)
+    return found
 
 
 def main():
@@ -93,9 +155,8 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     work.mkdir(parents=True, exist_ok=True)
-    cells = os.path.expandvars(CELLS)
+    (work / ".spiceinit").write_text("set num_threads=1\n")
 
-    text = deck(header, netlist, cells)
     supply = None
     for line in Path(header).read_text().splitlines():
         parts = line.replace("=", " ").split()
@@ -104,43 +165,44 @@ def main():
     if supply is None:
         print("error: no .param vdd in the header", file=sys.stderr)
         return 1
-    text = text.replace("$&vdd_level", f"{supply:g}")
+    buffer = work / "kit_buffer.spice"
+    buffer.write_text(kit_buffer(os.path.expandvars(CELLS)))
 
-    for band in BANDS:
-        for fine in FINE_CODES:
-            (work / data_name(band, fine)).unlink(missing_ok=True)
-    deck_path = work / "dco_range.sp"
-    deck_path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
-                         capture_output=True, text=True)
-    (work / "dco_range.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        print(f"error: ngspice exited with {run.returncode}", file=sys.stderr)
-        return 1
-
-    table = {}
+    table, cpu = {}, {}
     try:
-        for band in BANDS:
-            for fine in FINE_CODES:
-                wave = read_wrdata(work / data_name(band, fine))
-                t = wave["time"]
-                v = wave["v(out000)"] - wave["v(out180)"]
-                table[band, fine] = frequency(t, v, 0.0, settle=SETTLE_NS * 1e-9)
-    except (KeyError, ValueError) as error:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            jobs = {fine: pool.submit(simulate, work, fine, deck(header, netlist, buffer, fine, supply))
+                    for fine in FINE_CODES}
+            cpu = {fine: job.result() for fine, job in jobs.items()}
+        for fine in FINE_CODES:
+            for band, value in measure_bands(work / data_name(fine)).items():
+                table[band, fine] = value
+    except (KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     rows = ["band,fine,frequency_ghz"]
-    print(f"# DCO tuning at {corner}, schematic")
-    print("# band fine frequency_ghz")
+    print(f"# DCO tuning at {corner}, schematic, each band measured over its last {USE_NS:g} ns, "
+          f"{SETTLE_NS:g} ns after start for band 0 and {HOLD_NS:g} ns after its band step for the others")
+    print("# band fine frequency_ghz drift_pct")
     for band in BANDS:
         for fine in FINE_CODES:
-            rows.append(f"{band},{fine},{table[band, fine] / 1e9:.5f}")
-            print(f"# {band} {fine} {table[band, fine] / 1e9:.5f}")
+            f, drift = table[band, fine]
+            rows.append(f"{band},{fine},{f / 1e9:.5f}")
+            print(f"# {band} {fine} {f / 1e9:.5f} {drift:+.3f}")
     (work / "dco_table.csv").write_text("\n".join(rows) + "\n")
+    worst = max((abs(drift), band, fine) for (band, fine), (_, drift) in table.items())
+    print(f"# largest drift between the halves of a window: {worst[0]:.3f} % (band {worst[1]}, fine {worst[2]})")
+    for fine in FINE_CODES:
+        print(f"# cpu fine {fine} run: {cpu[fine]:.0f} s for {band_end_ns(15):g} ns")
+    print(f"# cpu total {sum(cpu.values()):.0f} s")
+    if worst[0] > DRIFT_LIMIT_PCT:
+        print(f"error: band {worst[1]} at fine {worst[2]} drifts {worst[0]:.3f} % within its window, "
+              f"more than {DRIFT_LIMIT_PCT} %: not settled", file=sys.stderr)
+        return 1
 
-    low = [min(table[band, f] for f in FINE_CODES) for band in BANDS]
-    high = [max(table[band, f] for f in FINE_CODES) for band in BANDS]
+    low = [min(table[band, f][0] for f in FINE_CODES) for band in BANDS]
+    high = [max(table[band, f][0] for f in FINE_CODES) for band in BANDS]
     print(f"f_low_ghz = {min(low) / 1e9:.4f}")
     print(f"f_high_ghz = {max(high) / 1e9:.4f}")
     print(f"overlap_pct = {band_overlap_pct(low, high):.3f}")

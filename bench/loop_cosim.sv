@@ -1,11 +1,11 @@
 `timescale 1ps / 1ps
 
-// Logic for the whole-loop run under d_cosim, started in tracking from preset codes
-//
-// The output vector is split into two ports because the Icarus shim of ngspice 45 carries each
-// port in one 32-bit word and hangs on a wider port. Declared high part first, the two ports still
-// form one d_cosim output vector of 35 nodes, listed from dout[34] down to dout[0].
-module loop_cosim #(
+// Logic for the loop runs under d_cosim.
+// A fresh run writes the registers after reset and starts the preloaded loop from preset codes. A run
+// that continues another restores the controller's whole state by hierarchical assignment before its
+// first reference edge and writes no register. The state of every cycle can be written out, so that
+// the next run can continue from any of them.
+module loop_logic #(
   parameter int PRESET_BAND   = 8,
   parameter int PRESET_FINE   = 100,
   parameter int PRESET_COARSE = 16,
@@ -17,23 +17,17 @@ module loop_cosim #(
   parameter int DLL_SHIFT     = 2,
   parameter int START_DELAY   = 30
 ) (
-  input  logic [3:0]   din,        // {early, clk_div, rst_n, clk_ref}
-  output logic [34:32] dout_high,  // {cal_fail, lol, lock}
-  output logic [31:0]  dout_low    // {enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
-                                   //  pg_width, dcdl_fine, dcdl_coarse, fine, band}
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        clk_div,
+  input  logic        early,
+  output logic [34:0] outputs
 );
 
-  logic clk_ref;
-  logic rst_n;
-  logic clk_div;
-  logic early;
-
-  assign {early, clk_div, rst_n, clk_ref} = din;
-
   // Register writes after reset
-  // CTRL first enables the analog side with the preset codes, and START_DELAY cycles later, once the
-  // bias has settled, the last write starts the preloaded loop. Relock stays off
-  // so that a loss of lock is reported rather than sending the run back to acquisition.
+  // CTRL first enables the analog side with the preset codes, and START_DELAY cycles later the last
+  // write starts the preloaded loop. Relock stays off so that a loss of lock is reported rather than
+  // sending the run back to acquisition.
   localparam logic [15:0] CTRL_VALUE = 16'(1 | (MODE << 1) | (NSEL << 2));
   localparam logic [15:0] LOOP_VALUE = 16'(GATE_LOG2 | (FTL_SHIFT << 3) | (DLL_SHIFT << 7));
 
@@ -42,6 +36,11 @@ module loop_cosim #(
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata;
 
+`ifdef LOOP_RESTORE
+  assign reg_we    = 1'b0;
+  assign reg_addr  = 4'd0;
+  assign reg_wdata = 16'd0;
+`else
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       step      <= 8'd0;
@@ -67,6 +66,7 @@ module loop_cosim #(
       end
     end
   end
+`endif
 
   // Controller
   logic [15:0] reg_rdata;
@@ -93,8 +93,174 @@ module loop_cosim #(
     .bbpd_sel(bbpd_sel), .div_n(div_n), .enable(enable), .lock(lock), .lol(lol), .cal_fail(cal_fail)
   );
 
-  assign dout_high = {cal_fail, lol, lock};
-  assign dout_low  = {enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short, pg_width,
-                      dcdl_fine, dcdl_coarse, fine, band};
+  assign outputs = {cal_fail, lol, lock, enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
+                    pg_width, dcdl_fine, dcdl_coarse, fine, band};
+
+  // Reference cycles since the start, carried over by a restore
+  integer cycle;
+
+`ifndef LOOP_RESTORE
+  initial cycle = 0;
+`endif
+
+  always @(posedge clk_ref)
+    cycle <= cycle + 1;
+
+  // State of every cycle, 1 ns after its reference edge
+`ifdef LOOP_DUMP
+  integer dump_file;
+
+  initial dump_file = $fopen("logic_state.txt", "w");
+
+  always @(posedge clk_ref) begin
+    #1000;
+    `include "logic_dump.svh"
+  end
+`endif
+
+  // Restore before the first reference edge, again if a reset edge arrives first
+`ifdef LOOP_RESTORE
+  `include "logic_restore.svh"
+
+  initial restore_state();
+
+  always @(posedge rst_n)
+    if (cycle == RESTORED_CYCLE)
+      restore_state();
+`endif
+
+endmodule
+
+
+// Whole loop on transistors: the logic alone
+// The output vector is split into two ports because the Icarus shim of ngspice 45 carries each
+// port in one 32-bit word and hangs on a wider port. Declared high part first, the ports form one
+// d_cosim output vector, listed from its top bit down.
+module loop_cosim #(
+  parameter int PRESET_BAND   = 8,
+  parameter int PRESET_FINE   = 100,
+  parameter int PRESET_COARSE = 16,
+  parameter int PRESET_DFINE  = 32,
+  parameter int MODE          = 0,
+  parameter int NSEL          = 1,
+  parameter int GATE_LOG2     = 2,
+  parameter int FTL_SHIFT     = 4,
+  parameter int DLL_SHIFT     = 2,
+  parameter int START_DELAY   = 30
+) (
+  input  logic [3:0]   din,        // {early, clk_div, rst_n, clk_ref}
+  output logic [34:32] dout_high,  // {cal_fail, lol, lock}
+  output logic [31:0]  dout_low    // {enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
+                                   //  pg_width, dcdl_fine, dcdl_coarse, fine, band}
+);
+
+  logic [34:0] outputs;
+
+  loop_logic #(
+    .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_COARSE(PRESET_COARSE),
+    .PRESET_DFINE(PRESET_DFINE), .MODE(MODE), .NSEL(NSEL), .GATE_LOG2(GATE_LOG2),
+    .FTL_SHIFT(FTL_SHIFT), .DLL_SHIFT(DLL_SHIFT), .START_DELAY(START_DELAY)
+  ) logic_block (
+    .clk_ref(din[0]), .rst_n(din[1]), .clk_div(din[2]), .early(din[3]), .outputs(outputs)
+  );
+
+  assign {dout_high, dout_low} = outputs;
+
+endmodule
+
+
+// Settling run: the logic with the behavioural ring and divider
+module loop_settle_cosim #(
+  parameter int PRESET_BAND   = 8,
+  parameter int PRESET_FINE   = 100,
+  parameter int PRESET_COARSE = 16,
+  parameter int PRESET_DFINE  = 32,
+  parameter int MODE          = 0,
+  parameter int NSEL          = 1,
+  parameter int GATE_LOG2     = 2,
+  parameter int FTL_SHIFT     = 4,
+  parameter int DLL_SHIFT     = 2,
+  parameter int START_DELAY   = 30,
+  parameter int N             = 10,
+  parameter real F_HZ         = 1.0e9,
+  parameter real SLOPE_HZ     = 5.0e5,
+  parameter int  FINE_REF     = 128,
+  parameter real WINDOW_PS    = 250.0,
+  parameter real EDGE_PS      = 40.0,
+  parameter real DIV_DELAY_PS = 300.0,
+  parameter real THETA0       = 0.0
+) (
+  input  logic [4:0]   din,        // {inj, fb, early, rst_n, clk_ref}
+  output logic [41:35] dout_ring,  // {div, out300, out240, out180, out120, out060, out000}
+  output logic [34:32] dout_high,
+  output logic [31:0]  dout_low
+);
+
+  logic [34:0] outputs;
+  logic [5:0]  nodes;
+  logic        div;
+
+  loop_logic #(
+    .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_COARSE(PRESET_COARSE),
+    .PRESET_DFINE(PRESET_DFINE), .MODE(MODE), .NSEL(NSEL), .GATE_LOG2(GATE_LOG2),
+    .FTL_SHIFT(FTL_SHIFT), .DLL_SHIFT(DLL_SHIFT), .START_DELAY(START_DELAY)
+  ) logic_block (
+    .clk_ref(din[0]), .rst_n(din[1]), .clk_div(div), .early(din[2]), .outputs(outputs)
+  );
+
+  behavioural_ring #(
+    .F_HZ(F_HZ), .SLOPE_HZ(SLOPE_HZ), .FINE_REF(FINE_REF), .WINDOW_PS(WINDOW_PS), .EDGE_PS(EDGE_PS),
+    .THETA0(THETA0)
+  ) ring (
+    .inj(din[4]), .fine(outputs[11:4]), .nodes(nodes)
+  );
+
+  behavioural_divider #(.N(N), .DELAY_PS(DIV_DELAY_PS)) divider (.fb(din[3]), .div(div));
+
+  assign {dout_high, dout_low} = outputs;
+  assign dout_ring = {div, nodes};
+
+endmodule
+
+
+// The logic alone from reset through its register writes, for the state that a settling run starts from
+module loop_prelude #(
+  parameter int PRESET_BAND   = 8,
+  parameter int PRESET_FINE   = 100,
+  parameter int PRESET_COARSE = 16,
+  parameter int PRESET_DFINE  = 32,
+  parameter int MODE          = 0,
+  parameter int NSEL          = 1,
+  parameter int GATE_LOG2     = 2,
+  parameter int FTL_SHIFT     = 4,
+  parameter int DLL_SHIFT     = 2,
+  parameter int START_DELAY   = 30,
+  parameter int CYCLES        = 80,
+  parameter int EARLY         = 1
+);
+
+  logic        clk_ref = 1'b0;
+  logic        clk_div = 1'b0;
+  logic        rst_n   = 1'b1;
+  logic [34:0] outputs;
+
+  // Reference at 100 MHz, a divider clock near it
+  always #5000 clk_ref = !clk_ref;
+  always #4900 clk_div = !clk_div;
+
+  loop_logic #(
+    .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_COARSE(PRESET_COARSE),
+    .PRESET_DFINE(PRESET_DFINE), .MODE(MODE), .NSEL(NSEL), .GATE_LOG2(GATE_LOG2),
+    .FTL_SHIFT(FTL_SHIFT), .DLL_SHIFT(DLL_SHIFT), .START_DELAY(START_DELAY)
+  ) logic_block (
+    .clk_ref(clk_ref), .rst_n(rst_n), .clk_div(clk_div), .early(EARLY[0]), .outputs(outputs)
+  );
+
+  // a real reset edge, so that the asynchronous resets fire
+  initial begin
+    #100 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+    #(CYCLES * 10000) $finish;
+  end
 
 endmodule

@@ -28,6 +28,12 @@ def main(trace_path, png_path, title):
     axes[2].step(cycles, fine, where="post")
     axes[2].set_ylabel("DCO fine code")
     axes[2].set_xlabel("reference cycle")
+    # where the all-transistor run takes over from the settling run
+    runs = [row.get("run", "") for row in rows]
+    for index in range(1, len(runs)):
+        if runs[index] != runs[index - 1]:
+            for axis in axes:
+                axis.axvline(cycles[index], color="gray", linestyle="--", linewidth=0.8)
     axes[0].set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)

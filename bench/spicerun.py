@@ -1,9 +1,10 @@
 """Shared plumbing for the command benches: corner environment, decks and ngspice runs."""
 
 import os
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,12 @@ sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# at most three ngspice processes at once, whichever thread starts them
+PROCESSES = threading.BoundedSemaphore(int(os.environ.get("AGORIA_SPICE_PROCESSES", "3")))
+CPU = {"seconds": 0.0}
+_CPU_LOCK = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -77,27 +84,63 @@ def alter_codes(prefix, nets, value, vdd):
     return [f"alter v{prefix}{bit} dc={vdd if (value >> bit) & 1 else 0}" for bit in range(len(nets))]
 
 
-def run(deck_text, folder, name, minutes=30):
-    """Run one deck in batch mode; returns CPU seconds. A failed run raises."""
+# ngspice lines that void a run. An error printed while the operating point is searched (gmin or
+# source stepping) does not, once the transient's initial solution is found.
+# The Icarus shim of d_cosim reports a time reversal when ngspice rejects a time point after the
+# co-simulation has run past it; the event is kept, which moves it by less than a time step.
+HARMLESS = ("time reversal",)
+FATAL = ("simulation interrupted", "timestep too small", "run simulation(s) aborted", "fatal",
+         "doanalyses", "cannot open", "could not find", "unknown subckt", "unknown parameter")
+SOLVED = "initial transient solution"
+
+
+def _check(deck, log, returncode):
+    lines = log.read_text(errors="replace").splitlines()
+    solved = next((index for index, line in enumerate(lines) if SOLVED in line.lower()), None)
+    bad = []
+    for index, line in enumerate(lines):
+        lower = line.lower().strip()
+        if any(word in lower for word in FATAL):
+            bad.append(line.strip())
+        elif lower.startswith("error") and (solved is None or index > solved) and not any(
+                word in lower for word in HARMLESS):
+            bad.append(line.strip())
+    if returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}): {'; '.join(bad[:3])}")
+
+
+def run(deck_text, folder, name):
+    """Run one deck in batch mode, one thread; returns its CPU seconds. A failed run raises."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    # one thread a run: several benches share the cores
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{deck} ran past {minutes} minutes") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(bad[:3])}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with PROCESSES:
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                       stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    with _CPU_LOCK:
+        CPU["seconds"] += seconds
+    _check(deck, log, process.returncode)
+    return seconds
+
+
+def parallel(calls):
+    """Call each function of calls in its own thread; returns their results in order. The first
+    failure is raised once every call has ended."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
 
 
 def waves(path):

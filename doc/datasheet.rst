@@ -9,10 +9,12 @@ just before an injection with a delayed copy of the reference after one pulse
 in G has been skipped, so the accumulated error is read where it is largest.
 
 Every figure here names its run and whether it comes from the model, the
-schematic or an extracted layout. No layout is drawn yet and the loop model is
-not built, so every figure below is from schematics, with junction areas and
-estimated wire loads, at the corner named. Figures that are not measured yet
-are listed as such.
+schematic or an extracted layout. No layout is drawn yet, so every transistor
+figure below is from schematics, with junction areas and estimated wire loads,
+at the corner named. Model figures come from the sampled loop model with its
+parameters taken from schematic block runs at the same corner. Bench figures
+are from ``signoff sim`` runs of the named bench, made while designing.
+Figures that are not measured yet are listed as such.
 
 Operating conditions
 --------------------
@@ -36,8 +38,8 @@ Operating conditions
 Results by mode
 ---------------
 
-The specification asks for both modes side by side. Only the optimal-edge
-mode has a whole-loop run so far.
+Both modes are reported side by side. Only the optimal-edge mode is bound by
+the specification's rows.
 
 .. list-table::
    :header-rows: 1
@@ -46,33 +48,48 @@ mode has a whole-loop run so far.
      - Optimal-edge mode
      - Fallback mode
    * - Reference spur, N = 10
-     - -34.0 dBc (``loop``, tt_025C_1v80, schematic); limit -35 dBc
-     - not run (``loop_fallback`` not built)
-   * - Lock error, worst of 20 held cycles
-     - 5.8 ps (``loop``, tt_025C_1v80, schematic); limit 50 ps
+     - -49.4 dBc tt, -43.6 dBc ss, -43.8 dBc ff (``loop``, all-transistor
+       run, schematic); limit -35 dBc
+     - not run (the fallback loop bench is not built)
+   * - Lock error, worst of 17 held cycles
+     - 41.9 ps tt, 30.7 ps ss, 42.4 ps ff (``loop``, all-transistor run,
+       schematic); limit 50 ps
      - not run
-   * - Integrated jitter, 10 kHz to 50 MHz
-     - not estimated (model not built)
-     - not estimated
-   * - Supply-induced jitter, 10 mV at 5 MHz
-     - not measured (``supply`` bench not built)
-     - not measured
+   * - Integrated jitter, 10 kHz to 50 MHz, worst N
+     - 9.9 ps tt, 9.2 ps ss, 10.5 ps ff (``model``, estimate); limit 8 ps,
+       missed
+     - 9.9 ps tt, 9.2 ps ss, 12.4 ps ff (``model``, estimate)
+   * - Supply-induced jitter, 10 mV at 5 MHz, worst N
+     - 62.2 ps tt (``supply``, schematic); limit 80 ps
+     - 86.7 ps tt at N = 8 (``supply``, schematic)
    * - Lock time from cold start, N = 12
-     - not measured (model not built)
-     - not measured
+     - 27.4 us tt, 34.2 us ss, 29.8 us ff (``model``, RTL against the
+       model); limit 40 us
+     - 28.5 us tt, 30.3 us ss, 27.4 us ff (``model``)
 
-The loop run at the typical corner starts from preset codes with refd 200 ps
-late. The delay loop pulls refd onto the optimal edge in about 50 reference
-cycles, and the frequency loop then moves the fine code by one LSB. The run
-costs 29 CPU seconds a reference cycle.
+The loop bench starts its settling run from preset codes with refd 200 ps
+late. At the typical corner the delay loop pulls refd within 10 ps of the
+optimal edge in about 14 reference cycles, and the frequency loop then
+dithers the fine code by one LSB. The all-transistor run continues from that
+state. Its lock error is its first held cycle, where the transistor ring's
+optimal edge sits about 30 ps earlier than the behavioural ring's, and the
+delay loop then walks refd down by about 1 ps a cycle.
+
+Tracking loop (``model`` bench, model, worst N): bandwidth 0.49 MHz tt,
+0.37 MHz ss, 0.51 MHz ff against 1 MHz; phase margin 96.3, 93.7 and
+98.0 degrees against 60. Injection lock range with one pulse in four skipped
+at N = 12 (``injection`` bench, schematic, smaller side): 1.373 % tt,
+1.002 % ss, 1.616 % ff against 0.5 %.
+
+.. image:: phase_noise.png
 
 Blocks
 ------
 
 Each block is one hand-written subcircuit in spice/. The figures in this
-table come from the design runs of each block (schematic, decks in the
-designers' work folders, not kept in the repository), except where the run
-column names a sign-off bench, whose figures CI remakes.
+table come from the sign-off benches named in the last column (schematic),
+whose runs CI remakes. Figures from earlier design decks that are not kept in
+the repository are left out.
 
 .. list-table::
    :header-rows: 1
@@ -85,46 +102,50 @@ column names a sign-off bench, whose figures CI remakes.
    * - bias
      - Threshold-difference beta multiplier (hvt and regular PMOS) with
        start-up; vbp for the ring's current source, vbn for the buffer
-     - vbn 50 uA at tt (43 to 61 uA over corners); 0.17 mW
-     - design runs
+     - No figure of its own yet
+     - none kept
    * - dco
-     - Current-fed pseudo-differential three-stage ring with cross-coupled
-       loads; 16 thermometer-decoded geometric MIM bands, 8-bit fine DAC,
-       shorting switch on stage 0, pull-downs on out060 and out120
-     - See the range table below; fine LSB 0.047 % worst; 3.5 mW at 1.2 GHz
-       with the bias at tt
-     - ``dco`` bench; design runs for the LSB and power
+     - Current-fed pseudo-differential three-stage ring with
+       cross-coupled loads; 16 thermometer-decoded geometric MIM bands,
+       8-bit fine DAC. inj pulls out120 down and out300 up, the inputs of
+       stage 0, so the ring restarts from the pulse. Pull-downs on out060
+       and out120 for calibration
+     - See the range table below. Fine step 406 kHz a code at band 7, tt
+       (0.041 % of 1 GHz). Most advance and delay a pulse at N = 12 of
+       301 and 305 ps at tt, 346 and 312 ps at ss
+     - ``dco``, ``injection``; ``loop`` block runs for the fine step
    * - dcdl
      - 32 coarse taps, 32-to-1 transmission-gate mux, 6-bit switched-load
        fine stage on two nodes; tap 16 leaves as refi
-     - Coarse step 145 ps (tt), 220 ps (ss_125C_1v71), 103 ps
-       (ff_n40C_1v89); fine step 3.3, 4.6 and 2.5 ps; fine range 1.23 to
-       1.50 coarse steps; 0.35 mW at tt
-     - design runs; the ``loop`` bench's preset runs log the steps
+     - Coarse step 145.3 ps (tt), 220.7 ps (ss_125C_1v71); fine step 3.33
+       and 4.54 ps
+     - ``loop`` block runs
    * - pulsegen
      - Pulse former (resistor-ramp delay) and gated drivers; a second
        instance with stretch held high is the replica
-     - Width at code 01: 291 ps (tt), 351 ps (ss_125C_1v71), 235 ps
-       (ff_n40C_1v89); refi to inj 159 ps at tt; 0.08 mW each
-     - design runs
+     - Replica 3.8 ps before the injected fb edge at tt
+     - ``model`` block runs
    * - bbpd
      - Matched input mux, StrongARM latch clocked by refd, NAND SR latch
-     - Offset +22.6 ps (tt), +28.2 ps (ss), +21.1 ps (ff), common to both
-       inputs; 2.9 ps sigma over 6 mismatch seeds at tt
-     - design runs
+     - Decides early once fb leads refd by 11.9 ps (tt) or 13.2 ps (ss)
+     - ``model`` block runs
    * - divider
      - TSPC divide-by-2 and a kit-cell counter dividing by 4, 5 or 6
-     - Counts correctly to 1.4 GHz at every corner and to 2.6 GHz at
-       ss_125C_1v71; 0.11 mW at 1.2 GHz, tt
-     - design runs
+     - Counts 10 output periods a divider period at N = 10 at every
+       corner
+     - ``loop`` all-transistor runs
    * - outbuf
-     - Two PMOS-input converters with resistive feedback, separate out and
-       fb drivers
-     - Duty 47.0 to 52.0 %; delay 243 to 268 ps at tt; 1.7 mW at 1.2 GHz
-       with 100 fF, tt
-     - design runs
+     - Two PMOS-input converters with resistive feedback, separate out
+       and fb drivers
+     - No figure of its own yet
+     - none kept
+   * - all
+     - Every analog block at 1.2 GHz, injection-locked
+     - 7.09 mW at tt
+     - ``power``
 
-DCO range (``dco`` bench, schematic, every band at fine 0 and 255):
+DCO range (``dco`` bench, schematic, every band at fine 0 and 255, each
+measured after the bias and the band plates have settled):
 
 .. list-table::
    :header-rows: 1
@@ -136,38 +157,40 @@ DCO range (``dco`` bench, schematic, every band at fine 0 and 255):
      - Least overlap (%)
    * - ss_125C_1v71
      - -40 C
-     - 0.575
-     - 1.438
-     - 5.18
+     - 0.568
+     - 1.416
+     - 5.31
    * - ss_125C_1v71
      - 125 C
-     - 0.615
-     - 1.458
-     - 3.84
+     - 0.608
+     - 1.441
+     - 3.95
    * - tt_025C_1v80
      - -40 C
-     - 0.627
-     - 1.457
-     - 6.55
+     - 0.618
+     - 1.435
+     - 6.60
    * - tt_025C_1v80
      - 125 C
-     - 0.682
-     - 1.496
-     - 4.64
+     - 0.675
+     - 1.478
+     - 4.75
    * - ff_n40C_1v89
      - -40 C
-     - 0.690
-     - 1.484
-     - 7.02
+     - 0.680
+     - 1.459
+     - 7.09
    * - ff_n40C_1v89
      - 125 C
-     - 0.744
-     - 1.505
-     - 5.04
+     - 0.735
+     - 1.487
+     - 5.15
 
-Band 0 at the top fine code reaches 1.438 GHz at the slow corner when cold
-and 1.458 GHz when hot, short of the 1.6 GHz that the plan keeps for
+Band 0 at the top fine code reaches 1.416 GHz at the slow corner when cold
+and 1.441 GHz when hot, short of the 1.6 GHz that the plan keeps for
 extraction.
+
+.. image:: dco_tuning.png
 
 Registers
 ---------

@@ -4,8 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it and who had only the
 specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. A second reading later added five cases (S1 to
-S5). Every finding below changed the plan or the design. The last column says
-which test or run covers the case today, or plainly that nothing does yet.
+S5). A review of the revised plan added R12 to R16, and the review of the
+first closed loop added L1 to L11. Every finding below changed the plan or
+the design. The last column says which test or run covers the case today,
+or plainly that nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,10 @@ which test or run covers the case today, or plainly that nothing does yet.
      - The FTL takes the decision of the cycle after the skipped pulse in
        optimal-edge mode, and of the skipped cycle in fallback mode. The DLL
        ignores that decision and the next one.
-     - Icarus tracking bench (``tb/track_tb.sv``) in both modes at +-0.3 %;
-       whole-loop run at the typical corner (``loop``, spur_dbc).
+     - Logic bench (cocotb around the model): preloaded starts at +-0.3 % in
+       both modes lock, and the fallback pair ends within 0.1 %. Logic fault
+       logic_ftl_wrong_cycle (the FTL reading the skipped cycle) fails that
+       bench. Spur in the loop bench at every corner.
    * - R2
      - fatal
      - With one delay cell ahead of the pulse generator, the replica edge
@@ -35,11 +39,12 @@ which test or run covers the case today, or plainly that nothing does yet.
      - Tap 16 of the DCDL leaves the block as refi and feeds both pulse
        generators, so both the optimal and the fallback edge lie inside the
        coarse range.
-     - ``loop`` logs the converged coarse code at each corner. At the
-       typical corner it is 7, 1.02 ns above code 0, which is less than the
-       1.25 ns margin this case asks for, so the case stays open on the
-       pending list. Cold start at N = 8 with fast-corner tables needs the
-       model, not built yet.
+     - Logic bench: cold starts at N = 8, 10 and 12 in both modes at each
+       corner's tables. The loop bench logs the converged coarse code from
+       its block runs (N = 8, 10, 12): 4, 6, 7 at tt, 7, 8, 9 at ss, 1, 4, 5
+       at ff. At N = 8 the typical and fast corners sit under one 0.8 GHz
+       period above code 0, so the margin is still open (signoff/pending,
+       review-R2-margin).
    * - R3
      - fatal
      - Acquisition could leave 1.6 % error at N = 12, beyond the injection
@@ -47,8 +52,10 @@ which test or run covers the case today, or plainly that nothing does yet.
        locks on its falling edge, which nothing flags.
      - Fine bits 3 and 2 are counted over 512 cycles (0.4 % residual), and the
        model's injection term wraps at +-T_out/4.
-     - Not covered yet: needs the DCO and pulse-generator run at N = 12 with
-       a skipped pulse and the model's cold start.
+     - Injection bench: held runs at N = 12 with one pulse in four skipped
+       judge slips and flips at each sign at every corner. The model's
+       injection term wraps at +-T_out/4. Logic bench cold starts with the
+       true frequency between count boundaries (S4).
    * - R4
      - fatal
      - A DLL on fine codes alone rails while the FTL removes a 1 % error at
@@ -57,16 +64,19 @@ which test or run covers the case today, or plainly that nothing does yet.
      - The DLL carries between fine and coarse codes, using the fine stage's
        overlap as hysteresis, in cycles that do not feed the FTL. Loss of lock
        only at the coarse ends.
-     - Icarus tracking bench with a large start error. The fast-corner case
-       at +-1 % and the 100 C drift case need the model, not built yet.
+     - Logic bench at fast-corner tables: +-0.4 % and +1 % at N = 12 lock
+       with carries. -1 % at N = 12 flips the ring in the model and is a
+       listed miss (beyond the ring's injection range in the fast corner's
+       tables). Drift of +190 ps after lock holds; -190 ps at N = 8 runs to
+       code 0 and is a listed miss (the R2 margin).
    * - R5
      - serious
      - Whole 10 ps DLL steps with 2 to 3 ps rms at the detector limit-cycle
        and bias the FTL by up to 10 ps (-40 dBc on its own).
      - The DLL tracks with 4 fractional bits and uses whole steps only while
        pulling in.
-     - Bandwidth and phase margin need the model, not built yet. Spur in the
-       ``loop`` run.
+     - Model bench: bandwidth and phase margin of the coupled FTL and DLL at
+       every corner, worst N. Spur in the loop bench at every corner.
    * - R6
      - serious
      - The detector samples a level, and a 250 ps repinj pulse is read as
@@ -74,8 +84,9 @@ which test or run covers the case today, or plainly that nothing does yet.
        the rail.
      - repinj is stretched to the reference's falling edge; calibration
        starts at code 0; the search first steps away from the injected edge.
-     - Not covered yet: the calibration cases need the cocotb bench around
-       the model.
+     - Logic bench: calibration from DCDL codes 0, 16 and 31 (calibration
+       reloads code 0) and a search started +-15 ps from the injected edge,
+       with a level-sampling detector in the plant.
    * - R7
      - serious
      - Stopping calibration at the first flip leaves up to one 10 ps step,
@@ -85,7 +96,8 @@ which test or run covers the case today, or plainly that nothing does yet.
      - Fine step of 5 ps or less at the slow corner, 16 cycles of dither with
        the midpoint kept, and a timing bench that holds the ring and the
        output buffer.
-     - Not covered yet: the ``timing`` bench is not built.
+     - Not covered yet: the timing bench with mismatch samples is not built
+       (signoff/pending).
    * - R8
      - serious
      - 1.35 GHz with wire loads at 125 C, times an extracted ratio well below
@@ -102,22 +114,22 @@ which test or run covers the case today, or plainly that nothing does yet.
        limit.
      - The typical-corner loop run logs CPU time per reference cycle; a
        corner that would pass 25 minutes moves to the two-run form.
-     - ``loop`` log (cpu_s_per_cycle): 29 CPU seconds a cycle at the typical
-       corner, 49 minutes for 100 cycles, which passes 25 minutes. The
-       corners still run whole on transistors in CI; the two-run form is
-       planned in the design notes.
+     - Every bench logs its CPU a reference cycle. The loop bench uses the
+       two-run form at every corner, bounded by cycle counts.
    * - R10
      - minor
      - The lock-time budget was short by about 5 us.
      - Recomputed at 26 us with G = 4, a 32-update lock window and a
        gear-shifted FTL.
-     - Not covered yet: lock time needs the model.
+     - Model bench lock_time_us at N = 12 at every corner (cocotb cold start
+       of the RTL against the model).
    * - R11
      - minor
      - A model with one injection term cannot tell the two modes apart.
      - The model adds the injection's shift of the first edge after the
        pulse, fitted in the same run as beta.
-     - Not covered yet: the model is not built.
+     - The model carries delta(e) from the injection runs; the model bench
+       prints the fallback figures. The fallback loop run is not built yet.
    * - S1
      - serious
      - The divider's phase to the reference moves by hundreds of ps with
@@ -137,24 +149,23 @@ which test or run covers the case today, or plainly that nothing does yet.
      - The search steps two coarse taps earlier than the calibrated code,
        continues until early reads 1 and then until it reads 0. The fallback
        search mirrors it.
-     - Not covered yet: needs the cocotb bench around the model at every
-       corner and N.
+     - Logic bench: the chosen edge at every corner's tables, N and mode.
    * - S3
      - serious
      - A supply bench that injects every cycle reads about 1.57 times less
        ring jitter than the product, which skips one pulse in four.
      - The supply bench gates en_short one cycle in four with codes held,
        and measures against an ideal clock over whole ripple periods.
-     - Not covered yet: the ``supply`` bench is not built; the rule is in its
-       pending entry.
+     - Supply bench: en_short low one cycle in four with codes held at lock,
+       edges against an ideal clock over one whole ripple period.
    * - S4
      - serious
      - A count error early in the binary search survives it, so acquisition
        can end 0.75 % fast at N = 12 and a skipped pulse then flips the ring.
      - Fine is held near 40 % of its range during the band search, and a
        final 512-cycle count corrects the fine code by its error.
-     - Not covered yet: needs the cocotb cold start with the true frequency
-       between count boundaries.
+     - Logic bench: eight cold starts with the true frequency between count
+       boundaries over starting phases.
    * - S5
      - serious
      - In the two-run form the spur would come from the behavioural
@@ -162,5 +173,131 @@ which test or run covers the case today, or plainly that nothing does yet.
      - In that form the spur is taken only from the all-transistor run,
        started from the settling run's final codes and at least 12 settled
        cycles long, a whole number of gating periods.
-     - Not needed yet: the typical loop runs whole on transistors. The rule
-       stands for any corner that moves to the two-run form.
+     - Loop bench: spur_dbc only from the all-transistor run (17 cycles,
+       whole gating periods) continued from the settling run.
+   * - R12
+     - fatal
+     - The ring locks where the pulse's correction is zero, while a
+       stretched replica marks only the pulse's leading edge, so calibration
+       on the replica alone left refd 71 ps off the ring's edge at N = 12
+       and more at the slow corner.
+     - The replica only picks out the injected edge. Calibration then
+       switches the detector to fb, pulls refd onto the nearest rising edge
+       of fb and keeps the midpoint of 16 dithered cycles.
+     - Logic bench: the held code within 2 ps of the injected fb edge in
+       every cold start, and the injected edge found with the replica 0.9
+       T_out/4 early or late. The timing bench with mismatch is not built
+       yet.
+   * - R13
+     - fatal
+     - A preloaded all-transistor run restarts the loop (priming, reset
+       gears) and the DCO's source gate and band plates drift 0.5 % over 300
+       ns, so a short run ends before it shows tracking.
+     - The co-simulation wrapper restores the logic's whole state by
+       hierarchical assignment, and every DCO node starts from a settled run
+       at the final codes with injection on. The run fails on frequency
+       drift.
+     - Loop bench log at every corner: restored state, drift check, divider
+       count, correction sign.
+   * - R14
+     - serious
+     - A 0.2 % frequency step needs about 270 cycles, far past a short run.
+     - The in-CI frequency step is sized to settle within the run. The 0.2 %
+       step is the make target loop-step.
+     - loop.frequency_step_error_pct and loop.phase_step_error_pct; make
+       loop-step not run yet.
+   * - R15
+     - serious
+     - The lock range was called twice the residual, but 0.8 % flips the
+       ring after a skipped pulse.
+     - The lock range is a budget of 0.25 % residual, 0.05 % ripple, 0.1 %
+       drift and 0.1 % margin, and the injection bench judges flips as well
+       as slips.
+     - Injection bench, lock_range_pct at every corner.
+   * - R16
+     - serious
+     - A replica ring stage would carry a fixed load while the ring's
+       changes with band, and its offset was missing from the timing budget.
+     - No replica stage. The replica takes no share of the timing budget.
+     - As R12.
+   * - L1
+     - fatal
+     - The stage-0 short stalls the ring, so it can delay it but hardly
+       advance it. The ring slipped at -0.375 % with one pulse in four
+       skipped.
+     - The pulse now pulls out120 down and out300 up, the inputs of stage 0,
+       so stage 0 turns with its own drive and the ring restarts from the
+       pulse's leading edge. Most advance and delay are about 300 ps a
+       pulse.
+     - Injection bench: 1.373 % at tt, 1.002 % at ss (schematic, smaller
+       side at N = 12).
+   * - L2
+     - serious
+     - Spur -34.0 dBc at N = 10, typical corner, with its sources not
+       separated.
+     - The loop bench prints the shares of delta, dither and sawtooth from
+       per-edge timing, the f_ref/G spur and an FFT sideband.
+     - loop.spur_dbc at every corner.
+   * - L3
+     - fatal
+     - The slow corner's operating point failed, the fast corner passed its
+       time limit, and the typical run cost 49 CPU minutes.
+     - Two-run form at every corner with initial conditions on every DCO
+       node.
+     - loop.lock_error_ps at every corner.
+   * - L4
+     - serious
+     - Band 0 reaches 1.44 GHz at the slow corner, so extraction at 0.8 of
+       the schematic leaves 1.15 GHz.
+     - The layout work extracts the ring core first and re-centres the
+       bands.
+     - Not covered yet: the DCO layout is not drawn (signoff/pending).
+   * - L5
+     - serious
+     - The dco bench measured 2.5 ns after start while the ring drifts 0.5 %
+       over 300 ns.
+     - Each band is measured after the bias has settled, with a check that
+       the frequency is steady over the window.
+     - dco bench at every corner and both temperatures.
+   * - L6
+     - serious
+     - The converged coarse code at the typical corner left less than one
+       0.8 GHz period below it.
+     - The coarse code is logged at every corner and N.
+     - Loop bench log and logic bench; the margin is still open at N = 8
+       (signoff/pending, review-R2-margin).
+   * - L7
+     - minor
+     - Measurement steps in the bench scripts had no tests, and datasheet
+       figures came from decks that were not kept.
+     - The steps moved into model/measure.py with tests, and the datasheet
+       names a kept run for each figure.
+     - Unit tests (tests/test_measure.py).
+   * - L8
+     - serious
+     - The detector reads +21 to +28 ps of offset between refd and its
+       selected input, which calibration on fb leaves in refd.
+     - Not fixed yet.
+     - Not covered yet: the timing bench is not built.
+   * - L9
+     - serious
+     - A whole-loop run was failed on an operating-point message that gmin
+       stepping recovered from.
+     - Initial conditions on every DCO node, and runs fail only on what
+       voids them.
+     - Loop bench at the slow corner.
+   * - L10
+     - serious
+     - The output buffer tapped the stage that the pulse shorted, so the
+       pulse moved the very edge that clk_out shows.
+     - The pulse no longer touches stage 0, whose outputs clk_out and fb
+       tap. Stage 0 moves 0.2 to 1.1 ps on the first edge after a pulse near
+       lock, against 14 to 34 ps at stage 2.
+     - Loop bench: per-edge shares and the FFT sideband beside the edge-time
+       spur.
+   * - L11
+     - fatal
+     - A wall-clock limit on the loop run failed CI on a loaded machine.
+     - Limits by cycle count, and signoff's own minutes as the only
+       time-out.
+     - Clean-clone CI with every bench side by side.

@@ -282,3 +282,242 @@ def mean_over(t, values, start, end):
     times = np.concatenate(([start], t[inside], [end]))
     samples = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(end, t, values)]))
     return float(np.trapezoid(samples, times) / (end - start))
+
+
+# Edge pairs and delays
+
+def first_delay_ps(t, reference, signal, level):
+    """Delay in ps from the first rising crossing of reference to the next rising crossing of signal."""
+    starts = edges(t, reference, level)
+    stops = edges(t, signal, level)
+    if starts.size == 0:
+        raise ValueError("first_delay_ps: no rising reference edge")
+    later = stops[stops > starts[0]]
+    if later.size == 0:
+        raise ValueError("first_delay_ps: no rising signal edge after the reference edge")
+    return float((later[0] - starts[0]) * 1e12)
+
+
+def paired_delays(starts, stops):
+    """For each start, the delay to the first stop after it; a start with none after it is dropped."""
+    starts = _increasing(starts, "starts")
+    stops = _increasing(stops, "stops")
+    index = np.searchsorted(stops, starts, side="right")
+    kept = index < stops.size
+    if not np.any(kept):
+        raise ValueError("paired_delays: no stop after any start")
+    return stops[index[kept]] - starts[kept]
+
+
+def wrap(value, period):
+    """value moved by whole periods into [-period / 2, period / 2)."""
+    period = _number(period, "period", positive=True)
+    value = _number(value, "value")
+    return float(value - period * math.floor(value / period + 0.5))
+
+
+def per_cycle_counts(edge_times, boundaries):
+    """Number of edges in each interval [boundaries[k], boundaries[k + 1])."""
+    edge_times = _increasing(edge_times, "edge_times")
+    boundaries = _increasing(boundaries, "boundaries")
+    if boundaries.size < 2:
+        raise ValueError("per_cycle_counts: need two boundaries")
+    return np.diff(np.searchsorted(edge_times, boundaries, side="left"))
+
+
+# Phase response of single injection pulses
+
+def pulse_response(rises, pulses, before, after):
+    """Shift of a free-running clock by each pulse, from its rising edges. A line fitted to the rises
+    in [p - before, p) predicts the later ones; w is the mean lateness of the rises in
+    [p + after[0], p + after[1]] against it (positive: the pulse delays the clock), and e is the
+    pulse's time after the predicted rise nearest it, in [-T/2, T/2). Times in s."""
+    rises = _increasing(rises, "rises")
+    pulses = _increasing(pulses, "pulses")
+    before = _number(before, "before", positive=True)
+    try:
+        after_start, after_end = (_number(value, "after") for value in after)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"after: expected (start, end), got {after!r}") from error
+    if after_end <= after_start or after_start < 0:
+        raise ValueError(f"after: empty or negative window {after!r}")
+
+    e_values, w_values, periods = [], [], []
+    for pulse in pulses:
+        early = rises[(rises >= pulse - before) & (rises < pulse)]
+        late = rises[(rises >= pulse + after_start) & (rises <= pulse + after_end)]
+        if early.size < 3 or late.size < 2:
+            raise ValueError(f"pulse_response: {early.size} rises before and {late.size} after the pulse at {pulse}")
+        period, intercept = np.polyfit(np.arange(early.size), early, 1)
+        if period <= 0:
+            raise ValueError(f"pulse_response: rises before the pulse at {pulse} do not advance")
+        index = np.round((late - early[0]) / period)
+        w_values.append(float(np.mean(late - (intercept + period * index))))
+        nearest = intercept + period * np.round((pulse - intercept) / period)
+        e_values.append(wrap(pulse - nearest, period))
+        periods.append(float(period))
+    return {"e_s": e_values, "w_s": w_values, "period_s": periods}
+
+
+# Operating point from a run
+
+def last_row(path):
+    """Every vector's value in the last row of an ngspice wrdata file written with 'all'. Scale
+    columns (time) may repeat; any other repeated name is an error."""
+    try:
+        with open(path, encoding="ascii") as stream:
+            names = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+    if not names or not rows:
+        raise ValueError(f"{path}: no vector names or no data rows")
+    last = rows[-1]
+    if len(last) != len(names):
+        raise ValueError(f"{path}: {len(last)} fields in the last row for {len(names)} names")
+    result = {}
+    for name, field in zip(names, last):
+        try:
+            number = float(field)
+        except ValueError as error:
+            raise ValueError(f"{path}: {field!r} under {name} is not a number") from error
+        if not math.isfinite(number):
+            raise ValueError(f"{path}: {name} is not finite")
+        if name == "time":
+            continue
+        if name in result:
+            raise ValueError(f"{path}: repeated vector name {name}")
+        result[name] = number
+    return result
+
+
+# Spur sources and spectral sideband
+
+def fft_sideband_dbc(t, v, start, f_ref, n, periods, f_offset):
+    """Larger sideband at +-f_offset around the carrier n * f_ref, in dBc, from an FFT of v over
+    whole reference periods from start (uniformly resampled, no window)."""
+    t = _increasing(t, "t")
+    v = _samples(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t and v differ in length ({t.size}, {v.size})")
+    f_ref = _number(f_ref, "f_ref", positive=True)
+    n = _count(n, "n")
+    periods = _count(periods, "periods")
+    start = _number(start, "start")
+    span = periods / f_ref
+    if start < t[0] or start + span > t[-1]:
+        raise ValueError(f"fft_sideband_dbc: {periods} periods from {start} s leave the record {t[0]}..{t[-1]} s")
+    offset = _number(f_offset, "f_offset", positive=True) * span
+    if abs(offset - round(offset)) > 1e-6 or round(offset) < 1:
+        raise ValueError(f"f_offset: {f_offset} Hz is not a whole number of cycles over {periods} periods")
+    samples = periods * n * 64
+    grid = start + np.arange(samples) * (span / samples)
+    signal = np.interp(grid, t, v)
+    spectrum = np.abs(np.fft.rfft(signal - signal.mean()))
+    carrier, bins = periods * n, int(round(offset))
+    if carrier - bins < 1:
+        raise ValueError(f"f_offset: {f_offset} Hz is not below the carrier")
+    side = max(spectrum[carrier - bins], spectrum[carrier + bins])
+    if spectrum[carrier] == 0.0:
+        raise ValueError("fft_sideband_dbc: no carrier")
+    return float(20.0 * math.log10(max(side, 1e-300) / spectrum[carrier]))
+
+
+def spur_shares(edge_times, pulse_times, f_ref, n, gate):
+    """Reference spur in dBc of each source of edge-time error, over whole gating periods. The edges'
+    deviation from a straight line is averaged over the gating periods; between one pulse and the
+    next, a line through all but the first edge is the sawtooth, the first edge's distance from it
+    is the injection's own disturbance (delta), and what changes from one gating period to the next
+    is the dither, taken in the gating period where its tone is largest. Returns dBc for delta,
+    sawtooth, dither and the rest."""
+    times = _increasing(edge_times, "edge_times")
+    pulses = _increasing(pulse_times, "pulse_times")
+    n = _count(n, "n")
+    gate = _count(gate, "gate")
+    per = gate * n
+    total = times.size - 1
+    if total < 2 * per or total % per:
+        raise ValueError(f"spur_shares: {total} output periods are not whole gating periods of {per}, at least 2")
+    groups = total // per
+    index = np.arange(times.size)
+    slope, intercept = np.polyfit(index, times, 1)
+    ideal = intercept + slope * index
+    residual = times - ideal
+    matrix = residual[:-1].reshape(groups, per)
+    pattern = matrix.mean(axis=0)
+    dither = np.append((matrix - pattern).ravel(), residual[-1] - pattern[0])
+
+    # first edge after each pulse, as a position in the gating period
+    inside = pulses[(pulses >= times[0]) & (pulses < times[-1])]
+    first = sorted({int(np.searchsorted(times, pulse) % per) for pulse in inside})
+    if not first:
+        raise ValueError("spur_shares: no pulse among the edges")
+    delta, sawtooth = np.zeros(per), np.zeros(per)
+    for number, start in enumerate(first):
+        stop = first[number + 1] if number + 1 < len(first) else first[0] + per
+        positions = np.arange(start, stop) % per
+        values = pattern[positions]
+        x = np.arange(positions.size, dtype=float)
+        if positions.size < 3:
+            continue
+        line_slope, line_intercept = np.polyfit(x[1:], values[1:], 1)
+        line = line_intercept + line_slope * x
+        sawtooth[positions] = line - line.mean()
+        delta[start] = values[0] - line[0]
+    rest = pattern - delta - sawtooth
+
+    def tiled(part):
+        return np.append(np.tile(part, groups), part[0])
+
+    return {"delta": spur_dbc(ideal + tiled(delta), f_ref, n),
+            "sawtooth": spur_dbc(ideal + tiled(sawtooth), f_ref, n),
+            "dither": max(spur_dbc(ideal[group * per:(group + 1) * per + 1]
+                                   + dither[group * per:(group + 1) * per + 1], f_ref, n)
+                          for group in range(groups)),
+            "rest": spur_dbc(ideal + tiled(rest - rest.mean()), f_ref, n)}
+
+
+# Step response agreement
+
+def step_error_pct(measured, predicted, size):
+    """rms of the cycle-by-cycle difference between two responses, in % of the step's size."""
+    measured = _samples(measured, "measured")
+    predicted = _samples(predicted, "predicted")
+    if measured.size != predicted.size or measured.size == 0:
+        raise ValueError(f"step_error_pct: {measured.size} measured against {predicted.size} predicted cycles")
+    size = _number(size, "size")
+    if size == 0:
+        raise ValueError("step_error_pct: the step's size is zero")
+    return float(100.0 * math.sqrt(np.mean((measured - predicted) ** 2)) / abs(size))
+
+
+# Per-cycle timing
+
+def cycle_errors(ref_rise, refd_rise, optimal):
+    """For each reference cycle that holds an optimal edge: (cycle index, optimal edge, refd minus that
+    edge in ps), refd taken as its rise nearest the edge."""
+    ref_rise = _increasing(ref_rise, "ref_rise")
+    refd_rise = _increasing(refd_rise, "refd_rise")
+    optimal = _increasing(optimal, "optimal")
+    if refd_rise.size == 0:
+        raise ValueError("cycle_errors: no refd edge")
+    rows = []
+    for index, (edge, next_edge) in enumerate(zip(ref_rise[:-1], ref_rise[1:])):
+        near = optimal[(optimal > edge) & (optimal < next_edge)]
+        if near.size:
+            nearest = refd_rise[np.abs(refd_rise - near[0]).argmin()]
+            rows.append((index, float(near[0]), float(1e12 * (nearest - near[0]))))
+    return rows
+
+
+def timing_errors(pulses, rises, period):
+    """Each pulse's time after the last rise before it, moved into [-period / 2, period / 2)."""
+    pulses = _increasing(pulses, "pulses")
+    rises = _increasing(rises, "rises")
+    result = []
+    for pulse in pulses:
+        before = rises[rises < pulse]
+        if before.size == 0:
+            raise ValueError(f"timing_errors: no rise before the pulse at {pulse}")
+        result.append(wrap(pulse - before[-1], period))
+    return result

@@ -48,7 +48,7 @@ module agoria_ctrl (
   localparam logic [2:0] STATE_PRIME     = 3'd6;
 
   localparam logic [1:0] CAL_PULL_DOWN = 2'd0;
-  localparam logic [1:0] CAL_SEARCH    = 2'd3;
+  localparam logic [1:0] CAL_EDGE      = 2'd2;
 
   // Reset
   logic rst_ref_n;
@@ -204,6 +204,7 @@ module agoria_ctrl (
   logic [5:0] cal_fine;
   logic       cal_fine_step;
   logic       cal_fine_down;
+  logic [6:0] cal_fine_size;
   logic       cal_fine_carry;
   logic       cal_coarse_step;
   logic       cal_coarse_down;
@@ -217,7 +218,8 @@ module agoria_ctrl (
     .coarse(dcdl_coarse), .fine(dcdl_fine), .at_bottom(dcdl_at_bottom), .at_top(dcdl_at_top),
     .phase(cal_phase), .phase_next(cal_phase_next),
     .load(cal_load), .load_coarse(cal_coarse), .load_fine(cal_fine),
-    .fine_step(cal_fine_step), .fine_step_down(cal_fine_down), .fine_carry(cal_fine_carry),
+    .fine_step(cal_fine_step), .fine_step_down(cal_fine_down), .fine_step_size(cal_fine_size),
+    .fine_carry(cal_fine_carry),
     .coarse_step(cal_coarse_step), .coarse_down(cal_coarse_down),
     .done(calibrate_done), .fail(calibrate_fail)
   );
@@ -323,6 +325,7 @@ module agoria_ctrl (
       dcdl_load_fraction = 4'd0;
       dcdl_step          = cal_fine_step;
       dcdl_step_down     = cal_fine_down;
+      dcdl_step_size     = cal_fine_size;
       dcdl_carry         = cal_fine_carry;
       dcdl_coarse_step   = cal_coarse_step;
     end else if (track_active) begin
@@ -370,7 +373,7 @@ module agoria_ctrl (
                         : (calibrating_next && cal_phase_next != CAL_PULL_DOWN);
       en_pd          <= (calibrating_next && cal_phase_next == CAL_PULL_DOWN) || state_next == STATE_PRIME;
       repinj_stretch <= calibrating_next;
-      bbpd_sel       <= (state_next == STATE_TRACK) || (calibrating_next && cal_phase_next == CAL_SEARCH);
+      bbpd_sel       <= (state_next == STATE_TRACK) || (calibrating_next && cal_phase_next >= CAL_EDGE);
       enable         <= ctrl_enable;
       div_n          <= n_clamped;
       pg_width       <= n_clamped;

@@ -398,12 +398,21 @@ XCband15_300 out300 band15_300 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
 XMband15_300 band15_300 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 
 * injection
-* stage 0 short driven by inj, matching shorts on stages 1 and 2 held off
-XMshort0 out000 inj out180 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMshort1 out060 vss out240 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMshort2 out120 vss out300 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate-load copy for the replica pulse generator, channel held at vss
-XMreplica vss inj_rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pulse switches both inputs of stage 0 at once, out120 low and out300 high, so stage 0
+* turns with its own drive and the ring restarts from the pulse. A switch on the stage-0
+* outputs fought the stage and its cross-coupled load and stalled the whole ring.
+XMinjinvn injb inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinjinvp injb inj vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up gate follows inj within about 30 ps
+XMinjdown120 out120 inj vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ beats stage 2's starved pull-up; corrects 0.7 of the ring's error a pulse
+XMinjup300 out300 injb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ from vdd, so the ring supply gives no charge to the pulse
+* off copies, so that out120 and out300 carry the same load
+XMinjoff300 out300 vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinjoff120 out120 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* gate-load copy for the replica pulse generator
+XMrepinvn rep_b inj_rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrepinvp rep_b inj_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrepdown vss inj_rep vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMrepup vdd rep_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * pull-downs make out000 rise at the pulse; dummies on the other phases
 XMpull060 out060 inj_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpull120 out120 inj_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -420,5 +429,8 @@ cw_out300 out300 vss 8f
 cw_inj inj vss 4f
 cw_inj_rep inj_rep vss 4f
 cw_inj_pd inj_pd vss 6f
+* 10 um each, inverter to pull-up gate
+cw_injb injb vss 1f
+cw_rep_b rep_b vss 1f
 
 .ends dco

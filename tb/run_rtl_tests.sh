@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic benches in Icarus: reset and tracking
+# Logic benches in Icarus: reset, tracking, and a short cocotb subset around the loop model
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/rtl
@@ -11,3 +11,6 @@ grep -q '^reset_unknowns = 0$' build/rtl/reset.log
 iverilog -g2012 -o build/rtl/track_tb.vvp -s track_tb tb/track_tb.sv rtl/*.sv
 vvp -n build/rtl/track_tb.vvp | tee build/rtl/track.log
 grep -qE '^[0-9]+ passed, 0 failed$' build/rtl/track.log
+
+python3 tb/cocotb/run.py bench --subset quick --out build/rtl/cocotb | tee build/rtl/cocotb.log
+grep -q '^failures = 0$' build/rtl/cocotb.log

@@ -382,3 +382,262 @@ def test_mean_over_window_matters():
 def test_mean_over_garbled(t, values, start, end):
     with pytest.raises(ValueError):
         mean_over(t, values, start, end)
+
+
+# Edge pairs and delays
+
+from model.measure import (first_delay_ps, last_row, paired_delays, per_cycle_counts,  # noqa: E402
+                           pulse_response, wrap)
+
+
+def test_first_delay_ps_known_delay():
+    t = np.linspace(0, 20e-9, 20001)
+    reference = square(t - 1e-9, 10e-9)
+    signal = square(t - 1.25e-9, 10e-9)
+    assert first_delay_ps(t, reference, signal, 0.9) == pytest.approx(250.0, abs=0.5)
+
+
+def test_first_delay_ps_ignores_signal_edge_before_reference():
+    t = np.linspace(0, 20e-9, 20001)
+    reference = square(t - 3e-9, 10e-9)
+    signal = square(t - 2.5e-9, 5e-9)
+    # the signal rises at 2.5, 7.5, 12.5 ns: the first after 3 ns is at 7.5 ns
+    assert first_delay_ps(t, reference, signal, 0.9) == pytest.approx(4500.0, abs=0.5)
+
+
+def test_first_delay_ps_missing_edges():
+    t = np.linspace(0, 20e-9, 2001)
+    flat = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        first_delay_ps(t, flat, square(t, 10e-9), 0.9)
+    with pytest.raises(ValueError):
+        first_delay_ps(t, square(t - 1e-9, 10e-9), flat, 0.9)
+
+
+def test_paired_delays_order_and_drop():
+    delays = paired_delays([1.0, 3.0, 7.0], [1.5, 3.2, 4.0])
+    np.testing.assert_allclose(delays, [0.5, 0.2])
+    with pytest.raises(ValueError):
+        paired_delays([5.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        paired_delays([2.0, 1.0], [3.0])
+
+
+def test_wrap_both_sides():
+    assert wrap(0.7, 1.0) == pytest.approx(-0.3)
+    assert wrap(-0.7, 1.0) == pytest.approx(0.3)
+    assert wrap(2.2, 1.0) == pytest.approx(0.2)
+    assert wrap(-0.5, 1.0) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        wrap(0.1, 0.0)
+
+
+def test_per_cycle_counts():
+    counts = per_cycle_counts([0.5, 1.2, 1.4, 2.5, 2.6, 2.7], [0.0, 1.0, 2.0, 3.0])
+    np.testing.assert_array_equal(counts, [1, 2, 3])
+    with pytest.raises(ValueError):
+        per_cycle_counts([0.5], [1.0])
+
+
+# Phase response of single pulses
+
+def shifted_clock(period, shifts, t_end):
+    """Rising edges of a clock that each pulse (time, shift) moves by shift from then on."""
+    rises, time, total = [], 0.0, 0.0
+    while time < t_end:
+        total = sum(shift for when, shift in shifts if when < time)
+        rises.append(time + total)
+        time += period
+    return np.array(rises)
+
+
+def test_pulse_response_delay_and_advance():
+    period = 1e-9
+    pulses = [10.3e-9, 20.8e-9]
+    rises = shifted_clock(period, [(pulses[0], 40e-12), (pulses[1], -25e-12)], 30e-9)
+    result = pulse_response(rises, pulses, before=5e-9, after=(2e-9, 8e-9))
+    np.testing.assert_allclose(result["w_s"], [40e-12, -25e-12], atol=1e-15)
+    # the first pulse comes 0.3 ns after a rise, the second 0.2 ns before one (moved 40 ps later)
+    np.testing.assert_allclose(result["e_s"], [0.3e-9, -0.24e-9], atol=1e-15)
+    np.testing.assert_allclose(result["period_s"], [period, period], rtol=1e-9)
+
+
+def test_pulse_response_too_few_rises():
+    rises = np.arange(0, 12e-9, 1e-9)
+    with pytest.raises(ValueError):
+        pulse_response(rises, [1.5e-9], before=5e-9, after=(2e-9, 8e-9))
+    with pytest.raises(ValueError):
+        pulse_response(rises, [6.5e-9], before=5e-9, after=(8e-9, 2e-9))
+
+
+# Last row of a wrdata file written with 'all'
+
+def test_last_row_scale_repeats(tmp_path):
+    path = tmp_path / "all.dat"
+    path.write_text(" time v(a) time x1.m\n 1e-9 0.5 1e-9 0.25\n 2e-9 0.75 2e-9 0.125\n")
+    assert last_row(path) == {"v(a)": 0.75, "x1.m": 0.125}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a) v(a)\n 1e-9 0.5 0.5\n",
+    " time v(a)\n 1e-9 0.5 0.7\n",
+    " time v(a)\n 1e-9 abc\n",
+    " time v(a)\n 1e-9 nan\n",
+])
+def test_last_row_garbled(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        last_row(path)
+
+
+def test_last_row_missing(tmp_path):
+    with pytest.raises(ValueError):
+        last_row(tmp_path / "absent.dat")
+
+
+# Spur sources and spectral sideband
+
+from model.measure import fft_sideband_dbc, spur_shares  # noqa: E402
+
+
+def test_fft_sideband_matches_phase_modulation():
+    n, periods = 10, 8
+    amplitude = 5e-12
+    t = np.linspace(0, periods / F_REF + 2e-9, 200001)
+    phase = t - amplitude * np.sin(2 * np.pi * F_REF * t)
+    clock = square(phase, 1 / (n * F_REF), edge=30e-12)
+    expected = 20 * math.log10(math.pi * amplitude * n * F_REF)
+    assert fft_sideband_dbc(t, clock, 1e-9, F_REF, n, 4, F_REF) == pytest.approx(expected, abs=0.5)
+    # a tone twice as large reads 6 dB higher, not the same
+    clock2 = square(t - 2 * amplitude * np.sin(2 * np.pi * F_REF * t), 1 / (n * F_REF), edge=30e-12)
+    assert fft_sideband_dbc(t, clock2, 1e-9, F_REF, n, 4, F_REF) == pytest.approx(expected + 6.02, abs=0.5)
+
+
+def test_fft_sideband_bad_window():
+    t = np.linspace(0, 50e-9, 5001)
+    clock = square(t, 1e-9)
+    with pytest.raises(ValueError):
+        fft_sideband_dbc(t, clock, 1e-9, F_REF, 10, 8, F_REF)
+    with pytest.raises(ValueError):
+        fft_sideband_dbc(t, clock, 1e-9, F_REF, 10, 4, 0.3 * F_REF)
+
+
+def pulsed_edges(n, gate, groups, deviation, start=3.7e-9):
+    """Edges over whole gating periods with a deviation(position in gating period, group) and one
+    pulse 2.5 output periods into every reference period but the last of each gating period."""
+    t_out = 1 / (n * F_REF)
+    times, pulses = [], []
+    for group in range(groups):
+        for position in range(gate * n):
+            k = group * gate * n + position
+            times.append(start + k * t_out + deviation(position, group))
+        for period in range(gate - 1):
+            pulses.append(start + (group * gate + period) * n * t_out + 2.5 * t_out)
+    times.append(start + groups * gate * n * t_out + deviation(0, groups))
+    return np.array(times), np.array(pulses)
+
+
+def test_spur_shares_separate_delta_and_dither():
+    n, gate = 10, 4
+    t_out = 1 / (n * F_REF)
+
+    def tone(position, amplitude):
+        return amplitude * math.sin(2 * math.pi * position / n)
+
+    def deviation(position, group):
+        moved = -8e-12 if position % n == 3 and position // n < gate - 1 else 0.0
+        return moved + tone(position, {0: 4e-12, 1: -4e-12}.get(group, 0.0))
+
+    times, pulses = pulsed_edges(n, gate, 4, deviation)
+    shares = spur_shares(times, pulses, F_REF, n, gate)
+    only_delta, _ = pulsed_edges(n, gate, 4, lambda p, g: -8e-12 if p % n == 3 and p // n < gate - 1 else 0.0)
+    assert shares["delta"] == pytest.approx(spur_dbc(only_delta, F_REF, n), abs=1.0)
+    assert shares["delta"] > shares["sawtooth"] + 10
+    # the tone averages out over the gating periods, so it is all dither
+    dither_only = np.array([3.7e-9 + k * t_out + tone(k, 4e-12) for k in range(gate * n + 1)])
+    assert shares["dither"] == pytest.approx(spur_dbc(dither_only, F_REF, n), abs=1.0)
+
+
+def test_spur_shares_sawtooth():
+    n, gate = 10, 4
+
+    def ramp(position, group):
+        # ring 0.1 % slow: each edge since the last pulse 1 ps later than the one before
+        since = (position - 3) % (n if position // n < gate - 1 or position % n < 3 else 2 * n)
+        return 1e-12 * since
+
+    times, pulses = pulsed_edges(n, gate, 4, ramp)
+    shares = spur_shares(times, pulses, F_REF, n, gate)
+    assert shares["sawtooth"] > shares["delta"] + 10
+    assert shares["sawtooth"] > -60
+
+
+def test_spur_shares_garbled():
+    times, pulses = pulsed_edges(10, 4, 4, lambda p, g: 0.0)
+    with pytest.raises(ValueError):
+        spur_shares(times[:-3], pulses, F_REF, 10, 4)
+    with pytest.raises(ValueError):
+        spur_shares(times, [], F_REF, 10, 4)
+    with pytest.raises(ValueError):
+        spur_shares(times[:41], pulses, F_REF, 10, 4)
+
+
+# Step response agreement
+
+from model.measure import step_error_pct  # noqa: E402
+
+
+def test_step_error_pct_known_answer():
+    measured = [100.0, 60.0, 30.0, 10.0]
+    predicted = [100.0, 50.0, 30.0, 20.0]
+    # differences 0, 10, 0, -10: rms sqrt(50) = 7.07, against a 100 ps step
+    assert step_error_pct(measured, predicted, 100.0) == pytest.approx(7.071, abs=0.01)
+    assert step_error_pct(measured, predicted, -100.0) == pytest.approx(7.071, abs=0.01)
+    assert step_error_pct(measured, predicted, 50.0) == pytest.approx(14.142, abs=0.01)
+    assert step_error_pct(predicted, measured, 100.0) == pytest.approx(7.071, abs=0.01)
+
+
+@pytest.mark.parametrize("measured, predicted, size", [
+    ([1.0, 2.0], [1.0], 100.0),
+    ([], [], 100.0),
+    ([1.0, float("nan")], [1.0, 2.0], 100.0),
+    ([1.0, 2.0], [1.0, 2.0], 0.0),
+    ([1.0, "x"], [1.0, 2.0], 100.0),
+])
+def test_step_error_pct_garbled(measured, predicted, size):
+    with pytest.raises(ValueError):
+        step_error_pct(measured, predicted, size)
+
+
+# Per-cycle timing
+
+from model.measure import cycle_errors, timing_errors  # noqa: E402
+
+
+def test_cycle_errors_sign_and_skip():
+    ref = [0.0, 10e-9, 20e-9, 30e-9]
+    optimal = [2.0e-9, 22.0e-9]
+    refd = [2.010e-9, 11.9e-9, 21.985e-9]
+    rows = cycle_errors(ref, refd, optimal)
+    # the second cycle holds no optimal edge; refd late by 10 ps, then early by 15 ps
+    assert [row[0] for row in rows] == [0, 2]
+    assert rows[0][2] == pytest.approx(10.0, abs=1e-6)
+    assert rows[1][2] == pytest.approx(-15.0, abs=1e-6)
+
+
+def test_cycle_errors_garbled():
+    with pytest.raises(ValueError):
+        cycle_errors([0.0, 10e-9], [], [2e-9])
+    with pytest.raises(ValueError):
+        cycle_errors([10e-9, 0.0], [2e-9], [2e-9])
+
+
+def test_timing_errors_wrap_both_sides():
+    rises = [0.0, 1e-9, 2e-9, 3e-9]
+    errors = timing_errors([1.3e-9, 2.8e-9], rises, 1e-9)
+    np.testing.assert_allclose(errors, [0.3e-9, -0.2e-9], atol=1e-18)
+    with pytest.raises(ValueError):
+        timing_errors([0.5e-9], [1e-9], 1e-9)

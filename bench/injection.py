@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Injection lock range with one pulse in four skipped, from the phase response and held runs."""
+
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import injection_runs as runs  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SimulationError, measure  # noqa: E402
+
+sys.path.insert(0, str(spicerun.ROOT))
+from model import injection  # noqa: E402
+
+N_VALUES = (12, 10, 8)
+SCAN_BANDS = (0, 3, 6, 9, 12, 15)
+MID_FINE = 128
+GAIN_CODES = (64, 192)
+# settling from a kick: coarse steps, then fine steps with the frequency over the last window (s)
+SETTLE_COARSE = 180e-9
+SETTLE_FINE = 80e-9
+SETTLE_WINDOW = 30e-9
+DRIFT_PCT = 0.05
+SKIP = 4
+HELD_CYCLES = 12
+# held runs at these fractions of the predicted limit
+INSIDE, OUTSIDE, FALLBACK = 0.8, 1.1, 0.5
+# pulses over one ring period, as fractions of it after a rising ring edge; N = 8 and 10 are predicted
+# from fewer
+PULSES = {12: 12, 10: 8, 8: 8}
+WORKERS = 2
+
+
+def scan(corner, folder, points, name):
+    """Free-running frequency at a few (band, fine) points, in one process, each from the operating point, so
+    that all share the same unsettled bias."""
+    lines = runs.base_lines(corner, {"band": points[0][0], "fine": points[0][1]}, 12, "Code scan", pulses=False)
+    lines += [f".ic v(o000)=0 v(o180)={corner.vdd}"]
+    commands = []
+    for index, (band, fine) in enumerate(points):
+        commands += spicerun.alter_codes("band", runs.BAND_NETS, band, corner.vdd)
+        commands += spicerun.alter_codes("fine", runs.FINE_NETS, fine, corner.vdd)
+        commands += ["tran 20p 12n 0 20p", f"wrdata point{index}.dat v(o000) v(o180)", "destroy all"]
+    cpu = runs.run("\n".join(lines + runs.control(commands)) + "\n", folder, name)
+    result = []
+    for index in range(len(points)):
+        data = measure.read_wrdata(folder / f"point{index}.dat")
+        result.append(measure.frequency(data["time"], data["v(o000)"] - data["v(o180)"], 0.0, settle=4e-9))
+    return result, cpu
+
+
+def pick_band(table, target):
+    bands = np.array(sorted(table))
+    logf = np.log([table[band] for band in bands])
+    if np.any(np.diff(logf) >= 0):
+        raise SimulationError(f"band scan is not monotonic: {table}")
+    if not logf[-1] <= np.log(target) <= logf[0]:
+        raise SimulationError(f"{target / 1e9:.3f} GHz lies outside the band scan {table}")
+    band = int(round(np.interp(-np.log(target), -logf, bands)))
+    return band, float(np.exp(np.interp(band, bands, logf)))
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner.folder
+        self.cpu = {}
+
+    def note_cpu(self, name, cpu, cycles):
+        self.cpu[name] = cpu
+        print(f"# cpu {name}: {cpu:.1f} s, {cycles:.1f} reference cycles, {cpu / cycles:.2f} s a cycle", flush=True)
+
+    def settled(self, name, n, codes):
+        """A settled free-running ring at the codes, from a kick."""
+        result = runs.settle(self.corner, self.folder / name, n, codes, coarse=SETTLE_COARSE, t_stop=SETTLE_FINE,
+                             window=SETTLE_WINDOW)
+        self.note_cpu(f"{name} settle at band {codes['band']}, fine {codes['fine']}", result["cpu_s"],
+                      (SETTLE_COARSE + SETTLE_FINE) / runs.T_REF)
+        error = 100 * (result["f_hz"] / (n * runs.F_REF) - 1)
+        print(f"# {name}: {result['f_hz'] / 1e9:.5f} GHz ({error:+.3f} % from N f_ref), drift "
+              f"{result['drift_pct']:+.3f} % against the {1e9 * SETTLE_WINDOW:.0f} ns before")
+        if abs(result["drift_pct"]) > DRIFT_PCT:
+            raise SimulationError(f"{name}: the ring has not settled ({result['drift_pct']:+.3f} %)")
+        return result
+
+    def codes_for(self, n, table):
+        """Band and fine code near N f_ref from the band scan and the fine code's nominal gain."""
+        target = n * runs.F_REF
+        band, estimate = pick_band(table, target)
+        fine = int(round(MID_FINE + (target / estimate - 1) / self.gain))
+        if not 0 <= fine <= 255:
+            raise SimulationError(f"N = {n}: band {band} needs fine code {fine}")
+        return {"band": band, "fine": fine}
+
+    def response(self, n, codes, settled):
+        period_ps = 1e12 / settled["f_hz"]
+        timings = [round(phase * period_ps, 1) for phase in np.arange(-0.5, 0.5, 1 / PULSES[n])]
+        folder = self.folder / f"n{n}" / "response"
+        result = runs.phase_response(self.corner, folder, n, codes, timings, state=settled["state"])
+        self.note_cpu(f"n{n} phase response ({len(timings)} pulses)", result["cpu_s"],
+                      (len(timings) + 1) * (6e-9 + 4 * runs.T_REF / n) / runs.T_REF)
+        order = np.argsort(result["e_ps"])
+        print(f"# N = {n}: phase response, pulse {np.mean(result['width_ps']):.0f} ps wide, refi to inj "
+              f"{result['refi_to_inj_ps']:.0f} ps, ring edge at lock {-result['e_zero_ps']:.1f} ps after inj's rise")
+        print("# e_ps w_ps delta_ps (e > 0: ring early at the pulse; w, delta > 0: later), then the first-edge "
+              "shift of stages 0, 1 and 2 (ps)")
+        stages = result["stage_delta_ps"]
+        for index in order:
+            print(f"# {result['e_ps'][index]:8.1f} {result['w_ps'][index]:8.1f} {result['delta_ps'][index]:8.1f}   "
+                  + " ".join(f"{stages[stage][index]:8.1f}" for stage in ("stage0", "stage1", "stage2")))
+        print(f"# N = {n}: most delay {max(result['w_ps']):.1f} ps, most advance {-min(result['w_ps']):.1f} ps a pulse")
+        limits = {sign: injection.predicted_limit(result["e_ps"], result["w_ps"], runs.T_REF, sign, skip=SKIP)
+                  for sign in (1, -1)}
+        print(f"# N = {n}: predicted lock range +{limits[1]:.3f} % / -{limits[-1]:.3f} % "
+              f"(smaller {injection.lock_range(limits):.3f} %)")
+        return result, limits
+
+    def held(self, n, codes, settled, response, error_pct, name):
+        """A held run with the ring set error_pct off N f_ref by its fine code, from a kick and settled;
+        returns the measured free-running error and the outcome."""
+        target = n * runs.F_REF
+        gain = self.gain * settled["f_hz"]
+        fine = int(round(codes["fine"] + ((1 + error_pct / 100) * target - settled["f_hz"]) / gain))
+        if not 0 <= fine <= 255:
+            raise SimulationError(f"{name}: fine code {fine} out of range")
+        held_codes = {**codes, "fine": fine}
+        state = self.settled(f"n{n}/{name}", n, held_codes)
+        measured = 100 * (state["f_hz"] / target - 1)
+        run = runs.lock_edges(self.corner, self.folder / f"n{n}" / name, n, held_codes, state, HELD_CYCLES,
+                              response["e_zero_ps"], response["source_to_inj_ps"], skip=SKIP)
+        self.note_cpu(f"n{n}/{name} held run", run["cpu_s"], HELD_CYCLES)
+        offsets = injection.phase_offsets(run["rises"], run["first"], runs.T_REF, n, HELD_CYCLES)
+        # the ring's error at the first pulse, from the lock point of the phase response
+        start = (1e12 * injection.timing_error(run["rises"], run["inj"][0]) - response["e_zero_ps"]) \
+            / response["period_ps"]
+        _, _, low, high = injection.basin(response["e_ps"], response["w_ps"])
+        outcome = injection.judge(offsets, SKIP, low / response["period_ps"], high / response["period_ps"], start)
+        injected = int(np.sum(run["pattern"]))
+        if run["inj"].size != injected:
+            raise SimulationError(f"{name}: {run['inj'].size} inj pulses, the pattern has {injected}")
+        print(f"# {name}: fine {fine}, free-running error {measured:+.3f} %, {outcome}; error at the first pulse "
+              f"{start:+.3f} periods, ring error at each reference edge (periods) "
+              + " ".join(f"{value - offsets[0] + start:+.3f}" for value in offsets))
+        return measured, outcome
+
+
+def confirmed_range(runs_at_sign, sign):
+    """Largest error of the sign held in a run, with every run of smaller error held too."""
+    ordered = sorted(runs_at_sign, key=lambda item: abs(item[0]))
+    best = 0.0
+    for error, outcome in ordered:
+        if error * sign <= 0:
+            raise SimulationError(f"a held run meant for sign {sign:+d} measured {error:+.3f} %")
+        if outcome != "held":
+            break
+        best = abs(error)
+    return best
+
+
+def main():
+    corner = spicerun.Corner.from_environment()
+    bench = Bench(corner)
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    print(f"# injection bench at {corner.name}, schematic (bias, dco, pulsegen, outbuf on transistors)")
+
+    frequencies, cpu = scan(corner, corner.folder / "bands", [(band, MID_FINE) for band in SCAN_BANDS], "bands")
+    table = dict(zip(SCAN_BANDS, frequencies))
+    bench.note_cpu("band scan", cpu, len(SCAN_BANDS) * 1.2)
+    print("# band scan at fine 128: " + ", ".join(f"{band}: {f / 1e9:.4f} GHz" for band, f in table.items()))
+    band, _ = pick_band(table, 12 * runs.F_REF)
+    (low, high), cpu = scan(corner, corner.folder / "fine", [(band, GAIN_CODES[0]), (band, GAIN_CODES[1])], "fine")
+    bench.note_cpu("fine scan", cpu, 2.4)
+    gain = (high / low - 1) / (GAIN_CODES[1] - GAIN_CODES[0])
+    if gain <= 0:
+        raise SimulationError("the fine code does not raise the frequency")
+    print(f"# fine gain in band {band}: {100 * gain:.4f} % a code (fine {GAIN_CODES[0]} to {GAIN_CODES[1]})")
+    bench.gain = gain
+
+    def per_n(n):
+        codes = bench.codes_for(n, table)
+        settled = bench.settled(f"n{n}/settle", n, codes)
+        response, limits = bench.response(n, codes, settled)
+        return codes, settled, response, limits
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(zip(N_VALUES, pool.map(per_n, N_VALUES)))
+
+    codes, settled, response, limits = found[12]
+    side = {1: "fast", -1: "slow"}
+    plans = [(sign, sign * INSIDE * limits[sign], f"held_{side[sign]}_inside") for sign in (1, -1)]
+    plans += [(sign, sign * OUTSIDE * limits[sign], f"held_{side[sign]}_outside") for sign in (1, -1)]
+
+    def held(plan):
+        return bench.held(12, codes, settled, response, plan[1], plan[2])
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(held, plans))
+    # a ring lost inside the prediction gets one more run, further in
+    again = [(sign, sign * FALLBACK * limits[sign], f"held_{side[sign]}_further")
+             for (sign, _, name), (_, outcome) in zip(plans, outcomes) if name.endswith("inside") and outcome != "held"]
+    if again:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            outcomes += list(pool.map(held, again))
+        plans += again
+
+    measured = {sign: [result for (plan_sign, _, _), result in zip(plans, outcomes) if plan_sign == sign]
+                for sign in (1, -1)}
+    confirmed = {sign: confirmed_range(measured[sign], sign) for sign in (1, -1)}
+    for sign in (1, -1):
+        agree = all((outcome == "held") == (abs(error) <= limits[sign]) for error, outcome in measured[sign])
+        print(f"# N = 12, {'fast' if sign > 0 else 'slow'} ring: predicted {limits[sign]:.3f} %, held runs "
+              + ", ".join(f"{error:+.3f} % {outcome}" for error, outcome in measured[sign])
+              + ("" if agree else " (held runs disagree with the prediction)"))
+    for n in N_VALUES[1:]:
+        print(f"# N = {n}: lock range +{found[n][3][1]:.3f} % / -{found[n][3][-1]:.3f} %, predicted from the "
+              "phase response only")
+    print(f"# N = 12: lock range held in runs +{confirmed[1]:.3f} % / -{confirmed[-1]:.3f} %")
+    total = sum(bench.cpu.values())
+    print(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
+    summary = {"corner": corner.name, "cpu_s": bench.cpu, "band_scan_hz": table,
+               "fine_gain_pct": 100 * gain,
+               "n": {n: {"codes": found[n][0], "f_hz": found[n][1]["f_hz"],
+                         "response": {key: value for key, value in found[n][2].items() if key != "cpu_s"},
+                         "predicted_pct": {"fast": found[n][3][1], "slow": found[n][3][-1]}} for n in N_VALUES},
+               "held": [{"plan_pct": plan[1], "name": plan[2], "error_pct": result[0], "outcome": result[1]}
+                        for plan, result in zip(plans, outcomes)]}
+    (corner.folder / "injection.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
+    print(f"lock_range_pct = {injection.lock_range(confirmed):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

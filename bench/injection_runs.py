@@ -1,0 +1,302 @@
+"""Transistor runs of the injection: settled state, single-pulse phase response and held lock runs."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+from spicerun import SimulationError, measure  # noqa: E402
+
+sys.path.insert(0, str(spicerun.ROOT))
+from model import injection  # noqa: E402
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+BAND_NETS = [f"band{i}" for i in range(4)]
+FINE_NETS = [f"fine{i}" for i in range(8)]
+# pulse width code for each N, as the logic drives pg_width
+WIDTH_CODE = {8: 0, 10: 1, 12: 2}
+# ring nodes that the output buffer taps, as in the top level
+TAP_P, TAP_N = "o000", "o180"
+# reference source edge to inj rise, through the kit buffer and the pulse generator, only to place the
+# pulses; each run measures its own
+SOURCE_TO_INJ = 400e-12
+# the three stages' differential outputs, in phase order, for the first-edge shift at each
+STAGES = {"stage0": ("o000", "o180"), "stage1": ("o060", "o240"), "stage2": ("o300", "o120")}
+PROBES = "v(o000) v(o060) v(o120) v(o180) v(o240) v(o300) v(fb) v(inj) v(refi)"
+
+
+def ring_blocks():
+    """Bias, DCO, pulse generator and output buffer, wired and loaded as in the top level. The replica pulse
+    generator and buffer touch the ring only through refi, so they stand as the replica's input stage on
+    refi; the DCO's replica gate copy is held low."""
+    return [
+        "xbias vdd 0 enable vbp vbn bias",
+        "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+        "+ inj inj_pd 0 o000 o060 o120 o180 o240 o300 dco",
+        "xpg vdd 0 refi width0 width1 0 en_short en_pd inj injb inj_pd pulsegen",
+        f"xob vdd 0 vbn {TAP_P} {TAP_N} clk_out fb outbuf",
+        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+        "* replica pulse generator's input inverter",
+        "xrepinn refb_rep refi 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
+        "xrepinp refb_rep refi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "crefb_rep refb_rep 0 6f",
+        "* top-level wire loads, and the divider and detector inputs on fb",
+        "cw_refi refi 0 20f",
+        "cw_inj inj 0 10f",
+        "cw_inj_pd inj_pd 0 10f",
+        "cw_injb injb 0 5f",
+        "cw_fb fb 0 15f",
+        "cfb_load fb 0 6f",
+    ]
+
+
+def quiet_blocks():
+    """Bias, DCO and output buffer, pulse inputs held low."""
+    dropped = ("xpg", "xrep", "crefb_rep", "cw_injb", "cw_refi", "* replica")
+    return [line for line in ring_blocks() if not line.startswith(dropped)] + ["rinj inj 0 1k", "rinj_pd inj_pd 0 1k"]
+
+
+def reference(td, vdd, count=1000):
+    """refi from a kit buffer, first rising edge at td, then every reference period."""
+    return [
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {td:.6g} 40p 40p {T_REF / 2 - 40e-12:.6g} {T_REF:.6g} {count})",
+        "xrefbuf refsrc 0 0 vdd vdd refi sky130_fd_sc_hd__buf_4",
+    ]
+
+
+def enable_schedule(net, levels, first_edge, vdd):
+    """A pulse-generator enable, level k set a quarter period before refi's k-th rising edge (in its low half)."""
+    points = []
+    for index, level in enumerate(levels):
+        value = vdd if level else 0.0
+        time = first_edge + (index - 0.25) * T_REF
+        if index == 0:
+            points.append(f"0 {value}")
+        else:
+            points.append(f"{time:.6g} {points[-1].split()[1]}")
+            points.append(f"{time + 50e-12:.6g} {value}")
+    return f"v{net} {net} 0 pwl({' '.join(points)})"
+
+
+def base_lines(corner, codes, n, title, pulses=True):
+    """The blocks at held codes. Without pulses the pulse generator and the replica's input stage are left
+    out and inj is held low; the ring nodes keep their loads."""
+    vdd = corner.vdd
+    width = codes.get("width", WIDTH_CODE[n])
+    return [
+        f"* {title}", *spicerun.includes(corner, top=False, kit_cells=True),
+        "vdd vdd 0 {vdd}",
+        "ven enable 0 dc {vdd}",
+        *spicerun.code_sources("band", BAND_NETS, codes["band"], vdd),
+        *spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd),
+        *spicerun.code_sources("width", ["width0", "width1"], width, vdd),
+        "ven_pd en_pd 0 dc 0",
+        *(ring_blocks() if pulses else quiet_blocks()),
+    ]
+
+
+def initial_lines(state):
+    """.ic lines for every node of a settled state, a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+
+
+def control(commands):
+    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            *commands, "quit", ".endc", ".end"]
+
+
+# Settled state
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice ascii rawfile, by node name."""
+    text = Path(path).read_text(errors="replace").splitlines()
+    try:
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:")
+    except ValueError as error:
+        raise SimulationError(f"{path}: not an ascii rawfile") from error
+    names = [line.split()[1] for line in text[start:values_at]]
+    numbers = " ".join(text[values_at + 1:]).split()
+    per_point = len(names) + 1
+    if not names or len(numbers) < per_point or len(numbers) % per_point:
+        raise SimulationError(f"{path}: {len(numbers)} values for {len(names)} vectors")
+    last = numbers[-per_point:]
+    state = {}
+    for name, value in zip(names, last[1:]):
+        # node voltages only; branch currents and device-internal nodes are left to the solver
+        if name == "time" or "#" in name or name.startswith("i(") or not name.startswith("v("):
+            continue
+        state[name[2:-1]] = float(value)
+    if not state:
+        raise SimulationError(f"{path}: no node voltages")
+    return state
+
+
+def run(deck_text, folder, name):
+    """One ngspice run in batch mode, as spicerun.run, but with the CPU time of its own process, so that runs
+    may go side by side in threads. A failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}): {'; '.join(bad[:3])}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def step_for(n):
+    """About 52 time steps an output period."""
+    return round(T_REF / n / 52, 13)
+
+
+def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, coarse=240e-9):
+    """Free-running ring run until the bias has settled, from a kick or from a settled state. Returns the node
+    voltages at the end, the frequency over the last window, its drift against the window before and the
+    ring's next rising edge after the end (in a run started from that state).
+
+    From a kick, the bias first settles in a run at a coarse time step (a third of the fine one), whose
+    frequency is not used, and the fine run then continues from its state."""
+    cpu = 0.0
+    if start is None:
+        lines = base_lines(corner, codes, n, "Coarse settling of the free-running ring", pulses=False)
+        lines += [f".ic v(o000)=0 v(o180)={corner.vdd}"]
+        lines += control([f"tran {3 * step_for(n):.4g} {coarse:.6g} {coarse - 0.5e-9:.6g} {3 * step_for(n):.4g}",
+                          "set filetype=ascii", "write coarse.raw"])
+        cpu += run("\n".join(lines) + "\n", folder, "coarse")
+        start = read_state(folder / "coarse.raw")
+    lines = base_lines(corner, codes, n, "Settled state of the free-running ring", pulses=False)
+    lines += initial_lines(start)
+    # the rawfile holds only the run's final stretch, whose last point is the settled state
+    step = step_for(n)
+    lines += control([f"tran {step:.4g} {t_stop:.6g} {t_stop - 2 * window - 1e-9:.6g} {step:.4g}",
+                      f"wrdata settle.dat v({TAP_P}) v({TAP_N})", "set filetype=ascii", "write settle.raw"])
+    cpu += run("\n".join(lines) + "\n", folder, "settle")
+    data = measure.read_wrdata(folder / "settle.dat")
+    t, v = data["time"], data[f"v({TAP_P})"] - data[f"v({TAP_N})"]
+    late = measure.frequency(t, v, 0.0, settle=t_stop - window)
+    early = measure.frequency(t[t <= t_stop - window], v[t <= t_stop - window], 0.0, settle=t_stop - 2 * window)
+    rises = measure.edges(t, v, 0.0)
+    next_rise = rises[-1] + 1 / late - t[-1]
+    return {"state": read_state(folder / "settle.raw"), "f_hz": late, "drift_pct": 100 * (late - early) / early,
+            "next_rise_s": float(next_rise), "cpu_s": cpu}
+
+
+# Single pulses
+
+def ring_edges(data, rising=True):
+    return measure.edges(data["time"], data[f"v({TAP_P})"] - data[f"v({TAP_N})"], 0.0, rising=rising)
+
+
+def phase_response(corner, folder, n, codes, timings_ps, state=None, length=None):
+    """Single pulses fired into the settled ring, each run against the same run without the pulse.
+
+    timings_ps places each pulse's inj rise after a rising ring edge of the run without the pulse. Returned
+    e_ps is the measured inj rise minus that edge, shifted so that w(0) = 0 (e_zero_ps is the shift; positive
+    e is a ring early at the pulse), w_ps the shift of the ring's late edges and delta_ps the shift of the
+    first fb rise after the pulse (both positive when later)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    cpu = 0.0
+    # room for the pulse a period and a half in, and four periods after the ring has settled from it
+    length = length or 4e-9 + 4 * T_REF / n
+    if state is None:
+        settled = settle(corner, folder / "settle", n, codes)
+        state, cpu = settled["state"], settled["cpu_s"]
+
+    # one process: the run without a pulse, then one run a pulse from the same initial state
+    first = 2e-9
+    lines = base_lines(corner, codes, n, "Phase response of single injection pulses")
+    lines += [*reference(first, vdd, count=1), "ven_short en_short 0 dc 0", *initial_lines(state)]
+    commands = [f"tran {step_for(n):.4g} {first + length:.6g} 0 {step_for(n):.4g}",
+                f"wrdata free.dat {PROBES}", "destroy all"]
+    cpu += run("\n".join(lines + control(commands)) + "\n", folder, "free")
+    free = measure.read_wrdata(folder / "free.dat")
+    source_to_inj = SOURCE_TO_INJ
+    rises = ring_edges(free)
+    anchor = rises[rises > first + source_to_inj - 0.3e-9][0]
+
+    commands, sources = [], []
+    for index, timing in enumerate(timings_ps):
+        source = anchor + 1e-12 * timing - source_to_inj
+        sources.append(source)
+        commands += [f"alter @vrefsrc[pulse] = [ 0 {vdd} {source:.6g} 40p 40p {T_REF / 2 - 40e-12:.6g} {T_REF:.6g} 1 ]",
+                     f"tran {step_for(n):.4g} {first + length:.6g} 0 {step_for(n):.4g}",
+                     f"wrdata pulse{index}.dat {PROBES}", "destroy all"]
+    lines[lines.index("ven_short en_short 0 dc 0")] = "ven_short en_short 0 dc {vdd}"
+    cpu += run("\n".join(lines + control(commands)) + "\n", folder, "pulses")
+
+    free_fb = measure.edges(free["time"], free["v(fb)"], vdd / 2)
+    e_raw, w, delta, width, delay, placed = [], [], [], [], [], []
+    stage_delta = {stage: [] for stage in STAGES}
+    for index in range(len(timings_ps)):
+        data = measure.read_wrdata(folder / f"pulse{index}.dat")
+        inj_rise = measure.edges(data["time"], data["v(inj)"], vdd / 2)
+        inj_fall = measure.edges(data["time"], data["v(inj)"], vdd / 2, rising=False)
+        if inj_rise.size != 1 or inj_fall.size != 1:
+            raise SimulationError(f"pulse run {index}: {inj_rise.size} inj pulses, expected one")
+        shift = injection.pulse_shift(rises, ring_edges(data), inj_rise[0], settle=2.5e-9)
+        first_fb = injection.first_edge_shift(free_fb, measure.edges(data["time"], data["v(fb)"], vdd / 2),
+                                              inj_rise[0])
+        e_raw.append(1e12 * injection.timing_error(rises, inj_rise[0]))
+        w.append(1e12 * shift)
+        delta.append(1e12 * first_fb)
+        width.append(1e12 * (inj_fall[0] - inj_rise[0]))
+        for stage, (plus, minus) in STAGES.items():
+            edges_free = measure.edges(free["time"], free[f"v({plus})"] - free[f"v({minus})"], 0.0)
+            edges_pulsed = measure.edges(data["time"], data[f"v({plus})"] - data[f"v({minus})"], 0.0)
+            stage_delta[stage].append(1e12 * injection.first_edge_shift(edges_free, edges_pulsed, inj_rise[0]))
+        refi = measure.edges(data["time"], data["v(refi)"], vdd / 2)
+        delay.append(1e12 * (inj_rise[0] - refi[refi < inj_rise[0]][-1]))
+        placed.append(1e12 * (inj_rise[0] - sources[index]))
+    zero = injection.zero_crossing(e_raw, w)
+    # the response repeats every ring period, so each error is taken within half a period of the lock point
+    period = 1e12 * float(np.mean(np.diff(rises)))
+    centred = [(value - zero + period / 2) % period - period / 2 for value in e_raw]
+    return {"e_ps": centred, "w_ps": w, "delta_ps": delta, "e_zero_ps": zero,
+            "e_raw_ps": e_raw, "width_ps": width, "refi_to_inj_ps": float(np.mean(delay)),
+            "source_to_inj_ps": float(np.mean(placed)), "stage_delta_ps": stage_delta,
+            "period_ps": period, "cpu_s": cpu}
+
+
+# Held runs
+
+def lock_edges(corner, folder, n, codes, settled, cycles, e_start_ps, source_to_inj_ps, skip=4, name="held"):
+    """Injection with one pulse in `skip` skipped, from a settled state, for a count of reference cycles.
+    The first pulse's inj rise lands e_start_ps after a rising ring edge (the raw timing error of the phase
+    response). Returns the ring's rising edges, the inj rises, the first reference instant (refi's source
+    edge) and the pattern."""
+    vdd = corner.vdd
+    # refi's first edge a few ring periods in, placed on the settled ring's own edges
+    period = 1 / settled["f_hz"]
+    ahead = settled["next_rise_s"] + period * math.ceil((1e-9 - settled["next_rise_s"]) / period)
+    first = ahead + 1e-12 * (e_start_ps - source_to_inj_ps)
+    pattern = [(k % skip) != skip - 1 for k in range(cycles)]
+    lines = base_lines(corner, codes, n, "Injection held with one pulse in four skipped")
+    lines += [*reference(first, vdd), enable_schedule("en_short", pattern, first, vdd),
+              *initial_lines(settled["state"])]
+    t_stop = first + cycles * T_REF - 1e-9
+    commands = [f"tran {step_for(n):.4g} {t_stop:.6g} 0 {step_for(n):.4g}",
+                f"wrdata {name}.dat v({TAP_P}) v({TAP_N}) v(inj) v(refi)"]
+    cpu = run("\n".join(lines + control(commands)) + "\n", folder, name)
+    data = measure.read_wrdata(folder / f"{name}.dat")
+    return {"rises": ring_edges(data), "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
+            "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,
+            "cpu_s": cpu}

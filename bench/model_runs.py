@@ -1,0 +1,406 @@
+"""Block runs behind the loop model: each returns its figures and the CPU seconds it took."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+from spicerun import SimulationError, measure  # noqa: E402
+
+F_REF = 100e6
+BAND_NETS = [f"band{i}" for i in range(4)]
+FINE_NETS = [f"fine{i}" for i in range(8)]
+COARSE_NETS = [f"c{i}" for i in range(5)]
+DFINE_NETS = [f"f{i}" for i in range(6)]
+N_BITS = {8: 0, 10: 1, 12: 2}
+KIT_BUFFER = "sky130_fd_sc_hd__buf_4"
+
+
+def run(deck_text, folder, name):
+    """One ngspice run in batch mode with its own CPU seconds, so that runs may go side by side."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    bad = void_lines(log.read_text(errors="replace"))
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}): {'; '.join(bad[:3])}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def void_lines(text):
+    """Log lines that void a run. Errors printed inside a gmin or source stepping that then
+    completes are the operating-point search recovering, and do not."""
+    bad, stepping = [], None
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.startswith("note: starting") and "stepping" in lower:
+            stepping = stepping or []
+            continue
+        if "stepping completed" in lower:
+            stepping = None
+            continue
+        failed = lower.startswith(("error", "fatal")) or "simulation interrupted" in lower \
+            or "timestep too small" in lower
+        if failed and stepping is not None and not ("timestep too small" in lower or "interrupted" in lower):
+            stepping.append(line)
+        elif failed:
+            bad.append(line)
+    if stepping:
+        bad += stepping
+    return bad
+
+
+def _deck(title, corner, body, control, kit_cells=False):
+    lines = [f"* {title}", *spicerun.includes(corner, top=False, kit_cells=kit_cells), *body,
+             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *control,
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _edges(data, name, level):
+    return measure.edges(data["time"], data[name], level)
+
+
+def _ring_rises(data):
+    """out000 rising through out180, the ring's own differential crossing."""
+    return measure.edges(data["time"], data["v(o000)"] - data["v(o180)"], 0.0)
+
+
+# oscillator: bias, DCO and output buffer with the divider's and detector's loads
+
+OSCILLATOR = [
+    "vdd vdd 0 {vdd}",
+    "ven enable 0 dc {vdd}",
+    "xbias vdd 0 enable vbp vbn bias",
+    "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+    "+ 0 0 0 o000 o060 o120 o180 o240 o300 dco",
+    "xob vdd 0 vbn o000 o180 out fb outbuf",
+    "* PHY load, 100 fF",
+    "xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+    "* divider and detector inputs with 100 um of wire",
+    "cfb fb 0 20f",
+]
+KICK_OFF = ".ic v(o000)=0 v(o180)={vdd}"
+
+
+def dco_sweep(corner, folder, points, t_stop=8e-9, settle=3e-9, step=20e-12, with_fb=False):
+    """Frequency at each (band, fine) point, short runs in one process."""
+    body = [*OSCILLATOR, KICK_OFF,
+            *spicerun.code_sources("band", BAND_NETS, points[0][0], corner.vdd),
+            *spicerun.code_sources("fine", FINE_NETS, points[0][1], corner.vdd)]
+    control = []
+    for index, (band, fine) in enumerate(points):
+        control += spicerun.alter_codes("band", BAND_NETS, band, corner.vdd)
+        control += spicerun.alter_codes("fine", FINE_NETS, fine, corner.vdd)
+        control += [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}", f"wrdata sweep{index}.dat v(o000) v(o180) v(fb)",
+                    "destroy all"]
+    cpu = run(_deck("DCO frequency sweep", corner, body, control), folder, "sweep")
+    result, delays = [], []
+    for index in range(len(points)):
+        data = measure.read_wrdata(folder / f"sweep{index}.dat")
+        rises = _ring_rises(data)
+        rises = rises[rises > settle]
+        if rises.size < 3:
+            raise SimulationError(f"DCO sweep point {points[index]}: {rises.size} ring edges after settling")
+        result.append(float((rises.size - 1) / (rises[-1] - rises[0])))
+        delays.append(ring_to_fb_ps(rises, _edges(data, "v(fb)", corner.vdd / 2)))
+    if with_fb:
+        return result, cpu, delays
+    return result, cpu
+
+
+def ring_to_fb_ps(rises, fb):
+    """Mean delay from each ring rise to the next fb rise."""
+    following = np.searchsorted(fb, rises)
+    kept = following < fb.size
+    if kept.sum() < 3:
+        raise SimulationError("no fb edges follow the ring's edges")
+    return float(1e12 * np.mean(fb[following[kept]] - rises[kept]))
+
+
+# delay line alone
+
+def delay_line(corner, folder, points, step=10e-12):
+    """refd delay in ps after ref's first rising edge, at each (coarse, fine) point."""
+    period = 1 / F_REF
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        f"xrefbuf refsrc 0 0 vdd vdd ref {KIT_BUFFER}",
+        "xdcdl vdd 0 ref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 refd refi dcdl",
+        "* detector clock and both pulse-generator inputs, with their wires",
+        "crefd refd 0 18f",
+        "crefi refi 0 30f",
+        *spicerun.code_sources("coarse", COARSE_NETS, points[0][0], corner.vdd),
+        *spicerun.code_sources("dfine", DFINE_NETS, points[0][1], corner.vdd),
+    ]
+    control = []
+    for index, (coarse, fine) in enumerate(points):
+        control += spicerun.alter_codes("coarse", COARSE_NETS, coarse, corner.vdd)
+        control += spicerun.alter_codes("dfine", DFINE_NETS, fine, corner.vdd)
+        # ref rises at 1 ns; a coarse cell takes up to 260 ps at the slow corner
+        t_stop = 1e-9 + 1.5e-9 + 0.3e-9 * max(coarse, 16)
+        control += [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}", f"wrdata delay{index}.dat v(ref) v(refd) v(refi)",
+                    "destroy all"]
+    cpu = run(_deck("Delay line refd delay at chosen codes", corner, body, control, kit_cells=True),
+              folder, "delay_line")
+    result, taps = [], []
+    for index in range(len(points)):
+        data = measure.read_wrdata(folder / f"delay{index}.dat")
+        level = corner.vdd / 2
+        ref = _edges(data, "v(ref)", level)
+        refd = _edges(data, "v(refd)", level)
+        refi = _edges(data, "v(refi)", level)
+        if not len(ref):
+            raise SimulationError("delay line run: no ref edge")
+        later = refd[refd > ref[0]]
+        tap = refi[refi > ref[0]]
+        if not len(later) or not len(tap):
+            raise SimulationError(f"no refd or refi edge after ref at code {points[index]}")
+        result.append(1e12 * (later[0] - ref[0]))
+        taps.append(1e12 * (tap[0] - ref[0]))
+    return result, taps, cpu
+
+
+def dcdl_tables(corner, folder):
+    """Coarse delays at both ends and the middle, and fine delays from the six bit weights."""
+    coarse_codes = [0, 16, 31]
+    fine_codes = [0, 1, 2, 4, 8, 16, 32, 63]
+    points = [(code, 0) for code in coarse_codes] + [(16, code) for code in fine_codes]
+    delays, taps, cpu = delay_line(corner, folder, points)
+    coarse = delays[:len(coarse_codes)]
+    fine = delays[len(coarse_codes):]
+    base = coarse[0]
+    coarse_table = [round(float(np.interp(code, coarse_codes, coarse) - base), 2) for code in range(32)]
+    weights = [fine[index + 1] - fine[0] for index in range(6)]
+    fine_table = [round(float(sum(weights[bit] for bit in range(6) if (code >> bit) & 1)), 2) for code in range(64)]
+    return {"base_ps": round(float(base), 2), "coarse_ps": coarse_table, "fine_ps": fine_table,
+            "fine_weights_ps": [round(float(value), 2) for value in weights],
+            "fine_full_scale_ps": round(float(fine[-1] - fine[0]), 2), "refi_tap_ps": round(float(np.mean(taps)), 2),
+            "coarse_step_ps": round(float(coarse[-1] - coarse[0]) / 31, 2)}, cpu
+
+
+# injection path and replica: delay line, both pulse generators, the replica's output buffer, the
+# detector, and the DCO held off so that its injection gates load the pulse generators
+
+def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
+    vdd = corner.vdd
+    period = 1 / F_REF
+    width = N_BITS[n]
+    body = [
+        "vdd vdd 0 {vdd}",
+        "ven enable 0 dc {vdd}",
+        "vdcoen dcoen 0 dc 0",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        f"xrefbuf refsrc 0 0 vdd vdd ref {KIT_BUFFER}",
+        "xbias vdd 0 enable vbp vbn bias",
+        "xdco vdd 0 dcoen vbp 0 0 0 0 0 0 0 0 0 0 0 0 inj inj_pd rep_inj o000 o060 o120 o180 o240 o300 dco",
+        "xdcdl vdd 0 ref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 refd refi dcdl",
+        "xpg vdd 0 refi width0 width1 0 en_short 0 inj injb inj_pd pulsegen",
+        "xpgrep vdd 0 refi width0 width1 stretch vdd 0 rep_inj rep_injb rep_pd pulsegen",
+        "xobrep vdd 0 vbn rep_inj rep_injb rep_out repinj outbuf",
+        "xcrep rep_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+        "xpd vdd 0 refd fbn repinj 0 early bbpd",
+        "vfb fbn 0 dc 0",
+        "ven_short en_short 0 dc {vdd}",
+        "vstretch stretch 0 dc {vdd}",
+        *spicerun.code_sources("coarse", COARSE_NETS, coarse, vdd),
+        *spicerun.code_sources("dfine", DFINE_NETS, fine, vdd),
+        *spicerun.code_sources("width", ["width0", "width1"], width, vdd),
+        "* wire loads as at the top level",
+        "cw_refi refi 0 20f",
+        "cw_refd refd 0 15f",
+        "cw_inj inj 0 10f",
+        "cw_inj_pd inj_pd 0 10f",
+        "cw_rep_inj rep_inj 0 10f",
+        "cw_injb injb 0 5f",
+        "cw_rep_injb rep_injb 0 5f",
+        "cw_rep_pd rep_pd 0 3f",
+        "cw_repinj repinj 0 15f",
+    ]
+    t_stop = 1e-9 + 0.6 * period
+    control = [f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
+               "wrdata paths.dat v(ref) v(refi) v(inj) v(repinj) v(refd)"]
+    cpu = run(_deck("Injection and replica paths", corner, body, control, kit_cells=True), folder, "paths")
+    data = measure.read_wrdata(folder / "paths.dat")
+    level = vdd / 2
+    ref = _edges(data, "v(ref)", level)
+    found = {}
+    for name in ("refi", "inj", "repinj", "refd"):
+        rises = _edges(data, f"v({name})", level)
+        falls = measure.edges(data["time"], data[f"v({name})"], level, rising=False)
+        after = rises[rises > ref[0]] if ref.size else rises[:0]
+        if not after.size:
+            raise SimulationError(f"paths run: no {name} edge after ref")
+        found[f"{name}_ps"] = round(float(1e12 * (after[0] - ref[0])), 2)
+        if name == "inj":
+            fall = falls[falls > after[0]]
+            if not fall.size:
+                raise SimulationError("paths run: the injection pulse does not end")
+            found["inj_width_ps"] = round(float(1e12 * (fall[0] - after[0])), 2)
+    return found, cpu
+
+
+# detector offset: fb slides past refd by a fixed step a cycle
+
+def detector_offset(corner, folder, span_ps=36.0, step_ps=1.5):
+    """The fb-against-refd skew at which the detector's decision turns from early to late."""
+    vdd = corner.vdd
+    period = 10e-9
+    cycles = int(round(2 * span_ps / step_ps)) + 1
+    # Sine sources into kit buffers: pulse sources put breakpoints a few ps apart when the skew is
+    # small, and ngspice then stops with a time step too small. fb runs slow by step_ps a cycle.
+    f_fb = 1 / (period + step_ps * 1e-12)
+    start = 2e-9
+    fb_phase = 360.0 * span_ps * 1e-12 / period
+    body = [
+        "vdd vdd 0 {vdd}",
+        f"vrefdsrc refdsrc 0 sin({vdd / 2} {vdd / 2} {1 / period:.9g} 0 0 0)",
+        f"vfbsrc fbsrc 0 sin({vdd / 2} {vdd / 2} {f_fb:.12g} 0 0 {fb_phase:.9g})",
+        "* kit buffers give both inputs real edges; refd drives the latch through the same buffer",
+        f"xrefdbuf refdsrc 0 0 vdd vdd refd {KIT_BUFFER}",
+        f"xfbbuf fbsrc 0 0 vdd vdd fb {KIT_BUFFER}",
+        "vrepsrc repsrc 0 dc 0",
+        "vselsrc selsrc 0 dc {vdd}",
+        f"xrepbuf repsrc 0 0 vdd vdd repinj {KIT_BUFFER}",
+        f"xselbuf selsrc 0 0 vdd vdd sel {KIT_BUFFER}",
+        "xpd vdd 0 refd fb repinj sel early bbpd",
+        "cw_refd refd 0 15f",
+        "cw_fb fb 0 15f",
+        "cw_early early 0 5f",
+    ]
+    t_stop = start + cycles * period
+    control = [f"tran 5p {t_stop:.6g} 0 20p", "wrdata detector.dat v(refd) v(fb) v(early)"]
+    cpu = run(_deck("Detector offset, fb sliding past refd", corner, body, control, kit_cells=True),
+              folder, "detector")
+    data = measure.read_wrdata(folder / "detector.dat")
+    level = vdd / 2
+    refd = _edges(data, "v(refd)", level)
+    fb = _edges(data, "v(fb)", level)
+    t, early = data["time"], data["v(early)"]
+    decisions = []
+    for edge in refd[(refd > start) & (refd < t_stop - period / 2)]:
+        sample = float(np.interp(edge + period / 2, t, early)) > level
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        decisions.append((1e12 * (nearest - edge), sample))
+    return flip_point(decisions), cpu
+
+
+def flip_point(decisions):
+    """Skew (fb minus refd, ps) at which early turns to late, from (skew, early) pairs."""
+    decisions = sorted(decisions)
+    if not decisions or not decisions[0][1] or decisions[-1][1]:
+        raise SimulationError("detector run: the sweep does not cross from early to late")
+    # midpoint of the last early and first late decision, or of the mixed region if they overlap
+    last_early = max(skew for skew, early in decisions if early)
+    first_late = min(skew for skew, early in decisions if not early)
+    return 0.5 * (last_early + first_late)
+
+
+# impulse sensitivity: small charge kicks into out000 of the free-running ring
+
+RING = ("o000", "o060", "o120", "o180", "o240", "o300")
+
+
+def isf_run(corner, folder, band, fine, n, kicks=20, charge=5e-15, start=6e-9, points=12):
+    """Shift of the ring's later edges from each kick, against the ring's phase at the kick, and the ring
+    nodes' voltages at points of one undisturbed cycle."""
+    period = 1 / (n * F_REF)
+    spacing = period * 3.382
+    width = 20e-12
+    peak = 2 * charge / width
+    times = [start + k * spacing for k in range(kicks)]
+    pwl = ["0 0"]
+    for t in times:
+        pwl += [f"{t - width / 2:.6g} 0", f"{t:.6g} {peak:.6g}", f"{t + width / 2:.6g} 0"]
+    t_stop = times[-1] + 4 * period
+    step = period / 200
+    body = [*OSCILLATOR, KICK_OFF,
+            *spicerun.code_sources("band", BAND_NETS, band, corner.vdd),
+            *spicerun.code_sources("fine", FINE_NETS, fine, corner.vdd),
+            f"* {charge * 1e15:g} fC kicks, 20 ps triangles, into out000",
+            "ikick 0 o000 pwl(" + " ".join(pwl) + ")"]
+    control = [f"tran {step:.4g} {t_stop:.6g} 0 {step:.4g}",
+               "wrdata isf.dat " + " ".join(f"v({node})" for node in RING)]
+    cpu = run(_deck("Impulse sensitivity of the ring, charge kicks", corner, body, control), folder, "isf")
+    data = measure.read_wrdata(folder / "isf.dat")
+    rises = _ring_rises(data)
+    intervals = np.diff(rises)
+    middles = rises[:-1] + intervals / 2
+    phases, shifts = [], []
+    for index, t in enumerate(times):
+        clean = intervals[(np.abs(middles - t) < 10 * period)
+                          & np.array([np.all(np.abs(np.array(times) - m) > 0.8 * period) for m in middles])]
+        before = rises[(rises < t - 0.3 * period) & (rises > (times[index - 1] + 1.5 * period if index else 0))]
+        if clean.size < 4 or not before.size:
+            continue
+        local = float(np.median(clean))
+        last = before[-1]
+        following = rises[rises > t][:3]
+        if following.size < 3:
+            continue
+        count = np.round((following - last) / local)
+        shift = (following - last - count * local)[1:3]
+        phases.append(((t - last) / local) % 1.0)
+        shifts.append(float(np.mean(shift)))
+    if len(phases) < kicks * 3 // 4:
+        raise SimulationError(f"impulse sensitivity: only {len(phases)} usable kicks of {kicks}")
+
+    # node voltages over the cycle before the first kick
+    t = data["time"]
+    edge = rises[rises < times[0] - 1.3 * period][-1]
+    local = float(np.median(intervals[middles < times[0]]))
+    states = []
+    for point in range(points):
+        instant = edge + local * point / points
+        states.append({node: float(np.interp(instant, t, data[f"v({node})"])) for node in RING})
+    return {"phases": phases, "shifts_s": shifts, "charge_c": charge, "period_s": local,
+            "cycle_states": states, "simulated_s": t_stop}, cpu
+
+
+def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per_decade=8):
+    """Noise current into out000 (A^2/Hz) with the ring held at each state, sparse solver."""
+    body = [*OSCILLATOR,
+            *spicerun.code_sources("band", BAND_NETS, band, corner.vdd),
+            *spicerun.code_sources("fine", FINE_NETS, fine, corner.vdd)]
+    for node in RING:
+        body.append(f"vh{node} {node} 0 dc {states[0][node]:.6g}")
+    body += ["* the held node's current as a voltage, 1 V a A", "hsense sense 0 vho000 1",
+             "* input-referred noise is not used, but the analysis needs an input source",
+             "vnoisein nin 0 dc 0 ac 1", ".options sparse"]
+    control = []
+    for index, state in enumerate(states):
+        for node in RING:
+            control.append(f"alter vh{node} dc={state[node]:.6g}")
+        control += [f"noise v(sense) vnoisein dec {per_decade} {start_hz:.4g} {stop_hz:.4g}",
+                    f"wrdata noise{index}.dat noise{2 * index + 1}.onoise_spectrum"]
+    text = _deck("Noise currents of the ring held at points of its cycle", corner, body, control)
+    text = text.replace(".options method=trap\n", "")
+    cpu = run(text, folder, "noise")
+    spectra, frequencies = [], None
+    for index in range(len(states)):
+        data = measure.read_wrdata(folder / f"noise{index}.dat")
+        names = [name for name in data if name != "frequency" and name != "time"]
+        scale = data.get("frequency", data.get("time"))
+        if scale is None or len(names) != 1:
+            raise SimulationError(f"noise run {index}: unexpected vectors {list(data)}")
+        values = data[names[0]] ** 2
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise SimulationError(f"noise run {index}: negative, zero or NaN noise")
+        frequencies = scale
+        spectra.append(values)
+    return {"phases": [index / len(states) for index in range(len(states))], "f_hz": frequencies,
+            "psd": np.array(spectra)}, cpu

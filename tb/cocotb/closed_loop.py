@@ -1,0 +1,498 @@
+"""agoria_ctrl in Icarus, closed around model.loop.Plant one reference cycle at a time."""
+
+import dataclasses
+import json
+import os
+import random
+import statistics
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.loop import N_CODES, Plant, Tables  # noqa: E402
+
+T_REF_PS = 10_000
+HALF_PS = T_REF_PS // 2
+DIVIDER_DELAY_PS = 300.0
+
+STATE_ACQUIRE = 2
+STATE_CALIBRATE = 3
+STATE_TRACK = 4
+STATE_STOPPED = 5
+
+OUTPUTS = ("reg_rdata", "band", "fine", "dcdl_coarse", "dcdl_fine", "pg_width", "en_short", "en_pd",
+           "repinj_stretch", "bbpd_sel", "div_n", "enable", "lock", "lol", "cal_fail")
+CODES = ("band", "fine", "dcdl_coarse", "dcdl_fine", "en_short", "en_pd", "repinj_stretch", "bbpd_sel", "div_n")
+
+
+def load_tables(path, corner=None):
+    """One corner's tables from a Tables JSON file, or from a file holding several under 'tables'."""
+    data = json.loads(Path(path).read_text())
+    if "tables" in data:
+        entries = data["tables"]
+        if corner is None:
+            if len(entries) != 1:
+                raise ValueError(f"{path} holds {sorted(entries)}; name the corner")
+            corner = next(iter(entries))
+        return Tables(**entries[corner])
+    return Tables.from_json(path)
+
+
+def scaled_dco(tables, factor):
+    table = tables.dco_hz
+    if isinstance(table, dict):
+        scaled = {"f0": [f * factor for f in table["f0"]], "slope": [s * factor for s in table["slope"]]}
+    else:
+        scaled = [[f * factor for f in row] for row in table]
+    return dataclasses.replace(tables, dco_hz=scaled)
+
+
+def case_tables(case):
+    tables = load_tables(ROOT / case["tables"], case.get("corner"))
+    if case.get("dco_scale", 1.0) != 1.0:
+        tables = scaled_dco(tables, case["dco_scale"])
+    changes = {}
+    for name, value in case.get("add_ps", {}).items():
+        changes[name] = getattr(tables, name) + value
+    for name, value in case.get("set_ps", {}).items():
+        changes[name] = value
+    return dataclasses.replace(tables, **changes) if changes else tables
+
+
+def expected_residual(tables, n, mode):
+    """Frequency error that the mode settles to: none at the optimal edge, while in the fallback mode the
+    tracked edge carries the pulse's shift delta of the first edge, which the FTL spreads over T_ref."""
+    if mode != "fallback":
+        return 0.0
+    plant_delta = Plant(tables, n, noise_ps=0.0).delta(0.0)
+    return -plant_delta / (1e12 / tables.f_ref_hz)
+
+
+def preset_codes(tables, n, error_pct):
+    """Band and fine code nearest N f_ref, then the fine code moved by error_pct."""
+    target = n * tables.f_ref_hz
+    best = None
+    for band in range(16):
+        for fine in range(256):
+            error = tables.f_dco(band, fine) / target - 1.0
+            score = abs(error) + (0.01 if not 40 <= fine <= 215 else 0.0)
+            if best is None or score < best[0]:
+                best = (score, band, fine)
+    _, band, fine = best
+    wanted = target * (1.0 + error_pct / 100.0)
+    fine = min(range(256), key=lambda code: abs(tables.f_dco(band, code) - wanted))
+    return band, fine
+
+
+def split_code(tables, delay_ps):
+    """DCDL code whose refd lies nearest delay_ps, the fine code kept between 8 and 55."""
+    best = None
+    for coarse in range(32):
+        for fine in range(8, 56):
+            distance = abs(tables.refd_ps(coarse, fine) - delay_ps)
+            if best is None or distance < best[0]:
+                best = (distance, coarse, fine)
+    return best[1], best[2]
+
+
+class Loop:
+    """Clock, register port, divider and plant around the controller."""
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.n = case["n"]
+        self.mode = 1 if case["mode"] == "fallback" else 0
+        self.tables = case_tables(case)
+        self.plant = Plant(self.tables, self.n, seed=case.get("seed", 1), noise_ps=case.get("noise_ps", 2.0),
+                           start_error_ps=case.get("start_error_ps"))
+        self.rng = random.Random(case.get("seed", 1) + 1000)
+        self.handles = {name: getattr(dut, name) for name in OUTPUTS}
+        self.time = 0.0          # ps from the case start, at the current reference edge
+        self.cycle = 0
+        self.pending = []        # (time, name, value) in ps from the case start
+        self.register_write = None
+        self.unknowns = 0
+        self.fb_count = case.get("divider_phase", 0)
+        self.divider_delay = DIVIDER_DELAY_PS
+        self.divider_jitter = 0.0
+        self.band_offset = 0
+        self.last = {}
+        self.outcome = None
+
+    # clock edges and scheduled events
+    async def wait_until(self, target):
+        now = self.time + self.offset
+        if round(target - now) >= 1:
+            await Timer(round(target - now), "ps")
+            self.offset = target - self.time
+
+    def schedule(self, when, name, value):
+        self.pending.append((when, name, value))
+
+    async def run_events(self, until):
+        self.pending.sort(key=lambda event: event[0])
+        while self.pending and self.pending[0][0] < until:
+            when, name, value = self.pending.pop(0)
+            await self.wait_until(when)
+            getattr(self.dut, name).value = value
+
+    async def step(self):
+        """One reference cycle: rising edge, outputs read, plant stepped, events, falling edge."""
+        self.offset = 0.0
+        self.dut.clk_ref.value = 1
+        await Timer(1, "ps")
+        self.offset = 1.0
+        values = self.read_outputs()
+        self.last = values
+        if values is not None:
+            self.plant_cycle(values)
+        await self.run_events(self.time + HALF_PS)
+        await self.wait_until(self.time + HALF_PS)
+        self.dut.clk_ref.value = 0
+        if self.register_write is not None:
+            address, data = self.register_write
+            self.dut.reg_addr.value = address
+            self.dut.reg_wdata.value = data
+            self.dut.reg_we.value = 1
+            self.register_write = None
+        else:
+            self.dut.reg_we.value = 0
+        await self.run_events(self.time + T_REF_PS)
+        await self.wait_until(self.time + T_REF_PS)
+        self.time += T_REF_PS
+        self.cycle += 1
+
+    def read_outputs(self):
+        values = {}
+        bad = 0
+        for name, handle in self.handles.items():
+            value = handle.value
+            if not value.is_resolvable:
+                bad += sum(1 for bit in str(value) if bit not in "01")
+                continue
+            values[name] = int(value)
+        if bad:
+            self.unknowns += bad
+            return None
+        return values
+
+    def plant_cycle(self, values):
+        codes = {name: values[name] for name in CODES}
+        if self.band_offset:
+            codes["band"] = max(0, min(15, codes["band"] + self.band_offset))
+        if codes["div_n"] != N_CODES[self.n]:
+            self.outcome = None
+            return
+        self.outcome = self.plant.cycle(codes)
+
+        # detector output at its decision instant
+        decision = self.tables.refd_ps(codes["dcdl_coarse"], codes["dcdl_fine"]) + self.tables.bbpd_offset_ps
+        decision = min(max(decision, 20.0), T_REF_PS - 200.0)
+        self.schedule(self.time + decision, "early", int(self.outcome.early))
+
+        # divider: one rising edge every N fb edges, falling N/2 edges later
+        if not values["enable"]:
+            return
+        for edge in self.outcome.fb_edges_ps:
+            position = self.fb_count % self.n
+            jitter = self.rng.uniform(-self.divider_jitter, self.divider_jitter) if self.divider_jitter else 0.0
+            when = self.time + edge + self.divider_delay + jitter
+            if position == 0:
+                self.schedule(when, "clk_div", 1)
+            elif position == self.n // 2:
+                self.schedule(when, "clk_div", 0)
+            self.fb_count += 1
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await self.step()
+
+    async def write(self, address, data):
+        self.register_write = (address, data)
+        await self.step()
+        await self.step()
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.early.value = 0
+        dut.clk_div.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        await self.cycles(3)
+        dut.rst_n.value = 1
+        await self.cycles(3)
+
+    def inner(self, name):
+        handle = self.dut
+        for part in name.split("."):
+            handle = getattr(handle, part)
+        return int(handle.value)
+
+    # the edge refd is meant to track in this mode, from this cycle's fb edges
+    def tracked_edge(self):
+        if self.outcome is None or not self.outcome.fb_edges_ps:
+            return None
+        edges = self.outcome.fb_edges_ps
+        nominal = self.tables.refi_ps + self.tables.fb_ps
+        index = min(range(len(edges)), key=lambda i: abs(edges[i] - nominal))
+        index += 1 if self.mode else -1
+        if not 0 <= index < len(edges):
+            return None
+        return edges[index]
+
+    def decision_error(self, reference):
+        decision = self.tables.refd_ps(self.last["dcdl_coarse"], self.last["dcdl_fine"]) + self.tables.bbpd_offset_ps
+        return decision - reference
+
+
+async def run_case(dut, case):
+    loop = Loop(dut, case)
+    await loop.reset()
+    tables, n = loop.tables, loop.n
+    result = {"name": case["name"], "checks": {}, "figures": {}}
+    checks, figures = result["checks"], result["figures"]
+
+    # registers: LOOP, PRESET, codes, CTRL, then CTRL with start
+    n_select = N_CODES[n]
+    residual = expected_residual(tables, n, case["mode"])
+    band, fine = preset_codes(tables, n, case.get("error_pct", 0.0) + 100 * residual)
+    preload = case["start"] == "preload"
+    if preload:
+        t_out = 1e12 / (n * tables.f_ref_hz)
+        nominal = tables.refi_ps + tables.fb_ps + (t_out if loop.mode else -t_out)
+        coarse, dcdl_fine = split_code(tables, nominal - tables.bbpd_offset_ps + case.get("phase_ps", 0.0))
+    else:
+        coarse, dcdl_fine = case.get("dcdl_preset", (16, 32))
+    gate_log2 = case.get("gate_log2", 2)
+    ctrl = 1 | (loop.mode << 1) | (n_select << 2) | (int(case.get("auto_relock", 1)) << 4)
+    await loop.write(1, gate_log2 | (4 << 3) | (2 << 7))
+    await loop.write(2, int(preload))
+    await loop.write(3, (fine << 4) | band)
+    await loop.write(4, (dcdl_fine << 5) | coarse)
+    await loop.write(0, ctrl)
+    await loop.cycles(case.get("settle_cycles", 5))
+    loop.register_write = (0, ctrl | (1 << 5))
+    await loop.step()
+    started = loop.cycle
+
+    expect = case["expect"]
+    limit = case["max_cycles"]
+    hold = case.get("hold_cycles", 400)
+    lock_cycle = None
+    fail_cycle = None
+    acquired_error = None
+    flips = 0
+    lol_seen = False
+    drift = case.get("drift")
+    base_delay = tables.refi_ps
+    disturb = case.get("disturb")
+    disturbed_cycle = None
+    relock_cycle = None
+    lol_cycle = None
+    held = []           # (frequency error, decision error, tracked edge nearest) in held clean cycles
+    skipped_recent = [True, True]
+    state_previous = None
+    stop_cycle = None
+    coarse_moves = set()
+    calibration_errors = []
+    kept_before = False
+    trace = open(os.environ["AGORIA_TRACE"], "w") if os.environ.get("AGORIA_TRACE") else None
+
+    while loop.cycle - started < limit:
+        await loop.step()
+        values = loop.last
+        if values is None:
+            continue
+        elapsed = loop.cycle - started
+        state = loop.inner("state")
+        if trace and loop.outcome is not None:
+            trace.write(f"{elapsed} {state} {loop.inner('status_state')} {values['band']} {values['fine']} "
+                        f"{values['dcdl_coarse']} {values['dcdl_fine']} {values['en_short']} {values['bbpd_sel']} "
+                        f"{int(loop.outcome.early)} {loop.outcome.error_ps:.1f} {int(loop.outcome.flipped)} "
+                        f"{values['lock']}\n")
+
+        # calibrated code held on the injected edge
+        keeping = state == STATE_CALIBRATE and loop.inner("calibrate.phase") == 2 and loop.inner("calibrate.stage") == 3
+        entered_keep = keeping and not kept_before
+        kept_before = keeping
+        if entered_keep and loop.outcome is not None and loop.outcome.fb_edges_ps:
+            nominal = tables.refi_ps + tables.fb_ps
+            injected_edge = min(loop.outcome.fb_edges_ps, key=lambda edge: abs(edge - nominal))
+            calibration_errors.append(loop.decision_error(injected_edge))
+            if case.get("keep_shift_ps") and len(calibration_errors) == 1:
+                shift_kept_code(loop, case["keep_shift_ps"])
+
+        if state_previous == STATE_ACQUIRE and state == STATE_CALIBRATE and acquired_error is None:
+            acquired_error = tables.f_dco(values["band"], values["fine"]) / (n * tables.f_ref_hz) - 1.0
+        if case.get("divider_on_sampling_edge") and state == STATE_TRACK and state_previous != STATE_TRACK:
+            place_divider_on_sampling_edge(loop)
+        state_previous = state
+
+        settled = disturbed_cycle is None or relock_cycle is not None
+        if state == STATE_TRACK and settled and loop.outcome is not None and loop.outcome.flipped:
+            flips += 1
+        if values["lol"]:
+            if not lol_seen:
+                lol_cycle = elapsed
+            lol_seen = True
+
+        if expect in ("cal_fail", "range_fail"):
+            flag = values["cal_fail"] if expect == "cal_fail" else loop.inner("range_fail")
+            if flag and fail_cycle is None:
+                fail_cycle = elapsed
+                stop_cycle = elapsed + 40
+            if stop_cycle is not None and elapsed >= stop_cycle:
+                break
+            continue
+
+        if state == STATE_STOPPED:
+            figures["stopped"] = "cal_fail" if values["cal_fail"] else "range_fail"
+            break
+
+        if values["lock"] and lock_cycle is None:
+            lock_cycle = elapsed
+            stop_cycle = elapsed + hold + (case.get("disturb_after", 0) if disturb else 0)
+            if drift:
+                stop_cycle += drift["cycles"]
+
+        # 100 C of drift after lock: the injection and the ring's edges move against refd
+        if drift and lock_cycle is not None:
+            ramp = elapsed - lock_cycle - hold // 2
+            if 0 <= ramp <= drift["cycles"]:
+                tables.refi_ps = base_delay + drift["total_ps"] * ramp / drift["cycles"]
+            coarse_moves.add(values["dcdl_coarse"])
+
+        # disturbance: the ring jumps by band steps, then relocks
+        if disturb and lock_cycle is not None and disturbed_cycle is None and elapsed >= lock_cycle + case["disturb_after"]:
+            loop.band_offset = disturb
+            disturbed_cycle = elapsed
+            stop_cycle = None
+        if disturbed_cycle is not None and relock_cycle is None and lol_seen and values["lock"]:
+            relock_cycle = elapsed
+            stop_cycle = elapsed + hold
+
+        in_hold = lock_cycle is not None and (disturbed_cycle is None or relock_cycle is not None)
+        # the tracked edge carries the skip's error in the two cycles after it (and, in the fallback
+        # mode, in the skipped cycle itself)
+        injected = bool(values["en_short"])
+        clean = not any(skipped_recent) and (injected or not loop.mode)
+        skipped_recent = [not injected, skipped_recent[0]]
+        if in_hold and clean and state == STATE_TRACK:
+            edge = loop.tracked_edge()
+            band = max(0, min(15, values["band"] + loop.band_offset))
+            error = tables.f_dco(band, values["fine"]) / (n * tables.f_ref_hz) - 1.0 - residual
+            if edge is not None:
+                decision = loop.decision_error(edge)
+                nearest = min(loop.outcome.fb_edges_ps, key=lambda e: abs(loop.decision_error(e)))
+                held.append((error, decision, nearest == edge))
+            else:
+                held.append((error, None, False))
+
+        if stop_cycle is not None and elapsed >= stop_cycle:
+            break
+
+    # checks
+    figures["cycles"] = loop.cycle - started
+    checks["no unknown output"] = loop.unknowns == 0
+    figures["unknown_bits"] = loop.unknowns
+    if expect in ("cal_fail", "range_fail"):
+        final = loop.last or {}
+        checks[f"{expect} raised"] = fail_cycle is not None
+        checks["stopped with injection off"] = (loop.inner("state") == STATE_STOPPED and not final.get("en_short")
+                                                and not final.get("en_pd") and not final.get("lock"))
+        other = loop.inner("range_fail") if expect == "cal_fail" else final.get("cal_fail", 1)
+        checks["no other failure flag"] = not other
+        figures["fail_us"] = fail_cycle / 100.0 if fail_cycle is not None else None
+        return result
+
+    if case["start"] == "cold":
+        checks["calibration ends on the injected edge within 15 ps"] = (
+            bool(calibration_errors) and max(abs(error) for error in calibration_errors) <= 15.0)
+        if calibration_errors:
+            figures["calibration_error_ps"] = round(max(calibration_errors, key=abs), 2)
+    checks["lock declared"] = lock_cycle is not None
+    figures["lock_time_us"] = lock_cycle / 100.0 if lock_cycle is not None else None
+    checks["no calibration or range failure"] = not values_flag(loop, "cal_fail") and not loop.inner("range_fail")
+    checks["ring stayed on its rising edge"] = flips == 0
+    figures["flips"] = flips
+    if acquired_error is not None:
+        figures["acquired_error_pct"] = round(100 * acquired_error, 4)
+    if case.get("acquired_limit_pct") is not None:
+        checks["acquisition residual within limit"] = (acquired_error is not None
+                                                       and abs(100 * acquired_error) <= case["acquired_limit_pct"])
+    if disturb:
+        checks["loss of lock raised"] = lol_cycle is not None and disturbed_cycle is not None and lol_cycle >= disturbed_cycle
+        checks["relocked"] = relock_cycle is not None
+        figures["relock_us"] = (relock_cycle - disturbed_cycle) / 100.0 if relock_cycle is not None else None
+    else:
+        checks["no loss of lock"] = not lol_seen
+    if drift:
+        checks["drift moved the coarse code"] = len(coarse_moves) > 1
+        figures["coarse_codes"] = sorted(coarse_moves)
+
+    if loop.last:
+        figures["dcdl_code"] = [loop.last["dcdl_coarse"], loop.last["dcdl_fine"]]
+    measured = [entry for entry in held if entry[1] is not None]
+    checks["held long enough"] = len(held) >= case.get("min_held", 50)
+    if measured:
+        mean_error = statistics.fmean(entry[0] for entry in held)
+        decisions = [entry[1] for entry in measured]
+        figures["frequency_error_pct"] = round(100 * (mean_error + residual), 4)
+        figures["expected_residual_pct"] = round(100 * residual, 4)
+        figures["decision_median_ps"] = round(statistics.median(decisions), 2)
+        figures["decision_worst_ps"] = round(max(decisions, key=abs), 2)
+        checks["tracked edge chosen (S2)"] = all(entry[2] for entry in measured) and len(measured) == len(held)
+        # In the fallback mode the pulse's shift of the first edge lands on the tracked edge or on the
+        # injected one, depending on the sign of the ring's error, so the residual lies between 0 and r.
+        if loop.mode == 0:
+            low, high = -0.0005, 0.0005
+        else:
+            low, high = min(0.0, -residual) - 0.001, max(0.0, -residual) + 0.001
+        checks["frequency error within the mode's residual"] = low <= mean_error <= high
+        checks["refd on the tracked edge within 15 ps (median)"] = abs(statistics.median(decisions)) <= 15.0
+    else:
+        checks["tracked edge chosen (S2)"] = False
+    return result
+
+
+def values_flag(loop, name):
+    return bool(loop.last.get(name)) if loop.last else True
+
+
+def shift_kept_code(loop, shift_ps):
+    """Moves the calibrated fine code by about shift_ps, so that the search starts off the injected edge."""
+    coarse, fine = loop.last["dcdl_coarse"], loop.last["dcdl_fine"]
+    step = loop.tables.refd_ps(coarse, 32) - loop.tables.refd_ps(coarse, 31)
+    moved = max(0, min(63, fine + round(shift_ps / step)))
+    loop.dut.dcdl_code.fine.value = moved
+
+
+def place_divider_on_sampling_edge(loop):
+    """Move the divider so that its rising edge falls on the reference edge, with +-20 ps jitter."""
+    edges = loop.outcome.fb_edges_ps if loop.outcome else []
+    if not edges:
+        return
+    last = len(edges) - 1
+    loop.fb_count = (loop.fb_count // loop.n + 1) * loop.n - last
+    loop.divider_delay = T_REF_PS - edges[last]
+    loop.divider_jitter = 20.0
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    cases = json.loads(Path(os.environ["AGORIA_CASES"]).read_text())
+    results_path = Path(os.environ["AGORIA_RESULTS"])
+    results = []
+    for case in cases:
+        dut._log.info("case %s", case["name"])
+        result = await run_case(dut, case)
+        results.append(result)
+        results_path.write_text(json.dumps(results, indent=1) + "\n")

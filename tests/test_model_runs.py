@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_runs  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+
+def test_flip_point_between_last_early_and_first_late():
+    decisions = [(skew, skew < -11.3) for skew in np.arange(-30, 30, 1.5)]
+    assert model_runs.flip_point(decisions) == pytest.approx(-11.25)
+    # order of the sweep does not matter
+    assert model_runs.flip_point(decisions[::-1]) == pytest.approx(-11.25)
+
+
+def test_flip_point_of_a_late_offset():
+    decisions = [(skew, skew < 8.0) for skew in np.arange(-30, 30, 2.0)]
+    assert model_runs.flip_point(decisions) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("decisions", [
+    [],
+    [(skew, True) for skew in range(-5, 5)],
+    [(skew, False) for skew in range(-5, 5)],
+    [(skew, skew > 0) for skew in range(-5, 5)],
+])
+def test_flip_point_needs_a_crossing(decisions):
+    with pytest.raises(SimulationError):
+        model_runs.flip_point(decisions)
+
+
+def test_void_lines_keep_recovered_stepping_errors_out():
+    log = "\n".join(["Note: Starting dynamic gmin stepping", "Error: 2e174, 2 out of range for ^",
+                     "Note: Starting true gmin stepping", "Error: 9e197, 2 out of range for ^",
+                     "Note: True gmin stepping completed", "Initial Transient Solution"])
+    assert model_runs.void_lines(log) == []
+
+
+def test_void_lines_catch_real_failures():
+    assert model_runs.void_lines("Error: no such vector v(x)") == ["Error: no such vector v(x)"]
+    failed_stepping = "Note: Starting true gmin stepping\nError: singular matrix\n"
+    assert model_runs.void_lines(failed_stepping) == ["Error: singular matrix"]
+    too_small = "Note: Starting true gmin stepping\ndoAnalyses: TRAN:  Timestep too small\n"
+    assert len(model_runs.void_lines(too_small)) == 1
+
+
+def test_ring_to_fb_delay():
+    rises = np.arange(10) * 1e-9
+    fb = rises + 250e-12
+    assert model_runs.ring_to_fb_ps(rises, fb) == pytest.approx(250.0)
+    with pytest.raises(SimulationError):
+        model_runs.ring_to_fb_ps(rises, fb[:1] - 1e-6)
+
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_lock_time_read_from_the_runner():
+    model_bench = load_bench()
+    assert model_bench.lock_time_from(["# cycles: 3166", "lock_time_us = 28.66"], 0, "optimal") == 28.66
+    # a clean run without lock gives its length
+    assert model_bench.lock_time_from(["# cycles: 8000", "# FAIL: lock declared"], 1, "optimal") == 80.0
+    # any other fatal failure gives nothing
+    assert model_bench.lock_time_from(["# cycles: 8000", "# FAIL: lock declared",
+                                       "# FAIL: no unknown output"], 1, "optimal") is None
+    assert model_bench.lock_time_from(["lock_time_us = 28.66"], 1, "optimal") is None
+    assert model_bench.lock_time_from([], 1, "optimal") is None
+
+
+def sweep_points(scale=1.0):
+    """Bands 5 % apart, 0.05 % of f a fine code, at the sweep's codes."""
+    found = {}
+    for band in range(16):
+        middle = scale * 1.5e9 / 1.05 ** band
+        for fine in (0, 128, 255):
+            found[band, fine] = middle * (1 + 5e-4 * (fine - 128))
+    return found
+
+
+def test_band_fit_and_code():
+    bench = load_bench()
+    fit = bench.Bench.band_fit(sweep_points())
+    assert fit["f0"][3] + 128 * fit["slope"][3] == pytest.approx(1.5e9 / 1.05 ** 3)
+    assert fit["slope"][3] == pytest.approx(5e-4 * 1.5e9 / 1.05 ** 3)
+    band, fine = bench.Bench.code_for(fit, 1.2e9)
+    assert fit["f0"][band] + fine * fit["slope"][band] == pytest.approx(1.2e9, rel=3e-4)
+    assert abs(fine - 128) < 60
+
+
+def test_band_fit_rejects_a_falling_fine_gain():
+    bench = load_bench()
+    found = sweep_points()
+    for band in (0, 8, 15):
+        found[band, 0], found[band, 255] = found[band, 255], found[band, 0]
+    with pytest.raises(SimulationError):
+        bench.Bench.band_fit(found)
+
+
+def test_code_for_an_unreachable_frequency_fails():
+    bench = load_bench()
+    with pytest.raises(SimulationError):
+        bench.Bench.code_for(bench.Bench.band_fit(sweep_points()), 3e9)
+
+
+def test_unique_averages_repeated_errors():
+    bench = load_bench()
+    e, w = bench._unique([-1.0, 2.0, 2.0, 5.0], [10.0, 20.0, 30.0, 40.0])
+    assert e == [-1.0, 2.0, 5.0]
+    assert w == [10.0, 25.0, 40.0]
+
+
+def test_phase_response_in_model_terms():
+    bench = load_bench()
+    # the injection runs' sign: e > 0 ring early, centred on the lock point 30 ps after the pulse's
+    # start (e_zero -30), w restoring with a rising slope, delta the first fb rise's whole shift
+    response = {"e_ps": [-200.0, -50.0, 50.0, 200.0], "w_ps": [-100.0, -25.0, 25.0, 100.0],
+                "delta_ps": [-90.0, -20.0, 25.0, 100.0], "e_zero_ps": -30.0}
+    e, w, first = bench.model_terms(response, 1000.0)
+    assert e == [-200.0, -50.0, 50.0, 200.0]
+    # ring early (model e < 0) is delayed: w > 0 there
+    assert w == [100.0, 25.0, -25.0, -100.0]
+    # edges after the pulse's start take delta minus w; the one 200 ps early came before the pulse
+    assert first == [0.0, 0.0, 5.0, 10.0]
+
+
+def test_phase_response_wraps_into_one_period():
+    bench = load_bench()
+    response = {"e_ps": [-450.0, 480.0], "w_ps": [10.0, -10.0], "delta_ps": [0.0, 0.0], "e_zero_ps": 0.0}
+    e, w, _ = bench.model_terms(response, 1000.0)
+    assert e == [-480.0, 450.0]
+    assert w == [-10.0, 10.0]

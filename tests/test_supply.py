@@ -1,0 +1,241 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import supply
+
+T_OUT = 1e-9
+RIPPLE = 200e-9
+
+
+def modulated(amplitude, periods=2, start=3e-9, skew=0.0, phase=0.3):
+    """Clock edges one output period apart with a sine phase modulation at the ripple frequency."""
+    count = round(periods * RIPPLE / T_OUT) + 40
+    ideal = start + skew + T_OUT * np.arange(count)
+    return ideal + amplitude * np.sin(2 * np.pi * ideal / RIPPLE + phase)
+
+
+# Ideal clock and whole ripple periods
+
+def test_sine_phase_modulation_gives_twice_its_amplitude():
+    edges = modulated(20e-12)
+    assert supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_unmodulated_clock_with_offset_reads_zero():
+    edges = modulated(0.0, skew=0.37e-9)
+    assert supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_clock_off_frequency_is_seen_as_a_ramp():
+    # 0.1 % slow: 1 ps more each period, 199 ps across the 200 edges of one ripple period
+    edges = 3e-9 + 1.001e-9 * np.arange(260)
+    assert supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9) == pytest.approx(199e-12, rel=1e-6)
+
+
+def test_one_edge_moved_shows_in_full():
+    edges = modulated(0.0)
+    edges[100] += 30e-12
+    assert supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9) == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_window_takes_whole_ripple_periods_only():
+    edges = modulated(5e-12, periods=2.5)
+    inside, count = supply.whole_periods(edges, 10e-9, RIPPLE)
+    assert count == 2
+    assert inside.size == 400
+    assert inside[-1] < 10e-9 + 2 * RIPPLE
+
+
+def test_swapped_edges_fail():
+    edges = modulated(10e-12)
+    edges[[50, 51]] = edges[[51, 50]]
+    with pytest.raises(ValueError, match="does not increase"):
+        supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9)
+
+
+def test_missing_edge_fails():
+    edges = np.delete(modulated(10e-12), 120)
+    with pytest.raises(ValueError):
+        supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9)
+
+
+def test_extra_edge_fails():
+    edges = modulated(0.0)
+    edges = np.sort(np.append(edges, edges[80] + 0.3e-9))
+    with pytest.raises(ValueError):
+        supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9)
+
+
+def test_less_than_one_ripple_period_fails():
+    edges = modulated(10e-12, periods=0.8)
+    with pytest.raises(ValueError, match="need 1"):
+        supply.dj_pp(edges, T_OUT, RIPPLE, 10e-9)
+
+
+def test_ripple_period_not_a_whole_number_of_output_periods_fails():
+    with pytest.raises(ValueError, match="whole number"):
+        supply.dj_pp(modulated(0.0), 1.1e-9, RIPPLE, 10e-9)
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9, float("nan"), 3e-9], "garbled", [[1e-9, 2e-9]]])
+def test_garbled_or_missing_edges_fail(bad):
+    with pytest.raises(ValueError):
+        supply.dj_pp(bad, T_OUT, RIPPLE, 0.0)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, float("inf"), "x"])
+def test_bad_period_fails(period):
+    with pytest.raises(ValueError):
+        supply.dj_pp(modulated(0.0), period, RIPPLE, 10e-9)
+
+
+# Worst of several
+
+def test_worst_picks_the_largest_in_either_order():
+    assert supply.worst({8: 12.0, 10: 31.0, 12: 20.0}) == (10, 31.0)
+    assert supply.worst({12: 20.0, 10: 31.0, 8: 12.0}) == (10, 31.0)
+    assert supply.worst({"a": 31.0, "b": 12.0}) == ("a", 31.0)
+    assert supply.worst({"b": 12.0, "a": 31.0}) == ("a", 31.0)
+
+
+def test_worst_of_nothing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        supply.worst({})
+    with pytest.raises(ValueError):
+        supply.worst({8: "nan"})
+
+
+# Edges around injection and the tracking errors
+
+def locked_edges(late_after_skip=0.0, late_first=0.0, cycles=16, skipped=3, n=10):
+    """fb edges of a ring locked at n times the reference: the injected edge 3 ns after each reference
+    edge. In the cycle after each skip every edge up to the next injection is late_after_skip late,
+    and in each skipped cycle the edges after the injection instant are late_first late."""
+    t_ref = n * T_OUT
+    ref = 1e-9 + t_ref * np.arange(cycles)
+    fb = []
+    for index, edge in enumerate(ref):
+        for k in range(n):
+            time = edge + 3e-9 + (k - n // 2) * T_OUT
+            if index % 4 == skipped and k > n // 2 - 1:
+                time += late_first
+            if index % 4 == (skipped + 1) % 4 and k < n // 2:
+                time += late_after_skip
+            fb.append(time)
+    return ref, np.array(sorted(fb))
+
+
+def test_cycle_edges_finds_optimal_injected_and_after():
+    ref, fb = locked_edges()
+    rows = supply.cycle_edges(ref, fb, 3e-9, T_OUT)
+    assert rows.shape[1] == 4
+    assert rows[3, 1:] == pytest.approx([2e-9, 3e-9, 4e-9])
+
+
+def test_optimal_error_has_the_sign_and_size_of_the_late_edge():
+    ref, fb = locked_edges(late_after_skip=12e-12)
+    rows = supply.cycle_edges(ref, fb, 3e-9, T_OUT)
+    optimal, fallback, count = supply.tracking_errors(rows, skipped=3)
+    assert optimal == pytest.approx(12e-12, abs=1e-15)
+    assert fallback == pytest.approx(0.0, abs=1e-15)
+    assert count >= 2
+
+
+def test_fallback_error_has_the_sign_and_size_of_the_late_edge():
+    ref, fb = locked_edges(late_first=-7e-12)
+    rows = supply.cycle_edges(ref, fb, 3e-9, T_OUT)
+    optimal, fallback, _ = supply.tracking_errors(rows, skipped=3)
+    assert fallback == pytest.approx(-7e-12, abs=1e-15)
+    assert optimal == pytest.approx(0.0, abs=1e-15)
+
+
+def test_tracking_errors_need_a_whole_gating_period():
+    ref, fb = locked_edges(cycles=3)
+    rows = supply.cycle_edges(ref, fb, 3e-9, T_OUT)
+    with pytest.raises(ValueError, match="no whole gating period"):
+        supply.tracking_errors(rows, skipped=3)
+
+
+def test_tracking_errors_reject_garbled_rows():
+    with pytest.raises(ValueError):
+        supply.tracking_errors([[1.0, 2.0]], skipped=3)
+
+
+def test_cycle_edges_drops_a_cycle_without_its_edges():
+    ref, fb = locked_edges()
+    keep = np.abs(fb - (ref[5] + 3e-9)) > 0.1e-9
+    rows = supply.cycle_edges(ref, fb[keep], 3e-9, T_OUT)
+    assert 5 not in rows[:, 0]
+    assert math.isclose(len(rows), 15)
+
+
+# Share of the path after the reference edges
+
+def test_relative_pp_removes_what_the_reference_edges_carry():
+    references = 1e-9 + 10e-9 * np.arange(60)
+    shift = 15e-12 * np.sin(2 * np.pi * references / RIPPLE)
+    edges = np.sort(np.concatenate([references + shift + 2e-9 + k * T_OUT for k in range(10)]))
+    assert supply.dj_pp(edges, T_OUT, RIPPLE, 5e-9) == pytest.approx(30e-12, rel=0.01)
+    share = supply.relative_pp(edges, T_OUT, references + shift, 10 * T_OUT, RIPPLE, 5e-9, lag=1.5e-9)
+    assert share == pytest.approx(0.0, abs=1e-15)
+    # without the lag the last edge of each cycle is matched with the next reference edge
+    assert supply.relative_pp(edges, T_OUT, references + shift, 10 * T_OUT, RIPPLE, 5e-9) > 5e-12
+    extra = 4e-12 * np.sin(2 * np.pi * edges / RIPPLE * 3)
+    share = supply.relative_pp(edges + extra, T_OUT, references + shift, 10 * T_OUT, RIPPLE, 5e-9, lag=1.5e-9)
+    assert share == pytest.approx(8e-12, rel=0.05)
+
+
+def test_relative_pp_needs_reference_edges():
+    with pytest.raises(ValueError):
+        supply.relative_pp(modulated(0.0), T_OUT, [], 10 * T_OUT, RIPPLE, 10e-9)
+
+
+# Supply ripple at the blocks
+
+def ripple_wave(amplitude_pp, periods=2.3, points=20000):
+    t = np.linspace(0.0, periods * RIPPLE, points)
+    wave = 1.8 + amplitude_pp / 2 * np.sin(2 * np.pi * t / RIPPLE + 0.7)
+    return t, wave + 0.02 * np.sin(2 * np.pi * t * 1e9)
+
+
+def test_tone_pp_reads_the_peak_to_peak_of_the_tone():
+    t, v = ripple_wave(10e-3)
+    assert supply.tone_pp(t, v, 1 / RIPPLE, 10e-9) == pytest.approx(10e-3, rel=0.01)
+    t, v = ripple_wave(4e-3)
+    assert supply.tone_pp(t, v, 1 / RIPPLE, 10e-9) == pytest.approx(4e-3, rel=0.02)
+
+
+def test_tone_pp_needs_a_whole_period():
+    t, v = ripple_wave(10e-3, periods=0.9)
+    with pytest.raises(ValueError, match="no whole period"):
+        supply.tone_pp(t, v, 1 / RIPPLE, 0.0)
+
+
+def test_tone_pp_rejects_garbled_samples():
+    t, v = ripple_wave(10e-3)
+    v[5] = float("nan")
+    with pytest.raises(ValueError):
+        supply.tone_pp(t, v, 1 / RIPPLE, 0.0)
+    with pytest.raises(ValueError):
+        supply.tone_pp(t[::-1], v, 1 / RIPPLE, 0.0)
+
+
+# Skipping pattern against ripple
+
+def test_pattern_split_separates_a_repeating_pattern_from_the_ripple():
+    edges = modulated(6e-12)
+    group = 40
+    pattern = np.zeros(edges.size)
+    pattern[np.arange(edges.size) % group == 13] = 9e-12
+    total = supply.dj_pp(edges + pattern, T_OUT, RIPPLE, 10e-9)
+    repeat, ripple = supply.pattern_split(edges + pattern, T_OUT, group, RIPPLE, 10e-9)
+    assert repeat == pytest.approx(9e-12, rel=0.01)
+    assert ripple == pytest.approx(12e-12, rel=0.01)
+    assert total > ripple
+
+
+def test_pattern_split_needs_whole_groups():
+    with pytest.raises(ValueError, match="whole groups"):
+        supply.pattern_split(modulated(1e-12), T_OUT, 30, RIPPLE, 10e-9)

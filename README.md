@@ -25,22 +25,44 @@ injection instead, for comparison.
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. No layout is drawn yet, so every transistor figure below is from schematics with
-junction areas and estimated wire loads. The loop model is not built yet.
+junction areas and estimated wire loads. Model figures are the sampled loop model with parameters
+from schematic block runs at the same corner. The figures come from `signoff sim` runs of each bench
+at the corners named, made while designing. CI reruns every bench at every corner and prints the
+verdict.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
-| Lock on transistors, typical corner (refd against the optimal edge, worst of 20 held cycles) | 50 ps | 5.8 ps, met | `loop` bench, tt_025C_1v80, schematic |
-| Reference spur, N = 10, optimal-edge mode | -35 dBc | -34.0 dBc, missed | `loop` bench, tt_025C_1v80, schematic |
-| Range, lowest and highest frequency | 0.8 and 1.2 GHz | 0.575 to 0.744 GHz and 1.438 to 1.505 GHz over the three corners at -40 and 125 C | `dco` bench, schematic |
-| Least band overlap | 3 % | 3.84 % (ss_125C_1v71, 125 C) | `dco` bench, schematic |
-| Analog power at 1.2 GHz | 12 mW | 6.98 mW, met | `power` bench, tt_025C_1v80, schematic |
-| Unknown logic outputs after reset | 0 | 0 | `logic` bench, Icarus |
-| Lock at the slow and fast corners, lock time, bandwidth, phase margin, jitter, supply-induced jitter, injection timing, model agreement, logic slack | | not measured yet | see signoff/pending |
+| Lock on transistors (refd against the optimal edge, worst of 17 held cycles) | 50 ps | 41.9 ps tt, 30.7 ps ss, 42.4 ps ff | `loop` bench, all-transistor run after the settling run, schematic |
+| Reference spur, N = 10, optimal-edge mode | -35 dBc | -49.4 dBc tt, -43.6 dBc ss, -43.8 dBc ff | `loop` bench, all-transistor run, schematic |
+| Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 1.373 % tt, 1.002 % ss, 1.616 % ff | `injection` bench, schematic |
+| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 62.2 ps tt; no figure yet at ss and ff | `supply` bench, schematic |
+| Range, lowest and highest frequency | 0.8 and 1.2 GHz | 0.568 to 0.735 GHz and 1.416 to 1.487 GHz over the three corners at -40 and 125 C | `dco` bench, schematic |
+| Least band overlap | 3 % | 3.95 % (ss_125C_1v71, 125 C) | `dco` bench, schematic |
+| Analog power at 1.2 GHz | 12 mW | 7.09 mW | `power` bench, tt_025C_1v80, schematic |
+| Lock time from cold start, N = 12 | 40 us | 27.4 us tt, 34.2 us ss, 29.8 us ff | `model` bench, RTL under cocotb against the model |
+| Tracking bandwidth, worst N | 1 MHz | 0.49 MHz tt, 0.37 MHz ss, 0.51 MHz ff | `model` bench, model |
+| Phase margin, worst N | 60 deg | 96.3 deg tt, 93.7 deg ss, 98.0 deg ff | `model` bench, model |
+| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff, missed (estimate) | `model` bench, model estimate |
+| Model against transistors, 100 ps phase step | 20 % | 10.8 % ss, 15.0 % ff | `loop` bench step runs, schematic against model |
+| Model against transistors, frequency step | 20 % | 64 % tt, 55 % ss, missed | `loop` bench step runs, schematic against model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, Icarus and cocotb around the model |
+| Injection timing, logic slack and routing | | not measured yet | see signoff/pending |
 
-The typical-corner loop run starts from preset codes found by its own block runs, with refd 200 ps
-late, and settles in about 50 reference cycles (plot below). It costs 29 CPU seconds a reference cycle,
-49 CPU minutes for its 100 cycles. Both modes are to be reported side by side. The fallback mode's
-loop run and every model figure are not built yet, so the datasheet's comparison is still empty.
+Both modes side by side (N = 12 lock time, worst N otherwise):
+
+| Figure | Optimal-edge mode | Fallback mode | Run, view |
+|---|---|---|---|
+| Lock time from cold start | 27.4 us tt, 34.2 us ss, 29.8 us ff | 28.5 us tt, 30.3 us ss, 27.4 us ff | `model` bench, model |
+| Integrated jitter estimate | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff | 9.9 ps tt, 9.2 ps ss, 12.4 ps ff | `model` bench, model estimate |
+| Supply-induced jitter | 62.2 ps tt | 86.7 ps tt (N = 8) | `supply` bench, schematic |
+| Reference spur, N = 10 | -49.4 dBc tt | not run (the fallback loop bench is not built) | `loop` bench, schematic |
+
+The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
+and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
+block on transistors and the logic co-simulated in Icarus, and starts with refd 200 ps late. At the
+typical corner it settles within 10 ps in about 14 reference cycles (plot below). The all-transistor
+runs then continue from its last state, with the logic's registers restored and every oscillator
+node started from a settled run. The bench costs about 45 CPU minutes a corner.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -54,13 +76,16 @@ Rows that are not met yet, and every part of the specification not built yet, ar
 On a fresh machine of this project's kind, two commands do all the set-up:
 
 ```
-make loop    # the whole loop on transistors at the typical corner; prints lock_error_ps and spur_dbc
-make test    # unit tests of the measurement code and the logic benches in Icarus
+make loop    # the loop at the typical corner in the two-run form; prints lock_error_ps and spur_dbc
+make test    # unit tests of the measurement code and the model, Icarus and cocotb logic benches
 ```
 
 Both create a Python environment in build/venv from requirements.txt on first use. `make loop` takes
-about an hour of CPU, most of it in the 100-cycle transient. `make dco CORNER=ss_125C_1v71` runs the DCO range bench at one corner,
-and `make signoff` runs the whole sign-off.
+about 45 CPU minutes, about 30 minutes on an idle machine of 8 cores, because its three all-transistor
+runs go side by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
+range bench at one corner, and `make signoff` runs the whole sign-off. `make loop-full` (the whole
+100-cycle run on transistors) and `make loop-step` (the 0.2 % reference frequency step) are long runs
+kept outside CI.
 
 The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim for Icarus,
 Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off
@@ -74,12 +99,12 @@ on the pending list.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top-level wiring agoria.spice |
 | rtl/ | the control logic, agoria_ctrl and its modules |
-| bench/ | sign-off command benches (loop, dco), their block runs and the co-simulation wrapper |
-| tb/ | Icarus benches of the logic |
-| model/ | measurement code; the loop model will go here |
+| bench/ | sign-off command benches (loop, injection, model, supply, dco, power), their block runs, the co-simulation wrapper and the behavioural ring of the settling run |
+| tb/ | Icarus benches of the logic and the cocotb bench that closes its loops around the model |
+| model/ | the sampled loop model, its linear analysis and jitter estimate, and the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, design review and plots |
-| tests/ | unit tests, with written inputs in tests/cases/ |
+| tests/ | unit tests, with written inputs in tests/cases/ and planted faults in tests/faults/ |
 
 See [doc/datasheet.rst](doc/datasheet.rst) for the blocks' figures, [doc/design_review.rst](doc/design_review.rst)
 for the review of the plan, and [doc/design-notes.rst](doc/design-notes.rst) for the failures met.
