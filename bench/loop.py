@@ -840,9 +840,14 @@ def step_report(folder, corner, blocks, paths, cycles, kind, step):
     label = f"{PHASE_STEP_PS:.0f} ps phase" if kind == "phase" else f"{100 * step:.3g} % frequency"
     print(f"# {kind} step run ({label} step of the reference at cycle {STEP_CYCLE}): errors_ps "
           + " ".join(f"{cycle}:{error:.1f}" for cycle, error in sorted(measured.items())))
-    fb_counts = measure.per_cycle_counts(fb, ref[1:])
-    if not np.all(fb_counts == N):
-        raise SimulationError(f"the {kind} step run does not count N output periods a cycle: {fb_counts.tolist()}")
+    # A phase step moves the reference edges past fb edges that sit near them, so the count is taken
+    # a divider period, leaving out the first period as the held run does.
+    div = measure.edges(t, data["v(div)"], level)
+    div_counts = measure.per_cycle_counts(fb, div[div >= ref[0]])[1:]
+    print(f"# {kind} step run: fb edges a divider period {div_counts.tolist()}")
+    if len(div_counts) < 2 or not np.all(div_counts == N):
+        raise SimulationError(f"the {kind} step run does not count N output periods a divider period: "
+                              f"{div_counts.tolist()}")
 
     # the detector's decisions against refd - fb beyond its offset band, after the step
     early = data["v(early)"]
