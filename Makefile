@@ -71,7 +71,7 @@ plots: setup
 	$(PY) bench/plot_dco.py build/dco-tt_025C_1v80/spec/dco/tt_025C_1v80_temp_-40/dco_table.csv \
 		--corner "tt_025C_1v80 at -40 C" --output doc/dco_tuning.png
 	$(PY) bench/plot_loop.py build/loop-tt_025C_1v80/spec/loop/tt_025C_1v80/loop_trace.csv doc/lock_transient.png \
-		"Whole loop on transistors (schematic), tt_025C_1v80, N = 10, optimal-edge mode"
+		"Loop bench, tt_025C_1v80, N = 10 (schematic): settling run | all-transistor run"
 
 clean:
 	rm -rf build/signoff build/loop-* build/dco-* build/rtl

@@ -62,7 +62,10 @@ and fit a behavioural ring and divider. The settling run holds that ring and div
 block on transistors and the logic co-simulated in Icarus, and starts with refd 200 ps late. At the
 typical corner it settles within 10 ps in about 14 reference cycles (plot below). The all-transistor
 runs then continue from its last state, with the logic's registers restored and every oscillator
-node started from a settled run. The bench costs about 45 CPU minutes a corner.
+node started from a settled run. The transistor ring's optimal edge sits 30 to 45 ps earlier than
+the behavioural ring's, which shows as the step at the hand-off (dashed line), and the delay loop then
+walks refd back at its fractional step, so the lock error is set by that first held cycle. The bench
+costs about 36 to 45 CPU minutes a corner.
 
 ![Lock transient](doc/lock_transient.png)
 
