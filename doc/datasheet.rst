@@ -13,7 +13,7 @@ schematic or an extracted layout. No layout is drawn yet, so every transistor
 figure below is from schematics, with junction areas and estimated wire loads,
 at the corner named. Model figures come from the sampled loop model with its
 parameters taken from schematic block runs at the same corner. Bench figures
-are from ``signoff sim`` runs of the named bench, made while designing.
+are from one ``signoff run`` of signoff/agoria.toml on a clean clone.
 Figures that are not measured yet are listed as such.
 
 Operating conditions
@@ -48,24 +48,25 @@ the specification's rows.
      - Optimal-edge mode
      - Fallback mode
    * - Reference spur, N = 10
-     - -49.4 dBc tt, -43.6 dBc ss, -43.8 dBc ff (``loop``, all-transistor
-       run, schematic); limit -35 dBc
+     - -45.84 dBc tt, -43.56 dBc ss, no figure at ff (``loop``,
+       all-transistor run, schematic); limit -35 dBc
      - not run (the fallback loop bench is not built)
    * - Lock error, worst of 17 held cycles
-     - 41.9 ps tt, 30.7 ps ss, 42.4 ps ff (``loop``, all-transistor run,
-       schematic); limit 50 ps
+     - 46.75 ps tt, 30.65 ps ss, no figure at ff (``loop``, all-transistor
+       run, schematic); limit 50 ps
      - not run
    * - Integrated jitter, 10 kHz to 50 MHz, worst N
      - 9.9 ps tt, 9.2 ps ss, 10.5 ps ff (``model``, estimate); limit 8 ps,
        missed
      - 9.9 ps tt, 9.2 ps ss, 12.4 ps ff (``model``, estimate)
    * - Supply-induced jitter, 10 mV at 5 MHz, worst N
-     - 62.2 ps tt (``supply``, schematic); limit 80 ps
-     - 86.7 ps tt at N = 8 (``supply``, schematic)
+     - 62.16 ps tt, 66.42 ps ff, no figure at ss (``supply``, schematic);
+       limit 80 ps
+     - 86.66 ps tt at N = 8, 67.33 ps ff at N = 12 (``supply``, schematic)
    * - Lock time from cold start, N = 12
      - 27.4 us tt, 34.2 us ss, 29.8 us ff (``model``, RTL against the
        model); limit 40 us
-     - 28.5 us tt, 30.3 us ss, 27.4 us ff (``model``)
+     - 28.5 us tt, 29.0 us ss, 27.4 us ff (``model``)
 
 The loop bench starts its settling run from preset codes with refd 200 ps
 late. At the typical corner the delay loop pulls refd within 10 ps of the
@@ -73,7 +74,10 @@ optimal edge in about 14 reference cycles, and the frequency loop then
 dithers the fine code by one LSB. The all-transistor run continues from that
 state. Its lock error is its first held cycle, where the transistor ring's
 optimal edge sits about 30 ps earlier than the behavioural ring's, and the
-delay loop then walks refd down by about 1 ps a cycle.
+delay loop then walks refd down by about 1 ps a cycle. At the fast corner
+the settling run's 30 cycles end with the frequency loop still in whole-LSB
+steps, so the held run's optimal edge drifts 0.141 % over three gating
+periods and the bench gives no figure there.
 
 Tracking loop (``model`` bench, model, worst N): bandwidth 0.49 MHz tt,
 0.37 MHz ss, 0.51 MHz ff against 1 MHz; phase margin 96.3, 93.7 and

@@ -676,3 +676,22 @@ Jitter estimate method and the reference profile it assumes
    skipping pattern's in-band part (f_ref / G) is added from the model's
    steady pattern in each mode. doc/phase_noise.png is drawn by
    bench/plot_phase_noise.py from the typical corner's run.
+
+Sign-off runs
+-------------
+
+Settling run too short at the fast corner
+   In the clean-clone sign-off run the fast corner's settling run ended its
+   30 cycles with the frequency loop still in whole-LSB steps (its errors
+   had not come within 10 ps of their end), so the held run's optimal edge
+   after each skipped pulse moved from 1208 to 1234 ps over four gating
+   periods, 0.141 % against the drift check's bound, and the bench gave no
+   figure at ff_n40C_1v89. The typical and slow corners settled in 14 and 11
+   cycles. The settling run needs to run on, by a bounded count, until its
+   codes have settled. This is not done yet.
+
+Sign-off one job at a time
+   .ci/run exported OMP_NUM_THREADS=1 ahead of `signoff run -j "$(nproc)"`,
+   and nproc honours that variable, so sign-off ran one bench at a time on
+   eight cores. The variable is now set only for each ngspice process, by the
+   bench's runner, beside its .spiceinit.

@@ -229,8 +229,8 @@ or plainly that nothing does yet.
        so stage 0 turns with its own drive and the ring restarts from the
        pulse's leading edge. Most advance and delay are about 300 ps a
        pulse.
-     - Injection bench: 1.373 % at tt, 1.002 % at ss (schematic, smaller
-       side at N = 12).
+     - Injection bench: 1.373 % at tt, 1.002 % at ss, 1.616 % at ff
+       (schematic, smaller side at N = 12).
    * - L2
      - serious
      - Spur -34.0 dBc at N = 10, typical corner, with its sources not
@@ -244,7 +244,8 @@ or plainly that nothing does yet.
        time limit, and the typical run cost 49 CPU minutes.
      - Two-run form at every corner with initial conditions on every DCO
        node.
-     - loop.lock_error_ps at every corner.
+     - loop.lock_error_ps at every corner: met at tt and ss; at ff the
+       settling run is still too short (signoff/pending).
    * - L4
      - serious
      - Band 0 reaches 1.44 GHz at the slow corner, so extraction at 0.8 of

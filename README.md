@@ -26,16 +26,15 @@ injection instead, for comparison.
 Every figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. No layout is drawn yet, so every transistor figure below is from schematics with
 junction areas and estimated wire loads. Model figures are the sampled loop model with parameters
-from schematic block runs at the same corner. The figures come from `signoff sim` runs of each bench
-at the corners named, made while designing. CI reruns every bench at every corner and prints the
-verdict.
+from schematic block runs at the same corner. The figures come from one `signoff run` of
+signoff/agoria.toml on a clean clone (72 minutes on 8 cores), except where a row says otherwise.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
-| Lock on transistors (refd against the optimal edge, worst of 17 held cycles) | 50 ps | 41.9 ps tt, 30.7 ps ss, 42.4 ps ff | `loop` bench, all-transistor run after the settling run, schematic |
-| Reference spur, N = 10, optimal-edge mode | -35 dBc | -49.4 dBc tt, -43.6 dBc ss, -43.8 dBc ff | `loop` bench, all-transistor run, schematic |
+| Lock on transistors (refd against the optimal edge, worst of 17 held cycles) | 50 ps | 46.75 ps tt, 30.65 ps ss; no figure at ff (the settling run ends before the frequency loop settles, and the held run fails its drift check) | `loop` bench, all-transistor run after the settling run, schematic |
+| Reference spur, N = 10, optimal-edge mode | -35 dBc | -45.84 dBc tt, -43.56 dBc ss; no figure at ff | `loop` bench, all-transistor run, schematic |
 | Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 1.373 % tt, 1.002 % ss, 1.616 % ff | `injection` bench, schematic |
-| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 62.2 ps tt; no figure yet at ss and ff | `supply` bench, schematic |
+| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 62.16 ps tt, 66.42 ps ff; no figure at ss (the bench stops in a lock run) | `supply` bench, schematic |
 | Range, lowest and highest frequency | 0.8 and 1.2 GHz | 0.568 to 0.735 GHz and 1.416 to 1.487 GHz over the three corners at -40 and 125 C | `dco` bench, schematic |
 | Least band overlap | 3 % | 3.95 % (ss_125C_1v71, 125 C) | `dco` bench, schematic |
 | Analog power at 1.2 GHz | 12 mW | 7.09 mW | `power` bench, tt_025C_1v80, schematic |
@@ -43,8 +42,8 @@ verdict.
 | Tracking bandwidth, worst N | 1 MHz | 0.49 MHz tt, 0.37 MHz ss, 0.51 MHz ff | `model` bench, model |
 | Phase margin, worst N | 60 deg | 96.3 deg tt, 93.7 deg ss, 98.0 deg ff | `model` bench, model |
 | Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff, missed (estimate) | `model` bench, model estimate |
-| Model against transistors, 100 ps phase step | 20 % | 10.8 % ss, 15.0 % ff | `loop` bench step runs, schematic against model |
-| Model against transistors, frequency step | 20 % | 64 % tt, 55 % ss, missed | `loop` bench step runs, schematic against model |
+| Model against transistors, 100 ps phase step | 20 % | 4.4 % tt, 14.0 % ss; no figure at ff | `loop` bench step runs, schematic against model |
+| Model against transistors, frequency step | 20 % | 23.9 % tt, 71.4 % ss, missed | `loop` bench step runs, schematic against model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, Icarus and cocotb around the model |
 | Injection timing, logic slack and routing | | not measured yet | see signoff/pending |
 
@@ -52,10 +51,10 @@ Both modes side by side (N = 12 lock time, worst N otherwise):
 
 | Figure | Optimal-edge mode | Fallback mode | Run, view |
 |---|---|---|---|
-| Lock time from cold start | 27.4 us tt, 34.2 us ss, 29.8 us ff | 28.5 us tt, 30.3 us ss, 27.4 us ff | `model` bench, model |
+| Lock time from cold start | 27.4 us tt, 34.2 us ss, 29.8 us ff | 28.5 us tt, 29.0 us ss, 27.4 us ff | `model` bench, model |
 | Integrated jitter estimate | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff | 9.9 ps tt, 9.2 ps ss, 12.4 ps ff | `model` bench, model estimate |
-| Supply-induced jitter | 62.2 ps tt | 86.7 ps tt (N = 8) | `supply` bench, schematic |
-| Reference spur, N = 10 | -49.4 dBc tt | not run (the fallback loop bench is not built) | `loop` bench, schematic |
+| Supply-induced jitter | 62.16 ps tt, 66.42 ps ff | 86.66 ps tt (N = 8), 67.33 ps ff (N = 12) | `supply` bench, schematic |
+| Reference spur, N = 10 | -45.84 dBc tt, -43.56 dBc ss | not run (the fallback loop bench is not built) | `loop` bench, schematic |
 
 The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
 and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
@@ -65,7 +64,11 @@ runs then continue from its last state, with the logic's registers restored and 
 node started from a settled run. The transistor ring's optimal edge sits 30 to 45 ps earlier than
 the behavioural ring's, which shows as the step at the hand-off (dashed line), and the delay loop then
 walks refd back at its fractional step, so the lock error is set by that first held cycle. The bench
-costs about 36 to 45 CPU minutes a corner.
+costs 33 to 46 CPU minutes a corner.
+
+Rows that are not met are listed with their best figures in signoff/pending: lock and spur at the
+fast corner, the model's agreement on a frequency step, integrated jitter, supply-induced jitter at
+the slow corner, injection timing and the logic's slack and routing.
 
 ![Lock transient](doc/lock_transient.png)
 
