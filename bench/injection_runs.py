@@ -1,8 +1,6 @@
 """Transistor runs of the injection: settled state, single-pulse phase response and held lock runs."""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -140,26 +138,8 @@ def read_state(path):
     return state
 
 
-def run(deck_text, folder, name):
-    """One ngspice run in batch mode, as spicerun.run, but with the CPU time of its own process, so that runs
-    may go side by side in threads. A failed run raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if process.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}): {'; '.join(bad[:3])}")
-    return usage.ru_utime + usage.ru_stime
+# one run, any error line fails it
+run = spicerun.run_strict
 
 
 def step_for(n):

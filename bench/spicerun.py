@@ -131,6 +131,28 @@ def run(deck_text, folder, name):
     return seconds
 
 
+def run_strict(deck_text, folder, name):
+    """One ngspice run in batch mode with the CPU time of its own process, so that runs may go side by
+    side in threads. Any error line fails it, an operating-point search's too. A failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}): {'; '.join(bad[:3])}")
+    return usage.ru_utime + usage.ru_stime
+
+
 def parallel(calls):
     """Call each function of calls in its own thread; returns their results in order. The first
     failure is raised once every call has ended."""

@@ -2,9 +2,7 @@
 """Supply-ripple bench: deterministic jitter with the codes held at lock and one pulse in four skipped."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -260,25 +258,8 @@ def kit_cells(folder):
     return path
 
 
-def run_deck(deck_text, folder, name):
-    """One ngspice run in its own folder; returns its CPU seconds. Runs may go side by side, so the CPU
-    time is taken from the run's own process."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                   stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if process.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}): {'; '.join(bad[:3])}")
-    return usage.ru_utime + usage.ru_stime
+# one run in its own folder, CPU from its own process, since runs go side by side
+run_deck = spicerun.run_strict
 
 
 # Block runs: scan, lock run, ripple run
