@@ -8,7 +8,7 @@ CONFIG := signoff/agoria.toml
 CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup loop loop-full loop-step dco test test-python test-rtl signoff plots clean
+.PHONY: all setup loop loop-full loop-step loop-fallback dco test test-python test-rtl signoff plots clean
 
 all: test
 
@@ -18,26 +18,75 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+EXTRACTED := build/layout/dco_extracted.spice
+
 setup: $(VENV)/ready
 
 # Main job: the loop in the two-run form at one corner
-loop: setup
+loop: setup $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
 # Long loop runs, recorded in doc/runs/: the whole loop on transistors for 100 cycles from preset
-# codes, and the 0.2 % reference frequency step continued from the settling run (about 270 cycles)
-loop-full: setup
+# codes, and the 0.2 % reference frequency step continued from the settling run (280 cycles)
+loop-full: setup $(EXTRACTED)
 	AGORIA_LOOP=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full-$(CORNER)
 
-loop-step: setup
+loop-step: setup $(EXTRACTED)
 	AGORIA_LOOP=step signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-step-$(CORNER)
 
-dco: setup
+# Fallback-mode loop at one corner, outside CI (bench/loop_fallback.toml)
+loop-fallback: setup $(EXTRACTED)
+	signoff sim bench/loop_fallback.toml loop_fallback --corner $(CORNER) --out build/loop-fallback-$(CORNER)
+
+dco: setup $(EXTRACTED)
 	signoff sim $(CONFIG) dco --corner $(CORNER) --out build/dco-$(CORNER)
+
+# DCO layout from its klayout.db script (build/layout/dco.gds), and its picture in doc/
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout layout-plot layout-extracted
+layout:
+	$(KLAYOUT_PYTHON) layout/dco.py --output build/layout/dco.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/dco.gds doc/layout.png
+
+# Extracted DCO for simulation: Magic's netlist with its parallel unit transistors folded
+# signoff/dco.toml names the folded netlist as its extracted view, so Magic's extraction runs from a
+# copy without that line, which would otherwise be missing on a clean clone
+$(EXTRACTED): layout/dco.py layout/merge_units.py spice/dco.spice signoff/dco.toml
+	$(MAKE) layout-extracted
+
+layout-extracted: layout
+	sed '/^extracted = /d' signoff/dco.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml dco
+	python3 layout/merge_units.py build/extracted/dco.spice build/layout/dco_extracted.spice
+
+# Injection timing with its eight mismatch samples at one corner (bench/timing.toml)
+.PHONY: timing
+timing: setup $(EXTRACTED)
+	signoff sim bench/timing.toml timing --corner $(CORNER) --out build/timing-$(CORNER)
 
 # Supply-ripple bench at one corner
 supply: setup
 	signoff sim $(CONFIG) supply --corner $(CORNER) --out build/supply-$(CORNER)
+
+# Each block's shortest bench at the corner crossings (bench/crossings.toml), one ngspice process at a
+# time, in order of risk; each run's log records the revision of spice/dco.spice that it used
+CROSSINGS ?= dco:ss_n40C_1v89:temp=-40 dco:ff_125C_1v71:temp=125 dco:ss_lowrc_125C_1v71:temp=125 \
+	dco:ss_lowrc_125C_1v89:temp=125 dco:ff_highrc_n40C_1v89:temp=-40 dco:ff_highrc_n40C_1v71:temp=-40 \
+	pulse:ss_n40C_1v71 pulse:ff_125C_1v71 pulse:ss_lowrc_125C_1v71 pulse:ff_highrc_n40C_1v89 \
+	power:ss_n40C_1v71 blocks:ss_n40C_1v71 blocks:ff_125C_1v71 blocks:ss_lowrc_125C_1v71 \
+	blocks:ff_highrc_n40C_1v89 power:ff_125C_1v71
+.PHONY: crossings
+crossings: setup $(EXTRACTED)
+	@mkdir -p build/crossings; status=0; for run in $(CROSSINGS); do \
+		IFS=: read -r bench corner at <<< "$$run"; out=build/crossings/$$bench-$$corner; \
+		dco="spice/dco.spice $$(sha256sum spice/dco.spice | cut -c1-12)"; \
+		git diff --quiet HEAD -- spice/dco.spice || dco="$$dco (changed since HEAD)"; \
+		AGORIA_SPICE_PROCESSES=1 signoff sim bench/crossings.toml $$bench --corner $$corner \
+			$${at:+--at $$at} -j 1 --out $$out > $$out.out 2>&1 || status=1; \
+		echo "# $$dco at start, $$(sha256sum spice/dco.spice | cut -c1-12) at end" >> $$out.out; \
+		cat $$out.out; done; exit $$status
 
 # Unit tests and logic benches
 test: test-python test-rtl
@@ -52,6 +101,11 @@ test-rtl: setup
 logic: setup
 	bash tb/logic_bench.sh
 
+# Stock OpenROAD flow on the logic, one thread, results in build/orfs
+.PHONY: flow
+flow:
+	bash flow/run.sh build/orfs
+
 # Model bench at one corner; model-cases also copies its tables to tests/cases/plant_$(CORNER).json,
 # and phase-noise-plot draws doc/phase_noise.png from the typical corner's run
 model: setup
@@ -63,13 +117,13 @@ model-cases: setup
 phase-noise-plot: setup
 	$(PY) bench/plot_phase_noise.py build/model-tt_025C_1v80/spec/model/tt_025C_1v80/phase_noise_n10.json --run "schematic block runs"
 
-signoff: setup
+signoff: setup $(EXTRACTED)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Plots for doc/, from the runs of `make dco` and `make loop` at the typical corner
 plots: setup
 	$(PY) bench/plot_dco.py build/dco-tt_025C_1v80/spec/dco/tt_025C_1v80_temp_-40/dco_table.csv \
-		--corner "tt_025C_1v80 at -40 C" --output doc/dco_tuning.png
+		--corner "tt_025C_1v80 at -40 C" --view "extracted layout" --output doc/dco_tuning.png
 	$(PY) bench/plot_loop.py build/loop-tt_025C_1v80/spec/loop/tt_025C_1v80/loop_trace.csv doc/lock_transient.png \
 		"Loop bench, tt_025C_1v80, N = 10 (schematic): settling run | all-transistor run"
 

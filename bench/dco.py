@@ -182,7 +182,8 @@ def main():
         return 1
 
     rows = ["band,fine,frequency_ghz"]
-    print(f"# DCO tuning at {corner}, schematic, each band measured over its last {USE_NS:g} ns, "
+    view = "extracted layout" if "extracted by" in Path(netlist).read_text() else "schematic"
+    print(f"# DCO tuning at {corner}, {view}, each band measured over its last {USE_NS:g} ns, "
           f"{SETTLE_NS:g} ns after start for band 0 and {HOLD_NS:g} ns after its band step for the others")
     print("# band fine frequency_ghz drift_pct")
     for band in BANDS:

@@ -3,7 +3,7 @@
 
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -21,11 +21,15 @@ N_VALUES = (12, 10, 8)
 SCAN_BANDS = (0, 3, 6, 9, 12, 15)
 MID_FINE = 128
 GAIN_CODES = (64, 192)
-# settling from a kick: coarse steps, then fine steps with the frequency over the last window (s)
-SETTLE_COARSE = 180e-9
-SETTLE_FINE = 80e-9
-SETTLE_WINDOW = 30e-9
+# settling from a kick: coarse steps with the source gate held, then fine steps with the frequency over the
+# last window (s). Rings at other codes settle as long from that state: a code change still moves the ring
+# a little for some 20 ns, which the two windows leave out. The drift limit is for 30 ns windows and scales
+# with the window.
+SETTLE_COARSE = 30e-9
+SETTLE_FINE = 65e-9
+SETTLE_WINDOW = 20e-9
 DRIFT_PCT = 0.05
+DRIFT_WINDOW = 30e-9
 SKIP = 4
 HELD_CYCLES = 12
 # held runs at these fractions of the predicted limit
@@ -34,6 +38,13 @@ INSIDE, OUTSIDE, FALLBACK = 0.8, 1.1, 0.5
 # from fewer
 PULSES = {12: 12, 10: 8, 8: 8}
 WORKERS = 2
+# one line at a time from the worker threads
+PRINT = threading.Lock()
+
+
+def say(text):
+    with PRINT:
+        print(text, flush=True)
 
 
 def scan(corner, folder, points, name):
@@ -46,7 +57,7 @@ def scan(corner, folder, points, name):
         commands += spicerun.alter_codes("band", runs.BAND_NETS, band, corner.vdd)
         commands += spicerun.alter_codes("fine", runs.FINE_NETS, fine, corner.vdd)
         commands += ["tran 20p 12n 0 20p", f"wrdata point{index}.dat v(o000) v(o180)", "destroy all"]
-    cpu = runs.run("\n".join(lines + runs.control(commands)) + "\n", folder, name)
+    cpu = runs.run("\n".join(lines + runs.control(commands, klu=True)) + "\n", folder, name)
     result = []
     for index in range(len(points)):
         data = measure.read_wrdata(folder / f"point{index}.dat")
@@ -73,20 +84,34 @@ class Bench:
 
     def note_cpu(self, name, cpu, cycles):
         self.cpu[name] = cpu
-        print(f"# cpu {name}: {cpu:.1f} s, {cycles:.1f} reference cycles, {cpu / cycles:.2f} s a cycle", flush=True)
+        say(f"# cpu {name}: {cpu:.1f} s, {cycles:.1f} reference cycles, {cpu / cycles:.2f} s a cycle")
 
-    def settled(self, name, n, codes):
-        """A settled free-running ring at the codes, from a kick."""
-        result = runs.settle(self.corner, self.folder / name, n, codes, coarse=SETTLE_COARSE, t_stop=SETTLE_FINE,
-                             window=SETTLE_WINDOW)
-        self.note_cpu(f"{name} settle at band {codes['band']}, fine {codes['fine']}", result["cpu_s"],
-                      (SETTLE_COARSE + SETTLE_FINE) / runs.T_REF)
+    def check_settled(self, name, n, result, window):
+        limit = DRIFT_PCT * window / DRIFT_WINDOW
         error = 100 * (result["f_hz"] / (n * runs.F_REF) - 1)
-        print(f"# {name}: {result['f_hz'] / 1e9:.5f} GHz ({error:+.3f} % from N f_ref), drift "
-              f"{result['drift_pct']:+.3f} % against the {1e9 * SETTLE_WINDOW:.0f} ns before")
-        if abs(result["drift_pct"]) > DRIFT_PCT:
+        say(f"# {name}: {result['f_hz'] / 1e9:.5f} GHz ({error:+.3f} % from N f_ref), drift "
+            f"{result['drift_pct']:+.3f} % against the {1e9 * window:.0f} ns before")
+        if abs(result["drift_pct"]) > limit:
             raise SimulationError(f"{name}: the ring has not settled ({result['drift_pct']:+.3f} %)")
+
+    def settled_start(self, codes):
+        """A free-running ring at N = 12 settled from a kick, whose state starts every later run."""
+        result = runs.settle(self.corner, self.folder / "start", 12, codes, coarse=SETTLE_COARSE, t_stop=SETTLE_FINE,
+                             window=SETTLE_WINDOW, hold=True)
+        self.note_cpu(f"start settle at band {codes['band']}, fine {codes['fine']}", result["cpu_s"],
+                      (SETTLE_COARSE + SETTLE_FINE) / runs.T_REF)
+        self.check_settled("start", 12, result, SETTLE_WINDOW)
         return result
+
+    def settled(self, folder, points, start, stop=SETTLE_FINE, window=SETTLE_WINDOW):
+        """Free-running rings at (name, N, codes) points, one process, from the settled start."""
+        results, cpu = runs.settle_codes(self.corner, self.folder / folder, points, start["state"], stop, window)
+        self.note_cpu(f"{folder} settle at " + ", ".join(f"band {codes['band']} fine {codes['fine']}"
+                                                         for _, _, codes in points),
+                      cpu, len(points) * stop / runs.T_REF)
+        for (name, n, _), result in zip(points, results):
+            self.check_settled(f"{folder}/{name}", n, result, window)
+        return results
 
     def codes_for(self, n, table):
         """Band and fine code near N f_ref from the band scan and the fine code's nominal gain."""
@@ -101,37 +126,42 @@ class Bench:
         period_ps = 1e12 / settled["f_hz"]
         timings = [round(phase * period_ps, 1) for phase in np.arange(-0.5, 0.5, 1 / PULSES[n])]
         folder = self.folder / f"n{n}" / "response"
-        result = runs.phase_response(self.corner, folder, n, codes, timings, state=settled["state"])
-        self.note_cpu(f"n{n} phase response ({len(timings)} pulses)", result["cpu_s"],
-                      (len(timings) + 1) * (6e-9 + 4 * runs.T_REF / n) / runs.T_REF)
+        result = runs.phase_response(self.corner, folder, n, codes, timings, settled=settled)
+        self.note_cpu(f"n{n} phase response (a run without a pulse and {len(timings)} pulses)", result["cpu_s"],
+                      (len(timings) + 1) * (5e-9 + 4 * runs.T_REF / n) / runs.T_REF)
         order = np.argsort(result["e_ps"])
-        print(f"# N = {n}: phase response, pulse {np.mean(result['width_ps']):.0f} ps wide, refi to inj "
-              f"{result['refi_to_inj_ps']:.0f} ps, ring edge at lock {-result['e_zero_ps']:.1f} ps after inj's rise")
-        print("# e_ps w_ps delta_ps (e > 0: ring early at the pulse; w, delta > 0: later), then the first-edge "
-              "shift of stages 0, 1 and 2 (ps)")
         stages = result["stage_delta_ps"]
-        for index in order:
-            print(f"# {result['e_ps'][index]:8.1f} {result['w_ps'][index]:8.1f} {result['delta_ps'][index]:8.1f}   "
-                  + " ".join(f"{stages[stage][index]:8.1f}" for stage in ("stage0", "stage1", "stage2")))
-        print(f"# N = {n}: most delay {max(result['w_ps']):.1f} ps, most advance {-min(result['w_ps']):.1f} ps a pulse")
         limits = {sign: injection.predicted_limit(result["e_ps"], result["w_ps"], runs.T_REF, sign, skip=SKIP)
                   for sign in (1, -1)}
-        print(f"# N = {n}: predicted lock range +{limits[1]:.3f} % / -{limits[-1]:.3f} % "
-              f"(smaller {injection.lock_range(limits):.3f} %)")
+        lines = [f"# N = {n}: phase response, pulse {np.mean(result['width_ps']):.0f} ps wide, refi to inj "
+                 f"{result['refi_to_inj_ps']:.0f} ps, ring edge at lock {-result['e_zero_ps']:.1f} ps after inj's rise",
+                 "# e_ps w_ps delta_ps (e > 0: ring early at the pulse; w, delta > 0: later), then the first-edge "
+                 "shift of stages 0, 1 and 2 (ps)"]
+        lines += [f"# {result['e_ps'][index]:8.1f} {result['w_ps'][index]:8.1f} {result['delta_ps'][index]:8.1f}   "
+                  + " ".join(f"{stages[stage][index]:8.1f}" for stage in ("stage0", "stage1", "stage2"))
+                  for index in order]
+        lines += [f"# N = {n}: most delay {max(result['w_ps']):.1f} ps, most advance {-min(result['w_ps']):.1f} ps "
+                  "a pulse",
+                  f"# N = {n}: predicted lock range +{limits[1]:.3f} % / -{limits[-1]:.3f} % "
+                  f"(smaller {injection.lock_range(limits):.3f} %)"]
+        say("\n".join(lines))
         return result, limits
 
-    def held(self, n, codes, settled, response, error_pct, name):
-        """A held run with the ring set error_pct off N f_ref by its fine code, from a kick and settled;
-        returns the measured free-running error and the outcome."""
-        target = n * runs.F_REF
+    def held_codes(self, codes, settled, error_pct, name):
+        """Codes that set the ring error_pct off 12 f_ref by its fine code, from the settled ring at N = 12."""
+        target = 12 * runs.F_REF
         gain = self.gain * settled["f_hz"]
         fine = int(round(codes["fine"] + ((1 + error_pct / 100) * target - settled["f_hz"]) / gain))
         if not 0 <= fine <= 255:
             raise SimulationError(f"{name}: fine code {fine} out of range")
-        held_codes = {**codes, "fine": fine}
-        state = self.settled(f"n{n}/{name}", n, held_codes)
-        measured = 100 * (state["f_hz"] / target - 1)
-        run = runs.lock_edges(self.corner, self.folder / f"n{n}" / name, n, held_codes, state, HELD_CYCLES,
+        return {**codes, "fine": fine}
+
+    def held(self, codes, state, response, name):
+        """A held run at N = 12 from its own settled state; returns the measured free-running error and the
+        outcome."""
+        n = 12
+        measured = 100 * (state["f_hz"] / (n * runs.F_REF) - 1)
+        run = runs.lock_edges(self.corner, self.folder / f"n{n}" / name, n, codes, state, HELD_CYCLES,
                               response["e_zero_ps"], response["source_to_inj_ps"], skip=SKIP)
         self.note_cpu(f"n{n}/{name} held run", run["cpu_s"], HELD_CYCLES)
         offsets = injection.phase_offsets(run["rises"], run["first"], runs.T_REF, n, HELD_CYCLES)
@@ -143,10 +173,16 @@ class Bench:
         injected = int(np.sum(run["pattern"]))
         if run["inj"].size != injected:
             raise SimulationError(f"{name}: {run['inj'].size} inj pulses, the pattern has {injected}")
-        print(f"# {name}: fine {fine}, free-running error {measured:+.3f} %, {outcome}; error at the first pulse "
-              f"{start:+.3f} periods, ring error at each reference edge (periods) "
-              + " ".join(f"{value - offsets[0] + start:+.3f}" for value in offsets))
+        say(f"# {name}: fine {codes['fine']}, free-running error {measured:+.3f} %, {outcome}; error at the first "
+            f"pulse {start:+.3f} periods, ring error at each reference edge (periods) "
+            + " ".join(f"{value - offsets[0] + start:+.3f}" for value in offsets))
         return measured, outcome
+
+    def held_side(self, codes, settled, response, plans, folder):
+        """The held runs of one side: their settled states in one process, then one run each."""
+        points = [(name, 12, self.held_codes(codes, settled, error, name)) for _, error, name in plans]
+        states = self.settled(folder, points, settled)
+        return [self.held(point[2], state, response, point[0]) for point, state in zip(points, states)]
 
 
 def confirmed_range(runs_at_sign, sign):
@@ -166,71 +202,81 @@ def main():
     corner = spicerun.Corner.from_environment()
     bench = Bench(corner)
     corner.folder.mkdir(parents=True, exist_ok=True)
-    print(f"# injection bench at {corner.name}, schematic (bias, dco, pulsegen, outbuf on transistors)")
+    say(f"# injection bench at {corner.name}, schematic (bias, dco, pulsegen, outbuf on transistors)")
 
     frequencies, cpu = scan(corner, corner.folder / "bands", [(band, MID_FINE) for band in SCAN_BANDS], "bands")
     table = dict(zip(SCAN_BANDS, frequencies))
     bench.note_cpu("band scan", cpu, len(SCAN_BANDS) * 1.2)
-    print("# band scan at fine 128: " + ", ".join(f"{band}: {f / 1e9:.4f} GHz" for band, f in table.items()))
-    band, _ = pick_band(table, 12 * runs.F_REF)
-    (low, high), cpu = scan(corner, corner.folder / "fine", [(band, GAIN_CODES[0]), (band, GAIN_CODES[1])], "fine")
+    say("# band scan at fine 128: " + ", ".join(f"{band}: {f / 1e9:.4f} GHz" for band, f in table.items()))
+
+    # the fine code's gain, and beside it a ring at N = 12 settled from a kick, which starts every later run
+    band, estimate = pick_band(table, 12 * runs.F_REF)
+    start_codes = {"band": band, "fine": MID_FINE}
+    ((low, high), cpu), start = spicerun.parallel(
+        [lambda: scan(corner, corner.folder / "fine", [(band, GAIN_CODES[0]), (band, GAIN_CODES[1])], "fine"),
+         lambda: bench.settled_start(start_codes)], WORKERS)
     bench.note_cpu("fine scan", cpu, 2.4)
     gain = (high / low - 1) / (GAIN_CODES[1] - GAIN_CODES[0])
     if gain <= 0:
         raise SimulationError("the fine code does not raise the frequency")
-    print(f"# fine gain in band {band}: {100 * gain:.4f} % a code (fine {GAIN_CODES[0]} to {GAIN_CODES[1]})")
+    say(f"# fine gain in band {band}: {100 * gain:.4f} % a code (fine {GAIN_CODES[0]} to {GAIN_CODES[1]})")
     bench.gain = gain
+
+    # The scan reads the ring before its bias settles, and the settled ring can run a few percent slower,
+    # so the codes come from the scan scaled by the settled ring's own frequency.
+    ratio = start["f_hz"] / estimate
+    say(f"# settled start against the band scan: {100 * (ratio - 1):+.3f} %")
+    scanned, table = table, {band: f * ratio for band, f in table.items()}
 
     def per_n(n):
         codes = bench.codes_for(n, table)
-        settled = bench.settled(f"n{n}/settle", n, codes)
+        (settled,) = bench.settled(f"n{n}", [("settle", n, codes)], start)
         response, limits = bench.response(n, codes, settled)
         return codes, settled, response, limits
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = dict(zip(N_VALUES, pool.map(per_n, N_VALUES)))
+    found = dict(zip(N_VALUES, spicerun.parallel([lambda n=n: per_n(n) for n in N_VALUES], WORKERS)))
 
     codes, settled, response, limits = found[12]
     side = {1: "fast", -1: "slow"}
-    plans = [(sign, sign * INSIDE * limits[sign], f"held_{side[sign]}_inside") for sign in (1, -1)]
-    plans += [(sign, sign * OUTSIDE * limits[sign], f"held_{side[sign]}_outside") for sign in (1, -1)]
 
-    def held(plan):
-        return bench.held(12, codes, settled, response, plan[1], plan[2])
+    def held(sign, plans, tag):
+        return bench.held_side(codes, settled, response, plans, f"n12/settle_{side[sign]}{tag}")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(held, plans))
+    plans = {sign: [(sign, sign * INSIDE * limits[sign], f"held_{side[sign]}_inside"),
+                    (sign, sign * OUTSIDE * limits[sign], f"held_{side[sign]}_outside")] for sign in (1, -1)}
+    outcomes = dict(zip((1, -1), spicerun.parallel([lambda sign=sign: held(sign, plans[sign], "")
+                                                    for sign in (1, -1)], WORKERS)))
     # a ring lost inside the prediction gets one more run, further in
-    again = [(sign, sign * FALLBACK * limits[sign], f"held_{side[sign]}_further")
-             for (sign, _, name), (_, outcome) in zip(plans, outcomes) if name.endswith("inside") and outcome != "held"]
+    again = {sign: [(sign, sign * FALLBACK * limits[sign], f"held_{side[sign]}_further")] for sign in (1, -1)
+             if outcomes[sign][0][1] != "held"}
     if again:
-        with ThreadPoolExecutor(WORKERS) as pool:
-            outcomes += list(pool.map(held, again))
-        plans += again
+        more = spicerun.parallel([lambda sign=sign: held(sign, again[sign], "_further") for sign in again], WORKERS)
+        for sign, results in zip(again, more):
+            plans[sign] += again[sign]
+            outcomes[sign] += results
 
-    measured = {sign: [result for (plan_sign, _, _), result in zip(plans, outcomes) if plan_sign == sign]
-                for sign in (1, -1)}
+    measured = outcomes
     confirmed = {sign: confirmed_range(measured[sign], sign) for sign in (1, -1)}
     for sign in (1, -1):
         agree = all((outcome == "held") == (abs(error) <= limits[sign]) for error, outcome in measured[sign])
-        print(f"# N = 12, {'fast' if sign > 0 else 'slow'} ring: predicted {limits[sign]:.3f} %, held runs "
-              + ", ".join(f"{error:+.3f} % {outcome}" for error, outcome in measured[sign])
-              + ("" if agree else " (held runs disagree with the prediction)"))
+        say(f"# N = 12, {'fast' if sign > 0 else 'slow'} ring: predicted {limits[sign]:.3f} %, held runs "
+            + ", ".join(f"{error:+.3f} % {outcome}" for error, outcome in measured[sign])
+            + ("" if agree else " (held runs disagree with the prediction)"))
     for n in N_VALUES[1:]:
-        print(f"# N = {n}: lock range +{found[n][3][1]:.3f} % / -{found[n][3][-1]:.3f} %, predicted from the "
-              "phase response only")
-    print(f"# N = 12: lock range held in runs +{confirmed[1]:.3f} % / -{confirmed[-1]:.3f} %")
+        say(f"# N = {n}: lock range +{found[n][3][1]:.3f} % / -{found[n][3][-1]:.3f} %, predicted from the "
+            "phase response only")
+    say(f"# N = 12: lock range held in runs +{confirmed[1]:.3f} % / -{confirmed[-1]:.3f} %")
     total = sum(bench.cpu.values())
-    print(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
-    summary = {"corner": corner.name, "cpu_s": bench.cpu, "band_scan_hz": table,
-               "fine_gain_pct": 100 * gain,
+    say(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
+    summary = {"corner": corner.name, "cpu_s": bench.cpu, "band_scan_hz": scanned,
+               "fine_gain_pct": 100 * gain, "start": {"codes": start_codes, "f_hz": start["f_hz"]},
                "n": {n: {"codes": found[n][0], "f_hz": found[n][1]["f_hz"],
                          "response": {key: value for key, value in found[n][2].items() if key != "cpu_s"},
                          "predicted_pct": {"fast": found[n][3][1], "slow": found[n][3][-1]}} for n in N_VALUES},
                "held": [{"plan_pct": plan[1], "name": plan[2], "error_pct": result[0], "outcome": result[1]}
-                        for plan, result in zip(plans, outcomes)]}
+                        for sign in (1, -1) for plan, result in zip(plans[sign], outcomes[sign])]}
     (corner.folder / "injection.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    print(f"lock_range_pct = {injection.lock_range(confirmed):.3f}")
+    say(f"lock_range_pct = {injection.lock_range(confirmed):.3f}")
     return 0
 
 

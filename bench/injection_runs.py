@@ -1,6 +1,7 @@
 """Transistor runs of the injection: settled state, single-pulse phase response and held lock runs."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -61,6 +62,19 @@ def quiet_blocks():
     return [line for line in ring_blocks() if not line.startswith(dropped)] + ["rinj inj 0 1k", "rinj_pd inj_pd 0 1k"]
 
 
+# nodes that the codes set; a state carried to other codes leaves them to the operating point
+CODE_NODES = re.compile(r"^(band\d|fine\d|width\d|xdco\.(line|low|high|fineb|dac)\w*)$")
+# band k switches on the capacitors of lines 1 to k, each a plate on every ring node
+LINES = 15
+PHASES = ("000", "060", "120", "180", "240", "300")
+# nodes that a source drives, never given an initial condition: KLU has no matrix entry for one
+DRIVEN = re.compile(r"^(vdd|enable|en_pd|en_short|refsrc|band\d|fine\d|width\d)$")
+# the source gate's hold while a ring starts from a kick (F)
+GATE_HOLD = 1e-6
+# reference delay of a run whose reference never rises
+NEVER = 1.0
+
+
 def reference(td, vdd, count=1000):
     """refi from a kit buffer, first rising edge at td, then every reference period."""
     return [
@@ -106,8 +120,46 @@ def initial_lines(state):
     return [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
-def control(commands):
-    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+def carried(state, band_from, band_to):
+    """A settled state without the nodes that the codes set, to start a ring at other codes. A plate that
+    the new band switches off would start near ground and take hundreds of nanoseconds to float up to the
+    ring's mean level, so it starts from a plate that stays off; one switched on starts from a plate that
+    stays on (the switch pulls it down at once either way)."""
+    result = {node: value for node, value in state.items() if not CODE_NODES.match(node)}
+    like = LINES if band_to < band_from else 1
+    low, high = sorted((band_from, band_to))
+    if low < like <= high:
+        return result
+    for line in range(low + 1, high + 1):
+        for phase in PHASES:
+            node, model = f"xdco.band{line}_{phase}", f"xdco.band{like}_{phase}"
+            if node in result and model in result:
+                result[node] = result[model]
+    return result
+
+
+def held_lines(state):
+    """.ic lines of a state for the decks run with KLU, without the nodes that a source drives."""
+    return initial_lines({node: value for node, value in state.items() if not DRIVEN.match(node)})
+
+
+def band_of(state, vdd):
+    if any(net not in state for net in BAND_NETS):
+        raise SimulationError("the settled state has no band code")
+    return sum(1 << bit for bit, net in enumerate(BAND_NETS) if state[net] > vdd / 2)
+
+
+def idle_lines(corner, codes, n, title):
+    """The blocks of the pulsed runs with the pulse generator enabled and refi held low. Settled states come
+    from this deck, so that every later run starts with all of its nodes set and its operating point needs
+    no gmin stepping, and the runs with and without a pulse share one deck up to the reference edge."""
+    lines = base_lines(corner, codes, n, title)
+    return lines + [*reference(NEVER, corner.vdd, count=1), "ven_short en_short 0 dc {vdd}"]
+
+
+def control(commands, klu=False):
+    return [".options method=trap" + (" klu" if klu else ""), ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9",
             *commands, "quit", ".endc", ".end"]
 
 
@@ -138,8 +190,13 @@ def read_state(path):
     return state
 
 
-# one run, any error line fails it
-run = spicerun.run_strict
+def run(deck_text, folder, name):
+    """One run, any error line fails it; so does an initial condition that KLU could not place, after
+    which ngspice skips the analysis with a warning only."""
+    cpu = spicerun.run_strict(deck_text, folder, name)
+    if "cannot create a new element" in (folder / f"{name}.log").read_text(errors="replace"):
+        raise SimulationError(f"{folder / name}: an initial condition on a node without a matrix entry")
+    return cpu
 
 
 def step_for(n):
@@ -147,94 +204,141 @@ def step_for(n):
     return round(T_REF / n / 52, 13)
 
 
-def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, coarse=240e-9):
+def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, coarse=240e-9, hold=False):
     """Free-running ring run until the bias has settled, from a kick or from a settled state. Returns the node
     voltages at the end, the frequency over the last window, its drift against the window before and the
     ring's next rising edge after the end (in a run started from that state).
 
     From a kick, the bias first settles in a run at a coarse time step (a third of the fine one), whose
-    frequency is not used, and the fine run then continues from its state."""
+    frequency is not used, and the fine run then continues from its state. With hold, that first run holds
+    the DCO's 14 pF source gate at its operating point on a 1 uF capacitor, which the fine run does not
+    have: the ring's start would otherwise kick the gate, which the bias takes a few hundred nanoseconds to
+    restore. The fine run's drift check judges the result either way."""
     cpu = 0.0
     if start is None:
-        lines = base_lines(corner, codes, n, "Coarse settling of the free-running ring", pulses=False)
+        lines = idle_lines(corner, codes, n, "Coarse settling of the free-running ring")
         lines += [f".ic v(o000)=0 v(o180)={corner.vdd}"]
+        if hold:
+            lines += [f"chold xdco.gate 0 {GATE_HOLD:g}"]
         lines += control([f"tran {3 * step_for(n):.4g} {coarse:.6g} {coarse - 0.5e-9:.6g} {3 * step_for(n):.4g}",
-                          "set filetype=ascii", "write coarse.raw"])
+                          "set filetype=ascii", "write coarse.raw"], klu=True)
         cpu += run("\n".join(lines) + "\n", folder, "coarse")
         start = read_state(folder / "coarse.raw")
-    lines = base_lines(corner, codes, n, "Settled state of the free-running ring", pulses=False)
-    lines += initial_lines(start)
-    # the rawfile holds only the run's final stretch, whose last point is the settled state
-    step = step_for(n)
-    lines += control([f"tran {step:.4g} {t_stop:.6g} {t_stop - 2 * window - 1e-9:.6g} {step:.4g}",
-                      f"wrdata settle.dat v({TAP_P}) v({TAP_N})", "set filetype=ascii", "write settle.raw"])
-    cpu += run("\n".join(lines) + "\n", folder, "settle")
-    data = measure.read_wrdata(folder / "settle.dat")
-    t, v = data["time"], data[f"v({TAP_P})"] - data[f"v({TAP_N})"]
-    late = measure.frequency(t, v, 0.0, settle=t_stop - window)
-    early = measure.frequency(t[t <= t_stop - window], v[t <= t_stop - window], 0.0, settle=t_stop - 2 * window)
-    rises = measure.edges(t, v, 0.0)
-    next_rise = rises[-1] + 1 / late - t[-1]
-    return {"state": read_state(folder / "settle.raw"), "f_hz": late, "drift_pct": 100 * (late - early) / early,
-            "next_rise_s": float(next_rise), "cpu_s": cpu}
+    (result,), fine_cpu = settle_codes(corner, folder, [("settle", n, codes)], start, t_stop, window)
+    result["cpu_s"] = cpu + fine_cpu
+    return result
+
+
+def settle_codes(corner, folder, points, start, t_stop, window):
+    """Free-running runs at several codes in one process, each from the same settled state, for (name, N,
+    codes) points. The ring keeps its bias, supply and phase from the state and only the nodes that the
+    codes set start from the operating point, so a fine or band change needs no second settling from a
+    kick. Returns one result a point as settle() does, and the process's CPU seconds."""
+    lines = idle_lines(corner, points[0][2], points[0][1], "Settled states of the free-running ring")
+    bands = {codes["band"] for _, _, codes in points}
+    if len(bands) != 1:
+        raise SimulationError(f"one settling process holds one band, not {sorted(bands)}")
+    lines += held_lines(carried(start, band_of(start, corner.vdd), bands.pop()))
+    commands = []
+    for name, n, codes in points:
+        step = step_for(n)
+        commands += spicerun.alter_codes("band", BAND_NETS, codes["band"], corner.vdd)
+        commands += spicerun.alter_codes("fine", FINE_NETS, codes["fine"], corner.vdd)
+        commands += spicerun.alter_codes("width", ["width0", "width1"], codes.get("width", WIDTH_CODE[n]), corner.vdd)
+        # the rawfile holds only the run's final stretch, whose last point is the settled state
+        commands += [f"tran {step:.4g} {t_stop:.6g} {max(0.0, t_stop - 2 * window - 1e-9):.6g} {step:.4g}",
+                     f"wrdata {name}.dat v({TAP_P}) v({TAP_N})", "set filetype=ascii", f"write {name}.raw",
+                     "destroy all"]
+    cpu = run("\n".join(lines + control(commands, klu=True)) + "\n", folder,
+              points[0][0] if len(points) == 1 else "settle")
+    results = []
+    for name, _, _ in points:
+        data = measure.read_wrdata(folder / f"{name}.dat")
+        t, v = data["time"], data[f"v({TAP_P})"] - data[f"v({TAP_N})"]
+        late = measure.frequency(t, v, 0.0, settle=t_stop - window)
+        early = measure.frequency(t[t <= t_stop - window], v[t <= t_stop - window], 0.0, settle=t_stop - 2 * window)
+        rises = measure.edges(t, v, 0.0)
+        next_rise = rises[-1] + 1 / late - t[-1]
+        results.append({"state": read_state(folder / f"{name}.raw"), "f_hz": late,
+                        "drift_pct": 100 * (late - early) / early, "next_rise_s": float(next_rise)})
+    return results, cpu
 
 
 # Single pulses
+
+def single_pulse(data, vdd, index):
+    """Rising and falling edges of the one inj pulse of a pulse run."""
+    inj_rise = measure.edges(data["time"], data["v(inj)"], vdd / 2)
+    inj_fall = measure.edges(data["time"], data["v(inj)"], vdd / 2, rising=False)
+    if inj_rise.size != 1 or inj_fall.size != 1:
+        raise SimulationError(f"pulse run {index}: {inj_rise.size} inj pulses, expected one")
+    return inj_rise, inj_fall
+
 
 def ring_edges(data, rising=True):
     return measure.edges(data["time"], data[f"v({TAP_P})"] - data[f"v({TAP_N})"], 0.0, rising=rising)
 
 
-def phase_response(corner, folder, n, codes, timings_ps, state=None, length=None):
+def phase_response(corner, folder, n, codes, timings_ps, state=None, length=None, settled=None):
     """Single pulses fired into the settled ring, each run against the same run without the pulse.
 
     timings_ps places each pulse's inj rise after a rising ring edge of the run without the pulse. Returned
     e_ps is the measured inj rise minus that edge, shifted so that w(0) = 0 (e_zero_ps is the shift; positive
     e is a ring early at the pulse), w_ps the shift of the ring's late edges and delta_ps the shift of the
-    first fb rise after the pulse (both positive when later)."""
+    first fb rise after the pulse (both positive when later).
+
+    Given the settled result rather than its state alone, the pulses are placed on the settled ring's own
+    edges and the run without a pulse shares the process with the pulsed runs."""
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
     cpu = 0.0
     # room for the pulse a period and a half in, and four periods after the ring has settled from it
-    length = length or 4e-9 + 4 * T_REF / n
-    if state is None:
+    length = length or 3.5e-9 + 4 * T_REF / n
+    if state is None and settled is None:
         settled = settle(corner, folder / "settle", n, codes)
-        state, cpu = settled["state"], settled["cpu_s"]
+        cpu = settled["cpu_s"]
+    if settled is not None:
+        state = settled["state"]
 
-    # one process: the run without a pulse, then one run a pulse from the same initial state
-    first = 2e-9
-    lines = base_lines(corner, codes, n, "Phase response of single injection pulses")
-    lines += [*reference(first, vdd, count=1), "ven_short en_short 0 dc 0", *initial_lines(state)]
-    commands = [f"tran {step_for(n):.4g} {first + length:.6g} 0 {step_for(n):.4g}",
-                f"wrdata free.dat {PROBES}", "destroy all"]
-    cpu += run("\n".join(lines + control(commands)) + "\n", folder, "free")
-    free = measure.read_wrdata(folder / "free.dat")
-    source_to_inj = SOURCE_TO_INJ
-    rises = ring_edges(free)
-    anchor = rises[rises > first + source_to_inj - 0.3e-9][0]
+    # Every run has the same deck up to its reference edge; the run without a pulse has none.
+    first = 1.5e-9
+    step = step_for(n)
+    lines = idle_lines(corner, codes, n, "Phase response of single injection pulses") + held_lines(state)
+    commands = [f"tran {step:.4g} {first + length:.6g} 0 {step:.4g}", f"wrdata free.dat {PROBES}", "destroy all"]
+    earliest = first + SOURCE_TO_INJ - 0.3e-9
+    if settled is None:
+        cpu += run("\n".join(lines + control(commands, klu=True)) + "\n", folder, "free")
+        free = measure.read_wrdata(folder / "free.dat")
+        rises = ring_edges(free)
+        anchor = rises[rises > earliest][0]
+        commands = []
+    else:
+        period = 1 / settled["f_hz"]
+        anchor = settled["next_rise_s"] + period * math.ceil((earliest - settled["next_rise_s"]) / period)
 
-    commands, sources = [], []
+    sources = []
     for index, timing in enumerate(timings_ps):
-        source = anchor + 1e-12 * timing - source_to_inj
+        source = anchor + 1e-12 * timing - SOURCE_TO_INJ
         sources.append(source)
         commands += [f"alter @vrefsrc[pulse] = [ 0 {vdd} {source:.6g} 40p 40p {T_REF / 2 - 40e-12:.6g} {T_REF:.6g} 1 ]",
-                     f"tran {step_for(n):.4g} {first + length:.6g} 0 {step_for(n):.4g}",
+                     f"tran {step:.4g} {first + length:.6g} 0 {step:.4g}",
                      f"wrdata pulse{index}.dat {PROBES}", "destroy all"]
-    lines[lines.index("ven_short en_short 0 dc 0")] = "ven_short en_short 0 dc {vdd}"
-    cpu += run("\n".join(lines + control(commands)) + "\n", folder, "pulses")
+    cpu += run("\n".join(lines + control(commands, klu=True)) + "\n", folder, "pulses")
+    free = measure.read_wrdata(folder / "free.dat")
+    rises = ring_edges(free)
 
     free_fb = measure.edges(free["time"], free["v(fb)"], vdd / 2)
     e_raw, w, delta, width, delay, placed = [], [], [], [], [], []
     stage_delta = {stage: [] for stage in STAGES}
     for index in range(len(timings_ps)):
         data = measure.read_wrdata(folder / f"pulse{index}.dat")
-        inj_rise = measure.edges(data["time"], data["v(inj)"], vdd / 2)
-        inj_fall = measure.edges(data["time"], data["v(inj)"], vdd / 2, rising=False)
-        if inj_rise.size != 1 or inj_fall.size != 1:
-            raise SimulationError(f"pulse run {index}: {inj_rise.size} inj pulses, expected one")
-        shift = injection.pulse_shift(rises, ring_edges(data), inj_rise[0], settle=2.5e-9)
+        inj_rise, inj_fall = single_pulse(data, vdd, index)
+        refi = measure.edges(data["time"], data["v(refi)"], vdd / 2)
+        # from the reference edge on, the pulse's path can move an edge already in flight (fb at ff)
+        since = refi[refi < inj_rise[0]][-1]
+        shift = injection.pulse_shift(rises, ring_edges(data), inj_rise[0], settle=2.5e-9, since=since)
         first_fb = injection.first_edge_shift(free_fb, measure.edges(data["time"], data["v(fb)"], vdd / 2),
-                                              inj_rise[0])
+                                              inj_rise[0], since=since)
         e_raw.append(1e12 * injection.timing_error(rises, inj_rise[0]))
         w.append(1e12 * shift)
         delta.append(1e12 * first_fb)
@@ -242,9 +346,9 @@ def phase_response(corner, folder, n, codes, timings_ps, state=None, length=None
         for stage, (plus, minus) in STAGES.items():
             edges_free = measure.edges(free["time"], free[f"v({plus})"] - free[f"v({minus})"], 0.0)
             edges_pulsed = measure.edges(data["time"], data[f"v({plus})"] - data[f"v({minus})"], 0.0)
-            stage_delta[stage].append(1e12 * injection.first_edge_shift(edges_free, edges_pulsed, inj_rise[0]))
-        refi = measure.edges(data["time"], data["v(refi)"], vdd / 2)
-        delay.append(1e12 * (inj_rise[0] - refi[refi < inj_rise[0]][-1]))
+            stage_delta[stage].append(1e12 * injection.first_edge_shift(edges_free, edges_pulsed, inj_rise[0],
+                                                                        since=since))
+        delay.append(1e12 * (inj_rise[0] - since))
         placed.append(1e12 * (inj_rise[0] - sources[index]))
     zero = injection.zero_crossing(e_raw, w)
     # the response repeats every ring period, so each error is taken within half a period of the lock point
@@ -271,11 +375,11 @@ def lock_edges(corner, folder, n, codes, settled, cycles, e_start_ps, source_to_
     pattern = [(k % skip) != skip - 1 for k in range(cycles)]
     lines = base_lines(corner, codes, n, "Injection held with one pulse in four skipped")
     lines += [*reference(first, vdd), enable_schedule("en_short", pattern, first, vdd),
-              *initial_lines(settled["state"])]
+              *held_lines(settled["state"])]
     t_stop = first + cycles * T_REF - 1e-9
     commands = [f"tran {step_for(n):.4g} {t_stop:.6g} 0 {step_for(n):.4g}",
                 f"wrdata {name}.dat v({TAP_P}) v({TAP_N}) v(inj) v(refi)"]
-    cpu = run("\n".join(lines + control(commands)) + "\n", folder, name)
+    cpu = run("\n".join(lines + control(commands, klu=True)) + "\n", folder, name)
     data = measure.read_wrdata(folder / f"{name}.dat")
     return {"rises": ring_edges(data), "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
             "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,

@@ -1,5 +1,6 @@
 """Agoria loop in the two-run form: block runs, settling run, then all-transistor runs from its state."""
 
+import argparse
 import json
 import os
 import re
@@ -26,19 +27,23 @@ FTL_SHIFT = 4
 DLL_SHIFT = 2
 N_SELECT = {8: 0, 10: 1, 12: 2}
 
-# run lengths in reference cycles
-SETTLE_CYCLES = 30
+# run lengths in reference cycles; the settling run stops once its codes have settled
+# (see loop_settle_cosim), at the latest at SETTLE_CAP
+SETTLE_CAP = 64
+SETTLE_WINDOW = GATE
 HELD_CYCLES = 4 * GATE
 IC_CYCLES = 26
 PRELUDE_CYCLES = 80
 
-# step runs: a 100 ps reference phase step, and a reference frequency step that the FTL's
-# fractional steps (1/16 LSB, 0.041 % an LSB at the typical corner) take back within the run
+# step runs: a 100 ps reference phase step, and a 0.2 % reference frequency step, whose injection
+# and delay-loop response (tens of ps) stands well above the walk that follows the hand-off; the
+# frequency loop's fractional steps take it back only over some 300 cycles (make loop-step)
 STEPS = os.environ.get("AGORIA_STEPS", "1") == "1"
 STEP_CYCLE = 2
 STEP_RUN_CYCLES = 12
 PHASE_STEP_PS = 100.0
-FREQUENCY_STEP = 8e-5
+FREQUENCY_STEP = 2e-3
+FREQUENCY_STEP_CYCLES = 24
 LONG_STEP = 2e-3
 LONG_STEP_CYCLES = 280
 
@@ -52,7 +57,7 @@ OUTPUTS = ([f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] + [f"
            + [f"f{i}" for i in range(6)] + ["width0", "width1", "en_short", "en_pd", "stretch", "sel", "n0", "n1",
                                            "enable", "lock", "lol", "cal_fail"])
 RING_NODES = ["out000", "out060", "out120", "out180", "out240", "out300"]
-SETTLE_OUTPUTS = OUTPUTS + RING_NODES + ["div"]
+SETTLE_OUTPUTS = OUTPUTS + RING_NODES + ["div", "settled"]
 INPUTS = ["ref", "rst_n", "div", "early"]
 SETTLE_INPUTS = ["ref", "rst_n", "early", "fb", "inj"]
 TO_BLOCKS = OUTPUTS[:31]
@@ -143,7 +148,11 @@ def value(row, path):
     return int(text, 16)
 
 
-def compile_logic(folder, top, params, defines=(), ring=False):
+def compile_logic(folder, top, params, defines=(), ring=False, paths=None):
+    """Compile the co-simulation's logic. paths, the register list that its dump and restore use, must
+    still be the RTL's."""
+    if paths is not None and logic_state_paths() != paths:
+        raise SimulationError("the RTL's register list changed while the bench ran")
     command = ["iverilog", "-g2012", "-o", str(folder / "loop.vvp"), "-s", top, "-I", str(folder)]
     command += [f"-D{name}" for name in defines]
     command += [f"-P{top}.{name}={value}" for name, value in params.items()]
@@ -167,7 +176,8 @@ def prelude(folder, codes, paths):
     its state in the first tracking cycle."""
     folder.mkdir(parents=True, exist_ok=True)
     write_dump_include(folder, paths)
-    compile_logic(folder, "loop_prelude", {**logic_params(codes), "CYCLES": PRELUDE_CYCLES}, ["LOOP_DUMP"])
+    compile_logic(folder, "loop_prelude", {**logic_params(codes), "CYCLES": PRELUDE_CYCLES}, ["LOOP_DUMP"],
+                  paths=paths)
     done = subprocess.run(["vvp", "-n", "loop.vvp"], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"the logic prelude failed: {done.stdout[-400:]} {done.stderr[-400:]}")
@@ -319,7 +329,7 @@ def settle_deck(corner, ring, t_stop):
               "from_logic"]
     lines += [f"xb_{name} a_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in blocks]
     lines += [f"aring [{' '.join('q_' + name for name in driven)}] [{' '.join(driven)}] ring_bridge",
-              "adiv [q_div] [div] from_logic"]
+              "adiv [q_div] [div] from_logic", "asettled [q_settled] [settled] from_logic"]
     lines += [f"rrest_{node} {node} 0 1meg" for node in RING_NODES if node not in driven and node in used]
     # The detector starts holding early = 1 (refd late, as the preset places it), which the first
     # tracking decision reads; its latch would otherwise start wherever the operating point leaves it.
@@ -330,15 +340,37 @@ def settle_deck(corner, ring, t_stop):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* time to the femtosecond, so that close time points stay apart in the table",
+        "set numdgt=12",
+        "* the run ends once the logic reports settled codes, at the latest at its cap",
+        f"stop when v(settled) > {0.5 * vdd:.4g}",
         f"tran 20p {t_stop:.6g} 0 20p",
-        "wrdata settle.dat v(ref) v(refd) v(fb) v(inj) v(early) v(clk_out)",
+        "wrdata settle.dat v(ref) v(refd) v(fb) v(inj) v(early) v(clk_out) v(settled)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(corner, initial, t_stop, reference, fresh=False):
+# logic outputs and the registers that drive them
+OUTPUT_REGISTERS = {"band": "ctrl.dco_code.band", "fine": "ctrl.dco_code.fine", "c": "ctrl.dcdl_code.coarse",
+                    "f": "ctrl.dcdl_code.fine", "width": "ctrl.pg_width", "n": "ctrl.div_n",
+                    "en_short": "ctrl.en_short", "en_pd": "ctrl.en_pd", "stretch": "ctrl.repinj_stretch",
+                    "sel": "ctrl.bbpd_sel"}
+
+
+def code_lines(row, vdd):
+    """Levels of the code lines to the blocks in a restored logic state, for the continued runs' start."""
+    levels = {}
+    for name in TO_BLOCKS:
+        match = re.fullmatch(r"([a-z_]+?)(\d*)", name)
+        register = OUTPUT_REGISTERS[match.group(1)]
+        bit = int(match.group(2)) if match.group(2) else 0
+        levels[name] = vdd * ((value(row, register) >> bit) & 1)
+    return levels
+
+
+def transistor_deck(corner, initial, t_stop, reference, fresh=False, codes=None):
     """Whole loop on transistors, from a restored state with every DCO and bias node from a settled run,
     or fresh from reset and preset codes."""
     vdd = corner.vdd
@@ -358,11 +390,19 @@ def transistor_deck(corner, initial, t_stop, reference, fresh=False):
               "* kick the ring off its balanced point" if fresh else
               "* settled oscillator, bias, pulse generator and output buffer"]
     lines += [f".ic v({node})={volts:.6g}" for node, volts in sorted(initial.items())]
+    if codes:
+        # The bridges give 0 V until the logic's first event, and code lines that rise from 0 V kick the
+        # fine DAC's gate line by tens of mV, which slows the ring by 3 % for over 100 ns. The operating
+        # point therefore starts the code lines at the restored codes.
+        lines += ["* code lines at the restored codes"]
+        lines += [f".ic v(a_{name})={volts:.4g} v({name})={volts:.4g}" for name, volts in codes.items()]
     lines += [
         ".options method=trap klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* time to the femtosecond, so that close time points stay apart in the table",
+        "set numdgt=12",
         f"tran 20p {t_stop:.6g} 0 20p",
         "wrdata loop.dat v(ref) v(refd) v(fb) v(inj) v(clk_out) v(early) v(div) "
         + " ".join(f"v(a_{name})" for name in OUTPUTS),
@@ -374,13 +414,103 @@ def transistor_deck(corner, initial, t_stop, reference, fresh=False):
 
 # Behavioural ring
 
-def ring_model(fit):
+EDGE_RUN_CYCLES = 30
+
+
+def ring_model(fit, edge_offset_ps=0.0):
     """Behavioural ring parameters from the ring run: w(e) as a table over one cycle, extended by a
-    period on both sides."""
+    period on both sides. edge_offset_ps moves the ring's edge (where e is counted from) later
+    against its output events, so that fb keeps the transistor ring's timing."""
     period_ps = 1e12 / fit["f_free_hz"]
     pairs = sorted(zip(fit["e_ps"], fit["w_ps"]))
     table = ([(e - period_ps, w) for e, w in pairs] + pairs + [(e + period_ps, w) for e, w in pairs])
-    return {"period_ps": period_ps, "table": table, "edge_ps": COSIM_DELAY_PS + 0.5e12 * fit["edge_s"]}
+    return {"period_ps": period_ps, "table": table,
+            "edge_ps": COSIM_DELAY_PS + 0.5e12 * fit["edge_s"] + edge_offset_ps}
+
+
+def fb_loads(netlist):
+    """The divider's clock input and the detector's fb input, as gate loads on fb."""
+    loads = gate_loads(netlist, "divider", {"clk"}, {"clk": "fb"}, 1) + gate_loads(netlist, "bbpd", {"fb"},
+                                                                                  {"fb": "fb"}, 1)
+    if not loads:
+        raise SimulationError("no divider or detector input devices found on fb")
+    return loads
+
+
+def edge_deck(corner, fit, data, start, stop):
+    """Two output buffers with the whole loop's loads on fb and clk_out: one driven by the ring run's
+    own out000 and out180, one by the behavioural ring's ramps (bridge swing and edge, 50 % duty)
+    centred on the same out000 crossings."""
+    t = data["time"]
+    keep = (t >= start) & (t <= stop)
+    shift = 1e-9 - start
+
+    def recorded(name):
+        return " ".join(f"{time + shift:.9g} {volts:.5g}" for time, volts in zip(t[keep], data[name][keep]))
+
+    mid = 0.5 * (fit["low_v"] + fit["high_v"])
+    rises = measure.edges(t, data["v(xtop.out000)"], mid)
+    rises = rises[(rises > start + 0.5e-9) & (rises < stop - 1.5e-9)] + shift
+    if len(rises) < 8:
+        raise SimulationError(f"the ring run shows {len(rises)} out000 edges for the edge run")
+    ramp = fit["edge_s"]
+
+    def ideal(rising):
+        low, high = (fit["low_v"], fit["high_v"]) if rising else (fit["high_v"], fit["low_v"])
+        points = [f"0 {low:.5g}"]
+        for this, after in zip(rises[:-1], rises[1:]):
+            fall = 0.5 * (this + after)
+            points += [f"{this - ramp / 2:.9g} {low:.5g}", f"{this + ramp / 2:.9g} {high:.5g}",
+                       f"{fall - ramp / 2:.9g} {high:.5g}", f"{fall + ramp / 2:.9g} {low:.5g}"]
+        return " ".join(points)
+
+    body = presets.top_lines()
+    loads = [line for line in body if line.lower().startswith("cw_") and line.split()[1] in ("fb", "clk_out")]
+    lines = ["* Output buffer timing: transistor ring's waveforms against the behavioural ring's ramps",
+             *spicerun.includes(corner, top=False, kit_cells=True),
+             "vdd vdd 0 {vdd}", "vvss vss 0 0", "ven enable 0 dc {vdd}",
+             presets.instance(body, "xbias"),
+             ".subckt edge_copy vdd vss vbn inp inn",
+             "xob vdd vss vbn inp inn clk_out fb outbuf", *loads, *fb_loads(corner.netlist),
+             "xload clk_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7", ".ends edge_copy",
+             "* the replica buffer's share of vbn",
+             "xobrep vdd vss vbn vss vdd rep_out repinj outbuf",
+             f"vring000 ring000 0 pwl(0 {data['v(xtop.out000)'][keep][0]:.5g} {recorded('v(xtop.out000)')})",
+             f"vring180 ring180 0 pwl(0 {data['v(xtop.out180)'][keep][0]:.5g} {recorded('v(xtop.out180)')})",
+             f"vbeh000 beh000 0 pwl({ideal(True)})", f"vbeh180 beh180 0 pwl({ideal(False)})",
+             "xring vdd vss vbn ring000 ring180 edge_copy", "xbeh vdd vss vbn beh000 beh180 edge_copy",
+             ".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 20p {stop + shift:.6g} 0 20p", "wrdata edge.dat v(xring.fb) v(xbeh.fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", rises
+
+
+def edge_offset(corner, folder, fit, cpu):
+    """How much later fb follows an out000 crossing of the behavioural ring than one of the transistor
+    ring, from the ring run's free-running cycles before its first pulse."""
+    data = measure.read_wrdata(folder / "ring" / "fit.dat")
+    stop = presets.FIT_SETTLE - 1e-9
+    deck, rises = edge_deck(corner, fit, data, stop - EDGE_RUN_CYCLES / fit["f_free_hz"], stop)
+    run = folder / "edge"
+    cpu["edge run"] = spicerun.run(deck, run, "edge")
+    edges = measure.read_wrdata(run / "edge.dat")
+    level = corner.vdd / 2
+    ring = measure.edges(edges["time"], edges["v(xring.fb)"], level)
+    behavioural = measure.edges(edges["time"], edges["v(xbeh.fb)"], level)
+    # the first edges wait for the buffers to leave their operating point
+    ring, behavioural = ring[ring > rises[2]], behavioural[behavioural > rises[2]]
+    if len(ring) < 6 or len(behavioural) < 6:
+        raise SimulationError(f"the edge run shows {len(ring)} and {len(behavioural)} fb edges")
+    # the ramps end a cycle before the recorded waveforms
+    ring = ring[ring < behavioural[-1] + 0.5 / fit["f_free_hz"]]
+    offsets = np.array([behavioural[np.abs(behavioural - edge).argmin()] - edge for edge in ring])
+    spread = 1e12 * (offsets.max() - offsets.min())
+    if spread > 20.0:
+        raise SimulationError(f"the edge run's fb offsets spread over {spread:.1f} ps")
+    offset = 1e12 * float(np.median(offsets))
+    print(f"# edge run: fb of the behavioural ring's ramps {offset:.1f} ps after fb of the transistor ring's "
+          f"waveforms (spread {spread:.1f} ps over {len(offsets)} edges); cpu {cpu['edge run']:.0f} s for "
+          f"{len(rises)} ring cycles")
+    return offset
 
 
 def write_ring_include(folder, model):
@@ -395,13 +525,22 @@ def write_ring_include(folder, model):
 
 # Per-cycle timing
 
+def tracked_edges(fb, optimal):
+    """The fb edges that the loops track: the optimal edges, or in fallback mode the fb edge two
+    output periods after each."""
+    if not MODE:
+        return optimal
+    index = np.searchsorted(fb, optimal) + 2
+    return fb[index[index < len(fb)]]
+
+
 def cycle_errors(t, data, level):
-    """refd against the optimal edge in each reference cycle, in ps, with the cycle's reference edge."""
+    """refd against the tracked edge in each reference cycle, in ps, with the cycle's reference edge."""
     ref = measure.edges(t, data["v(ref)"], level)
     refd = measure.edges(t, data["v(refd)"], level)
     fb = measure.edges(t, data["v(fb)"], level)
     inj = measure.edges(t, data["v(inj)"], level)
-    optimal = measure.optimal_edges(fb, inj)
+    optimal = tracked_edges(fb, measure.optimal_edges(fb, inj))
     rows = [(ref[index], edge, error) for index, edge, error in measure.cycle_errors(ref, refd, optimal)]
     return ref, refd, fb, inj, optimal, rows
 
@@ -423,6 +562,7 @@ def block_runs(corner, folder, cpu):
     ((coarse, dfine), lock_code), steps = presets.dcdl_code(corner, blocks / "dcdl", targets, steps)
     codes.update(coarse=coarse, dfine=dfine)
     cpu["block runs"] = spicerun.CPU["seconds"] - before
+    offset = edge_offset(corner, blocks, fit, cpu)
     print("# block runs " + json.dumps({**codes, "fine_slope_hz": round(dco["fine_slope"]),
                                         "f_free_ghz": round(fit["f_free_hz"] / 1e9, 5), **steps,
                                         "optimal_ps": round(optimal_ps, 1), "lock_code": list(lock_code)}), flush=True)
@@ -437,12 +577,12 @@ def block_runs(corner, folder, cpu):
     for n in (8, 10, 12):
         estimate = presets.dcdl_estimate(steps, injected_ps - 1e12 / (n * F_REF))
         print(f"# converged coarse code at N = {n}: {estimate[0]} (fine {estimate[1]}), estimate from block runs")
-    return {"dco": dco, "steps": steps, "fit": fit, "codes": codes}
+    return {"dco": dco, "steps": steps, "fit": fit, "codes": codes, "edge_offset_ps": offset}
 
 
 def settling_run(corner, folder, blocks, paths, cpu):
     codes, fit, steps, dco = blocks["codes"], blocks["fit"], blocks["steps"], blocks["dco"]
-    model = ring_model(fit)
+    model = ring_model(fit, blocks["edge_offset_ps"])
     settle = folder / "settle"
     settle.mkdir(parents=True, exist_ok=True)
     start_row = prelude(settle / "prelude", codes, paths)
@@ -455,15 +595,15 @@ def settling_run(corner, folder, blocks, paths, cpu):
     theta0 = ((fit["lock_e_ps"] + model["edge_ps"]) - t_pulse_ps) / model["period_ps"] % 1.0
     params = {**logic_params(codes), "N": N, "F_HZ": f"{fit['f_free_hz']:.6f}", "SLOPE_HZ": f"{dco['fine_slope']:.3f}",
               "FINE_REF": codes["fine"], "WINDOW_PS": "250.0", "EDGE_PS": f"{model['edge_ps']:.3f}",
-              "THETA0": f"{theta0:.6f}"}
-    compile_logic(settle, "loop_settle_cosim", params, ["LOOP_RESTORE", "LOOP_DUMP"], ring=True)
-    cpu["settling run"] = spicerun.run(settle_deck(corner, fit, SETTLE_CYCLES / F_REF), settle, "settle")
+              "THETA0": f"{theta0:.6f}", "SETTLE_WINDOW": SETTLE_WINDOW}
+    compile_logic(settle, "loop_settle_cosim", params, ["LOOP_RESTORE", "LOOP_DUMP"], ring=True, paths=paths)
+    cpu["settling run"] = spicerun.run(settle_deck(corner, fit, SETTLE_CAP / F_REF), settle, "settle", stop=True)
     rows = read_states(settle, paths)
-    settle_report(settle, corner, rows, start_row)
+    settle_report(settle, corner, rows)
     reversals = (settle / "settle.log").read_text(errors="replace").count("time reversal")
     print(f"# settling run: {reversals} time reversals reported by the co-simulation (each under one time step)")
-    print(f"# cpu settling run {cpu['settling run']:.0f} s for {SETTLE_CYCLES} reference cycles, "
-          f"{cpu['settling run'] / SETTLE_CYCLES:.1f} s a cycle")
+    print(f"# cpu settling run {cpu['settling run']:.0f} s for {len(rows)} reference cycles, "
+          f"{cpu['settling run'] / len(rows):.1f} s a cycle")
     return rows
 
 
@@ -486,7 +626,7 @@ def initial_state(corner, folder, blocks, rows, cpu):
     final = rows[-1]
     codes = {"band": value(final, "ctrl.dco_code.band"), "fine": value(final, "ctrl.dco_code.fine")}
     short = {index % GATE: value(row, "ctrl.en_short") for index, row in enumerate(rows) if index >= len(rows) - GATE}
-    offset = SETTLE_CYCLES - IC_CYCLES
+    offset = len(rows) - IC_CYCLES
     inj_s = pulse_delay(folder / "settle", "settle.dat", corner.vdd / 2)
     t_ref = 2e-9 + 1e-12 * steps["ref_lag_ps"]
     # the pulses land as far after the reference edges as in the settling run, whose delay line and
@@ -535,8 +675,9 @@ def continued_run(corner, folder, paths, restored, initial, cycles, reference):
     write_dump_include(folder, paths)
     write_restore_include(folder, paths, restored)
     codes = {"band": 0, "fine": 0, "coarse": 0, "dfine": 0}
-    compile_logic(folder, "loop_cosim", logic_params(codes), ["LOOP_RESTORE", "LOOP_DUMP"])
-    return spicerun.run(transistor_deck(corner, initial, cycles / F_REF, reference), folder, "loop")
+    compile_logic(folder, "loop_cosim", logic_params(codes), ["LOOP_RESTORE", "LOOP_DUMP"], paths=paths)
+    return spicerun.run(transistor_deck(corner, initial, cycles / F_REF, reference,
+                                        codes=code_lines(restored, corner.vdd)), folder, "loop")
 
 
 FULL_CYCLES = 100
@@ -547,7 +688,7 @@ def full_form(corner, folder, blocks, paths, cpu):
     run = folder / "full"
     run.mkdir(parents=True, exist_ok=True)
     write_dump_include(run, paths)
-    compile_logic(run, "loop_cosim", logic_params(blocks["codes"]), ["LOOP_DUMP"])
+    compile_logic(run, "loop_cosim", logic_params(blocks["codes"]), ["LOOP_DUMP"], paths=paths)
     kick = {"xtop.out000": 0.0, "xtop.out180": corner.vdd}
     cpu["whole-loop run"] = spicerun.run(
         transistor_deck(corner, kick, FULL_CYCLES / F_REF + 2e-9, reference_source(corner.vdd), fresh=True),
@@ -573,14 +714,21 @@ def full_form(corner, folder, blocks, paths, cpu):
     return {"lock_error_ps": lock_error, "spur_dbc": spur}
 
 
-def main():
+def main(argv=None):
+    global MODE
+    parser = argparse.ArgumentParser(description="Agoria loop bench in the two-run form")
+    parser.add_argument("--mode", choices=("optimal", "fallback"), default="fallback" if MODE else "optimal",
+                        help="tracking mode: the optimal edge, or the edge after injection (held run only)")
+    arguments = parser.parse_args(argv)
+    MODE = int(arguments.mode == "fallback")
+    steps = STEPS and not MODE
     corner = Corner.from_environment()
     folder = corner.folder
     started = time.process_time()
     cpu = {}
     paths = logic_state_paths()
     if MODE:
-        print("# fallback mode (AGORIA_MODE=1): the edge after injection")
+        print("# fallback mode: the loops track the edge two output periods after the optimal edge")
 
     form = os.environ.get("AGORIA_LOOP", "two-run")
     if form not in ("two-run", "full", "step"):
@@ -588,6 +736,7 @@ def main():
     blocks = block_runs(corner, folder, cpu)
     if form == "full":
         figures = full_form(corner, folder, blocks, paths, cpu)
+        run_cpu_report()
         print(f"# cpu total {time.process_time() - started + sum(cpu.values()):.0f} s, every run of this bench")
         print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
         print(f"spur_dbc = {figures['spur_dbc']:.2f}")
@@ -602,34 +751,40 @@ def main():
         runs = [("frequency step run", folder / "frequency_step", LONG_STEP_CYCLES,
                  reference_source(corner.vdd, step_cycle=STEP_CYCLE, new_period=1 / (F_REF * (1 + LONG_STEP)),
                                   cycles=LONG_STEP_CYCLES + 2))]
-    elif STEPS:
+    elif steps:
         runs += [("phase step run", folder / "phase_step", STEP_RUN_CYCLES,
                   reference_source(corner.vdd, phase_step_s=PHASE_STEP_PS * 1e-12, step_cycle=STEP_CYCLE,
                                    cycles=STEP_RUN_CYCLES + 2)),
-                 ("frequency step run", folder / "frequency_step", STEP_RUN_CYCLES,
+                 ("frequency step run", folder / "frequency_step", FREQUENCY_STEP_CYCLES,
                   reference_source(corner.vdd, step_cycle=STEP_CYCLE, new_period=1 / (F_REF * (1 + FREQUENCY_STEP)),
-                                   cycles=STEP_RUN_CYCLES + 2))]
+                                   cycles=FREQUENCY_STEP_CYCLES + 2))]
     # started in list order, so that with fewer processes than runs the held run comes first
     seconds = spicerun.parallel([
         (lambda run=run, order=order: (time.sleep(2.0 * order),
                                        continued_run(corner, run[1], paths, rows[-1], initial, run[2], run[3]))[1])
         for order, run in enumerate(runs)])
     cpu.update({run[0]: value for run, value in zip(runs, seconds)})
+    for run, value in zip(runs, seconds):
+        print(f"# cpu {run[0]} {value:.0f} s for {run[2]} reference cycles, {value / run[2]:.1f} s a cycle")
     if form == "step":
+        run_cpu_report(len(rows))
         step_report(folder / "frequency_step", corner, blocks, paths, LONG_STEP_CYCLES, "frequency", LONG_STEP)
-        print(f"# cpu frequency step run {seconds[0]:.0f} s for {LONG_STEP_CYCLES} cycles")
         return
     figures = held_report(folder / "held", corner, paths, rows[-1], cycles, cpu["held run"])
     combined_trace(folder)
-    print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
+    if MODE:
+        print(f"# lock error against the fallback edge {figures['lock_error_ps']:.2f} ps (binds no row)")
+    else:
+        print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}", flush=True)
 
     # a step comparison that cannot be made prints no figure, so its row stays unmeasured
-    if STEPS:
-        for name, run, kind, step in (("phase_step_error_pct", "phase_step", "phase", PHASE_STEP_PS),
-                                      ("frequency_step_error_pct", "frequency_step", "frequency", FREQUENCY_STEP)):
+    if steps:
+        for name, run, kind, step, length in (
+                ("phase_step_error_pct", "phase_step", "phase", PHASE_STEP_PS, STEP_RUN_CYCLES),
+                ("frequency_step_error_pct", "frequency_step", "frequency", FREQUENCY_STEP, FREQUENCY_STEP_CYCLES)):
             try:
-                figure = step_report(folder / run, corner, blocks, paths, STEP_RUN_CYCLES, kind, step)
+                figure = step_report(folder / run, corner, blocks, paths, length, kind, step)
             except Exception as error:  # noqa: BLE001 - any failure of the comparison leaves the row unmeasured
                 print(f"# {kind} step run: no figure ({type(error).__name__}: {error})")
                 continue
@@ -637,9 +792,22 @@ def main():
                 print(f"{name} = {figure:.1f}")
 
     cpu_total = time.process_time() - started + sum(cpu.values())
+    run_cpu_report(len(rows))
     for name, seconds in cpu.items():
         print(f"# cpu {name}: {seconds:.0f} s")
     print(f"# cpu total {cpu_total:.0f} s ({cpu_total / 60:.1f} min), every run of this bench")
+
+
+def run_cpu_report(settled_cycles=None):
+    """CPU seconds a reference cycle of every ngspice run of this bench, by simulated time."""
+    for name, seconds, stop in spicerun.RUNS:
+        if name == "settle/settle" and settled_cycles:
+            stop = settled_cycles / F_REF
+        if stop:
+            cycles = stop * F_REF
+            print(f"# cpu run {name}: {seconds:.0f} s for {cycles:.1f} reference cycles, {seconds / cycles:.1f} s a cycle")
+        else:
+            print(f"# cpu run {name}: {seconds:.0f} s")
 
 
 def read_all(path, names):
@@ -689,14 +857,25 @@ def write_trace(path, cycles, codes):
             trace.write(f"{index},{edge * 1e9:.3f},{text},{code['coarse']},{code['dfine']},{code['fine']}\n")
 
 
-def settle_report(folder, corner, rows, start_row):
+def settle_report(folder, corner, rows):
+    """Settling run's trace and final codes. The run must have stopped on the logic's settled flag, in
+    the cycle after the last state that it wrote."""
     data = measure.read_wrdata(folder / "settle.dat")
     t = data["time"]
-    if t[-1] < SETTLE_CYCLES / F_REF - 1e-9:
-        raise SimulationError(f"the settling run stopped at {t[-1]:.4g} s")
-    ref, refd, fb, inj, optimal, errors = cycle_errors(t, data, corner.vdd / 2)
     codes = code_trace(rows)
-    if len(errors) < SETTLE_CYCLES // 2:
+    last = codes[-1]
+    gears = f"FTL gear {last['ftl_gear']}, DLL gear {last['dll_gear']}"
+    if data["v(settled)"][-1] < corner.vdd / 2:
+        if t[-1] < SETTLE_CAP / F_REF - 1e-9:
+            raise SimulationError(f"the settling run stopped at {t[-1]:.4g} s without settled codes")
+        raise SimulationError(f"the settling run reached its cap of {SETTLE_CAP} cycles without settled codes "
+                              f"({gears} in its last cycle)")
+    ref = measure.edges(t, data["v(ref)"], corner.vdd / 2)
+    if len(ref) != len(rows) or not ref[-1] < t[-1] < ref[-1] + 0.5 / F_REF:
+        raise SimulationError(f"the settling run stopped at {t[-1]:.4g} s after {len(ref)} reference edges, "
+                              f"with {len(rows)} states written")
+    ref, refd, fb, inj, optimal, errors = cycle_errors(t, data, corner.vdd / 2)
+    if len(errors) < len(rows) // 2:
         raise SimulationError(f"the settling run shows {len(errors)} cycles with an optimal edge")
     values = [error for _, _, error in errors]
     write_trace(folder / "settle_trace.csv", [(edge, error) for edge, _, error in errors], codes)
@@ -704,9 +883,8 @@ def settle_report(folder, corner, rows, start_row):
         settled = measure.settled_index(values, 10.0, 8)
     except ValueError:
         settled = None
-    last = codes[-1]
-    print(f"# settling run (behavioural ring and divider, other blocks on transistors): {SETTLE_CYCLES} cycles, "
-          f"first error {values[0]:.1f} ps, within 10 ps of its end from cycle {settled}")
+    print(f"# settling run (behavioural ring and divider, other blocks on transistors): settled after {len(rows)} "
+          f"cycles (cap {SETTLE_CAP}), first error {values[0]:.1f} ps, within 10 ps of its end from cycle {settled}")
     print("# settling run errors_ps " + " ".join(f"{value:.0f}" for value in values))
     print(f"# settling run final codes: DCO band {value(rows[-1], 'ctrl.dco_code.band')} fine {last['fine']} "
           f"+ {last['fraction']}/256, DCDL coarse {last['coarse']} fine {last['dfine']} + {last['dfraction']}/16, "
@@ -729,7 +907,10 @@ def spur_report(t, data, edges, inj):
     spectral_gate = measure.fft_sideband_dbc(t, data["v(clk_out)"], edges[0], F_REF, N, periods, F_REF / GATE)
     print(f"# spur from clk_out rising edges over {periods} reference periods: {spur:.2f} dBc at f_ref, "
           f"{spur_gate:.2f} dBc at f_ref/{GATE}")
-    print("# spur shares: " + ", ".join(f"{name} {value:.1f} dBc" for name, value in shares.items()))
+    labels = {"delta": "delta", "dither": "FTL dither", "sawtooth": "biased-decision sawtooth", "rest": "rest"}
+    print(f"# spur shares ({'fallback' if MODE else 'optimal-edge'} mode, dBc at f_ref): "
+          + ", ".join(f"{labels[name]} {shares[name]:.1f}" for name in labels)
+          + f"; skipping spur at f_ref/{GATE} {spur_gate:.1f}")
     print(f"# spectral sideband (FFT of clk_out over the same periods): {spectral:.2f} dBc at f_ref, "
           f"{spectral_gate:.2f} dBc at f_ref/{GATE}")
     return spur, spur_gate, spectral
@@ -874,7 +1055,7 @@ def step_report(folder, corner, blocks, paths, cycles, kind, step):
         return None
     common = sorted(cycle for cycle in measured if cycle in predicted and cycle >= STEP_CYCLE)
     before = [cycle for cycle in measured if cycle in predicted and cycle < STEP_CYCLE]
-    if len(common) < STEP_RUN_CYCLES // 2 or not before:
+    if len(common) < cycles // 2 or not before:
         raise SimulationError(f"the {kind} step run leaves {len(common)} cycles to compare with the model")
     # same state: the model's refd is aligned with the run's over the cycles before the step, which
     # takes out the delay line's departure from its straight-line steps

@@ -188,10 +188,11 @@ module loop_settle_cosim #(
   parameter real WINDOW_PS    = 250.0,
   parameter real EDGE_PS      = 40.0,
   parameter real DIV_DELAY_PS = 300.0,
-  parameter real THETA0       = 0.0
+  parameter real THETA0       = 0.0,
+  parameter int  SETTLE_WINDOW = 4
 ) (
   input  logic [4:0]   din,        // {inj, fb, early, rst_n, clk_ref}
-  output logic [41:35] dout_ring,  // {div, out300, out240, out180, out120, out060, out000}
+  output logic [42:35] dout_ring,  // {settled, div, out300, out240, out180, out120, out060, out000}
   output logic [34:32] dout_high,
   output logic [31:0]  dout_low
 );
@@ -199,6 +200,7 @@ module loop_settle_cosim #(
   logic [34:0] outputs;
   logic [5:0]  nodes;
   logic        div;
+  logic        settled = 1'b0;
 
   loop_logic #(
     .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_COARSE(PRESET_COARSE),
@@ -218,7 +220,29 @@ module loop_settle_cosim #(
   behavioural_divider #(.N(N), .DELAY_PS(DIV_DELAY_PS)) divider (.fb(din[3]), .div(div));
 
   assign {dout_high, dout_low} = outputs;
-  assign dout_ring = {div, nodes};
+  assign dout_ring = {settled, div, nodes};
+
+  // Settled codes
+  // Both loops in their fractional gear, and the DCO code within one LSB of where that stretch began,
+  // for SETTLE_WINDOW reference cycles in a row. The flag rises 1.5 ns after a reference edge, after
+  // that cycle's state is written, so that a run stopped on it ends with that state.
+  integer      steady = 0;
+  integer      dco_start;
+  integer      dco_now;
+
+  always @(posedge din[0]) begin
+    #1500;
+    dco_now = 256 * logic_block.ctrl.dco_code.fine + logic_block.ctrl.dco_code.fraction;
+    if (logic_block.ctrl.track.ftl_changes >= 2 && logic_block.ctrl.track.dll_changes >= 2
+        && (steady == 0 || (dco_now - dco_start <= 256 && dco_start - dco_now <= 256))) begin
+      if (steady == 0)
+        dco_start = dco_now;
+      steady = steady + 1;
+    end else
+      steady = 0;
+    if (steady >= SETTLE_WINDOW)
+      settled = 1'b1;
+  end
 
 endmodule
 

@@ -16,7 +16,6 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
-import injection_runs  # noqa: E402
 import model_runs as runs  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -30,7 +29,8 @@ SWEEP_BANDS = list(range(16))
 SLOPE_BANDS = (0, 8, 15)
 # pulse timings over one ring period after a rising edge, closer near the lock point
 PHASES = [-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.25, 0.35, 0.45]
-WORKERS = 2
+# ngspice processes side by side
+WORKERS = int(os.environ.get("AGORIA_MODEL_WORKERS", "2"))
 
 
 class Bench:
@@ -49,15 +49,9 @@ class Bench:
     def sweep(self):
         points = [(band, 128) for band in SWEEP_BANDS]
         points += [(band, fine) for band in SLOPE_BANDS for fine in (0, 255)]
-        halves = [points[0::2], points[1::2]]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda item: runs.dco_sweep(self.corner, self.folder / f"sweep{item[0]}", item[1]),
-                                    enumerate(halves)))
-        found = {}
-        for half, (frequencies, cpu) in zip(halves, results):
-            found.update(dict(zip(half, frequencies)))
-            self.note(f"DCO sweep, {len(half)} points", cpu, 8e-9 * len(half))
-        return found
+        frequencies, cpu = runs.dco_sweep(self.corner, self.folder / "sweep", points)
+        self.note(f"DCO sweep, {len(points)} points", cpu, runs.SWEEP_RUN * len(points))
+        return dict(zip(points, frequencies))
 
     @staticmethod
     def band_fit(found):
@@ -92,14 +86,13 @@ class Bench:
 
     def injection_side(self, codes12):
         folder = self.folder / "injection_n12"
-        settled = injection_runs.settle(self.corner, folder / "settle", 12, codes12)
-        self.note("N = 12 settled ring (injection_runs.settle)", settled["cpu_s"], 3.6e-7)
-        period_ps = 1e12 / settled["f_hz"]
-        timings = [round(phase * period_ps, 1) for phase in PHASES]
-        response = injection_runs.phase_response(self.corner, folder / "response", 12, codes12, timings,
-                                                 state=settled["state"])
-        self.note(f"N = 12 phase response, {len(timings)} pulses (injection_runs.phase_response)",
-                  response["cpu_s"], (len(timings) + 1) * 8e-9)
+        settled = runs.settle_ring(self.corner, folder / "settle", 12, codes12)
+        self.note(f"N = 12 settling, {settled['rounds']} runs at 3 fine steps", settled["cpu_s"],
+                  settled["simulated_s"])
+        response = runs.phase_response(self.corner, folder / "response", 12, codes12, settled["state"], PHASES)
+        self.note(f"N = 12 phase response, {len(PHASES)} pulses", response["cpu_s"], response["simulated_s"])
+        # the settled frequency at the fine step, from the run without a pulse
+        settled["f_hz"] = response["f_hz"]
         return settled, response
 
     def block_side(self, ops):
@@ -112,7 +105,7 @@ class Bench:
         self.note("detector offset sweep", cpu)
         points = [(band, min(255, max(0, fine + step))) for band, fine in ops.values() for step in (-40, 40)]
         frequencies, cpu, delays = runs.dco_sweep(self.corner, self.folder / "near", points, with_fb=True)
-        self.note("DCO near the operating codes", cpu, 8e-9 * len(points))
+        self.note("DCO near the operating codes", cpu, runs.SWEEP_RUN * len(points))
         results["near"] = dict(zip(points, frequencies))
         results["fb_ps"] = float(np.mean(delays[-2:]))
         band, fine = ops[10]

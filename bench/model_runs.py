@@ -9,8 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import injection_runs  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError, measure  # noqa: E402
+
+sys.path.insert(0, str(spicerun.ROOT))
+from model import injection  # noqa: E402
 
 F_REF = 100e6
 BAND_NETS = [f"band{i}" for i in range(4)]
@@ -19,6 +23,8 @@ COARSE_NETS = [f"c{i}" for i in range(5)]
 DFINE_NETS = [f"f{i}" for i in range(6)]
 N_BITS = {8: 0, 10: 1, 12: 2}
 KIT_BUFFER = "sky130_fd_sc_hd__buf_4"
+# ref's first edge in the delay line and path runs, which start from their operating point
+LEAD = 0.3e-9
 
 
 def run(deck_text, folder, name):
@@ -94,11 +100,14 @@ OSCILLATOR = [
     "cfb fb 0 20f",
 ]
 KICK_OFF = ".ic v(o000)=0 v(o180)={vdd}"
+SWEEP_RUN = 6.5e-9
 
 
-def dco_sweep(corner, folder, points, t_stop=8e-9, settle=3e-9, step=20e-12, with_fb=False):
-    """Frequency at each (band, fine) point, short runs in one process."""
-    body = [*OSCILLATOR, KICK_OFF,
+def dco_sweep(corner, folder, points, t_stop=SWEEP_RUN, settle=1.5e-9, step=20e-12, with_fb=False):
+    """Frequency at each (band, fine) point, short runs in one process. Each starts from the kick with every
+    band plate at its share of its node (those of lines switched on drop to ground in the first ps), so
+    that the ring runs near its settled frequency from the start; 5 ns leaves three periods of the lowest band."""
+    body = [*OSCILLATOR, *injection_runs.initial_lines(kick_state(0)),
             *spicerun.code_sources("band", BAND_NETS, points[0][0], corner.vdd),
             *spicerun.code_sources("fine", FINE_NETS, points[0][1], corner.vdd)]
     control = []
@@ -138,7 +147,7 @@ def delay_line(corner, folder, points, step=10e-12):
     period = 1 / F_REF
     body = [
         "vdd vdd 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {LEAD * 1e9:g}n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
         f"xrefbuf refsrc 0 0 vdd vdd ref {KIT_BUFFER}",
         "xdcdl vdd 0 ref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 refd refi dcdl",
         "* detector clock and both pulse-generator inputs, with their wires",
@@ -151,8 +160,8 @@ def delay_line(corner, folder, points, step=10e-12):
     for index, (coarse, fine) in enumerate(points):
         control += spicerun.alter_codes("coarse", COARSE_NETS, coarse, corner.vdd)
         control += spicerun.alter_codes("dfine", DFINE_NETS, fine, corner.vdd)
-        # ref rises at 1 ns; a coarse cell takes up to 260 ps at the slow corner
-        t_stop = 1e-9 + 1.5e-9 + 0.3e-9 * max(coarse, 16)
+        # a coarse cell takes up to 260 ps at the slow corner
+        t_stop = LEAD + 1.5e-9 + 0.3e-9 * max(coarse, 16)
         control += [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}", f"wrdata delay{index}.dat v(ref) v(refd) v(refi)",
                     "destroy all"]
     cpu = run(_deck("Delay line refd delay at chosen codes", corner, body, control, kit_cells=True),
@@ -204,7 +213,7 @@ def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
         "vdd vdd 0 {vdd}",
         "ven enable 0 dc {vdd}",
         "vdcoen dcoen 0 dc 0",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {LEAD * 1e9:g}n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
         f"xrefbuf refsrc 0 0 vdd vdd ref {KIT_BUFFER}",
         "xbias vdd 0 enable vbp vbn bias",
         "xdco vdd 0 dcoen vbp 0 0 0 0 0 0 0 0 0 0 0 0 inj inj_pd rep_inj o000 o060 o120 o180 o240 o300 dco",
@@ -231,7 +240,7 @@ def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
         "cw_rep_pd rep_pd 0 3f",
         "cw_repinj repinj 0 15f",
     ]
-    t_stop = 1e-9 + 0.6 * period
+    t_stop = LEAD + 0.6 * period
     control = [f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
                "wrdata paths.dat v(ref) v(refi) v(inj) v(repinj) v(refd)"]
     cpu = run(_deck("Injection and replica paths", corner, body, control, kit_cells=True), folder, "paths")
@@ -283,6 +292,7 @@ def detector_offset(corner, folder, span_ps=36.0, step_ps=1.5):
         "cw_early early 0 5f",
     ]
     t_stop = start + cycles * period
+    # a 40 ps step moves the turn by several ps at the slow corner
     control = [f"tran 5p {t_stop:.6g} 0 20p", "wrdata detector.dat v(refd) v(fb) v(early)"]
     cpu = run(_deck("Detector offset, fb sliding past refd", corner, body, control, kit_cells=True),
               folder, "detector")
@@ -404,3 +414,122 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
         spectra.append(values)
     return {"phases": [index / len(states) for index in range(len(states))], "f_hz": frequencies,
             "psd": np.array(spectra)}, cpu
+
+
+# settled ring at the operating codes, and single injection pulses into it
+
+# the bias counts as settled when the frequency drifts less than this over SETTLE_SPAN
+SETTLE_DRIFT_PCT = 0.5
+SETTLE_SPAN = 300e-9
+# ring supply level for the kick
+KICK_HIGH = 1.2
+# a switched-off band capacitor's floating plate rides on its ring node at about this share of the
+# node's swing (against the switch's junction), and leaks to its settled level only over microseconds
+PLATE_SHARE = 0.87
+PHASE_NODES = ("o000", "o060", "o120", "o180", "o240", "o300")
+
+
+def ring_deck(corner, codes, n, title, first, enabled):
+    """Ring, pulse generator and output buffer at held codes with one refi edge at first. The settling runs
+    use the same deck with the edge past their end, so that their state holds every node of the pulse runs."""
+    return [*injection_runs.base_lines(corner, codes, n, title),
+            *injection_runs.reference(first, corner.vdd, count=1),
+            f"ven_short en_short 0 dc {corner.vdd if enabled else 0}"]
+
+
+def kick_state(band):
+    """The ring stopped in its running pattern, half of the phases low and half high, with the floating
+    plate of every switched-off band capacitor at its share of its node's voltage."""
+    kick = {node: (0.0 if node in ("o240", "o300", "o000") else KICK_HIGH) for node in PHASE_NODES}
+    state = dict(kick)
+    # band line k is switched on for band codes of k and above
+    for line in range(band + 1, 16):
+        for node, value in kick.items():
+            state[f"xdco.band{line}_{node[1:]}"] = PLATE_SHARE * value
+    return state
+
+
+def settle_ring(corner, folder, n, codes, length=140e-9, window=40e-9, rounds=4):
+    """Free-running ring from the kick at three times the fine time step, run on from its own state in
+    shorter runs until its frequency drift between the last two windows, taken over SETTLE_SPAN, is below
+    SETTLE_DRIFT_PCT. Returns every node voltage at the end, the drift, the runs and the CPU seconds."""
+    step = 3 * injection_runs.step_for(n)
+    state, cpu, simulated = kick_state(codes["band"]), 0.0, 0.0
+    for index in range(rounds):
+        name = f"settle{index}"
+        t_stop = length if index == 0 else 2 * window + 10e-9
+        lines = ring_deck(corner, codes, n, "Settling of the free-running ring", 1e-6, False)
+        lines += injection_runs.initial_lines(state)
+        lines += injection_runs.control([f"tran {step:.4g} {t_stop:.6g} {t_stop - 2 * window - 1e-9:.6g} {step:.4g}",
+                                         f"wrdata {name}.dat v(o000) v(o180)", "set filetype=ascii",
+                                         f"write {name}.raw"])
+        cpu += run("\n".join(lines) + "\n", folder, name)
+        simulated += t_stop
+        data = measure.read_wrdata(folder / f"{name}.dat")
+        drift = window_drift_pct(data["time"], data["v(o000)"] - data["v(o180)"], t_stop, window)
+        state = injection_runs.read_state(folder / f"{name}.raw")
+        (folder / f"{name}.raw").unlink()
+        print(f"# settling run {index + 1}: drift {drift:+.4f} % in {window * 1e9:.0f} ns", flush=True)
+        if abs(drift) * SETTLE_SPAN / window < SETTLE_DRIFT_PCT:
+            return {"state": state, "drift_pct": drift, "rounds": index + 1, "simulated_s": simulated, "cpu_s": cpu}
+    raise SimulationError(f"the ring has not settled in {rounds} runs")
+
+
+def window_drift_pct(t, v, end, window):
+    """Frequency over the last window against the window before it, in %."""
+    late = measure.frequency(t, v, 0.0, settle=end - window)
+    kept = t <= end - window
+    early = measure.frequency(t[kept], v[kept], 0.0, settle=end - 2 * window)
+    return 100 * (late - early) / early
+
+
+def phase_response(corner, folder, n, codes, state, phases, first=1e-9):
+    """Single pulses fired into the settled ring, each run against the run without a pulse, all from the
+    settled state (the pulses in one process after that run). phases place each pulse's inj rise after a rising ring edge of the run
+    without the pulse, as a share of its period. Returns the phase response in the injection runs' terms
+    (e_ps centred on the lock point, positive = ring early; w_ps the late edges' shift and delta_ps the first
+    fb rise's, positive = later) and the settled frequency from the run without a pulse."""
+    vdd = corner.vdd
+    step = injection_runs.step_for(n)
+    # the pulse lands within a period and a half after first, and its late edges come 2.5 ns after it
+    t_stop = first + 2.5e-9 + 5 * injection_runs.T_REF / n
+    # en_short is a source, raised for the pulses, so it takes no initial condition
+    held = {node: value for node, value in state.items() if node != "en_short"}
+    lines = ring_deck(corner, codes, n, "Phase response of single injection pulses", first, False)
+    lines += injection_runs.initial_lines(held)
+    tran = f"tran {step:.4g} {t_stop:.6g} 0 {step:.4g}"
+    cpu = run("\n".join(lines + injection_runs.control([tran, f"wrdata free.dat {injection_runs.PROBES}"])) + "\n",
+              folder, "free")
+    free = measure.read_wrdata(folder / "free.dat")
+    rises = injection_runs.ring_edges(free)
+    source_to_inj = injection_runs.SOURCE_TO_INJ
+    anchor = rises[rises > first + source_to_inj - 0.3e-9][0]
+    period = float(np.mean(np.diff(rises[rises > 1e-9])))
+
+    commands, sources = [f"alter ven_short dc={vdd}"], []
+    for index, phase in enumerate(phases):
+        source = anchor + phase * period - source_to_inj
+        sources.append(source)
+        commands += [f"alter @vrefsrc[pulse] = [ 0 {vdd} {source:.6g} 40p 40p "
+                     f"{injection_runs.T_REF / 2 - 40e-12:.6g} {injection_runs.T_REF:.6g} 1 ]",
+                     tran, f"wrdata pulse{index}.dat {injection_runs.PROBES}", "destroy all"]
+    cpu += run("\n".join(lines + injection_runs.control(commands)) + "\n", folder, "pulses")
+
+    free_fb = measure.edges(free["time"], free["v(fb)"], vdd / 2)
+    e_raw, w, delta, width, delay = [], [], [], [], []
+    for index in range(len(phases)):
+        data = measure.read_wrdata(folder / f"pulse{index}.dat")
+        inj_rise, inj_fall = injection_runs.single_pulse(data, vdd, index)
+        e_raw.append(1e12 * injection.timing_error(rises, inj_rise[0]))
+        w.append(1e12 * injection.pulse_shift(rises, injection_runs.ring_edges(data), inj_rise[0], settle=2.5e-9))
+        delta.append(1e12 * injection.first_edge_shift(free_fb, measure.edges(data["time"], data["v(fb)"], vdd / 2),
+                                                       inj_rise[0]))
+        width.append(1e12 * (inj_fall[0] - inj_rise[0]))
+        refi = measure.edges(data["time"], data["v(refi)"], vdd / 2)
+        delay.append(1e12 * (inj_rise[0] - refi[refi < inj_rise[0]][-1]))
+    zero = injection.zero_crossing(e_raw, w)
+    period_ps = 1e12 * period
+    centred = [(value - zero + period_ps / 2) % period_ps - period_ps / 2 for value in e_raw]
+    return {"e_ps": centred, "w_ps": w, "delta_ps": delta, "e_zero_ps": zero, "e_raw_ps": e_raw, "width_ps": width,
+            "refi_to_inj_ps": float(np.mean(delay)), "period_ps": period_ps, "f_hz": 1 / period,
+            "simulated_s": (len(phases) + 1) * t_stop, "cpu_s": cpu}

@@ -27,6 +27,7 @@ def main():
     parser.add_argument("table", help="dco_table.csv written by bench/dco.py")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--output", default="doc/dco_tuning.png")
+    parser.add_argument("--view", default="schematic", help="what was simulated, for the title")
     args = parser.parse_args()
 
     bands = read_table(args.table)
@@ -43,7 +44,7 @@ def main():
     axes.set_xlabel("fine code")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xlim(-10, 285)
-    axes.set_title(f"DCO tuning by band, {args.corner}, schematic")
+    axes.set_title(f"DCO tuning by band, {args.corner}, {args.view}")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

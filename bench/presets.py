@@ -415,7 +415,7 @@ def ring_fit(corner, folder, n, codes, period_ps):
                              for index, time in enumerate(locked)]
     pd_schedule = [(0.0, 0)] + [(time - 4e-9, index < PRIME_CYCLES) for index, time in enumerate(locked)]
     t_stop = locked[-1] + 1 / F_REF
-    record = ["wrdata fit.dat v(xtop.out000) v(refi) v(xtop.inj) v(fb)"]
+    record = ["wrdata fit.dat v(xtop.out000) v(xtop.out180) v(refi) v(xtop.inj) v(fb)"]
     cpu = spicerun.run(ring_deck(corner, codes, n, pulses + locked, schedule, t_stop, record, refi_high=3e-9,
                                  pd_schedule=pd_schedule), folder, "fit")
     data = measure.read_wrdata(folder / "fit.dat")

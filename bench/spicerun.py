@@ -1,6 +1,9 @@
 """Shared plumbing for the command benches: corner environment, decks and ngspice runs."""
 
+import contextlib
+import fcntl
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -19,7 +22,10 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 # at most three ngspice processes at once, whichever thread starts them
 PROCESSES = threading.BoundedSemaphore(int(os.environ.get("AGORIA_SPICE_PROCESSES", "3")))
 CPU = {"seconds": 0.0}
+# (run folder and name, CPU seconds, transient stop time in seconds or None) of every run()
+RUNS = []
 _CPU_LOCK = threading.Lock()
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SimulationError(RuntimeError):
@@ -94,12 +100,24 @@ FATAL = ("simulation interrupted", "timestep too small", "run simulation(s) abor
 SOLVED = "initial transient solution"
 
 
-def _check(deck, log, returncode):
+# A transient halted by the deck's own `stop when` breakpoint reports the condition, then "pause
+# requested" and "tran simulation interrupted". With d_cosim in the deck ngspice at times reports the
+# halt as "too many iterations without convergence" instead; nothing after the breakpoint is used.
+STOPPED = "condition met: stop"
+HALT_LINES = ("doanalyses: pause requested", "doanalyses: too many iterations without convergence",
+              "tran simulation interrupted")
+
+
+def _check(deck, log, returncode, stop=False):
     lines = log.read_text(errors="replace").splitlines()
     solved = next((index for index, line in enumerate(lines) if SOLVED in line.lower()), None)
+    halt = next((index for index, line in enumerate(lines) if STOPPED in line.lower()), None) if stop else None
     bad = []
     for index, line in enumerate(lines):
         lower = line.lower().strip()
+        # only the lines that directly follow the breakpoint
+        if halt is not None and halt < index <= halt + 3 and (not lower or lower.startswith(HALT_LINES)):
+            continue
         if any(word in lower for word in FATAL):
             bad.append(line.strip())
         elif lower.startswith("error") and (solved is None or index > solved) and not any(
@@ -109,8 +127,57 @@ def _check(deck, log, returncode):
         raise SimulationError(f"ngspice failed on {deck} (exit {returncode}): {'; '.join(bad[:3])}")
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode, one thread; returns its CPU seconds. A failed run raises."""
+@contextlib.contextmanager
+def machine_slot():
+    """One of the slots that AGORIA_SPICE_SLOTS (folder:count) shares between several benches, so that
+    benches run side by side keep to one count of ngspice processes between them; no limit unset."""
+    setting = os.environ.get("AGORIA_SPICE_SLOTS")
+    if not setting:
+        yield
+        return
+    folder, _, count = setting.rpartition(":")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    while True:
+        # a count file in the folder, where there is one, may raise the count while benches run
+        override = Path(folder) / "count"
+        if override.is_file():
+            count = override.read_text().strip()
+        for index in range(int(count)):
+            handle = open(Path(folder) / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        threading.Event().wait(1.0)
+
+
+def spice_number(text):
+    """A number as ngspice reads it: 20p, 1.5meg, 3e-07."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def transient_stop(deck_text):
+    """Stop time of a deck's tran line, or None where it has none."""
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower() == "tran":
+            return spice_number(fields[2])
+    return None
+
+
+def run(deck_text, folder, name, stop=False):
+    """Run one deck in batch mode, one thread; returns its CPU seconds. A failed run raises. With stop,
+    the deck may halt its transient on a `stop when` breakpoint."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -118,7 +185,7 @@ def run(deck_text, folder, name):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     log = folder / f"{name}.log"
-    with PROCESSES:
+    with PROCESSES, machine_slot():
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                        stderr=subprocess.STDOUT, env=environment)
@@ -127,7 +194,8 @@ def run(deck_text, folder, name):
     seconds = usage.ru_utime + usage.ru_stime
     with _CPU_LOCK:
         CPU["seconds"] += seconds
-    _check(deck, log, process.returncode)
+        RUNS.append((f"{folder.name}/{name}", seconds, transient_stop(deck_text)))
+    _check(deck, log, process.returncode, stop)
     return seconds
 
 
@@ -153,10 +221,10 @@ def run_strict(deck_text, folder, name):
     return usage.ru_utime + usage.ru_stime
 
 
-def parallel(calls):
-    """Call each function of calls in its own thread; returns their results in order. The first
-    failure is raised once every call has ended."""
-    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+def parallel(calls, workers=None):
+    """Call each function of calls in its own thread, or in workers threads at most; returns their
+    results in order. The first failure is raised once every call has ended."""
+    with ThreadPoolExecutor(max_workers=max(1, workers or len(calls))) as pool:
         futures = [pool.submit(call) for call in calls]
         errors = [future.exception() for future in futures]
     for error in errors:

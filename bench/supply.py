@@ -2,9 +2,9 @@
 """Supply-ripple bench: deterministic jitter with the codes held at lock and one pulse in four skipped."""
 
 import argparse
+import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -33,24 +33,44 @@ LOGIC_DELAY = 0.2e-9
 SOURCE_OHMS = 1.0
 DECOUPLING = 200e-12
 
-# runs: a lock run ends on a gating boundary so that the ripple runs continue it
-LOCK_CYCLES = 12
-SETTLE_CYCLES = 4
-RIPPLE_CYCLES = round(F_REF / RIPPLE_HZ)
-LOCK_STEPS = 50
+# lock runs: two for each N, each read over its last gating period and ending on a gating boundary so
+# that the next run continues it. The first holds the scan's code for LOCK_FIRST cycles. The second
+# continues it for LOCK_SECOND cycles at that code corrected by the error after the skip over
+# LOCK_SLOPE times the scan's step a code (the lock runs read 0.75 to 0.85 of it), at least
+# LOCK_OFFSET codes away.
+LOCK_FIRST = 12
+LOCK_SECOND = 8
+LOCK_SLOPE = 0.8
 LOCK_OFFSET = 8
-# 50 steps an output cycle, not the 200 a jitter run takes: the whole bench holds about 1000
-# devices at about 30 ms a time point, and 200 steps would take four times the 40 CPU minutes
-WORKERS = 2
-STEPS_PER_CYCLE = 50
 
-# DCO frequency scan: every band at two fine codes, one run each. A fine step kicks the DCO's source
-# gate and takes over 100 ns to settle, while a band step settles within 10 ns.
+# ripple runs: SETTLE_CYCLES from the second lock run's end, then one whole ripple period
+SETTLE_CYCLES = 2
+RIPPLE_CYCLES = round(F_REF / RIPPLE_HZ)
+
+# 50 steps an output cycle in the lock and ripple runs. At N = 8 (typical corner) one ripple run read
+# 72.0, 62.2 and 58.8 ps at 25, 50 and 100 steps, so 50 steps reads a few picoseconds high.
+STEPS_PER_CYCLE = 50
+RETRY_STEPS = 60
+# ngspice runs at once, one thread each
+WORKERS = int(os.environ.get("AGORIA_SPICE_PROCESSES", "2"))
+
+# DCO frequency scan, one run from band 15 down to band 0. A fine step kicks the DCO's source gate and
+# takes over 100 ns to settle, while a band step settles within 10 ns. The scan holds band 15 at both
+# fine codes first, then walks down the bands, so that its end state has the plates of every band
+# capacitor that a lock run switches off already floating.
 SCAN_FINE = (64, 192)
 SCAN_SETTLE = 150e-9
+SCAN_FINE_SETTLE = 80e-9
 SCAN_HOLD = 10e-9
 SCAN_USE = 6e-9
-SCAN_STEP = 12e-12
+# 50 steps a cycle at 1.29 GHz, above the top band at every corner
+SCAN_STEP = 15.5e-12
+
+# delay line alone: refi and refd delays and the coarse step, over a few reference cycles
+LINE_CYCLES = 3
+LINE_STEP = 20e-12
+# input buffer of the replica pulse generator, which the ripple runs leave out, on refi
+REPLICA_INPUT = 6e-15
 
 
 # Decks
@@ -70,16 +90,22 @@ def oscillator_lines(supply_net):
     ]
 
 
-def scan_windows():
-    """(start, end) of the measured window of each band, band 0 first after the settling time."""
-    ends = [SCAN_SETTLE + band * SCAN_HOLD for band in range(16)]
-    return [(end - SCAN_USE, end) for end in ends]
+def scan_plan():
+    """Band and fine code of each hold from time 0, and the measured window at the end of each hold:
+    band 15 at the second and then the first fine code, then bands 14 to 0 at the first."""
+    low, high = SCAN_FINE
+    holds = [(0.0, 15, high), (SCAN_SETTLE, 15, low)]
+    ends = [SCAN_SETTLE, SCAN_SETTLE + SCAN_FINE_SETTLE]
+    for band in range(14, -1, -1):
+        holds.append((ends[-1], band, low))
+        ends.append(ends[-1] + SCAN_HOLD)
+    return [(start, band, fine, (end - SCAN_USE, end)) for (start, band, fine), end in zip(holds, ends)]
 
 
-def scan_deck(corner, fine):
-    starts = [0.0] + [SCAN_SETTLE + band * SCAN_HOLD for band in range(15)]
-    t_stop = scan_windows()[-1][1]
-    lines = [f"* DCO scan: free-running frequency of every band at fine code {fine}",
+def scan_deck(corner):
+    plan = scan_plan()
+    t_stop = plan[-1][3][1]
+    lines = ["* DCO scan: free-running frequency of every band, band 15 at two fine codes",
              *spicerun.includes(corner, top=False)]
     lines += [
         "* the bench's supply network, so that the DCO's source gate settles where the lock runs need it",
@@ -91,8 +117,8 @@ def scan_deck(corner, fine):
         "vinj_pd inj_pd 0 0",
         "vrep_inj rep_inj 0 0",
         *oscillator_lines("vdd"),
-        *spicerun.code_schedule("band", BAND_NETS, list(zip(starts, range(16))), corner.vdd),
-        *spicerun.code_sources("fine", FINE_NETS, fine, corner.vdd),
+        *spicerun.code_schedule("band", BAND_NETS, [(start, band) for start, band, _, _ in plan], corner.vdd),
+        *spicerun.code_schedule("fine", FINE_NETS, [(start, fine) for start, _, fine, _ in plan], corner.vdd),
         ".ic v(out000)=0 v(out180)={vdd}",
         ".options method=trap",
         ".control",
@@ -120,17 +146,11 @@ def en_short_points(cycles, vdd):
     return points
 
 
-def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=None, guide=False, name="run"):
-    """Bias, delay line, both pulse generators, DCO and output buffer with the codes held. ripple is the
-    set of supply groups that carry the ripple: 'ring' (bias, pulse generators, DCO, output buffer and
-    the en_short driver) and 'line' (delay line). A shared supply is one node for both groups."""
-    vdd = corner.vdd
-    t_stop = cycles * T_REF
-    lines = [f"* Supply ripple bench, N = {n}", *spicerun.includes(corner, top=False),
-             f".include {kit}"]
-
-    # supplies
-    lines.append("* supply network: source, output resistance, decoupling")
+def supply_lines(ripple, shared):
+    """Supply network of the bench and the supply net of each group: 'ring' (bias, pulse generator,
+    DCO, output buffer and the en_short driver) and 'line' (delay line). ripple is the set of groups
+    that carry the ripple, and a shared supply is one node for both groups."""
+    lines = ["* supply network: source, output resistance, decoupling"]
     if shared:
         if ripple not in (set(), {"ring", "line"}):
             raise ValueError(f"a shared supply ripples for every group or none, not {sorted(ripple)}")
@@ -146,13 +166,66 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
             f"r{net}_source {net}_source {net} {SOURCE_OHMS:g}",
             f"c{net}_decoupling {net} 0 {DECOUPLING:.4g}",
         ]
-    lines.append("vbench vbench 0 {vdd}")
-    ring, line = groups["ring"], groups["line"]
+    lines += ["vbench vbench 0 {vdd}",
+              clock_source("refsrc", REF_DELAY),
+              "* reference on a clean supply",
+              "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4"]
+    return lines, groups, [net for net, _ in nets]
 
-    # reference on a clean supply, en_short from the logic on the shared one
+
+def clock_source(net, rising):
+    """A 100 MHz sine that rises through mid-supply at rising, for a kit buffer to square. A pulse
+    source puts a breakpoint on every edge, and at ss_125C_1v71, N = 10 the time step collapsed at
+    one of them, 132 ns into a ripple run, in two versions of the bench."""
+    phase = -360.0 * ((F_REF * rising) % 1.0)
+    return f"v{net} {net} 0 sin({{vdd / 2}} {{vdd / 2}} {F_REF:.6g} 0 0 {phase:.6g})"
+
+
+def transient(step, t_stop, name, vectors):
+    return [
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.4g} {t_stop:.6g} 0 {step:.4g}",
+        f"wrdata {name}.dat {' '.join(f'v({vector})' for vector in vectors)}",
+        f"wrnodev {name}.ic",
+        ".endc",
+        ".end",
+    ]
+
+
+def line_deck(corner, kit):
+    """Delay line alone at coarse 16 and fine 32 with its loads, on the bench's supply network."""
+    supply_net, _, _ = supply_lines(set(), True)
+    lines = ["* Delay line alone: refi and refd delays and the coarse step", *spicerun.includes(corner, top=False),
+             f".include {kit}", *supply_net,
+             *spicerun.code_sources("coarse", COARSE_NETS, 16, corner.vdd),
+             *spicerun.code_sources("dfine", DFINE_NETS, 32, corner.vdd),
+             f"xdcdl vdd 0 ref {' '.join(COARSE_NETS)} {' '.join(DFINE_NETS)} refd refi dcdl",
+             "* loads: detector clock, both pulse generator inputs, wires as in the top level",
+             "crefd_input refd 0 10f",
+             "cw_refd refd 0 15f",
+             "cw_refi refi 0 20f",
+             f"cpg_inputs refi 0 {2 * REPLICA_INPUT:.4g}"]
+    return "\n".join(lines + transient(LINE_STEP, LINE_CYCLES * T_REF, "line",
+                                        ["ref", "refi", "refd", "xdcdl.tap0", "xdcdl.tap31"])) + "\n"
+
+
+def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=None, guide=False, refi=None,
+               name="run", t_stop=None):
+    """Bias, pulse generator, DCO and output buffer with the codes held, and the delay line. With refi,
+    the delay line is left out and a kit buffer gives refi that many seconds after the reference.
+    The replica pulse generator is left out and its input buffer's gates load refi. ripple and shared
+    are as in supply_lines."""
+    vdd = corner.vdd
+    t_stop = t_stop or cycles * T_REF
+    supply_net, groups, nets = supply_lines(ripple, shared)
+    ring, line_net = groups["ring"], groups["line"]
+    lines = [f"* Supply ripple bench, N = {n}", *spicerun.includes(corner, top=False), f".include {kit}", *supply_net]
+
+    # en_short from the logic on the shared supply
     lines += [
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6g} 50p 50p {T_REF / 2 - 50e-12:.6g} {T_REF:.6g})",
-        "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
         f"ven_short_logic en_short_logic 0 pwl({' '.join(en_short_points(cycles + 1, vdd))})",
         f"xen_short_buf en_short_logic 0 0 {ring} {ring} en_short sky130_fd_sc_hd__buf_2",
     ]
@@ -161,63 +234,59 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
     lines += [
         "ven enable 0 dc {vdd}",
         *spicerun.code_sources("band", BAND_NETS, codes["band"], vdd),
-        *spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd),
-        *spicerun.code_sources("coarse", COARSE_NETS, codes["coarse"], vdd),
-        *spicerun.code_sources("dfine", DFINE_NETS, codes["dfine"], vdd),
+        *(spicerun.code_schedule("fine", FINE_NETS, codes["fine"], vdd) if isinstance(codes["fine"], list)
+          else spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd)),
         *spicerun.code_sources("width", ["width0", "width1"], WIDTH_CODE[n], vdd),
-        "ven_pd en_pd 0 dc 0",
+        "vrep_inj rep_inj 0 0",
     ]
 
     # blocks
+    if refi is None:
+        lines += [
+            *spicerun.code_sources("coarse", COARSE_NETS, codes["coarse"], vdd),
+            *spicerun.code_sources("dfine", DFINE_NETS, codes["dfine"], vdd),
+            f"xdcdl {line_net} 0 ref {' '.join(COARSE_NETS)} {' '.join(DFINE_NETS)} refd refi dcdl",
+            "* detector clock",
+            "crefd_input refd 0 10f",
+            "cw_refd refd 0 15f",
+        ]
+    else:
+        # where the delay line puts refi, so that en_short still changes ahead of it
+        lines += [clock_source("refisrc", REF_DELAY + refi),
+                  "xrefibuf refisrc 0 0 vbench vbench refi sky130_fd_sc_hd__buf_4"]
     lines += [
-        f"xdcdl {line} 0 ref {' '.join(COARSE_NETS)} {' '.join(DFINE_NETS)} refd refi dcdl",
-        f"xpg {ring} 0 refi width0 width1 0 en_short en_pd inj injb inj_pd pulsegen",
-        f"xpgrep {ring} 0 refi width0 width1 0 {ring} 0 rep_inj rep_injb rep_pd pulsegen",
+        "* en_pd low: in tracking the pulses drive the shorting switch only",
+        f"xpg {ring} 0 refi width0 width1 0 en_short 0 inj injb inj_pd pulsegen",
         *oscillator_lines(ring),
-        "* loads: detector clock, replica output buffer inputs, wires as in the top level",
-        "crefd_input refd 0 10f",
-        "cw_refd refd 0 15f",
+        "* loads: replica pulse generator input, wires as in the top level",
+        f"crep_input refi 0 {REPLICA_INPUT:.4g}",
         "cw_refi refi 0 20f",
         "cw_inj inj 0 10f",
         "cw_inj_pd inj_pd 0 10f",
-        "cw_rep_inj rep_inj 0 10f",
-        "crep_inj_input rep_inj 0 13f",
-        "crep_injb_input rep_injb 0 13f",
         "cw_injb injb 0 5f",
-        "cw_rep_injb rep_injb 0 5f",
-        "cw_rep_pd rep_pd 0 3f",
     ]
     lines += state if state else [".ic v(out000)=0 v(out180)={vdd}"]
     if guide:
-        lines += guide_pulse_generators()
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {step:.4g} {t_stop:.6g} 0 {step:.4g}",
-        f"wrdata {name}.dat v(ref) v(refi) v(inj) v(fb) v(clk_out) v(en_short) v(refd) "
-        + " ".join(f"v({net})" for net, _ in nets) + " v(xdcdl.tap0) v(xdcdl.tap31)",
-        f"wrnodev {name}.ic",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+        lines += guide_pulse_generator()
+    vectors = ["ref", "refi", "inj", "fb", "clk_out", "en_short", *nets, "vbp", "xdco.gate", "xdco.ring"]
+    if refi is None:
+        vectors += ["refd", "xdcdl.tap0", "xdcdl.tap31"]
+    return "\n".join(lines + transient(step, t_stop, name, vectors)) + "\n"
 
 
-def guide_pulse_generators():
-    """Operating-point guesses for both pulse generators at rest (refi low, no stretch). Without them
+def guide_pulse_generator():
+    """Operating-point guesses for the pulse generator at rest (refi low, no stretch). Without them
     the operating point at the slow corner once put the pulse width ramp at -2.7 V with the stretch
-    latch set, and the pulse generator never fired."""
+    latch set, and the pulse generator never fired. On a supply ramp it starts at rest."""
     rest = {"drive": "{vdd}", "tap1": "{vdd}", "tap2": "{vdd}", "ramp": "{vdd}", "late": "0", "x": "{vdd}",
             "open": "{vdd}", "openb": "0", "hold_mem": "0", "hold_b": "{vdd}", "hold": "0"}
-    return [f".nodeset v({instance}.{node})={value}" for instance in ("xpg", "xpgrep") for node, value in rest.items()]
+    return [f".nodeset v({instance}.{node})={value}" for instance in ("xpg",) for node, value in rest.items()]
 
 
 # Settled state
 
 # nodes that a held code or a bench source sets, and the fine DAC's switch nodes, which follow the code
-SOURCE_NODES = re.compile(r"^(band\d|fine\d|c\d|f\d|width\d|en_pd|enable|refsrc|en_short_logic|vbench|vdd\w*_source"
+SOURCE_NODES = re.compile(r"^(band\d|fine\d|c\d|f\d|width\d|en_pd|enable|refsrc|refisrc|en_short_logic|vbench|vdd\w*_source"
                           r"|xdco\.fineb\d|xdco\.dac\d)$")
 STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
 
@@ -258,30 +327,49 @@ def kit_cells(folder):
     return path
 
 
-# one run in its own folder, CPU from its own process, since runs go side by side
-run_deck = spicerun.run_strict
+# runs whose time step collapsed and were made again, for the log
+RETRIED = []
+
+
+def run_deck(deck, folder, name):
+    """One run in its own folder, CPU from its own process, since runs go side by side. At the slow
+    corner, N = 10, the time step collapsed at a source's breakpoint (a reference edge, an en_short
+    change) in lock and ripple runs, on a different source's branch each time. Such a run is made once
+    more with a finer step, which changes the step sequence there, and the log lists it."""
+    try:
+        return spicerun.run_strict(deck, folder, name)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        collapsed = re.search(r"time = (\S+?),", str(error))
+    lines = deck.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    fields = lines[index].split()
+    step = float(fields[1]) * STEPS_PER_CYCLE / RETRY_STEPS
+    lines[index] = f"tran {step:.4g} {fields[2]} 0 {step:.4g}"
+    cpu = spicerun.run_strict("\n".join(lines) + "\n", folder, name)
+    at = f"{float(collapsed.group(1)) * 1e9:.1f} ns" if collapsed else "an unread time"
+    RETRIED.append(f"{folder.name}/{name} again at {STEPS_PER_CYCLE}/{RETRY_STEPS} of its step; its time step "
+                   f"collapsed at {at}")
+    return cpu
 
 
 # Block runs: scan, lock run, ripple run
 
-def scan_run(corner, folder, fine):
-    cpu = run_deck(scan_deck(corner, fine), folder, "scan")
+def scan(corner, folder):
+    """Free-running frequency of every band at both scan codes. The second code's frequency is
+    measured in band 15 only and carried to the other bands as the same relative step."""
+    cpu = run_deck(scan_deck(corner), folder, "scan")
     data = measure.read_wrdata(folder / "scan.dat")
     t, fb = data["time"], data["v(fb)"]
-    found = [measure.frequency(t[t <= end], fb[t <= end], corner.vdd / 2, settle=start) for start, end in scan_windows()]
-    return found, cpu
-
-
-def scan(corner, folder):
-    """Free-running frequency of every band at both scan codes."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(scan_run, corner, folder / f"fine{fine}", fine) for fine in SCAN_FINE]
-        (low, low_cpu), (high, high_cpu) = (job.result() for job in jobs)
-    bands = {band: (low[band], high[band]) for band in range(16)}
-    for band, (f_low, f_high) in bands.items():
-        if f_high <= f_low:
-            raise SimulationError(f"the fine code does not raise the frequency in band {band}")
-    return {"bands": bands, "state": folder / f"fine{SCAN_FINE[0]}" / "scan.ic", "cpu": low_cpu + high_cpu}
+    found = [measure.frequency(t[t <= end], fb[t <= end], corner.vdd / 2, settle=start)
+             for _, _, _, (start, end) in scan_plan()]
+    step = found[0] / found[1]
+    if step <= 1:
+        raise SimulationError(f"the fine code does not raise the frequency in band 15 ({found[1] / 1e9:.4f} GHz at "
+                              f"{SCAN_FINE[0]}, {found[0] / 1e9:.4f} GHz at {SCAN_FINE[1]})")
+    bands = {band: (f, f * step) for (_, band, _, _), f in zip(scan_plan()[1:], found[1:])}
+    return {"bands": bands, "state": folder / "scan.ic", "cpu": cpu, "t_stop": scan_plan()[-1][3][1]}
 
 
 def first_codes(found, n):
@@ -304,26 +392,30 @@ def edges_of(data, name, vdd):
     return measure.edges(data["time"], data[f"v({name})"], vdd / 2)
 
 
-def lock_figures(data, vdd, n, first_skip):
-    """Tracking errors of both modes over the gating periods from first_skip, the optimal edge and
-    refd against the reference, and the delay line's coarse step from its end taps."""
+def line_figures(data, vdd):
+    """refi and refd delays from the reference and the coarse step from the end taps."""
+    ref, refi, refd, first_tap, last_tap = (edges_of(data, name, vdd)
+                                            for name in ("ref", "refi", "refd", "xdcdl.tap0", "xdcdl.tap31"))
+    return {"refi_s": supply.median_delay(ref, refi), "refd_s": supply.median_delay(ref, refd),
+            "coarse_step_s": supply.median_delay(first_tap, last_tap) / 31}
+
+
+def lock_figures(data, vdd, n, first_skip, last=None):
+    """Tracking errors of both modes over the gating periods from first_skip to the reference cycle
+    last, and the optimal edge against its refi edge."""
     t_out = T_REF / n
-    ref, fb, inj = (edges_of(data, name, vdd) for name in ("ref", "fb", "inj"))
+    ref, refi, fb, inj = (edges_of(data, name, vdd) for name in ("ref", "refi", "fb", "inj"))
     # the injected fb edge: first fb rise after each pulse
     delays = [fb[fb > pulse][0] - ref[ref < pulse][-1] for pulse in inj if (fb > pulse).any() and (ref < pulse).any()]
     if len(delays) < 2:
         raise SimulationError("the lock run shows fewer than two injected edges")
     anchor = float(np.median(delays))
     rows = supply.cycle_edges(ref, fb, anchor, t_out)
-    optimal, fallback, groups = supply.tracking_errors(rows[rows[:, 0] >= first_skip - 1], skipped=0)
-    refd = edges_of(data, "refd", vdd)
-    refd_delay = float(np.median([edge - ref[ref < edge][-1] for edge in refd if (ref < edge).any()]))
-    first_tap, last_tap = (edges_of(data, name, vdd) for name in ("xdcdl.tap0", "xdcdl.tap31"))
-    coarse_step = float(np.median([last_tap[last_tap > edge][0] - edge for edge in first_tap
-                                   if (last_tap > edge).any()])) / 31
+    rows = rows[(rows[:, 0] >= first_skip - 1) & (rows[:, 0] <= (last if last is not None else np.inf))]
+    optimal, fallback, groups = supply.tracking_errors(rows, skipped=0)
     optimal_delay = float(np.median(rows[rows[:, 0] % GATING == GATING - 1, 1]))
     return {"optimal_s": optimal, "fallback_s": fallback, "groups": groups, "anchor_s": anchor,
-            "refd_s": refd_delay, "optimal_edge_s": optimal_delay, "coarse_step_s": coarse_step}
+            "optimal_edge_s": optimal_delay - supply.median_delay(ref, refi)}
 
 
 def en_short_margin(data, vdd):
@@ -344,30 +436,87 @@ def ripple_figures(data, vdd, n, start, supply_net):
     # delay from refi to the clock edge that its pulse injects
     lag = float(np.median([out[out > pulse][0] - refi[refi < pulse][-1] for pulse in inj
                            if (out > pulse).any() and (refi < pulse).any()]))
+    # Each window opens half a period before its first edge after start, so that the ripple cannot move an
+    # edge across either end. At ss_125C_1v71, N = 10, clk_out edges sat on the boundary and one ripple
+    # period from start held 201 of them.
+    out_start = mid_period_start(out, t_out, start)
+    refi_start = mid_period_start(refi, T_REF, start)
     figures = {
-        "dj_s": supply.dj_pp(out, t_out, ripple_period, start),
-        "refi_s": supply.dj_pp(refi, T_REF, ripple_period, start),
-        "ring_s": supply.relative_pp(out, t_out, refi, T_REF, ripple_period, start, lag=lag),
+        "dj_s": supply.dj_pp(out, t_out, ripple_period, out_start),
+        "refi_s": supply.dj_pp(refi, T_REF, ripple_period, refi_start),
+        "ring_s": supply.relative_pp(out, t_out, refi, T_REF, ripple_period, out_start, lag=lag),
         "ripple_v": supply.tone_pp(data["time"], data[f"v({supply_net})"], RIPPLE_HZ, start),
     }
-    figures["pattern_s"], figures["remainder_s"] = supply.pattern_split(out, t_out, GATING * n, ripple_period, start)
+    # ripple across the bias output, the DCO's source gate and the ring supply
+    ring_supply = data["v(vdd)"] if "v(vdd)" in data else data["v(vdd_ring)"]
+    for key, node in (("vbp_v", "vbp"), ("gate_v", "xdco.gate"), ("ring_v", "xdco.ring")):
+        figures[key] = supply.tone_pp(data["time"], ring_supply - data[f"v({node})"], RIPPLE_HZ, start)
+    figures["pattern_s"], figures["remainder_s"] = supply.pattern_split(out, t_out, GATING * n, ripple_period,
+                                                                       out_start)
     return figures
 
 
-def lock_run(corner, kit, folder, n, codes, state, step):
-    deck = bench_deck(corner, kit, codes, n, LOCK_CYCLES, step, set(), state=state, guide=True, name="lock")
+def mid_period_start(edges, period, start):
+    """Half a period before the first edge at or after start."""
+    later = edges[edges >= start]
+    if later.size == 0:
+        raise SimulationError(f"no edge after {start * 1e9:.1f} ns")
+    return float(later[0] - period / 2)
+
+
+def line_run(corner, kit, folder):
+    cpu = run_deck(line_deck(corner, kit), folder, "line")
+    return line_figures(measure.read_wrdata(folder / "line.dat"), corner.vdd), cpu
+
+
+def lock_run(corner, kit, folder, n, codes, cycles, step, refi, state=None, state_file=None):
+    """Bias, pulse generator, DCO and output buffer with no ripple, and refi from a kit buffer where the
+    delay line puts it, from the scan's state or a lock run's end. The error after the skip is read
+    over the last gating period."""
+    if state_file:
+        state = state_lines(state_file, keep=LOCK_STATE)
+    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, guide=not state_file, refi=refi,
+                      name="lock")
     cpu = run_deck(deck, folder, "lock")
     data = measure.read_wrdata(folder / "lock.dat")
-    figures = lock_figures(data, corner.vdd, n, first_skip=LOCK_CYCLES - GATING)
+    figures = lock_figures(data, corner.vdd, n, first_skip=cycles - GATING)
     figures["margin_s"] = en_short_margin(data, corner.vdd)
     return figures, cpu
 
 
-def ripple_run(corner, kit, folder, n, codes, state_file, step, ripple=frozenset({"ring", "line"})):
+def lock_pair(corner, kit, work, n, first, slope, scan_state, refi):
+    """Both lock runs of one N: [(fine, figures, CPU s, cycles), ...] and the second run's folder."""
+    step = T_REF / n / STEPS_PER_CYCLE
+    folder = work / f"lock_n{n}_f{first['fine']}"
+    figures, cpu = lock_run(corner, kit, folder, n, first, LOCK_FIRST, step, refi, state=scan_state)
+    jump = round(figures["optimal_s"] / (LOCK_SLOPE * slope * T_REF))
+    if abs(jump) < LOCK_OFFSET:
+        jump = LOCK_OFFSET if jump >= 0 else -LOCK_OFFSET
+    fine = max(0, min(255, first["fine"] + jump))
+    if fine == first["fine"]:
+        raise SimulationError(f"N = {n}: no second lock code inside the fine range from {fine} "
+                              f"({figures['optimal_s'] * 1e12:+.1f} ps after the skip)")
+    second = work / f"lock_n{n}_f{fine}"
+    again, again_cpu = lock_run(corner, kit, second, n, {**first, "fine": fine}, LOCK_SECOND, step, refi,
+                                state_file=folder / "lock.ic")
+    return [(first["fine"], figures, cpu, LOCK_FIRST), (fine, again, again_cpu, LOCK_SECOND)], second
+
+
+# nodes that a ripple run takes from the lock run's end: every node of the blocks that both hold
+LOCK_STATE = ("xdco.", "xbias.", "xob.", "xpg.", "xen_short_buf.", "vbp", "vbn", "out", "clk_out", "fb", "inj",
+              "en_short", "vdd")
+
+
+def ripple_run(corner, kit, folder, n, codes, state_file, step, refi, ripple=frozenset({"ring", "line"})):
+    """The whole bench from the lock run's end state at the lock code, with the ripple from time 0.
+    The edges are read over one ripple period after SETTLE_CYCLES."""
     shared = set(ripple) == {"ring", "line"}
-    cycles = SETTLE_CYCLES + RIPPLE_CYCLES + 1
-    state = state_lines(state_file, shared=shared)
-    deck = bench_deck(corner, kit, codes, n, cycles, step, set(ripple), shared=shared, state=state, name="ripple")
+    cycles = SETTLE_CYCLES + RIPPLE_CYCLES
+    state = state_lines(state_file, keep=LOCK_STATE, shared=shared)
+    # past the window to the first refi edge after it, which closes the window for refi
+    t_stop = cycles * T_REF + REF_DELAY + refi + 0.5e-9
+    deck = bench_deck(corner, kit, codes, n, cycles, step, set(ripple), shared=shared, state=state, name="ripple",
+                      t_stop=t_stop)
     cpu = run_deck(deck, folder, "ripple")
     data = measure.read_wrdata(folder / "ripple.dat")
     start = SETTLE_CYCLES * T_REF
@@ -375,128 +524,169 @@ def ripple_run(corner, kit, folder, n, codes, state_file, step, ripple=frozenset
     figures["margin_s"] = en_short_margin(data, corner.vdd)
     lock = lock_figures(data, corner.vdd, n, first_skip=GATING)
     figures["optimal_s"], figures["fallback_s"] = lock["optimal_s"], lock["fallback_s"]
-    return figures, cpu, cycles
+    return figures, cpu, t_stop / T_REF
 
 
 # Bench
 
-def lock_codes(first, locks, n):
+def lock_codes(first, locks, line, n):
     """Fine codes at which each mode's tracking error is zero, on the line through the two lock runs,
     and the delay line's coarse code that puts refd on the optimal edge."""
     (code_a, lock_a), (code_b, lock_b) = locks
+    optimal_edge = line["refi_s"] + lock_b["optimal_edge_s"]
+    coarse = 16 + round((optimal_edge - line["refd_s"]) / line["coarse_step_s"])
     codes = {}
     for mode, key in (("optimal", "optimal_s"), ("fallback", "fallback_s")):
         slope = (lock_b[key] - lock_a[key]) / (code_b - code_a)
-        if slope >= 0:
-            raise SimulationError(f"N = {n}: the {mode} mode's error does not fall as the fine code rises "
-                                  f"({lock_a[key] * 1e12:+.1f} ps at {code_a}, {lock_b[key] * 1e12:+.1f} ps at {code_b})")
-        fine = round(code_a - lock_a[key] / slope)
-        if not 0 <= fine <= 255:
-            raise SimulationError(f"N = {n}: the {mode} mode's lock code {fine} is outside the fine range")
-        coarse = first["coarse"] + round((lock_b["optimal_edge_s"] - lock_b["refd_s"]) / lock_b["coarse_step_s"])
+        fine = round(code_a - lock_a[key] / slope) if slope < 0 else None
+        if fine is None or not 0 <= fine <= 255:
+            text = (f"N = {n}: the {mode} mode's error reads {lock_a[key] * 1e12:+.1f} ps at fine {code_a} and "
+                    f"{lock_b[key] * 1e12:+.1f} ps at fine {code_b}, so its lock code lies outside the fine range")
+            # The fallback mode binds no row, so an N without its code is left out of the fallback figure.
+            if mode == "fallback":
+                print(f"# {text}")
+                codes[mode] = None
+                continue
+            raise SimulationError(text)
         codes[mode] = {**first, "fine": fine, "coarse": max(0, min(31, coarse)), "slope_s": slope}
     return codes
+
+
+def same_codes(first, second):
+    """Whether two held code sets give the same deck."""
+    return all(first[key] == second[key] for key in ("band", "fine", "coarse", "dfine"))
+
+
+def netlist_views(netlist):
+    """Which cells the netlist holds as extracted layout, from the header lines that signoff writes."""
+    extracted = []
+    for text in Path(netlist).read_text().splitlines()[:40]:
+        match = re.match(r"^\*\s*(\w+), extracted\b", text)
+        if match:
+            extracted.append(match.group(1))
+    return f"{', '.join(extracted)} extracted, other cells schematic" if extracted else "schematic"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps an output cycle in the ripple runs")
     parser.add_argument("--n", type=int, nargs="*", default=list(N_VALUES))
+    parser.add_argument("--line-ripple", action="store_true",
+                        help="one more ripple run at the worst N with the ripple on the delay line's supply alone")
     args = parser.parse_args()
+    cpu = {}
     try:
         corner = spicerun.Corner.from_environment()
         work = corner.folder
         work.mkdir(parents=True, exist_ok=True)
         kit = kit_cells(work)
-        cpu = {}
 
-        # free-running scan
-        found = scan(corner, work / "scan")
-        cpu["scan"] = found["cpu"]
-        print(f"# supply bench at {corner.name}, schematic, {SOURCE_OHMS:g} ohm and {DECOUPLING * 1e12:.0f} pF supply network")
-        print(f"# scan at fine {SCAN_FINE[0]} and {SCAN_FINE[1]} (GHz): " + ", ".join(
-            f"band {b} {low / 1e9:.4f} {high / 1e9:.4f}" for b, (low, high) in found["bands"].items()))
+        # free-running scan and the delay line alone, side by side
+        found, (line, seconds) = spicerun.parallel([lambda: scan(corner, work / "scan"),
+                                                    lambda: line_run(corner, kit, work / "line")], WORKERS)
+        cpu["scan, bias, DCO and output buffer"] = (found["cpu"], found["t_stop"] / T_REF)
+        cpu["delay line alone"] = (seconds, LINE_CYCLES)
+        print(f"# supply bench at {corner.name}, {netlist_views(corner.netlist)}, {SOURCE_OHMS:g} ohm and "
+              f"{DECOUPLING * 1e12:.0f} pF supply network")
+        print(f"# scan at fine {SCAN_FINE[0]} (GHz), {SCAN_FINE[1]} carried from band 15: " + ", ".join(
+            f"band {b} {low / 1e9:.4f} {high / 1e9:.4f}" for b, (low, high) in sorted(found["bands"].items())))
+        print(f"# delay line alone at coarse 16, fine 32: refi {line['refi_s'] * 1e12:.0f} ps and refd "
+              f"{line['refd_s'] * 1e12:.0f} ps after the reference, coarse step {line['coarse_step_s'] * 1e12:.1f} ps")
+        print(f"# lock runs at {STEPS_PER_CYCLE} and ripple runs at {args.steps} steps an output cycle, trap; at 50 "
+              f"steps a ripple run read 3.4 ps (6 %) above 100 steps (typical corner, N = 8)", flush=True)
         scan_state = state_lines(found["state"], keep=("xdco.", "xbias.", "xob.", "vbp", "vbn", "out", "clk_out", "fb"))
 
-        # two lock runs for each N, at the first code and a few codes above it
         first, slope = {}, {}
         for n in args.n:
             first[n], slope[n] = first_codes(found, n)
-        runs = [(n, first[n]["fine"] + offset) for n in args.n for offset in (0, LOCK_OFFSET)]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {(n, fine): pool.submit(lock_run, corner, kit, work / f"lock_n{n}_f{fine}", n,
-                                           {**first[n], "fine": fine}, scan_state, T_REF / n / LOCK_STEPS)
-                    for n, fine in runs}
-            locks = {key: job.result() for key, job in jobs.items()}
-        codes = {}
-        for n in args.n:
-            pair = []
-            for fine in (first[n]["fine"], first[n]["fine"] + LOCK_OFFSET):
-                lock, seconds = locks[n, fine]
-                cpu[f"lock N={n} fine {fine}"] = (seconds, LOCK_CYCLES)
-                pair.append((fine, lock))
+        codes, settled = {}, {}
+        full = frozenset({"ring", "line"})
+
+        # ripple runs from the second lock run's end state, each logged as it ends
+        def ripple(n, mode, groups, label, text):
+            figures, seconds, cycles = ripple_run(corner, kit, work / f"ripple_n{n}_{label}", n, codes[n][mode],
+                                                  settled[n] / "lock.ic", T_REF / n / args.steps, line["refi_s"],
+                                                  groups)
+            cpu[f"ripple N={n} {label}"] = (seconds, cycles)
+            report(n, text, figures)
+            return figures
+
+        # each N in turn: two lock runs, the second at a code corrected by the first, then its ripple run
+        def chain(n):
+            runs, settled[n] = lock_pair(corner, kit, work, n, first[n], slope[n], scan_state, line["refi_s"])
+            for fine, lock, seconds, cycles in runs:
+                cpu[f"lock N={n} fine {fine}"] = (seconds, cycles)
                 print(f"# N = {n} lock run at band {first[n]['band']} fine {fine}: error after the skip "
                       f"{lock['optimal_s'] * 1e12:+.1f} ps at the optimal edge, {lock['fallback_s'] * 1e12:+.1f} ps "
                       f"at the first edge after injection; en_short {lock['margin_s'] * 1e9:.2f} ns before refi")
-            codes[n] = lock_codes(first[n], pair, n)
+            codes[n] = lock_codes(first[n], [(fine, lock) for fine, lock, _, _ in runs], line, n)
+            fallback_text = ("none" if codes[n]["fallback"] is None else
+                             f"{codes[n]['fallback']['fine']} ({codes[n]['fallback']['slope_s'] * 1e12:.2f} ps a code)")
             print(f"# N = {n} lock codes where each error crosses zero: optimal fine {codes[n]['optimal']['fine']} "
-                  f"({codes[n]['optimal']['slope_s'] * 1e12:.2f} ps a code), fallback fine {codes[n]['fallback']['fine']} "
-                  f"({codes[n]['fallback']['slope_s'] * 1e12:.2f} ps a code); the free-running scan gives "
+                  f"({codes[n]['optimal']['slope_s'] * 1e12:.2f} ps a code), fallback fine {fallback_text}; "
+                  f"the free-running scan gives "
                   f"{slope[n] * T_REF * 1e12:.2f} ps a code. Delay line coarse {codes[n]['optimal']['coarse']}, fine 32: "
-                  f"refd within half a coarse step ({pair[1][1]['coarse_step_s'] * 1e12:.0f} ps) of the optimal edge")
+                  f"refd within half a coarse step of the optimal edge", flush=True)
+            return ripple(n, "optimal", full, "optimal", "optimal-edge codes, shared supply rippled")
 
-        # ripple runs at the optimal-edge codes
-        def ripple(n, mode, groups, label):
-            return ripple_run(corner, kit, work / f"ripple_n{n}_{label}", n, codes[n][mode],
-                              work / f"lock_n{n}_f{first[n]['fine'] + LOCK_OFFSET}" / "lock.ic",
-                              T_REF / n / args.steps, groups)
+        # the highest N first, since its runs take the most time points
+        order = sorted(args.n, reverse=True)
+        by_n = dict(zip(order, spicerun.parallel([lambda n=n: chain(n) for n in order], WORKERS)))
+        results = [by_n[n] for n in args.n]
+        worst_n, worst_ps = supply.worst({n: figures["dj_s"] * 1e12 for n, figures in zip(args.n, results)})
 
-        full = frozenset({"ring", "line"})
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {n: pool.submit(ripple, n, "optimal", full, "optimal") for n in args.n}
-            results = {n: job.result() for n, job in jobs.items()}
-        dj = {}
-        for n, (figures, seconds, cycles) in results.items():
-            cpu[f"ripple N={n}"] = (seconds, cycles)
-            dj[n] = figures["dj_s"] * 1e12
-            report(n, "optimal-edge codes, shared supply rippled", figures)
-        worst_n, worst_ps = supply.worst(dj)
-
-        # fallback codes and the delay line alone, at the worst N
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            fallback_job = pool.submit(ripple, worst_n, "fallback", full, "fallback")
-            line_job = pool.submit(ripple, worst_n, "optimal", frozenset({"line"}), "line")
-            fallback, seconds, cycles = fallback_job.result()
-            cpu[f"ripple N={worst_n} fallback"] = (seconds, cycles)
-            line, seconds, cycles = line_job.result()
-            cpu[f"ripple N={worst_n} delay line only"] = (seconds, cycles)
-        report(worst_n, "fallback codes, shared supply rippled", fallback)
-        report(worst_n, "optimal-edge codes, ripple on the delay line's supply only", line)
+        # fallback codes at the worst N that has them, and the delay line's supply alone where asked
+        by_dj = sorted(zip(args.n, results), key=lambda item: -item[1]["dj_s"])
+        fallback_n = next((n for n, _ in by_dj if codes[n]["fallback"] is not None), None)
+        if fallback_n is None:
+            raise SimulationError("no N has a fallback lock code inside the fine range")
+        # a fallback code equal to the optimal-edge code gives the same deck, so its run is not made twice
+        reuse = same_codes(codes[fallback_n]["fallback"], codes[fallback_n]["optimal"])
+        calls = [] if reuse else [lambda: ripple(fallback_n, "fallback", full, "fallback",
+                                                 "fallback codes, shared supply rippled")]
+        if args.line_ripple:
+            calls.append(lambda: ripple(worst_n, "optimal", frozenset({"line"}), "line",
+                                        "optimal-edge codes, ripple on the delay line's supply only"))
+        extra = spicerun.parallel(calls, WORKERS) if calls else []
+        if reuse:
+            print(f"# N = {fallback_n}: the fallback code is the optimal-edge code, so its figure is that run's")
+            fallback = results[args.n.index(fallback_n)]
+        else:
+            fallback = extra[0]
     except (SimulationError, ValueError, KeyError, OSError) as error:
+        print_cpu(cpu)
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    total = 0.0
-    for label, value in cpu.items():
-        seconds, cycles = value if isinstance(value, tuple) else (value, None)
-        total += seconds
-        per = f", {seconds / cycles:.1f} s a reference cycle" if cycles else ""
-        print(f"# cpu {label}: {seconds:.0f} s{per}")
-    print(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
-    print(f"# worst N = {worst_n}; fallback figure at that N")
+    print_cpu(cpu)
+    print(f"# worst N = {worst_n}; fallback figure at N = {fallback_n}, the worst N with a fallback lock code")
     print(f"dj_pp_ps = {worst_ps:.2f}")
     print(f"dj_fallback_pp_ps = {fallback['dj_s'] * 1e12:.2f}")
     return 0
+
+
+def print_cpu(cpu):
+    for text in RETRIED:
+        print(f"# run made again: {text}")
+    total = 0.0
+    for label, (seconds, cycles) in cpu.items():
+        total += seconds
+        print(f"# cpu {label}: {seconds:.0f} s, {seconds / cycles:.1f} s a reference cycle over {cycles:g} cycles")
+    print(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
 
 
 def report(n, label, figures):
     print(f"# N = {n}, {label}: clk_out {figures['dj_s'] * 1e12:.2f} ps pp against the ideal clock, of which "
           f"{figures['pattern_s'] * 1e12:.2f} ps pp repeats every gating period (skipping) and "
           f"{figures['remainder_s'] * 1e12:.2f} ps pp remains (ripple); "
-          f"refi {figures['refi_s'] * 1e12:.2f} ps pp (delay line); clk_out against its refi edge "
-          f"{figures['ring_s'] * 1e12:.2f} ps pp (ring path); ripple at the blocks {figures['ripple_v'] * 1e3:.2f} mV pp; "
+          f"refi {figures['refi_s'] * 1e12:.2f} ps pp (delay line taps ahead of the pulse generator); "
+          f"clk_out against its refi edge {figures['ring_s'] * 1e12:.2f} ps pp (pulse generator, ring and output "
+          f"buffer); ripple at the blocks {figures['ripple_v'] * 1e3:.2f} mV pp, across the source's gate "
+          f"{figures['gate_v'] * 1e3:.3f} mV pp (vbp {figures['vbp_v'] * 1e3:.3f} mV pp at the bias), across the "
+          f"source to the ring supply {figures['ring_v'] * 1e3:.2f} mV pp; "
           f"residual errors after the skip {figures['optimal_s'] * 1e12:+.1f} ps optimal, "
-          f"{figures['fallback_s'] * 1e12:+.1f} ps first edge; en_short {figures['margin_s'] * 1e9:.2f} ns before refi")
+          f"{figures['fallback_s'] * 1e12:+.1f} ps first edge; en_short {figures['margin_s'] * 1e9:.2f} ns before refi",
+          flush=True)
 
 
 if __name__ == "__main__":

@@ -9,12 +9,13 @@ just before an injection with a delayed copy of the reference after one pulse
 in G has been skipped, so the accumulated error is read where it is largest.
 
 Every figure here names its run and whether it comes from the model, the
-schematic or an extracted layout. No layout is drawn yet, so every transistor
-figure below is from schematics, with junction areas and estimated wire loads,
-at the corner named. Model figures come from the sampled loop model with its
-parameters taken from schematic block runs at the same corner. Bench figures
-are from one ``signoff run`` of signoff/agoria.toml on a clean clone.
-Figures that are not measured yet are listed as such.
+schematic or an extracted layout. The DCO is drawn, and every bench that
+holds it simulates its extracted netlist (capacitance only). The other
+blocks are schematics with junction areas and estimated wire loads. Model
+figures come from the sampled loop model with its parameters taken from
+block runs at the same corner, which hold the extracted DCO. Unless a row
+says otherwise, the figures come from one clean-clone run of ``.ci/run``
+(``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
 
 Operating conditions
 --------------------
@@ -35,6 +36,58 @@ Operating conditions
    * - Sign-off corners
      - tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89
 
+Pins
+----
+
+The analog top level (spice/agoria.spice) and the logic (agoria_ctrl) are
+joined by the code lines below. Code lines leave the logic through kit
+buffer cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply shared by the analog blocks and the logic
+   * - ref
+     - input
+     - 100 MHz reference
+   * - clk_out
+     - output
+     - 0.8 to 1.2 GHz clock, 100 fF load
+   * - enable
+     - input
+     - bias and oscillator enable
+   * - band[3:0], fine[7:0]
+     - input
+     - DCO band (thermometer-decoded inside) and fine code
+   * - c[4:0], f[5:0]
+     - input
+     - delay line coarse tap and fine load code
+   * - width[1:0], en_short, en_pd, stretch, sel
+     - input
+     - pulse width, injection enable, calibration pull-downs, replica
+       stretch, detector input select
+   * - n[1:0]
+     - input
+     - divider ratio (8, 10, 12)
+   * - div, early
+     - output
+     - divided clock and detector decision, to the logic
+   * - refd, fb, inj, repinj
+     - output
+     - observation nodes used by the benches
+   * - clk_ref, rst_n, clk_div, early, reg_*
+     - logic input
+     - agoria_ctrl clock, reset, divider clock, detector decision and
+       register port (reg_addr[3:0], reg_wdata[15:0], reg_we)
+   * - reg_rdata[15:0], lock, lol, cal_fail
+     - logic output
+     - register read data and status
+
 Results by mode
 ---------------
 
@@ -47,109 +100,173 @@ the specification's rows.
    * - Figure
      - Optimal-edge mode
      - Fallback mode
-   * - Reference spur, N = 10
-     - -45.84 dBc tt, -43.56 dBc ss, no figure at ff (``loop``,
-       all-transistor run, schematic); limit -35 dBc
-     - not run (the fallback loop bench is not built)
-   * - Lock error, worst of 17 held cycles
-     - 46.75 ps tt, 30.65 ps ss, no figure at ff (``loop``, all-transistor
-       run, schematic); limit 50 ps
-     - not run
-   * - Integrated jitter, 10 kHz to 50 MHz, worst N
-     - 9.9 ps tt, 9.2 ps ss, 10.5 ps ff (``model``, estimate); limit 8 ps,
-       missed
-     - 9.9 ps tt, 9.2 ps ss, 12.4 ps ff (``model``, estimate)
-   * - Supply-induced jitter, 10 mV at 5 MHz, worst N
-     - 62.16 ps tt, 66.42 ps ff, no figure at ss (``supply``, schematic);
-       limit 80 ps
-     - 86.66 ps tt at N = 8, 67.33 ps ff at N = 12 (``supply``, schematic)
-   * - Lock time from cold start, N = 12
-     - 27.4 us tt, 34.2 us ss, 29.8 us ff (``model``, RTL against the
-       model); limit 40 us
-     - 28.5 us tt, 29.0 us ss, 27.4 us ff (``model``)
+   * - Reference spur, N = 10 (limit -35 dBc)
+     - -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff (``loop``, all-transistor run, extracted DCO)
+     - -46.23 dBc tt (``loop_fallback``, all-transistor run,
+       extracted DCO)
+   * - Lock error, worst held cycle (limit 50 ps)
+     - 12.64 ps tt, 19.74 ps ss, 11.56 ps ff (``loop``, extracted DCO)
+     - 7.49 ps at tt against the fallback edge
+       (``loop_fallback``)
+   * - Integrated jitter, 10 kHz to 50 MHz, worst N (limit 8 ps)
+     - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)
+     - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)
+   * - Supply-induced jitter, 10 mV at 5 MHz, worst N (limit 80 ps)
+     - 77.47 ps tt, 85.23 ps ss, 82.00 ps ff (``supply``, extracted DCO)
+     - 73.52 ps tt, 84.78 ps ss, 78.55 ps ff (``supply``, extracted DCO)
+   * - Lock time from cold start, N = 12 (limit 40 us)
+     - 33.56 us tt, 32.56 us ss, 32.26 us ff (``model``, RTL against the model)
+     - 33.53 us tt, 33.85 us ss, 34.23 us ff (``model``)
 
 The loop bench starts its settling run from preset codes with refd 200 ps
-late. At the typical corner the delay loop pulls refd within 10 ps of the
-optimal edge in about 14 reference cycles, and the frequency loop then
-dithers the fine code by one LSB. The all-transistor run continues from that
-state. Its lock error is its first held cycle, where the transistor ring's
-optimal edge sits about 30 ps earlier than the behavioural ring's, and the
-delay loop then walks refd down by about 1 ps a cycle. At the fast corner
-the settling run's 30 cycles end with the frequency loop still in whole-LSB
-steps, so the held run's optimal edge drifts 0.141 % over three gating
-periods and the bench gives no figure there.
+late, runs it until both loops are in their fine gear with the DCO code
+steady for one gating window, and continues it on transistors alone. The
+fallback run tracks the first edge after injection instead. Both runs print
+the spur's shares (the injection's disturbance after each pulse, the
+frequency loop's dither and any sawtooth from a biased decision) in their
+logs, and the skipping spur at f_ref / 4 beside the reference spur.
 
-Tracking loop (``model`` bench, model, worst N): bandwidth 0.49 MHz tt,
-0.37 MHz ss, 0.51 MHz ff against 1 MHz; phase margin 96.3, 93.7 and
-98.0 degrees against 60. Injection lock range with one pulse in four skipped
-at N = 12 (``injection`` bench, schematic, smaller side): 1.373 % tt,
-1.002 % ss, 1.616 % ff against 0.5 %.
+Tracking loop and injection
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run, view
+   * - Tracking bandwidth, worst N
+     - 1 MHz
+     - 0.3688 MHz tt, 0.3335 MHz ss, 0.3939 MHz ff
+     - ``model``, model
+   * - Phase margin, worst N
+     - 60 deg
+     - 99.91 deg tt, 97.50 deg ss, 104.08 deg ff
+     - ``model``, model
+   * - Injection lock range, N = 12, one pulse in four skipped, smaller side
+     - 0.5 %
+     - 0.905 % tt, 0.779 % ss, 1.354 % ff
+     - ``injection``, held runs, extracted DCO
+   * - Model against transistors, 100 ps phase step
+     - 20 %
+     - 8.2 % tt, 3.1 % ss, 1.7 % ff
+     - ``loop`` step runs, extracted DCO against the model
+   * - Model against transistors, 0.2 % frequency step
+     - 20 %
+     - 19.7 % tt, 3.6 % ss, 4.1 % ff
+     - ``loop`` step runs, extracted DCO against the model
+   * - Injection timing after calibration, 8 mismatch samples
+     - 15 ps
+     - not measured in CI; one sample (seed 2) on the DCO schematic before
+       the layout gave 2.01 ps at tt and 13.86 ps at ss
+     - ``make timing`` (bench/timing.toml), schematic
 
 .. image:: phase_noise.png
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run, view
+   * - Analog blocks at 1.2 GHz in lock (limit 12 mW)
+     - 8.222 mW tt
+     - ``power``, tt_025C_1v80, extracted DCO
+   * - Logic at the reference rate
+     - tt not finished when written
+     - ``flow``, routed logic at typical Liberty with default activity
+   * - Total (limit 12 mW)
+     - not computed
+     - sum of the two
+
+Logic implementation
+--------------------
+
+agoria_ctrl goes through the stock OpenROAD flow on sky130hd by
+``make flow`` (flow/run.sh). It is timed with one Liberty corner loaded at a
+time, with a 5 % derate, at ss_100C_1v60 and ff_n40C_1v95.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup and hold slack, slow and fast corners
+     - 0 ns
+     - tt not finished when written
+   * - Routing and DRC violations
+     - 0
+     - tt not finished when written
+   * - Logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0 tt, 0 tt
+
+DCO layout
+----------
+
+The DCO is drawn by layout/dco.py with klayout.db. The two halves of each
+stage are mirrored, the six ring nodes run on tracks of equal length, the
+band capacitors sit in one column for each node above the ring, and the
+current source and fine DAC are arrays of the bias diode's unit. It passes the
+kit's KLayout deck and Magic's full rules with no error and matches its
+schematic in LVS (349 devices and 25 ports match). Area 65367 um2, wiring
+4827 fF (``signoff run signoff/dco.toml``, extracted).
+
+.. image:: layout.png
 
 Blocks
 ------
 
-Each block is one hand-written subcircuit in spice/. The figures in this
-table come from the sign-off benches named in the last column (schematic),
-whose runs CI remakes. Figures from earlier design decks that are not kept in
-the repository are left out.
+Each block is one hand-written subcircuit in spice/.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 40 30 18
+   :widths: 12 48 40
 
    * - Block
      - Function
-     - Figures (schematic)
-     - Run
+     - Figures
    * - bias
      - Threshold-difference beta multiplier (hvt and regular PMOS) with
-       start-up; vbp for the ring's current source, vbn for the buffer
-     - No figure of its own yet
-     - none kept
+       start-up; vbn for the buffer, and vbp for the ring's current source
+       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, so
+       that vbp follows supply ripple at 5 MHz
+     - No figure of its own
    * - dco
      - Current-fed pseudo-differential three-stage ring with
-       cross-coupled loads; 16 thermometer-decoded geometric MIM bands,
-       8-bit fine DAC. inj pulls out120 down and out300 up, the inputs of
-       stage 0, so the ring restarts from the pulse. Pull-downs on out060
-       and out120 for calibration
-     - See the range table below. Fine step 406 kHz a code at band 7, tt
-       (0.041 % of 1 GHz). Most advance and delay a pulse at N = 12 of
-       301 and 305 ps at tt, 346 and 312 ps at ss
-     - ``dco``, ``injection``; ``loop`` block runs for the fine step
+       cross-coupled loads; 16 thermometer-decoded geometric MIM bands
+       (183 fF x 1.052^b), 8-bit fine DAC. inj pulls out120 down and out300
+       up, the inputs of stage 0. Drawn and extracted
+     - See the range table below
    * - dcdl
      - 32 coarse taps, 32-to-1 transmission-gate mux, 6-bit switched-load
-       fine stage on two nodes; tap 16 leaves as refi
-     - Coarse step 145.3 ps (tt), 220.7 ps (ss_125C_1v71); fine step 3.33
-       and 4.54 ps
-     - ``loop`` block runs
+       fine stage; tap 16 leaves as refi
+     - Coarse step 145.3 ps, fine step 3.34 ps at tt (``model`` block
+       runs, schematic)
    * - pulsegen
      - Pulse former (resistor-ramp delay) and gated drivers; a second
        instance with stretch held high is the replica
-     - Replica 3.8 ps before the injected fb edge at tt
-     - ``model`` block runs
+     - Pulse about 250 ps wide at tt, N = 12 (``injection`` log)
    * - bbpd
      - Matched input mux, StrongARM latch clocked by refd, NAND SR latch
-     - Decides early once fb leads refd by 11.9 ps (tt) or 13.2 ps (ss)
-     - ``model`` block runs
+     - Decides early once fb leads refd by 11.87 ps at tt (``model``
+       block run with kit buffers on both inputs); in place the offset is
+       set by the edges at its inputs (see design notes)
    * - divider
      - TSPC divide-by-2 and a kit-cell counter dividing by 4, 5 or 6
-     - Counts 10 output periods a divider period at N = 10 at every
-       corner
-     - ``loop`` all-transistor runs
+     - Counts N output periods a divider period in every loop run
    * - outbuf
      - Two PMOS-input converters with resistive feedback, separate out
        and fb drivers
-     - No figure of its own yet
-     - none kept
-   * - all
-     - Every analog block at 1.2 GHz, injection-locked
-     - 7.09 mW at tt
-     - ``power``
+     - No figure of its own
 
-DCO range (``dco`` bench, schematic, every band at fine 0 and 255, each
-measured after the bias and the band plates have settled):
+DCO range (``dco`` bench on the extracted DCO, every band at fine 0 and 255,
+each measured after the bias and the band plates have settled):
 
 .. list-table::
    :header-rows: 1
@@ -159,42 +276,49 @@ measured after the bias and the band plates have settled):
      - Lowest (GHz)
      - Highest (GHz)
      - Least overlap (%)
-   * - ss_125C_1v71
-     - -40 C
-     - 0.568
-     - 1.416
-     - 5.31
-   * - ss_125C_1v71
-     - 125 C
-     - 0.608
-     - 1.441
-     - 3.95
    * - tt_025C_1v80
      - -40 C
-     - 0.618
-     - 1.435
-     - 6.60
+     - 0.6385
+     - 1.3267
+     - 6.795
    * - tt_025C_1v80
      - 125 C
-     - 0.675
-     - 1.478
-     - 4.75
+     - 0.6773
+     - 1.3429
+     - 5.093
+   * - ss_125C_1v71
+     - -40 C
+     - 0.5935
+     - 1.3219
+     - 5.828
+   * - ss_125C_1v71
+     - 125 C
+     - 0.6198
+     - 1.3307
+     - 4.600
    * - ff_n40C_1v89
      - -40 C
-     - 0.680
-     - 1.459
-     - 7.09
+     - 0.6877
+     - 1.3138
+     - 7.267
    * - ff_n40C_1v89
      - 125 C
-     - 0.735
-     - 1.487
-     - 5.15
-
-Band 0 at the top fine code reaches 1.416 GHz at the slow corner when cold
-and 1.441 GHz when hot, short of the 1.6 GHz that the plan keeps for
-extraction.
+     - 0.7245
+     - 1.3269
+     - 5.375
 
 .. image:: dco_tuning.png
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench at the crossings that
+the supply and temperature ranges allow. Its run on the DCO schematic before
+the layout is recorded in doc/runs/crossings.rst. There the lowest band ran
+at 0.8176 GHz against 0.8 GHz with slow devices, low passives, 125 C and
+1.89 V, and the injection paths run stopped at its first time point with
+slow devices, low passives, 125 C and 1.71 V. Both are on signoff/pending,
+and the crossings have not been run again on the extracted DCO.
 
 Registers
 ---------
@@ -235,3 +359,10 @@ A start with preload set drives the pull-downs for 16 cycles, so that
 out000 rises at the pulse, and then tracks from the register codes. A start
 without preload runs start-up, acquisition, Injection Edge Calibration and
 the edge search first.
+
+Not met
+-------
+
+Rows that are not met, and parts not built yet, are listed in
+signoff/pending, which CI prints, with their best figures.
+

@@ -173,17 +173,109 @@ Optimal edge one coarse tap above code 0 at N = 8, fast corner
    listed miss until refi's tap or the delay ahead of the pulse generators
    moves.
 
-Lock declared while the ring flips
-   In the +-1 % cases lock was declared after 1.48 us and lost soon after,
-   while the ring flipped back and forth between its edges. The lock rule
-   (balanced frequency and delay decisions over 32 updates, counts within
-   one) does not see flips that alternate. This is open.
-
 Logic bench cost
    The whole logic bench (53 closed-loop cases, about 153 000 reference
    cycles) costs 83 CPU seconds, 0.54 ms a reference cycle, in Icarus with
    cocotb on one core. A cold start to lock at N = 12 takes 28.8 us at the
    typical corner, 30.3 us at the slow and 29.5 us at the fast (model).
+
+Lock declared while the ring flips
+   With the fast corner's tables and a preloaded start 1 % slow at N = 12,
+   lock was declared after 1.48 us. The ring flipped onto its falling edge
+   at a skipped pulse, was held there for three pulses and fell back onto
+   the rising edge one period later, so it slipped one output period every
+   8 reference cycles.
+   The detector's decisions then ran four early and four late, the
+   frequency and delay decisions balanced over the 32-update block, the
+   frequency loop sat in its fractional gear with the 1 % error untouched,
+   and the 64-cycle counts read 63 or 64, inside the old limit of one.
+   At -0.8 % with the typical corner's tables the slip is slower (one
+   period in 16 cycles), and the old rule declared lock after 1.48 us and
+   held it through 1680 flips over 45 us. Only the divider can tell a
+   slipping ring from a locked one. A locked divider's count can read one
+   high or low only where its edge meets the sampling edge, and the next
+   such error takes it back, so errors of one alternate in sign. An error
+   of two, or an error of one with the sign of the last error of one, is
+   now a slip. A slip raises loss of lock at any time in tracking, which
+   restarts acquisition when auto_relock is set, and lock also needs eight
+   clean windows (512 cycles) in a row, which hold two lost counts of any
+   ring that loses 0.4 % of its periods or more. The three false-lock cases
+   (fast corner -1 % and +1.5 %, typical corner -0.8 %, all at N = 12)
+   fail on the old RTL (build/logic/fl_old2) and pass on the new one,
+   locking after re-acquisition at 33.2, 32.5 and 35.2 us (logic bench,
+   model, build/logic/final). The 18 cold starts over every corner, N and
+   mode now lock in 32.1 to 34.2 us against 28.5 to 32.0 us before
+   (build/logic/base), 32.2 to 33.8 us at N = 12, and the cold-start
+   command at N = 12 gives 32.24, 32.52 and 32.10 us at the typical, slow
+   and fast corners (build/logic/final_cold_*). The eight clean windows
+   cost about 2 us of this and the timing fixes below about 1 us.
+
+Design review R4 at -1 % is a plant limit
+   With one pulse in four skipped, the model with each corner's tables
+   holds a preloaded start at N = 12 from -0.75 % to +0.9 % at the typical
+   corner and from -0.85 % (after 6 flips) to +1 % at the fast corner, and
+   slips at -0.8 % and +0.95 % (typical) and -0.9 % and +1.1 % (fast)
+   (build/logic/sw2_tt, sw2_ff, sweep_new). The -1 % case at the fast
+   corner therefore stays a listed miss. The logic's part, the false lock,
+   is mended, and the case now raises loss of lock after 2.1 us and
+   relocks after re-acquisition, past the case's 3000 cycles.
+
+Drift at N = 8 on the fast corner is a delay-line range limit
+   The optimal edge at N = 8 needs refd 958.8 ps after the reference edge
+   with the fast corner's tables, 180 ps above DCDL code 0 (778.6 ps),
+   so the delay loop settles on coarse code 1. 190 ps of drift would need
+   refd 10 ps before code 0, which no logic rule can reach. Under the
+   coarse-end rule, loss of lock comes from 75 ps of drift, while 60 ps
+   holds (build/logic/drift2). A later refi tap or more delay ahead of the
+   pulse generators (design review R2 and L6) would mend it, and the case
+   stays a listed miss until then.
+
+Count and sequencer paths of 24 ns
+   The stock flow's synthesis of the controller (sky130hd, -noabc) had a
+   worst clk_ref path of 24 ns at ss_100C_1v60 against the 10 ns period,
+   -14.4 ns of slack on the synthesized netlist and -10.4 ns after clock
+   tree synthesis. It ran from the synchronized Gray count through the
+   eleven-XOR decode, the window subtraction, the count compares of
+   acquisition and lock, the sequencer's next state, the begin pulses and
+   the DCDL code adder. The decode is now registered, the count and window
+   end leave the counter from registers, acquisition compares a count in
+   the cycle after its window and acts in the next, the step results
+   reach the sequencer through registers, the DCDL step's size, direction
+   and carry follow the state alone, and the DCDL range-end flags are
+   registered (calibration decides only every other cycle). OpenSTA on
+   the stock flow's synthesized netlist at ss_100C_1v60 now gives -0.06 ns
+   on the worst clk_ref endpoint before sizing, 3.3 ns of which is an
+   unbuffered fanout chain, and +0.11 ns or more on every other endpoint
+   (build/logic/exp/sta_final.log). Place, route and sizing were not run
+   here. The reset recovery group reads -6.3 ns on that netlist, as the
+   old one read -3.4 ns, because the reset net is not buffered before
+   placement.
+
+Old code in the acquisition counts
+   With the added register stages a new acquisition code reaches the DCO
+   three cycles after its window closes, while the count lags the divider
+   by three cycles, so a contiguous next window would have held about six
+   cycles of the old code, about 1.3 counts after the first band step of
+   four bands (about 22 %). Acquisition windows are now spaced by a gap of eight
+   cycles, and tracking windows stay contiguous, so that an error of one
+   at the sampling edge is still taken back by the next window. The worst
+   acquisition residual over the bench's cold starts fell from 0.225 % to
+   0.117 % (build/logic/base, build/logic/final). The gaps add 0.9 us to
+   acquisition.
+
+Band search ended at band 0 with the drawn DCO
+   With the re-centred bands of the drawn DCO, band 1 at the search's fine
+   code of 100 runs within 0.01 % of 1.2 GHz at the slow and fast corners,
+   so its 64-cycle count read the target or one below, and every band of
+   the search counted as slow. The search then ended at band 0, which it
+   treats as out of range, and the model bench's cold starts at N = 12
+   stopped with range_fail at ss_125C_1v71 and ff_n40C_1v89 (clean-clone CI
+   run, extracted DCO). When every band ran slow, the search now keeps the
+   fastest band it tried if its error is three counts or less, which the
+   fine code's upward reach (about five counts) covers. Cold starts at
+   N = 12 with those runs' tables then lock in 32.56 us (ss) and 32.24 us
+   (ff), 33.81 and 34.27 us in fallback mode (model), and the logic bench
+   keeps failures = 0 (build/lead/logic).
 
 Delay line
 ----------
@@ -238,6 +330,80 @@ Late enable changes
    The gating latches close one to two gate delays after refi rises, so an
    en_short change within about 60 ps of refi's edge can pass a partial
    pulse. The logic changes it 1.5 ns or more before refi.
+
+Detector offset from the clock path (design review L8)
+   The model bench's detector run (bbpd alone, both inputs from sine sources through kit
+   buf_4 cells, nominal, schematic) reads the skew of fb against refd at which the decision
+   turns: -11.87 ps at tt_025C_1v80, -13.16 ps at ss_125C_1v71 and -13.14 ps at ff_n40C_1v89
+   (negative: fb must lead). fb passes the input gate, the merge gate and the sampler's inverter
+   while refd passed two inverters. Attempts, each a 20 to 30 CPU s run of that deck under
+   build/timing/det: refd into the clock driver through a copy of the fb input gate with its
+   select device held on gave -8.41 ps (tt) and -8.14 ps (ss); a copy of the merge gate as well,
+   sized to drive the clock, +35.2 ps (tt); a whole merge gate's input load on the copy's
+   output +14.2 ps (tt); half of it +2.20 (tt) and +8.42 (ss); a third of it -0.75 (tt), +2.28
+   (ss) and -6.90 ps (ff).
+
+   The timing bench then showed that the block run does not give the offset that calibration
+   sees. In the top level refd comes from the delay line's output inverter and fb from the output
+   buffer's fb driver, whose edges differ from the kit buffers', and in the timing bench
+   (tt_025C_1v80, mismatch sample 2, schematic with the committed DCO) the decision turned with
+   refd 3.5 ps before fb's crossing with the committed detector, so the kept code left -1.79 ps
+   at N = 8 (run build/timing/r8c). With the third-of-a-load clock path the decision turned with
+   refd about 13 ps before fb, and the kept code left -13.24 ps at N = 8 and -10.38 ps at N = 12
+   (runs r8b and r12b). In the block run's terms the offset in place went from +3.5 to about
+   +13 ps, while the block run went from -11.9 to -0.8 ps. The committed detector is kept. The block run
+   would need the delay line's output driver on refd and the output buffer's fb driver with its
+   loads on fb to stand for the detector's offset in the loop.
+
+Pulse generator operating point at the slow corner
+   In the timing deck at ss_125C_1v71 (N = 8, mismatch sample 2) dynamic gmin stepping failed on
+   the replica's width ramp ("singular matrix"), true gmin stepping then ended with the main pulse
+   generator's ramp at 1.2e15 V and its resistor taps below ground, and the transient stopped at
+   its first time point. N = 12 in the same sample went through. The deck now gives both pulse
+   generators' width nets their resting levels as a .nodeset guess (drive, taps and ramp at vdd,
+   late at 0), after which the same run found its operating point and locked. Whether the pulse
+   generator can come up in that state on a supply ramp is not known; a supply-ramp run of the
+   pulse generator alone at the slow corner would show it.
+
+Timing bench figures, one mismatch sample
+   Schematic, mismatch sample 2 (seed 2), the committed detector, delay line and pulse generator
+   and the committed DCO (with its wire loads), each N run by the bench's own functions from
+   build/timing/run_one.py. The error is refd's crossing minus the injected fb edge's at the
+   detector, at the code that calibration keeps.
+
+   ============  =====  ==========  ===========================  =====================
+   Corner        N      Error       Decision turns (refd - fb)   Calibration CPU
+   ============  =====  ==========  ===========================  =====================
+   tt_025C_1v80  8      -1.79 ps    about -3.5 ps                234 s, 11 cycles (r8c)
+   tt_025C_1v80  12     -2.01 ps    about -3.6 ps                443 s, 16 cycles (r12c)
+   ss_125C_1v71  8      -13.86 ps   about -14 ps                 265 s, 14 cycles (s8)
+   ss_125C_1v71  12     -10.18 ps   about -12.5 ps               320 s, 14 cycles (s12)
+   ============  =====  ==========  ===========================  =====================
+
+   The worst of the two N is 2.01 ps at tt and 13.86 ps at ss, under the specification's 15 ps,
+   but at ss the detector's offset in place leaves little for mismatch. The scan and the two
+   settling runs add about 150 CPU s a corner for both N, so a sample costs about 14.5 CPU
+   minutes at tt and 12.5 at ss (two ngspice processes, about 7 minutes of wall time each).
+   The full deck costs 19 to 28 CPU s a reference cycle.
+
+Offset in place follows refd's edge
+   refd rises in 127 ps (20 to 80 %) at tt and 171 ps at ss at the detector, fb in 80 and 95 ps
+   (runs r8c and s8), so the clock path starts later against fb at the slow corner. A delay-line
+   output driver three times stronger (output inverter 2.52/5.04 um, the one before it doubled)
+   moved the decision at ss, N = 8 from refd 14 ps before fb to about 22 ps after it (kept code
+   +25.1 ps, run s8drv) and at tt from 3.5 ps before to about 22 ps after (+23.3 ps, run r8drv),
+   so that change was not kept. The offset in place is that
+   sensitive to the edges at the detector's inputs; a detector whose clock and input paths see
+   equal edges (refd and fb through equal buffers at the detector) is the next step.
+
+Timing bench with the working tree's DCO
+   Through ``signoff sim signoff/agoria.toml timing --corner tt_025C_1v80 --samples 2``, mismatch
+   sample 2. With the DCO schematic without its wire loads (run build/timing/tt_s2) band 15 ran at
+   0.8976 GHz at fine 128, and with the extracted DCO (run build/timing/tt_final) at 0.8689 GHz,
+   so 0.8 GHz lay outside the band scan and N = 8 gave no figure; the committed DCO ran band 15 at
+   0.7648 GHz in the same sample. With the extracted DCO at N = 12 the injected fb edge moved
+   later by 11 to 23 ps every cycle for ten cycles (3336.6 to 3454.2 ps after ref, ring settled
+   at -0.156 % of N f_ref), so the bench stopped on its lock check. Neither run gave a figure.
 
 Divider and output buffer
 -------------------------
@@ -375,6 +541,123 @@ Drift check read the restart
    initial-condition run, not drifting. The check now uses the gating periods
    after the first and prints all four.
 
+Settling run ended before the frequency loop's gear shift
+   At ff_n40C_1v89 the settling run ended its fixed 30 cycles with the
+   frequency loop still in whole-LSB steps (gear 1), so the held run carried
+   on stepping the DCO by a whole LSB and its drift check read 0.141 %. The
+   settling run now runs until the logic reports settled codes, at most 64
+   cycles: the co-simulation wrapper raises a flag once both loops have been
+   in their fractional gear, with the DCO code within one LSB, for one
+   gating window (4 cycles), and ngspice halts the transient on it with a
+   `stop when` breakpoint. A run that reaches the cap fails the bench and
+   names the gears of its last cycle. With d_cosim in the deck ngspice
+   sometimes reports the halt as "too many iterations without convergence"
+   instead of "pause requested"; the runner accepts that line only directly
+   after the breakpoint (schematic, build/loop/tt2 and build/loop/ff2).
+   The runs settled after 41 cycles at tt_025C_1v80 (build/loop/tt2), 33 at
+   ss_125C_1v71 (build/loop/ss2) and 41 at ff_n40C_1v89 (build/loop/ff2),
+   and 44 in fallback mode at tt (build/loop/fb1). The held runs' drift
+   over their last three gating periods fell to 0.003 % (tt), 0.010 % (ss)
+   and 0.012 % (ff, build/loop/ff2c). At ff lock_error_ps is now 15.49 ps,
+   spur_dbc -42.32 dBc and phase_step_error_pct 16.9 %.
+
+Behavioural ring's fb timing
+   The held runs started with refd 30 to 45 ps after the transistor ring's
+   optimal edge. At tt (build/lead/loop-tt) the behavioural ring's optimal
+   edge sat 703 ps before its pulse and the transistor ring's 740 ps. An
+   edge run now drives two copies of the output buffer, each with the whole
+   loop's loads on fb and clk_out, one with the ring run's own out000 and
+   out180 and one with the bridge's linear ramps centred on the same out000
+   crossings. fb of the ramps came 25.2 ps (tt), 18.2 ps (ss) and 29.8 ps
+   (ff) later (builds tt2, ss2, ff2). The behavioural ring's edge is moved
+   that much later against its output events, so that its fb keeps the
+   transistor ring's timing. The first held cycle then started 13.7 ps
+   (tt, build/loop/tt2c from the settling run of build/loop/tt2) and
+   12.9 ps (ss, build/loop/ss2) after the optimal edge, and lock_error_ps
+   fell from 46.75 to 13.69 ps at tt and from 30.65 to 12.95 ps at ss. The
+   optimal edge still sits about 10 ps (tt) and 10 to 15 ps (ss) earlier in
+   the transistor loop than in the settling run, which the ramps do not
+   explain; the behavioural w(e) from single pulses is the next suspect.
+
+Code lines from 0 V at the continued runs' start
+   On the extracted DCO the held run at tt_025C_1v80 slipped a cycle in its
+   second reference period (errors -57 and -511 ps, nine output periods in
+   one cycle), and the runs at ss_125C_1v71 and in fallback mode failed the
+   same way (clean-clone run). The ring ran 1028 ps periods from the start
+   and came back to 1002 ps only after 160 ns, while the initial-condition
+   run had ended at 1000.4 ps. The bridges from the logic give 0 V until the
+   logic's first event, so the operating point saw every code line low and
+   the lines then rose within 50 ps. The fine DAC's switches couple that step
+   through their drain nodes into the current source's gate line, which rose
+   by 29 mV and held 4 mV high, the ring current fell and the bias took over
+   100 ns to pull the 14 pF gate line back. The same deck with the code lines held
+   by sources ran 1000.2 ps from the start. The continued runs now set the
+   operating point's code lines to the restored codes (initial conditions on
+   the bridge outputs and the buffered lines). The held run at tt then
+   started 27.7 ps from the optimal edge and held 1.6 to 2.2 ps over its
+   last five cycles: lock_error_ps 27.71, spur_dbc -61.42,
+   phase_step_error_pct 3.9 and frequency_step_error_pct 6.9 (extracted DCO,
+   build/signoff/agoria.sim.loop). A step of many fine bits at once, such
+   as a carry through the fine code in tracking, kicks the gate line the
+   same way, on a smaller scale.
+
+Frequency step below the hand-off walk
+   Attempt 1: a 0.008 % step over 12 all-transistor cycles gave 23.9 % (tt)
+   and 71.4 % (ss) against 20 %. The response (8.9 to 19.9 ps) was smaller
+   than the walk of refd after the hand-off, so the figure read the walk.
+   Attempt 2: a 0.2 % step over 24 cycles, which moves the optimal edge by
+   tens of ps through the injection's static error and the skipped pulse.
+   At ss (build/loop/ss2) the response was 56.9 ps and the figure 22.0 %:
+   the model follows the run's shape but stays 10 to 15 ps short of it from
+   the first cycle after the step. The alignment uses the one cycle before
+   the step that holds an optimal edge. At tt (build/loop/tt2c) the
+   response was 51.7 ps and the figure 10.9 %, at ff (build/loop/ff2c)
+   59.0 ps and 28.2 %. At ss and ff the one alignment cycle is the held
+   run's first, which still carries the hand-off (12.9 and 15.5 ps against
+   about 0 a cycle later), and the model sits 10 to 20 ps off the run from
+   there on. The next attempt places the step after a few settled cycles
+   (STEP_CYCLE) so that the alignment averages those. The 24-cycle step run
+   cost 36.8 CPU s a cycle at tt and 41.2 at ff, 15 and 16.5 CPU minutes.
+
+Long step run beyond its time-out
+   make loop-step runs a 0.2 % reference step for 280 all-transistor cycles,
+   at 29 CPU s a cycle about 135 CPU minutes after the block and settling
+   runs, beyond the loop bench's 100-minute time-out. In fractional gear the
+   frequency loop moves 1/16 LSB a gating period, so 280 cycles move the DCO
+   by at most 4.4 LSB (0.18 % at tt), less than the step. To show the take
+   back the run needs about 330 cycles and a time-out of its own.
+
+Register list read before the RTL changed
+   The bench reads the controller's registers from the RTL when it starts
+   and compiles the logic later for each run. An RTL change in between
+   (builds ff1, tt2, ff2, ss2) left registers that the dump and restore do
+   not know: in ff1 iverilog failed on a register that no longer existed,
+   and in the later runs 17 new registers of the divider-count and
+   acquisition logic ran unrestored in the settling and continued runs
+   (their tracking registers were restored, and the loops settled). Each
+   compile now reads the list again and fails the bench if it changed.
+
+Whole-loop run from reset walked its start in whole-LSB steps
+   make loop-full (build/loop-full-tt_025C_1v80, tt, schematic) ran its 100
+   cycles in about 53 CPU minutes. The delay loop's first decisions turned
+   once, so it dropped to 1-LSB steps after two cycles and walked refd from
+   202 ps to 1 ps at about 4 ps a cycle, reaching the optimal edge only in
+   the last cycles. The lock error over the last 16 cycles was 57.2 ps and
+   the spur -40.86 dBc. The bench then stopped in its analysis on two time
+   points that wrdata's nine digits printed as equal; the decks now print
+   twelve. The fresh start needs the settling run's fix of a detector latch
+   held at early = 1 before this form can show a held lock.
+
+Held run at the slow corner on the extracted DCO
+   In the clean-clone run on the extracted DCO the loop bench stopped at
+   ss_125C_1v71 because its held run did not count N output periods a
+   reference cycle. At tt and ff the initial-condition runs before the held
+   runs ended with the timing error at the last pulses 15 to 27 ps away
+   from the ring run's (-76.7 against -103.3 ps at tt, -37.2 against
+   -53.8 ps at ff), so the settled state handed over is not yet the ring
+   run's. The cause at ss is not found yet, and lock, spur and the model's
+   agreement stay on signoff/pending.
+
 Injection
 ---------
 
@@ -450,19 +733,22 @@ Injection bench, method
    bench/injection.py holds bias, DCO, pulse generator and output buffer on
    transistors, refi from a kit buffer (sky130_fd_sc_hd__buf_4), the ring
    nodes loaded by the output buffer, clk_out by 100 fF and fb by its wire
-   and the divider and detector inputs. Each N starts from a settled ring:
-   180 ns at a coarse step from a kick, then 80 ns at 52 steps a period,
-   whose last point gives initial conditions on every node; the bench fails
-   if the frequency moved more than 0.05 % between the last two 30 ns
-   windows. w(e) and delta(e) come from single pulses over one ring period
-   (12 at N = 12, 8 at N = 8 and 10), each against the same run without a
-   pulse. The limit at each sign is predicted from e[k+1] = e[k] - w(e[k])
-   + N dT with one pulse in four skipped, lost once e leaves the lock
-   point's basin (the nearest non-restoring zero of w, or the measured
-   range). At N = 12 held runs, each from its own settled state at a fine
-   code, check 0.8 and 1.1 of each predicted limit (and 0.5 if 0.8 was
-   lost), for 12 reference cycles. The figure is the smaller of the largest
-   free-running errors held at each sign. N = 8 and 10 are predicted only.
+   and the divider and detector inputs. One ring at N = 12 settles from a
+   kick with the pulse generator enabled and refi held low: 30 ns at a
+   coarse step with the source gate held, then 65 ns at 52 steps a period,
+   whose last point gives initial conditions on every node. The rings at
+   each N and at the held runs' fine codes start from that state, with the
+   nodes that the codes set left to the operating point, and run 65 ns.
+   Each fails the bench if its frequency moved more than 0.033 % between
+   the last two 20 ns windows (0.05 % in 30 ns). w(e) and delta(e) come
+   from single pulses over one ring period (12 at N = 12, 8 at N = 8 and
+   10), each against the same deck without its reference edge. The limit
+   at each sign is predicted from e[k+1] = e[k] - w(e[k]) + N dT with one
+   pulse in four skipped, lost once e leaves the lock point's basin. At
+   N = 12 held runs from their own settled states check 0.8 and 1.1 of
+   each predicted limit (and 0.5 if 0.8 was lost) for 12 reference cycles.
+   The figure is the smaller of the largest free-running errors held at
+   each sign. N = 8 and 10 are predicted only.
 
 Held runs against the prediction
    The first held runs placed the first pulse with the pulse generator's
@@ -515,6 +801,82 @@ Met rows after the change (schematic, dco bench as in the working tree)
    rising edges where it needs three; the ring oscillated through all
    bands (run build/injection/dco-ss_125C_1v71). power at tt_025C_1v80:
    7.089 mW (run build/injection/power-tt).
+
+Held runs past the fine range with the drawn DCO
+   With the extracted DCO the settled ring at N = 12 ran 1.7 to 1.9 %
+   below the band scan, which reads the ring before its bias settles, so
+   the held run 1.27 % fast needed fine code 261 at ss_125C_1v71 and the
+   bench stopped (build/lead/inj-ss, extracted DCO). The bench now scales
+   the scan by the settled ring's own frequency when the two differ by more
+   than 0.5 %, finds the codes again and settles the ring a second time.
+
+Injection bench stop at the fast corner on the extracted DCO
+   In a clean-clone CI run the injection bench at ff_n40C_1v89 stopped with
+   "the two runs differ before the pulse". Edges were compared up to 30 ps
+   before inj's rise, but the reference edge reaches refi 146 ps before inj
+   at ff, and from then on the pulse's own path can move an edge already in
+   flight. At N = 8, pulse 7 (run build/injection/ff4, extracted DCO), refi
+   rose 15 ps before an fb edge whose ring edge had passed 200 ps earlier,
+   and that fb edge moved 2.3 ps against the 2 ps allowed; every other edge
+   before the pulse agreed within 0.3 ps. The comparison now ends at the
+   reference edge at refi. Two further differences between the runs went
+   too: the run without a pulse had en_short low and a reference edge at
+   2 ns, and the settled state lacked the pulse generator, replica inverter
+   and reference buffer, so at ff every operating point needed dynamic gmin
+   stepping (about 29 CPU s each). The ring now settles with the pulse
+   generator enabled and refi held low, and the run without a pulse is the
+   pulsed deck without its reference edge.
+
+Injection bench cost on the extracted DCO
+   The bench cost 38.5 CPU minutes at tt_025C_1v80 in CI, and ff did not
+   finish. Eight to ten rings settled from a kick, 26 reference cycles each
+   (180 ns at a coarse step, then 80 ns), and each of the 63 analyses found
+   its own operating point, 29 CPU s with gmin stepping at ff. A code change
+   from a settled state needs no second settling from a kick when the nodes
+   that the codes set are left to the operating point: at ff_n40C_1v89, fine
+   128 to 150 from the settled ring, the frequency moved 0.009 % over 55 ns
+   and the source gate stayed at 1.28655 V (build/injection/kick). A band
+   change needs each switched plate started from a plate in its new state;
+   left near ground, a plate switched off floats up over hundreds of
+   nanoseconds (-0.017 % in 10 ns at N = 8, build/injection/ff1). A larger
+   fine step still moves the ring for about 20 ns (-0.030 % between two
+   20 ns windows 45 ns after a 58-code step at ss_125C_1v71, run
+   build/injection/ss1, stopped), so the windows start 25 ns in.
+
+   The bench now settles one ring at N = 12 from a kick, with the 14 pF
+   source gate held on a 1 uF capacitor for the first 30 ns so that the
+   ring's start does not kick it, then 65 ns without the hold (+0.008 %
+   between 20 ns windows at ff against -0.032 % between 30 ns windows after
+   260 ns without it). Every other ring starts from that state, 65 ns for
+   each N and for the held runs' fine codes, both held codes of a side in
+   one process, with the drift limit of 0.05 % in 30 ns scaled to the
+   20 ns windows. The run without a pulse shares the pulsed runs' process,
+   and the decks use KLU (45.6 against 53.6 CPU s on a 60 ns run at ff,
+   the same frequency to five digits), with no initial condition on a
+   source-driven node, which KLU cannot place.
+
+Injection bench results on the extracted DCO
+   From ``signoff sim signoff/agoria.toml injection --corner C`` with two
+   workers, the DCO extracted and bias, pulse generator and output buffer
+   as schematics (runs build/injection/tt2, ss2, ff5). CPU is in seconds,
+   measured while other benches shared the machine (load about 6 of 8).
+   tt2 and ss2 ran before the comparison ended at the reference edge, which
+   moves no figure of a run that passed the earlier check.
+
+   ============  ===================  ===================  =======  =====  =====
+   Corner        N = 12 fast          N = 12 slow          Figure   CPU    Wall
+   ============  ===================  ===================  =======  =====  =====
+   tt_025C_1v80  +1.388 held,         -0.905 held,         0.905 %  1142   667
+                 +1.891 slip          -1.224 slip
+   ss_125C_1v71  +1.318 held,         -0.779 held,         0.779 %  887    554
+                 +1.802 slip          -1.061 slip
+   ff_n40C_1v89  +1.354 held,         -1.092 held,         1.354 %  1278   790
+                 +1.860 slip          -1.472 held
+   ============  ===================  ===================  =======  =====  =====
+
+   Predicted from w(e), N = 12, 10, 8: tt +1.713/-1.095, +1.979/-1.220,
+   +2.301/-1.520 %; ss +1.605/-0.948, +1.448/-1.068, +2.313/-1.462 %; ff
+   +1.682/-1.368, +1.679/-1.765, +2.219/-2.147 %.
 
 Supply bench
 ------------
@@ -591,6 +953,148 @@ DCO bench figures after settling
     ff_n40C_1v89: f_low 0.6804 and 0.7352 GHz, f_high 1.4594 and 1.4866 GHz, overlap 7.09 and
     5.15 %. tt_025C_1v80: f_low 0.6184 and 0.6746 GHz, f_high 1.4349 and 1.4782 GHz, overlap 6.60
     and 4.75 %. The least overlap stays at the slow corner, 125 C, with 0.95 % of margin.
+
+Supply bench: time step of the ripple runs
+    One ripple run of the earlier bench (typical corner, N = 8, optimal-edge code, one ripple period,
+    schematic) was run again at 25, 50 and 100 steps an output cycle with nothing else changed. clk_out
+    read 72.0, 62.2 and 58.8 ps peak-to-peak, and refi 28.8, 15.5 and 14.8 ps, at 277, 375 and
+    585 CPU s (runs build/supply_s10/step25, the earlier bench's ripple_n8_optimal, and
+    build/supply_s10/step100; the CPU times were taken under different machine loads). At 25 steps
+    the delay line's edges pick up several picoseconds of time-step noise, and a cubic crossing fit
+    in place of linear interpolation changed no figure by more than 0.7 ps, so the error is the
+    integration's and not the edge reading's. The bench keeps 50 steps, which reads about 3.4 ps
+    (6 %) above 100 steps. 200 steps was not run.
+
+Supply bench: lock runs drifted after the scan
+    The lock runs started from the end of the frequency scan, which finished in band 15 with every
+    band capacitor switched on. In the lock run's band the capacitors above it float, and their
+    plates moved from about 0 V to about 1 V within the first 100 ns and then drifted back by 0.13 V
+    over the next 250 ns (typical corner, N = 8, band 12). The ring's period moved with them, so the
+    error after the skip still changed by 26 ps between the second and third gating periods and the
+    interpolated codes landed three to four codes past lock. The scan now walks the bands from 15
+    down to 0, so every plate that a lock run leaves floating has floated for 10 to 150 ns before it
+    starts. Each N then has a 12-cycle lock run at the scan's code and an 8-cycle lock run that
+    continues its end state at a code corrected by the first run's error, so that the lock code is
+    interpolated between two codes near it rather than extrapolated. The scan's code was 19 codes
+    off at N = 12 (typical corner, 0.5 % of frequency), where a fixed step of eight codes had to
+    extrapolate by 19 to 27 codes.
+
+Supply bench: pulse generator at the slow corner
+    The slow corner's lock run once started from an operating point with the pulse width ramp at
+    -2.7 V and the stretch latch set, and the pulse generator never fired. A run of both pulse
+    generators alone at ss_125C_1v71 with a 1 us supply ramp and then refi at 100 MHz (kit buffer on
+    the ramped supply, width code 2) came up at rest (ramp at the supply, latches clear) and fired on
+    every refi edge from the first (run build/supply_s10/pg_ss, 258 CPU s at 10 ps steps). The bad
+    state is one that the operating-point search finds and the circuit does not reach on power-up,
+    so the bench gives the operating point a guess for the pulse generator at rest and starts the
+    ripple runs from the lock run's settled state.
+
+Supply bench: lock runs without the delay line skipped the wrong cycle
+    The lock runs now leave the delay line out (it only delays the reference to refi) and cost about
+    half as much a cycle. The first version made refi from the reference through one kit buffer,
+    about 0.1 ns after it, so refi rose before the logic's en_short change at 0.2 ns and the pulse
+    generator latched each skip one cycle late. The error after the skip then read -3.6 and -1.7 ps
+    at fine 116 and 124 (N = 8, typical corner), with no slope to interpolate on. refi now comes from
+    a kit buffer driven where the bench's own delay-line run puts tap 16 (2.62 ns after the reference
+    at the typical corner), and the same codes read -1.0 and -26.4 ps (-3.2 ps a code).
+
+Supply bench: time step collapse at the slow corner
+    At ss_125C_1v71 the N = 10 ripple run stopped on "timestep too small" at exactly 132 ns, the
+    reference source's breakpoint at the start of its 14th rising edge, in the earlier bench (node
+    ven_pd#branch) and again in the reworked one (node vdfine5#branch, run build/supply_s10/ss1). With
+    the reference made from a sine squared by the kit buffer, which puts no breakpoint on its edges,
+    the first N = 10 lock run stopped the same way at 82.2 ns, the en_short source's breakpoint
+    (node vrefisrc#branch, run build/supply_s10/ss3). Every named node is a source that carries only
+    gate charge, so they name where the solver gave up rather than a fault in a block, and the cause
+    was not found. A run whose time step collapses is now made once more at 50/60 of its step, and
+    the log lists it. The pulse generator's power-up was checked separately (see its entry).
+
+Supply bench at the slow corner: figures
+    Schematic, ss_125C_1v71, blocks as committed (bench run from a copy of the committed tree with the
+    reworked bench, build/supply_s10/ss4), 10 mV peak-to-peak at 5 MHz through 1 ohm and 200 pF, codes
+    held at the lock runs' interpolated codes, one ripple period: clk_out 59.5, 61.3 and 62.3 ps
+    peak-to-peak at N = 8, 10 and 12 (the specification's 80 ps is met), and 61.7 ps with the fallback
+    mode's code at N = 12. refi moves 25 ps peak-to-peak at every N (the delay line's taps), and
+    clk_out against its refi edge moves 39, 54 and 55 ps (pulse generator, ring and output buffer).
+    The skipping pattern is 6 to 13 ps, and the residual errors after the skip are within 3 ps at
+    the optimal edge. The bench logged 1654 CPU s (27.6 min), without the CPU of three lock and
+    ripple runs at N = 10 whose time step collapsed and which were made again. signoff did not take
+    the figures, because the log line for those runs quoted ngspice's message; the line now names
+    the run and the time only, and the corner was not run again.
+
+Supply bench at the typical corner: figures and cost
+    Schematic, tt_025C_1v80, committed blocks with the reworked bench (build/supply_s10/tt6, taken by
+    signoff): clk_out 56.3, 58.3 and 59.6 ps peak-to-peak at N = 8, 10 and 12, and 59.6 ps with the
+    fallback mode's code at N = 12. refi moves 14 to 15 ps (the delay line's taps), clk_out against
+    its refi edge 43, 47 and 51 ps (pulse generator, ring and output buffer), the skipping pattern 3
+    to 12 ps. The bench logged 1300 CPU s (21.7 min): scan 131 s, delay line 13 s, six lock runs
+    268 s, four ripple runs 888 s, against 3394 s for the earlier bench at this corner.
+
+No fallback lock code at N = 8 with the drawn DCO
+   At tt_025C_1v80 and N = 8 the error at the first edge after injection
+   read +17.9 ps at fine 172 and +18.9 ps at fine 164 (clean-clone CI run,
+   extracted DCO), so the line through the two lock runs puts the fallback
+   mode's code at 310, past the fine range, and the bench stopped without
+   its optimal-edge figure. The injection now holds that edge about 18 ps
+   late whatever the code. The fallback figure is now taken at the worst N
+   that has a fallback code, and the log names the N left out
+   (build/lead/supply-tt).
+
+Supply bench: where the extracted DCO's extra jitter comes from
+   On the extracted DCO the supply bench read 92.9 ps at tt_025C_1v80, N = 10 (CI ripple run
+   ripple_n10_optimal, made again here with the same deck and the same result, build/supply/mend/k1).
+   refi moved 15.4 ps, as on the schematic, and clk_out against its refi edge 80.2 ps against 43 to
+   51 ps on the schematic, so the extra is in the ring. The DCO's source gate did not follow the
+   supply: vdd - gate carried 0.36 mV pp of the 10 mV pp ripple (3.6 %), vdd - vbp at the bias
+   output 0.31 mV pp (3.2 %, 15 degrees ahead of the ripple), while the ring supply moved 1.3 mV pp.
+   The same deck with vbp driven from the supply at a fixed offset (a diagnostic source, not a
+   design) read 56.0 ps, clk_out against refi 41.9 ps (build/supply/mend/ideal), so about 37 ps of
+   the 93 ps come from the source's gate line and the rest from the ring supply and the DCO's own
+   gate switch, which still left 0.20 mV pp across the gate. An AC run of the bias with the
+   extracted DCO gave 2.3 % at low frequency, which is the core current's supply sensitivity, rising
+   to 3.7 % at 5 MHz, where the gate's capacitance to ground divides against the diode.
+
+Supply bench: bias made to follow the supply at 5 MHz
+   The bias now filters the gate of the vbp sink (260 kohm xhigh_po, 1 pF MIM, pole near 0.6 MHz)
+   so that the core's supply sensitivity no longer reaches vbp at 5 MHz, and its vbp leg has four
+   times the units (sink m = 32, diode m = 288) at the same density, which keeps vbp and the DCO
+   current and lowers vbp's impedance. Same deck as above (typical corner, N = 10, extracted DCO):
+   92.9 ps before, 84.5 ps with the four-times leg alone, 82.5 ps with the filter alone, 70.9 ps with
+   both (vdd - vbp 0.14 mV pp), and 70.6 ps with 5 pF more from vbp to the supply, which was not
+   kept (build/supply/mend/k4, rc, rck4, rck4c). Operating points of the bias with the DCO's source
+   at every corner and at -40 and 125 C keep vbp within 30 uV and the DCO current within 0.03 %, so
+   the DCO's range does not move. The bias draws 0.08 to 0.13 mA more (0.18 mW at the typical
+   corner), about 0.4 mW in all against 0.2 mW before.
+
+Supply bench: cost on the extracted DCO
+   One ripple run costs about 36 ms a time point (ngspice's own statistics on a 20 ns window of the
+   typical corner's N = 10 deck: 4.2 Newton iterations a point, 63 % of the time in device
+   evaluation, 22 % in factoring) and about 25 s of netlist expansion before it starts, 10 ms for
+   each transistor instance. ngspice's bypass option ran 14 % faster and lost eleven clock edges in
+   the window; reltol 2e-3, abstol 1e-10 with vntol 1e-5, gear and the sparse solver saved nothing.
+   Four ripple runs of one ripple period at 50 steps an output cycle hold at least 42 000 time
+   points with the delay line, about 1500 CPU s on their own, so the bench cannot come down to 20
+   CPU minutes a corner while it holds all that it holds now.
+
+Supply bench: window boundary on a clock edge
+   At ss_125C_1v71, N = 10, with the reworked bias, the clk_out edges sat on the start of the
+   ripple window, and one ripple period from it held 201 edges, so the bench stopped (build/supply/ss1).
+   Each window now opens half a period before its first edge after the settling cycles. The same run
+   then reads 67.3 ps, and the other runs of that folder read as before (N = 8 67.3 ps, N = 12 85.2 ps).
+
+Supply bench figures with the reworked bias
+   Extracted DCO, bias, delay line, pulse generator and output buffer on schematic, 10 mV pp at
+   5 MHz through 1 ohm and 200 pF, codes held at the bench's own lock codes, one ripple period.
+   tt_025C_1v80 (build/supply/tt2): 67.2, 77.5 and 74.3 ps at N = 8, 10 and 12 (94.7 ps at N = 12
+   before), fallback codes at N = 10 73.5 ps; refi 15 to 16 ps, clk_out against refi 59.5, 70.3 and
+   61.6 ps; 2420 CPU s. ss_125C_1v71 (build/supply/ss2): 67.3, 67.3 and 85.2 ps at N = 8, 10 and 12
+   (97.1 ps at N = 8 before), so the slow corner still misses the specification's 80 ps at N = 12,
+   where clk_out against refi moves 71.6 ps against 45 ps at N = 8 and 10. At the same fine code the
+   typical corner's N = 10 read 70.9 ps from the earlier bench's lock state and 77.5 ps from this
+   bench's own, so the figure carries a few picoseconds from where the lock runs leave the ring.
+   Fallback codes at ss_125C_1v71, N = 12: 84.8 ps. Each corner logged about 2450 CPU s (2420 tt, 2473 ss
+   without the first tries of three runs whose time step collapsed) and took 41 and 47 minutes with
+   one worker each, the two corners side by side. ff_n40C_1v89 was not run.
 
 Loop model
 ----------
@@ -677,6 +1181,279 @@ Jitter estimate method and the reference profile it assumes
    steady pattern in each mode. doc/phase_noise.png is drawn by
    bench/plot_phase_noise.py from the typical corner's run.
 
+Model bench cost on the extracted DCO
+   The model bench took 13 to 21 CPU minutes a corner in CI. At the fast
+   corner each of the eleven phase-response runs spent about 30 s in a
+   gmin-stepped operating point, because the settled state came from a deck
+   without the pulse generator and its latches started with no initial
+   condition. The settling run now holds the same deck as the pulse runs,
+   with refi's edge past its end, so its state covers every node and the
+   operating point takes seven iterations. The phase response at ff fell from
+   364 to 114 CPU s, and at the former codes it gave the same w and delta
+   within 0.5 ps (build/model/s11/ff_inj against the last CI run, extracted
+   DCO). The bench now takes 9.5 to 14.7 CPU minutes a corner on this shared
+   machine (build/model/s11/final_tt2, final_ss2 and final_ff), against 12.8
+   to 20.6 in CI, so it still misses the 8 minutes it was given.
+
+Slow settling of the ring from its operating point
+   The ring's slow drift after a kick is the floating plates of the
+   switched-off band capacitors. They sit at 0 V in the operating point and
+   ride about 1 V higher once the ring runs, and they reach that level only
+   through junction leakage. The sweep read 2.4 % above the settled frequency
+   at tt for that reason, and the settling run needed 360 ns. The kick now
+   starts every plate at 0.87 of its node's voltage (its share against the
+   switch's junction). The sweep then reads within 0.1 % of the settled
+   frequency after 1.5 ns, and one settling run of 140 ns at tt meets the
+   0.5 % in 300 ns drift rule (-0.012 % in 40 ns); ff needs a second run of
+   90 ns. The settled frequency at N = 12 is taken at the fine step from the
+   run without a pulse, and reads 0.25 % above the former 360 ns run, which
+   still drifted -0.013 % in 50 ns (build/model/s11/final_tt against ci5,
+   extracted DCO).
+
+Detector offset run step
+   A longer maximum step in the detector's offset run was tried to halve its
+   CPU. At tt 40 ps gave -11.87 ps as 20 ps did, but at ss it read -20.37 ps
+   against -13.16 ps, and 100 ps read -17.84 ps at tt. The run keeps 20 ps
+   (build/model/s11/tt_det and final_ss, schematic blocks).
+
+Operating codes chosen from an unsettled sweep
+   The sweep's runs started from the operating point read 2.4 to 3.7 % above
+   the settled frequency, and the codes for each N were chosen from those
+   readings before the settled run's correction. The rings behind the phase
+   response and the impulse sensitivity therefore ran 2.6 % below N f_ref
+   (1.168 GHz for N = 12 at tt). With the plates started at their share of
+   the node the sweep's correction is 0.9994 at tt, the N = 12 ring settles at
+   1.1994 GHz, and the codes move (N = 10 from band 7, fine 141 to band 6,
+   fine 102). The jitter estimate at tt moves with them from 12.17 to
+   10.61 ps, still above the specification's 8 ps (model estimate,
+   build/model/s11/final_tt, committed bias). With the bias's filtered sink
+   gate of this round it reads 1.49 ps at tt, 2.01 ps at ss and 4.10 ps at ff
+   (build/model/s11/final_tt2, final_ss2 and final_ff).
+
+Logic flow
+----------
+
+Logic setup slack at the slow corner
+    The first routed run (stock flow, sky130hd, the RTL as it stood at 20:48 on 20 December) missed
+    setup by 10.17 ns at ss_100C_1v60 with 5 % derate, on one 10 ns cycle of clk_ref. The path ran
+    from the Gray synchroniser's second stage through the eleven-XOR binary decode, the window
+    subtraction, the lock detector's count compare and loss of lock, the sequencer's next state and
+    the DCDL code load multiplexer into the DCDL code's add and carry, ending at dcdl_code.coarse.
+    Unsized after synthesis it was 24 ns long, of which the decode took 6 ns and the window
+    subtraction 3 ns, and repair at three stages cut it by only 4 ns while taking 13 of the run's
+    48 minutes. The cause is the RTL, not the constraint: no exception could cover it, since the
+    decoded count changes every cycle and is used in the cycle in which a window ends. The fix is a
+    register after the decode and registered window outputs, so that the count arithmetic, the
+    detector's decisions and the sequencer each start from a register. The working tree's RTL of
+    21:39 has that form (registered decode, registered window outputs, spaced acquisition windows),
+    and with it every register path met setup after routing (bench runs build/flow/run1 and run2).
+
+Detector input held against the clock tree
+    With the port delays of early counted from the clk_ref port, hold on early_q failed by 0.98 ns at
+    ss_100C_1v60 and 0.44 ns at ff_n40C_1v95 after routing (first routed run). The clock tree adds
+    about 1 ns ahead of the registers, early may change right after the reference edge, and the
+    1 ns setup window that the detector leaves (early settles 1 ns before the next edge) left the
+    flow no room for hold buffers. The constraints now count port delays from the registers' mean
+    clock arrival, read again after the tree is built and before the flow repairs timing, so the
+    analog side's budget is stated against the clock that the registers see. On the same routed
+    design the hold slack became 0.26 ns (slow) and 0.05 ns (fast). With the pipelined RTL the
+    window still bound: run1 ended 0.017 ns short on hold at the fast corner, because the setup
+    margin of 0.1 ns left no room for a hold buffer. With setup and hold margins of 0 and 0.04 ns
+    the run2 layout held early at +0.038 ns (fast, hold) and +0.122 ns (slow, setup), the two
+    worst slacks of the block.
+
+The flow rebuilt itself halfway
+    A second make for DRC after the first one for the layout found the RTL newer than the
+    synthesis and started over from synthesis. The flow script now copies the RTL into its run
+    folder at the start and runs the layout and DRC in one make. The platform's KLayout DRC deck
+    asks for four threads, so the script runs a run-time copy set to one thread.
+
+Corner crossings
+----------------
+
+Lowest band above 0.8 GHz with slow devices and low passives
+   At ss with low resistors and capacitors, 125 C and 1.89 V, the DCO's
+   lowest frequency is 0.8176 GHz (band 15, fine 0), above the
+   specification's 0.8 GHz, so range_low is missed at that crossing
+   (schematic, dco bench, make crossings run dco-ss_lowrc_125C_1v89). At
+   1.71 V it is 0.7896 GHz, 1.3 % inside (run dco-ss_lowrc_125C_1v71).
+   Low resistors and capacitors together lift the band ladder by about
+   30 % against the same devices with high passives (0.6084 GHz at
+   ss_125C_1v71 and 125 C); the runs do not separate the bias resistor's
+   share from the band capacitors'. The supply adds 3.5 % from 1.71 to
+   1.89 V. The top of the range has room, since the least f_high over the
+   crossings is 1.2433 GHz (ff with high passives, -40 C, 1.71 V, run
+   dco-ff_highrc_n40C_1v71). Fix proposed, not made: when the bands are
+   re-centred for the drawn DCO, centre them on these two crossings
+   rather than on the locked corners (the ladder needs about 4 % more span
+   downward than it has on the schematic), or make the ring current track
+   the MIM capacitor corner rather than the poly resistor. Extraction
+   slows the ring, so the crossing must be judged again on the extracted
+   DCO.
+
+Injection paths run stops at slow devices with low passives
+   The injection and replica paths run (delay line, both pulse generators,
+   replica output buffer, detector, DCO held off) found its operating
+   point at ss with low resistors and capacitors, 125 C and 1.71 V, only
+   by gmin stepping, and then stopped at its first time point with
+   "Timestep too small; initial timepoint" (pulse bench, make crossings run
+   pulse-ss_lowrc_125C_1v71). It stops the same way with gear integration
+   and with a 1 ps step, and it passed at the other crossings. With the
+   detector left out the same deck runs to its end, so the detector's
+   operating point (input mux on repinj, refd low) is the cause; its own
+   offset run, with the mux on fb, passed there (run
+   blocks-ss_lowrc_125C_1v71). The same block run sits in the model bench,
+   which would stop there too. Fix proposed, not made: give the
+   detector's latches a defined state at power-up (a reset or a small
+   built-in imbalance), then run the crossing again.
+
+Drawn DCO
+---------
+
+Extracted ring slower than the wire-load estimate
+   The first extraction of the drawn DCO (whole block, not the ring core
+   alone: the script drew every part in one pass, and the ring core and one
+   band cell were not extracted apart) put 60 to 70 fF of wiring on each ring
+   node against the 8 fF of the schematic's wire loads. Intrinsic finger
+   coupling between drain and source strips is about 15 fF of it, the band
+   bank's met4 trunk and riser about 15 fF, and the two routing channels and
+   risers the rest. At ss_125C_1v71, -40 C, fine code 0, band 0 ran at
+   0.923 GHz extracted against 1.337 GHz on the schematic without wire loads
+   (ratio 0.69), band 15 at 0.489 against 0.581 (ratio 0.84) (dco bench, runs
+   build/layout/runs/ext1-ss and sch1-ss). The top band at fine 255 came to
+   about 1.03 GHz, under the 1.2 GHz row.
+
+First floorplan put 160 to 207 fF on the ring nodes
+   The decoder, source and ring sections of the two device rows were placed
+   independently, so the ring's nmos and pmos devices sat 120 um apart and
+   the node tracks spanned 231 um; the pmos devices were also bottom-aligned
+   in a 20 um row, so their stubs ran 15 um beside the source stubs. Lining
+   the sections up, aligning the pmos devices on the channel side, putting
+   the supply tracks next to the rows and the ring nodes one slot apart, and
+   10 um fingers brought the nodes to 75 to 84 fF, then to 60 to 70 fF with
+   a narrower band trunk and closer gaps (extracted, build/extracted/dco.spice).
+   The six nodes' tracks span the whole ring section so that their wiring
+   stays equal; trimming them to their pins saved 5 to 10 fF on some nodes
+   but left the nodes 15 fF apart.
+
+Re-centring for the extracted ring
+   Band 0 at fine 255, ss_125C_1v71, -40 C, on the extracted netlist edited
+   for each trial (build/layout/var): fixed capacitors removed 1.079 GHz;
+   plus 15 % source and DAC current 1.217; ring devices at 0.8 of their width
+   instead 1.168; 30 % more current 1.346. More current keeps the ring
+   devices' size (flicker noise) and was chosen: the source is 4500 units
+   (from 3600), the fine DAC bits 3, 5, 10, ..., 320 units (the share of the
+   current stays 14.2 %, bit 0 is 0.2 of a step heavy and the steps stay
+   monotonic), the fixed 8 fF node capacitors are gone and the band ladder is
+   C(b) = 183 fF x 1.052^b (from 1.048^b) to hold the lowest band under
+   0.8 GHz at ff_n40C_1v89, 125 C. Longer ring devices for jitter were not
+   tried: the top band has no speed to spare.
+
+Magic's MIM spacing is wider than the KLayout deck's
+   With a 4.4 um band row pitch the KLayout deck passed but Magic reported
+   capm.11, MIM cap to unrelated metal3 under 1.34 um, between a capacitor
+   and the next row's drain tab (the deck checks 0.5 um). The row pitch is
+   now the largest capacitor's side plus 2.0 um.
+
+Wide source fingers broke the mirror at the typical corner
+   The first drawn source was 95 fingers of 19.9 um (same total width as
+   the schematic's units). LVS matched, since it merges parallel devices, but
+   the bias mirror's diode is one 0.42 um unit, and a wide finger has
+   another threshold. At tt_025C_1v80, -40 C the extracted top band at fine
+   255 came to 0.919 GHz against 1.300 GHz at ss_125C_1v71, -40 C, and the
+   schematic gave 1.908 at tt (band-0 decks on the extracted netlist,
+   build/layout/var/T1, N1, TS; the first sign-off run stopped there). The
+   previous layout with 3600 units showed the same (0.716 GHz at tt, -40 C,
+   build/layout/var/TO). The source and the fine DAC are now arrays of the
+   0.42 um unit itself, poly fingers across up to 30 diffusion rows (30 rows
+   keep every p diffusion within Magic's 15 um latch-up distance of the well
+   ties).
+
+Unit arrays made Magic's netlist too large to simulate
+   With the source and DAC drawn as 0.42 um units, Magic's netlist held 5534
+   transistors (one a finger) against 489 before; a band-0 deck on it grew
+   to 3 GB and had not finished its operating point after 8 CPU minutes
+   (build/layout/var/T3, S3, stopped). layout/merge_units.py folds each group
+   of parallel transistors with equal terminals, w and l into one instance
+   with m and the mean junction sizes (349 instances, every capacitor kept),
+   and signoff/dco.toml signs off on that netlist (extracted =), which
+   signoff's pex check accepts against the schematic.
+
+Drawn DCO signed off (signoff run signoff/dco.toml)
+   DRC clean in the kit's KLayout deck and Magic's full rules, LVS 349
+   devices and 25 ports matched, pex 4984 fF of wiring, area 67659 um2.
+   Extracted DCO, dco bench (f_low, f_high GHz, least overlap %):
+   tt_025C_1v80 -40 C 0.641, 1.342, 6.77; 125 C 0.680, 1.357, 5.06;
+   ss_125C_1v71 -40 C 0.596, 1.335, 5.79; 125 C 0.622, 1.345, 4.57;
+   ff_n40C_1v89 -40 C 0.691, 1.329, 7.24; 125 C 0.727, 1.342, 5.34.
+   Margins: top band 10.7 % over 1.2 GHz at worst (ff, -40 C), lowest band
+   9.1 % under 0.8 GHz at worst (ff, 125 C), overlap 1.57 points over 3 %
+   at worst (ss, 125 C). Runs in build/signoff/dco (the first comment line of
+   those logs says schematic; the bench read only Magic's header, and now
+   reads either). The bench costs 505 to 580 CPU s a point (two runs of
+   420 ns). The layout fault (tests/faults/layout_open_band_switch.patch)
+   is caught by LVS.
+
+Crossings on the extracted DCO
+   A scratch bench (band 0 at fine 255 and band 15 at fine 0, each held
+   200 ns from start, frequency over the last 14 ns; build/layout/cfg) gave
+   at ff, 125 C, 1.71 V, low passives 1.286 and 0.701 GHz; at ss, -40 C,
+   1.71 V, low passives 1.431 and 0.772; at ss, 125 C, 1.89 V, low passives
+   1.474 and 0.817. The last misses 0.8 GHz by 2 %: slow devices with low
+   passives get the bias's extra slow-corner current without the high MIM
+   capacitance that it was meant for. Not fixed: a ladder near 1.058^b (or
+   larger band capacitors overall) would lower the bottom band about 4 % at
+   the cost of about 0.5 point of overlap. ff with high passives was not run.
+
+Extracted-to-schematic ratio of the final DCO
+   Band 0 at fine 255: ss_125C_1v71, -40 C 1.335 GHz extracted against 1.880
+   on the schematic (ratio 0.71, build/layout/var/S1 and build/signoff/dco);
+   tt_025C_1v80, -40 C 1.342 against 1.908 (0.70, build/layout/var/TS).
+
+Injection inverters placed with the current source
+   The first drawn DCO placed the inverters that make injb and the
+   replica's rep_b in the current-source section, because only devices
+   that touch a ring node were grouped with the ring. inj and injb then
+   crossed the whole block, with 82 and 77 fF of wiring against the
+   6.5 um pulse driver sized for about 30 fF. The injection's correction
+   collapsed to a few ps over +-150 ps of timing error (w of 3.9 ps at
+   -131 ps and -8.3 ps at +127 ps, tt), the model bench found no balance
+   for the frequency loop at tt and ss, and the replica moved to 181 ps
+   before the injected edge (clean-clone CI run, extracted DCO). Every
+   injection and replica device is now placed with the ring. inj and injb
+   carry 16 and 17 fF, and the model bench at tt reads w of 15.6 ps at
+   -28 ps and -27.2 ps at +55 ps, beta 0.555 and the replica 52 ps early
+   (build/lead/model-tt, extracted DCO). DRC and LVS pass.
+
+Timing bench
+------------
+
+Mismatch samples draw by instance order
+   A sample's mismatch in ngspice is drawn device by device in the order in which the deck
+   instantiates them, so a ring-only deck and the whole top level gave the same bias and DCO
+   different draws. In the first timing runs (tt_025C_1v80, sample 2) the ring-only scan and
+   settling run ran the ring at 1.188 GHz, and the same codes ran it at 1.119 GHz falling to
+   1.050 GHz in the whole top level, so the ring never locked. With the nominal header both decks
+   agreed (1.0699 GHz). The timing deck now instantiates the top level first, and the scan and
+   settling deck instantiate the top level's bias, DCO and output buffer first under the same
+   names, which gave 1.1937 and 1.1932 GHz from a kick in the two decks (sample 2).
+
+Ring still moving after the scan's code
+   The scan reads the ring from the operating point, before its bias has settled, and the settled
+   ring then ran about 1 % slow (1.18825 GHz at N = 12, sample 2). Moving the fine code by that
+   error kicked the bias, and the injected fb edge then drifted by 36, 41, 38, 26 and 15 ps in
+   successive locked cycles, so ten cycles were not enough for the seed. The bench now settles the
+   ring a second time at the corrected code, from the first settled state, and runs lock cycles
+   until the injected edge moves less than 3 ps a cycle (at most ten).
+
+A stop inside a time point's iterations
+   The bench stops ngspice at the end of every reference cycle (pipe mode, ``stop when time =``)
+   to move the delay line's code by the detector's decision. At N = 8 the first stop was reported
+   as "Too many iterations without convergence", while a plain run of the same deck went through.
+   The run is paused all the same and goes on at the next resume, so the bench takes that line as
+   the pause only right after the stop's own line, and fails on it anywhere else. A ``stop when
+   time >`` condition stays true after the resume and stops every later step, so it was dropped.
+
 Sign-off runs
 -------------
 
@@ -695,3 +1472,31 @@ Sign-off one job at a time
    and nproc honours that variable, so sign-off ran one bench at a time on
    eight cores. The variable is now set only for each ngspice process, by the
    bench's runner, beside its .spiceinit.
+
+CI past its two-hour limit on the extracted DCO
+   The clean-clone run of .ci/run on the drawn DCO was stopped at its
+   two-hour limit while signoff/agoria.toml was still running (7063 s in
+   its spec check). Its benches then cost about 60 CPU minutes a corner
+   for the loop, 39 to 49 for supply, 38 for injection and 13 to 21 for the
+   model, which runs six times with its fault. The injection and model
+   benches now settle one ring and start every later run from its state
+   (injection 15 to 21 CPU minutes a corner, model 9.5 to 14.7). The loop
+   benches are the longest chains of runs (45 to 62 minutes of wall time a
+   corner with their three all-transistor runs side by side), and a second
+   clean-clone run showed them at half speed among 16 to 20 ngspice
+   processes, on course for their 100-minute time-out at ff. The supply,
+   injection, model and dco benches now run under nice, so that the loops
+   keep their cores and the others fill the rest, and both configurations
+   run side by side. In a third clean-clone run the loops kept their speed
+   (lock at every corner), but the dco bench of signoff/dco.toml, starved
+   while the loops ran, ran past its 45-minute time-out. The niced benches
+   now have time-outs of 110 minutes, since they wait for cores. The run
+   was on course for about two hours: its benches add up to about 675 CPU
+   minutes, of which the four loop benches take 264 and the two dco benches
+   (the range rows here and range_high on the drawn DCO alone) about 100,
+   and sign-off starts the flow (25 minutes on one thread) and the faults
+   last. The dco benches now keep their priority, so that they run while
+   the loops are in their block runs, and the fallback-mode loop (47 CPU
+   minutes, one stretch row) runs outside CI with make loop-fallback. Its
+   figures from that run are -46.23 dBc and 7.49 ps against the fallback
+   edge at tt (extracted DCO).

@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it and who had only the
 specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. A second reading later added five cases (S1 to
 S5). A review of the revised plan added R12 to R16, and the review of the
-first closed loop added L1 to L11. Every finding below changed the plan or
+first closed loop added L1 to L11. The drawn DCO, the logic's flow and the
+closing benches found C1 to C7. Every finding below changed the plan or
 the design. The last column says which test or run covers the case today,
 or plainly that nothing does yet.
 
@@ -136,9 +137,10 @@ or plainly that nothing does yet.
        temperature. When its edge drifts across the sampling edge, one window
        counts one too many, and an exact count check raises loss of lock
        without any slipped cycle.
-     - Counts use contiguous windows and accept an error of one; loss of
-       lock needs two counts, or one of the same sign in two windows. Lock is
-       declared by the same rule.
+     - Tracking windows are contiguous and accept an error of one. Errors of
+       one must alternate in sign, so an error of two, or an error of one with
+       the sign of the last one, is a slip and raises loss of lock (C4). Lock
+       needs eight clean windows in a row.
      - Icarus tracking bench with the divider edge placed on the sampling
        edge.
    * - S2
@@ -250,9 +252,10 @@ or plainly that nothing does yet.
      - serious
      - Band 0 reaches 1.44 GHz at the slow corner, so extraction at 0.8 of
        the schematic leaves 1.15 GHz.
-     - The layout work extracts the ring core first and re-centres the
-       bands.
-     - Not covered yet: the DCO layout is not drawn (signoff/pending).
+     - The layout work measured the extracted ring and re-centred the bands
+       (C1).
+     - ``dco`` bench on the extracted DCO in signoff/dco.toml and
+       signoff/agoria.toml, every corner at -40 and 125 C.
    * - L5
      - serious
      - The dco bench measured 2.5 ns after start while the ring drifts 0.5 %
@@ -278,8 +281,10 @@ or plainly that nothing does yet.
      - serious
      - The detector reads +21 to +28 ps of offset between refd and its
        selected input, which calibration on fb leaves in refd.
-     - Not fixed yet.
-     - Not covered yet: the timing bench is not built.
+     - Not fixed yet. Two attempts on the latch's clock path moved the block
+       run's offset but not the offset in place (C7).
+     - Timing bench (bench/timing.py), outside CI for its cost; pending row
+       detector-offset.
    * - L9
      - serious
      - A whole-loop run was failed on an operating-point message that gmin
@@ -302,3 +307,58 @@ or plainly that nothing does yet.
      - Limits by cycle count, and signoff's own minutes as the only
        time-out.
      - Clean-clone CI with every bench side by side.
+   * - C1
+     - serious
+     - The drawn DCO puts 60 to 70 fF of wiring on each ring node against the
+       schematic's 8 fF estimate, so band 0 at the slow corner ran at 0.69 of
+       the bare schematic and the top band reached about 1.03 GHz.
+     - Ring current up from 3600 to 4500 units, fixed node capacitors and
+       wire loads removed, band ladder 183 fF x 1.052^b. The extracted top
+       band then reaches 1.329 GHz or more.
+     - ``dco`` bench on the extracted DCO, every corner at -40 and 125 C.
+   * - C2
+     - serious
+     - Wide source fingers drawn for the ring's current source matched LVS
+       but not the bias diode's single 0.42 um unit, and the top band at
+       tt, -40 C fell to 0.92 GHz.
+     - Source and fine DAC drawn as arrays of the diode's unit, folded into
+       one instance with a multiplier for simulation.
+     - LVS and the ``dco`` bench on the extracted DCO.
+   * - C3
+     - fatal
+     - The logic's count path ran 24 ns at the slow Liberty corner against
+       the 10 ns reference period, 10.2 ns of negative slack after routing.
+     - The Gray decode, the window's count and end, the step results and the
+       delay line's range flags are registered, and acquisition windows are
+       spaced by eight cycles.
+     - ``flow`` bench (stock flow, slow and fast corners, 5 % derate).
+   * - C4
+     - serious
+     - With the ring slipping one output period every 8 or 16 cycles, the
+       detector's decisions balanced and the counts stayed within one, so
+       lock was declared and held through 1680 flips.
+     - A slip rule on the counts (S1) and eight clean windows for lock.
+     - Logic bench, three false-lock cases that fail on the old lock rule.
+   * - C5
+     - serious
+     - The settling run's fixed 30 cycles ended at the fast corner with the
+       frequency loop still in whole-LSB steps, and the held run drifted.
+     - The settling run goes on until both loops are in their fine gear with
+       the DCO code steady for one gating window, capped at 64 cycles.
+     - ``loop`` bench at every corner.
+   * - C6
+     - serious
+     - At slow devices with low passives, 125 C and 1.89 V, the lowest band
+       runs at 0.817 GHz against 0.8 GHz.
+     - Not fixed yet: a wider band ladder (near 1.058^b) is proposed.
+     - make crossings (doc/runs/crossings.rst); pending row
+       crossing-dco-range-low.
+   * - C7
+     - serious
+     - The detector's offset in place follows the edges of refd and fb at its
+       inputs (127 and 80 ps rise at tt), which the block run with kit
+       buffers on both inputs does not show. Calibration leaves 3.5 ps at tt
+       and about 14 ps at ss in refd.
+     - Not fixed yet: equal buffers on refd and fb at the detector are the
+       next attempt.
+     - Timing bench, one sample at tt and ss (outside CI).

@@ -47,11 +47,13 @@ def timing_error(rises, t_pulse):
     return float(t_pulse - nearest)
 
 
-def _matched(base, pulsed, t_pulse):
+def _matched(base, pulsed, t_pulse, since=None):
     base = _times(base, "base edges", least=2)
     pulsed = _times(pulsed, "pulsed edges", least=2)
-    before_base = base[base < t_pulse - GUARD]
-    before_pulsed = pulsed[pulsed < t_pulse - GUARD]
+    # the reference edge ahead of the pulse generator can already move an edge in flight
+    boundary = t_pulse - GUARD if since is None else min(_finite(since, "since"), t_pulse - GUARD)
+    before_base = base[base < boundary]
+    before_pulsed = pulsed[pulsed < boundary]
     count = min(before_base.size, before_pulsed.size)
     # a pulse can only move edges after it, so both runs share the edges before it
     if count and np.max(np.abs(before_base[:count] - before_pulsed[:count])) > SAME_EDGE:
@@ -59,10 +61,11 @@ def _matched(base, pulsed, t_pulse):
     return base, pulsed
 
 
-def pulse_shift(base, pulsed, t_pulse, settle):
+def pulse_shift(base, pulsed, t_pulse, settle, since=None):
     """Mean shift (pulsed minus base, positive = later) of the ring edges more than settle after the pulse,
-    matched by index from the start of both runs."""
-    base, pulsed = _matched(base, pulsed, t_pulse)
+    matched by index from the start of both runs. Edges before since (the pulse's reference edge, if given)
+    must agree in both runs."""
+    base, pulsed = _matched(base, pulsed, t_pulse, since)
     settle = _finite(settle, "settle")
     count = min(base.size, pulsed.size)
     late = np.flatnonzero(base[:count] > t_pulse + settle)
@@ -74,9 +77,10 @@ def pulse_shift(base, pulsed, t_pulse, settle):
     return float(np.mean(shifts))
 
 
-def first_edge_shift(base, pulsed, t_pulse):
-    """Shift of the first edge after the pulse start (pulsed minus base run, same index)."""
-    base, pulsed = _matched(base, pulsed, t_pulse)
+def first_edge_shift(base, pulsed, t_pulse, since=None):
+    """Shift of the first edge after the pulse start (pulsed minus base run, same index). Edges before since
+    (the pulse's reference edge, if given) must agree in both runs."""
+    base, pulsed = _matched(base, pulsed, t_pulse, since)
     index = int(np.searchsorted(base, t_pulse - GUARD))
     if index >= base.size or index >= pulsed.size:
         raise ValueError("no edge after the pulse")

@@ -167,3 +167,15 @@ def pattern_split(edges, period, group, ripple_period, start):
     pattern = error.reshape(-1, group).mean(axis=0)
     remainder = error - np.tile(pattern, inside.size // group)
     return float(pattern.max() - pattern.min()), float(remainder.max() - remainder.min())
+
+
+def median_delay(starts, stops):
+    """Median delay from each start edge to the first stop edge after it. Start edges with no stop edge
+    after them are left out; none at all fails."""
+    starts = _increasing(starts, "starts")
+    stops = _increasing(stops, "stops")
+    index = np.searchsorted(stops, starts, side="right")
+    kept = index < stops.size
+    if not kept.any():
+        raise ValueError("median_delay: no stop edge after a start edge")
+    return float(np.median(stops[index[kept]] - starts[kept]))

@@ -5,6 +5,7 @@
 // bits 7 to 4 from 128-cycle counts and bits 3 and 2 from 512-cycle counts. One more 512-cycle
 // count trims the fine code by four LSBs per count of error (one LSB is about 0.26 counts).
 // We keep whichever of the last two bands came closer, and a band at either end stops with range_fail.
+// Each count is compared in the cycle after its window closes and acted on in the next.
 module agoria_acquire (
   input  logic        clk,
   input  logic        rst_n,
@@ -28,7 +29,8 @@ module agoria_acquire (
   localparam logic [1:0] PHASE_FINE_LOW  = 2'd2;
   localparam logic [1:0] PHASE_TRIM      = 2'd3;
 
-  localparam logic [7:0] BAND_SEARCH_FINE = 8'd100;
+  localparam logic [7:0]  BAND_SEARCH_FINE = 8'd100;
+  localparam logic [11:0] SLOW_REACH       = 12'd3;
 
   logic [2:0]  bit_index;
   logic [11:0] fast_error;  // count above target at the last band that ran fast
@@ -37,69 +39,109 @@ module agoria_acquire (
   logic        slow_seen;
 
   // Target count equals the window length
-  logic [11:0] target;
+  // Each phase compares against its own constant, which keeps the phase decode out of the compares.
+  logic too_fast_now;
+  logic too_slow_now;
 
   always_comb begin
     case (phase)
-      PHASE_BAND:      begin length_select = 2'd0; target = 12'd64;  end
-      PHASE_FINE_HIGH: begin length_select = 2'd1; target = 12'd128; end
-      default:         begin length_select = 2'd2; target = 12'd512; end
+      PHASE_BAND: begin
+        length_select = 2'd0;
+        too_fast_now  = window_count > 12'd64;
+        too_slow_now  = window_count < 12'd64;
+      end
+      PHASE_FINE_HIGH: begin
+        length_select = 2'd1;
+        too_fast_now  = window_count > 12'd128;
+        too_slow_now  = window_count < 12'd128;
+      end
+      default: begin
+        length_select = 2'd2;
+        too_fast_now  = window_count > 12'd512;
+        too_slow_now  = window_count < 12'd512;
+      end
     endcase
   end
 
+  // Trim from the last count
+  logic signed [13:0] trim_error;
+  logic signed [13:0] trimmed;
+  logic [7:0]         trimmed_low;
+  logic [7:0]         fine_trimmed_now;
+
+  assign trim_error  = 14'sd512 - $signed({2'b00, window_count});
+  assign trimmed     = $signed({6'd0, fine}) + (trim_error <<< 2);
+  assign trimmed_low = trimmed[7:0];
+
+  always_comb begin
+    if (trimmed < 0)
+      fine_trimmed_now = 8'd0;
+    else if (trimmed > 14'sd255)
+      fine_trimmed_now = 8'd255;
+    else
+      fine_trimmed_now = trimmed_low;
+  end
+
+  // Compared count
+  logic        counted;
+  logic        too_fast;
+  logic        too_slow;
+  logic [11:0] count_above;
+  logic [11:0] count_below;
+  logic [7:0]  fine_trimmed;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counted      <= 1'b0;
+      too_fast     <= 1'b0;
+      too_slow     <= 1'b0;
+      count_above  <= '0;
+      count_below  <= '0;
+      fine_trimmed <= '0;
+    end else begin
+      counted      <= active && window_end && !begin_search;
+      too_fast     <= too_fast_now;
+      too_slow     <= too_slow_now;
+      count_above  <= window_count - 12'd64;
+      count_below  <= 12'd64 - window_count;
+      fine_trimmed <= fine_trimmed_now;
+    end
+  end
+
   // Band step
-  logic       too_fast;
-  logic [3:0] band_kept;
-  logic [3:0] band_trial_next;
+  logic [3:0]  band_kept;
+  logic [3:0]  band_trial_next;
   logic [11:0] fast_error_now;
   logic [11:0] slow_error_now;
   logic        fast_seen_now;
   logic        slow_seen_now;
   logic [3:0]  band_final;
 
-  assign too_fast        = window_count > target;
   assign band_kept       = too_fast ? band : (band & ~(4'd1 << bit_index[1:0]));
   assign band_trial_next = band_kept | (4'd1 << (bit_index[1:0] - 2'd1));
-  assign fast_error_now  = too_fast ? window_count - target : fast_error;
-  assign slow_error_now  = too_fast ? slow_error : target - window_count;
+  assign fast_error_now  = too_fast ? count_above : fast_error;
+  assign slow_error_now  = too_fast ? slow_error : count_below;
   assign fast_seen_now   = fast_seen || too_fast;
   assign slow_seen_now   = slow_seen || !too_fast;
 
-  // Ties go to the slower band, because the fine code reaches further up than down from 100
+  // Ties go to the slower band, because the fine code reaches further up than down from 100.
+  // When every band ran slow, the fastest band tried is kept if the fine code's upward reach (about
+  // five counts) covers its error, so a target just above that band at fine 100 is no range failure.
   always_comb begin
     if (fast_seen_now && slow_seen_now && slow_error_now <= fast_error_now)
+      band_final = band_kept + 4'd1;
+    else if (!fast_seen_now && slow_error_now <= SLOW_REACH)
       band_final = band_kept + 4'd1;
     else
       band_final = band_kept;
   end
 
   // Fine step
-  logic       too_slow;
   logic [7:0] fine_kept;
   logic [7:0] fine_trial_next;
 
-  assign too_slow        = window_count < target;
   assign fine_kept       = too_slow ? fine : (fine & ~(8'd1 << bit_index));
   assign fine_trial_next = fine_kept | (8'd1 << (bit_index - 3'd1));
-
-  // Trim from the last count
-  logic signed [13:0] trim_error;
-  logic signed [13:0] trimmed;
-  logic [7:0]         fine_trimmed;
-  logic [7:0]         trimmed_low;
-
-  assign trim_error = $signed({2'b00, target}) - $signed({2'b00, window_count});
-  assign trimmed    = $signed({6'd0, fine}) + (trim_error <<< 2);
-  assign trimmed_low = trimmed[7:0];
-
-  always_comb begin
-    if (trimmed < 0)
-      fine_trimmed = 8'd0;
-    else if (trimmed > 14'sd255)
-      fine_trimmed = 8'd255;
-    else
-      fine_trimmed = trimmed_low;
-  end
 
   // Sequence
   always_comb begin
@@ -110,7 +152,7 @@ module agoria_acquire (
       load      = 1'b1;
       load_band = 4'b1000;
       load_fine = BAND_SEARCH_FINE;
-    end else if (active && window_end) begin
+    end else if (active && counted) begin
       load = 1'b1;
       case (phase)
         PHASE_BAND: begin
@@ -141,8 +183,8 @@ module agoria_acquire (
     end
   end
 
-  assign done       = active && window_end && phase == PHASE_TRIM;
-  assign range_fail = active && window_end && phase == PHASE_BAND && bit_index == 3'd0
+  assign done       = active && counted && phase == PHASE_TRIM;
+  assign range_fail = active && counted && phase == PHASE_BAND && bit_index == 3'd0
                       && (band_final == 4'd0 || band_final == 4'd15);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -158,7 +200,7 @@ module agoria_acquire (
       bit_index <= 3'd3;
       fast_seen <= 1'b0;
       slow_seen <= 1'b0;
-    end else if (active && window_end) begin
+    end else if (active && counted) begin
       case (phase)
         PHASE_BAND: begin
           fast_error <= fast_error_now;

@@ -112,6 +112,11 @@ module agoria_ctrl (
   logic       calibrate_done;
   logic       calibrate_fail;
   logic       lock_loss;
+  logic       acquire_done_now;
+  logic       acquire_fail_now;
+  logic       calibrate_done_now;
+  logic       calibrate_fail_now;
+  logic       lock_loss_now;
 
   always_comb begin
     state_next = state;
@@ -175,7 +180,7 @@ module agoria_ctrl (
 
   agoria_div_count counter (
     .clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .clk_div(clk_div), .rst_n(rst_n),
-    .restart(begin_acquire || begin_track),
+    .restart(begin_acquire || begin_track), .spaced(state == STATE_ACQUIRE || begin_acquire),
     .length_select((state == STATE_ACQUIRE) ? acquire_length : 2'd0),
     .window_end(window_end), .window_count(window_count), .last_count(last_count)
   );
@@ -193,7 +198,7 @@ module agoria_ctrl (
     .band(band), .fine(fine),
     .load(acquire_load), .load_band(acquire_band), .load_fine(acquire_fine),
     .length_select(acquire_length), .phase(acquire_phase),
-    .done(acquire_done), .range_fail(acquire_fail)
+    .done(acquire_done_now), .range_fail(acquire_fail_now)
   );
 
   // Calibration and edge search
@@ -221,7 +226,7 @@ module agoria_ctrl (
     .fine_step(cal_fine_step), .fine_step_down(cal_fine_down), .fine_step_size(cal_fine_size),
     .fine_carry(cal_fine_carry),
     .coarse_step(cal_coarse_step), .coarse_down(cal_coarse_down),
-    .done(calibrate_done), .fail(calibrate_fail)
+    .done(calibrate_done_now), .fail(calibrate_fail_now)
   );
 
   // Tracking
@@ -257,8 +262,28 @@ module agoria_ctrl (
     .ftl_decision(ftl_decision), .dll_decision(dll_decision), .early_q(early_q),
     .window_end(window_end), .window_count(window_count),
     .fine(fine), .coarse(dcdl_coarse),
-    .lock(lock), .loss(lock_loss)
+    .lock(lock), .loss(lock_loss_now)
   );
+
+  // Step results
+  // Each step's result reaches the sequencer one cycle later, which keeps the count arithmetic and
+  // the DCDL code compares out of the paths that load the codes. Acquisition and calibration take no
+  // step in the cycle after a result, and a result whose step has already ended is dropped.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      acquire_done   <= 1'b0;
+      acquire_fail   <= 1'b0;
+      calibrate_done <= 1'b0;
+      calibrate_fail <= 1'b0;
+      lock_loss      <= 1'b0;
+    end else begin
+      acquire_done   <= acquire_done_now && state_next == STATE_ACQUIRE;
+      acquire_fail   <= acquire_fail_now && state_next == STATE_ACQUIRE;
+      calibrate_done <= calibrate_done_now && state_next == STATE_CALIBRATE;
+      calibrate_fail <= calibrate_fail_now && state_next == STATE_CALIBRATE;
+      lock_loss      <= lock_loss_now && state_next == STATE_TRACK;
+    end
+  end
 
   // DCO code
   logic       idle;
@@ -301,16 +326,24 @@ module agoria_ctrl (
   logic       dcdl_coarse_step;
   logic [3:0] dcdl_fraction;
 
+  // The step's size, direction and carry follow the state alone, because they pass through the code
+  // adder; the load and step enables, which select at its output, may follow the next state.
   always_comb begin
-    dcdl_load          = 1'b0;
     dcdl_load_coarse   = preset_coarse;
     dcdl_load_fine     = preset_dfine;
     dcdl_load_fraction = 4'd8;
-    dcdl_step          = 1'b0;
-    dcdl_step_down     = 1'b0;
-    dcdl_step_size     = 7'd16;
-    dcdl_carry         = 1'b1;
-    dcdl_coarse_step   = 1'b0;
+    dcdl_step_down     = dll_down;
+    dcdl_step_size     = dll_step_size;
+    dcdl_carry         = dll_carry_enable;
+    if (state == STATE_CALIBRATE) begin
+      dcdl_step_down = cal_fine_down;
+      dcdl_step_size = cal_fine_size;
+      dcdl_carry     = cal_fine_carry;
+    end
+
+    dcdl_load        = 1'b0;
+    dcdl_step        = 1'b0;
+    dcdl_coarse_step = 1'b0;
     if (idle || begin_preload)
       dcdl_load = 1'b1;
     else if (begin_track) begin
@@ -324,16 +357,9 @@ module agoria_ctrl (
       dcdl_load_fine     = cal_fine;
       dcdl_load_fraction = 4'd0;
       dcdl_step          = cal_fine_step;
-      dcdl_step_down     = cal_fine_down;
-      dcdl_step_size     = cal_fine_size;
-      dcdl_carry         = cal_fine_carry;
       dcdl_coarse_step   = cal_coarse_step;
-    end else if (track_active) begin
-      dcdl_step      = dll_step;
-      dcdl_step_down = dll_down;
-      dcdl_step_size = dll_step_size;
-      dcdl_carry     = dll_carry_enable;
-    end
+    end else if (track_active)
+      dcdl_step = dll_step;
   end
 
   agoria_dcdl_code #(

@@ -36,8 +36,6 @@ module agoria_dcdl_code #(
   assign position  = {1'b0, fine, fraction};
   assign raised    = position + {4'd0, step_size};
   assign overflow  = raised[10];
-  assign at_bottom = (coarse == 5'd0) && (fine == 6'd0);
-  assign at_top    = (coarse == 5'd31) && (fine == 6'd63);
 
   // Fine overlap as hysteresis: a carry moves the fine code by CARRY, not by its full range
   always_comb begin
@@ -59,6 +57,18 @@ module agoria_dcdl_code #(
         position_next = raised - CARRY_UNITS;
       end else
         position_next = 11'd1023;
+    end
+  end
+
+  // Range ends, one cycle behind the code. Calibration decides only every other cycle, so each of its
+  // decisions sees the code that its last step made.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      at_bottom <= 1'b0;
+      at_top    <= 1'b0;
+    end else begin
+      at_bottom <= (coarse == 5'd0) && (fine == 6'd0);
+      at_top    <= (coarse == 5'd31) && (fine == 6'd63);
     end
   end
 

@@ -2,9 +2,11 @@
 
 // Lock and loss-of-lock detection during tracking.
 // Decisions are tallied in blocks of 32 frequency-loop updates. Lock is declared at the end of a block
-// in which the frequency decisions balanced within 4, the delay-loop decisions within 8, and every
-// 64-cycle divider count was within one of 64. Once locked, a count error of two, two errors of one with
-// the same sign in a row, a DCO fine code on a rail or a DCDL coarse code at an end raises loss of lock.
+// in which the frequency decisions balanced within 4 and the delay-loop decisions within 8, once the
+// divider has lost no count over the last eight 64-cycle windows. A ring that slips or flips between
+// its edges alternates the detector's decisions as a locked one does, so only the divider counts can
+// tell the two apart. A lost count raises loss at any time in tracking, and once locked so do a DCO
+// fine code on a rail and a DCDL coarse code at an end.
 module agoria_lock (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,26 +23,32 @@ module agoria_lock (
   output logic        loss
 );
 
-  localparam int FTL_LIMIT = 4;
-  localparam int DLL_LIMIT = 8;
+  localparam int         FTL_LIMIT     = 4;
+  localparam int         DLL_LIMIT     = 8;
+  localparam logic [3:0] CLEAN_WINDOWS = 4'd8;
 
   logic [4:0]        updates;
   logic signed [6:0] ftl_balance;
   logic signed [9:0] dll_balance;
-  logic              count_bad;
-  logic              count_seen;
+  logic [3:0]        clean_windows;
   logic signed [1:0] last_error;
 
-  // Count error in a 64-cycle window
+  // Lost count
+  // A locked divider's count reads one high or low only where its edge meets the sampling edge, and
+  // the next such error takes it back, so errors of one alternate in sign. An error of two, or an
+  // error of one with the sign of the last error of one (clean windows in between), is a slip. Eight
+  // windows see two lost counts of any ring that loses 0.4 % of its periods.
   logic signed [12:0] count_error;
   logic               error_large;
   logic               error_repeated;
   logic signed [1:0]  error_sign;
+  logic               slip;
 
   assign count_error    = $signed({1'b0, window_count}) - 13'sd64;
   assign error_large    = (count_error > 13'sd1) || (count_error < -13'sd1);
   assign error_sign     = (count_error == 13'sd1) ? 2'sd1 : ((count_error == -13'sd1) ? -2'sd1 : 2'sd0);
   assign error_repeated = (error_sign != 2'sd0) && (error_sign == last_error);
+  assign slip           = window_end && (error_large || error_repeated);
 
   // Block end
   logic block_end;
@@ -56,31 +64,31 @@ module agoria_lock (
   // Loss of lock
   logic rail;
   assign rail = (fine == 8'd0) || (fine == 8'd255) || (coarse == 5'd0) || (coarse == 5'd31);
-  assign loss = active && lock && (rail || (window_end && (error_large || error_repeated)));
+  assign loss = active && (slip || (lock && rail));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock        <= 1'b0;
-      updates     <= '0;
-      ftl_balance <= '0;
-      dll_balance <= '0;
-      count_bad   <= 1'b0;
-      count_seen  <= 1'b0;
-      last_error  <= '0;
+      lock          <= 1'b0;
+      updates       <= '0;
+      ftl_balance   <= '0;
+      dll_balance   <= '0;
+      clean_windows <= '0;
+      last_error    <= '0;
     end else if (begin_tracking || !active) begin
-      lock        <= 1'b0;
-      updates     <= '0;
-      ftl_balance <= '0;
-      dll_balance <= '0;
-      count_bad   <= 1'b0;
-      count_seen  <= 1'b0;
-      last_error  <= '0;
+      lock          <= 1'b0;
+      updates       <= '0;
+      ftl_balance   <= '0;
+      dll_balance   <= '0;
+      clean_windows <= '0;
+      last_error    <= '0;
     end else begin
       if (window_end) begin
-        last_error <= error_sign;
-        count_seen <= 1'b1;
-        if (error_large)
-          count_bad <= 1'b1;
+        if (error_sign != 2'sd0)
+          last_error <= error_sign;
+        if (slip)
+          clean_windows <= '0;
+        else if (clean_windows != CLEAN_WINDOWS)
+          clean_windows <= clean_windows + 4'd1;
       end
 
       if (dll_decision && dll_balance != 10'sd511 && dll_balance != -10'sd511)
@@ -92,12 +100,10 @@ module agoria_lock (
       end
 
       if (block_end) begin
-        if (ftl_balanced && dll_balanced && count_seen && !count_bad)
+        if (ftl_balanced && dll_balanced && clean_windows == CLEAN_WINDOWS && !slip)
           lock <= 1'b1;
         ftl_balance <= '0;
         dll_balance <= '0;
-        count_bad   <= window_end && error_large;
-        count_seen  <= window_end;
       end
 
       if (loss)

@@ -22,10 +22,16 @@ XMmirror1 drain drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 XMmirror2 gate drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DCO gate
-* 72 DCO source units at 8 times the core current, 0.5 uA a unit at tt. The
-* 35 uA slews the DCO's 14 pF gate well within the 1 us start-up time.
-XMsink vbp drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=72
+* 288 units at 32 times the core current, 0.5 uA a unit at tt as in the DCO
+* source. The 144 uA leg keeps vbp's impedance low, so that vbp follows supply
+* ripple at 5 MHz across the DCO's 14 pF gate and its wiring, and slews that gate
+* well within the 1 us start-up time.
+* Through the core current vdd - vbp moves by 2 % of a supply step, so the sink's
+* gate is filtered, 260 kohm and 1 pF, pole near 0.6 MHz.
+XRfilter drain sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35
+XCfilter sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+XMsink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=288
 cw_vbp vbp vss 20f
 * vbp routed about 150 um to the DCO
 

@@ -256,3 +256,22 @@ def test_judge_settling_ring_is_held_when_contracting():
     assert injection.judge(settling_offsets(-0.3, 0.1), 4, low=-0.25, high=0.45) != "held"
     # a slow approach (ratio 0.8) is not taken as held
     assert injection.judge(settling_offsets(-0.3, 0.8), 4, low=-0.49, high=0.45) == "drifting"
+
+
+def test_edge_moved_after_the_reference_edge_counts_as_after():
+    base = ring()
+    pulsed = base.copy()
+    # an edge 130 ps before the pulse, moved by the reference edge 15 ps before it
+    pulsed[5] += 3e-12
+    with pytest.raises(ValueError, match="before the pulse"):
+        injection.first_edge_shift(base, pulsed, 5.23e-9)
+    assert injection.first_edge_shift(base, pulsed, 5.23e-9, since=5.085e-9) == pytest.approx(0.0)
+    assert injection.pulse_shift(base, pulsed, 5.23e-9, 2e-9, since=5.085e-9) == pytest.approx(0.0)
+
+
+def test_edge_moved_before_the_reference_edge_fails():
+    base = ring()
+    pulsed = base.copy()
+    pulsed[4] += 3e-12
+    with pytest.raises(ValueError, match="before the pulse"):
+        injection.first_edge_shift(base, pulsed, 5.23e-9, since=5.085e-9)

@@ -641,3 +641,63 @@ def test_timing_errors_wrap_both_sides():
     np.testing.assert_allclose(errors, [0.3e-9, -0.2e-9], atol=1e-18)
     with pytest.raises(ValueError):
         timing_errors([0.5e-9], [1e-9], 1e-9)
+
+
+# ngspice runs and the loop bench's edge choice
+
+sys.path.append(str(ROOT / "bench"))
+
+import loop  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def test_spice_number_reads_suffixes():
+    assert spicerun.spice_number("20p") == pytest.approx(2e-11)
+    assert spicerun.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert spicerun.spice_number("3e-07") == pytest.approx(3e-7)
+    assert spicerun.spice_number("300ns") == pytest.approx(3e-7)
+    assert spicerun.transient_stop("* deck\ntran 20p 3.4e-07 0 20p\n.end\n") == pytest.approx(3.4e-7)
+    assert spicerun.transient_stop("* no transient\n.end\n") is None
+    with pytest.raises(ValueError):
+        spicerun.spice_number("ten")
+
+
+STOPPED_LOG = """Initial Transient Solution
+1 : condition met: stop  when v(settled) > 0.9
+doAnalyses: pause requested
+
+tran simulation interrupted
+"""
+
+
+def test_halted_run_passes_only_where_allowed(tmp_path):
+    log = tmp_path / "settle.log"
+    log.write_text(STOPPED_LOG)
+    spicerun._check("settle.sp", log, 0, stop=True)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun._check("settle.sp", log, 0)
+    # an interruption without the deck's own breakpoint is a failure
+    log.write_text("Initial Transient Solution\ntran simulation interrupted\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun._check("settle.sp", log, 0, stop=True)
+    log.write_text(STOPPED_LOG + "Error: no such vector v(ref)\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun._check("settle.sp", log, 0, stop=True)
+    # the halt as d_cosim decks at times report it, right after the breakpoint only
+    halted = STOPPED_LOG.replace("pause requested", "Too many iterations without convergence")
+    log.write_text(halted)
+    spicerun._check("settle.sp", log, 0, stop=True)
+    log.write_text("Initial Transient Solution\ndoAnalyses: Too many iterations without convergence\n\n"
+                   "tran simulation interrupted\n1 : condition met: stop  when v(settled) > 0.9\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun._check("settle.sp", log, 0, stop=True)
+
+
+def test_tracked_edge_is_two_periods_later_in_fallback(monkeypatch):
+    fb = 1e-9 * np.arange(40.0) + 0.3e-9
+    optimal = fb[[7, 17, 27, 38]]
+    monkeypatch.setattr(loop, "MODE", 0)
+    assert np.array_equal(loop.tracked_edges(fb, optimal), optimal)
+    monkeypatch.setattr(loop, "MODE", 1)
+    # the last optimal edge has no fb edge two periods after it in the run
+    assert np.allclose(loop.tracked_edges(fb, optimal), fb[[9, 19, 29]])

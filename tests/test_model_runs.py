@@ -139,3 +139,40 @@ def test_phase_response_wraps_into_one_period():
     e, w, _ = bench.model_terms(response, 1000.0)
     assert e == [-480.0, 450.0]
     assert w == [-10.0, 10.0]
+
+
+def chirp(f_early, f_late, end=80e-9, window=40e-9, step=2e-12):
+    """A sine at f_early until end - window, then at f_late, phase continuous."""
+    t = np.arange(0.0, end, step)
+    rate = np.where(t < end - window, f_early, f_late)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
+    return t, np.sin(phase + 0.3)
+
+
+def test_window_drift_of_a_falling_frequency():
+    t, v = chirp(1.2e9, 1.19e9)
+    drift = model_runs.window_drift_pct(t, v, 80e-9, 40e-9)
+    assert drift == pytest.approx(100 * (1.19 - 1.2) / 1.2, abs=2e-3)
+
+
+def test_window_drift_of_a_rising_frequency():
+    t, v = chirp(1.19e9, 1.2e9)
+    assert model_runs.window_drift_pct(t, v, 80e-9, 40e-9) == pytest.approx(100 * (1.2 - 1.19) / 1.19, abs=2e-3)
+
+
+def test_window_drift_needs_edges_in_both_windows():
+    t, v = chirp(1.2e9, 1.2e9)
+    with pytest.raises(ValueError):
+        model_runs.window_drift_pct(t[t < 30e-9], v[t < 30e-9], 80e-9, 40e-9)
+    with pytest.raises(ValueError):
+        model_runs.window_drift_pct(t, np.zeros_like(t), 80e-9, 40e-9)
+
+
+def test_kick_state_sets_the_plates_of_the_lines_switched_off():
+    state = model_runs.kick_state(2)
+    assert state["o000"] == 0.0 and state["o180"] == model_runs.KICK_HIGH
+    assert "xdco.band2_000" not in state and "xdco.band3_000" in state and "xdco.band15_300" in state
+    assert state["xdco.band3_060"] == pytest.approx(model_runs.PLATE_SHARE * model_runs.KICK_HIGH)
+    assert state["xdco.band9_240"] == 0.0
+    assert not any(node.startswith("xdco.band") for node in model_runs.kick_state(15))
+    assert len(model_runs.kick_state(0)) == 6 + 15 * 6

@@ -239,3 +239,75 @@ def test_pattern_split_separates_a_repeating_pattern_from_the_ripple():
 def test_pattern_split_needs_whole_groups():
     with pytest.raises(ValueError, match="whole groups"):
         supply.pattern_split(modulated(1e-12), T_OUT, 30, RIPPLE, 10e-9)
+
+
+# Delays between edge lists
+
+def test_median_delay_reads_the_delay_to_the_next_edge():
+    starts = 1e-9 + 10e-9 * np.arange(6)
+    stops = starts + np.array([0.30, 0.31, 0.29, 0.30, 0.90, 0.30]) * 1e-9
+    assert supply.median_delay(starts, stops) == pytest.approx(0.30e-9, rel=1e-9)
+    # swapped roles read the gap to the following start instead
+    assert supply.median_delay(stops, starts) == pytest.approx(9.70e-9, rel=1e-9)
+
+
+def test_median_delay_skips_a_start_without_a_stop_after_it():
+    starts = np.array([1e-9, 11e-9, 21e-9])
+    stops = np.array([1.4e-9, 11.4e-9])
+    assert supply.median_delay(starts, stops) == pytest.approx(0.4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("starts, stops", [([5e-9], [1e-9]), ([], [1e-9]), ([1e-9, float("nan")], [2e-9]),
+                                           ([2e-9, 1e-9], [3e-9])])
+def test_median_delay_fails_without_a_pair(starts, stops):
+    with pytest.raises(ValueError):
+        supply.median_delay(starts, stops)
+
+
+# Bench helpers
+
+def bench_module():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import supply as bench
+    return bench
+
+
+def test_netlist_views_names_the_extracted_cells(tmp_path):
+    bench = bench_module()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench supply\n* dco, extracted by the project\n* dco\n.subckt dco a b\n.ends\n")
+    assert bench.netlist_views(netlist) == "dco extracted, other cells schematic"
+    netlist.write_text("* The cells of bench supply\n* bias\n.subckt bias a b\n.ends\n")
+    assert bench.netlist_views(netlist) == "schematic"
+
+
+def test_netlist_views_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(OSError):
+        bench_module().netlist_views(tmp_path / "missing.spice")
+
+
+def test_same_codes_compares_every_held_code():
+    bench = bench_module()
+    codes = {"band": 6, "fine": 111, "coarse": 6, "dfine": 32, "slope_s": -4e-12}
+    assert bench.same_codes(codes, {**codes, "slope_s": -3e-12})
+    for key in ("band", "fine", "coarse", "dfine"):
+        assert not bench.same_codes(codes, {**codes, key: codes[key] + 1})
+
+
+def test_mid_period_start_opens_the_window_between_edges():
+    bench = bench_module()
+    edges = 20e-9 + 1e-12 + 1e-9 * np.arange(230)
+    start = bench.mid_period_start(edges, 1e-9, 20e-9)
+    assert start == pytest.approx(19.501e-9, abs=1e-15)
+    # an edge just inside either end of the plain window would give 201 edges; the shifted window holds 200
+    wobbled = edges.copy()
+    wobbled[200] = 220e-9 - 1e-12
+    assert supply.whole_periods(wobbled, start, RIPPLE)[0].size == 200
+
+
+def test_mid_period_start_needs_an_edge_after_start():
+    bench = bench_module()
+    with pytest.raises(bench.SimulationError):
+        bench.mid_period_start(np.array([1e-9, 2e-9]), 1e-9, 5e-9)

@@ -85,6 +85,13 @@ def bench_cases(subset="full"):
         cases.append(preload(ff, 8, "optimal", f"R4 drift of the edge by {drift:+.0f} ps after lock at N=8, {ff}",
                              drift={"total_ps": drift, "cycles": 2000}, hold_cycles=600))
 
+    # a ring that slips between its edges is never declared locked; the lost count restarts acquisition
+    # (at -0.8 % the typical corner's ring slips one period in 16 cycles, the slowest slip met)
+    for corner, error in ((ff, -1.0), (ff, 1.5), (CORNERS[0], -0.8)):
+        cases.append(preload(corner, 12, "optimal", f"false lock: preload {error:+g} % at N=12, {corner}, no lock "
+                             "while the ring flips", error_pct=error, expect="no_false_lock", max_cycles=4500,
+                             hold_cycles=300))
+
     # R6: search started +-15 ps from the injected edge, in both modes; the detector's offset moved by +-15 ps
     for mode in ("optimal", "fallback"):
         for shift in (15.0, -15.0):

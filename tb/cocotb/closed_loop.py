@@ -1,5 +1,6 @@
 """agoria_ctrl in Icarus, closed around model.loop.Plant one reference cycle at a time."""
 
+import bisect
 import dataclasses
 import json
 import os
@@ -19,6 +20,7 @@ from model.loop import N_CODES, Plant, Tables  # noqa: E402
 T_REF_PS = 10_000
 HALF_PS = T_REF_PS // 2
 DIVIDER_DELAY_PS = 300.0
+FALSE_LOCK_SPAN_CYCLES = 200
 
 STATE_ACQUIRE = 2
 STATE_CALIBRATE = 3
@@ -304,6 +306,10 @@ async def run_case(dut, case):
     coarse_moves = set()
     calibration_errors = []
     kept_before = False
+    flip_cycles = []
+    lock_cycles = []
+    tracked = False
+    reacquired_cycle = None
     trace = open(os.environ["AGORIA_TRACE"], "w") if os.environ.get("AGORIA_TRACE") else None
 
     while loop.cycle - started < limit:
@@ -343,6 +349,22 @@ async def run_case(dut, case):
             if not lol_seen:
                 lol_cycle = elapsed
             lol_seen = True
+
+        # a slipping ring: every flip and every locked cycle, then the lock after acquisition restarts
+        if expect == "no_false_lock":
+            if state == STATE_TRACK and loop.outcome is not None and loop.outcome.flipped:
+                flip_cycles.append(elapsed)
+            if values["lock"]:
+                lock_cycles.append(elapsed)
+            tracked = tracked or state == STATE_TRACK
+            if tracked and state == STATE_ACQUIRE and reacquired_cycle is None:
+                reacquired_cycle = elapsed
+            if reacquired_cycle is not None and values["lock"] and lock_cycle is None:
+                lock_cycle = elapsed
+                stop_cycle = elapsed + hold
+            if stop_cycle is not None and elapsed >= stop_cycle:
+                break
+            continue
 
         if expect in ("cal_fail", "range_fail"):
             flag = values["cal_fail"] if expect == "cal_fail" else loop.inner("range_fail")
@@ -411,6 +433,21 @@ async def run_case(dut, case):
         other = loop.inner("range_fail") if expect == "cal_fail" else final.get("cal_fail", 1)
         checks["no other failure flag"] = not other
         figures["fail_us"] = fail_cycle / 100.0 if fail_cycle is not None else None
+        return result
+
+    if expect == "no_false_lock":
+        near = FALSE_LOCK_SPAN_CYCLES
+        checks["the ring flipped before it locked"] = bool(flip_cycles)
+        checks["no lock within 2 us of a flip"] = not any(
+            bisect.bisect_right(flip_cycles, cycle + near) > bisect.bisect_left(flip_cycles, cycle - near)
+            for cycle in lock_cycles)
+        checks["the slip restarted acquisition"] = reacquired_cycle is not None
+        checks["lock declared after acquisition"] = lock_cycle is not None
+        checks["no flip once locked"] = lock_cycle is not None and all(cycle < lock_cycle for cycle in flip_cycles)
+        figures["flips"] = len(flip_cycles)
+        figures["first_lock_us"] = lock_cycles[0] / 100.0 if lock_cycles else None
+        figures["reacquire_us"] = reacquired_cycle / 100.0 if reacquired_cycle is not None else None
+        figures["lock_time_us"] = lock_cycle / 100.0 if lock_cycle is not None else None
         return result
 
     if case["start"] == "cold":

@@ -1,0 +1,8 @@
+# Constraints against the built tree, then timing repair
+
+set ::clock_tree_built 1
+read_sdc $::env(AGORIA_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

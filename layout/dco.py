@@ -1,0 +1,628 @@
+#!/usr/bin/env python3
+"""Draws the DCO (spice/dco.spice) on SKY130 with klayout.db and writes build/layout/dco.gds."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# drawing layers of the kit (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+}
+
+GRID = 0.005
+SD = 0.29           # source or drain region between gates: contact 0.17 and 0.06 to each gate
+TRACK = 0.3         # channel track height, holds via1 and via2
+TRACK_PITCH = 0.5
+RISER = 0.34        # met3 riser width, holds via2 with 0.07 each side
+RISER_PITCH = 0.8
+ROW_GAP = 0.1       # between neighbouring devices of a row
+WIDE_TRACK = {"vdd": 0.8, "vss": 0.8, "ring": 0.8}
+UNIT_GAP = 0.3      # between the diffusion rows of a unit array
+
+RING_NODES = ["out000", "out180", "out240", "out060", "out120", "out300"]
+PORTS = ["vdd", "vss", "en", "vbp"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] \
+    + ["inj", "inj_pd", "inj_rep"] + RING_NODES
+
+# band bank cell
+CELL_X = 4.5
+CAP_X = 2.25        # cap centre in its cell
+PLATE_Y = 4.0       # bottom plate's lower edge in its cell
+SWITCH_X = 1.6      # switch diffusion's left edge
+LINE_Y = 3.1        # band line rail
+PAD_Y = 3.6         # drain pad under the bottom plate's tab
+TRUNK = 0.8         # ring node trunk on met4 over a column
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        import klayout.db as db
+        self.db = db
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(self.db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(self.db.DText(text, snap(x), snap(y)))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.box("met3", x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+        self.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+# schematic
+
+class Device:
+    def __init__(self, name, model, pins, params):
+        self.name = name
+        self.model = model
+        self.pins = pins
+        self.w = float(params["w"])
+        self.l = float(params["l"])
+        self.m = int(float(params.get("m", 1)))
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def lvt(self):
+        return self.model.endswith("_lvt")
+
+
+def read_schematic(path):
+    devices, caps = [], []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=") for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1].replace("sky130_fd_pr__", "")
+        if model.startswith("cap_mim"):
+            caps.append((words[0], nodes[0], nodes[1], float(params["w"]), float(params["l"])))
+        else:
+            devices.append(Device(words[0], model, nodes[:4], params))
+    return devices, caps
+
+
+# transistors
+
+def unit_array(device):
+    """Rows and columns for a mirror-unit device (the bias unit, w = 0.42 l = 1), or None.
+
+    Such a device keeps its unit width in layout: a wide finger has another threshold
+    from the narrow bias diode, and mirrored a different current at each corner. Thirty
+    rows at most keep every diffusion within 15 um of the well tie ring (latch-up)."""
+    if device.l < 0.5 or device.w > 0.42 + 1e-9 or device.m < 2:
+        return None
+    rows = max(r for r in range(1, 31) if device.m % r == 0)
+    return rows, device.m // rows
+
+
+def fingers(device):
+    """Finger count and finger width (for a unit array, columns and array height)."""
+    shape = unit_array(device)
+    if shape:
+        rows, columns = shape
+        return columns, snap(rows * (device.w + UNIT_GAP) - UNIT_GAP)
+    total = device.w * device.m
+    widest = 20.0 if device.l >= 0.5 else 10.0
+    count = max(1, math.ceil(total / widest - 1e-9))
+    return count, snap(total / count)
+
+
+def draw_mos(draw, device, x0, y0, facing):
+    """One multi-finger device with its gate bar toward the channel (facing -1: below, +1: above).
+
+    Returns the device's width and its terminals as (net, x, y_edge) stubs, y_edge being where
+    the met1 stub leaves the device toward the channel."""
+    count, width = fingers(device)
+    length = device.l
+    span = count * length + (count + 1) * SD
+    bottom, top = (y0, y0 + width)
+    near = bottom if facing < 0 else top
+    far = top if facing < 0 else bottom
+
+    shape = unit_array(device)
+    bands = [(bottom, top)] if not shape else [
+        (bottom + row * (device.w + UNIT_GAP), bottom + row * (device.w + UNIT_GAP) + device.w) for row in range(shape[0])]
+    for band_bottom, band_top in bands:
+        draw.box("diff", x0, band_bottom, x0 + span, band_top)
+    implant = "psdm" if device.kind == "p" else "nsdm"
+    draw.box(implant, x0 - 0.125, bottom - 0.125, x0 + span + 0.125, top + 0.125)
+    if device.lvt:
+        draw.box("lvtn", x0 - 0.18, bottom - 0.18, x0 + span + 0.18, top + 0.18)
+
+    # gates and their bar
+    bar_inner = near + facing * 0.27
+    bar_outer = near + facing * 0.6
+    endcap = far - facing * 0.13
+    for index in range(count):
+        gx = x0 + SD + index * (length + SD)
+        draw.box("poly", gx, bar_inner, gx + length, endcap)
+    draw.box("poly", x0 - 0.6, bar_inner, x0 + span - SD, bar_outer)
+    gate_x = x0 - 0.435
+    gate_y = near + facing * 0.435
+    draw.square("licon", gate_x, gate_y, 0.17)
+    draw.square("npc", gate_x, gate_y, 0.37)
+    draw.square("li", gate_x, gate_y, 0.33)
+    draw.square("mcon", gate_x, gate_y, 0.17)
+    draw.box("met1", gate_x - 0.13, gate_y - facing * 0.145, gate_x + 0.13, gate_y + facing * 0.2)
+    stubs = [(device.pins[1], gate_x, gate_y + facing * 0.2)]
+
+    # source and drain strips, contacts along the finger
+    ys, cut_ys = [], []
+    for band_bottom, band_top in bands:
+        band = band_top - band_bottom
+        rows = max(1, int((band - 0.16 + 0.17 + 1e-6) // 0.34))
+        first = snap(band_bottom + (band - (rows * 0.34 - 0.17)) / 2 + 0.085)
+        cuts = max(1, int((band - 0.16 + 0.19 + 1e-6) // 0.36))
+        first_cut = snap(band_bottom + (band - (cuts * 0.36 - 0.19)) / 2 + 0.085)
+        ys += [first + row * 0.34 for row in range(rows)]
+        cut_ys += [first_cut + row * 0.36 for row in range(cuts)]
+    for index in range(count + 1):
+        cx = snap(x0 + SD / 2 + index * (length + SD))
+        for y in ys:
+            draw.square("licon", cx, y, 0.17)
+        for y in cut_ys:
+            draw.square("mcon", cx, y, 0.17)
+        draw.box("li", cx - 0.085, min(ys[0], cut_ys[0]) - 0.165, cx + 0.085, max(ys[-1], cut_ys[-1]) + 0.165)
+        low, high = cut_ys[0] - 0.145, cut_ys[-1] + 0.145
+        edge = low if facing < 0 else high
+        draw.box("met1", cx - 0.13, low, cx + 0.13, high)
+        net = device.pins[2] if index % 2 == 0 else device.pins[0]
+        stubs.append((net, cx, edge))
+    return span, stubs
+
+
+class Row:
+    """Devices of one type side by side, facing their channel, inside a guard ring."""
+
+    def __init__(self, kind, facing):
+        self.kind = kind
+        self.facing = facing
+        self.items = []     # (device or gap)
+
+    def add(self, device):
+        self.items.append(device)
+
+    def gap(self, size):
+        self.items.append(size)
+
+    def height(self):
+        return max(fingers(item)[1] for item in self.items if isinstance(item, Device))
+
+    def draw(self, draw, x0, y0, starts=None):
+        """Draws the row with its diffusion band between y0 and y0 + height(); a pmos row's devices
+        line up on the channel side. Sections begin at the given starts, or as early as they can
+        when draw is None (a dry run). Returns stubs, section starts and the extent."""
+        stubs, found_starts = [], {}
+        x = x0
+        lvt = None
+        height = self.height()
+        for item in self.items:
+            if isinstance(item, str):
+                x = max(x, (starts or {}).get(item, x))
+                found_starts[item] = x
+                lvt = None
+                continue
+            if not isinstance(item, Device):
+                x += item
+                continue
+            if lvt is not None and item.lvt != lvt:
+                x += 0.6
+            lvt = item.lvt
+            x += 0.7
+            count, width = fingers(item)
+            span = count * item.l + (count + 1) * SD
+            if draw is not None:
+                y = y0 if self.facing < 0 else y0 + height - width
+                stubs += draw_mos(draw, item, x, y, self.facing)[1]
+            x += span + ROW_GAP
+        return stubs, found_starts, x
+
+
+def guard_ring(draw, kind, x1, y1, x2, y2, strap_sides):
+    """Tap ring (ptap to vss or ntap to vdd) with li all round and met1 only on the given sides."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    t = 0.41
+    for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+        draw.box("tap", bx1, by1, bx2, by2)
+    draw.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y1 + t + 0.125)
+    draw.box(implant, x1 - 0.125, y2 - t - 0.125, x2 + 0.125, y2 + 0.125)
+    draw.box(implant, x1 - 0.125, y1 - 0.125, x1 + t + 0.125, y2 + 0.125)
+    draw.box(implant, x2 - t - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    c = t / 2
+    li = 0.33
+    draw.box("li", x1 + c - li / 2, y1 + c - li / 2, x2 - c + li / 2, y1 + c + li / 2)
+    draw.box("li", x1 + c - li / 2, y2 - c - li / 2, x2 - c + li / 2, y2 - c + li / 2)
+    draw.box("li", x1 + c - li / 2, y1 + c - li / 2, x1 + c + li / 2, y2 - c + li / 2)
+    draw.box("li", x2 - c - li / 2, y1 + c - li / 2, x2 - c + li / 2, y2 - c + li / 2)
+
+    def contacts(xa, ya, xb, yb, metal):
+        length = max(abs(xb - xa), abs(yb - ya))
+        count = max(1, int(length // 0.5))
+        for index in range(count):
+            f = (index + 0.5) / count
+            x, y = snap(xa + f * (xb - xa)), snap(ya + f * (yb - ya))
+            draw.square("licon", x, y, 0.17)
+            if metal:
+                draw.square("mcon", x, y, 0.17)
+
+    sides = {
+        "bottom": (x1 + c + 0.3, y1 + c, x2 - c - 0.3, y1 + c),
+        "top": (x1 + c + 0.3, y2 - c, x2 - c - 0.3, y2 - c),
+        "left": (x1 + c, y1 + c + 0.3, x1 + c, y2 - c - 0.3),
+        "right": (x2 - c, y1 + c + 0.3, x2 - c, y2 - c - 0.3),
+    }
+    straps = {
+        "bottom": (x1 + c, y1 + c, x2 - c, y1 + c), "top": (x1 + c, y2 - c, x2 - c, y2 - c),
+        "left": (x1 + c, y1 + c, x1 + c, y2 - c), "right": (x2 - c, y1 + c, x2 - c, y2 - c),
+    }
+    for name, (xa, ya, xb, yb) in sides.items():
+        contacts(xa, ya, xb, yb, name in strap_sides)
+        if name in strap_sides:
+            xa, ya, xb, yb = straps[name]
+            draw.box("met1", xa - 0.145, ya - 0.145, xb + 0.145, yb + 0.145)
+
+
+# channels
+
+def pack_tracks(spans, order):
+    """Left-edge packing: nets whose spans do not overlap share a track line. Returns net -> slot."""
+    slots, ends = {}, []
+    for net in order:
+        left, right = spans[net]
+        height = WIDE_TRACK.get(net, TRACK)
+        need = int(round(height / TRACK_PITCH + 0.49)) if height > TRACK else 1
+        if net in RING_NODES:
+            need = 2
+        for slot in range(len(ends) + need):
+            window = range(slot, slot + need)
+            if all(s >= len(ends) or ends[s] < left - 0.6 for s in window):
+                for s in window:
+                    while s >= len(ends):
+                        ends.append(-1e9)
+                    ends[s] = right
+                slots[net] = (slot, need)
+                break
+    return slots, len(ends)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", default=str(ROOT / "spice/dco.spice"))
+    parser.add_argument("--output", default=str(ROOT / "build/layout/dco.gds"))
+    args = parser.parse_args(argv)
+
+    import klayout.db as db
+
+    devices, caps = read_schematic(args.schematic)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("dco")
+    draw = Drawing(layout, top)
+
+    # device groups, left to right: band decoder, source and fine DAC, ring and injection
+    by_name = {device.name: device for device in devices}
+    bank = [device for device in devices if device.name.startswith("XMband")]
+    decoder = [d for d in devices if re.match(r"XM(high|low|line)", d.name)]
+    ring_names = []
+    for stage in range(3):
+        half_a = [f"XMn{stage}a", f"XMln{stage}a", f"XMp{stage}a", f"XMlp{stage}a"]
+        half_b = [f"XMln{stage}b", f"XMn{stage}b", f"XMlp{stage}b", f"XMp{stage}b"]
+        ring_names += half_a + half_b
+    injection = [d for d in devices if re.match(r"XM(inj|rep|pull)", d.name)]
+    ring = [by_name[name] for name in ring_names] + injection
+    used = {d.name for d in bank + decoder + ring}
+    source = [d for d in devices if d.name not in used]
+    source.sort(key=lambda d: (not d.lvt, d.name != "XMsource", d.name))
+
+    nrow, prow = Row("n", -1), Row("p", +1)
+    for section, group in (("decoder", decoder), ("source", source), ("ring", ring)):
+        nrow.items.append(section)
+        prow.items.append(section)
+        for device in group:
+            (prow if device.kind == "p" else nrow).add(device)
+        nrow.gap(1.5)
+        prow.gap(1.5)
+
+    # rows: nmos row facing channel N below, pmos row facing channel P above, sections lined up
+    n_height, p_height = nrow.height(), prow.height()
+    n_y = 0.0
+    p_y = n_y + n_height + 0.71 + 1.3 + 0.71
+    x_start = 1.5
+    starts = {}
+    for _ in range(3):
+        for row in (nrow, prow):
+            found = row.draw(None, x_start, 0.0, starts)[1]
+            for name, x in found.items():
+                starts[name] = max(starts.get(name, x), x)
+    n_stubs, _, n_end = nrow.draw(draw, x_start, n_y, starts)
+    p_stubs, _, p_end = prow.draw(draw, x_start, p_y, starts)
+    width = max(n_end, p_end) + 1.0
+
+    # ring section's x range
+    ring_x = [x for (net, x, _) in n_stubs + p_stubs if net in RING_NODES]
+    ring_left, ring_right = min(ring_x) - 0.5, max(ring_x) + 0.5
+
+    # guard rings: ptap round the nmos row, ntap in the n-well round the pmos row
+    n_ring = (x_start - 0.6, n_y - 0.6 - 0.3 - 0.41, width, n_y + n_height + 0.71)
+    p_ring = (x_start - 0.6, p_y - 0.71, width, p_y + p_height + 0.6 + 0.3 + 0.41)
+    guard_ring(draw, "p", *n_ring, strap_sides=("top", "left", "right"))
+    guard_ring(draw, "n", *p_ring, strap_sides=("bottom", "left", "right"))
+    draw.box("nwell", p_ring[0] - 0.3, p_ring[1] - 0.3, p_ring[2] + 0.3, p_ring[3] + 0.3)
+    # ring straps into the channels, at both ends of each row
+    for x in (n_ring[0] + 0.205, n_ring[2] - 0.205):
+        n_stubs.append(("vss", x, n_ring[1] + 0.3))
+        draw.box("met1", x - 0.13, n_ring[1] + 0.06, x + 0.13, n_ring[3] - 0.06)
+    for x in (p_ring[0] + 0.205, p_ring[2] - 0.205):
+        p_stubs.append(("vdd", x, p_ring[3] - 0.3))
+        draw.box("met1", x - 0.13, p_ring[1] + 0.06, x + 0.13, p_ring[3] - 0.06)
+
+    # band bank above the ring section, one column per ring node
+    bank_x0 = snap((ring_left + ring_right) / 2 - 3 * CELL_X)
+    column_x = {node: bank_x0 + index * CELL_X + CAP_X for index, node in enumerate(RING_NODES)}
+
+    # risers: nets with pins in both channels, ring nodes, band lines, vss to the bank
+    n_nets = {net for net, _, _ in n_stubs}
+    p_nets = {net for net, _, _ in p_stubs}
+    lines = {}
+    for device in bank:
+        row = int(re.match(r"XMband(\d+)_", device.name).group(1))
+        lines[row] = device.pins[1]
+    # row 0 holds the fixed capacitors where the schematic has them
+    bank_rows = ([0] if any(cap[0].startswith("XCfixed") for cap in caps) else []) + sorted(lines)
+    place = {row: index for index, row in enumerate(bank_rows)}
+    # row pitch: the next row's drain tab keeps 1.34 um from the largest capacitor
+    cell_y = snap(max(cap[3] for cap in caps if cap[0] != "XCring") + 2.0)
+    taken = []
+
+    def free_x(x):
+        step = 0
+        while True:
+            for candidate in (x + step, x - step):
+                if all(abs(candidate - other) >= RISER_PITCH for other in taken):
+                    taken.append(candidate)
+                    return snap(candidate)
+            step += 0.1
+
+    riser_x = {}
+    for node in RING_NODES:
+        riser_x[node] = free_x(column_x[node])
+    stub_x = {}
+    for net, x, _ in n_stubs + p_stubs:
+        stub_x.setdefault(net, []).append(x)
+    line_nets = [lines[row] for row in sorted(lines)]
+    decoder_right = max(x for net, x, _ in n_stubs + p_stubs if net in line_nets)
+    for net in line_nets:
+        riser_x[net] = free_x(decoder_right + 1.0)
+    for net in sorted((n_nets & p_nets) - set(riser_x) - {"vdd", "vss"}):
+        riser_x[net] = free_x(sum(stub_x[net]) / len(stub_x[net]))
+    spine_x = bank_x0 + 6 * CELL_X + 1.0
+    riser_x["vss"] = free_x(spine_x)
+    riser_x["ring"] = free_x(spine_x + 3.0)
+    p_nets.add("ring")
+
+    # channel spans: pins and risers; ring nodes span the ring section alike
+    def spans_of(stubs, nets):
+        spans = {}
+        for net, x, _ in stubs:
+            left, right = spans.get(net, (x, x))
+            spans[net] = (min(left, x), max(right, x))
+        for net, x in riser_x.items():
+            if net in nets:
+                left, right = spans.get(net, (x, x))
+                spans[net] = (min(left, x), max(right, x))
+        for node in RING_NODES:
+            if node in spans:
+                spans[node] = (min(spans[node][0], ring_left), max(spans[node][1], ring_right))
+        return {net: (left - 0.3, right + 0.3) for net, (left, right) in spans.items()}
+
+    n_spans = spans_of(n_stubs, n_nets | {"vss"})
+    p_spans = spans_of(p_stubs, p_nets)
+    # supplies next to the rows, so the many source stubs stay short; ring nodes a slot apart
+    order = lambda spans: sorted(spans, key=lambda net: (net not in WIDE_TRACK, net not in RING_NODES, spans[net][0], net))
+    n_slots, n_count = pack_tracks(n_spans, order(n_spans))
+    p_slots, p_count = pack_tracks(p_spans, order(p_spans))
+
+    n_top = n_ring[1] - 0.5
+    p_bottom = p_ring[3] + 0.5
+
+    def track_y(slots, net, base, direction):
+        slot, need = slots[net]
+        if net in RING_NODES:
+            need = 1
+        low = base + direction * slot * TRACK_PITCH
+        high = base + direction * ((slot + need - 1) * TRACK_PITCH + TRACK)
+        return min(low, high), max(low, high)
+
+    track = {}
+    for net, (left, right) in n_spans.items():
+        y1, y2 = track_y(n_slots, net, n_top, -1)
+        track[net, "n"] = (y1, y2)
+        draw.box("met2", left, y1, right, y2)
+    for net, (left, right) in p_spans.items():
+        y1, y2 = track_y(p_slots, net, p_bottom, +1)
+        track[net, "p"] = (y1, y2)
+        draw.box("met2", left, y1, right, y2)
+
+    # stubs into the channels
+    for net, x, edge in n_stubs:
+        y1, y2 = track[net, "n"]
+        y = (y1 + y2) / 2
+        draw.box("met1", x - 0.13, y - 0.16, x + 0.13, edge)
+        draw.via1(x, y)
+    for net, x, edge in p_stubs:
+        y1, y2 = track[net, "p"]
+        y = (y1 + y2) / 2
+        draw.box("met1", x - 0.13, edge, x + 0.13, y + 0.16)
+        draw.via1(x, y)
+
+    n_bottom = n_top - n_count * TRACK_PITCH
+    p_top = p_bottom + p_count * TRACK_PITCH
+    bank_y0 = p_top + 3.0
+
+    def riser(net, y_top):
+        x = riser_x[net]
+        ends = [((track[net, c][0] + track[net, c][1]) / 2) for c in "np" if (net, c) in track]
+        y1 = min(ends)
+        y2 = max(ends + [y_top])
+        draw.box("met3", x - RISER / 2, y1 - 0.2, x + RISER / 2, y2 + 0.2)
+        for y in ends:
+            draw.via2(x, y)
+        return x
+
+    for net in riser_x:
+        if net in RING_NODES:
+            x = riser(net, bank_y0 + 1.0)
+            draw.via3(x, bank_y0 + 1.0)
+            cx = column_x[net]
+            draw.box("met4", min(x, cx - TRUNK / 2) - 0.165, bank_y0 + 0.835, max(x, cx + TRUNK / 2) + 0.165, bank_y0 + 1.165)
+        elif net in line_nets:
+            rows = [row for row in lines if lines[row] == net]
+            y = bank_y0 + place[rows[0]] * cell_y + LINE_Y + 0.15
+            x = riser(net, y)
+            draw.via2(x, y)
+            draw.box("met2", x - 0.2, y - 0.15, bank_x0 + 0.1, y + 0.15)
+        elif net == "vss":
+            riser(net, bank_y0 + (len(bank_rows) - 1) * cell_y + 0.2)
+        elif net == "ring":
+            pass
+        else:
+            riser(net, -1e9)
+
+    # band bank
+    cap_by_name = {name: (top_net, bottom_net, w, l) for name, top_net, bottom_net, w, l in caps}
+    bank_devices = {d.name: d for d in bank}
+    column_top = {}
+    for row in bank_rows:
+        y0 = bank_y0 + place[row] * cell_y
+        row_x1, row_x2 = bank_x0, bank_x0 + 6 * CELL_X
+        # substrate tie and vss rail
+        draw.box("tap", row_x1, y0, row_x2, y0 + 0.41)
+        draw.box("psdm", row_x1 - 0.125, y0 - 0.125, row_x2 + 0.125, y0 + 0.535)
+        draw.box("li", row_x1, y0 + 0.04, row_x2, y0 + 0.37)
+        spine = riser_x["vss"]
+        draw.box("met1", row_x1, y0, spine + 0.2, y0 + 0.41)
+        for index in range(int((row_x2 - row_x1 - 0.3) // 0.5)):
+            x = row_x1 + 0.3 + index * 0.5
+            draw.square("licon", x, y0 + 0.205, 0.17)
+            draw.square("mcon", x, y0 + 0.205, 0.17)
+        draw.via1(spine, y0 + 0.205)
+        draw.box("met2", spine - 0.2, y0 + 0.055, spine + 0.2, y0 + 0.355)
+        draw.via2(spine, y0 + 0.205)
+        if row:
+            draw.box("met2", row_x1 - 0.1, y0 + LINE_Y, row_x2 - 0.2, y0 + LINE_Y + 0.3)
+        for index, node in enumerate(RING_NODES):
+            x0 = bank_x0 + index * CELL_X
+            suffix = node[3:]
+            name = f"XCfixed_{suffix}" if row == 0 else f"XCband{row}_{suffix}"
+            top_net, bottom_net, cap_w, cap_l = cap_by_name[name]
+            assert top_net == node
+            cx = x0 + CAP_X
+            plate_bottom = y0 + PLATE_Y
+            capm = (cx - cap_w / 2, plate_bottom + 0.14, cx + cap_w / 2, plate_bottom + 0.14 + cap_l)
+            draw.box("capm", *capm)
+            draw.box("met3", capm[0] - 0.14, capm[1] - 0.14, capm[2] + 0.14, capm[3] + 0.14)
+            nx = int((min(cap_w - 0.28, TRUNK - 0.13) + 0.2) // 0.4)
+            ny = int((cap_l - 0.28 + 0.2) // 0.4)
+            for i in range(nx):
+                for j in range(ny):
+                    vx = cx - (nx - 1) * 0.2 + i * 0.4
+                    vy = (capm[1] + capm[3]) / 2 - (ny - 1) * 0.2 + j * 0.4
+                    draw.square("via3", vx, vy, 0.2)
+            column_top[node] = capm[3]
+            # drain pad: tab of the bottom plate, via2, met2, via1
+            dx = x0 + SWITCH_X + SD / 2 + 0.15 + SD
+            draw.box("met3", dx - 0.19, y0 + PAD_Y - 0.04, dx + 0.19, plate_bottom + 0.01)
+            draw.via2(dx, y0 + PAD_Y + 0.15)
+            draw.box("met2", dx - 0.19, y0 + PAD_Y, dx + 0.19, y0 + PAD_Y + 0.3)
+            draw.via1(dx, y0 + PAD_Y + 0.15)
+            if row == 0:
+                assert bottom_net == "vss"
+                draw.box("met1", dx - 0.13, y0 + 0.2, dx + 0.13, y0 + PAD_Y + 0.31)
+                continue
+            switch = bank_devices[f"XMband{row}_{suffix}"]
+            assert switch.pins[0] == bottom_net and switch.pins[2] == "vss"
+            sx = x0 + SWITCH_X
+            span, stubs = draw_mos(draw, switch, sx, y0 + 0.75, +1)
+            for net, x, edge in stubs:
+                if net == "vss":
+                    draw.box("met1", x - 0.13, y0 + 0.2, x + 0.13, edge)
+                elif net == bottom_net:
+                    draw.box("met1", x - 0.13, edge - 0.1, x + 0.13, y0 + PAD_Y + 0.31)
+                else:
+                    draw.box("met1", x - 0.13, edge - 0.1, x + 0.13, y0 + LINE_Y + 0.31)
+                    draw.via1(x, y0 + LINE_Y + 0.15)
+    for node in RING_NODES:
+        cx = column_x[node]
+        draw.box("met4", cx - TRUNK / 2, bank_y0 + 0.835, cx + TRUNK / 2, column_top[node])
+
+    # decoupling on the ring supply, right of the bank: bottom plate on the vss spine
+    ring_top, ring_bottom, cap_w, cap_l = cap_by_name["XCring"]
+    assert (ring_top, ring_bottom) == ("ring", "vss")
+    cx1 = riser_x["vss"] + 0.15
+    cy1 = bank_y0 + 4.0
+    capm = (cx1 + 0.14, cy1 + 0.14, cx1 + 0.14 + cap_w, cy1 + 0.14 + cap_l)
+    draw.box("capm", *capm)
+    draw.box("met3", cx1 - 0.2, cy1, capm[2] + 0.14, capm[3] + 0.14)
+    nx, ny = int((cap_w - 0.28 + 0.2) // 0.4), int((cap_l - 0.28 + 0.2) // 0.4)
+    for i in range(nx):
+        for j in range(ny):
+            draw.square("via3", capm[0] + 0.25 + i * 0.4, capm[1] + 0.25 + j * 0.4, 0.2)
+    draw.box("met4", capm[0], capm[1], capm[2], capm[3])
+    x = riser_x["ring"]
+    y_via = cy1 - 1.6
+    riser("ring", y_via)
+    draw.via3(x, y_via)
+    draw.box("met4", x - 0.165, y_via - 0.165, x + 0.165, capm[1] + 0.5)
+
+    # port labels on the channel tracks, at their left ends
+    for port in PORTS:
+        for channel, spans in (("n", n_spans), ("p", p_spans)):
+            if (port, channel) in track:
+                y1, y2 = track[port, channel]
+                draw.label("met2", port, spans[port][0] + 0.2, (y1 + y2) / 2)
+                break
+        else:
+            sys.exit(f"port {port} has no track")
+
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.output)
+    box = top.dbbox()
+    print(f"wrote {args.output}: {box.width():.1f} x {box.height():.1f} um, {len(devices)} devices, {len(caps)} capacitors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

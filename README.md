@@ -24,58 +24,61 @@ injection instead, for comparison.
 ## Results
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. No layout is drawn yet, so every transistor figure below is from schematics with
-junction areas and estimated wire loads. Model figures are the sampled loop model with parameters
-from schematic block runs at the same corner. The figures come from one `signoff run` of
-signoff/agoria.toml on a clean clone (72 minutes on 8 cores), except where a row says otherwise.
+extracted layout. The DCO is drawn (layout/dco.py), and every bench that holds it simulates its
+extracted netlist, capacitance only. The other blocks are schematics with junction areas and
+estimated wire loads. Model figures are the sampled loop model with parameters from block runs at the
+same corner. The figures come from one clean-clone run of `.ci/run` at commit c0913e6. The last commit
+differs from it in the sign-off benches' priorities and time-outs, the CI script and the documents.
+In that run the dco bench of signoff/dco.toml ran past its 45-minute time-out while the loops held the
+cores, so range_high on the drawn DCO alone comes from the earlier clean-clone run of commit 2505c86
+(SIGNOFF PASS), on the same layout.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
-| Lock on transistors (refd against the optimal edge, worst of 17 held cycles) | 50 ps | 46.75 ps tt, 30.65 ps ss; no figure at ff (the settling run ends before the frequency loop settles, and the held run fails its drift check) | `loop` bench, all-transistor run after the settling run, schematic |
-| Reference spur, N = 10, optimal-edge mode | -35 dBc | -45.84 dBc tt, -43.56 dBc ss; no figure at ff | `loop` bench, all-transistor run, schematic |
-| Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 1.373 % tt, 1.002 % ss, 1.616 % ff | `injection` bench, schematic |
-| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 62.16 ps tt, 66.42 ps ff; no figure at ss (the bench stops in a lock run) | `supply` bench, schematic |
-| Range, lowest and highest frequency | 0.8 and 1.2 GHz | 0.568 to 0.735 GHz and 1.416 to 1.487 GHz over the three corners at -40 and 125 C | `dco` bench, schematic |
-| Least band overlap | 3 % | 3.95 % (ss_125C_1v71, 125 C) | `dco` bench, schematic |
-| Analog power at 1.2 GHz | 12 mW | 7.09 mW | `power` bench, tt_025C_1v80, schematic |
-| Lock time from cold start, N = 12 | 40 us | 27.4 us tt, 34.2 us ss, 29.8 us ff | `model` bench, RTL under cocotb against the model |
-| Tracking bandwidth, worst N | 1 MHz | 0.49 MHz tt, 0.37 MHz ss, 0.51 MHz ff | `model` bench, model |
-| Phase margin, worst N | 60 deg | 96.3 deg tt, 93.7 deg ss, 98.0 deg ff | `model` bench, model |
-| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff, missed (estimate) | `model` bench, model estimate |
-| Model against transistors, 100 ps phase step | 20 % | 4.4 % tt, 14.0 % ss; no figure at ff | `loop` bench step runs, schematic against model |
-| Model against transistors, frequency step | 20 % | 23.9 % tt, 71.4 % ss, missed | `loop` bench step runs, schematic against model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | `logic` bench, Icarus and cocotb around the model |
-| Injection timing, logic slack and routing | | not measured yet | see signoff/pending |
+| Lock on transistors (refd against the optimal edge, worst held cycle) | 50 ps | 12.64 ps tt, 19.74 ps ss, 11.56 ps ff | `loop` bench, all-transistor run after the settling run, extracted DCO |
+| Reference spur, N = 10, optimal-edge mode | -35 dBc | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | `loop` bench, all-transistor run, extracted DCO |
+| Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 0.905 % tt, 0.779 % ss, 1.354 % ff | `injection` bench, extracted DCO |
+| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | `supply` bench, extracted DCO |
+| Range, highest frequency (extracted DCO alone) | 1.2 GHz | 1.3235 GHz least (ss_125C_1v71, -40 C), before the bias rework | `dco` bench of signoff/dco.toml, clean-clone run of commit 2505c86, extracted DCO |
+| Range and band overlap | 0.8 and 1.2 GHz, 3 % | see doc/datasheet.rst | `dco` bench, extracted DCO, -40 and 125 C |
+| Analog power at 1.2 GHz | 12 mW | 8.222 mW tt | `power` bench, extracted DCO |
+| Logic power, and the total | 12 mW in all | tt not finished when written, total not computed | `flow` bench, routed logic, default activity |
+| Lock time from cold start, N = 12 | 40 us | 33.56 us tt, 32.56 us ss, 32.26 us ff | `model` bench, RTL under cocotb against the model |
+| Tracking bandwidth, worst N | 1 MHz | 0.3688 MHz tt, 0.3335 MHz ss, 0.3939 MHz ff | `model` bench, model |
+| Phase margin, worst N | 60 deg | 99.91 deg tt, 97.50 deg ss, 104.08 deg ff | `model` bench, model |
+| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
+| Model against transistors, 100 ps phase step | 20 % | 8.2 % tt, 3.1 % ss, 1.7 % ff | `loop` bench step runs, extracted DCO against model |
+| Model against transistors, 0.2 % frequency step | 20 % | 19.7 % tt, 3.6 % ss, 4.1 % ff | `loop` bench step runs, extracted DCO against model |
+| Logic slack, slow and fast corners, 5 % derate | 0 ns | tt not finished when written | `flow` bench, stock OpenROAD flow |
+| Routing and DRC violations | 0 | tt not finished when written | `flow` bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 tt, 0 tt | `logic` bench, Icarus and cocotb around the model |
+| Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing`, schematic |
 
 Both modes side by side (N = 12 lock time, worst N otherwise):
 
 | Figure | Optimal-edge mode | Fallback mode | Run, view |
 |---|---|---|---|
-| Lock time from cold start | 27.4 us tt, 34.2 us ss, 29.8 us ff | 28.5 us tt, 29.0 us ss, 27.4 us ff | `model` bench, model |
-| Integrated jitter estimate | 9.9 ps tt, 9.2 ps ss, 10.5 ps ff | 9.9 ps tt, 9.2 ps ss, 12.4 ps ff | `model` bench, model estimate |
-| Supply-induced jitter | 62.16 ps tt, 66.42 ps ff | 86.66 ps tt (N = 8), 67.33 ps ff (N = 12) | `supply` bench, schematic |
-| Reference spur, N = 10 | -45.84 dBc tt, -43.56 dBc ss | not run (the fallback loop bench is not built) | `loop` bench, schematic |
+| Lock time from cold start | 33.56 us tt, 32.56 us ss, 32.26 us ff | 33.53 us tt, 33.85 us ss, 34.23 us ff | `model` bench, model |
+| Integrated jitter estimate | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
+| Supply-induced jitter | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | 73.52 ps tt, 84.78 ps ss, 78.55 ps ff | `supply` bench, extracted DCO |
+| Reference spur, N = 10 | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | -46.23 dBc tt | `loop` bench, and `loop_fallback` outside CI (make loop-fallback), extracted DCO |
 
 The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
 and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
-block on transistors and the logic co-simulated in Icarus, and starts with refd 200 ps late. At the
-typical corner it settles within 10 ps in about 14 reference cycles (plot below). The all-transistor
-runs then continue from its last state, with the logic's registers restored and every oscillator
-node started from a settled run. The transistor ring's optimal edge sits 30 to 45 ps earlier than
-the behavioural ring's, which shows as the step at the hand-off (dashed line), and the delay loop then
-walks refd back at its fractional step, so the lock error is set by that first held cycle. The bench
-costs 33 to 46 CPU minutes a corner.
+block on transistors and the logic co-simulated in Icarus, and starts with refd 200 ps late. It runs
+until both loops are in their fine gear with the DCO code steady for a gating window (64 cycles at
+most). The all-transistor runs then continue from its last state, with the logic's registers restored
+and every oscillator node started from a settled run.
 
-Rows that are not met are listed with their best figures in signoff/pending: lock and spur at the
-fast corner, the model's agreement on a frequency step, integrated jitter, supply-induced jitter at
-the slow corner, injection timing and the logic's slack and routing.
+The rows that are not met, with their best figures, and every part not built yet are listed in
+[signoff/pending](signoff/pending), which CI prints. Injection timing and the
+supply-induced jitter at the slow and fast corners are among them, and so is the total power goal.
 
 ![Lock transient](doc/lock_transient.png)
 
 ![DCO tuning](doc/dco_tuning.png)
 
-Rows that are not met yet, and every part of the specification not built yet, are listed in
-[signoff/pending](signoff/pending), which CI prints.
+![DCO layout](doc/layout.png)
 
 ## Getting started
 
@@ -86,16 +89,24 @@ make loop    # the loop at the typical corner in the two-run form; prints lock_e
 make test    # unit tests of the measurement code and the model, Icarus and cocotb logic benches
 ```
 
-Both create a Python environment in build/venv from requirements.txt on first use. `make loop` takes
-about 45 CPU minutes, about 30 minutes on an idle machine of 8 cores, because its three all-transistor
-runs go side by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
-range bench at one corner, and `make signoff` runs the whole sign-off. `make loop-full` (the whole
-100-cycle run on transistors) and `make loop-step` (the 0.2 % reference frequency step) are long runs
-kept outside CI.
+Both create a Python environment in build/venv from requirements.txt on first use, and `make loop`
+draws and extracts the DCO first. On the extracted DCO `make loop` took 66 CPU minutes and 45 minutes
+of wall time at tt, on 8 cores shared with other benches, because its three all-transistor runs go side
+by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
+range bench at one corner, and `make signoff` runs the whole sign-off. `make layout` draws the DCO
+into build/layout/dco.gds and `make layout-extracted` extracts it for the benches (CI does both before
+sign-off). `make flow` runs the logic through the stock OpenROAD flow. Longer runs are kept outside CI
+and their results are recorded in doc/runs/: `make loop-full` (the whole 100-cycle run on
+transistors), `make loop-step` (the 0.2 % reference frequency step), `make loop-fallback` (the
+fallback-mode loop at one corner), `make timing` (injection timing
+with eight mismatch samples) and `make crossings` (each block's shortest bench at the corner
+crossings).
 
 The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim for Icarus,
-Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command. `signoff run signoff/agoria.toml` judges every row of the specification at every corner. Its
+Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
+`signoff run signoff/agoria.toml` judges every row of the specification at every corner, and
+`signoff run signoff/dco.toml` judges the drawn DCO (DRC, LVS and its range on the extracted netlist). Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is
 on the pending list.
 
@@ -105,11 +116,13 @@ on the pending list.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top-level wiring agoria.spice |
 | rtl/ | the control logic, agoria_ctrl and its modules |
-| bench/ | sign-off command benches (loop, injection, model, supply, dco, power), their block runs, the co-simulation wrapper and the behavioural ring of the settling run |
+| bench/ | sign-off command benches (loop, injection, model, supply, dco, power, flow, timing), their block runs, the co-simulation wrapper and the behavioural ring of the settling run, and the configurations run outside CI (timing.toml, crossings.toml) |
+| layout/ | the DCO's klayout.db layout script, its plot and the folding of the extracted netlist |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow on sky130hd, and its run script |
 | tb/ | Icarus benches of the logic and the cocotb bench that closes its loops around the model |
 | model/ | the sampled loop model, its linear analysis and jitter estimate, and the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review and plots |
+| doc/ | datasheet, design notes, design review, plots and the run records of the long runs (doc/runs/) |
 | tests/ | unit tests, with written inputs in tests/cases/ and planted faults in tests/faults/ |
 
 See [doc/datasheet.rst](doc/datasheet.rst) for the blocks' figures, [doc/design_review.rst](doc/design_review.rst)
