@@ -101,7 +101,7 @@ test-rtl: setup
 logic: setup
 	bash tb/logic_bench.sh
 
-# Stock OpenROAD flow on the logic, one thread, results in build/orfs
+# Stock OpenROAD flow on the logic (detailed routing on every core), results in build/orfs
 .PHONY: flow
 flow:
 	bash flow/run.sh build/orfs

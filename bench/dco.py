@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """DCO range bench: every band at the lowest and highest fine code, after the bias has settled."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import band_overlap_pct, frequency, read_wrdata  # noqa: E402
+from spicerun import machine_slot  # noqa: E402
 
 BANDS = range(16)
 FINE_CODES = (0, 255)
@@ -21,14 +23,20 @@ CODE_PINS = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
 # One run for each fine code, one after the other, steps through the bands. The source gate and the
 # bias take about 150 ns to settle from the operating point (the ring drifts 0.5 % meanwhile), so
 # band 0 is held that long. A band step moves neither and settles within 10 ns. A fine step kicks
-# the source gate for over 100 ns, which is why the fine code never changes within a run.
+# the source gate for over 100 ns, which is why the fine code never changes within a run. Holding the
+# source gate while the ring starts does not shorten band 0's hold: the ring still rises 0.15 % from
+# 20 to 150 ns.
 SETTLE_NS = 150.0
 HOLD_NS = 18.0
 USE_NS = 14.0
-# 50 steps a period at the fastest band of each run
-STEP_PS = {0: 13.0, 255: 11.5}
+# at least 50 steps a period at the fastest band of each run, which each run checks
+STEP_PS = {0: 15.5, 255: 14.0}
+STEPS_A_PERIOD = 50
 # largest change of frequency between the two halves of a measured window
 DRIFT_LIMIT_PCT = 0.1
+# The bands only add capacitance and the fine code only adds current, so the highest frequency is band 0 at
+# the highest fine code, measured at the end of band 0's hold as in the full run.
+HIGHEST = (0, 255)
 
 
 def band_start_ns(band):
@@ -64,7 +72,7 @@ def band_source(pin, bit, supply):
     return f"V{pin} {pin}_source 0 pwl({' '.join(points)})"
 
 
-def deck(header, netlist, buffer, fine, supply):
+def deck(header, netlist, buffer, fine, supply, last_band=BANDS[-1]):
     lines = [
         f"* DCO range bench, fine code {fine}",
         f".include {header}",
@@ -99,14 +107,14 @@ def deck(header, netlist, buffer, fine, supply):
         "",
         "* kick the ring off its balanced point",
         ".ic v(out000)=0 v(out180)={vdd}",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"tran {STEP_PS[fine]:g}p {band_end_ns(15):g}n 0 {STEP_PS[fine]:g}p",
+        f"tran {STEP_PS[fine]:g}p {band_end_ns(last_band):g}n 0 {STEP_PS[fine]:g}p",
         f"wrdata {data_name(fine)} v(out000) v(out180)",
         "quit",
         ".endc",
@@ -122,7 +130,7 @@ def simulate(work, fine, text):
     name = f"dco_f{fine:03d}"
     (work / f"{name}.sp").write_text(text)
     (work / data_name(fine)).unlink(missing_ok=True)
-    with open(work / f"{name}.log", "w") as log:
+    with machine_slot(), open(work / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, usage = os.wait4(process.pid, 0)
@@ -132,13 +140,13 @@ def simulate(work, fine, text):
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_bands(path):
+def measure_bands(path, bands=BANDS):
     """Frequency of each band over the end of its hold, and the change between the window's halves."""
     wave = read_wrdata(path)
     t = wave["time"]
     v = wave["v(out000)"] - wave["v(out180)"]
     found = {}
-    for band in BANDS:
+    for band in bands:
         end = band_end_ns(band) * 1e-9
         start = end - USE_NS * 1e-9
         middle = 0.5 * (start + end)
@@ -149,7 +157,22 @@ def measure_bands(path):
     return found
 
 
+def steps_a_period(table):
+    """Time steps a period at the fastest band of each run, by fine code."""
+    fastest = {}
+    for (_, fine), (f, _) in table.items():
+        fastest[fine] = max(fastest.get(fine, 0.0), f)
+    return {fine: 1e12 / (f * STEP_PS[fine]) for fine, f in fastest.items()}
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--highest", action="store_true",
+                        help="band 0 at fine 255 only, up to the end of its window, for f_high_ghz alone")
+    highest = parser.parse_args().highest
+    bands = BANDS[:HIGHEST[0] + 1] if highest else BANDS
+    fine_codes = (HIGHEST[1],) if highest else FINE_CODES
+
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -171,11 +194,11 @@ def main():
     table, cpu = {}, {}
     try:
         with ThreadPoolExecutor(max_workers=1) as pool:
-            jobs = {fine: pool.submit(simulate, work, fine, deck(header, netlist, buffer, fine, supply))
-                    for fine in FINE_CODES}
+            jobs = {fine: pool.submit(simulate, work, fine, deck(header, netlist, buffer, fine, supply, bands[-1]))
+                    for fine in fine_codes}
             cpu = {fine: job.result() for fine, job in jobs.items()}
-        for fine in FINE_CODES:
-            for band, value in measure_bands(work / data_name(fine)).items():
+        for fine in fine_codes:
+            for band, value in measure_bands(work / data_name(fine), bands).items():
                 table[band, fine] = value
     except (KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -186,24 +209,38 @@ def main():
     print(f"# DCO tuning at {corner}, {view}, each band measured over its last {USE_NS:g} ns, "
           f"{SETTLE_NS:g} ns after start for band 0 and {HOLD_NS:g} ns after its band step for the others")
     print("# band fine frequency_ghz drift_pct")
-    for band in BANDS:
-        for fine in FINE_CODES:
+    for band in bands:
+        for fine in fine_codes:
             f, drift = table[band, fine]
             rows.append(f"{band},{fine},{f / 1e9:.5f}")
             print(f"# {band} {fine} {f / 1e9:.5f} {drift:+.3f}")
     (work / "dco_table.csv").write_text("\n".join(rows) + "\n")
     worst = max((abs(drift), band, fine) for (band, fine), (_, drift) in table.items())
     print(f"# largest drift between the halves of a window: {worst[0]:.3f} % (band {worst[1]}, fine {worst[2]})")
-    for fine in FINE_CODES:
-        print(f"# cpu fine {fine} run: {cpu[fine]:.0f} s for {band_end_ns(15):g} ns")
+    for fine in fine_codes:
+        print(f"# cpu fine {fine} run: {cpu[fine]:.0f} s for {band_end_ns(bands[-1]):g} ns")
     print(f"# cpu total {sum(cpu.values()):.0f} s")
+    steps = steps_a_period(table)
+    print("# time steps a period at the fastest band: "
+          + ", ".join(f"{steps[fine]:.1f} at fine {fine}" for fine in fine_codes))
     if worst[0] > DRIFT_LIMIT_PCT:
         print(f"error: band {worst[1]} at fine {worst[2]} drifts {worst[0]:.3f} % within its window, "
               f"more than {DRIFT_LIMIT_PCT} %: not settled", file=sys.stderr)
         return 1
+    coarse = min(steps, key=steps.get)
+    if steps[coarse] < STEPS_A_PERIOD:
+        print(f"error: the fine {coarse} run had {steps[coarse]:.1f} time steps a period at its fastest band, "
+              f"fewer than {STEPS_A_PERIOD}", file=sys.stderr)
+        return 1
+
+    if highest:
+        print(f"f_high_ghz = {table[HIGHEST][0] / 1e9:.4f}")
+        return 0
 
     low = [min(table[band, f][0] for f in FINE_CODES) for band in BANDS]
     high = [max(table[band, f][0] for f in FINE_CODES) for band in BANDS]
+    top = max(table, key=lambda point: table[point][0])
+    print(f"# highest frequency at band {top[0]}, fine {top[1]}")
     print(f"f_low_ghz = {min(low) / 1e9:.4f}")
     print(f"f_high_ghz = {max(high) / 1e9:.4f}")
     print(f"overlap_pct = {band_overlap_pct(low, high):.3f}")

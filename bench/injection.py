@@ -163,7 +163,7 @@ class Bench:
         measured = 100 * (state["f_hz"] / (n * runs.F_REF) - 1)
         run = runs.lock_edges(self.corner, self.folder / f"n{n}" / name, n, codes, state, HELD_CYCLES,
                               response["e_zero_ps"], response["source_to_inj_ps"], skip=SKIP)
-        self.note_cpu(f"n{n}/{name} held run", run["cpu_s"], HELD_CYCLES)
+        self.note_cpu(f"n{n}/{name} held run", run["cpu_s"], run["simulated_s"] / runs.T_REF)
         offsets = injection.phase_offsets(run["rises"], run["first"], runs.T_REF, n, HELD_CYCLES)
         # the ring's error at the first pulse, from the lock point of the phase response
         start = (1e12 * injection.timing_error(run["rises"], run["inj"][0]) - response["e_zero_ps"]) \

@@ -190,6 +190,32 @@ def read_state(path):
     return state
 
 
+STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+
+def read_nodes(path):
+    """Node voltages at the end of a run from its wrnodev file, by node name. wrnodev writes the same
+    nodes as the rawfile's last point, to the six digits that the .ic lines carry, without storing and
+    writing every vector of the run."""
+    state = {}
+    for text in Path(path).read_text(errors="replace").splitlines():
+        if not text.startswith(".ic"):
+            continue
+        match = STATE_LINE.match(text)
+        if not match:
+            raise SimulationError(f"{path}: unreadable state line {text!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable state line {text!r}") from error
+        # device-internal nodes are left to the solver, as in read_state
+        if "#" not in match.group(1):
+            state[match.group(1)] = value
+    if not state:
+        raise SimulationError(f"{path}: no node voltages")
+    return state
+
+
 def run(deck_text, folder, name):
     """One run, any error line fails it; so does an initial condition that KLU could not place, after
     which ngspice skips the analysis with a warning only."""
@@ -221,9 +247,9 @@ def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, co
         if hold:
             lines += [f"chold xdco.gate 0 {GATE_HOLD:g}"]
         lines += control([f"tran {3 * step_for(n):.4g} {coarse:.6g} {coarse - 0.5e-9:.6g} {3 * step_for(n):.4g}",
-                          "set filetype=ascii", "write coarse.raw"], klu=True)
+                          "wrnodev coarse.ic"], klu=True)
         cpu += run("\n".join(lines) + "\n", folder, "coarse")
-        start = read_state(folder / "coarse.raw")
+        start = read_nodes(folder / "coarse.ic")
     (result,), fine_cpu = settle_codes(corner, folder, [("settle", n, codes)], start, t_stop, window)
     result["cpu_s"] = cpu + fine_cpu
     return result
@@ -245,10 +271,9 @@ def settle_codes(corner, folder, points, start, t_stop, window):
         commands += spicerun.alter_codes("band", BAND_NETS, codes["band"], corner.vdd)
         commands += spicerun.alter_codes("fine", FINE_NETS, codes["fine"], corner.vdd)
         commands += spicerun.alter_codes("width", ["width0", "width1"], codes.get("width", WIDTH_CODE[n]), corner.vdd)
-        # the rawfile holds only the run's final stretch, whose last point is the settled state
+        # the run keeps its two windows, and wrnodev writes the state at its last point
         commands += [f"tran {step:.4g} {t_stop:.6g} {max(0.0, t_stop - 2 * window - 1e-9):.6g} {step:.4g}",
-                     f"wrdata {name}.dat v({TAP_P}) v({TAP_N})", "set filetype=ascii", f"write {name}.raw",
-                     "destroy all"]
+                     f"wrdata {name}.dat v({TAP_P}) v({TAP_N})", f"wrnodev {name}.ic", "destroy all"]
     cpu = run("\n".join(lines + control(commands, klu=True)) + "\n", folder,
               points[0][0] if len(points) == 1 else "settle")
     results = []
@@ -259,7 +284,7 @@ def settle_codes(corner, folder, points, start, t_stop, window):
         early = measure.frequency(t[t <= t_stop - window], v[t <= t_stop - window], 0.0, settle=t_stop - 2 * window)
         rises = measure.edges(t, v, 0.0)
         next_rise = rises[-1] + 1 / late - t[-1]
-        results.append({"state": read_state(folder / f"{name}.raw"), "f_hz": late,
+        results.append({"state": read_nodes(folder / f"{name}.ic"), "f_hz": late,
                         "drift_pct": 100 * (late - early) / early, "next_rise_s": float(next_rise)})
     return results, cpu
 
@@ -376,11 +401,12 @@ def lock_edges(corner, folder, n, codes, settled, cycles, e_start_ps, source_to_
     lines = base_lines(corner, codes, n, "Injection held with one pulse in four skipped")
     lines += [*reference(first, vdd), enable_schedule("en_short", pattern, first, vdd),
               *held_lines(settled["state"])]
-    t_stop = first + cycles * T_REF - 1e-9
+    # the phase is read at each reference instant, the last one at the start of the last cycle
+    t_stop = first + (cycles - 1) * T_REF + 3 * period
     commands = [f"tran {step_for(n):.4g} {t_stop:.6g} 0 {step_for(n):.4g}",
                 f"wrdata {name}.dat v({TAP_P}) v({TAP_N}) v(inj) v(refi)"]
     cpu = run("\n".join(lines + control(commands, klu=True)) + "\n", folder, name)
     data = measure.read_wrdata(folder / f"{name}.dat")
     return {"rises": ring_edges(data), "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
             "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,
-            "cpu_s": cpu}
+            "simulated_s": t_stop, "cpu_s": cpu}

@@ -27,31 +27,42 @@ KIT_BUFFER = "sky130_fd_sc_hd__buf_4"
 LEAD = 0.3e-9
 
 
-def run(deck_text, folder, name):
-    """One ngspice run in batch mode with its own CPU seconds, so that runs may go side by side."""
+def run(deck_text, folder, name, stop=False):
+    """One ngspice run in batch mode with its own CPU seconds, so that runs may go side by side. With stop,
+    the deck may pause its transients on `stop when` breakpoints."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    with open(log, "w") as out:
+    with spicerun.machine_slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    bad = void_lines(log.read_text(errors="replace"))
+    bad = void_lines(log.read_text(errors="replace"), stop)
     if process.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}): {'; '.join(bad[:3])}")
     return usage.ru_utime + usage.ru_stime
 
 
-def void_lines(text):
+# pause lines after a breakpoint
+HALT_LINES = ("doanalyses: pause requested", "tran simulation interrupted", "simulation interrupted")
+
+
+def void_lines(text, stop=False):
     """Log lines that void a run. Errors printed inside a gmin or source stepping that then
-    completes are the operating-point search recovering, and do not."""
-    bad, stepping = [], None
-    for line in text.splitlines():
-        lower = line.lower()
+    completes are the operating-point search recovering, and do not. With stop, neither do the
+    pause lines that directly follow a breakpoint's own line."""
+    bad, stepping, halted = [], None, -10
+    for index, line in enumerate(text.splitlines()):
+        lower = line.lower().strip()
+        if stop and "condition met: stop" in lower:
+            halted = index
+            continue
+        if halted < index <= halted + 3 and lower.startswith(HALT_LINES):
+            continue
         if lower.startswith("note: starting") and "stepping" in lower:
             stepping = stepping or []
             continue
@@ -156,7 +167,9 @@ def delay_line(corner, folder, points, step=10e-12):
         *spicerun.code_sources("coarse", COARSE_NETS, points[0][0], corner.vdd),
         *spicerun.code_sources("dfine", DFINE_NETS, points[0][1], corner.vdd),
     ]
-    control = []
+    # each run ends once refd and refi are both high after ref's edge, at the latest at its stop time
+    high = 0.8 * corner.vdd
+    control = [f"stop when v(refd) > {high:.4g} when v(refi) > {high:.4g}"]
     for index, (coarse, fine) in enumerate(points):
         control += spicerun.alter_codes("coarse", COARSE_NETS, coarse, corner.vdd)
         control += spicerun.alter_codes("dfine", DFINE_NETS, fine, corner.vdd)
@@ -165,7 +178,7 @@ def delay_line(corner, folder, points, step=10e-12):
         control += [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}", f"wrdata delay{index}.dat v(ref) v(refd) v(refi)",
                     "destroy all"]
     cpu = run(_deck("Delay line refd delay at chosen codes", corner, body, control, kit_cells=True),
-              folder, "delay_line")
+              folder, "delay_line", stop=True)
     result, taps = [], []
     for index in range(len(points)):
         data = measure.read_wrdata(folder / f"delay{index}.dat")
@@ -241,9 +254,14 @@ def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
         "cw_repinj repinj 0 15f",
     ]
     t_stop = LEAD + 0.6 * period
-    control = [f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
+    # the run ends once refi, repinj and refd are high and the pulse on inj has ended, at the latest at t_stop
+    high, low = 0.8 * vdd, 0.2 * vdd
+    control = [f"stop when v(refd) > {high:.4g} when v(refi) > {high:.4g} when v(repinj) > {high:.4g} "
+               f"when v(inj) < {low:.4g}",
+               f"tran {step:.3g} {t_stop:.6g} 0 {step:.3g}",
                "wrdata paths.dat v(ref) v(refi) v(inj) v(repinj) v(refd)"]
-    cpu = run(_deck("Injection and replica paths", corner, body, control, kit_cells=True), folder, "paths")
+    cpu = run(_deck("Injection and replica paths", corner, body, control, kit_cells=True), folder, "paths",
+              stop=True)
     data = measure.read_wrdata(folder / "paths.dat")
     level = vdd / 2
     ref = _edges(data, "v(ref)", level)
@@ -265,8 +283,9 @@ def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
 
 # detector offset: fb slides past refd by a fixed step a cycle
 
-def detector_offset(corner, folder, span_ps=36.0, step_ps=1.5):
-    """The fb-against-refd skew at which the detector's decision turns from early to late."""
+def detector_offset(corner, folder, span_ps=36.0, step_ps=1.5, after=6):
+    """The fb-against-refd skew at which the detector's decision turns from early to late. The sweep ends
+    `after` cycles past the first late decision, since only the decisions at the turn set the figure."""
     vdd = corner.vdd
     period = 10e-9
     cycles = int(round(2 * span_ps / step_ps)) + 1
@@ -293,16 +312,26 @@ def detector_offset(corner, folder, span_ps=36.0, step_ps=1.5):
     ]
     t_stop = start + cycles * period
     # a 40 ps step moves the turn by several ps at the slow corner
-    control = [f"tran 5p {t_stop:.6g} 0 20p", "wrdata detector.dat v(refd) v(fb) v(early)"]
+    control = [f"stop when v(early) < {vdd / 2:.4g} when time > {start + period:.6g}",
+               f"tran 5p {t_stop:.6g} 0 20p",
+               "delete all",
+               f"* on from the first fall of early for {after} more decisions, each read half a period later",
+               "let last = time[length(time) - 1]",
+               f"if last < {t_stop - 1e-12:.6g}",
+               f"let until = last + {(after + 0.6) * period:.6g}",
+               "stop when time > $&until",
+               "resume",
+               "end",
+               "wrdata detector.dat v(refd) v(fb) v(early)"]
     cpu = run(_deck("Detector offset, fb sliding past refd", corner, body, control, kit_cells=True),
-              folder, "detector")
+              folder, "detector", stop=True)
     data = measure.read_wrdata(folder / "detector.dat")
     level = vdd / 2
     refd = _edges(data, "v(refd)", level)
     fb = _edges(data, "v(fb)", level)
     t, early = data["time"], data["v(early)"]
     decisions = []
-    for edge in refd[(refd > start) & (refd < t_stop - period / 2)]:
+    for edge in refd[(refd > start) & (refd < t[-1] - period / 2)]:
         sample = float(np.interp(edge + period / 2, t, early)) > level
         nearest = fb[np.argmin(np.abs(fb - edge))]
         decisions.append((1e12 * (nearest - edge), sample))
@@ -461,14 +490,12 @@ def settle_ring(corner, folder, n, codes, length=140e-9, window=40e-9, rounds=4)
         lines = ring_deck(corner, codes, n, "Settling of the free-running ring", 1e-6, False)
         lines += injection_runs.initial_lines(state)
         lines += injection_runs.control([f"tran {step:.4g} {t_stop:.6g} {t_stop - 2 * window - 1e-9:.6g} {step:.4g}",
-                                         f"wrdata {name}.dat v(o000) v(o180)", "set filetype=ascii",
-                                         f"write {name}.raw"])
+                                         f"wrdata {name}.dat v(o000) v(o180)", f"wrnodev {name}.ic"])
         cpu += run("\n".join(lines) + "\n", folder, name)
         simulated += t_stop
         data = measure.read_wrdata(folder / f"{name}.dat")
         drift = window_drift_pct(data["time"], data["v(o000)"] - data["v(o180)"], t_stop, window)
-        state = injection_runs.read_state(folder / f"{name}.raw")
-        (folder / f"{name}.raw").unlink()
+        state = injection_runs.read_nodes(folder / f"{name}.ic")
         print(f"# settling run {index + 1}: drift {drift:+.4f} % in {window * 1e9:.0f} ns", flush=True)
         if abs(drift) * SETTLE_SPAN / window < SETTLE_DRIFT_PCT:
             return {"state": state, "drift_pct": drift, "rounds": index + 1, "simulated_s": simulated, "cpu_s": cpu}

@@ -129,14 +129,18 @@ def _check(deck, log, returncode, stop=False):
 
 @contextlib.contextmanager
 def machine_slot():
-    """One of the slots that AGORIA_SPICE_SLOTS (folder:count) shares between several benches, so that
-    benches run side by side keep to one count of ngspice processes between them; no limit unset."""
+    """One of the slots that AGORIA_SPICE_SLOTS (folder:count) shares between every bench that runs
+    side by side, so that they keep to one count of ngspice processes between them; no limit unset.
+    More processes than cores cost more than they give: eight copies of one run took 1.34 times the
+    CPU of a lone run each, sixteen took 1.81 times and finished later in all. Benches started under
+    nice ask for a free slot less often, so that the loop benches' chains of runs go first."""
     setting = os.environ.get("AGORIA_SPICE_SLOTS")
     if not setting:
         yield
         return
     folder, _, count = setting.rpartition(":")
     Path(folder).mkdir(parents=True, exist_ok=True)
+    interval = 2.0 if os.nice(0) > 0 else 0.25
     while True:
         # a count file in the folder, where there is one, may raise the count while benches run
         override = Path(folder) / "count"
@@ -155,7 +159,7 @@ def machine_slot():
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return
-        threading.Event().wait(1.0)
+        threading.Event().wait(interval)
 
 
 def spice_number(text):
@@ -207,7 +211,7 @@ def run_strict(deck_text, folder, name):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    with open(log, "w") as out:
+    with machine_slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, usage = os.wait4(process.pid, 0)

@@ -1096,6 +1096,45 @@ Supply bench figures with the reworked bias
    without the first tries of three runs whose time step collapsed) and took 41 and 47 minutes with
    one worker each, the two corners side by side. ff_n40C_1v89 was not run.
 
+Supply bench: cost at the typical corner and what sets its figure
+   The committed bench at tt_025C_1v80 with the extracted DCO (build/h-supply/before) read 67.24,
+   77.47 and 74.32 ps at N = 8, 10 and 12 and 73.52 ps with the fallback mode's codes at N = 10, the
+   same figures as the entry 'Supply bench figures with the reworked bias'. It logged 962 CPU s
+   (16.0 min). The scan took 108 s, the delay line 7 s, the six lock runs 220 s and the four ripple
+   runs 625 s, over 24 620, 1 508, 30 481 and 45 716 time points. A copy of the bench doing the same
+   work logged 1205 CPU s under a different machine load, so CPU seconds compare only to within
+   about 25 % and time points are the steadier measure. ngspice's own statistics put the netlist
+   expansion at 7.7 to 9.5 s for a ripple deck and 2.2 to 2.5 s for each of the other decks, and the
+   operating point at about 2 s. On 30 ns of the N = 10 ripple deck KLU took the same 1568 time
+   points and 6514 iterations as the sparse solver and saved its factoring time (5.1 s against 3.1
+   s) but not the total, as found before on the loop deck.
+
+   The ripple runs cannot start sooner. Read again from the same waveforms, which a run with fewer
+   settling cycles repeats up to its earlier stop, one settling cycle gives 121.8, 135.8 and 74.3 ps
+   at N = 8, 10 and 12 and 130.2 ps with the fallback codes, and no settling cycle gives 124.5, 137.5, 77.2 and
+   130.2 ps. The ring starts each ripple run about 100 ps from its locked phase and is pulled in
+   over three to four injections, about 40 ns. Two causes were found. refi in the lock runs lies
+   2740 ps after the reference against 2625 ps from the delay line, because the kit buffer's own
+   delay is added to a delay that was measured from the buffered reference. The second lock run also
+   holds a code 6 to 8 codes from the lock code. Two settling cycles leave part of this transient in
+   the window, and at N = 8 and 10 the window's first edge is its latest (+36.0 and +46.4 ps at 20.4
+   ns). Without its first 40 ns the same window spans 61.6 and 63.6 ps.
+
+   A copy of the bench with the lock runs' refi moved 115.4 ps earlier
+   (build/h-supply/exp/diag/run/tt, typical corner only, not a change to the bench) kept the lock
+   codes but N = 10's optimal one (112 against 111) and N = 8's fallback one (174 against 172), and
+   read 74.07, 71.80 and 85.27 ps at N = 8, 10 and 12 and 105.06 ps with the fallback codes at N =
+   12. N = 12 then started about 75 ps early, and its window's lowest edge came 25 ns into the
+   ripple run. The figure at the typical corner is therefore set by the start of the ripple runs,
+   and whether it meets the specification's 80 ps turns on that start.
+
+   No cut was made. Everything before the ripple runs feeds integer codes. The committed run's lock
+   codes lay 0.04 to 0.45 codes from a rounding boundary, and a 1.4 ps change in one lock run's
+   error moved a code in the copy above. Only the ripple runs' tail is simulated beyond its use. The
+   run goes on for about 5 ns past the clk_out window so that the refi window can close on its next
+   edge. Ending at the clk_out window would save 1019 time points (2.2 % of the ripple runs) and
+   leave the trajectory unchanged, but it was not made and not run.
+
 Loop model
 ----------
 
@@ -1267,6 +1306,17 @@ The flow rebuilt itself halfway
     synthesis and started over from synthesis. The flow script now copies the RTL into its run
     folder at the start and runs the layout and DRC in one make. The platform's KLayout DRC deck
     asks for four threads, so the script runs a run-time copy set to one thread.
+
+Detailed routing on one thread under sign-off
+    The flow script meant to give detailed routing every core, but it read the core count with
+    nproc, and signoff runs its commands with OMP_NUM_THREADS=1, which nproc follows. The flow bench
+    therefore routed on one thread (run build/sim-flow, ``signoff sim signoff/agoria.toml flow``):
+    19.6 minutes of wall time and 1170 CPU s, 14.6 minutes of it in detailed routing. The script now
+    counts the cores with that variable dropped. The same bench then took 13.4 minutes of wall time and 1497 CPU s,
+    detailed routing 7.4 minutes on eight threads while other benches shared the machine (run
+    build/sim-flow2), with the same figures (worst slack 0.0221 ns, hold at the fast corner, no
+    routing or DRC violation, 4.0942 mW). The flow starts late in sign-off, so its wall time is what
+    counts there.
 
 Corner crossings
 ----------------
@@ -1500,3 +1550,115 @@ CI past its two-hour limit on the extracted DCO
    minutes, one stretch row) runs outside CI with make loop-fallback. Its
    figures from that run are -46.23 dBc and 7.49 ps against the fallback
    edge at tt (extracted DCO).
+
+DCO range bench cost
+   The drawn DCO's own configuration judges only the highest frequency,
+   so its ``dco`` bench now runs ``bench/dco.py --highest``. That run
+   simulates band 0 at fine code 255 for the 150 ns of band 0's hold
+   instead of 420 ns, from the same deck up to that point, with the same
+   window and drift check. At ss_125C_1v71, 125 C, its waveform matched
+   the full bench's fine-255 run to the last printed digit over those
+   150 ns, and both read 1.33073 GHz with the earlier time steps (44 CPU s
+   against 286 CPU s for the full bench) and 1.33033 GHz with the new
+   ones (49 CPU s). The full bench still takes the highest frequency over
+   all bands and both fine codes, and prints where it found it.
+
+   The full bench's runs now use KLU and time steps of 15.5 and 14 ps
+   instead of 13 and 11.5 ps, which gives 53 time steps a period at band 0
+   at ss_125C_1v71 and tt_025C_1v80, 125 C. Each run now fails if its
+   fastest band had fewer than 50. KLU alone left all 32 frequencies equal
+   to within 1e-11. The longer steps lowered them by 0.03 % at band 0 and
+   by 0.006 to 0.01 % at bands 12 to 15. That is the trapezoidal rule's
+   step error, which grows with the square of the step over the period,
+   so it is largest in the fastest band. At ss_125C_1v71, 125 C, f_low
+   went from 0.61977 to 0.61963 GHz, f_high from 1.33073 to 1.33033 GHz,
+   and the least overlap stayed at 4.600 %. At tt_025C_1v80, 125 C, f_low
+   went from 0.67734 to 0.67727 GHz, f_high from 1.34294 to 1.34252 GHz,
+   and the least overlap from 5.0927 to 5.0928 %. No frequency moved by
+   more than 0.031 % at either point. At ss_125C_1v71 the largest drift
+   between the halves of a window rose from 0.044 to 0.052 % (band 15,
+   fine 0), against the limit of 0.1 %, and band 15 at fine 0 read 0.023 %
+   lower, 0.016 % more than its neighbours. A band step's transient
+   depends on the ring's phase at the step, which any change of the time
+   step moves. Run side by side under the same machine load, the two runs
+   cost 321 CPU s before and 200 CPU s after (fine 0 169 and 104 s, fine
+   255 152 and 96 s), with 69029 and 57297 time points.
+
+   Band 0's 150 ns hold was kept. With the 14 pF source gate held at its
+   operating point on 1 uF for the first 20 ns, the gate stayed within
+   0.1 mV of that point, but the ring still rose from 1.32819 GHz at
+   20 ns to 1.33016 GHz at 150 ns (band 0, fine 255). It read 0.12 %
+   under the bench's 1.33073 GHz at 50 ns and still 0.043 % under it at
+   150 ns. Without the hold the gate's recovery and this slower rise partly
+   cancel, and the ring reads 1.33073 GHz at 150 ns, 1.33053 GHz at 200 ns
+   and 1.33090 GHz at 400 ns. Shorter holds for the other bands were not
+   tried. The first 4 ns after a band step are the step's own transient,
+   each half of the window needs three rising edges near 0.6 GHz, and
+   the ring ramps by 20 to 150 ppm a nanosecond through the window, so a
+   shorter window saves little and moves the readings.
+
+Run lengths and settled states in the model and injection benches
+   The model bench's delay-line, path and detector runs now end once the
+   edges they measure have passed, on a ``stop when`` breakpoint, and at the
+   latest at their former stop times. A delay-line run ends once refd and
+   refi are both high, and the path run once refi, repinj and refd are high
+   and the pulse on inj has ended. The detector sweep pauses where early
+   first falls and runs six more decisions. The offset comes from the last
+   early and the first late decision only, and the rest of the sweep up to
+   +36 ps was never used. The settling runs of both benches now write their
+   last point with wrnodev instead of an ASCII rawfile of every vector over
+   the last two windows. In the injection bench that rawfile held 87 MB a
+   settled state, which took about 1 CPU s to write and 1.3 CPU s and 0.8 GB
+   to read back. wrnodev writes the six digits that the .ic lines carry, so
+   every later deck is the same to the character. The injection bench's held
+   runs now end three ring periods after the last reference instant at which
+   the ring's phase is read, not 9 ns after it.
+
+   With the former and the changed block functions run side by side, the
+   delay line fell from 32.9 to 20.3 CPU s at tt_025C_1v80, from 26.4 to
+   23.4 at ss_125C_1v71 and from 27.4 to 14.0 at ff_n40C_1v89. The path run
+   fell from 22.9 to 20.6, 16.6 to 15.7 and 20.1 to 17.0 CPU s, and the
+   detector sweep from 18.4 to 9.1, 13.0 to 5.6 and 14.5 to 6.4 CPU s. At the
+   slow corner the edges come close to the former stop times, so less is
+   cut there.
+   Each pair gave the same figures to the last digit, and the detector offset
+   read -11.87, -13.16 and -13.14 ps as before. A held run fell from 33.6 to
+   32.7 CPU s and a two-window settling run from 22.3 to 21.2 CPU s, with
+   identical waveforms up to the shorter run's end (runs under
+   build/h-modelinj/ab). At tt_025C_1v80 both benches gave the same figures,
+   tables, w(e) and delta(e) as the former code (model_before against
+   model_after, injection_before against injection_after, under
+   build/h-modelinj). The CPU of one run moves by up to half with the
+   machine's load, so the whole benches were also run side by side, the
+   former and the changed code with one ngspice process each at
+   tt_025C_1v80 (build/h-modelinj/pair_m1 and pair_i1). The model bench took
+   243.8 CPU s against 271.6. The injection bench took 452.5 CPU s against
+   468.2 in its ngspice runs and 454.0 against 479.7 in all, since reading
+   the rawfiles back had cost about 11 CPU s. Its run folder shrank from
+   632 MB to 7 MB.
+
+   Other cuts were measured and left. An ngspice process that loads the
+   corner's models and the kit cells costs 0.25 to 0.35 CPU s, so merging
+   runs into fewer processes saves nothing that matters. Keeping only the
+   probed vectors in memory made no difference that the machine's load did
+   not hide. The model bench's N = 12 settling run of 140 ns drifts -0.043 %
+   in 40 ns at ss_125C_1v71 and ff_n40C_1v89, against the 0.067 % that the
+   rule allows, so a shorter first run would add a second one there. The
+   phase-response runs keep their length, since ending each pulse run
+   sooner would average fewer late edges and shorten the span over which
+   those edges are checked for one shared shift. The impulse
+   sensitivity run starts from a kick, and the jitter estimate depends on
+   the state of its first cycles, so it was left too.
+
+More ngspice processes than cores
+   One run of the drawn DCO's highest-frequency deck (ss_125C_1v71, 125 C, 31 CPU s alone) was
+   started as 1, 4, 8 and 16 copies at once on the eight-core machine with nothing else running
+   (a run by hand outside the repository, not kept). Each copy took 31.1, 33.3, 41.5 and 56.3 CPU s, and the whole batch
+   31, 36, 45 and 115 s of wall time. Eight copies thus cost 1.34 times the CPU of a lone run, and
+   sixteen 1.81 times, so that sixteen finished 22 % later than two batches of eight would have.
+   In CI both configurations ran their benches side by side with 15 to 30 ngspice processes at a
+   time, which fits the benches' CPU there coming to two to four times their CPU on a quiet
+   machine (model bench 3.5 to 5 CPU minutes at tt_025C_1v80 alone against 13 to 21 in CI). Every
+   ngspice runner of the sign-off benches now takes one of the slots that .ci/run shares between
+   both configurations, one a core. Benches started under nice ask for a free slot every 2 s and
+   the others every 0.25 s, so the loop benches' chains of runs go first, as nice meant them to.

@@ -18,9 +18,11 @@ sed 's/^threads([0-9]*)/threads(1)/' "$flow_home/platforms/sky130hd/drc/sky130hd
 grep -q '^threads(1)$' "$drc_deck"
 
 # Place and route, then DRC
-# Up to global routing on one thread; detailed routing, alone for about half an hour on one thread,
-# takes every core, since it is the last bench that CI waits for.
+# Up to global routing on one thread. Detailed routing, about 15 minutes on one thread, takes every
+# core, since the flow starts late in sign-off. signoff sets OMP_NUM_THREADS=1 for its commands, and
+# nproc follows that variable, so it is dropped for the count.
+cores="$(env -u OMP_NUM_THREADS nproc)"
 make -C "$flow_home" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 \
   AGORIA_RTL="$work/rtl" KLAYOUT_DRC_FILE="$drc_deck" grt
-make -C "$flow_home" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)" \
+make -C "$flow_home" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
   AGORIA_RTL="$work/rtl" KLAYOUT_DRC_FILE="$drc_deck" finish drc

@@ -56,6 +56,38 @@ def test_read_state_not_a_rawfile_fails(tmp_path):
         runs.read_state(path)
 
 
+NODES = """* Intermediate Transient Solution
+* Recorded at simulation time: 6.5e-08
+.ic v(xdco.ring) = 1.25
+.ic v(m.xdco.xmsource.msky130_fd_pr__pfet_01v8_lvt#body) = 1.8
+.ic v(fine3) = 0
+.ic v(xbias.enb) = 4.97548e-07
+"""
+
+
+def test_read_nodes_of_a_wrnodev_file(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(NODES)
+    assert runs.read_nodes(path) == {"xdco.ring": pytest.approx(1.25), "fine3": 0.0,
+                                     "xbias.enb": pytest.approx(4.97548e-07)}
+
+
+@pytest.mark.parametrize("text", ["", "* no values\n", NODES.replace("= 1.25", "= 1.2x5"),
+                                  NODES.replace(".ic v(fine3) = 0", ".ic v(fine3) 0")])
+def test_read_nodes_empty_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "state.ic"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        runs.read_nodes(path)
+
+
+def test_read_nodes_gives_the_rawfile_state(tmp_path):
+    raw, nodes = tmp_path / "state.raw", tmp_path / "state.ic"
+    raw.write_text(RAW)
+    nodes.write_text(".ic v(xdco.ring) = 1.25\n.ic v(fine3) = 1.8\n")
+    assert runs.initial_lines(runs.read_nodes(nodes)) == runs.initial_lines(runs.read_state(raw))
+
+
 # state carried to other codes
 
 def test_carried_leaves_code_nodes_to_the_operating_point():

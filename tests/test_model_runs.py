@@ -49,6 +49,24 @@ def test_void_lines_catch_real_failures():
     assert len(model_runs.void_lines(too_small)) == 1
 
 
+PAUSED = ("1 : condition met: stop  when v(refd) > 1.44 when v(refi) > 1.44\ndoAnalyses: pause requested\n\n"
+          "tran simulation interrupted\n")
+
+
+def test_void_lines_pass_a_breakpoint_pause_with_stop_only():
+    assert model_runs.void_lines(PAUSED, stop=True) == []
+    assert len(model_runs.void_lines(PAUSED)) == 1
+    resumed = PAUSED + "2 : condition met: stop  when time > 2.26e-07\ndoAnalyses: pause requested\n\n" \
+        "simulation interrupted\n"
+    assert model_runs.void_lines(resumed, stop=True) == []
+
+
+def test_void_lines_catch_an_interruption_away_from_a_breakpoint():
+    late = PAUSED + "Initial Transient Solution\nnode 1.8\nnode 0\ntran simulation interrupted\n"
+    assert model_runs.void_lines(late, stop=True) == ["tran simulation interrupted"]
+    assert model_runs.void_lines("doAnalyses: TRAN:  Timestep too small\n", stop=True) != []
+
+
 def test_ring_to_fb_delay():
     rises = np.arange(10) * 1e-9
     fb = rises + 250e-12
