@@ -14,8 +14,8 @@ holds it simulates its extracted netlist (capacitance only). The other
 blocks are schematics with junction areas and estimated wire loads. Model
 figures come from the sampled loop model with its parameters taken from
 block runs at the same corner, which hold the extracted DCO. Unless a row
-says otherwise, the figures come from one clean-clone run of ``.ci/run``
-(``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
+says otherwise, the figures come from one clean-clone run of ``.ci/run`` at
+commit 0fe8cec (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
 
 Operating conditions
 --------------------
@@ -177,10 +177,10 @@ Power
      - 8.222 mW tt
      - ``power``, tt_025C_1v80, extracted DCO
    * - Logic at the reference rate
-     - tt not finished when written
+     - 4.094 mW
      - ``flow``, routed logic at typical Liberty with default activity
    * - Total (limit 12 mW)
-     - not computed
+     - 12.316 mW, missed (on signoff/pending)
      - sum of the two
 
 Logic implementation
@@ -198,10 +198,10 @@ time, with a 5 % derate, at ss_100C_1v60 and ff_n40C_1v95.
      - Value
    * - Worst setup and hold slack, slow and fast corners
      - 0 ns
-     - tt not finished when written
+     - 0.0221 ns (hold, ff_n40C_1v95), setup 0.1552 ns (ss_100C_1v60)
    * - Routing and DRC violations
      - 0
-     - tt not finished when written
+     - 0 routing violations, 0 antenna nets, 0 KLayout DRC markers
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0 tt, 0 tt
@@ -279,33 +279,33 @@ each measured after the bias and the band plates have settled):
    * - tt_025C_1v80
      - -40 C
      - 0.6385
-     - 1.3267
-     - 6.795
+     - 1.3270
+     - 6.791
    * - tt_025C_1v80
      - 125 C
      - 0.6773
-     - 1.3429
+     - 1.3425
      - 5.093
    * - ss_125C_1v71
      - -40 C
-     - 0.5935
-     - 1.3219
-     - 5.828
+     - 0.5936
+     - 1.3220
+     - 5.825
    * - ss_125C_1v71
      - 125 C
-     - 0.6198
-     - 1.3307
+     - 0.6196
+     - 1.3303
      - 4.600
    * - ff_n40C_1v89
      - -40 C
-     - 0.6877
-     - 1.3138
-     - 7.267
+     - 0.6878
+     - 1.3142
+     - 7.263
    * - ff_n40C_1v89
      - 125 C
      - 0.7245
-     - 1.3269
-     - 5.375
+     - 1.3264
+     - 5.372
 
 .. image:: dco_tuning.png
 

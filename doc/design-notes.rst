@@ -1652,13 +1652,25 @@ Run lengths and settled states in the model and injection benches
 
 More ngspice processes than cores
    One run of the drawn DCO's highest-frequency deck (ss_125C_1v71, 125 C, 31 CPU s alone) was
-   started as 1, 4, 8 and 16 copies at once on the eight-core machine with nothing else running
-   (a run by hand outside the repository, not kept). Each copy took 31.1, 33.3, 41.5 and 56.3 CPU s, and the whole batch
-   31, 36, 45 and 115 s of wall time. Eight copies thus cost 1.34 times the CPU of a lone run, and
-   sixteen 1.81 times, so that sixteen finished 22 % later than two batches of eight would have.
-   In CI both configurations ran their benches side by side with 15 to 30 ngspice processes at a
-   time, which fits the benches' CPU there coming to two to four times their CPU on a quiet
-   machine (model bench 3.5 to 5 CPU minutes at tt_025C_1v80 alone against 13 to 21 in CI). Every
-   ngspice runner of the sign-off benches now takes one of the slots that .ci/run shares between
-   both configurations, one a core. Benches started under nice ask for a free slot every 2 s and
-   the others every 0.25 s, so the loop benches' chains of runs go first, as nice meant them to.
+   started as 1, 4, 8 and 16 copies at once on the eight-core machine with nothing else running (a
+   run by hand outside the repository, not kept). Each copy took 31.1, 33.3, 41.5 and 56.3 CPU s,
+   and the whole batch 31, 36, 45 and 115 s of wall time. Eight copies thus cost 1.34 times the CPU
+   of a lone run, and sixteen 1.81 times, so that sixteen finished 28 % later than two batches of
+   eight would have. In CI both configurations ran their benches side by side with 15 to 30 ngspice
+   processes at a time, which fits the benches' CPU there coming to two to four times their CPU on a
+   quiet machine (model bench 3.5 to 5 CPU minutes at tt_025C_1v80 alone against 13 to 21 in CI).
+   Every ngspice runner of the sign-off benches now takes one of the slots that .ci/run shares
+   between both configurations, one a core. Benches started under nice ask for a free slot every 2 s
+   and the others every 0.25 s, so the loop benches' chains of runs go first, as nice meant them to.
+
+CI with one ngspice process a core
+   The clean-clone run of .ci/run at commit 0fe8cec on this eight-core machine took 47 minutes of
+   wall time and 300 CPU minutes, against a run that passed CI's two-hour limit before these
+   changes. signoff/dco.toml ended SIGNOFF PASS 109 s after the start, set-up and tests included,
+   and signoff/agoria.toml ended SIGNOFF OPEN after 2840 s, 2338 s of it in its spec check and 467 s
+   in the planted faults. Every figure that the benches print came out as the README and datasheet
+   had recorded it from the run of commit c0913e6, except the range rows, which the dco bench's
+   longer time steps moved by up to 0.031 %. The loop benches logged 36.9, 31.2 and 47.0 CPU minutes
+   at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
+   the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
+   CPU s a cycle, against 15 to 24 before.

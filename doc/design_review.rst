@@ -6,7 +6,7 @@ specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. A second reading later added five cases (S1 to
 S5). A review of the revised plan added R12 to R16, and the review of the
 first closed loop added L1 to L11. The drawn DCO, the logic's flow and the
-closing benches found C1 to C7. Every finding below changed the plan or
+closing benches found C1 to C9. Every finding below changed the plan or
 the design. The last column says which test or run covers the case today,
 or plainly that nothing does yet.
 
@@ -362,3 +362,23 @@ or plainly that nothing does yet.
      - Not fixed yet: equal buffers on refd and fb at the detector are the
        next attempt.
      - Timing bench, one sample at tt and ss (outside CI).
+   * - C8
+     - serious
+     - Both sign-off configurations ran their benches side by side with 15
+       to 30 ngspice processes on eight cores. Sixteen copies of one run
+       cost 1.81 times a lone run's CPU each and finished later than two
+       batches of eight, and the CI run passed its two-hour limit.
+     - Every bench's ngspice runs share one slot a core across both
+       configurations, the drawn DCO's own bench simulates band 0 alone,
+       and detailed routing runs on every core.
+     - Clean-clone CI, its wall time and each bench's logged CPU.
+   * - C9
+     - serious
+     - The supply bench's lock runs place refi 115 ps late, because the kit
+       buffer's delay is added to a delay measured from the buffered
+       reference, so each ripple run starts about 100 ps from lock and the
+       typical corner's figure (77.47 ps) is set by that start. A copy with
+       refi corrected read 85.27 ps at N = 12.
+     - Not fixed yet: refi in the lock runs from the delay line's own
+       timing, and ripple runs started from a settled lock.
+     - Pending row agoria:spec:supply_jitter.

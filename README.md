@@ -27,11 +27,10 @@ Every figure names the run that made it and whether it comes from the model, the
 extracted layout. The DCO is drawn (layout/dco.py), and every bench that holds it simulates its
 extracted netlist, capacitance only. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures are the sampled loop model with parameters from block runs at the
-same corner. The figures come from one clean-clone run of `.ci/run` at commit c0913e6. The last commit
-differs from it in the sign-off benches' priorities and time-outs, the CI script and the documents.
-In that run the dco bench of signoff/dco.toml ran past its 45-minute time-out while the loops held the
-cores, so range_high on the drawn DCO alone comes from the earlier clean-clone run of commit 2505c86
-(SIGNOFF PASS), on the same layout.
+same corner. The figures come from one clean-clone run of `.ci/run` at commit 0fe8cec on this
+machine (8 cores), which took 47 minutes of wall time and 300 CPU minutes and ended `SIGNOFF PASS` for
+signoff/dco.toml and `SIGNOFF OPEN` for signoff/agoria.toml. The commits after it change documents and
+the reasons on signoff/pending only.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
@@ -39,18 +38,18 @@ cores, so range_high on the drawn DCO alone comes from the earlier clean-clone r
 | Reference spur, N = 10, optimal-edge mode | -35 dBc | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | `loop` bench, all-transistor run, extracted DCO |
 | Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 0.905 % tt, 0.779 % ss, 1.354 % ff | `injection` bench, extracted DCO |
 | Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | `supply` bench, extracted DCO |
-| Range, highest frequency (extracted DCO alone) | 1.2 GHz | 1.3235 GHz least (ss_125C_1v71, -40 C), before the bias rework | `dco` bench of signoff/dco.toml, clean-clone run of commit 2505c86, extracted DCO |
+| Range, highest frequency (extracted DCO alone) | 1.2 GHz | 1.3142 GHz least (ff_n40C_1v89, -40 C), 1.3425 GHz most (tt_025C_1v80, 125 C) | `dco` bench of signoff/dco.toml (band 0 at fine 255), extracted DCO |
 | Range and band overlap | 0.8 and 1.2 GHz, 3 % | see doc/datasheet.rst | `dco` bench, extracted DCO, -40 and 125 C |
 | Analog power at 1.2 GHz | 12 mW | 8.222 mW tt | `power` bench, extracted DCO |
-| Logic power, and the total | 12 mW in all | tt not finished when written, total not computed | `flow` bench, routed logic, default activity |
+| Logic power, and the total | 12 mW in all | 4.094 mW logic, 12.316 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
 | Lock time from cold start, N = 12 | 40 us | 33.56 us tt, 32.56 us ss, 32.26 us ff | `model` bench, RTL under cocotb against the model |
 | Tracking bandwidth, worst N | 1 MHz | 0.3688 MHz tt, 0.3335 MHz ss, 0.3939 MHz ff | `model` bench, model |
 | Phase margin, worst N | 60 deg | 99.91 deg tt, 97.50 deg ss, 104.08 deg ff | `model` bench, model |
 | Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
 | Model against transistors, 100 ps phase step | 20 % | 8.2 % tt, 3.1 % ss, 1.7 % ff | `loop` bench step runs, extracted DCO against model |
 | Model against transistors, 0.2 % frequency step | 20 % | 19.7 % tt, 3.6 % ss, 4.1 % ff | `loop` bench step runs, extracted DCO against model |
-| Logic slack, slow and fast corners, 5 % derate | 0 ns | tt not finished when written | `flow` bench, stock OpenROAD flow |
-| Routing and DRC violations | 0 | tt not finished when written | `flow` bench |
+| Logic slack, slow and fast corners, 5 % derate | 0 ns | 0.0221 ns (hold at ff_n40C_1v95; setup 0.1552 ns at ss_100C_1v60) | `flow` bench, stock OpenROAD flow |
+| Routing and DRC violations | 0 | 0 routing, 0 antenna nets, 0 KLayout DRC markers | `flow` bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 tt, 0 tt | `logic` bench, Icarus and cocotb around the model |
 | Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing`, schematic |
 
@@ -73,6 +72,24 @@ and every oscillator node started from a settled run.
 The rows that are not met, with their best figures, and every part not built yet are listed in
 [signoff/pending](signoff/pending), which CI prints. Injection timing and the
 supply-induced jitter at the slow and fast corners are among them, and so is the total power goal.
+The supply bench's figures carry a start transient of its ripple runs (design review C9), so the
+typical corner's 77.47 ps is not yet the ring's own figure.
+
+CPU of each bench in that run, as each bench logged it (a corner each, tt, ss, ff), with every
+ngspice process of both configurations sharing one slot a core:
+
+| Bench | CPU minutes | Budget a corner |
+|---|---|---|
+| loop | 36.9, 31.2, 47.0 | 20 |
+| supply | 18.4, 19.4, 25.0 | 12 |
+| injection | 7.7, 7.8, 8.9 | 8 |
+| model (and again under the planted circuit fault) | 4.5, 4.4, 6.8 | 6 |
+| dco, range rows (two temperatures a corner) | 7.4, 6.5, 6.0 | 5 |
+| dco, drawn DCO alone (two temperatures a corner) | 1.0, 1.0, 1.0 | |
+| flow (no corner) | 23.9 | 10 |
+
+The whole run took 300 CPU minutes against the 200 that a machine of 2 cores needs to finish inside
+CI's 120 minutes, so that budget is still missed (ci-time on signoff/pending).
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -90,9 +107,8 @@ make test    # unit tests of the measurement code and the model, Icarus and coco
 ```
 
 Both create a Python environment in build/venv from requirements.txt on first use, and `make loop`
-draws and extracts the DCO first. On the extracted DCO `make loop` took 66 CPU minutes and 45 minutes
-of wall time at tt, on 8 cores shared with other benches, because its three all-transistor runs go side
-by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
+draws and extracts the DCO first. On the extracted DCO the loop bench logged 37 CPU minutes at tt in the
+CI run above, and its three all-transistor runs go side by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
 range bench at one corner, and `make signoff` runs the whole sign-off. `make layout` draws the DCO
 into build/layout/dco.gds and `make layout-extracted` extracts it for the benches (CI does both before
 sign-off). `make flow` runs the logic through the stock OpenROAD flow. Longer runs are kept outside CI
