@@ -103,11 +103,11 @@ the specification's rows.
    * - Reference spur, N = 10 (limit -35 dBc)
      - -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff (``loop``, all-transistor run, extracted DCO)
      - -46.23 dBc tt (``loop_fallback``, all-transistor run,
-       extracted DCO)
+       extracted DCO, clean-clone run of commit c0913e6)
    * - Lock error, worst held cycle (limit 50 ps)
      - 12.64 ps tt, 19.74 ps ss, 11.56 ps ff (``loop``, extracted DCO)
      - 7.49 ps at tt against the fallback edge
-       (``loop_fallback``)
+       (``loop_fallback``, extracted DCO, run of commit c0913e6)
    * - Integrated jitter, 10 kHz to 50 MHz, worst N (limit 8 ps)
      - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)
      - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)

@@ -60,7 +60,7 @@ Both modes side by side (N = 12 lock time, worst N otherwise):
 | Lock time from cold start | 33.56 us tt, 32.56 us ss, 32.26 us ff | 33.53 us tt, 33.85 us ss, 34.23 us ff | `model` bench, model |
 | Integrated jitter estimate | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
 | Supply-induced jitter | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | 73.52 ps tt, 84.78 ps ss, 78.55 ps ff | `supply` bench, extracted DCO |
-| Reference spur, N = 10 | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | -46.23 dBc tt | `loop` bench, and `loop_fallback` outside CI (make loop-fallback), extracted DCO |
+| Reference spur, N = 10 | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | -46.23 dBc tt | `loop` bench; `loop_fallback` outside CI, in the clean-clone run of commit c0913e6; extracted DCO |
 
 The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
 and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
