@@ -71,21 +71,23 @@ supply: setup
 	signoff sim $(CONFIG) supply --corner $(CORNER) --out build/supply-$(CORNER)
 
 # Each block's shortest bench at the corner crossings (bench/crossings.toml), one ngspice process at a
-# time, in order of risk; each run's log records the revision of spice/dco.spice that it used
-CROSSINGS ?= dco:ss_n40C_1v89:temp=-40 dco:ff_125C_1v71:temp=125 dco:ss_lowrc_125C_1v71:temp=125 \
-	dco:ss_lowrc_125C_1v89:temp=125 dco:ff_highrc_n40C_1v89:temp=-40 dco:ff_highrc_n40C_1v71:temp=-40 \
-	pulse:ss_n40C_1v71 pulse:ff_125C_1v71 pulse:ss_lowrc_125C_1v71 pulse:ff_highrc_n40C_1v89 \
-	power:ss_n40C_1v71 blocks:ss_n40C_1v71 blocks:ff_125C_1v71 blocks:ss_lowrc_125C_1v71 \
-	blocks:ff_highrc_n40C_1v89 power:ff_125C_1v71
+# time, in order of risk; each run's log records the revision of the extracted DCO that it used
+CROSSINGS ?= dco:ss_lowrc_125C_1v89:temp=125 dco:ff_highrc_n40C_1v71:temp=-40 pulse:ss_lowrc_125C_1v71 \
+	dco:ss_n40C_1v89:temp=-40 dco:ff_125C_1v71:temp=125 dco:ss_lowrc_125C_1v71:temp=125 \
+	dco:ff_highrc_n40C_1v89:temp=-40 pulse:ss_n40C_1v71 pulse:ff_125C_1v71 pulse:ff_highrc_n40C_1v89 \
+	pulse:ss_n40C_1v89 pulse:ss_lowrc_125C_1v89 blocks:ss_n40C_1v71 blocks:ff_125C_1v71 \
+	blocks:ss_lowrc_125C_1v71 blocks:ff_highrc_n40C_1v89 blocks:ss_n40C_1v89 blocks:ss_lowrc_125C_1v89 \
+	blocks:ff_highrc_n40C_1v71 power:ss_n40C_1v71 power:ff_125C_1v71 power:ss_lowrc_125C_1v71 \
+	power:ff_highrc_n40C_1v89 model:ss_n40C_1v71
 .PHONY: crossings
 crossings: setup $(EXTRACTED)
 	@mkdir -p build/crossings; status=0; for run in $(CROSSINGS); do \
 		IFS=: read -r bench corner at <<< "$$run"; out=build/crossings/$$bench-$$corner; \
-		dco="spice/dco.spice $$(sha256sum spice/dco.spice | cut -c1-12)"; \
-		git diff --quiet HEAD -- spice/dco.spice || dco="$$dco (changed since HEAD)"; \
+		dco="$(EXTRACTED) $$(sha256sum $(EXTRACTED) | cut -c1-12)"; \
+		git diff --quiet HEAD -- spice/dco.spice layout || dco="$$dco (DCO source changed since HEAD)"; \
 		AGORIA_SPICE_PROCESSES=1 signoff sim bench/crossings.toml $$bench --corner $$corner \
 			$${at:+--at $$at} -j 1 --out $$out > $$out.out 2>&1 || status=1; \
-		echo "# $$dco at start, $$(sha256sum spice/dco.spice | cut -c1-12) at end" >> $$out.out; \
+		echo "# $$dco at start, $$(sha256sum $(EXTRACTED) | cut -c1-12) at end" >> $$out.out; \
 		cat $$out.out; done; exit $$status
 
 # Unit tests and logic benches

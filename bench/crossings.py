@@ -68,6 +68,55 @@ def replica_offset_ps(paths, e_zero_ps, fb_ps):
     return float(paths["repinj_ps"] - (paths["inj_ps"] - e_zero_ps + fb_ps))
 
 
+def dco_view(cells):
+    """Which view of the DCO a bench's cells netlist holds: signoff heads a drawn cell's netlist with
+    'extracted by Magic' or, for the project's own extraction, 'extracted by the project'."""
+    lines = [line.strip().lower() for line in cells.splitlines()]
+    if not any(line.split()[:2] == [".subckt", "dco"] for line in lines):
+        raise ValueError("dco_view: the cells netlist holds no dco subcircuit")
+    return "extracted DCO" if any(line.startswith("* dco, extracted by") for line in lines) else "schematic"
+
+
+def band_near(table, target):
+    """The injection bench's band pick from a scan at the mid fine code, carried past the fastest and the
+    slowest scanned band, where the fine code has to make up the difference: the extracted DCO at fast
+    devices with high passives needs that for 1.2 GHz."""
+    bands = sorted(table)
+    frequencies = np.array([table[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) >= 0):
+        raise ValueError(f"band_near: the band scan does not fall from band to band: {table}")
+    if target > frequencies[0]:
+        return bands[0], float(frequencies[0])
+    if target < frequencies[-1]:
+        return bands[-1], float(frequencies[-1])
+    return injection_bench.pick_band(table, target)
+
+
+def codes_near(table, target, gain, mid=injection_bench.MID_FINE):
+    """Band and fine code near target, with the fine code's gain as a share of frequency a code."""
+    if not gain > 0:
+        raise ValueError(f"codes_near: the fine gain {gain} is not positive")
+    band, estimate = band_near(table, target)
+    fine = int(round(mid + (target / estimate - 1) / gain))
+    if not 0 <= fine <= 255:
+        raise ValueError(f"codes_near: {target / 1e9:.4f} GHz needs fine code {fine} in band {band}")
+    return {"band": int(band), "fine": fine}
+
+
+def rescaled_codes(table, target, gain, codes, settled_hz, mid=injection_bench.MID_FINE):
+    """Codes near target again, with the band scan scaled by the settled ring's frequency against the
+    scan's estimate at the codes it ran: the scan reads the ring before its bias settles."""
+    band, fine = codes["band"], codes["fine"]
+    bands = sorted(table)
+    if not bands[0] <= band <= bands[-1] or not np.isfinite(settled_hz) or settled_hz <= 0:
+        raise ValueError(f"rescaled_codes: band {band} is outside the scan, or a bad settled frequency {settled_hz}")
+    # between scanned bands as the injection bench's band pick interpolates
+    scanned = np.exp(np.interp(band, bands, np.log([table[key] for key in bands])))
+    estimate = scanned * (1 + gain * (fine - mid))
+    ratio = settled_hz / estimate
+    return codes_near({key: value * ratio for key, value in table.items()}, target, gain, mid)
+
+
 # pulse generator and injection
 
 def note_cpu(name, cpu, simulated_s=None):
@@ -87,16 +136,14 @@ def pulse(corner):
     total += note_cpu("band scan", cpu, len(bands) * 12e-9)
     table = dict(zip(bands, frequencies))
     print("# band scan at fine 128: " + ", ".join(f"{band}: {f / 1e9:.4f} GHz" for band, f in table.items()))
-    band, _ = injection_bench.pick_band(table, N * F_REF)
+    band, _ = band_near(table, N * F_REF)
     codes = injection_bench.GAIN_CODES
     (low, high), cpu = injection_bench.scan(corner, folder / "fine", [(band, codes[0]), (band, codes[1])], "fine")
     total += note_cpu("fine scan", cpu, 24e-9)
     gain = (high / low - 1) / (codes[1] - codes[0])
     if gain <= 0:
         raise SimulationError("the fine code does not raise the frequency")
-    bench = injection_bench.Bench(corner)
-    bench.gain = gain
-    codes = bench.codes_for(N, table)
+    codes = codes_near(table, N * F_REF, gain)
     print(f"# N = {N}: band {codes['band']}, fine {codes['fine']} (fine gain {100 * gain:.4f} % a code)")
 
     # settled ring and its phase response
@@ -105,6 +152,16 @@ def pulse(corner):
     error = 100 * (settled["f_hz"] / (N * F_REF) - 1)
     print(f"# settled at {settled['f_hz'] / 1e9:.5f} GHz ({error:+.3f} % from N f_ref), drift "
           f"{settled['drift_pct']:+.3f} %")
+
+    # the settled ring runs a few percent off the scan, so the codes are set again from it
+    again = rescaled_codes(table, N * F_REF, gain, codes, settled["f_hz"])
+    if again != codes:
+        codes = again
+        settled = injection_runs.settle(corner, folder / "settle_again", N, codes, start=settled["state"])
+        total += note_cpu("settled ring at the new codes", settled["cpu_s"], 120e-9)
+        error = 100 * (settled["f_hz"] / (N * F_REF) - 1)
+        print(f"# N = {N}: band {codes['band']}, fine {codes['fine']}, settled at {settled['f_hz'] / 1e9:.5f} GHz "
+              f"({error:+.3f} % from N f_ref), drift {settled['drift_pct']:+.3f} %")
     if abs(settled["drift_pct"]) > injection_bench.DRIFT_PCT:
         raise SimulationError(f"the ring has not settled ({settled['drift_pct']:+.3f} %)")
     period_ps = 1e12 / settled["f_hz"]
@@ -221,7 +278,7 @@ def main():
         return 2
     corner = spicerun.Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    view = "extracted DCO" if "extracted by Magic" in corner.netlist.read_text() else "schematic"
+    view = dco_view(corner.netlist.read_text())
     print(f"# {sys.argv[1]} at {corner.name}, {view}")
     {"pulse": pulse, "blocks": blocks}[sys.argv[1]](corner)
     return 0

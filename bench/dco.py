@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import band_overlap_pct, frequency, read_wrdata  # noqa: E402
-from spicerun import machine_slot  # noqa: E402
+from spicerun import budget_line, machine_slot  # noqa: E402
 
 BANDS = range(16)
 FINE_CODES = (0, 255)
@@ -220,6 +220,7 @@ def main():
     for fine in fine_codes:
         print(f"# cpu fine {fine} run: {cpu[fine]:.0f} s for {band_end_ns(bands[-1]):g} ns")
     print(f"# cpu total {sum(cpu.values()):.0f} s")
+    print(budget_line("dco", sum(cpu.values())))
     steps = steps_a_period(table)
     print("# time steps a period at the fastest band: "
           + ", ".join(f"{steps[fine]:.1f} at fine {fine}" for fine in fine_codes))

@@ -11,6 +11,10 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spicerun import budget_line  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "agoria_ctrl"
@@ -236,6 +240,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu total {usage.ru_utime + usage.ru_stime:.0f} s")
+    print(budget_line("flow", usage.ru_utime + usage.ru_stime))
     print(f"worst_slack_ns = {worst_value:.4f}")
     print(f"route_violations = {routing + antenna + drc}")
     print(f"logic_power_mw = {power_mw:.4f}")

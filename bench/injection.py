@@ -268,6 +268,7 @@ def main():
     say(f"# N = 12: lock range held in runs +{confirmed[1]:.3f} % / -{confirmed[-1]:.3f} %")
     total = sum(bench.cpu.values())
     say(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
+    say(spicerun.budget_line("injection", total))
     summary = {"corner": corner.name, "cpu_s": bench.cpu, "band_scan_hz": scanned,
                "fine_gain_pct": 100 * gain, "start": {"codes": start_codes, "f_hz": start["f_hz"]},
                "n": {n: {"codes": found[n][0], "f_hz": found[n][1]["f_hz"],

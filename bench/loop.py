@@ -24,7 +24,7 @@ START_ERROR_PS = 200.0
 GATE_LOG2 = 2
 GATE = 1 << GATE_LOG2
 FTL_SHIFT = 4
-DLL_SHIFT = 2
+DLL_SHIFT = 3
 N_SELECT = {8: 0, 10: 1, 12: 2}
 
 # run lengths in reference cycles; the settling run stops once its codes have settled
@@ -44,6 +44,7 @@ STEP_RUN_CYCLES = 12
 PHASE_STEP_PS = 100.0
 FREQUENCY_STEP = 2e-3
 FREQUENCY_STEP_CYCLES = 24
+FREQUENCY_JUDGED_CYCLES = 16
 LONG_STEP = 2e-3
 LONG_STEP_CYCLES = 280
 
@@ -571,12 +572,16 @@ def block_runs(corner, folder, cpu):
     print(f"# ring fit: swing {fit['low_v']:.3f} to {fit['high_v']:.3f} V, edge {1e12 * fit['edge_s']:.1f} ps, "
           f"locked e {fit['lock_e_ps']:.1f} ps, injected edge {fit['inj_from_refi_ps']:.1f} ps after refi")
 
-    # converged coarse code at each N: the injected edge stays, the optimal edge sits one output
-    # period before it
+    # converged codes at each N: the injected edge stays, the optimal edge sits one output period
+    # before it and the fallback edge one period after it
     injected_ps = optimal_ps + 1e12 / (N * F_REF)
     for n in (8, 10, 12):
-        estimate = presets.dcdl_estimate(steps, injected_ps - 1e12 / (n * F_REF))
-        print(f"# converged coarse code at N = {n}: {estimate[0]} (fine {estimate[1]}), estimate from block runs")
+        period_ps = 1e12 / (n * F_REF)
+        for mode, target in (("optimal", injected_ps - period_ps), ("fallback", injected_ps + period_ps)):
+            coarse, fine = presets.dcdl_estimate(steps, target)
+            below, above = presets.dcdl_margins_ps(steps, target)
+            print(f"# converged coarse code at N = {n}, {mode} edge: {coarse} (fine {fine}), {below:.0f} ps above "
+                  f"code 0 and {above:.0f} ps below the last code, estimate from block runs")
     return {"dco": dco, "steps": steps, "fit": fit, "codes": codes, "edge_offset_ps": offset}
 
 
@@ -670,14 +675,15 @@ def initial_state(corner, folder, blocks, rows, cpu):
     return initial
 
 
-def continued_run(corner, folder, paths, restored, initial, cycles, reference):
+def continued_run(corner, folder, paths, restored, initial, cycles, reference, queue=None, index=0):
     folder.mkdir(parents=True, exist_ok=True)
     write_dump_include(folder, paths)
     write_restore_include(folder, paths, restored)
     codes = {"band": 0, "fine": 0, "coarse": 0, "dfine": 0}
     compile_logic(folder, "loop_cosim", logic_params(codes), ["LOOP_RESTORE", "LOOP_DUMP"], paths=paths)
     return spicerun.run(transistor_deck(corner, initial, cycles / F_REF, reference,
-                                        codes=code_lines(restored, corner.vdd)), folder, "loop")
+                                        codes=code_lines(restored, corner.vdd)), folder, "loop",
+                        queue=queue, index=index)
 
 
 FULL_CYCLES = 100
@@ -711,7 +717,7 @@ def full_form(corner, folder, blocks, paths, cpu):
           f"lock flag {last['lock']}")
     print(f"# cpu whole-loop run {cpu['whole-loop run']:.0f} s for {FULL_CYCLES} reference cycles, "
           f"{cpu['whole-loop run'] / FULL_CYCLES:.1f} s a cycle")
-    return {"lock_error_ps": lock_error, "spur_dbc": spur}
+    return {"lock_error_ps": lock_error, "spur_dbc": spur, "checks": checks, "moves": moves}
 
 
 def main(argv=None):
@@ -751,18 +757,23 @@ def main(argv=None):
         runs = [("frequency step run", folder / "frequency_step", LONG_STEP_CYCLES,
                  reference_source(corner.vdd, step_cycle=STEP_CYCLE, new_period=1 / (F_REF * (1 + LONG_STEP)),
                                   cycles=LONG_STEP_CYCLES + 2))]
-    elif steps:
+    elif STEPS:
         runs += [("phase step run", folder / "phase_step", STEP_RUN_CYCLES,
                   reference_source(corner.vdd, phase_step_s=PHASE_STEP_PS * 1e-12, step_cycle=STEP_CYCLE,
                                    cycles=STEP_RUN_CYCLES + 2)),
                  ("frequency step run", folder / "frequency_step", FREQUENCY_STEP_CYCLES,
                   reference_source(corner.vdd, step_cycle=STEP_CYCLE, new_period=1 / (F_REF * (1 + FREQUENCY_STEP)),
                                    cycles=FREQUENCY_STEP_CYCLES + 2))]
-    # started in list order, so that with fewer processes than runs the held run comes first
-    seconds = spicerun.parallel([
-        (lambda run=run, order=order: (time.sleep(2.0 * order),
-                                       continued_run(corner, run[1], paths, rows[-1], initial, run[2], run[3]))[1])
-        for order, run in enumerate(runs)])
+    # queued in list order, so that with fewer processes than runs the held run comes first
+    queue = spicerun.Queue()
+
+    def queued(order, run):
+        try:
+            return continued_run(corner, run[1], paths, rows[-1], initial, run[2], run[3], queue, order)
+        finally:
+            queue.passed(order)
+
+    seconds = spicerun.parallel([lambda order=order, run=run: queued(order, run) for order, run in enumerate(runs)])
     cpu.update({run[0]: value for run, value in zip(runs, seconds)})
     for run, value in zip(runs, seconds):
         print(f"# cpu {run[0]} {value:.0f} s for {run[2]} reference cycles, {value / run[2]:.1f} s a cycle")
@@ -778,24 +789,104 @@ def main(argv=None):
         print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}", flush=True)
 
-    # a step comparison that cannot be made prints no figure, so its row stays unmeasured
-    if steps:
+    # The step runs' counts and signs are the loop's own checks, so their failures fail the bench once
+    # every figure is printed. The model comparison binds the optimal-edge mode only.
+    checks, moves, faults = [("held run", figures["checks"])], [figures["moves"]], []
+    if STEPS:
         for name, run, kind, step, length in (
                 ("phase_step_error_pct", "phase_step", "phase", PHASE_STEP_PS, STEP_RUN_CYCLES),
                 ("frequency_step_error_pct", "frequency_step", "frequency", FREQUENCY_STEP, FREQUENCY_STEP_CYCLES)):
             try:
-                figure = step_report(folder / run, corner, blocks, paths, length, kind, step)
-            except Exception as error:  # noqa: BLE001 - any failure of the comparison leaves the row unmeasured
-                print(f"# {kind} step run: no figure ({type(error).__name__}: {error})")
+                figure, run_checks, run_moves = step_report(folder / run, corner, blocks, paths, length, kind, step,
+                                                            compare=not MODE)
+            except SimulationError as error:
+                print(f"# {kind} step run failed: {error}")
+                faults.append(f"{kind} step run: {error}")
                 continue
+            checks.append((f"{kind} step run", run_checks))
+            moves.append(run_moves)
             if figure is not None:
                 print(f"{name} = {figure:.1f}")
+    try:
+        judge_signs(checks)
+        judge_moves(moves)
+    except SimulationError as error:
+        faults.append(str(error))
 
     cpu_total = time.process_time() - started + sum(cpu.values())
     run_cpu_report(len(rows))
     for name, seconds in cpu.items():
         print(f"# cpu {name}: {seconds:.0f} s")
     print(f"# cpu total {cpu_total:.0f} s ({cpu_total / 60:.1f} min), every run of this bench")
+    print(spicerun.budget_line("loop_fallback" if MODE else "loop", cpu_total))
+    if faults:
+        raise SimulationError("; ".join(faults))
+
+
+# Checks of the correction's sign
+
+def detector_checks(t, early, ref, refd, fb, level, first=0):
+    """(refd - fb in ps, the detector's decision) for each reference cycle from `first` on whose refd
+    edge lies more than SIGN_MARGIN_PS from its nearest fb edge. The decision is read 0.2 ns before the
+    next reference edge and is right when it is high with refd after fb."""
+    checks = []
+    for edge, next_edge in zip(ref[first:-1], ref[first + 1:]):
+        clock = refd[(refd > edge) & (refd < next_edge)]
+        if not len(clock) or not len(fb):
+            continue
+        difference = 1e12 * (clock[0] - fb[np.abs(fb - clock[0]).argmin()])
+        if abs(difference) > SIGN_MARGIN_PS:
+            checks.append((float(difference), bool(np.interp(next_edge - 0.2e-9, t, early) > level)))
+    return checks
+
+
+def judge_signs(runs):
+    """Every checked decision of every run right, and at least one checked with refd after fb and one
+    with refd before it; runs is [(name, checks)]."""
+    total = [check for _, run_checks in runs for check in run_checks]
+    for name, run_checks in runs:
+        right = sum(1 for difference, decision in run_checks if decision == (difference > 0))
+        print(f"# correction sign, {name}: {right} of {len(run_checks)} decisions right where |refd - fb| > "
+              f"{SIGN_MARGIN_PS:.0f} ps")
+    wrong = [difference for difference, decision in total if decision != (difference > 0)]
+    after = sum(1 for difference, _ in total if difference > 0)
+    before = len(total) - after
+    if wrong:
+        raise SimulationError(f"{len(wrong)} detector decisions of the wrong sign (refd - fb "
+                              f"{', '.join(f'{value:.1f}' for value in wrong[:4])} ps)")
+    if not after or not before:
+        raise SimulationError(f"the correction sign was checked on {after} decisions with refd after fb and {before} "
+                              f"with refd before it, where one of each is needed")
+
+
+def dll_moves(codes):
+    """The delay loop's moves against the decision before them: (up after early, down after late, moves
+    down, moves up). The decision is the detector's `early` of the state before the move."""
+    against_early = against_late = down = up = 0
+    for before, after in zip(codes[:-1], codes[1:]):
+        old = (before["coarse"], before["dfine"], before["dfraction"])
+        new = (after["coarse"], after["dfine"], after["dfraction"])
+        if new < old:
+            down += 1
+            against_late += int(not before["early"])
+        elif new > old:
+            up += 1
+            against_early += int(bool(before["early"]))
+    return against_early, against_late, down, up
+
+
+def judge_moves(runs):
+    """No delay-loop move against its decision in either direction, and moves of both directions seen
+    over the runs; runs holds dll_moves() of each run."""
+    against_early, against_late, down, up = (sum(values) for values in zip(*runs))
+    print(f"# delay loop: {down} moves down and {up} up, {against_early} up after an early decision, "
+          f"{against_late} down after a late one")
+    if against_early or against_late:
+        raise SimulationError(f"delay-loop moves against the decision: {against_early} up after early, "
+                              f"{against_late} down after late")
+    if not down or not up:
+        raise SimulationError(f"the delay loop's direction was seen {down} times down and {up} times up, "
+                              f"where one of each is needed")
 
 
 def run_cpu_report(settled_cycles=None):
@@ -954,26 +1045,10 @@ def held_report(folder, corner, paths, restored, cycles, cpu):
     if len(div_counts) < 2 or not np.all(div_counts == N) or not np.all(fb_counts == N):
         raise SimulationError("the held run does not count N output periods a reference cycle")
 
-    # correction sign: the detector's decision against refd - fb, beyond its offset band
+    # correction sign and the delay loop's direction, judged with the step runs' in main()
     early = data["v(early)"]
-    checked = right = 0
-    for edge, next_edge in zip(ref[:HELD_CYCLES], ref[1:1 + HELD_CYCLES]):
-        clock = refd[(refd > edge) & (refd < next_edge)]
-        if not len(clock):
-            continue
-        nearest = fb[np.abs(fb - clock[0]).argmin()]
-        difference = 1e12 * (clock[0] - nearest)
-        decision = np.interp(next_edge - 0.2e-9, t, early) > level
-        if abs(difference) > SIGN_MARGIN_PS:
-            checked += 1
-            right += int(decision == (difference > 0))
-    steps_down = sum(1 for before, after in zip(codes[:-1], codes[1:]) if before["early"] and
-                     (after["coarse"], after["dfine"], after["dfraction"]) > (before["coarse"], before["dfine"],
-                                                                              before["dfraction"]))
-    print(f"# correction sign: {right} of {checked} decisions right where |refd - fb| > {SIGN_MARGIN_PS:.0f} ps; "
-          f"{steps_down} DLL steps against an early decision")
-    if checked and right < checked or steps_down:
-        raise SimulationError("a correction of the wrong sign")
+    checks = detector_checks(t, early, ref[:HELD_CYCLES + 1], refd, fb, level)
+    moves = dll_moves(codes)
 
     # frequency drift: the optimal edge after each skipped pulse carries N times the period error
     skipped = [index for index, code in enumerate(codes[:-1]) if not code["en_short"]]
@@ -998,12 +1073,12 @@ def held_report(folder, corner, paths, restored, cycles, cpu):
     spur, spur_gate, spectral = spur_report(t, data, edges, inj)
     cycles_run = (t[-1] - 0.0) * F_REF
     print(f"# cpu held run {cpu:.0f} s for {cycles_run:.0f} reference cycles, {cpu / cycles_run:.1f} s a cycle")
-    return {"lock_error_ps": lock_error, "spur_dbc": spur}
+    return {"lock_error_ps": lock_error, "spur_dbc": spur, "checks": checks, "moves": moves}
 
 
 # Step runs
 
-def step_report(folder, corner, blocks, paths, cycles, kind, step):
+def step_report(folder, corner, blocks, paths, cycles, kind, step, compare=True):
     """Response to a reference step in a continued run, compared cycle by cycle with the model's plant
     driven by the run's own codes from the run's first timing error. The figure is the rms difference
     over the cycles from the step on, in % of the response's size (the largest distance of refd from
@@ -1030,46 +1105,57 @@ def step_report(folder, corner, blocks, paths, cycles, kind, step):
         raise SimulationError(f"the {kind} step run does not count N output periods a divider period: "
                               f"{div_counts.tolist()}")
 
-    # the detector's decisions against refd - fb beyond its offset band, after the step
-    early = data["v(early)"]
-    checked = right = 0
-    for edge, next_edge in zip(ref[STEP_CYCLE:-1], ref[STEP_CYCLE + 1:]):
-        clock = refd[(refd > edge) & (refd < next_edge)]
-        if len(clock):
-            difference = 1e12 * (clock[0] - fb[np.abs(fb - clock[0]).argmin()])
-            if abs(difference) > SIGN_MARGIN_PS:
-                checked += 1
-                right += int((np.interp(next_edge - 0.2e-9, t, early) > level) == (difference > 0))
-    print(f"# {kind} step run correction sign: {right} of {checked} decisions right where |refd - fb| > "
-          f"{SIGN_MARGIN_PS:.0f} ps")
-    if right < checked:
-        raise SimulationError(f"a correction of the wrong sign in the {kind} step run")
+    # the detector's decisions and the delay loop's moves after the step
+    checks = detector_checks(t, data["v(early)"], ref, refd, fb, level, first=STEP_CYCLE)
+    moves = dll_moves(code_trace(rows)[STEP_CYCLE:])
+    if not compare:
+        return None, checks, moves
 
+    # a plant that leaves its tables voids the comparison, and its row stays unmeasured
     try:
         tables = model_tables(blocks)
         predicted = model_replay(tables, blocks["fit"]["lock_e_ps"], data, rows, level,
                                  phase_step=(STEP_CYCLE, PHASE_STEP_PS) if kind == "phase" else None,
                                  period_scale=(STEP_CYCLE, 1 + step) if kind == "frequency" else None)
-    except (ImportError, AttributeError, TypeError, ValueError) as error:
+    except ValueError as error:
         print(f"# {kind} step: the loop model cannot be used ({error}); no comparison printed")
-        return None
+        return None, checks, moves
     common = sorted(cycle for cycle in measured if cycle in predicted and cycle >= STEP_CYCLE)
     before = [cycle for cycle in measured if cycle in predicted and cycle < STEP_CYCLE]
-    if len(common) < cycles // 2 or not before:
+    if kind == "frequency":
+        common = [cycle for cycle in common if cycle < STEP_CYCLE + FREQUENCY_JUDGED_CYCLES]
+    # every cycle of the judged ones that holds a pulse, so all but the skipped ones
+    needed = FREQUENCY_JUDGED_CYCLES * (GATE - 1) // GATE if kind == "frequency" else cycles // 2
+    if len(common) < needed or not before:
         raise SimulationError(f"the {kind} step run leaves {len(common)} cycles to compare with the model")
     # same state: the model's refd is aligned with the run's over the cycles before the step, which
     # takes out the delay line's departure from its straight-line steps
     offset = float(np.mean([measured[cycle] - predicted[cycle] for cycle in before]))
     predicted = {cycle: error + offset for cycle, error in predicted.items()}
-    baseline = float(np.mean([measured[cycle] for cycle in before]))
-    size = max(abs(measured[cycle] - baseline) for cycle in common)
+    if kind == "frequency":
+        # The loops null refd against the optimal edge, so a frequency step's size is read from the
+        # optimal edge against the reference, which carries the ring's whole error after each skip.
+        placed = {int(np.searchsorted(ref, ref_edge)): 1e12 * (edge - ref_edge) for ref_edge, edge, _ in errors}
+        size = response_size(placed, before, common)
+    else:
+        size = response_size(measured, before, common)
     print(f"# {kind} step model (plant driven by the run's codes): errors_ps "
           + " ".join(f"{cycle}:{predicted[cycle]:.1f}" for cycle in common))
     figure = measure.step_error_pct([measured[cycle] for cycle in common], [predicted[cycle] for cycle in common],
                                     size)
     print(f"# {kind} step agreement: rms difference over {len(common)} cycles, {figure:.1f} % of the response's "
           f"size {size:.1f} ps")
-    return figure
+    return figure, checks, moves
+
+
+def response_size(trace, before, judged):
+    """Largest distance of a per-cycle trace ({cycle: ps}) from its mean over the cycles before a step,
+    over the judged cycles after it; every one of those cycles must be in the trace."""
+    missing = [cycle for cycle in list(before) + list(judged) if cycle not in trace]
+    if missing or not before or not judged:
+        raise ValueError(f"response_size: cycles {missing} missing, {len(before)} before and {len(judged)} judged")
+    baseline = float(np.mean([trace[cycle] for cycle in before]))
+    return max(abs(trace[cycle] - baseline) for cycle in judged)
 
 
 # Model comparison

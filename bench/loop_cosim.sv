@@ -14,7 +14,7 @@ module loop_logic #(
   parameter int NSEL          = 1,
   parameter int GATE_LOG2     = 2,
   parameter int FTL_SHIFT     = 4,
-  parameter int DLL_SHIFT     = 2,
+  parameter int DLL_SHIFT     = 3,
   parameter int START_DELAY   = 30
 ) (
   input  logic        clk_ref,
@@ -145,7 +145,7 @@ module loop_cosim #(
   parameter int NSEL          = 1,
   parameter int GATE_LOG2     = 2,
   parameter int FTL_SHIFT     = 4,
-  parameter int DLL_SHIFT     = 2,
+  parameter int DLL_SHIFT     = 3,
   parameter int START_DELAY   = 30
 ) (
   input  logic [3:0]   din,        // {early, clk_div, rst_n, clk_ref}
@@ -179,7 +179,7 @@ module loop_settle_cosim #(
   parameter int NSEL          = 1,
   parameter int GATE_LOG2     = 2,
   parameter int FTL_SHIFT     = 4,
-  parameter int DLL_SHIFT     = 2,
+  parameter int DLL_SHIFT     = 3,
   parameter int START_DELAY   = 30,
   parameter int N             = 10,
   parameter real F_HZ         = 1.0e9,
@@ -257,7 +257,7 @@ module loop_prelude #(
   parameter int NSEL          = 1,
   parameter int GATE_LOG2     = 2,
   parameter int FTL_SHIFT     = 4,
-  parameter int DLL_SHIFT     = 2,
+  parameter int DLL_SHIFT     = 3,
   parameter int START_DELAY   = 30,
   parameter int CYCLES        = 80,
   parameter int EARLY         = 1

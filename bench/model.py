@@ -29,6 +29,9 @@ SWEEP_BANDS = list(range(16))
 SLOPE_BANDS = (0, 8, 15)
 # pulse timings over one ring period after a rising edge, closer near the lock point
 PHASES = [-0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.25, 0.35, 0.45]
+# fewer at N = 8 and 10, all after the anchor edge, since at N = 8 the runs hold no ring edge a period
+# before it
+PHASES_OTHER = [0.05, 0.2, 0.35, 0.55, 0.7, 0.85, 0.95]
 # ngspice processes side by side
 WORKERS = int(os.environ.get("AGORIA_MODEL_WORKERS", "2"))
 
@@ -84,13 +87,13 @@ class Bench:
 
     # block runs side by side
 
-    def injection_side(self, codes12):
-        folder = self.folder / "injection_n12"
-        settled = runs.settle_ring(self.corner, folder / "settle", 12, codes12)
-        self.note(f"N = 12 settling, {settled['rounds']} runs at 3 fine steps", settled["cpu_s"],
+    def injection_side(self, codes, n=12, phases=PHASES):
+        folder = self.folder / f"injection_n{n}"
+        settled = runs.settle_ring(self.corner, folder / "settle", n, codes)
+        self.note(f"N = {n} settling, {settled['rounds']} runs at 3 fine steps", settled["cpu_s"],
                   settled["simulated_s"])
-        response = runs.phase_response(self.corner, folder / "response", 12, codes12, settled["state"], PHASES)
-        self.note(f"N = 12 phase response, {len(PHASES)} pulses", response["cpu_s"], response["simulated_s"])
+        response = runs.phase_response(self.corner, folder / "response", n, codes, settled["state"], phases)
+        self.note(f"N = {n} phase response, {len(phases)} pulses", response["cpu_s"], response["simulated_s"])
         # the settled frequency at the fine step, from the run without a pulse
         settled["f_hz"] = response["f_hz"]
         return settled, response
@@ -119,10 +122,16 @@ class Bench:
 
     # assembly
 
-    def tables(self, fit, ops, settled, response, blocks):
+    def tables(self, fit, ops, settled, response, blocks, others):
         period12 = 1e12 / settled["f_hz"]
         e, w, first = model_terms(response, period12)
         lock = lock_point(e, w)
+        # N = 8 and 10 in the same terms, against the injection instant that N = 12 places
+        w_by_n, delta_by_n = {}, {}
+        for n, (_, other) in others.items():
+            e_n, w_n, first_n = model_terms(other, other["period_ps"], response["e_zero_ps"])
+            w_by_n[str(n)] = {"e_ps": e_n, "w_ps": w_n}
+            delta_by_n[str(n)] = {"e_ps": e_n, "delta_ps": first_n}
 
         # the DCO fit corrected by the settled run at N = 12, and its local slope near each operating code
         band12, fine12 = ops[12]
@@ -145,6 +154,7 @@ class Bench:
         return Tables(
             corner=self.corner.name, f_ref_hz=F_REF, dco_hz={"f0": f0, "slope": slope},
             w_table={"e_ps": e, "w_ps": w}, delta_table={"e_ps": e, "delta_ps": first},
+            w_by_n=w_by_n, delta_by_n=delta_by_n,
             dcdl_base_ps=dcdl["base_ps"], dcdl_coarse_ps=dcdl["coarse_ps"], dcdl_fine_ps=dcdl["fine_ps"],
             refi_ps=round(refi, 2), pulse_ps=round(paths["inj_ps"], 2), replica_ps=round(replica, 2),
             bbpd_offset_ps=round(blocks["offset"], 2), fb_ps=round(blocks["fb_ps"], 2),
@@ -156,17 +166,19 @@ class Bench:
                    "refi_tap_ps": dcdl["refi_tap_ps"], "phase_response_period_ps": period12})
 
 
-def model_terms(response, period_ps):
-    """The injection runs' phase response in the model's terms, sorted by e.
+def model_terms(response, period_ps, zero_ps=None):
+    """The injection runs' phase response in the model's terms, sorted by e, with e counted from the pulse
+    less zero_ps (the run's own lock point if not given).
 
     Those runs give e as the pulse minus the ring's edge, centred on the lock point (positive = ring
     early), and delta as the whole shift of the first fb rise after the pulse starts. The model takes
     e as the ring's edge minus the lock instant and delta as the first edge's shift beyond w. Where the
     ring's edge came before the pulse, that fb rise is the unshifted edge's own, and the model's first
     edge after the pulse is the next one, taken to move by w alone."""
-    e = [(-value + period_ps / 2) % period_ps - period_ps / 2 for value in response["e_ps"]]
+    pulse = response["e_zero_ps"] if zero_ps is None else zero_ps
+    shift = pulse - response["e_zero_ps"]
+    e = [(shift - value + period_ps / 2) % period_ps - period_ps / 2 for value in response["e_ps"]]
     w = list(response["w_ps"])
-    pulse = response["e_zero_ps"]
     first = [d - s if value >= pulse else 0.0 for value, d, s in zip(e, response["delta_ps"], w)]
     order = np.argsort(e)
     columns = [[round(float(column[i]), 2) for i in order] for column in (e, w, first)]
@@ -237,10 +249,13 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         injection_job = pool.submit(bench.injection_side, {"band": ops[12][0], "fine": ops[12][1]})
         block_job = pool.submit(bench.block_side, ops)
+        other_jobs = {n: pool.submit(bench.injection_side, {"band": ops[n][0], "fine": ops[n][1]}, n, PHASES_OTHER)
+                      for n in (8, 10)}
         settled, response = injection_job.result()
         blocks = block_job.result()
+        others = {n: job.result() for n, job in other_jobs.items()}
 
-    tables = bench.tables(fit, ops, settled, response, blocks)
+    tables = bench.tables(fit, ops, settled, response, blocks, others)
 
     # the block runs' figures, kept beside the run's log
     record = {"sweep": {f"{band},{fine}": value for (band, fine), value in found.items()},
@@ -249,20 +264,23 @@ def main():
               "settled": {key: settled[key] for key in ("f_hz", "drift_pct")},
               "isf": {key: blocks["isf"][key] for key in ("phases", "shifts_s", "charge_c", "period_s")},
               "noise": {"phases": blocks["noise"]["phases"], "f_hz": blocks["noise"]["f_hz"],
-                        "psd": blocks["noise"]["psd"]},
+                        "psd": blocks["noise"]["psd"], "sources": blocks["noise"]["sources"]},
+              "responses": {str(n): {key: other[1][key] for key in ("e_ps", "w_ps", "delta_ps", "e_zero_ps",
+                                                                    "period_ps")} for n, other in others.items()},
               "paths": blocks["paths"], "dcdl": blocks["dcdl"], "offset_ps": blocks["offset"]}
     (corner.folder / "measured.json").write_text(json.dumps(record, indent=1, default=_plain) + "\n")
 
     # ring noise, and the detector's input noise that the model's tables carry for the logic's bench
     isf, noise = blocks["isf"], blocks["noise"]
     h_phase, h_values = jitter.sensitivity(isf["phases"], isf["shifts_s"], isf["charge_c"])
-    psd, rate_white = jitter.ring_timing_psd(h_phase, h_values, noise["phases"], noise["psd"], noise["f_hz"])
-    ring = {"f_hz": noise["f_hz"], "psd": psd, "rate_white": rate_white}
+    ring = jitter.ring_by_source(h_phase, h_values, noise["phases"], noise["sources"], noise["f_hz"])
     path_ps = blocks["paths"]["inj_ps"]
-    print(f"# ring: white timing diffusion {rate_white * 1e15:.4g} ps^2 a ns of running, "
+    diffusion = ", ".join(f"{name} {value * 1e15:.4g}" for name, value in ring["diffusion"].items())
+    print(f"# ring: white timing diffusion {ring['rate_white'] * 1e15:.4g} ps^2 a ns of running ({diffusion}), "
           f"impulse sensitivity {1e12 * 1e-15 * np.min(h_values):.3f} to {1e12 * 1e-15 * np.max(h_values):.3f} ps a fC")
-    tables.notes["detector_sigma_ps"] = {str(n): round(jitter.detector_sigma_ps(tables, n, ring, path_ps), 3)
-                                         for n in N_VALUES}
+    sigmas = {n: jitter.detector_sigmas(tables, n, ring, path_ps) for n in N_VALUES}
+    tables.notes["detector_sigma_ps"] = {str(n): round(sigmas[n][1], 3) for n in N_VALUES}
+    tables.notes["detector_sigma_dll_ps"] = {str(n): round(sigmas[n][0], 3) for n in N_VALUES}
 
     path = corner.folder / f"plant_{corner.name}.json"
     tables.to_json(path)
@@ -275,20 +293,23 @@ def main():
     # linear loops and jitter
     rows = []
     for n in N_VALUES:
-        sigma = jitter.detector_sigma_ps(tables, n, ring, path_ps)
+        sigma = sigmas[n]
         loop = linear.analyse(tables, n, sigma)
-        _, frequency_loop = linear.responses(tables, n, sigma, ring["f_hz"])
-        estimate = jitter.estimate(tables, n, ring, path_ps, frequency_loop)
+        estimate = jitter.estimate(tables, n, ring, path_ps, sigma)
         rows.append((n, loop, estimate))
         print(f"# N = {n}: beta {loop['beta']:.3f}, {loop['period_gain_ps']:.3f} ps a fine LSB, detector sigma "
-              f"{sigma:.2f} ps; FTL bandwidth {loop['bandwidth_mhz']:.3f} MHz (crossover {loop['crossover_mhz']:.3f}), "
-              f"phase margin {loop['phase_margin_deg']:.1f} deg; DLL bandwidth {loop['dll_bandwidth_mhz']:.2f} MHz, "
-              f"margin {loop['dll_margin_deg']:.1f} deg")
+              f"{sigma[0]:.2f} ps (DLL) and {sigma[1]:.2f} ps (FTL); FTL bandwidth {loop['bandwidth_mhz']:.3f} MHz "
+              f"(crossover {loop['crossover_mhz']:.3f}), margin {loop['ftl_margin_deg']:.1f} deg; DLL bandwidth "
+              f"{loop['dll_bandwidth_mhz']:.2f} MHz, margin {loop['dll_margin_deg']:.1f} deg")
         parts = ", ".join(f"{name} {value:.3f}" for name, value in estimate["parts_ps"].items())
         print(f"# N = {n}: jitter estimate {estimate['optimal_ps']:.3f} ps optimal, {estimate['fallback_ps']:.3f} ps "
-              f"fallback; random {estimate['random_ps']:.3f} ps ({parts}); skip pattern "
+              f"fallback; random {estimate['random_ps']:.3f} ps, dither {estimate['dither_ps']:.3f} ps rms "
+              f"({estimate['dither_pp_ps']:.2f} ps peak-to-peak); skip pattern "
               f"{estimate['pattern_optimal_ps']:.3f} / {estimate['pattern_fallback_ps']:.3f} ps at period errors "
               f"{estimate['error_optimal_ps']:+.3f} / {estimate['error_fallback_ps']:+.3f} ps")
+        shares = ", ".join(f"{name} {value:.3f} ps ({jitter.shares(estimate['parts_ps'])[name]:.1f} %)"
+                           for name, value in estimate["parts_ps"].items())
+        print(f"# N = {n}: by source, {shares}")
         if n == 10:
             jitter.write_spectrum(estimate, corner.folder / "phase_noise_n10.json",
                                   f"bench/model.py at {corner.name}, model estimate")
@@ -327,6 +348,10 @@ def report_tables(tables, blocks):
     print("# e_ps w_ps delta_ps (model sign: e > 0 ring late, w > 0 delays)")
     for e, w, d in zip(tables.w_table["e_ps"], tables.w_table["w_ps"], tables.delta_table["delta_ps"]):
         print(f"# {e:8.1f} {w:8.1f} {d:8.1f}")
+    for n, table in sorted(tables.w_by_n.items()):
+        print(f"# N = {n}, against the same injection instant: e_ps w_ps delta_ps")
+        for e, w, d in zip(table["e_ps"], table["w_ps"], tables.delta_by_n[n]["delta_ps"]):
+            print(f"# {e:8.1f} {w:8.1f} {d:8.1f}")
 
 
 if __name__ == "__main__":

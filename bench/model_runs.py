@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import injection_runs  # noqa: E402
+import noise_sources  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError, measure  # noqa: E402
 
@@ -25,6 +26,8 @@ N_BITS = {8: 0, 10: 1, 12: 2}
 KIT_BUFFER = "sky130_fd_sc_hd__buf_4"
 # ref's first edge in the delay line and path runs, which start from their operating point
 LEAD = 0.3e-9
+# the delay line's tap that leaves the block as refi
+REFI_TAP = 18
 
 
 def run(deck_text, folder, name, stop=False):
@@ -173,8 +176,8 @@ def delay_line(corner, folder, points, step=10e-12):
     for index, (coarse, fine) in enumerate(points):
         control += spicerun.alter_codes("coarse", COARSE_NETS, coarse, corner.vdd)
         control += spicerun.alter_codes("dfine", DFINE_NETS, fine, corner.vdd)
-        # a coarse cell takes up to 260 ps at the slow corner
-        t_stop = LEAD + 1.5e-9 + 0.3e-9 * max(coarse, 16)
+        # a coarse cell takes up to 260 ps at the slow corner, and refi must rise too
+        t_stop = LEAD + 1.5e-9 + 0.3e-9 * max(coarse, REFI_TAP)
         control += [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}", f"wrdata delay{index}.dat v(ref) v(refd) v(refi)",
                     "destroy all"]
     cpu = run(_deck("Delay line refd delay at chosen codes", corner, body, control, kit_cells=True),
@@ -420,17 +423,27 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
     body += ["* the held node's current as a voltage, 1 V a A", "hsense sense 0 vho000 1",
              "* input-referred noise is not used, but the analysis needs an input source",
              "vnoisein nin 0 dc 0 ac 1", ".options sparse"]
-    control = []
+    # every device's own spectrum (a summary each point) goes to a binary rawfile for the split by source
+    control = ["set filetype=binary"]
     for index, state in enumerate(states):
         for node in RING:
             control.append(f"alter vh{node} dc={state[node]:.6g}")
-        control += [f"noise v(sense) vnoisein dec {per_decade} {start_hz:.4g} {stop_hz:.4g}",
-                    f"wrdata noise{index}.dat noise{2 * index + 1}.onoise_spectrum"]
+        control += [f"noise v(sense) vnoisein dec {per_decade} {start_hz:.4g} {stop_hz:.4g} 1",
+                    f"wrdata noise{index}.dat noise{2 * index + 1}.onoise_spectrum",
+                    f"setplot noise{2 * index + 1}", f"write noise{index}.raw"]
     text = _deck("Noise currents of the ring held at points of its cycle", corner, body, control)
     text = text.replace(".options method=trap\n", "")
     cpu = run(text, folder, "noise")
     spectra, frequencies = [], None
+    terminals = noise_sources.dco_terminals(corner.netlist)
+    by_source = {group: [] for group in noise_sources.GROUPS}
     for index in range(len(states)):
+        try:
+            groups = noise_sources.grouped(noise_sources.read_raw(folder / f"noise{index}.raw"), terminals)
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"noise run {index}: {error}") from error
+        for group, values in groups.items():
+            by_source[group].append(values)
         data = measure.read_wrdata(folder / f"noise{index}.dat")
         names = [name for name in data if name != "frequency" and name != "time"]
         scale = data.get("frequency", data.get("time"))
@@ -442,7 +455,7 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
         frequencies = scale
         spectra.append(values)
     return {"phases": [index / len(states) for index in range(len(states))], "f_hz": frequencies,
-            "psd": np.array(spectra)}, cpu
+            "psd": np.array(spectra), "sources": {group: np.array(rows) for group, rows in by_source.items()}}, cpu
 
 
 # settled ring at the operating codes, and single injection pulses into it

@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import presets  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import Corner, SimulationError  # noqa: E402
 
 N = 12
@@ -21,6 +22,7 @@ def main():
     power_mw = 1e3 * corner.vdd * run["current_a"]
     (folder / "power.json").write_text(json.dumps({**codes, **run, "analog_mw": power_mw}, indent=1) + "\n")
     print(f"# band {codes['band']} fine {codes['fine']}, output period {run['period_ps']:.1f} ps")
+    print(spicerun.budget_line("power", spicerun.CPU["seconds"]))
     print(f"analog_mw = {power_mw:.3f}")
 
 

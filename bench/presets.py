@@ -290,6 +290,13 @@ def dcdl_estimate(steps, target_ps):
     return coarse, fine
 
 
+def dcdl_margins_ps(steps, target_ps):
+    """Delay-line range below a refd target, down to code (0, 0), and above it, up to code (31, 63),
+    from the end-point steps. A target outside the line gives a negative margin."""
+    top = steps["d00_ps"] + 31 * steps["coarse_step_ps"] + 63 * steps["fine_step_ps"]
+    return target_ps - steps["d00_ps"], top - target_ps
+
+
 # Ring runs: bias, DCO, injection pulse generator and output buffer, wired as in the top level
 
 def top_lines():

@@ -32,6 +32,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CPU budget of each bench a corner, in minutes, from the architecture's bench table (dco: 15 in all
+# over three corners); the whole CI is planned at about 200 CPU minutes
+CPU_BUDGET_MINUTES = {"loop": 20, "loop_fallback": 15, "injection": 8, "supply": 12, "timing": 8, "model": 6,
+                      "dco": 5, "power": 3, "flow": 10}
+
+
+def budget_line(bench, seconds):
+    """The log line that sets a bench's CPU against its budget."""
+    minutes = seconds / 60
+    budget = CPU_BUDGET_MINUTES[bench]
+    state = "over" if minutes > budget else "within"
+    return f"# cpu budget: {minutes:.1f} CPU minutes against {budget} a corner, {state} the budget"
+
+
 @dataclass
 class Corner:
     name: str
@@ -179,9 +193,28 @@ def transient_stop(deck_text):
     return None
 
 
-def run(deck_text, folder, name, stop=False):
+class Queue:
+    """Runs that take their ngspice process in a fixed order: run `index` waits until every run before
+    it holds its process, or has ended without one."""
+
+    def __init__(self):
+        self._passed = set()
+        self._condition = threading.Condition()
+
+    def wait(self, index):
+        with self._condition:
+            self._condition.wait_for(lambda: all(earlier in self._passed for earlier in range(index)))
+
+    def passed(self, index):
+        with self._condition:
+            self._passed.add(index)
+            self._condition.notify_all()
+
+
+def run(deck_text, folder, name, stop=False, queue=None, index=0):
     """Run one deck in batch mode, one thread; returns its CPU seconds. A failed run raises. With stop,
-    the deck may halt its transient on a `stop when` breakpoint."""
+    the deck may halt its transient on a `stop when` breakpoint. With a queue, the run takes its process
+    after the runs queued before it."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -189,7 +222,11 @@ def run(deck_text, folder, name, stop=False):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     log = folder / f"{name}.log"
+    if queue:
+        queue.wait(index)
     with PROCESSES, machine_slot():
+        if queue:
+            queue.passed(index)
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                        stderr=subprocess.STDOUT, env=environment)

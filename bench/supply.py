@@ -36,14 +36,28 @@ DECOUPLING = 200e-12
 # lock runs: two for each N, each read over its last gating period and ending on a gating boundary so
 # that the next run continues it. The first holds the scan's code for LOCK_FIRST cycles. The second
 # continues it for LOCK_SECOND cycles at that code corrected by the error after the skip over
-# LOCK_SLOPE times the scan's step a code (the lock runs read 0.75 to 0.85 of it), at least
-# LOCK_OFFSET codes away.
+# LOCK_SLOPE times the scan's step a code, at least LOCK_OFFSET codes away. On the extracted DCO the
+# lock runs read 1.0 to 1.3 times the scan's step, so the second code lands past lock. After a step
+# of eight codes the ring's phase moved for five to six cycles (typical corner, N = 10), so the
+# second run is read over its third gating period, as the first.
 LOCK_FIRST = 12
-LOCK_SECOND = 8
+LOCK_SECOND = 12
 LOCK_SLOPE = 0.8
 LOCK_OFFSET = 8
 
-# ripple runs: SETTLE_CYCLES from the second lock run's end, then one whole ripple period
+# held runs: the lock code continued from the nearer lock run's end without ripple, and moved until
+# the settled error after the skip lies within half a code of zero. The first lock runs were still
+# moving their edges by 40 ps between their second and third gating periods (typical corner), so
+# their codes are a start only. The ring counts as settled when no edge of the last gating period
+# lies more than SETTLED_DRIFT from its place in the gating period before it.
+HELD_CYCLES = 12
+HELD_MORE = 8
+HELD_TRIES = 4
+SETTLED_DRIFT = 4e-12
+# refi in the lock and held runs against the delay line's own refi
+REFI_TOLERANCE = 3e-12
+
+# ripple runs: SETTLE_CYCLES with the ripple from the held run's end, then one whole ripple period
 SETTLE_CYCLES = 2
 RIPPLE_CYCLES = round(F_REF / RIPPLE_HZ)
 
@@ -71,6 +85,8 @@ LINE_CYCLES = 3
 LINE_STEP = 20e-12
 # input buffer of the replica pulse generator, which the ripple runs leave out, on refi
 REPLICA_INPUT = 6e-15
+# where the copy of the lock runs' refi source crosses mid-supply in the delay line's run
+FIXTURE_PROBE = 2.5e-9
 
 
 # Decks
@@ -125,7 +141,7 @@ def scan_deck(corner):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {SCAN_STEP:.4g} {t_stop:.6g} 0 {SCAN_STEP:.4g}",
-        "wrdata scan.dat v(fb)",
+        "wrdata scan.dat v(fb) v(vdd)",
         "wrnodev scan.ic",
         ".endc",
         ".end",
@@ -195,21 +211,40 @@ def transient(step, t_stop, name, vectors):
     ]
 
 
-def line_deck(corner, kit):
-    """Delay line alone at coarse 16 and fine 32 with its loads, on the bench's supply network."""
+def line_deck(corner, kit, load_ohms):
+    """Delay line at coarse 16 and fine 32 with the ripple runs' loads on refi, on the bench's supply
+    network, and a copy of the lock runs' refi source with the same loads."""
     supply_net, _, _ = supply_lines(set(), True)
-    lines = ["* Delay line alone: refi and refd delays and the coarse step", *spicerun.includes(corner, top=False),
-             f".include {kit}", *supply_net,
-             *spicerun.code_sources("coarse", COARSE_NETS, 16, corner.vdd),
-             *spicerun.code_sources("dfine", DFINE_NETS, 32, corner.vdd),
+    vdd = corner.vdd
+    lines = ["* Delay line alone: refi and refd delays and the coarse step, and the lock runs' refi source",
+             *spicerun.includes(corner, top=False), f".include {kit}", *supply_net,
+             "* draws the oscillator's supply current, which lowers the line's supply by a few millivolts",
+             f"rload_oscillator vdd 0 {load_ohms:.6g}",
+             *spicerun.code_sources("coarse", COARSE_NETS, 16, vdd),
+             *spicerun.code_sources("dfine", DFINE_NETS, 32, vdd),
+             *spicerun.code_sources("width", ["width0", "width1"], WIDTH_CODE[10], vdd),
+             "ven_short en_short 0 dc {vdd}",
              f"xdcdl vdd 0 ref {' '.join(COARSE_NETS)} {' '.join(DFINE_NETS)} refd refi dcdl",
-             "* loads: detector clock, both pulse generator inputs, wires as in the top level",
+             "* detector clock",
              "crefd_input refd 0 10f",
              "cw_refd refd 0 15f",
-             "cw_refi refi 0 20f",
-             f"cpg_inputs refi 0 {2 * REPLICA_INPUT:.4g}"]
+             "* copy of the lock runs' refi source",
+             clock_source("refksrc", REF_DELAY + FIXTURE_PROBE),
+             "xrefkbuf refksrc 0 0 vbench vbench refk sky130_fd_sc_hd__buf_4"]
+    for net, suffix in (("refi", ""), ("refk", "k")):
+        lines += [
+            f"* {net} loads: pulse generator, replica input and wire as in the ripple runs",
+            f"xpg{suffix} vdd 0 {net} width0 width1 0 en_short 0 inj{suffix} injb{suffix} inj_pd{suffix} pulsegen",
+            f"crep_input{suffix} {net} 0 {REPLICA_INPUT:.4g}",
+            f"cw_{net} {net} 0 20f",
+            "* the DCO's switch gates",
+            f"cinj{suffix} inj{suffix} 0 30f",
+            f"cinj_pd{suffix} inj_pd{suffix} 0 30f",
+            f"cw_injb{suffix} injb{suffix} 0 5f",
+        ]
+    lines += guide_pulse_generator(("xpg", "xpgk"))
     return "\n".join(lines + transient(LINE_STEP, LINE_CYCLES * T_REF, "line",
-                                        ["ref", "refi", "refd", "xdcdl.tap0", "xdcdl.tap31"])) + "\n"
+                                        ["ref", "refi", "refd", "refk", "xdcdl.tap0", "xdcdl.tap31"])) + "\n"
 
 
 def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=None, guide=False, refi=None,
@@ -274,13 +309,13 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
     return "\n".join(lines + transient(step, t_stop, name, vectors)) + "\n"
 
 
-def guide_pulse_generator():
+def guide_pulse_generator(instances=("xpg",)):
     """Operating-point guesses for the pulse generator at rest (refi low, no stretch). Without them
     the operating point at the slow corner once put the pulse width ramp at -2.7 V with the stretch
     latch set, and the pulse generator never fired. On a supply ramp it starts at rest."""
     rest = {"drive": "{vdd}", "tap1": "{vdd}", "tap2": "{vdd}", "ramp": "{vdd}", "late": "0", "x": "{vdd}",
             "open": "{vdd}", "openb": "0", "hold_mem": "0", "hold_b": "{vdd}", "hold": "0"}
-    return [f".nodeset v({instance}.{node})={value}" for instance in ("xpg",) for node, value in rest.items()]
+    return [f".nodeset v({instance}.{node})={value}" for instance in instances for node, value in rest.items()]
 
 
 # Settled state
@@ -369,7 +404,11 @@ def scan(corner, folder):
         raise SimulationError(f"the fine code does not raise the frequency in band 15 ({found[1] / 1e9:.4f} GHz at "
                               f"{SCAN_FINE[0]}, {found[0] / 1e9:.4f} GHz at {SCAN_FINE[1]})")
     bands = {band: (f, f * step) for (_, band, _, _), f in zip(scan_plan()[1:], found[1:])}
-    return {"bands": bands, "state": folder / "scan.ic", "cpu": cpu, "t_stop": scan_plan()[-1][3][1]}
+    start, end = scan_plan()[-1][3]
+    held = (t >= start) & (t <= end)
+    supply_v = float(np.mean(data["v(vdd)"][held]))
+    return {"bands": bands, "state": folder / "scan.ic", "cpu": cpu, "t_stop": end,
+            "supply_v": supply_v, "current_a": (corner.vdd - supply_v) / SOURCE_OHMS}
 
 
 def first_codes(found, n):
@@ -393,11 +432,68 @@ def edges_of(data, name, vdd):
 
 
 def line_figures(data, vdd):
-    """refi and refd delays from the reference and the coarse step from the end taps."""
-    ref, refi, refd, first_tap, last_tap = (edges_of(data, name, vdd)
-                                            for name in ("ref", "refi", "refd", "xdcdl.tap0", "xdcdl.tap31"))
+    """refi and refd delays from the reference, the coarse step from the end taps, where refi rises in
+    the reference period from the reference source's crossing, and the delay of the lock runs' refi
+    source from its own crossing."""
+    ref, refi, refd, copy, first_tap, last_tap = (edges_of(data, name, vdd) for name in
+                                                  ("ref", "refi", "refd", "refk", "xdcdl.tap0", "xdcdl.tap31"))
     return {"refi_s": supply.median_delay(ref, refi), "refd_s": supply.median_delay(ref, refd),
-            "coarse_step_s": supply.median_delay(first_tap, last_tap) / 31}
+            "coarse_step_s": supply.median_delay(first_tap, last_tap) / 31,
+            "refi_at_s": source_delay(refi, REF_DELAY, T_REF),
+            "fixture_s": source_delay(copy, REF_DELAY + FIXTURE_PROBE, T_REF)}
+
+
+def source_delay(edges, origin, period):
+    """Median time of the edges after the latest crossing of a clock that crosses at origin and every
+    period after it, in [0, period). The delays are taken around the first one, so that a delay near
+    a whole period does not split between both ends."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("source_delay: no edges")
+    delays = np.mod(edges - origin, period)
+    around = delays[0] + np.mod(delays - delays[0] + period / 2, period) - period / 2
+    return float(np.mod(np.median(around), period))
+
+
+def phase_offset(delay, target, period):
+    """Signed distance from target to delay on a circle of one period."""
+    return float(np.mod(delay - target + period / 2, period) - period / 2)
+
+
+def refi_check(delay, target, where):
+    """Signed distance of refi in a run without the delay line from the delay line's own refi. More
+    than REFI_TOLERANCE voids the run, since the ripple run that follows would start off lock."""
+    offset = phase_offset(delay, target, T_REF)
+    if abs(offset) > REFI_TOLERANCE:
+        raise SimulationError(f"{where}: refi lies {offset * 1e12:+.1f} ps from the delay line's, more than "
+                              f"{REFI_TOLERANCE * 1e12:.0f} ps")
+    return offset
+
+
+def window_pp(edges, period, start, count):
+    """Peak-to-peak time interval error of the count edges in [start, start + count periods) against
+    an ideal clock of the period. A window with more or fewer edges fails."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges < start + count * period)]
+    if inside.size != count:
+        raise ValueError(f"window_pp: {inside.size} edges in {count} periods from {start * 1e9:.2f} ns")
+    error = supply.time_interval_error(inside, period)
+    return float(error.max() - error.min())
+
+
+def gating_drift(rows, first, gating=GATING):
+    """Largest move of an edge (optimal, injected, after) between its place in the gating period from
+    the reference cycle first and its place one gating period later, from cycle_edges rows. A ring that
+    is still pulling in moves its edges from one gating period to the next."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise ValueError(f"gating_drift: expected (index, optimal, injected, after) rows, got shape {rows.shape}")
+    table = {int(row[0]): row[1:] for row in rows}
+    missing = [index for index in range(first, first + 2 * gating) if index not in table]
+    if missing:
+        raise ValueError(f"gating_drift: no edges for reference cycles {missing}")
+    moves = np.array([table[index + gating] - table[index] for index in range(first, first + gating)])
+    return float(np.max(np.abs(moves)))
 
 
 def lock_figures(data, vdd, n, first_skip, last=None):
@@ -410,12 +506,13 @@ def lock_figures(data, vdd, n, first_skip, last=None):
     if len(delays) < 2:
         raise SimulationError("the lock run shows fewer than two injected edges")
     anchor = float(np.median(delays))
-    rows = supply.cycle_edges(ref, fb, anchor, t_out)
-    rows = rows[(rows[:, 0] >= first_skip - 1) & (rows[:, 0] <= (last if last is not None else np.inf))]
+    every = supply.cycle_edges(ref, fb, anchor, t_out)
+    rows = every[(every[:, 0] >= first_skip - 1) & (every[:, 0] <= (last if last is not None else np.inf))]
     optimal, fallback, groups = supply.tracking_errors(rows, skipped=0)
     optimal_delay = float(np.median(rows[rows[:, 0] % GATING == GATING - 1, 1]))
     return {"optimal_s": optimal, "fallback_s": fallback, "groups": groups, "anchor_s": anchor,
-            "optimal_edge_s": optimal_delay - supply.median_delay(ref, refi)}
+            "optimal_edge_s": optimal_delay - supply.median_delay(ref, refi), "rows": every,
+            "refi_at_s": source_delay(refi, REF_DELAY, T_REF)}
 
 
 def en_short_margin(data, vdd):
@@ -443,7 +540,7 @@ def ripple_figures(data, vdd, n, start, supply_net):
     refi_start = mid_period_start(refi, T_REF, start)
     figures = {
         "dj_s": supply.dj_pp(out, t_out, ripple_period, out_start),
-        "refi_s": supply.dj_pp(refi, T_REF, ripple_period, refi_start),
+        "refi_s": window_pp(refi, T_REF, refi_start, RIPPLE_CYCLES),
         "ring_s": supply.relative_pp(out, t_out, refi, T_REF, ripple_period, out_start, lag=lag),
         "ripple_v": supply.tone_pp(data["time"], data[f"v({supply_net})"], RIPPLE_HZ, start),
     }
@@ -464,31 +561,36 @@ def mid_period_start(edges, period, start):
     return float(later[0] - period / 2)
 
 
-def line_run(corner, kit, folder):
-    cpu = run_deck(line_deck(corner, kit), folder, "line")
+def line_run(corner, kit, folder, load_ohms):
+    cpu = run_deck(line_deck(corner, kit, load_ohms), folder, "line")
     return line_figures(measure.read_wrdata(folder / "line.dat"), corner.vdd), cpu
 
 
-def lock_run(corner, kit, folder, n, codes, cycles, step, refi, state=None, state_file=None):
+def lock_run(corner, kit, folder, n, codes, cycles, step, line, state=None, state_file=None):
     """Bias, pulse generator, DCO and output buffer with no ripple, and refi from a kit buffer where the
     delay line puts it, from the scan's state or a lock run's end. The error after the skip is read
-    over the last gating period."""
+    over the last gating period, and the edges' move over the last two."""
     if state_file:
         state = state_lines(state_file, keep=LOCK_STATE)
-    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, guide=not state_file, refi=refi,
+    # The kit buffer's own delay, which its loads set, is taken off where its source crosses. Without
+    # it refi came 115 ps late (typical corner), and each ripple run began 100 ps from lock.
+    source = line["refi_at_s"] - line["fixture_s"]
+    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, guide=not state_file, refi=source,
                       name="lock")
     cpu = run_deck(deck, folder, "lock")
     data = measure.read_wrdata(folder / "lock.dat")
     figures = lock_figures(data, corner.vdd, n, first_skip=cycles - GATING)
     figures["margin_s"] = en_short_margin(data, corner.vdd)
+    figures["refi_offset_s"] = refi_check(figures["refi_at_s"], line["refi_at_s"], f"N = {n}, {folder.name}")
+    figures["drift_s"] = gating_drift(figures["rows"], cycles - 2 * GATING) if cycles >= 2 * GATING else None
     return figures, cpu
 
 
-def lock_pair(corner, kit, work, n, first, slope, scan_state, refi):
-    """Both lock runs of one N: [(fine, figures, CPU s, cycles), ...] and the second run's folder."""
+def lock_pair(corner, kit, work, n, first, slope, scan_state, line):
+    """Both lock runs of one N: [(fine, figures, CPU s, cycles, folder), ...]."""
     step = T_REF / n / STEPS_PER_CYCLE
     folder = work / f"lock_n{n}_f{first['fine']}"
-    figures, cpu = lock_run(corner, kit, folder, n, first, LOCK_FIRST, step, refi, state=scan_state)
+    figures, cpu = lock_run(corner, kit, folder, n, first, LOCK_FIRST, step, line, state=scan_state)
     jump = round(figures["optimal_s"] / (LOCK_SLOPE * slope * T_REF))
     if abs(jump) < LOCK_OFFSET:
         jump = LOCK_OFFSET if jump >= 0 else -LOCK_OFFSET
@@ -497,24 +599,82 @@ def lock_pair(corner, kit, work, n, first, slope, scan_state, refi):
         raise SimulationError(f"N = {n}: no second lock code inside the fine range from {fine} "
                               f"({figures['optimal_s'] * 1e12:+.1f} ps after the skip)")
     second = work / f"lock_n{n}_f{fine}"
-    again, again_cpu = lock_run(corner, kit, second, n, {**first, "fine": fine}, LOCK_SECOND, step, refi,
+    again, again_cpu = lock_run(corner, kit, second, n, {**first, "fine": fine}, LOCK_SECOND, step, line,
                                 state_file=folder / "lock.ic")
-    return [(first["fine"], figures, cpu, LOCK_FIRST), (fine, again, again_cpu, LOCK_SECOND)], second
+    return [(first["fine"], figures, cpu, LOCK_FIRST, folder), (fine, again, again_cpu, LOCK_SECOND, second)]
 
 
-# nodes that a ripple run takes from the lock run's end: every node of the blocks that both hold
+def held_run(corner, kit, folder, n, codes, line, runs, key, visited=None):
+    """The mode's code held without ripple until the ring has settled there, then moved by the settled
+    error after the skip (key) over the slope (held_slope) until that error lies within half a code
+    of zero. A run at a new code continues the run before it, or else the nearest settled held run or
+    lock run, for HELD_CYCLES, and a run at the same code continues the one before for HELD_MORE. A
+    run counts as settled when no edge moved by more than SETTLED_DRIFT between its last two gating
+    periods; after a step of one code the first gating period still moved by 6 ps. Where the code
+    would go back to one already settled, the one nearer lock is kept. More than HELD_TRIES runs void
+    the bench, since a ripple run would read the pull-in with the ripple. visited maps settled codes
+    to (figures, folder) and is returned with the new ones. Returns the held code, its figures and
+    folder, the CPU seconds and cycles of the runs made, and visited."""
+    visited = dict(visited or {})
+    step = T_REF / n / STEPS_PER_CYCLE
+    fine, seconds, cycles, made, state = codes["fine"], 0.0, 0, 0, None
+    while True:
+        if fine not in visited:
+            if state is None:
+                starts = [(abs(code - fine), 0, there / "lock.ic") for code, (_, there) in visited.items()]
+                starts += [(abs(run[0] - fine), 1, run[4] / "lock.ic") for run in runs]
+                state = min(starts, key=lambda start: start[:2])[2]
+            length = HELD_CYCLES
+            while True:
+                if made == HELD_TRIES:
+                    raise SimulationError(f"N = {n}: no settled lock code after {cycles} held cycles in {made} runs "
+                                          f"from fine {codes['fine']}")
+                here = folder if made == 0 else folder / f"more{made}"
+                figures, cpu = lock_run(corner, kit, here, n, {**codes, "fine": fine}, length, step, line,
+                                        state_file=state)
+                made, seconds, cycles, state = made + 1, seconds + cpu, cycles + length, here / "lock.ic"
+                length = HELD_MORE
+                if figures["drift_s"] <= SETTLED_DRIFT:
+                    break
+                print(f"# N = {n} held run {os.path.relpath(here, folder.parent)} at fine {fine}: an edge moved "
+                      f"{figures['drift_s'] * 1e12:.1f} ps between its last two gating periods, so the ring is "
+                      f"still pulling in", flush=True)
+            visited[fine] = (figures, here)
+        figures, here = visited[fine]
+        target = max(0, min(255, fine + round(-figures[key] / held_slope(visited, fine, key, codes["slope_s"]))))
+        if target in visited:
+            best = min((fine, target), key=lambda code: abs(visited[code][0][key]))
+            return best, visited[best][0], visited[best][1], seconds, cycles, visited
+        print(f"# N = {n} held run {os.path.relpath(here, folder.parent)} at fine {fine}: settled error after the skip "
+              f"{figures[key] * 1e12:+.1f} ps, so the code moves to {target}", flush=True)
+        fine, state = target, here / "lock.ic"
+
+
+def held_slope(visited, fine, key, slope):
+    """Error after the skip a code at fine: the secant to the nearest other settled code, or slope
+    where there is none or the secant does not fall. At ss_125C_1v71, N = 12, the lock runs gave the
+    fallback mode -1.6 ps a code, and two settled codes six apart read -3.1 ps a code."""
+    others = [code for code in visited if code != fine]
+    if not others:
+        return slope
+    other = min(others, key=lambda code: (abs(code - fine), code))
+    secant = (visited[fine][0][key] - visited[other][0][key]) / (fine - other)
+    return secant if secant < 0 else slope
+
+
+# nodes that a ripple run takes from the held run's end: every node of the blocks that both hold
 LOCK_STATE = ("xdco.", "xbias.", "xob.", "xpg.", "xen_short_buf.", "vbp", "vbn", "out", "clk_out", "fb", "inj",
               "en_short", "vdd")
 
 
-def ripple_run(corner, kit, folder, n, codes, state_file, step, refi, ripple=frozenset({"ring", "line"})):
-    """The whole bench from the lock run's end state at the lock code, with the ripple from time 0.
+def ripple_run(corner, kit, folder, n, codes, state_file, step, ripple=frozenset({"ring", "line"})):
+    """The whole bench from the held run's end state at the held code, with the ripple from time 0.
     The edges are read over one ripple period after SETTLE_CYCLES."""
     shared = set(ripple) == {"ring", "line"}
     cycles = SETTLE_CYCLES + RIPPLE_CYCLES
     state = state_lines(state_file, keep=LOCK_STATE, shared=shared)
-    # past the window to the first refi edge after it, which closes the window for refi
-    t_stop = cycles * T_REF + REF_DELAY + refi + 0.5e-9
+    # up to the first clk_out edge after the window, which closes it
+    t_stop = cycles * T_REF + 2 * T_REF / n
     deck = bench_deck(corner, kit, codes, n, cycles, step, set(ripple), shared=shared, state=state, name="ripple",
                       t_stop=t_stop)
     cpu = run_deck(deck, folder, "ripple")
@@ -581,17 +741,21 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         kit = kit_cells(work)
 
-        # free-running scan and the delay line alone, side by side
-        found, (line, seconds) = spicerun.parallel([lambda: scan(corner, work / "scan"),
-                                                    lambda: line_run(corner, kit, work / "line")], WORKERS)
+        # free-running scan, then the delay line alone with the oscillator's supply current
+        found = scan(corner, work / "scan")
         cpu["scan, bias, DCO and output buffer"] = (found["cpu"], found["t_stop"] / T_REF)
+        load_ohms = found["supply_v"] / found["current_a"]
+        line, seconds = line_run(corner, kit, work / "line", load_ohms)
         cpu["delay line alone"] = (seconds, LINE_CYCLES)
         print(f"# supply bench at {corner.name}, {netlist_views(corner.netlist)}, {SOURCE_OHMS:g} ohm and "
               f"{DECOUPLING * 1e12:.0f} pF supply network")
         print(f"# scan at fine {SCAN_FINE[0]} (GHz), {SCAN_FINE[1]} carried from band 15: " + ", ".join(
             f"band {b} {low / 1e9:.4f} {high / 1e9:.4f}" for b, (low, high) in sorted(found["bands"].items())))
-        print(f"# delay line alone at coarse 16, fine 32: refi {line['refi_s'] * 1e12:.0f} ps and refd "
-              f"{line['refd_s'] * 1e12:.0f} ps after the reference, coarse step {line['coarse_step_s'] * 1e12:.1f} ps")
+        print(f"# delay line alone at coarse 16, fine 32, with {found['current_a'] * 1e3:.2f} mA drawn from its "
+              f"supply as the oscillator draws it: refi {line['refi_s'] * 1e12:.0f} ps and refd "
+              f"{line['refd_s'] * 1e12:.0f} ps after the reference, coarse step {line['coarse_step_s'] * 1e12:.1f} ps; "
+              f"refi {line['refi_at_s'] * 1e12:.0f} ps after the reference source's crossing, where the lock runs' "
+              f"kit buffer, {line['fixture_s'] * 1e12:.0f} ps from its own source's crossing, puts it")
         print(f"# lock runs at {STEPS_PER_CYCLE} and ripple runs at {args.steps} steps an output cycle, trap; at 50 "
               f"steps a ripple run read 3.4 ps (6 %) above 100 steps (typical corner, N = 8)", flush=True)
         scan_state = state_lines(found["state"], keep=("xdco.", "xbias.", "xob.", "vbp", "vbn", "out", "clk_out", "fb"))
@@ -599,27 +763,45 @@ def main():
         first, slope = {}, {}
         for n in args.n:
             first[n], slope[n] = first_codes(found, n)
-        codes, settled = {}, {}
+        codes, locks, held, visited = {}, {}, {}, {}
         full = frozenset({"ring", "line"})
 
-        # ripple runs from the second lock run's end state, each logged as it ends
+        # held runs at the mode's code until it is settled at lock, each logged as it ends
+        def settle(n, mode):
+            if (n, mode) not in held:
+                key = "optimal_s" if mode == "optimal" else "fallback_s"
+                fine, figures, folder, seconds, cycles, visited[n] = held_run(
+                    corner, kit, work / f"held_n{n}_{mode}", n, codes[n][mode], line, locks[n], key, visited.get(n))
+                codes[n][mode] = {**codes[n][mode], "fine": fine}
+                held[n, mode] = folder / "lock.ic"
+                if cycles:
+                    cpu[f"held N={n} {mode}"] = (seconds, cycles)
+                print(f"# N = {n} held code {mode}: fine {fine} ({folder.relative_to(work)}), error after the skip "
+                      f"{figures['optimal_s'] * 1e12:+.1f} ps at the optimal edge, {figures['fallback_s'] * 1e12:+.1f} ps "
+                      f"at the first edge after injection; edges moved at most {figures['drift_s'] * 1e12:.1f} ps "
+                      f"between its last two gating periods; refi {figures['refi_offset_s'] * 1e12:+.1f} ps from the "
+                      f"delay line's; {cycles} held cycles run for it", flush=True)
+
+        # a ripple run from the held state, logged as it ends
         def ripple(n, mode, groups, label, text):
+            settle(n, mode)
             figures, seconds, cycles = ripple_run(corner, kit, work / f"ripple_n{n}_{label}", n, codes[n][mode],
-                                                  settled[n] / "lock.ic", T_REF / n / args.steps, line["refi_s"],
-                                                  groups)
+                                                  held[n, mode], T_REF / n / args.steps, groups)
             cpu[f"ripple N={n} {label}"] = (seconds, cycles)
             report(n, text, figures)
             return figures
 
-        # each N in turn: two lock runs, the second at a code corrected by the first, then its ripple run
+        # each N in turn: two lock runs, the second at a code corrected by the first, then its held and ripple runs
         def chain(n):
-            runs, settled[n] = lock_pair(corner, kit, work, n, first[n], slope[n], scan_state, line["refi_s"])
-            for fine, lock, seconds, cycles in runs:
+            locks[n] = lock_pair(corner, kit, work, n, first[n], slope[n], scan_state, line)
+            for fine, lock, seconds, cycles, _ in locks[n]:
                 cpu[f"lock N={n} fine {fine}"] = (seconds, cycles)
                 print(f"# N = {n} lock run at band {first[n]['band']} fine {fine}: error after the skip "
                       f"{lock['optimal_s'] * 1e12:+.1f} ps at the optimal edge, {lock['fallback_s'] * 1e12:+.1f} ps "
-                      f"at the first edge after injection; en_short {lock['margin_s'] * 1e9:.2f} ns before refi")
-            codes[n] = lock_codes(first[n], [(fine, lock) for fine, lock, _, _ in runs], line, n)
+                      f"at the first edge after injection; edges moved at most {lock['drift_s'] * 1e12:.1f} ps "
+                      f"between its last two gating periods; en_short {lock['margin_s'] * 1e9:.2f} ns before refi, "
+                      f"refi {lock['refi_offset_s'] * 1e12:+.1f} ps from the delay line's")
+            codes[n] = lock_codes(first[n], [(fine, lock) for fine, lock, _, _, _ in locks[n]], line, n)
             fallback_text = ("none" if codes[n]["fallback"] is None else
                              f"{codes[n]['fallback']['fine']} ({codes[n]['fallback']['slope_s'] * 1e12:.2f} ps a code)")
             print(f"# N = {n} lock codes where each error crosses zero: optimal fine {codes[n]['optimal']['fine']} "
@@ -640,7 +822,8 @@ def main():
         fallback_n = next((n for n, _ in by_dj if codes[n]["fallback"] is not None), None)
         if fallback_n is None:
             raise SimulationError("no N has a fallback lock code inside the fine range")
-        # a fallback code equal to the optimal-edge code gives the same deck, so its run is not made twice
+        # a fallback code settled at the optimal-edge code gives the same deck, so its run is not made twice
+        settle(fallback_n, "fallback")
         reuse = same_codes(codes[fallback_n]["fallback"], codes[fallback_n]["optimal"])
         calls = [] if reuse else [lambda: ripple(fallback_n, "fallback", full, "fallback",
                                                  "fallback codes, shared supply rippled")]

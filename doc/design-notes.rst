@@ -275,7 +275,66 @@ Band search ended at band 0 with the drawn DCO
    fine code's upward reach (about five counts) covers. Cold starts at
    N = 12 with those runs' tables then lock in 32.56 us (ss) and 32.24 us
    (ff), 33.81 and 34.27 us in fallback mode (model), and the logic bench
-   keeps failures = 0 (build/lead/logic).
+   keeps failures = 0 (build/runs/logic).
+
+Loss of lock from count drift, delay-loop runs and a lowered gate
+   Design review L24 found three gaps. The lock rule accepted counts of 64
+   +-1, so two slips a window at N = 12 might hold lock. Nothing watched the
+   delay loop once locked. Lowering gate_log2 in tracking could wrap the slot
+   counter through 31, up to 28 cycles with no skipped pulse. The sign rule
+   of the false-lock fix already catches steady slips. With the divider
+   losing or gaining one ring edge every 32 cycles after lock, the committed
+   RTL and the new one both raise loss of lock 660 and 724 cycles after the
+   first slip (logic bench, model, build/h-logic/sub1_old and run8). Lock now
+   also keeps the running sum of the count errors since lock and raises loss
+   of lock when it reaches two. After lock a sum of two needs two errors of
+   one of the same sign with none of the other sign between, so the sign rule
+   fires in the same window. The sum stays in force should the sign rule ever
+   be relaxed. Once locked, a run of equal delay-loop decisions that would
+   move refd by 32 fine LSBs also raises loss of lock. That is 256 decisions
+   at the reset dll_shift of 3 (128 at 2), and the limit scales with the gear. The
+   longest run in lock over the bench's cases is 33 decisions, in 190 ps of
+   drift at N = 8 at the fast corner (run8). The drift cases at every corner
+   with the tables under revision reach 62, in the fallback drift case that
+   is a listed miss (run6). The dither stays within 12, and the loop bench's
+   100 ps reference phase step of either sign costs 6 (run8). The limit
+   therefore sits twice above the worst run seen. With the injection drifting
+   away from refd at 1 ps a cycle after lock, loss of lock now comes 260
+   cycles after the drift starts (run8). The committed RTL held lock through
+   all 800 ps of that drift, which the delay loop's fine gear cannot follow
+   (sub1_old). A lowered gate now makes the slot counter skip at the next
+   cycle. After G drops from 16 to 4 at slot 11, the longest run of injected
+   cycles is 3, against 21 before (run8 and sub1_old).
+
+Logic bench cases for S1, S4 and R12
+   S1 now also puts the divider's rising edge on the reference edge that
+   samples the start of each acquisition count. The bench aligns it from the
+   ring's edges in the cycle before, so it lands within 15 ps of that edge in
+   all 11 windows of a case (probe build/h-logic/probe_out). Both cases
+   (typical corner N = 12, fast corner N = 8) lock with an acquisition
+   residual of 0.08 % and 0.03 % (run8). S4 runs at every corner and N with
+   four frequencies each, and all 40 cases lock in 32.0 to 33.8 us (run8).
+   The R12 check now reads the replica's offset at each N's own width code.
+   The tables hold it only at width code 2 (N = 12), where the model bench
+   measures the paths and the phase response. Width codes 0 and 1 therefore
+   fail at every corner and are listed misses until those runs exist. With
+   the new cases the whole bench runs 99 cases and 315 000 reference cycles
+   in 100 CPU seconds, against 56 cases and 53 s before (build/h-logic/base).
+   The logic fault (frequency loop on the skipped cycle) applied to a copy
+   still fails the bench (build/h-logic/fault_run2).
+
+Flow after the lock rules
+   The stock flow on the new RTL (bench run build/h-logic/flow2, 13
+   flip-flops more than before) routed with no violation, antenna net or
+   KLayout DRC marker. The worst slack is still hold at the fast corner,
+   0.0275 ns, against 0.0221 ns before (build/sim-flow2), with setup at the
+   slow corner 0.147 ns, so no repair was needed. Logic power at 100 MHz with
+   default input activity rose from 4.094 to 4.581 mW, most of it
+   combinational. An earlier form with an 8-bit run counter and a limit of 24
+   LSBs gave 4.442 mW and a worst slack of 0.0239 ns (build/h-logic/flow).
+   The flow took 999 CPU seconds and 871 s of wall time. With the delay loop's reset step
+   then set to 1/8 LSB (dll_shift 3), the flow gave a worst slack of 0.0345 ns (hold, fast
+   corner), no violation and 4.433 mW (flow bench run build/runs/flow, 12.6 CPU minutes).
 
 Delay line
 ----------
@@ -308,6 +367,51 @@ Code changes while an edge travels the chain
    previous falling edge can still be in the upper taps at the slow corner,
    so the delay loop only ever moves between neighbouring taps, and the
    codes in use stay well below the taps that are still high.
+
+refi from tap 18 of the delay line
+   refi came from tap 16, which at the fast corner and N = 8 left 221 ps of
+   delay-line codes below the optimal edge (coarse code 2, loop bench block
+   runs, extracted DCO, build/h-refi/loop-ff-work16) and 180 ps in the model
+   bench's tables (coarse code 1, schematic block runs), so that 190 ps of
+   edge drift toward the reference ran the delay loop to code 0 and raised
+   loss of lock. The optimal edge lies one output period before the injected
+   edge and the fallback edge one period after it, 2.5 ns apart at N = 8,
+   while the line at the fast corner spans 3.37 ns (31 coarse steps of
+   103.8 ps and 155 ps of fine range). That leaves 0.87 ns for the codes
+   below the one edge and above the other, so no tap gives the plan's 1250 ps
+   on both sides there. The plan's margin needs 5.0 ns of line at N = 8,
+   4.5 ns at N = 10 and 4.17 ns at N = 12. Tap 18 shares the fast corner's
+   range most evenly, with 428 ps below the optimal edge and 445 ps above
+   the fallback edge at N = 8, where tap 17 would leave 324 ps below and
+   tap 19 341 ps above (loop bench block runs, extracted DCO,
+   build/h-refi/loop-ff-clean). The same runs give 1046 and 1169 ps at the
+   typical corner and N = 8, at least 1296 ps at N = 10 and 12, and at least
+   2090 ps at every N at the slow corner (build/h-refi/loopblocks-tap18-*),
+   so the plan's margin holds at the slow corner, at the typical corner
+   from N = 10 and nowhere at the fast corner. Two taps later refi comes
+   207 ps (ff), 290 ps (tt) and 441 ps (ss) later, and the delay line's own
+   tables stay within 0.1 ps at their ends (delay-line and path block runs,
+   schematic delay line, build/h-refi/dcdl-tap16-* and dcdl-tap18-*). The
+   model's plant tables were moved by those runs. With them the 190 ps
+   drift toward the reference at the fast corner and N = 8 holds on coarse
+   codes 1 to 3, and every optimal-edge drift case at every corner holds
+   (logic bench, model, build/h-refi/logic2-tree-mine.out). The model had
+   ended the stretched replica pulse at half the reference period, where
+   the circuit ends it when refi falls, half a period after it rose. With
+   tap 18 the slow corner's replica rises 4.99 ns after the reference, and
+   every slow-corner cold start stopped on cal_fail until the model followed
+   the circuit. The loop bench at ff_n40C_1v89 read lock_error_ps 14.56,
+   spur_dbc -44.28 dBc, phase_step_error_pct 2.4 and
+   frequency_step_error_pct 6.8 with tap 18 (extracted DCO,
+   build/h-refi/loop-ff-clean), against 11.56, -49.78 and 4.1 (frequency
+   step) in the clean-clone run of commit b03449b with tap 16. The spur
+   misses its -45 dBc stretch goal by 0.7 dB, and earlier ff runs of the
+   bench had read -42.32 dBc. Each tap ahead of the pulse generators adds
+   about 1 ps peak-to-peak of supply-induced jitter, so the supply row is
+   expected about 2 ps worse (estimate, the supply bench was not run). At
+   the slow corner refi now rises 4.38 ns after the reference, 0.6 ns short
+   of half the reference period, past which a code change would meet refi
+   high.
 
 Pulse generator and detector
 ----------------------------
@@ -563,7 +667,7 @@ Settling run ended before the frequency loop's gear shift
 
 Behavioural ring's fb timing
    The held runs started with refd 30 to 45 ps after the transistor ring's
-   optimal edge. At tt (build/lead/loop-tt) the behavioural ring's optimal
+   optimal edge. At tt (build/runs/loop-tt) the behavioural ring's optimal
    edge sat 703 ps before its pulse and the transistor ring's 740 ps. An
    edge run now drives two copies of the output buffer, each with the whole
    loop's loads on fb and clk_out, one with the ring run's own out000 and
@@ -657,6 +761,53 @@ Held run at the slow corner on the extracted DCO
    -53.8 ps at ff), so the settled state handed over is not yet the ring
    run's. The cause at ss is not found yet, and lock, spur and the model's
    agreement stay on signoff/pending.
+
+Behavioural ring woken only at its bridged edges
+   The settling run's behavioural ring wakes the co-simulation at every twelfth of a period, while
+   only out000 and out180 leave it for the output buffer. A version that woke only at their edges,
+   every half period, ran the settling run at 8.8 CPU s a cycle (typical corner, run
+   build/runs/loop-tt-failed). Its first form rounded the next wake-up time differently from the node
+   update, so an update that fell a femtosecond short of a half period was put off to the next one,
+   the fb edges came 1.5 periods apart at times and the timing errors jumped by whole periods. With
+   the rounding mended, out000's edges in an Icarus bench came out identical to the twelfth-wake
+   model's to the femtosecond, with and without a pulse. The settling run then ran 46 reference
+   cycles and raised its settled flag, but the state file held 45 states, and the bench stopped on
+   its own check that the last state belongs to the cycle before the stop. The cause was not found
+   in the time there was. The run made again with the twelfth-wake ring settled normally at 10.9 CPU s
+   a cycle (build/runs/loop-tt), so the saving would have been about a fifth of the settling run, and
+   the ring still wakes at every twelfth. tests/test_behavioural_ring.py keeps the half-period
+   spacing of out000 and the shift of w(e) after a pulse.
+
+Loop bench checks that can fail
+   The held run's sign check passed when it had checked no decision, and in a locked run it never
+   does, because refd stays within 30 ps of the fb edge it tracks (held run at the typical corner,
+   lock error within 12.4 ps, no decision checked). The check now takes the held run and both step
+   runs together and needs at least one checked decision with refd after fb and one with refd
+   before it. The phase step gives the first kind and the frequency step the second (2 and 17
+   decisions, all right, build/runs/loop-tt). The delay loop's moves are checked both ways, no step
+   up after an early decision and none down after a late one, and both directions must be seen
+   (10 down and 14 up over the three runs, none against its decision). A wrong count or a wrong
+   sign in a step run used to leave the row unmeasured under a catch-all. Such a run now fails the
+   bench once every figure is printed, and only a plant that leaves its tables voids a comparison.
+   The three all-transistor runs take their ngspice processes from an explicit queue in list order
+   rather than after staggered sleeps. tests/test_loop_checks.py has a run of each kind of failure.
+
+Frequency step judged over the sixteen cycles after it
+   The 0.2 % reference frequency step is now judged over the 16 reference cycles after the step,
+   the 12 of them that hold a pulse, and its size is read from the optimal edge against the
+   reference, which carries the ring's whole error after each skip, rather than from refd against
+   that edge, which the delay loop nulls. On the typical corner's run with the committed delay-loop
+   gear the comparison read 17.1 % of a 65.2 ps response (build/runs/loop-tt, bench analysis of the
+   same waveforms), where the earlier form had read 19.7 % in the clean-clone run of commit 0fe8cec.
+
+Delay-loop step of an eighth of a fine LSB
+   With the phase margin taken as the worse of the two loops' margins, the delay loop set it at
+   every corner and missed the specification's 60 degrees at ss_125C_1v71 (58.5 degrees, model,
+   build/h-model/final-ss). The delay loop's fine-gear step is now 1/8 of a fine LSB a decision
+   (dll_shift 3, the LOOP register's reset value) instead of 1/4. The model bench then read 77.38,
+   74.48 and 85.40 degrees at tt, ss and ff, with lock times of 32.40, 32.64 and 31.46 us and jitter
+   estimates of 4.60, 4.88 and 6.21 ps (model, runs build/runs/model-CORNER). The lock rule's run
+   limit follows the gear, 256 decisions at the reset value.
 
 Injection
 ---------
@@ -806,7 +957,7 @@ Held runs past the fine range with the drawn DCO
    With the extracted DCO the settled ring at N = 12 ran 1.7 to 1.9 %
    below the band scan, which reads the ring before its bias settles, so
    the held run 1.27 % fast needed fine code 261 at ss_125C_1v71 and the
-   bench stopped (build/lead/inj-ss, extracted DCO). The bench now scales
+   bench stopped (build/runs/inj-ss, extracted DCO). The bench now scales
    the scan by the settled ring's own frequency when the two differ by more
    than 0.5 %, finds the codes again and settles the ring a second time.
 
@@ -1038,7 +1189,7 @@ No fallback lock code at N = 8 with the drawn DCO
    its optimal-edge figure. The injection now holds that edge about 18 ps
    late whatever the code. The fallback figure is now taken at the worst N
    that has a fallback code, and the log names the N left out
-   (build/lead/supply-tt).
+   (build/runs/supply-tt).
 
 Supply bench: where the extracted DCO's extra jitter comes from
    On the extracted DCO the supply bench read 92.9 ps at tt_025C_1v80, N = 10 (CI ripple run
@@ -1134,6 +1285,144 @@ Supply bench: cost at the typical corner and what sets its figure
    run goes on for about 5 ns past the clk_out window so that the refi window can close on its next
    edge. Ending at the clk_out window would save 1019 time points (2.2 % of the ripple runs) and
    leave the trajectory unchanged, but it was not made and not run.
+
+Supply bench: lock runs' refi placed by the delay line's own run
+   The lock runs made refi with a kit buffer driven by a sine placed at the delay line's refi delay.
+   That delay was measured from the buffered reference, and the kit buffer's own delay with the
+   pulse generator and wire on refi (300 ps at the typical corner, against 185 to 206 ps for the
+   reference's buffer) came on top, so refi lay 115 ps late. The delay line's run now carries the
+   ripple runs' loads on refi (pulse generator, replica input and wire), draws the oscillator's
+   supply current through a resistor (3.30 to 3.41 mA over the corners, from the scan's supply
+   voltage), and holds a copy of the lock runs' refi source with the same loads. The lock runs drive
+   their source where the delay line's refi falls, less the copy's delay. Each lock and held run
+   checks that its refi lies within 3 ps of the delay line's, and they read -0.1 to +0.2 ps at the
+   three corners (build/h-supply2/tt2, ss1 and ff1, extracted DCO). The delay comes from the bench's
+   own run of the delay line, so it follows whichever tap drives refi. These runs used tap 18.
+
+Supply bench: ripple runs start from a settled lock at the held code
+   The lock runs were still moving where they were read. Between their second and third gating
+   periods the first lock run of each N moved its edges by 4 to 74 ps and the second by 1 to 11 ps
+   (extracted DCO, all three corners), and the committed bench began each ripple run from the second
+   run's end, 6 to 8 codes from the lock code. The lock runs' codes now start a search only. The
+   code is held without ripple from the end of the nearer lock run for 12 reference cycles, and for
+   8 more while any edge of the last gating period lies more than 4 ps from its place in the one
+   before. Once the ring has settled, an error after the skip of more than half a code moves the
+   code by that error over the secant of the two nearest settled codes (the lock runs' slope until
+   there are two), and the new code is held for 12 cycles. A code that would swing back to one
+   already settled keeps the one nearer lock, and a ring not settled at lock within four held runs
+   voids the bench. The ripple run continues the settled held run at exactly its code, with the
+   ripple from its first instant, and the window opens two reference cycles later as before. The
+   fallback mode's code is searched the same way, starting from the optimal-edge code's settled
+   runs. The held codes settled with errors after the skip within 2.3 ps at the optimal edge at
+   every corner and N. At the typical corner they were 171, 111 and 91 at N = 8, 10 and 12 (-0.9,
+   +0.8 and -1.2 ps), and the skipping pattern in the ripple windows fell to 3.3, 3.3 and 5.3 ps
+   from 11.7, 14.6 and 6.0 ps. The time interval error of clk_out over the N = 10 window follows one
+   smooth ripple period with no step at its start. The ripple run now ends one output period after
+   the first clk_out edge past the window, and the refi share is read from the twenty refi edges
+   inside the window.
+
+Supply bench: fallback search on the lock runs' slope alone
+   At ss_125C_1v71, N = 12, the lock runs gave the fallback mode -1.6 ps a code, while the settled
+   held runs read -9.5 ps at fine 107 and +9.3 ps at fine 101, -3.1 ps a code. The search then swung
+   from 107 to 101 and kept 101, and the fallback figure of build/h-supply2/ss1 (98.03 ps) was taken
+   9.3 ps from the fallback lock and 13.7 ps from the optimal-edge lock. The search now takes the
+   secant of the settled codes once it has two. Made again with the bench's own functions from the
+   same settled runs (build/h-supply2/ss1-fallback), it moved from 107 to 104, settled there at +0.0
+   ps in one held run, and the ripple run read 83.15 ps (skipping pattern 8.9 ps, refi 27.9 ps,
+   clk_out against refi 56.6 ps). The whole bench ran with this search only with the capacitor of
+   attempt 2 (see the entry on the slow and fast corners).
+
+Supply bench figures with the settled start
+   Extracted DCO, bias, delay line (refi on tap 18), pulse generator and output buffer on schematic,
+   10 mV peak-to-peak at 5 MHz through 1 ohm and 200 pF, one ripple period, codes held at a settled
+   lock. tt_025C_1v80 (build/h-supply2/tt2): 75.04, 74.51 and 78.72 ps at N = 8, 10 and 12, and
+   78.02 ps with the fallback mode's code at N = 12. refi moves 16.6 to 18.3 ps, and clk_out against
+   its refi edge 61.3, 60.6 and 64.5 ps. ss_125C_1v71 (build/h-supply2/ss1): 78.69, 79.66 and 83.64
+   ps, refi 28.0 to 28.5 ps, clk_out against refi 54.9, 54.9 and 57.6 ps, and 83.15 ps with the
+   fallback mode's code at N = 12 (see the entry above). ff_n40C_1v89 (build/h-supply2/ff1): 76.85,
+   77.41 and 80.11 ps, the fallback code at N = 12 being the optimal-edge code, refi 9.0 to 9.3 ps,
+   clk_out against refi 72.5, 70.5 and 72.3 ps. The slow and fast corners miss the specification's
+   80 ps at N = 12. The committed bench read 67.24, 77.47 and 74.32 ps at the typical corner with
+   refi on tap 16 and its ripple runs starting 100 ps from lock. With refi on tap 18 the delay
+   line's share at the slow corner is 28 ps, against 25 ps on tap 16 before.
+
+Supply bench: cost with the settled start
+   The bench logged 1442, 1621 and 1573 CPU s (24.0, 27.0 and 26.2 minutes) at tt_025C_1v80,
+   ss_125C_1v71 and ff_n40C_1v89 with a load average of 8 to 17 on eight cores, and about 1000 s at
+   the slow and fast corners later under less load (the runs with the capacitor below). The N = 8
+   ripple run at the fast corner logged 326 s in the first and 156 s in the second for the same
+   number of time points, so time points are the steadier measure. At the typical corner the
+   committed bench took 102 325 (scan 24 620, delay line 1 508, lock runs 30 481, ripple runs 45
+   716) and logged 962 s on a quiet machine, and this bench took 137 835 (scan 24 620, delay line 1
+   508, lock runs 36 562, held runs 27 941, ripple runs 47 204), about 1230 s at the committed
+   bench's cost a point. The second lock runs went from 8 to 12 cycles and the held runs are new.
+   The ripple runs alone hold about 650 s at that rate and the scan 108 s, so the budget of 12 CPU
+   minutes a corner cannot be met while four ripple runs carry the delay line at 50 steps an output
+   cycle. The second lock runs could go back to 8 cycles, since their codes now only start the
+   search (about 45 s).
+
+Supply bench at the slow and fast corners: where the jitter comes from
+   Two diagnostic ripple runs at N = 12 from the bench's own settled state drove the DCO's gate line
+   from a source at a fixed offset below the supply (not a design). ss_125C_1v71 read 72.38 ps
+   against 83.64 ps, clk_out against refi 46.3 ps against 57.6 ps (build/h-supply2/exp/ss_idealvbp),
+   and ff_n40C_1v89 read 61.44 ps against 80.11 ps, clk_out against refi 53.8 ps against 72.3 ps
+   (build/h-supply2/exp/ff_idealvbp). The bias's vbp therefore carries 11 ps at the slow corner and
+   19 ps at the fast one, and a vbp that followed the supply exactly would meet 80 ps at both. vdd -
+   vbp carries 0.135 mV pp, about 20 degrees ahead of the supply. A hand estimate puts the sink's
+   output conductance and the core's filtered supply sensitivity at a few hundredths of a millivolt
+   each, so most of it is likely the displacement current of the DCO's gate line through the diode's
+   impedance (about 600 ohm at the typical corner). The gate itself keeps 0.20 mV pp against the
+   supply with vbp ideal (0.15 mV at the fast corner), so part of its 14 pF lies to the ring or to
+   ground rather than to the supply. The remaining ring share (46 to 54 ps) is the DCO's source
+   drain, which swings with the supply (8.3 to 9.5 mV pp of the 10 mV), and the DCO's own gate path,
+   both outside the bias.
+
+   Attempt 1: the vbp sink at twice the length (w=2, l=4, m=32, the same width over length).
+   Rejected on its operating point before any ripple run: with the DCO's source held at 0.9 V the
+   DCO current rose by 1.7 to 25 % over tt, ss and ff at -40, 25 and 125 C (vbp 2 to 24 mV lower),
+   since the sink no longer matches the core's l=2 mirror (build/h-supply2/exp/opcheck, result.txt).
+
+   Attempt 2: 40 pF of MIM from vbp to the supply (22 devices of 30 by 30 um) to carry the gate
+   line's displacement current. A capacitor carries no direct current, so every operating point of
+   the bias stays as it is. The operating points were not simulated again with it. One ripple run
+   from the bench's settled state at N = 12 read 73.09 ps at ss_125C_1v71 against 83.64 ps (vdd -
+   vbp 0.077 mV pp) and 70.54 ps at ff_n40C_1v89 against 80.11 ps (build/h-supply2/exp/ss_capvbp and
+   ff_capvbp). The whole bench with the capacitor in a copy of the netlist (spice/bias.spice
+   unchanged) read 70.63, 71.67 and 75.25 ps at N = 8, 10 and 12 and 75.38 ps with the fallback
+   mode's code at N = 12 at ss_125C_1v71 (build/h-supply2/ss-mend/run, clk_out against refi 49.8 ps
+   at N = 12), and 68.75, 67.26 and 71.07 ps, the fallback code at N = 12 being the optimal-edge
+   code, at ff_n40C_1v89 (build/h-supply2/ff-mend/run, clk_out against refi 63.5 ps at N = 12),
+   inside the specification's 80 ps at both. Each logged about 1000 CPU s. The free-running scan,
+   which reads each band within 80 ns of a fine or band step, read up to 0.1 % apart from the
+   committed bias, so the capacitor changes how the DCO settles after a step of its codes. The DCO,
+   model, loop and injection benches, the start-up time and the typical corner of this bench were
+   not run with it. Two attempts are recorded.
+
+Supply bench: the capacitor from vbp to the supply kept
+   The capacitor of attempt 2 is now in the bias (spice/bias.spice, XCvbp, 22 MIM devices of 30 by
+   30 um, about 40 pF from vbp to vdd). The typical corner of the bench and the DCO, power, loop,
+   injection and model benches with it are taken from the sign-off run that follows this change.
+
+Injection pull-up from the ring supply
+   The injection pull-up on out300 and its off copy on out120 were tried with their sources on
+   the ring supply and their n-well still on vdd (design review L21). On vdd, each pulse lifts
+   the ring supply by about 22 mV at ss_125C_1v71 and 28 mV at ff_n40C_1v89 for some 0.5 ns
+   (N = 12, extracted, clean-clone CI run of b03449b). On the ring supply, the pulse pulled it
+   down by about 32 mV at ss instead, and the supply bench read 99.6, 98.3 and 110.7 ps at
+   N = 8, 10 and 12 at ss_125C_1v71 against 67.3, 67.3 and 85.2 ps, and 169.2, 175.7 and
+   419.1 ps at ff_n40C_1v89 against 75.4, 78.2 and 82.0 ps (build/h-dco/supply-ss and
+   build/h-dco/supply-ff, extracted). The fallback mode found no lock code inside the fine
+   range at any N at either corner, so the bench ended without a figure. The injection bench
+   at ss_125C_1v71 shows why (build/h-dco/injection-ss, extracted). Pulled up from vdd, out300
+   overdrives stage 0's NMOS, and this overdrive gives the pulse its advance. From the ring
+   supply, the most advance a pulse fell from 228.1, 164.9 and 137.9 ps to 19.5, 9.8 and 5.5 ps
+   at N = 8, 10 and 12, and the lock range held in runs at N = 12 fell from 0.779 % to 0.018 %
+   against at least 0.5 %. A split pull-up, w = 8 from vdd and w = 4 from the ring supply with
+   the off copy split alike, cut the lift to about 17 mV but still read 71.1, 71.8 and 91.0 ps
+   at ss_125C_1v71, and 116.7 ps against 84.8 ps in the fallback mode at N = 12 (supply bench,
+   extracted, in a second copy's build/h-dco/supply-ss). The pull-up stays on vdd. At ss,
+   N = 12 the part that repeats every gating period is 13.7 of the 85.2 ps, and the
+   injection's strength against the ripple is worth more than the lift that it costs.
 
 Loop model
 ----------
@@ -1269,6 +1558,42 @@ Operating codes chosen from an unsettled sweep
    gate of this round it reads 1.49 ps at tt, 2.01 ps at ss and 4.10 ps at ff
    (build/model/s11/final_tt2, final_ss2 and final_ff).
 
+Loop model read over the whole period, with consistent detector noise and jitter by source
+   The model reads each N's injection table over the whole ring period around its one lock point, and
+   counts a flip only outside the measured basin, which runs to the nearest non-restoring zero of w or
+   to the table's ends. The measured tables restore over 0.85 to 0.90 of the period, so the fold at a
+   quarter period that the old symmetric short needed no longer applies. The model bench now fires
+   single pulses at N = 8 and 10 as well as at N = 12 (seven pulses at N = 8 and 10, ten at N = 12) and
+   places them against the injection instant that N = 12 sets. The slope at the lock point then reads
+   0.546, 0.554 and 0.553 at N = 8, 10 and 12 at tt and 0.684, 0.651 and 0.593 at ff, where all three
+   used to take N = 12's figure (runs build/h-model/final-tt, final-ss and final-ff, model estimates
+   from schematic block runs). The jitter estimate integrates the spectrum at the output edges of the
+   periodic recursion. There the correction is the ring's walk sampled at the pulse, low-passed and held
+   over the N edges, with the skipped pulses taken into an effective slope through |1 - beta|. A unit
+   test checks this against an edge-by-edge simulation of the same recursion within 6 %, and in that
+   test the spectrum of the error just before the pulse, which the estimate used before, reads about
+   1.3 times high. The white rate is now the diffusion rate, half the figure used before. Each detector's
+   noise comes from the residual spectrum at its input, with the ring's flicker, the injection's
+   high-pass and the loops' own tracking, iterated with the loop gains that it sets. At tt this gives
+   1.87 ps at the delay loop's detector and 2.21 ps at the frequency loop's, against 1.89 ps from the
+   white walk alone before, and the frequency loop's bandwidth falls from 0.369 to 0.318 MHz. The
+   phase margin figure is now the worse of the two loops' margins. The delay loop sets it at every
+   corner, at 64.6 degrees at tt, 58.5 at ss and 78.2 at ff, so the row misses at ss. In the model a
+   delay-loop step of 1/8 fine LSB a decision (dll_shift 3 in the LOOP register, whose reset value is
+   2) gives 74.5 degrees at ss and 77.4 at tt, with the frequency loop's bandwidth at 0.26 and 0.31 MHz.
+   That change was tried in the model alone, on the same block runs, and the logic's lock time with it
+   was not simulated. The estimate now includes the frequency loop's toggle between two whole fine
+   codes, N dT_LSB / beta_eff peak to peak, 8.5 to 9.0 ps at tt and ss and 7.2 to 8.6 ps at ff. Its
+   rms is taken as half of that, as for a square wave of even duty, and the cold start's trace at tt,
+   N = 12, shows the fine code toggling between 81 and 82 at every frequency decision before lock. The
+   .noise runs now give each device's spectrum, grouped into the ring's devices, the current source
+   with the fine DAC, and the bias core with its mirrors. The bias chain leads the random part at every
+   corner, with 1.29 of 1.59 ps at tt, 1.89 of 2.09 ps at ss and 4.55 of 4.65 ps at ff (N = 12), and
+   doc/phase_noise.png shows each source at N = 10, tt. The dither is 81 to 88 % of the variance at tt
+   and ss and 46 to 49 % at ff. The worst-N estimate is 4.63 ps at tt, 4.92 ps at ss and 6.34 ps at ff,
+   against 1.49, 2.01 and 4.10 ps before. A finer or noise-shaped fine step would lower the dither,
+   and a filtered source gate the bias chain's share.
+
 Logic flow
 ----------
 
@@ -1356,6 +1681,38 @@ Injection paths run stops at slow devices with low passives
    which would stop there too. Fix proposed, not made: give the
    detector's latches a defined state at power-up (a reset or a small
    built-in imbalance), then run the crossing again.
+
+Every block's crossing bench with the extracted DCO
+   Each block's shortest bench was run again at the corner crossings with
+   the extracted DCO, with the commands of make crossings (run record
+   "Corner crossings"). The extracted DCO misses the specification's range
+   at two crossings of passives against transistors. Its lowest band runs
+   at 0.8111 GHz at slow devices with low passives, 125 C and 1.89 V
+   (0.8176 GHz on the schematic), and its highest frequency is 1.1463 GHz
+   at fast devices with high passives, -40 C and 1.71 V (1.2433 GHz on the
+   schematic), where N = 12 cannot be reached. The ladder needs about 1.5 %
+   more reach downward and 5 % more upward over the crossings, and any such
+   change means a new layout and extraction. The pulse bench needed two
+   mends to run on the extracted DCO. At fast devices with high passives
+   1.2 GHz lies above band 0 at the mid fine code, so the band pick now
+   continues past the scanned bands. The ring settles 1.6 to 3.4 % below
+   the band scan's estimate, so the codes are now set again from the
+   settled ring, which brings it within 0.1 % of 1.2 GHz for one more
+   settling run of about 40 CPU seconds. The injection and replica paths
+   run still stops at its first time point at slow devices with low
+   passives and 125 C, at both supplies and with the detector's new input
+   buffers too. It had been put down to the detector's latches, but on the
+   present netlists the deck stops without the detector as well, runs with
+   either pulse generator or the replica output buffer left out, and runs
+   whole when its operating point is found by source stepping rather than
+   gmin stepping. The mend therefore belongs in the paths run's operating
+   point, which the model bench shares. The model bench itself met its rows
+   at ss_n40C_1v71 (phase margin 60.36 deg, 0.4 above the row, in a run that
+   overlapped the change of the delay loop's step to 1/8 LSB and is to be
+   made again) and
+   ff_125C_1v71, and at fast devices with high passives, -40 C and 1.89 V
+   it stopped in its DCO sweep, whose 5 ns window holds too few fb edges at
+   the lowest band there.
 
 Drawn DCO
 ---------
@@ -1473,7 +1830,7 @@ Injection inverters placed with the current source
    injection and replica device is now placed with the ring. inj and injb
    carry 16 and 17 fF, and the model bench at tt reads w of 15.6 ps at
    -28 ps and -27.2 ps at +55 ps, beta 0.555 and the replica 52 ps early
-   (build/lead/model-tt, extracted DCO). DRC and LVS pass.
+   (build/runs/model-tt, extracted DCO). DRC and LVS pass.
 
 Timing bench
 ------------
@@ -1503,6 +1860,127 @@ A stop inside a time point's iterations
    The run is paused all the same and goes on at the next resume, so the bench takes that line as
    the pause only right after the stop's own line, and fails on it anywhere else. A ``stop when
    time >`` condition stays true after the resume and stops every later step, so it was dropped.
+
+Timing bench on the extracted DCO
+   With the extracted DCO the ring locks slowly. From a free-running state the injected fb edge
+   moved 23, 18, 15 and 11 ps in successive cycles at N = 12 (tt_025C_1v80, mismatch sample 1, run
+   build/h-timing/dev1, extracted DCO). It closes about a fifth of its distance to the lock point
+   a cycle where the first pulse lands far from it and about half near it, so ten lock cycles from
+   an arbitrary phase were too few. The bench now settles the ring before it calibrates. A
+   free-running ring from a kick at N = 12, with the DCO's source gate held, reads the scan's
+   error, and the ring then settles at the corrected codes, floating band plates included. An
+   injection-locked run of every block but the detector starts from that state with its first
+   pulse placed near the lock point, and runs until the injected fb edge of the last four cycles
+   lies within 1.5 ps of the last. The same run measures the delay line's fine step on tap 0 at
+   fine 0 and 63, takes the seed code from its own taps and the injected edge, and writes every
+   node's voltage 0.5 ns before a reference edge. The timing deck starts from that state, so
+   calibration starts in lock, and its decisions begin once the edge moves less than 1.5 ps a
+   cycle and stop the run if it moves 3 ps or more. The seed no longer assumes the tap that drives
+   refi. That check stopped one run: at N = 8 in sample 3 at tt_025C_1v80 the locked run held
+   within 1.5 ps after five cycles, and the edge then moved 8.4 ps earlier in the timing deck's
+   second cycle while inj stayed within 1 ps (run build/h-timing/eq_tt3, first run, extracted
+   DCO). Its cause was not found. In sample 3 at ss_125C_1v71 (N = 12) the locked run held over
+   three cycles at the turn of an edge that had overshot, and the edge went on moving 2 to 4 ps a
+   cycle in the timing deck (run eq_ss3, first run), so the locked run now asks for four cycles
+   within 1.5 ps. With that check the same sample did not hold within the locked run's 16 cycles:
+   its edge moved about 1 ps a cycle throughout, from 486.6 to 476.4 ps after inj (run eq_ss3). In
+   sample 3 at tt (N = 8) the locked run held, and the timing deck then moved the edge by +2.4,
+   -7.6, -2.0 and -4.0 ps (run eq_tt3). The ring still drifts after the code and band change from
+   the settled start at N = 12, most likely while the floating band plates settle (see the entry
+   on fine-code steps), and it is the bench's next mend.
+
+Fine-code steps left the ring drifting
+   A free-running start at the scan's codes, 2.1 % off, needed a step of 56 fine codes at N = 12.
+   After it the injected edge kept moving by 1 to 2 ps a cycle for ten cycles (run
+   build/h-timing/dev5, extracted DCO), while the floating band plates followed the ring's new
+   mean level. Holding the bias's sink gate did not change that. The start now reads the scan's
+   error in a first run and settles at the corrected codes. The held-gate reading still missed the
+   settled ring by 0.5 to 1.9 %, 15 to 60 fine codes, and a ring settled at N = 12 and carried to
+   N = 8 changed band. The locked runs of sample 3 then drifted by about 1 ps a cycle (runs
+   build/h-timing/eq_ss3/run_second and eq_tt3/run_second). A start from its own kick at each N
+   with a second fine run at the corrected code, where the ring ran more than 0.3 % off N f_ref,
+   drifted by 0.8 % (ss) and 1.5 % (tt) between its last two 20 ns windows after the 40 to 60 code
+   step, so it was not kept. A settled start at each N's final codes needs that step taken with
+   the source gate held, or a held-gate reading that agrees with the settled ring.
+
+Pull onto the edge from a placed start
+   The timing deck's first cycle runs at the seed code and places the pull's start where its own
+   refd, taps and injected edge put refd on the edge. The pull then takes single fine steps until
+   the detector's decision turns, and keeps the upper of the two codes, which is the code that the
+   logic's dither keeps when the detector gives the same decision at a code every time. It took 2
+   to 6 cycles where the logic's wide steps, single steps and dither of two took 11 to 16. In one
+   run the first cycle after the handover decided early at a code that gave late four cycles
+   later, with refd 1.5 ps later against the edge (tt_025C_1v80, sample 3, N = 12, run
+   build/h-timing/eq_tt3). The pull did not use that first decision, but a detector that remembers
+   its last decision by a few ps would make the one-sided pull keep a code on the side it came
+   from, and a dither of two cycles at the end would show it.
+
+Mismatch sample order in the timing runs
+   A mismatch sample draws device by device in deck order. The timing deck instantiates the top
+   level's blocks as bias, DCO, output buffer, pulse generator, delay line, replica pulse
+   generator, replica output buffer and detector. The free-running runs hold the first three and
+   the locked run all but the detector, in that order, so that each run draws the same devices. A
+   locked run of the bias, DCO, output buffer and pulse generator alone, with refi from a kit
+   buffer and the timing deck's refi placed by a separate delay-line run, handed the ring over 40
+   ps off lock (runs build/h-timing/dev5 and dev6). The delay-line run drew other devices, and
+   refi came 19 ps earlier there and inj 20 ps earlier after it. With the delay line in the locked
+   run, the locked run restarted from its own state moved the edge by 0.8 ps, but the timing deck
+   moved it by 10 ps and then 4.7, 2.0 and 1.0 ps (run dev7). The replica pulse generator and
+   output buffer caused it, since the same restart with both of them added moved it by 6.6 ps (run
+   build/h-timing/kick/b). With them in the locked run the nominal handover at tt moved the edge
+   by 0.1 ps (run dev8). At ss_125C_1v71 the first cycle still moves the edge by 4 to 8 ps, which
+   the timing deck waits out.
+
+Detector offset in place
+   The timing deck's cycles show where the decision turns. With the committed detector it turned
+   with refd about 10 ps before the injected fb edge at tt_025C_1v80 in sample 1, about 1 ps after
+   it in sample 2 and about 1 ps before it without mismatch (N = 12), and about 17 ps before it at
+   ss_125C_1v71 in sample 1 and 7 ps before it in sample 2, all with the extracted DCO. At the
+   slow corner sample 1 kept 15.55 ps, past the row's 15 ps (runs build/h-timing/ss_125C_1v71,
+   tt_025C_1v80, dev7 and dev8). The detector now passes refd, fb and repinj through two equal
+   inverters each, 1 and 2 um wide and loaded by 3 um of gate like the gates after them, so that
+   the clock path and the input gates see the same edges whatever drives them. In the same samples
+   the turn moved to refd 3 to 4 ps after the edge at the slow corner and 5.5 (N = 8) and 8 ps (N
+   = 12) after it at tt in sample 1, and stayed where it was in sample 2 (7 ps before it at ss, N
+   = 12, and within 1 ps at tt). Sample 1 kept 6.71 ps at ss and 9.70 ps at tt, sample 2 8.67 ps
+   at ss (the turn 11 ps before the edge at N = 8) and 1.24 ps at tt, and sample 3 9.75 ps at tt,
+   N = 12 (runs build/h-timing/eq_ss1, eq_tt1, eq_ss2, eq_tt2 and eq_tt3, second run). Through
+   signoff with the bench as it stands, tt_025C_1v80 gave 9.977 ps in sample 1 and 0.705 ps in
+   sample 2 (run build/h-timing/final_tt). The buffers take out the part of the offset that
+   follows the drivers' edges, which mismatch moved as much as the corner did, and leave the
+   detector's own mismatch, to which their four small inverters add. The kept code, the upper of
+   the two codes either side of the turn, adds up to one fine step (3.3 ps at tt, 4.5 ps at ss).
+   The model bench's block run of the detector and the loop bench were not run with the new
+   detector.
+
+Detector power-up at the slow corner with low passives
+   The injection and replica paths run (model bench's paths deck, nominal, ss_125C_1v71 with low
+   resistors and capacitors) went through with the committed detector in it on the present
+   netlists (run build/h-timing/pathsrc/base), and so did it with the buffered detector (run
+   pathsrc/eq, both with the delay line's refi on tap 16). The stop at the first time point was
+   not reproduced, and the latches were given no power-up state.
+
+Cost of a timing sample
+   A sample of both N now costs 4.1 to 8.1 CPU minutes on the extracted DCO, 4.1 and 4.9 in the
+   last run through signoff (build/h-timing/final_tt) and 5.9 to 8.1 on a more loaded machine
+   (runs build/h-timing/eq_*, ss_125C_1v71 and tt_025C_1v80), against 12.5 to 14.5 for the old
+   bench on the DCO schematic, which on the extracted DCO stopped on its lock check. The scan
+   costs about 20 s, the reference path's run 5 to 8 s, the settled start 29 to 48 s, and each N a
+   locked run of 4 to 12 cycles at 9 to 14 s a cycle and 2 to 6 cycles of the timing deck at 10 to
+   22 s a cycle. The divider is out of the deck, its clock input left as 6.5 fF on fb. A corner's
+   eight samples therefore take 50 to 65 CPU minutes, against the 8 that the architecture's bench
+   table plans, so the bench stays outside CI. Most of the rest is in the locked run, whose first
+   pulse lands 30 to 100 ps from the lock point, because its place comes from a separate
+   delay-line run with its own mismatch and from a fixed guess of the ring's lock point, 90 ps
+   after inj, that is nearer 50 ps at tt and 110 ps at ss.
+
+Timing bench at the slow corner with the changed bias
+   A run through signoff at ss_125C_1v71 picked up a bias changed in the working tree while it ran
+   (build/h-timing/final_ss, uncommitted bias). In sample 2 band 0 ran at 1.130 GHz at fine 128,
+   so N = 12 needed fine code 259 and the bench stopped. In sample 1 N = 8 kept -0.32 ps and N =
+   12 stopped when the injected edge moved 5.1 ps in the timing deck's second cycle. The other
+   figures here are with the committed bias, and with the delay line's refi on tap 18 as in the
+   working tree, except runs dev1 to dev8 and pathsrc, which had it on tap 16.
 
 Sign-off runs
 -------------

@@ -10,7 +10,7 @@ import math
 
 import numpy as np
 
-from model.linear import GATE, fine_step_ps, injection_beta
+from model.linear import GATE, fine_step_ps, injection_beta, period_gain_ps, responses
 from model.loop import lock_point
 
 BAND_HZ = (10e3, 50e6)
@@ -60,7 +60,8 @@ def sensitivity(kick_phases, shifts_s, charge_c, points=24):
 
 
 def ring_timing_psd(h_phase, h_values, noise_phases, noise_psd, frequencies_hz, white_from_hz=300e6):
-    """One-sided PSD (s^2/Hz) of the free-running ring's timing from the noise currents of its nodes.
+    """One-sided PSD (s^2/Hz) of the free-running ring's timing from the noise currents of its nodes, and
+    the white part's diffusion rate (s^2/s, the variance that one second of running adds).
 
     noise_psd[j][i] is the current noise (A^2/Hz) into one ring node at cycle phase noise_phases[j] and
     frequency frequencies_hz[i]. The white part weighs h^2 over the cycle, the flicker part the square of the
@@ -75,23 +76,103 @@ def ring_timing_psd(h_phase, h_values, noise_phases, noise_psd, frequencies_hz, 
     h = np.interp(np.asarray(noise_phases) % 1.0, grid_x, np.tile(h_values, 3))
     white = np.array([np.interp(white_from_hz, f, row) for row in psd])
     flicker = np.clip(psd - white[:, None], 0, None)
-    rate_white = RING_NODES * np.mean(h ** 2 * white)
+    # a one-sided current PSD S gives h^2 S / 2 of diffusion, and a walk of diffusion D has 2 D / (2 pi f)^2
+    diffusion = RING_NODES * np.mean(h ** 2 * white) / 2
     rate_flicker = RING_NODES * np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
-    return (rate_white + rate_flicker) / (2 * np.pi * f) ** 2, rate_white
+    return (2 * diffusion + rate_flicker) / (2 * np.pi * f) ** 2, diffusion
+
+
+def ring_by_source(h_phase, h_values, noise_phases, sources, frequencies_hz):
+    """The ring's timing PSD and diffusion from each group of devices, with the groups taken as independent:
+    sources maps a group's name to its noise currents as ring_timing_psd takes them."""
+    if not sources:
+        raise ValueError("no noise sources")
+    parts, diffusion = {}, {}
+    for name, psd in sources.items():
+        parts[name], diffusion[name] = ring_timing_psd(h_phase, h_values, noise_phases, psd, frequencies_hz)
+    return {"f_hz": np.asarray(frequencies_hz, dtype=float), "psd": sum(parts.values()),
+            "rate_white": float(sum(diffusion.values())), "sources": parts, "diffusion": diffusion}
 
 
 # injection filtering
 
 def effective_beta(beta, gate=GATE):
-    """Mean correction a cycle with one pulse in gate skipped."""
-    return 1 - (1 - beta) ** ((gate - 1) / gate)
+    """Mean correction a cycle with one pulse in gate skipped. Past beta = 1 the error turns sign at each
+    pulse and shrinks by |1 - beta|."""
+    return 1 - abs(1 - beta) ** ((gate - 1) / gate)
 
 
-def filters(f_hz, f_ref, beta):
-    z = np.exp(1j * 2 * np.pi * np.asarray(f_hz) / f_ref)
-    high = (1 - 1 / z) / (1 - (1 - beta) / z)
-    low = beta / z / (1 - (1 - beta) / z)
-    return np.abs(high) ** 2, np.abs(low) ** 2
+def sampled(psd, f_hz, rate):
+    """A walk's one-sided PSD seen in samples taken at rate, its images folded in (exact for a white walk,
+    whose images sum to (pi f / rate)^2 / sin^2(pi f / rate) times the first)."""
+    x = np.pi * np.asarray(f_hz, dtype=float) / rate
+    return np.asarray(psd) * (x / np.sin(x)) ** 2
+
+
+def _loglog(f_new, f_hz, psd):
+    return np.exp(np.interp(np.log(f_new), np.log(f_hz), np.log(np.maximum(psd, 1e-300))))
+
+
+def edge_filters(f_hz, f_ref, n, beta):
+    """Transfers of the periodic recursion to the output edges, at f below f_ref / 2.
+
+    Every reference cycle the pulse takes beta of the ring's error off the ring, and the N output edges
+    that follow carry the ring's free-running walk since the pulse. So the correction c[k] = (1 - beta)
+    c[k-1] + beta (x[kN] - a[k]) is the ring's walk x and the injection instant a, sampled, low-passed by
+    L = beta / (1 - (1 - beta) z^-1) and held over N edges by Q, and the edges carry x - c. Returns
+    |1 - Q L|^2 for the ring's walk at f, |Q L|^2 for each of its N - 1 images f - m f_ref and for the
+    injection instant."""
+    f = np.asarray(f_hz, dtype=float)
+    f_out = n * f_ref
+    z = np.exp(1j * 2 * np.pi * f / f_ref)
+    low = beta / (1 - (1 - beta) / z)
+    hold = np.mean([np.exp(-1j * 2 * np.pi * f * edge / f_out) for edge in range(n)], axis=0)
+    return np.abs(1 - hold * low) ** 2, np.abs(hold * low) ** 2
+
+
+def edge_psd(ring_psd, ring_f_hz, f_hz, f_ref, n, beta, frequency_loop=None):
+    """One-sided PSD (s^2/Hz) at the output edges, at f_hz up to f_ref / 2, from the free-running ring's
+    timing PSD (s^2/Hz on ring_f_hz, which must reach N f_ref / 2). frequency_loop, the frequency loop's
+    open-loop gain on f_hz, takes its correction of the ring's frequency off the walk near f."""
+    ring_f = np.asarray(ring_f_hz, dtype=float)
+    psd = np.asarray(ring_psd, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    f_out = n * f_ref
+    if ring_f[-1] < f_out / 2 or ring_f[0] > f[0]:
+        raise ValueError("the ring's spectrum does not span the band and half the output rate")
+    if f[-1] > f_ref / 2 * (1 + 1e-9):
+        raise ValueError("the output edges' spectrum is taken up to half the reference rate")
+    main, image = edge_filters(f, f_ref, n, beta)
+    walk = sampled(_loglog(f, ring_f, psd), f, f_out)
+    if frequency_loop is not None:
+        walk = walk * np.abs(1 / (1 + np.asarray(frequency_loop))) ** 2
+    images = np.zeros(f.size)
+    for m in range(1, n):
+        shifted = np.abs((f - m * f_ref + f_out / 2) % f_out - f_out / 2)
+        images += sampled(_loglog(shifted, ring_f, psd), shifted, f_out)
+    return main * walk + image * images
+
+
+def held_psd(instant_psd, f_hz, f_ref, n, beta):
+    """One-sided PSD at the output edges of the injection instant's timing (s^2/Hz at f_hz below f_ref / 2)."""
+    return edge_filters(f_hz, f_ref, n, beta)[1] * np.asarray(instant_psd, dtype=float)
+
+
+def simulate_edges(increments_s, n, beta, instants_s=None):
+    """Edge-by-edge time simulation of the same recursion: the ring's walk from its per-period increments,
+    a pulse on the first edge of every reference cycle taking beta of its error against the injection
+    instant (instants_s, one a cycle, 0 if not given). Returns every output edge's timing error (s)."""
+    increments = np.asarray(increments_s, dtype=float)
+    cycles = increments.size // n
+    walk = np.cumsum(increments[:cycles * n])
+    instants = np.zeros(cycles) if instants_s is None else np.asarray(instants_s, dtype=float)[:cycles]
+    edges = np.empty(cycles * n)
+    correction = 0.0
+    for k in range(cycles):
+        error = walk[k * n] - correction - instants[k]
+        correction += beta * error
+        edges[k * n:(k + 1) * n] = walk[k * n:(k + 1) * n] - correction
+    return edges
 
 
 def integrate_ps(f_hz, psd, points=4000):
@@ -206,54 +287,118 @@ def deterministic_ps(tables, n, mode, gate=GATE):
 
 # estimate
 
-def estimate(tables, n, ring, path_ps, frequency_loop=None, gate=GATE):
+# parts of the estimate besides the ring's device groups
+PATH = "delay line and pulse generator"
+REFERENCE = "reference"
+DITHER = "dither"
+
+
+def dither_ps(tables, n, gate=GATE):
+    """The frequency loop's dither between whole fine codes: a period step of one fine LSB moves the held
+    error by N dT / beta_eff. Returns its peak-to-peak and its rms taken as a square wave of even duty, the
+    most that a toggle between two codes gives."""
+    beta = effective_beta(injection_beta(tables, n), gate)
+    peak = n * period_gain_ps(tables, n) / beta
+    return peak, peak / 2
+
+
+def estimate(tables, n, ring, path_ps, sigma_ps=None, gate=GATE, points=600):
     """Jitter in ps rms over BAND_HZ for both modes, with the spectrum of each source.
 
-    ring: dict with f_hz, psd (s^2/Hz) and rate_white (s^2/s) of the free-running ring.
+    ring: dict with f_hz, psd (s^2/Hz) and rate_white (the diffusion, s^2/s) of the free-running ring, and
+    optionally sources, the psd of each group of devices.
     path_ps: insertion delay of the delay line and pulse generator ahead of the injection, taken to add
-    white jitter at the ring's own white rate per unit of delay.
-    frequency_loop: the FTL's open-loop gain on f_hz, whose correction of the ring's frequency adds a
-    second high-pass on the ring's noise below its bandwidth; none if not given."""
-    f = np.asarray(ring["f_hz"], dtype=float)
+    white jitter at the ring's own diffusion rate per unit of delay.
+    sigma_ps: the detectors' noise, which sets the frequency loop's gain; its correction of the ring's
+    frequency adds a second high-pass on the ring's noise below its bandwidth; none if not given."""
     f_ref = tables.f_ref_hz
+    f = np.logspace(math.log10(ring["f_hz"][0]), math.log10(f_ref / 2), points)
+    f[-1] = f_ref / 2
     beta = effective_beta(injection_beta(tables, n), gate)
-    high, low = filters(f, f_ref, beta)
-    if frequency_loop is not None:
-        high = high * np.abs(1 / (1 + np.asarray(frequency_loop))) ** 2
-    ring_psd = np.asarray(ring["psd"]) * high
-    reference_psd = 2 * 10 ** (reference_dbc(f) / 10) / (2 * np.pi * f_ref) ** 2 * low
+    frequency_loop = None if sigma_ps is None else responses(tables, n, sigma_ps, f, gate=gate)[1]
+    sources = {}
+    for name, psd in ring.get("sources", {"ring": ring["psd"]}).items():
+        sources[name] = edge_psd(psd, ring["f_hz"], f, f_ref, n, beta, frequency_loop)
+    reference = 2 * 10 ** (reference_dbc(f) / 10) / (2 * np.pi * f_ref) ** 2
+    sources[REFERENCE] = held_psd(reference, f, f_ref, n, beta)
     path_variance = ring["rate_white"] * path_ps * 1e-12
-    path_psd = np.full(f.size, 2 * path_variance / f_ref) * low
-    total = ring_psd + reference_psd + path_psd
+    sources[PATH] = held_psd(np.full(f.size, 2 * path_variance / f_ref), f, f_ref, n, beta)
+    total = sum(sources.values())
     random = integrate_ps(f, total)
+    dither_pp, dither = dither_ps(tables, n, gate)
     optimal, optimal_error = deterministic_ps(tables, n, "optimal", gate)
     fallback, fallback_error = deterministic_ps(tables, n, "fallback", gate)
-    return {"random_ps": random, "optimal_ps": math.hypot(random, optimal), "f_out_hz": n * f_ref,
-            "fallback_ps": math.hypot(random, fallback), "pattern_optimal_ps": optimal,
-            "pattern_fallback_ps": fallback, "error_optimal_ps": optimal_error,
-            "error_fallback_ps": fallback_error, "beta_effective": beta, "f_hz": f,
-            "sources": {"ring": ring_psd, "reference": reference_psd, "delay line and pulse generator": path_psd},
-            "parts_ps": {"ring": integrate_ps(f, ring_psd), "reference": integrate_ps(f, reference_psd),
-                         "delay line and pulse generator": integrate_ps(f, path_psd)}}
+    parts = {name: integrate_ps(f, psd) for name, psd in sources.items()}
+    parts[DITHER] = dither
+    return {"random_ps": random, "optimal_ps": math.sqrt(random ** 2 + optimal ** 2 + dither ** 2),
+            "f_out_hz": n * f_ref, "fallback_ps": math.sqrt(random ** 2 + fallback ** 2 + dither ** 2),
+            "pattern_optimal_ps": optimal, "pattern_fallback_ps": fallback, "error_optimal_ps": optimal_error,
+            "error_fallback_ps": fallback_error, "beta_effective": beta, "f_hz": f, "dither_pp_ps": dither_pp,
+            "dither_ps": dither, "sources": sources, "parts_ps": parts}
 
 
-def detector_sigma_ps(tables, n, ring, path_ps):
-    """rms timing noise at the detector for the decision after a skip: the ring's white walk over 2N - 1
-    periods, the delay line's own jitter on refd and the injection path's, and the DLL's dither between
-    whole fine codes."""
-    period = 1 / (n * tables.f_ref_hz)
-    walk = ring["rate_white"] * (2 * n - 1) * period
-    paths = 2 * ring["rate_white"] * path_ps * 1e-12
-    dither = (fine_step_ps(tables) * 1e-12) ** 2 / 12
-    return 1e12 * math.sqrt(walk + paths + dither)
+def shares(parts):
+    """Each part's share of the summed variance, in %."""
+    total = sum(value ** 2 for value in parts.values())
+    if not total > 0:
+        raise ValueError("no jitter to share")
+    return {name: 100 * value ** 2 / total for name, value in parts.items()}
+
+
+# detector noise, consistent with the loops it sets
+
+def detector_variances(tables, n, ring, path_ps, dll, ftl, grid, gate=GATE):
+    """Timing variances (s^2) at the delay loop's detector and at the frequency loop's, for the loops' open
+    gains dll and ftl on grid (Hz, up to f_ref / 2).
+
+    Both see the ring's edge before the pulse, e[k] = (1 - beta) e[k-1] + the walk over a reference cycle,
+    with the ring's flicker and the frequency loop's correction in the walk, against refd, which carries
+    the delay line's own jitter. The delay loop takes its tracking off that and adds its dither between
+    whole fine codes. The frequency loop's edge follows a skipped pulse, so it adds one more cycle's walk."""
+    f_ref = tables.f_ref_hz
+    beta = effective_beta(injection_beta(tables, n), gate)
+    f = np.asarray(ring["f_hz"], dtype=float)
+    walk = _loglog(grid, f, ring["psd"]) * np.abs(1 / (1 + ftl)) ** 2
+    z = np.exp(1j * 2 * np.pi * grid / f_ref)
+    high = np.abs((1 - 1 / z) / (1 - (1 - beta) / z)) ** 2
+    low = np.abs(beta / z / (1 - (1 - beta) / z)) ** 2
+    path = 2 * ring["rate_white"] * path_ps * 1e-12 / f_ref
+    reference = 2 * 10 ** (reference_dbc(grid) / 10) / (2 * np.pi * f_ref) ** 2
+    seen = sampled(walk, grid, f_ref) * high + path * (1 + low) + reference * high
+    dll_variance = np.trapezoid(seen * np.abs(1 / (1 + dll)) ** 2, grid) + (fine_step_ps(tables) * 1e-12) ** 2 / 12
+    # one more reference cycle of walk, over the whole spectrum and its white tail above it
+    wide = np.logspace(math.log10(f[0]), math.log10(f[-1]), 4000)
+    step = _loglog(wide, f, ring["psd"]) * 4 * np.sin(np.pi * wide / f_ref) ** 2
+    at_grid = np.interp(wide, grid, np.abs(1 / (1 + ftl)) ** 2, right=1.0)
+    cycle = np.trapezoid(step * at_grid, wide) + ring["rate_white"] / (np.pi ** 2 * f[-1])
+    return dll_variance, dll_variance + cycle
+
+
+def detector_sigmas(tables, n, ring, path_ps, gate=GATE, tolerance=1e-4, rounds=200):
+    """rms timing noise (ps) at the delay loop's and the frequency loop's detectors, iterated with the
+    loops' gains, which those figures set, until both agree within tolerance."""
+    f_ref = tables.f_ref_hz
+    grid = np.logspace(math.log10(ring["f_hz"][0]), math.log10(f_ref / 2), 3000)
+    period = 1 / (n * f_ref)
+    # start from the white walk over two output periods
+    sigma = (1e12 * math.sqrt(2 * ring["rate_white"] * period),) * 2
+    for _ in range(rounds):
+        dll, ftl = responses(tables, n, sigma, grid, gate=gate)
+        found = tuple(1e12 * math.sqrt(value) for value in
+                      detector_variances(tables, n, ring, path_ps, dll, ftl, grid, gate))
+        if all(abs(a - b) <= tolerance * b for a, b in zip(sigma, found)):
+            return found
+        sigma = tuple(math.sqrt(a * b) for a, b in zip(sigma, found))
+    raise ValueError(f"N = {n}: the detector noise and the loop gains do not settle in {rounds} rounds")
 
 
 def write_spectrum(result, path, label):
     """Phase noise by source (dBc/Hz at the output) for the plot script."""
     f = result["f_hz"]
     f_out = result["f_out_hz"]
-    data = {"run": label, "f_hz": list(map(float, f)), "f_out_hz": f_out,
-            "random_ps": result["random_ps"], "parts_ps": result["parts_ps"], "sources": {}}
+    data = {"run": label, "f_hz": list(map(float, f)), "f_out_hz": f_out, "random_ps": result["random_ps"],
+            "optimal_ps": result["optimal_ps"], "dither_pp_ps": result["dither_pp_ps"],
+            "parts_ps": result["parts_ps"], "sources": {}}
     for name, psd in result["sources"].items():
         phase = (2 * np.pi * f_out) ** 2 * np.asarray(psd) / 2
         data["sources"][name] = [float(10 * math.log10(max(value, 1e-30))) for value in phase]

@@ -6,10 +6,10 @@ import numpy as np
 
 from model.loop import lock_point
 
-# the logic's reset values: one pulse in G skipped, FTL step 2^-4 LSB, DLL step 2^-2 fine LSB
+# the logic's reset values: one pulse in G skipped, FTL step 2^-4 LSB, DLL step 2^-3 fine LSB
 GATE = 4
 FTL_SHIFT = 4
-DLL_SHIFT = 2
+DLL_SHIFT = 3
 # decision to code change: the decision of cycle m is applied at edge m + 2 and seen at m + 3
 LATENCY = 3
 
@@ -77,16 +77,17 @@ def fine_step_ps(tables):
 
 def responses(tables, n, sigma_ps, frequencies_hz, gate=GATE, ftl_shift=FTL_SHIFT, dll_shift=DLL_SHIFT):
     """Open-loop gains of the delay loop and of the frequency loop (with the delay loop closed inside it)
-    at each frequency, per reference cycle."""
+    at each frequency, per reference cycle. sigma_ps is the detector's timing noise, or a pair of it at the
+    delay loop's decisions and at the frequency loop's."""
     f_ref = tables.f_ref_hz
     z = np.exp(1j * 2 * np.pi * np.asarray(frequencies_hz, dtype=float) / f_ref)
-    gain = detector_gain(sigma_ps)
+    dll_sigma, ftl_sigma = (sigma_ps, sigma_ps) if np.isscalar(sigma_ps) else sigma_ps
     beta = injection_beta(tables, n)
 
     # delay loop, stepping in (G - 2) of every G cycles
     dll_step = fine_step_ps(tables) * 2.0 ** -dll_shift
     dll_share = (gate - 2) / gate
-    dll = dll_share * dll_step * gain * z ** -LATENCY / (1 - z ** -1)
+    dll = dll_share * dll_step * detector_gain(dll_sigma) * z ** -LATENCY / (1 - z ** -1)
     closed_dll = dll / (1 + dll)
 
     # the ring's timing error at the pulse follows a period error through the injection
@@ -95,7 +96,7 @@ def responses(tables, n, sigma_ps, frequencies_hz, gate=GATE, ftl_shift=FTL_SHIF
     # tracking error adds to it
     seen = n + (1 - closed_dll) * (ring - 1)
     ftl_step = 2.0 ** -ftl_shift * period_gain_ps(tables, n)
-    ftl = ftl_step * gain / gate * z ** -LATENCY / (1 - z ** -1) * seen
+    ftl = ftl_step * detector_gain(ftl_sigma) / gate * z ** -LATENCY / (1 - z ** -1) * seen
     return dll, ftl
 
 
@@ -123,14 +124,19 @@ def analyse(tables, n, sigma_ps, **settings):
     dll, ftl = responses(tables, n, sigma_ps, frequencies, **settings)
     dll_cross, dll_margin, dll_band = margins(dll, frequencies)
     ftl_cross, ftl_margin, ftl_band = margins(ftl, frequencies)
-    return {"bandwidth_mhz": ftl_band / 1e6, "crossover_mhz": ftl_cross / 1e6, "phase_margin_deg": ftl_margin,
+    dll_sigma, ftl_sigma = (sigma_ps, sigma_ps) if np.isscalar(sigma_ps) else sigma_ps
+    return {"bandwidth_mhz": ftl_band / 1e6, "crossover_mhz": ftl_cross / 1e6,
+            "phase_margin_deg": min(ftl_margin, dll_margin), "ftl_margin_deg": ftl_margin,
             "dll_bandwidth_mhz": dll_band / 1e6, "dll_margin_deg": dll_margin,
             "beta": injection_beta(tables, n), "period_gain_ps": period_gain_ps(tables, n),
-            "detector_gain_per_ps": detector_gain(sigma_ps)}
+            "dll_sigma_ps": float(dll_sigma), "ftl_sigma_ps": float(ftl_sigma),
+            "detector_gain_per_ps": detector_gain(ftl_sigma)}
 
 
 def worst(results):
-    """Widest bandwidth and least phase margin over a set of analyses."""
+    """Widest bandwidth and least phase margin, of the frequency and the delay loop alike, over a set of
+    analyses."""
     if not results:
         raise ValueError("no loop analyses to judge")
-    return max(r["bandwidth_mhz"] for r in results), min(r["phase_margin_deg"] for r in results)
+    return (max(r["bandwidth_mhz"] for r in results),
+            min(min(r["ftl_margin_deg"], r["dll_margin_deg"]) for r in results))

@@ -6,6 +6,8 @@ import random
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from model.injection import basin
+
 N_CODES = {8: 0, 10: 1, 12: 2}
 
 
@@ -207,6 +209,14 @@ def lock_point(e_ps, w_ps):
     return min(zeros, key=abs)
 
 
+def basin_ps(e_ps, w_ps, lock_ps):
+    """The lock point's measured basin as offsets from it: out to the nearest non-restoring zero of w on
+    each side (rising through zero, where the ring turns onto another edge), or to the table's ends."""
+    # the injection runs' convention has e of the other sign, and the basin in it
+    _, _, low, high = basin([lock_ps - value for value in e_ps], w_ps)
+    return -high, -low
+
+
 @dataclass
 class Outcome:
     early: bool
@@ -234,6 +244,7 @@ class Plant:
         self.t_ref = 1e12 / tables.f_ref_hz
         (self.w_e, self.w_w), (self.delta_e, self.delta_d) = tables.response(n)
         self.lock_ps = lock_point(self.w_e, self.w_w)
+        self.basin_ps = basin_ps(self.w_e, self.w_w, self.lock_ps)
         self.cycle_index = 0
         # ring starts at an arbitrary phase unless told
         period = self.t_ref / n
@@ -242,28 +253,35 @@ class Plant:
         self.fb_edges = []
         self.last_error_ps = offset
 
-    # injection correction
-    def w(self, e_ps):
-        return interpolate(e_ps, self.w_e, self.w_w)
+    # injection correction, read over one period of the ring
+    def w(self, e_ps, period=None):
+        if period is None:
+            return interpolate(e_ps, self.w_e, self.w_w)
+        return self._periodic(e_ps, self.w_e, self.w_w, period)
 
-    def delta(self, e_ps):
-        return interpolate(e_ps, self.delta_e, self.delta_d)
+    def delta(self, e_ps, period=None):
+        if period is None:
+            return interpolate(e_ps, self.delta_e, self.delta_d)
+        return self._periodic(e_ps, self.delta_e, self.delta_d, period)
 
     def wrap(self, error, period):
-        """Error at which to read w and delta, and whether the falling edge is the one held.
+        """Error at which to read w and delta, and whether the ring has left the lock point's basin.
 
-        The short is symmetric, so it acts on the nearest edge of either polarity. A table that
-        covers the whole period holds that already. A shorter one is read at the error wrapped
-        to within T_out / 4 of its lock point."""
+        The error is taken within half a period of the lock point and the tables are read over the
+        whole period around it, across the unmeasured gap between their ends by interpolation to the
+        other end one period on. Only an error outside the measured basin counts as a flip."""
         offset = (error - self.lock_ps + period / 2) % period - period / 2
-        flipped = abs(offset) > period / 4
-        if self.w_e[-1] - self.w_e[0] >= 0.9 * period:
-            return error, flipped
-        if offset > period / 4:
-            offset -= period / 2
-        elif offset < -period / 4:
-            offset += period / 2
-        return self.lock_ps + offset, flipped
+        low, high = self.basin_ps
+        return self.lock_ps + offset, not low < offset < high
+
+    def _periodic(self, e_ps, e_table, values, period):
+        first = e_table[0]
+        x = first + (e_ps - first) % period
+        if x <= e_table[-1] or e_table[-1] - first >= period:
+            return interpolate(x, e_table, values)
+        # the gap between the table's ends, one period round
+        fraction = (x - e_table[-1]) / (first + period - e_table[-1])
+        return values[-1] + fraction * (values[0] - values[-1])
 
     def period_ps(self, band, fine):
         return 1e12 / self.tables.f_dco(band, fine)
@@ -302,7 +320,7 @@ class Plant:
                 shift, first = -error, 0.0
             else:
                 local, flipped = self.wrap(error, period)
-                shift, first = self.w(local), self.delta(local)
+                shift, first = self.w(local, period), self.delta(local, period)
             self.next_edge += shift
             after = self._ring_edges(end, period)
             if after:
@@ -326,7 +344,8 @@ class Plant:
             early = bool(rises) and decision - rises[-1] < period / 2
         else:
             rise = injection + tables.fb_ps + tables.replica_ps
-            fall = start + self.t_ref / 2 if int(codes.get("repinj_stretch", 1)) else rise + period / 4
+            # stretched, the replica pulse lasts until refi falls, half a reference period after it rose
+            fall = rise + self.t_ref / 2 if int(codes.get("repinj_stretch", 1)) else rise + period / 4
             early = rise <= decision < fall
         self.cycle_index += 1
         local_edges = [edge - start for edge in self.fb_edges if start <= edge < end]

@@ -92,6 +92,52 @@ class EdgeCalibration:
         return following
 
 
+class TurnSearch:
+    """The code that the logic keeps, found from a start near it. Steps of `step` codes until the decisions
+    turn, then single steps back until they turn again (at once for single steps). Without noise the logic's
+    dither then alternates between the last two codes and keeps the upper one (its midpoint rounded half
+    up), so the turn gives EdgeCalibration's kept code in fewer cycles."""
+
+    def __init__(self, start, step=1, limit=32):
+        start = int(start)
+        if not 0 <= start <= FINE_TOP:
+            raise ValueError(f"start code {start} outside 0 to {FINE_TOP}")
+        if step < 1 or limit < 2:
+            raise ValueError("a step of one code or more and a limit of two decisions or more are needed")
+        self.code = start
+        self.step = int(step)
+        self.limit = int(limit)
+        self.wide = self.step > 1
+        self.codes = []
+        self.decisions = []
+        self.kept = None
+
+    def decide(self, early):
+        """Take the decision made at the current code; returns the next code, or None once the kept code is
+        known."""
+        if self.kept is not None:
+            raise CalibrationFailed("the search has already ended")
+        if not isinstance(early, (bool, np.bool_)):
+            raise ValueError(f"a decision is True or False, got {early!r}")
+        early = bool(early)
+        turned = bool(self.decisions) and early != self.decisions[-1]
+        self.codes.append(self.code)
+        self.decisions.append(early)
+        if turned and not self.wide:
+            self.kept = max(self.codes[-2:])
+            return None
+        if turned:
+            self.wide = False
+        if len(self.decisions) >= self.limit:
+            raise CalibrationFailed(f"no kept code after {self.limit} decisions, codes {self.codes}")
+        size = self.step if self.wide else 1
+        following = self.code - size if early else self.code + size
+        if not 0 <= following <= FINE_TOP:
+            raise CalibrationFailed(f"the fine code ran out of range at {self.code} (codes {self.codes})")
+        self.code = following
+        return following
+
+
 def seed_code(refd_low, refd_high, taps, coarse, target, low=8, high=56):
     """Coarse and fine code whose refd edge is nearest target, from refd at fine 0 (refd_low) and at
     fine 63 (refd_high) on one coarse tap and the rising crossings of every tap in that cycle. The

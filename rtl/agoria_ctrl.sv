@@ -259,7 +259,7 @@ module agoria_ctrl (
   agoria_lock lock_detector (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .begin_tracking(begin_track), .active(state == STATE_TRACK),
-    .ftl_decision(ftl_decision), .dll_decision(dll_decision), .early_q(early_q),
+    .ftl_decision(ftl_decision), .dll_decision(dll_decision), .early_q(early_q), .dll_shift(dll_shift),
     .window_end(window_end), .window_count(window_count),
     .fine(fine), .coarse(dcdl_coarse),
     .lock(lock), .loss(lock_loss_now)

@@ -6,7 +6,7 @@
 // | Addr | Register  | Reset                                                      |
 // |------|-----------|------------------------------------------------------------|
 // | 0    | CTRL      | enable 0, mode 0, n_sel 01 (N = 10), auto_relock 1        |
-// | 1    | LOOP      | gate_log2 2 (G = 4), ftl_shift 4 (1/16 LSB), dll_shift 2 (1/4 LSB) |
+// | 1    | LOOP      | gate_log2 2 (G = 4), ftl_shift 4 (1/16 LSB), dll_shift 3 (1/8 LSB) |
 // | 2    | PRESET    | preload 0, hold_ftl 0, hold_dll 0                          |
 // | 3    | DCO_CODE  | band 8, fine 100                                           |
 // | 4    | DCDL_CODE | coarse 16, fine 32                                         |
@@ -72,7 +72,7 @@ module agoria_regs #(
       start_pulse      <= 1'b0;
       gate_log2        <= 3'd2;
       ftl_shift        <= 4'd4;
-      dll_shift        <= 2'd2;
+      dll_shift        <= 2'd3;
       preload          <= 1'b0;
       hold_ftl         <= 1'b0;
       hold_dll         <= 1'b0;

@@ -47,8 +47,10 @@ module agoria_track (
       gate_clamped = gate_log2;
   end
 
+  // A gate lowered in tracking can leave slot past its new last slot. It skips at the next cycle
+  // rather than counting on through 31.
   assign slot_last     = 5'((6'd1 << gate_clamped) - 6'd1);
-  assign slot_next     = begin_tracking ? 5'd1 : ((slot == slot_last) ? 5'd0 : slot + 5'd1);
+  assign slot_next     = begin_tracking ? 5'd1 : ((slot >= slot_last) ? 5'd0 : slot + 5'd1);
   assign en_short_next = (slot_next != 5'd0);
 
   // Decision bookkeeping

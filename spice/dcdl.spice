@@ -141,8 +141,10 @@ Xcendn endb tap31 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.27 ad=0.1218 as
 Xcendp endb tap31 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ dummy cell input
 
 * refi buffer
-Xri1n refib tap16 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: light extra load on tap16
-Xri1p refib tap16 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: light extra load on tap16
+* Tap 18 leaves about as many codes below the optimal edge as above the fallback edge at the fast
+* corner and N = 8, where the line is shortest.
+Xri1n refib tap18 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: light extra load on tap18
+Xri1p refib tap18 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: light extra load on tap18
 Xri2n refi refib vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x: 10 fF of pulse-generator inputs plus wire
 Xri2p refi refib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 3x: 10 fF of pulse-generator inputs plus wire
 
@@ -159,7 +161,7 @@ Xsel4n c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xsel4p c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tap isolation
-* Each tap drives the mux through its own inverter, so that the load on taps 0 to 16, and with it
+* Each tap drives the mux through its own inverter, so that the load on taps 0 to 18, and with it
 * the refi delay, does not follow the code.
 Xb0n tapb0 tap0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size: light tap load
 Xb0p tapb0 tap0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ least size: light tap load

@@ -95,3 +95,113 @@ def test_replica_offset_bad_input():
         crossings.replica_offset_ps({"inj_ps": float("nan"), "repinj_ps": 1000.0}, 0.0, 100.0)
     with pytest.raises(KeyError):
         crossings.replica_offset_ps({"inj_ps": 900.0}, 0.0, 100.0)
+
+
+# view of the DCO
+
+EXTRACTED = """* The cells of bench pulse
+* dco, extracted by the project
+* dco
+.subckt dco vdd vss en vbp band0
+X0 dac6 gate ring vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+.ends dco
+
+* bias
+.subckt bias vdd vss en vbp vbn
+.ends bias
+"""
+
+
+def test_dco_view_extracted():
+    assert crossings.dco_view(EXTRACTED) == "extracted DCO"
+    assert crossings.dco_view(EXTRACTED.replace("by the project", "by Magic")) == "extracted DCO"
+
+
+def test_dco_view_schematic():
+    schematic = EXTRACTED.replace("* dco, extracted by the project\n", "")
+    assert crossings.dco_view(schematic) == "schematic"
+    # another cell's extraction does not make the DCO extracted
+    assert crossings.dco_view(schematic.replace("* bias\n", "* bias, extracted by the project\n")) == "schematic"
+
+
+def test_dco_view_without_dco():
+    with pytest.raises(ValueError):
+        crossings.dco_view("* bias\n.subckt bias vdd vss\n.ends bias\n")
+    with pytest.raises(ValueError):
+        crossings.dco_view("")
+
+
+# band and fine code for N f_ref
+
+SCAN = {0: 1.30e9, 3: 1.15e9, 6: 1.00e9, 9: 0.88e9, 12: 0.77e9, 15: 0.68e9}
+
+
+def test_band_near_inside_the_scan():
+    band, estimate = crossings.band_near(SCAN, 1.15e9)
+    assert band == 3
+    assert estimate == pytest.approx(1.15e9)
+    band, _ = crossings.band_near(SCAN, 0.95e9)
+    assert 6 <= band <= 9
+
+
+def test_band_near_past_either_end():
+    assert crossings.band_near(SCAN, 1.40e9) == (0, pytest.approx(1.30e9))
+    assert crossings.band_near(SCAN, 0.60e9) == (15, pytest.approx(0.68e9))
+
+
+def test_codes_near_fine_code():
+    # 0.04 % a code: 1.2 GHz against 1.1825 GHz at band 0 is 1.48 % or 37 codes above mid
+    scan = {0: 1.1825e9, 3: 1.0287e9, 6: 0.8929e9}
+    assert crossings.codes_near(scan, 1.2e9, 4e-4) == {"band": 0, "fine": 165}
+    assert crossings.codes_near(SCAN, 1.15e9 * (1 - 0.02), 4e-4) == {"band": 3, "fine": 78}
+
+
+@pytest.mark.parametrize("table, target, gain", [
+    ({0: 1.0e9, 3: 1.1e9, 6: 0.9e9}, 1.0e9, 4e-4),
+    ({0: 1.2e9, 3: float("nan")}, 1.0e9, 4e-4),
+    (SCAN, 1.15e9, 0.0),
+    (SCAN, 1.15e9, -4e-4),
+    (SCAN, 1.50e9, 4e-4),
+])
+def test_codes_near_bad_input(table, target, gain):
+    with pytest.raises(ValueError):
+        crossings.codes_near(table, target, gain)
+
+
+# codes again from the settled ring
+
+def test_rescaled_codes_slow_ring():
+    # scan says 1.1825 GHz at band 0, fine 128; at fine 162 the estimate is 1.2 GHz but the ring settles 3.4 % slow
+    scan = {0: 1.1825e9, 3: 1.0287e9, 6: 0.8929e9}
+    gain = 4.32e-4
+    codes = crossings.codes_near(scan, 1.2e9, gain)
+    assert codes == {"band": 0, "fine": 162}
+    again = crossings.rescaled_codes(scan, 1.2e9, gain, codes, 1.15959e9)
+    assert again["band"] == 0
+    assert again["fine"] == pytest.approx(244, abs=1)
+
+
+def test_rescaled_codes_fast_ring_moves_down():
+    codes = {"band": 3, "fine": 128}
+    again = crossings.rescaled_codes(SCAN, 1.15e9, 4e-4, codes, 1.15e9 * 1.01)
+    assert again == {"band": 3, "fine": 128 - 25}
+
+
+def test_rescaled_codes_between_scanned_bands():
+    # band 1 lies a third of the way from band 0 to band 3 in log frequency
+    codes = crossings.codes_near(SCAN, 1.25e9, 4e-4)
+    assert codes["band"] == 1
+    scanned = 1.30e9 * (1.15 / 1.30) ** (1 / 3)
+    estimate = scanned * (1 + 4e-4 * (codes["fine"] - 128))
+    assert crossings.rescaled_codes(SCAN, 1.25e9, 4e-4, codes, estimate) == codes
+    # 2 % slow: band 0 scaled to 1.274 GHz is now the nearest, 1.9 % above 1.25 GHz
+    again = crossings.rescaled_codes(SCAN, 1.25e9, 4e-4, codes, estimate * 0.98)
+    assert again["band"] == 0
+    assert again["fine"] == pytest.approx(81, abs=1)
+
+
+@pytest.mark.parametrize("codes, settled", [({"band": 16, "fine": 128}, 1.2e9), ({"band": 3, "fine": 128}, float("nan")),
+                                            ({"band": 3, "fine": 128}, 0.0), ({"band": 0, "fine": 250}, 1.0e9)])
+def test_rescaled_codes_bad_input(codes, settled):
+    with pytest.raises(ValueError):
+        crossings.rescaled_codes(SCAN, 1.2e9, 4e-4, codes, settled)

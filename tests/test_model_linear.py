@@ -73,7 +73,27 @@ def test_crossover_against_continuous_time(sigma, beta):
     tables = Tables.linear(beta=beta)
     result = linear.analyse(tables, 10, sigma)
     assert result["crossover_mhz"] * 1e6 == pytest.approx(continuous_crossover(tables, 10, sigma), rel=0.1)
-    assert 45 < result["phase_margin_deg"] < 135
+    assert 45 < result["ftl_margin_deg"] < 135
+    assert result["phase_margin_deg"] == min(result["ftl_margin_deg"], result["dll_margin_deg"])
+
+
+def test_delay_loop_margin_of_its_integrator_with_latency():
+    # L = a z^-3 / (1 - z^-1) with a = share x step x gain: margin 90 - 3 x 360 f_c / f_ref + 180 f_c / f_ref
+    tables = Tables.linear(beta=0.5)
+    for sigma in (1.0, 4.0):
+        result = linear.analyse(tables, 10, sigma)
+        a = 0.5 * 5.0 * 2.0 ** -linear.DLL_SHIFT * linear.detector_gain(sigma)
+        f_c = 100e6 / math.pi * math.asin(a / 2)
+        assert result["dll_margin_deg"] == pytest.approx(90 - 900 * f_c / 100e6, abs=0.2)
+    # a noisier detector lowers the delay loop's gain and raises its margin
+    assert linear.analyse(tables, 10, 1.0)["phase_margin_deg"] < linear.analyse(tables, 10, 4.0)["phase_margin_deg"]
+
+
+def test_each_loop_takes_its_own_detector_noise():
+    tables = Tables.linear(beta=0.5)
+    both = linear.analyse(tables, 10, (1.0, 4.0))
+    assert both["dll_margin_deg"] == pytest.approx(linear.analyse(tables, 10, 1.0)["dll_margin_deg"], abs=1.0)
+    assert both["dll_sigma_ps"] == 1.0 and both["ftl_sigma_ps"] == 4.0
 
 
 def test_bandwidth_halves_with_twice_the_detector_noise():
@@ -91,12 +111,18 @@ def test_bandwidth_follows_the_fine_gain():
 
 
 def test_worst_rows_in_both_orders():
-    first = {"bandwidth_mhz": 0.3, "phase_margin_deg": 80.0}
-    second = {"bandwidth_mhz": 0.5, "phase_margin_deg": 70.0}
+    first = {"bandwidth_mhz": 0.3, "ftl_margin_deg": 80.0, "dll_margin_deg": 90.0}
+    second = {"bandwidth_mhz": 0.5, "ftl_margin_deg": 70.0, "dll_margin_deg": 75.0}
     assert linear.worst([first, second]) == (0.5, 70.0)
     assert linear.worst([second, first]) == (0.5, 70.0)
+    # the delay loop's margin is judged as well
+    third = {"bandwidth_mhz": 0.2, "ftl_margin_deg": 95.0, "dll_margin_deg": 58.0}
+    assert linear.worst([first, third]) == (0.3, 58.0)
+    assert linear.worst([third, first]) == (0.3, 58.0)
     with pytest.raises(ValueError):
         linear.worst([])
+    with pytest.raises(KeyError):
+        linear.worst([{"bandwidth_mhz": 0.3, "phase_margin_deg": 80.0}])
 
 
 def test_beta_fits_a_bent_response():

@@ -78,11 +78,37 @@ def test_divider_count_shows_a_slip():
     assert 11 in counts and set(counts) <= {10, 11}
 
 
-def test_ring_flips_onto_the_other_edge():
-    # an error past T_out / 4 locks the falling edge: the error settles at -T_out / 2
-    tables = Tables.linear(beta=0.5)
+def test_ring_returns_to_the_rising_edge_lock_from_a_third_of_a_period():
+    # one lock point restoring over 0.85 of the period, as measured: -0.3 T_out is inside its basin
+    e = [-425.0, -300.0, -150.0, 0.0, 150.0, 300.0, 425.0]
+    tables = Tables.linear(beta=0.5, w_table={"e_ps": e, "w_ps": [-0.5 * x for x in e]},
+                           delta_table={"e_ps": e, "delta_ps": [0.0] * len(e)})
     plant = Plant(tables, 10, noise_ps=0, start_error_ps=-300.0)
     outcomes = run(plant, 20)
+    assert not any(outcome.flipped for outcome in outcomes)
+    assert outcomes[1].error_ps == pytest.approx(-150.0, abs=1e-6)
+    assert outcomes[-1].error_ps == pytest.approx(0.0, abs=0.5)
+
+
+def test_short_table_is_read_across_the_gap_to_its_other_end():
+    # w = -beta e measured over +-T_out / 4 only: the gap is read as the line from w(250) to w(-250) a period
+    # on, so -300 ps takes w = 100 and returns to the lock, though outside the measured basin
+    plant = Plant(Tables.linear(beta=0.5), 10, noise_ps=0, start_error_ps=-300.0)
+    outcomes = run(plant, 20)
+    assert outcomes[0].flipped
+    assert outcomes[1].error_ps == pytest.approx(-200.0, abs=1e-6)
+    assert outcomes[-1].error_ps == pytest.approx(0.0, abs=0.5)
+
+
+def test_ring_flips_outside_the_measured_basin():
+    # the old symmetric short, restoring at 0 and at -+T_out / 2 and pushing at -+T_out / 4: from -0.3 T_out
+    # the ring leaves the rising edge's basin and settles on the falling edge
+    e = [-500.0 + 50.0 * k for k in range(21)]
+    w = [-(1000.0 / (4 * math.pi)) * math.sin(4 * math.pi * x / 1000.0) for x in e]
+    tables = Tables.linear(w_table={"e_ps": e, "w_ps": w}, delta_table={"e_ps": e, "delta_ps": [0.0] * len(e)})
+    plant = Plant(tables, 10, noise_ps=0, start_error_ps=-300.0)
+    assert plant.basin_ps == pytest.approx((-250.0, 250.0), abs=1e-6)
+    outcomes = run(plant, 30)
     assert outcomes[0].flipped
     assert abs(outcomes[-1].error_ps) == pytest.approx(500.0, abs=0.5)
 
@@ -115,10 +141,21 @@ def test_detector_sees_optimal_edge_early_or_late():
 
 def test_detector_on_replica_level():
     tables = Tables.linear(beta=0.5)
-    # repinj rises at refi + fb = 2600 ps and holds until 5000 ps
+    # repinj rises at refi + fb = 2600 ps and holds for half a reference period
     assert run(Plant(tables, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=15, dcdl_fine=0)[-1].early
     assert not run(Plant(tables, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=13, dcdl_fine=0)[-1].early
-    assert not run(Plant(tables, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=31, dcdl_fine=0)[-1].early
+    assert run(Plant(tables, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=31, dcdl_fine=0)[-1].early
+
+
+def test_stretched_replica_ends_half_a_reference_period_after_it_rises():
+    # repinj from 200 to 5200 ps: code 31 (5050 ps) inside, code 31 with fine 63 (5365 ps) after it
+    early = Tables.linear(beta=0.5, refi_ps=100.0)
+    assert run(Plant(early, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=31, dcdl_fine=0)[-1].early
+    assert not run(Plant(early, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=31, dcdl_fine=63)[-1].early
+    # repinj rising at 5000 ps, past half the reference period, still holds
+    late = Tables.linear(beta=0.5, refi_ps=4900.0)
+    assert not run(Plant(late, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=30, dcdl_fine=0)[-1].early
+    assert run(Plant(late, 10, noise_ps=0), 1, bbpd_sel=0, dcdl_coarse=31, dcdl_fine=0)[-1].early
 
 
 def test_dcdl_lists_and_steps():
@@ -212,3 +249,15 @@ def test_pulse_after_the_injection_instant():
     tables = Tables.linear(beta=0.5, pulse_ps=2600.0)
     outcomes = run(Plant(tables, 10, noise_ps=0, start_error_ps=60.0), 3)
     assert [o.error_ps for o in outcomes] == pytest.approx([60.0, 30.0, 15.0], abs=1e-6)
+
+
+def test_each_n_reads_its_own_injection_table():
+    # N = 8 measured with twice the slope of the N = 12 table; N = 10 falls back to the N = 12 table
+    e = [-400.0, 0.0, 400.0]
+    steep = Tables.linear(beta=0.25, w_by_n={"8": {"e_ps": e, "w_ps": [200.0, 0.0, -200.0]}})
+    eight = Plant(steep, 8, noise_ps=0, start_error_ps=40.0)
+    first, second = run(eight, 2, div_n=0)
+    assert second.error_ps == pytest.approx(20.0, abs=1e-6)
+    ten = Plant(steep, 10, noise_ps=0, start_error_ps=40.0)
+    first, second = run(ten, 2)
+    assert second.error_ps == pytest.approx(30.0, abs=1e-6)

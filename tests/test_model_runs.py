@@ -151,6 +151,18 @@ def test_phase_response_in_model_terms():
     assert first == [0.0, 0.0, 5.0, 10.0]
 
 
+def test_phase_response_against_another_lock_point():
+    # an N whose own lock point sits 20 ps nearer the pulse than the injection instant that N = 12 places:
+    # its e reads 20 ps later, and only the edges after the pulse's start (e >= -10) take delta minus w
+    bench = load_bench()
+    response = {"e_ps": [-200.0, -50.0, 50.0, 200.0], "w_ps": [-100.0, -25.0, 25.0, 100.0],
+                "delta_ps": [-90.0, -20.0, 25.0, 100.0], "e_zero_ps": -30.0}
+    e, w, first = bench.model_terms(response, 1000.0, zero_ps=-10.0)
+    assert e == [-180.0, -30.0, 70.0, 220.0]
+    assert w == [100.0, 25.0, -25.0, -100.0]
+    assert first == [0.0, 0.0, 5.0, 10.0]
+
+
 def test_phase_response_wraps_into_one_period():
     bench = load_bench()
     response = {"e_ps": [-450.0, 480.0], "w_ps": [10.0, -10.0], "delta_ps": [0.0, 0.0], "e_zero_ps": 0.0}

@@ -311,3 +311,198 @@ def test_mid_period_start_needs_an_edge_after_start():
     bench = bench_module()
     with pytest.raises(bench.SimulationError):
         bench.mid_period_start(np.array([1e-9, 2e-9]), 1e-9, 5e-9)
+
+
+# Lock runs' refi against the delay line's
+
+def test_source_delay_reads_the_delay_after_each_crossing():
+    bench = bench_module()
+    edges = 2e-9 + 10e-9 * np.arange(5) + np.array([2.83, 2.84, 2.82, 2.83, 2.90]) * 1e-9
+    assert bench.source_delay(edges, 2e-9, 10e-9) == pytest.approx(2.83e-9, abs=1e-15)
+    # a delay past a whole period reads as the same place in the period
+    assert bench.source_delay(edges + 10e-9, 2e-9, 10e-9) == pytest.approx(2.83e-9, abs=1e-15)
+
+
+def test_source_delay_near_a_whole_period_does_not_split():
+    bench = bench_module()
+    edges = 10e-9 * np.arange(1, 6) + np.array([-2, 1, -1, 2, -3]) * 1e-12
+    assert bench.source_delay(edges, 0.0, 10e-9) == pytest.approx(10e-9 - 1e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("edges", [[], [float("nan")], [[1e-9, 2e-9]]])
+def test_source_delay_without_edges_fails(edges):
+    with pytest.raises(ValueError):
+        bench_module().source_delay(edges, 0.0, 10e-9)
+
+
+def test_refi_check_passes_a_small_offset_of_either_sign():
+    bench = bench_module()
+    assert bench.refi_check(2.832e-9, 2.830e-9, "x") == pytest.approx(2e-12, abs=1e-16)
+    assert bench.refi_check(2.828e-9, 2.830e-9, "x") == pytest.approx(-2e-12, abs=1e-16)
+    # across the end of the period
+    assert bench.refi_check(0.001e-9, 9.999e-9, "x") == pytest.approx(2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("delay", [2.9454e-9, 2.7146e-9, 2.834e-9, 2.826e-9])
+def test_refi_check_voids_refi_off_the_delay_line(delay):
+    # 115 ps late, as the kit buffer's delay counted twice put it, 115 ps early, and 4 ps either way
+    bench = bench_module()
+    with pytest.raises(bench.SimulationError, match="refi lies"):
+        bench.refi_check(delay, 2.830e-9, "N = 10, lock")
+
+
+# Pull-in at the held code
+
+def held_rows(offset=0.0, decay=0.5, cycles=12, pattern=(2.0e-9, 2.1e-9, 2.05e-9, 2.02e-9)):
+    """cycle_edges rows of a ring whose edges repeat every gating period, with a phase offset that
+    shrinks by decay each reference cycle."""
+    rows = []
+    for index in range(cycles):
+        shift = offset * decay ** index
+        optimal = pattern[index % 4] + shift
+        rows.append((index, optimal, optimal + 1e-9, optimal + 2e-9))
+    return np.array(rows)
+
+
+def test_gating_drift_of_a_settled_ring_is_zero():
+    assert bench_module().gating_drift(held_rows(), 4) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_gating_drift_reads_the_largest_move_of_either_sign():
+    bench = bench_module()
+    # 64 ps at cycle 0, halved each cycle: cycle 4 at 4 ps and cycle 8 at 0.25 ps
+    assert bench.gating_drift(held_rows(64e-12), 4) == pytest.approx(3.75e-12, rel=1e-6)
+    assert bench.gating_drift(held_rows(-64e-12), 4) == pytest.approx(3.75e-12, rel=1e-6)
+    assert bench.gating_drift(held_rows(64e-12), 0) == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_gating_drift_catches_one_edge_moving():
+    rows = held_rows()
+    rows[9, 3] += 5e-12
+    assert bench_module().gating_drift(rows, 4) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_gating_drift_needs_both_gating_periods():
+    bench = bench_module()
+    rows = held_rows()
+    with pytest.raises(ValueError, match=r"\[10\]"):
+        bench.gating_drift(np.delete(rows, 10, axis=0), 4)
+    with pytest.raises(ValueError):
+        bench.gating_drift(rows[:, :3], 4)
+
+
+def fake_lock_runs(bench, monkeypatch, results):
+    """lock_run replaced by one that gives the (drift, error after the skip) of results in turn and
+    records each run's code, length and starting state."""
+    calls = []
+
+    def lock_run(corner, kit, folder, n, codes, cycles, step, line, state=None, state_file=None):
+        drift, error = results[len(calls)]
+        calls.append((codes["fine"], cycles, state_file, folder))
+        return {"drift_s": drift, "optimal_s": error, "fallback_s": -error, "refi_offset_s": 0.0}, 10.0
+
+    monkeypatch.setattr(bench, "lock_run", lock_run)
+    return calls
+
+
+def lock_runs(tmp_path):
+    return [(113, None, 0, 12, tmp_path / "a"), (105, None, 0, 12, tmp_path / "b")]
+
+
+def held(bench, tmp_path, fine, key="optimal_s", visited=None):
+    return bench.held_run(None, None, tmp_path / "held", 10, {"fine": fine, "slope_s": -4e-12}, {},
+                          lock_runs(tmp_path), key, visited)
+
+
+def test_held_run_starts_from_the_nearer_lock_run_and_waits_until_settled(tmp_path, monkeypatch):
+    bench = bench_module()
+    calls = fake_lock_runs(bench, monkeypatch, [(9e-12, 0.0), (1e-12, 1.5e-12)])
+    fine, figures, folder, seconds, cycles, visited = held(bench, tmp_path, 111)
+    assert [call[:3] for call in calls] == [(111, bench.HELD_CYCLES, tmp_path / "a" / "lock.ic"),
+                                            (111, bench.HELD_MORE, tmp_path / "held" / "lock.ic")]
+    assert (fine, folder, seconds, cycles) == (111, tmp_path / "held" / "more1", 20.0,
+                                               bench.HELD_CYCLES + bench.HELD_MORE)
+    assert list(visited) == [111]
+    # the later lock run where it is nearer
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 0.0)])
+    held(bench, tmp_path, 107)
+    assert calls[0][2] == tmp_path / "b" / "lock.ic"
+
+
+def test_held_run_moves_the_code_by_the_settled_error(tmp_path, monkeypatch):
+    bench = bench_module()
+    # +5 ps at 110 and a slope of -4 ps a code: one code up, where -1 ps is within half a code
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 5e-12), (2e-12, -1e-12)])
+    fine, figures, folder, _, _, visited = held(bench, tmp_path, 110)
+    assert [call[:3] for call in calls] == [(110, bench.HELD_CYCLES, tmp_path / "a" / "lock.ic"),
+                                            (111, bench.HELD_CYCLES, tmp_path / "held" / "lock.ic")]
+    assert (fine, folder, figures["optimal_s"]) == (111, tmp_path / "held" / "more1", -1e-12)
+    # the same settled runs give the fallback mode's code without a run, here from -fallback_s
+    fine, figures, _, seconds, cycles, _ = held(bench, tmp_path, 111, "fallback_s", visited)
+    assert (fine, seconds, cycles) == (111, 0.0, 0)
+
+
+def test_held_run_keeps_the_nearer_of_two_codes_it_would_swing_between(tmp_path, monkeypatch):
+    bench = bench_module()
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 2.2e-12), (1e-12, -2.1e-12)])
+    fine, figures, folder, _, _, _ = held(bench, tmp_path, 110)
+    assert [call[0] for call in calls] == [110, 111]
+    assert (fine, folder) == (111, tmp_path / "held" / "more1")
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 2.1e-12), (1e-12, -2.2e-12)])
+    fine, figures, folder, _, _, _ = held(bench, tmp_path, 110)
+    assert (fine, folder) == (110, tmp_path / "held")
+
+
+def test_held_run_takes_the_settled_codes_secant_once_it_has_two(tmp_path, monkeypatch):
+    bench = bench_module()
+    # the lock runs' -4 ps a code sends +10 ps at 110 to 112, where the settled runs' secant,
+    # (-2 - 10) / 2 = -6 ps a code, puts lock at 112 - 2 / 6, so 112 is kept
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 10e-12), (1e-12, -2e-12)])
+    fine, _, _, _, _, _ = held(bench, tmp_path, 110)
+    assert ([call[0] for call in calls], fine) == ([110, 112], 112)
+    # with -8 ps at 112 the secant is -9 ps a code and sends it back to 111
+    calls = fake_lock_runs(bench, monkeypatch, [(1e-12, 10e-12), (1e-12, -8e-12), (1e-12, 1e-12)])
+    fine, _, _, _, _, _ = held(bench, tmp_path, 110)
+    assert ([call[0] for call in calls], fine) == ([110, 112, 111], 111)
+
+
+def test_held_slope_needs_a_falling_secant():
+    bench = bench_module()
+    visited = {100: ({"optimal_s": 9e-12}, None), 106: ({"optimal_s": -9e-12}, None),
+               120: ({"optimal_s": 5e-12}, None)}
+    assert bench.held_slope(visited, 100, "optimal_s", -1.6e-12) == pytest.approx(-3e-12)
+    assert bench.held_slope(visited, 106, "optimal_s", -1.6e-12) == pytest.approx(-3e-12)
+    # the nearest other code to 120 is 106, where the error rises: the given slope stands
+    assert bench.held_slope(visited, 120, "optimal_s", -1.6e-12) == -1.6e-12
+    assert bench.held_slope({100: visited[100]}, 100, "optimal_s", -1.6e-12) == -1.6e-12
+
+
+def test_held_run_voids_a_ring_that_keeps_pulling_in(tmp_path, monkeypatch):
+    bench = bench_module()
+    fake_lock_runs(bench, monkeypatch, [(20e-12, 0.0)] * bench.HELD_TRIES)
+    with pytest.raises(bench.SimulationError, match="no settled lock code"):
+        held(bench, tmp_path, 111)
+
+
+def test_held_run_voids_a_code_that_keeps_moving(tmp_path, monkeypatch):
+    bench = bench_module()
+    fake_lock_runs(bench, monkeypatch, [(1e-12, 8e-12)] * bench.HELD_TRIES)
+    with pytest.raises(bench.SimulationError, match="no settled lock code"):
+        held(bench, tmp_path, 100)
+
+
+# Window of a fixed number of edges
+
+def test_window_pp_reads_a_sine_modulation():
+    bench = bench_module()
+    ideal = 4.83e-9 + 10e-9 * np.arange(25)
+    edges = ideal + 7.5e-12 * np.sin(2 * np.pi * ideal / RIPPLE)
+    start = 20e-9 + 4.83e-9 - 5e-9
+    assert bench.window_pp(edges, 10e-9, start, 20) == pytest.approx(15e-12, rel=0.02)
+
+
+def test_window_pp_fails_on_a_missing_edge():
+    bench = bench_module()
+    edges = np.delete(4.83e-9 + 10e-9 * np.arange(25), 7)
+    with pytest.raises(ValueError, match="19 edges"):
+        bench.window_pp(edges, 10e-9, 0.0, 20)

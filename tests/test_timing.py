@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.timing import (CalibrationFailed, EdgeCalibration, decision, injected_edge, one_in,  # noqa: E402
-                          seed_code, timing_error_ps, worst_ps)
+from model.timing import (CalibrationFailed, EdgeCalibration, TurnSearch, decision, injected_edge,  # noqa: E402
+                          one_in, seed_code, timing_error_ps, worst_ps)
 
 PERIOD = 1.25e-9
 
@@ -83,6 +83,59 @@ def test_calibration_takes_only_decisions(value):
 def test_calibration_start_outside_range_fails():
     with pytest.raises(ValueError):
         EdgeCalibration(64)
+
+
+# search from a start near the kept code
+
+def test_search_from_below_and_above_keeps_the_upper_code():
+    below = run(TurnSearch(22), detector(25.5))
+    assert below.kept == 26
+    assert below.codes == [22, 23, 24, 25, 26]
+    above = run(TurnSearch(29), detector(25.5))
+    assert above.kept == 26
+    assert above.codes == [29, 28, 27, 26, 25]
+
+
+def test_search_next_to_the_turn_takes_two_decisions():
+    assert run(TurnSearch(26), detector(25.5)).codes == [26, 25]
+    assert run(TurnSearch(25), detector(25.5)).codes == [25, 26]
+
+
+def test_search_keeps_the_code_of_the_logic():
+    for threshold in (3.5, 23.5, 40.5, 58.5):
+        for start in range(max(0, int(threshold) - 9), min(63, int(threshold) + 10)):
+            logic = run(EdgeCalibration(start, dither=8, limit=64), detector(threshold))
+            for step in (1, 4):
+                assert run(TurnSearch(start, step=step, limit=64), detector(threshold)).kept == logic.kept
+
+
+def test_search_with_wide_steps():
+    search = run(TurnSearch(20, step=4), detector(25.5))
+    assert search.codes == [20, 24, 28, 27, 26, 25]
+    assert search.kept == 26
+
+
+def test_search_out_of_range_or_past_its_limit_fails():
+    with pytest.raises(CalibrationFailed):
+        run(TurnSearch(2), detector(-10))
+    with pytest.raises(CalibrationFailed):
+        run(TurnSearch(61), detector(100))
+    with pytest.raises(CalibrationFailed):
+        run(TurnSearch(10, limit=4), detector(30.5))
+
+
+@pytest.mark.parametrize("value", [1, 0, "early", None])
+def test_search_takes_only_decisions(value):
+    with pytest.raises(ValueError):
+        TurnSearch(10).decide(value)
+
+
+def test_search_ends_once():
+    search = run(TurnSearch(26), detector(25.5))
+    with pytest.raises(CalibrationFailed):
+        search.decide(True)
+    with pytest.raises(ValueError):
+        TurnSearch(64)
 
 
 # seed code
@@ -174,3 +227,29 @@ def test_measured_cycle_from_waveforms():
     refd_rise = one_in(edges(t, refd, 0.9), 0, 10e-9, "refd")
     inj_rise = one_in(edges(t, inj, 0.9), 0, 10e-9, "inj")
     assert timing_error_ps(refd_rise, fb_rises, inj_rise, PERIOD) == pytest.approx(7.0, abs=0.05)
+
+
+# codes for N f_ref from the band scan
+
+def bench_module():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import timing as bench
+    return bench
+
+
+BANDS = {0: 1.40e9, 3: 1.26e9, 6: 1.12e9, 9: 1.00e9, 12: 0.88e9, 15: 0.78e9}
+
+
+def test_codes_known_answer():
+    bench = bench_module()
+    # 1.0 GHz sits on band 9 at fine 128; 0.8 GHz lies below the slowest band and needs a lower fine code
+    assert bench.codes_for(10, BANDS, 0.0004) == {"band": 9, "fine": 128}
+    assert bench.codes_for(8, {**BANDS, 15: 0.82e9}, 0.0004) == {"band": 15, "fine": 67}
+
+
+def test_codes_out_of_reach_or_garbled_scan_fails():
+    bench = bench_module()
+    with pytest.raises(bench.SimulationError):
+        bench.codes_for(12, {0: 1.0e9, 15: 0.5e9}, 0.0004)
+    with pytest.raises(bench.SimulationError):
+        bench.codes_for(10, {0: 0.8e9, 15: 1.2e9}, 0.0004)

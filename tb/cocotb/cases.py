@@ -65,29 +65,70 @@ def bench_cases(subset="full"):
         cases.append(cold(tt, 10, mode, name=f"loss of lock and relock, {mode}", disturb=1, disturb_after=200,
                           max_cycles=2 * COLD_CYCLES))
 
-    # S1: divider edge on the sampling edge for 30 count windows
+    # S1: divider edge on the sampling edge for 30 count windows, then at the start of every acquisition count
     cases.append(cold(tt, 10, "optimal", name="S1 divider edge on the sampling edge", divider_on_sampling_edge=True,
                       hold_cycles=2000))
+    for corner, n in ((tt, 12), (CORNERS[2], 8)):
+        cases.append(cold(corner, n, "optimal", name=f"S1 divider edge on the sampling edge in acquisition, {corner} N={n}",
+                          divider_on_acquisition_edge=True, acquired_limit_pct=0.25))
 
-    # S4: true frequency between count boundaries, over starting phases of the ring and the divider
-    for step in range(4):
-        for phase in (0, 6):
-            scale = 1.0 + 0.0006 * step + 0.00013
-            cases.append(cold(tt, 12, "optimal", name=f"S4 frequency x{scale:.5f}, divider phase {phase}",
-                              dco_scale=scale, divider_phase=phase, start_error_ps=-120.0 + 40 * step,
-                              acquired_limit_pct=0.25, seed=20 + step))
+    # L24: steady slips after lock, two a 64-cycle window at N = 12, so a count reads one low or high in six
+    # windows. The divider loses or gains the edges while the ring stays locked, as a slipping ring looks to
+    # the lock detector once its decisions alternate. Two lost counts take up to 13 windows.
+    for sign, verb in ((-1, "loses"), (1, "gains")):
+        cases.append(preload(tt, 12, "optimal", f"L24 steady slips after lock, the divider {verb} an edge every 32 cycles",
+                             slips={"sign": sign, "every": 32, "after": 300}, loss_within=13 * 64, hold_cycles=1500))
 
-    # R4: +-1 % at N = 12 with the fast corner's delay line, then 100 C of delay drift after lock
+    # L24: the edge runs away from refd at 1 ps a cycle, faster than the delay loop's fine gear follows,
+    # so its decisions run one way until refd would settle on the next edge
+    for rate in (1.0, -1.0):
+        cases.append(preload(tt, 12, "optimal", f"L24 edge runs away from refd at {rate:+g} ps a cycle after lock",
+                             runaway={"ps_per_cycle": rate, "after": 300}, loss_within=400, hold_cycles=1100))
+
+    # the loop bench's 100 ps reference phase step after lock, pulled in without loss of lock
+    for corner, n in ((tt, 12), (CORNERS[2], 8)):
+        for step in (100.0, -100.0):
+            cases.append(preload(corner, n, "optimal", f"reference phase step of {step:+.0f} ps after lock, {corner} N={n}",
+                                 phase_step={"ps": step, "after": 300}, hold_cycles=800))
+
+    # L24: gate lowered from 16 to 4 in tracking, with the slot counter past the new gate's last slot
+    cases.append(preload(tt, 12, "optimal", "L24 gate lowered from 16 to 4 in tracking", gate_log2=4,
+                         gate_change={"gate_log2": 2, "at_slot": 9, "after": 100}, hold_cycles=800))
+
+    # S4: true frequency between count boundaries, over starting phases of the ring and the divider, at every
+    # corner and N; both divider phases at each step at tt and N = 12, one in turn elsewhere
+    for corner in CORNERS:
+        for n in (8, 10, 12):
+            for step in range(4):
+                scale = 1.0 + 0.0006 * step + 0.00013
+                where = (corner, n) == (tt, 12)
+                for phase in (0, 6) if where else ((0, 6)[step % 2],):
+                    name = f"S4 frequency x{scale:.5f}, divider phase {phase}" + ("" if where else f", {corner} N={n}")
+                    cases.append(cold(corner, n, "optimal", name=name, dco_scale=scale, divider_phase=phase,
+                                      start_error_ps=-120.0 + 40 * step, acquired_limit_pct=0.25, seed=20 + step))
+
+    # R4: +-1 % at N = 12 with the fast corner's delay line
     ff = CORNERS[2]
     for error in (1.0, -1.0, 0.4, -0.4):
         cases.append(preload(ff, 12, "optimal", f"R4 preload {error:+g} % at N=12, {ff}", error_pct=error))
-    for drift in (190.0, -190.0):
-        cases.append(preload(ff, 8, "optimal", f"R4 drift of the edge by {drift:+.0f} ps after lock at N=8, {ff}",
-                             drift={"total_ps": drift, "cycles": 2000}, hold_cycles=600))
+
+    # R4 and L23: 100 C of delay drift after lock at N = 8, where the tracked edge lies nearest an end of
+    # the delay line, at every corner and in both modes. -190 ps is a lock made hot and then cooled. A slow
+    # corner's coarse step (220 ps) is longer than the drift, so there the fine stage may take it alone.
+    for corner in CORNERS:
+        for mode in ("optimal", "fallback"):
+            for drift in (190.0, -190.0):
+                label = "" if mode == "optimal" else "fallback, "
+                cases.append(preload(corner, 8, mode,
+                                     f"R4 drift of the edge by {drift:+.0f} ps after lock at N=8, {label}{corner}",
+                                     drift={"total_ps": drift, "cycles": 2000, "carry": corner != CORNERS[1]},
+                                     hold_cycles=600))
 
     # a ring that slips between its edges is never declared locked; the lost count restarts acquisition
     # (at -0.8 % the typical corner's ring slips one period in 16 cycles, the slowest slip met)
-    for corner, error in ((ff, -1.0), (ff, 1.5), (CORNERS[0], -0.8)):
+    # The model read over the whole period holds the ring at these three preloads, so their flips no
+    # longer come (listed misses); the last three lie beyond the injection's measured lock range.
+    for corner, error in ((ff, -1.0), (ff, 1.5), (CORNERS[0], -0.8), (ff, -2.0), (ff, 2.5), (CORNERS[0], -1.5)):
         cases.append(preload(corner, 12, "optimal", f"false lock: preload {error:+g} % at N=12, {corner}, no lock "
                              "while the ring flips", error_pct=error, expect="no_false_lock", max_cycles=4500,
                              hold_cycles=300))
@@ -119,7 +160,7 @@ def bench_cases(subset="full"):
     if subset == "quick":
         keep = ("cold start tt_025C_1v80 N=12 optimal", "cold start tt_025C_1v80 N=8 fallback",
                 "cal_fail: repinj after", "range_fail: DCO too slow", "R1 preload +0.3 % optimal",
-                "R1 preload -0.3 % fallback")
+                "R1 preload -0.3 % fallback", "L24 gate lowered", "L24 edge runs away from refd at +1")
         cases = [case for case in cases if case["name"].startswith(keep)]
 
     tables_used = {}

@@ -126,6 +126,7 @@ class Loop:
         self.band_offset = 0
         self.last = {}
         self.outcome = None
+        self.align_divider = False   # next rising edge of the divider on the next reference edge
 
     # clock edges and scheduled events
     async def wait_until(self, target):
@@ -201,6 +202,12 @@ class Loop:
         # divider: one rising edge every N fb edges, falling N/2 edges later
         if not values["enable"]:
             return
+        if self.align_divider and self.outcome.fb_edges_ps:
+            last = len(self.outcome.fb_edges_ps) - 1
+            self.fb_count = (self.fb_count // self.n + 1) * self.n - last
+            self.divider_delay = T_REF_PS - self.outcome.fb_edges_ps[last]
+            self.divider_jitter = 20.0
+            self.align_divider = False
         for edge in self.outcome.fb_edges_ps:
             position = self.fb_count % self.n
             jitter = self.rng.uniform(-self.divider_jitter, self.divider_jitter) if self.divider_jitter else 0.0
@@ -295,6 +302,7 @@ async def run_case(dut, case):
     lol_seen = False
     drift = case.get("drift")
     base_delay = tables.refi_ps
+    base_pulse = tables.pulse_ps
     disturb = case.get("disturb")
     disturbed_cycle = None
     relock_cycle = None
@@ -310,6 +318,15 @@ async def run_case(dut, case):
     lock_cycles = []
     tracked = False
     reacquired_cycle = None
+    dll_run_locked = 0
+    slips = case.get("slips")
+    runaway = case.get("runaway")
+    phase_step = case.get("phase_step")
+    gate_change = case.get("gate_change")
+    stress_cycle = None
+    gate_changed_cycle = None
+    injected_run = 0
+    longest_injected_run = 0
     trace = open(os.environ["AGORIA_TRACE"], "w") if os.environ.get("AGORIA_TRACE") else None
 
     while loop.cycle - started < limit:
@@ -340,6 +357,11 @@ async def run_case(dut, case):
             acquired_error = tables.f_dco(values["band"], values["fine"]) / (n * tables.f_ref_hz) - 1.0
         if case.get("divider_on_sampling_edge") and state == STATE_TRACK and state_previous != STATE_TRACK:
             place_divider_on_sampling_edge(loop)
+        # the divider edge that an acquisition window's start samples: the next cycle's last edge, which
+        # lands on the reference edge after it, three edges before the start is taken
+        if (case.get("divider_on_acquisition_edge") and state == STATE_ACQUIRE
+                and loop.inner("counter.gap_left") == 5):
+            loop.align_divider = True
         state_previous = state
 
         settled = disturbed_cycle is None or relock_cycle is not None
@@ -349,6 +371,8 @@ async def run_case(dut, case):
             if not lol_seen:
                 lol_cycle = elapsed
             lol_seen = True
+        if values["lock"]:
+            dll_run_locked = max(dll_run_locked, loop.inner("lock_detector.dll_run"))
 
         # a slipping ring: every flip and every locked cycle, then the lock after acquisition restarts
         if expect == "no_false_lock":
@@ -385,11 +409,14 @@ async def run_case(dut, case):
             if drift:
                 stop_cycle += drift["cycles"]
 
-        # 100 C of drift after lock: the injection and the ring's edges move against refd
+        # 100 C of drift after lock: the injection and the ring's edges move against refd, the
+        # pulse's start with the injection instant
         if drift and lock_cycle is not None:
             ramp = elapsed - lock_cycle - hold // 2
             if 0 <= ramp <= drift["cycles"]:
-                tables.refi_ps = base_delay + drift["total_ps"] * ramp / drift["cycles"]
+                moved = base_delay + drift["total_ps"] * ramp / drift["cycles"] - tables.refi_ps
+                tables.refi_ps += moved
+                tables.pulse_ps += moved
             coarse_moves.add(values["dcdl_coarse"])
 
         # disturbance: the ring jumps by band steps, then relocks
@@ -401,7 +428,37 @@ async def run_case(dut, case):
             relock_cycle = elapsed
             stop_cycle = elapsed + hold
 
+        # steady slips: the divider loses or gains one ring edge every few cycles
+        if slips and lock_cycle is not None and elapsed >= lock_cycle + slips["after"]:
+            stress_cycle = elapsed if stress_cycle is None else stress_cycle
+            if (elapsed - stress_cycle) % slips["every"] == 0:
+                loop.fb_count += slips["sign"]
+
+        # reference phase step: the reference moves later, so the ring's edges start early against it
+        if phase_step and lock_cycle is not None and elapsed == lock_cycle + phase_step["after"]:
+            loop.plant.next_edge -= phase_step["ps"]
+            loop.plant.fb_edges = [edge - phase_step["ps"] for edge in loop.plant.fb_edges]
+
+        # the injection and the ring run away from refd faster than the delay loop can follow
+        if runaway and lock_cycle is not None and elapsed >= lock_cycle + runaway["after"]:
+            stress_cycle = elapsed if stress_cycle is None else stress_cycle
+            moved = runaway["ps_per_cycle"] * (elapsed - stress_cycle)
+            tables.refi_ps = base_delay + moved
+            tables.pulse_ps = base_pulse + moved
+        if case.get("loss_within") is not None and lol_cycle is not None and stop_cycle is not None:
+            stop_cycle = min(stop_cycle, lol_cycle + 20)
+
+        # gate lowered in tracking while the slot counter is past the new gate's last slot
+        if (gate_change and lock_cycle is not None and gate_changed_cycle is None
+                and elapsed >= lock_cycle + gate_change["after"] and loop.inner("track.slot") == gate_change["at_slot"]):
+            loop.register_write = (1, gate_change["gate_log2"] | (4 << 3) | (2 << 7))
+            gate_changed_cycle = elapsed + 2
+        if gate_changed_cycle is not None and elapsed >= gate_changed_cycle:
+            injected_run = injected_run + 1 if values["en_short"] else 0
+            longest_injected_run = max(longest_injected_run, injected_run)
+
         in_hold = lock_cycle is not None and (disturbed_cycle is None or relock_cycle is not None)
+        in_hold = in_hold and not (case.get("loss_within") is not None and stress_cycle is not None)
         # the tracked edge carries the skip's error in the two cycles after it (and, in the fallback
         # mode, in the skipped cycle itself)
         injected = bool(values["en_short"])
@@ -423,6 +480,7 @@ async def run_case(dut, case):
 
     # checks
     figures["cycles"] = loop.cycle - started
+    figures["dll_run_locked"] = dll_run_locked
     checks["no unknown output"] = loop.unknowns == 0
     figures["unknown_bits"] = loop.unknowns
     if expect in ("cal_fail", "range_fail"):
@@ -469,11 +527,24 @@ async def run_case(dut, case):
         checks["loss of lock raised"] = lol_cycle is not None and disturbed_cycle is not None and lol_cycle >= disturbed_cycle
         checks["relocked"] = relock_cycle is not None
         figures["relock_us"] = (relock_cycle - disturbed_cycle) / 100.0 if relock_cycle is not None else None
+    elif case.get("loss_within") is not None:
+        raised = lol_cycle is not None and stress_cycle is not None and lol_cycle >= stress_cycle
+        checks["loss of lock raised"] = raised
+        checks[f"loss of lock within {case['loss_within']} cycles"] = (
+            raised and lol_cycle - stress_cycle <= case["loss_within"])
+        figures["loss_after_cycles"] = lol_cycle - stress_cycle if raised else None
     else:
         checks["no loss of lock"] = not lol_seen
     if drift:
-        checks["drift moved the coarse code"] = len(coarse_moves) > 1
+        if drift.get("carry", True):
+            checks["drift moved the coarse code"] = len(coarse_moves) > 1
         figures["coarse_codes"] = sorted(coarse_moves)
+    if gate_change:
+        last_slot = 2 ** gate_change["gate_log2"] - 1
+        checks["gate changed in tracking"] = gate_changed_cycle is not None
+        checks["no run of injected cycles past the new gate"] = (gate_changed_cycle is not None
+                                                               and longest_injected_run <= last_slot)
+        figures["longest_injected_run"] = longest_injected_run
 
     if loop.last:
         figures["dcdl_code"] = [loop.last["dcdl_coarse"], loop.last["dcdl_fine"]]

@@ -13,7 +13,10 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
 import cases as case_lists  # noqa: E402
-from closed_loop import load_tables  # noqa: E402
+from closed_loop import N_CODES, load_tables  # noqa: E402
+
+# the model bench measures the injection and replica paths at N = 12's width code alone
+MEASURED_WIDTH_CODE = N_CODES[12]
 
 
 def simulate(cases, out):
@@ -95,15 +98,29 @@ def bench(arguments):
                 print("#     the listed miss passed in this run")
         else:
             failures += len(failed)
-    # R12: the replica picks out the injected edge only if it lies within T_out/4 of it
+    # R12: the replica picks out the injected edge only if it lies within T_out/4 of it, at every corner and
+    # at each N with its own width code; a width code without a measured offset fails
+    replica_names = set()
     for corner, path in tables_used.items():
         tables = load_tables(ROOT / path, None if Path(path).stem.startswith("plant_") else corner)
+        offsets = {str(MEASURED_WIDTH_CODE): tables.replica_ps, **tables.notes.get("replica_by_width_ps", {})}
         for n in (8, 10, 12):
+            code = N_CODES[n]
             quarter = 1e12 / (n * tables.f_ref_hz) / 4
-            inside = abs(tables.replica_ps) < quarter
-            print(f"# {'pass' if inside else 'FAIL'}: R12 replica {tables.replica_ps:+.1f} ps against T_out/4 = "
-                  f"{quarter:.0f} ps, {corner}, N={n}")
-            failures += 0 if inside else 1
+            offset = offsets.get(str(code))
+            name = f"R12 replica offset at width code {code} (N={n}), {corner}"
+            replica_names.add(name)
+            inside = offset is not None and abs(offset) < quarter
+            listed = name in misses
+            verdict = "pass" if inside else ("listed miss" if listed else "FAIL")
+            measured = f"{offset:+.1f} ps" if offset is not None else "no measured offset"
+            print(f"# {verdict}: {name}: {measured} against T_out/4 = {quarter:.0f} ps")
+            if listed:
+                print(f"#     listed miss: {misses[name]}")
+                if inside:
+                    print("#     the listed miss passed in this run")
+            elif not inside:
+                failures += 1
 
     # pairs started on either side of the same lock point must end together (R1)
     by_name = {result["name"]: result for result in results}
@@ -123,7 +140,7 @@ def bench(arguments):
             failures += 1
     for name in misses:
         pairs = {case.get("pair_name") for case in cases}
-        if name not in {result["name"] for result in results} | pairs and arguments.subset == "full":
+        if name not in {result["name"] for result in results} | pairs | replica_names and arguments.subset == "full":
             print(f"# listed miss not in the case list: {name}")
     print(f"# {len(results)} cases, {sum(len(r['checks']) for r in results)} checks")
     cycles = sum(result["figures"].get("cycles", 0) for result in results)
