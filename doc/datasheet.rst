@@ -234,8 +234,9 @@ Each block is one hand-written subcircuit in spice/.
    * - bias
      - Threshold-difference beta multiplier (hvt and regular PMOS) with
        start-up; vbn for the buffer, and vbp for the ring's current source
-       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, so
-       that vbp follows supply ripple at 5 MHz
+       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, with
+       40 pF of MIM from vbp to vdd, so that vbp follows supply ripple at
+       5 MHz
      - No figure of its own
    * - dco
      - Current-fed pseudo-differential three-stage ring with
@@ -245,7 +246,7 @@ Each block is one hand-written subcircuit in spice/.
      - See the range table below
    * - dcdl
      - 32 coarse taps, 32-to-1 transmission-gate mux, 6-bit switched-load
-       fine stage; tap 16 leaves as refi
+       fine stage; tap 18 leaves as refi
      - Coarse step 145.3 ps, fine step 3.34 ps at tt (``model`` block
        runs, schematic)
    * - pulsegen
@@ -253,7 +254,8 @@ Each block is one hand-written subcircuit in spice/.
        instance with stretch held high is the replica
      - Pulse about 250 ps wide at tt, N = 12 (``injection`` log)
    * - bbpd
-     - Matched input mux, StrongARM latch clocked by refd, NAND SR latch
+     - Two equal inverters on each of refd, fb and repinj, matched input
+       mux, StrongARM latch clocked by refd, NAND SR latch
      - Decides early once fb leads refd by 11.87 ps at tt (``model``
        block run with kit buffers on both inputs); in place the offset is
        set by the edges at its inputs (see design notes)
@@ -313,12 +315,15 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs each block's shortest bench at the crossings that
-the supply and temperature ranges allow. Its run on the DCO schematic before
-the layout is recorded in doc/runs/crossings.rst. There the lowest band ran
-at 0.8176 GHz against 0.8 GHz with slow devices, low passives, 125 C and
-1.89 V, and the injection paths run stopped at its first time point with
-slow devices, low passives, 125 C and 1.71 V. Both are on signoff/pending,
-and the crossings have not been run again on the extracted DCO.
+the supply and temperature ranges allow, and its run on the extracted DCO is
+recorded in doc/runs/crossings.rst. The delay line, detector and divider met
+their rows at all seven crossings. The DCO misses the range at two crossings
+of passives against transistors. Its lowest band runs at 0.8111 GHz with slow
+devices, low passives, 125 C and 1.89 V, and its highest frequency is
+1.1463 GHz with fast devices, high passives, -40 C and 1.71 V, where N = 12
+cannot be reached. The injection paths run stops at its first time point
+with slow devices, low passives and 125 C. These are on signoff/pending with
+the benches that were not run at the crossings.
 
 Registers
 ---------
@@ -338,7 +343,9 @@ with reg_we, and reads return a cycle late.
        auto_relock[4], start[5] (clears itself)
    * - 1
      - LOOP
-     - gate_log2[2:0] (G = 2^g, 2 to 5), ftl_shift[6:3], dll_shift[8:7]
+     - gate_log2[2:0] (G = 2^g, 2 to 5), ftl_shift[6:3], dll_shift[8:7];
+       reset 2, 4 and 3 (G = 4, frequency step 1/16 LSB, delay-loop step
+       1/8 LSB)
    * - 2
      - PRESET
      - preload[0], hold_ftl[1], hold_dll[2]

@@ -386,12 +386,12 @@ refi from tap 18 of the delay line
    tap 19 341 ps above (loop bench block runs, extracted DCO,
    build/h-refi/loop-ff-clean). The same runs give 1046 and 1169 ps at the
    typical corner and N = 8, at least 1296 ps at N = 10 and 12, and at least
-   2090 ps at every N at the slow corner (build/h-refi/loopblocks-tap18-*),
+   2090 ps at every N at the slow corner (build/h-refi/loopblocks-tap18-CORNER),
    so the plan's margin holds at the slow corner, at the typical corner
    from N = 10 and nowhere at the fast corner. Two taps later refi comes
    207 ps (ff), 290 ps (tt) and 441 ps (ss) later, and the delay line's own
    tables stay within 0.1 ps at their ends (delay-line and path block runs,
-   schematic delay line, build/h-refi/dcdl-tap16-* and dcdl-tap18-*). The
+   schematic delay line, build/h-refi/dcdl-tap16-CORNER and dcdl-tap18-CORNER). The
    model's plant tables were moved by those runs. With them the 190 ps
    drift toward the reference at the fast corner and N = 8 holds on coarse
    codes 1 to 3, and every optimal-edge drift case at every corner holds
@@ -1569,7 +1569,7 @@ Loop model read over the whole period, with consistent detector noise and jitter
    used to take N = 12's figure (runs build/h-model/final-tt, final-ss and final-ff, model estimates
    from schematic block runs). The jitter estimate integrates the spectrum at the output edges of the
    periodic recursion. There the correction is the ring's walk sampled at the pulse, low-passed and held
-   over the N edges, with the skipped pulses taken into an effective slope through |1 - beta|. A unit
+   over the N edges, with the skipped pulses taken into an effective slope through abs(1 - beta). A unit
    test checks this against an edge-by-edge simulation of the same recursion within 6 %, and in that
    test the spectrum of the error just before the pulse, which the estimate used before, reads about
    1.3 times high. The white rate is now the diffusion rate, half the figure used before. Each detector's
@@ -1984,6 +1984,14 @@ Timing bench at the slow corner with the changed bias
 
 Sign-off runs
 -------------
+
+Model fault judged on the lock time
+   The planted delay-line fault (fine-stage switches of one unit each) had failed the bandwidth row.
+   With the model read over the whole period and each detector's noise taken from its own residual,
+   it raised the tracking bandwidth from 0.306 to 0.937 MHz at tt, to 0.786 MHz at ss and to 0.278
+   MHz at ff, all inside the 1 MHz row, and the lock time to 37.72, 39.52 and 40.74 us against 32.40,
+   32.64 and 31.46 us without it (model bench on a copy with the patch applied, all three corners).
+   The fault is now judged on the lock time, which it fails at the fast corner by 0.74 us.
 
 Settling run too short at the fast corner
    In the clean-clone sign-off run the fast corner's settling run ended its

@@ -4,9 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it and who had only the
 specification and the plan. They worked concrete cases by hand and reported
 only faults they could show. A second reading later added five cases (S1 to
-S5). A review of the revised plan added R12 to R16, and the review of the
-first closed loop added L1 to L11. The drawn DCO, the logic's flow and the
-closing benches found C1 to C9. Every finding below changed the plan or
+S5). A review of the revised plan added R12 to R16, the review of the
+first closed loop added L1 to L11, and a reading of the second loop's
+benches, model and logic added L12 to L25. The drawn DCO, the logic's flow
+and the closing benches found C1 to C9. Every finding below changed the plan or
 the design. The last column says which test or run covers the case today,
 or plainly that nothing does yet.
 
@@ -37,15 +38,13 @@ or plainly that nothing does yet.
      - With one delay cell ahead of the pulse generator, the replica edge
        arrives before the DCDL's own insertion delay, so the search stops at
        code 0 with cal_fail at every N.
-     - Tap 16 of the DCDL leaves the block as refi and feeds both pulse
-       generators, so both the optimal and the fallback edge lie inside the
-       coarse range.
+     - A tap of the DCDL (tap 18, see L23) leaves the block as refi and feeds
+       both pulse generators, so both the optimal and the fallback edge lie
+       inside the coarse range.
      - Logic bench: cold starts at N = 8, 10 and 12 in both modes at each
-       corner's tables. The loop bench logs the converged coarse code from
-       its block runs (N = 8, 10, 12): 4, 6, 7 at tt, 7, 8, 9 at ss, 1, 4, 5
-       at ff. At N = 8 the typical and fast corners sit under one 0.8 GHz
-       period above code 0, so the margin is still open (signoff/pending,
-       review-R2-margin).
+       corner's tables. The loop bench logs the codes in both modes from its
+       block runs. At ff the line is too short for one 0.8 GHz period of
+       codes on both sides (signoff/pending, review-R2-margin).
    * - R3
      - fatal
      - Acquisition could leave 1.6 % error at N = 12, beyond the injection
@@ -307,6 +306,145 @@ or plainly that nothing does yet.
      - Limits by cycle count, and signoff's own minutes as the only
        time-out.
      - Clean-clone CI with every bench side by side.
+   * - L12
+     - serious
+     - The lock figure measured the hand-off. The held run started with refd
+       30 to 42 ps off the transistor ring's optimal edge because the
+       behavioural ring's edge-to-fb delay was not fitted, and the delay
+       loop's fine gear could not take that back in 16 cycles.
+     - An edge run fits the behavioural ring's fb timing to the transistor
+       ring's at the corner (21.9 ps at tt), and the held run's first error
+       is now 12.4 ps at tt. The divider's delay is still the default 300 ps
+       and no check fails a hand-off offset above 5 ps.
+     - ``loop`` bench, lock_error_ps at every corner, with the edge run's
+       offset in its log. Nothing fails on the hand-off offset itself yet.
+   * - L13
+     - serious
+     - A settling run of fixed length ended at the fast corner before the
+       frequency loop had settled, and a failed settling index became None
+       without an error.
+     - The run ends on the logic's settled flag (both loops past two sign
+       changes and the DCO code steady for one gating period), capped at 64
+       cycles, and fails at the cap. The flag holds for one gating period,
+       not the two that the finding asks for.
+     - ``loop`` bench at every corner.
+   * - L14
+     - serious
+     - A reference frequency step of 8e-5 moved the optimal edge less than
+       the ring's own settling after the hand-off, so the comparison
+       measured that settling.
+     - A 0.2 % step at cycle 2 of an all-transistor run, judged over the 16
+       cycles after it, with the response's size read from the optimal edge
+       against the reference.
+     - ``loop`` bench, frequency_step_error_pct at every corner.
+   * - L15
+     - serious
+     - The loop bench's checks could not fail: a catch-all turned count and
+       sign failures of the step runs into an unmeasured row, the sign check
+       passed with no decision checked, the delay loop's direction was
+       checked one way, and the runs were ordered by sleeps.
+     - The sign check takes all three runs and needs a checked decision of
+       each sign, the delay loop's moves are checked both ways, a count or
+       sign failure fails the bench, and the runs take their processes from
+       an explicit queue.
+     - tests/test_loop_checks.py, with a run of each kind of failure.
+   * - L16
+     - fatal
+     - The model folded the injection at +-T_out/4, so it flipped the ring
+       where the transistors hold it, and it used N = 12's table at every N.
+     - The table is read over the whole period around its one lock point, a
+       flip counts only outside the measured basin, and w and delta come from
+       single pulses at N = 8, 10 and 12.
+     - Model unit test (-0.3 T_out returns to the rising-edge lock). Logic
+       bench R4 cases: the -1 % case at ff now holds.
+   * - L17
+     - serious
+     - The jitter estimate took the spectrum of the error just before a
+       pulse, about 1.3 times high, and turned complex for beta above 1.
+     - The spectrum at the output edges of the periodic recursion, with
+       abs(1 - beta).
+     - Model unit test against an edge-by-edge simulation of the same
+       recursion.
+   * - L18
+     - serious
+     - The detector noise left out the ring's flicker, the delay loop's phase
+       margin was judged by no row, and the white rate was twice the
+       diffusion rate.
+     - Each detector's sigma from the residual spectrum at its input,
+       iterated. phase_margin_deg is the worse of the two loops' margins.
+       The delay loop then missed 60 degrees at ss (58.5), so its fine-gear
+       step is now 1/8 LSB (dll_shift 3).
+     - ``model`` bench, bandwidth_mhz and phase_margin_deg at every corner.
+   * - L19
+     - fatal
+     - The estimate gave the ring's devices a flicker level that fits the bias
+       chain, so a remedy in the ring would not have moved it.
+     - .noise split by source. The bias chain leads the random part at every
+       corner. The bias's vbp sink is filtered, but the DCO's own source gate
+       is not yet low-passed against vdd: the DCO is drawn, and that change
+       needs a new layout.
+     - ``model`` bench log of each source's share, doc/phase_noise.png.
+       Nothing covers a filtered source gate yet.
+   * - L20
+     - serious
+     - The estimate left out the frequency loop's dither between integer fine
+       codes.
+     - The dither, N dT_LSB / beta_eff peak-to-peak, is added from the
+       model's steady state.
+     - ``model`` bench, jitter_ps.
+   * - L21
+     - serious
+     - The injection pull-up on out300 is sourced from vdd, so each pulse
+       lifts the ring supply.
+     - Tried from the ring supply and split between the two. Both lost the
+       pulse's advance and made the supply figure worse (110.7 and 91.0 ps at
+       ss, N = 12), and the lock range fell to 0.018 %. The pull-up stays on
+       vdd.
+     - ``supply`` and ``injection`` benches on each candidate (design notes,
+       Supply bench). Nothing in CI covers it.
+   * - L22
+     - serious
+     - The supply bench gave no figure at the slow corner, its lock codes came
+       from unsettled gating periods, and its ripple runs started about 100
+       ps from the locked phase (C9).
+     - The lock runs place refi from the delay line's own run and fail beyond
+       3 ps of it. Each code is held until the ring has settled at lock, and
+       the ripple run continues that state. The bias carries 40 pF from vbp
+       to vdd, which took the slow and fast corners from 83.6 and 80.1 ps to
+       75.3 and 71.1 ps at N = 12 in the bench's own runs.
+     - ``supply`` bench, dj_pp_ps at every corner.
+   * - L23
+     - serious
+     - refi from tap 16 left about 200 ps of delay-line codes below the
+       optimal edge at ff, N = 8, so drift toward the reference ran the delay
+       loop to code 0.
+     - refi from tap 18, the tap that shares the fast corner's 3.37 ns of
+       line most evenly (428 ps below the optimal edge, 445 ps above the
+       fallback edge at N = 8). One 0.8 GHz period on both sides needs 5.0
+       ns of line, which the fast corner does not have.
+     - Loop bench log of converged codes in both modes at N = 8, 10 and 12.
+       Logic bench drift cases of +-190 ps at every corner's tables. Pending
+       row review-R2-margin.
+   * - L24
+     - serious
+     - The lock rule could not see slips at two a window, nothing watched the
+       delay loop once locked, and a lowered gate wrapped the slot counter.
+     - A running sum of count errors since lock, loss of lock after a run of
+       equal delay-loop decisions (32 fine LSBs of movement), and a slot
+       counter that skips at the next cycle after a lowered gate.
+     - Logic bench: steady slips of each sign, a runaway edge, a gate change
+       in tracking, S1 in acquisition, S4 at every corner and N. Two new
+       false-lock cases beyond the lock range still declare lock while the
+       ring flips (listed misses, pending row logic-false-lock-flip).
+   * - L25
+     - serious
+     - CI took 421 CPU minutes, past what a 2-core machine can run in CI's
+       two hours.
+     - Every bench logs its CPU against its budget a corner. The loop,
+       supply, model and flow benches are still over their budgets, and the
+       CI total is still above 200 CPU minutes.
+     - Each bench's log, and the clean-clone CI total (pending row
+       ci-time).
    * - C1
      - serious
      - The drawn DCO puts 60 to 70 fF of wiring on each ring node against the
@@ -379,6 +517,6 @@ or plainly that nothing does yet.
        reference, so each ripple run starts about 100 ps from lock and the
        typical corner's figure (77.47 ps) is set by that start. A copy with
        refi corrected read 85.27 ps at N = 12.
-     - Not fixed yet: refi in the lock runs from the delay line's own
-       timing, and ripple runs started from a settled lock.
-     - Pending row agoria:spec:supply_jitter.
+     - refi in the lock runs placed from the delay line's own run, and ripple
+       runs started from a settled lock (see L22).
+     - ``supply`` bench, dj_pp_ps at every corner.

@@ -12,7 +12,7 @@ injection instead, for comparison.
 
 ```
  ref 100 MHz ──► dcdl ──┬── refd ─────────────────────────────────────────► bbpd ◄── fb ──┐
-                  ▲     └── refi (tap 16) ──┬──► pulsegen ── inj, inj_pd ──► dco     ▲      │
+                  ▲     └── refi (tap 18) ──┬──► pulsegen ── inj, inj_pd ──► dco     ▲      │
                   │                         └──► pulsegen (replica) ─► outbuf ─ repinj│      │
                   │                                            out000, out180 ──► outbuf ──► clk_out
                   │                                                                   └─ fb ─┤
