@@ -234,9 +234,8 @@ Each block is one hand-written subcircuit in spice/.
    * - bias
      - Threshold-difference beta multiplier (hvt and regular PMOS) with
        start-up; vbn for the buffer, and vbp for the ring's current source
-       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, with
-       40 pF of MIM from vbp to vdd, so that vbp follows supply ripple at
-       5 MHz
+       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, so
+       that vbp follows supply ripple at 5 MHz
      - No figure of its own
    * - dco
      - Current-fed pseudo-differential three-stage ring with

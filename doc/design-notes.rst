@@ -1398,10 +1398,17 @@ Supply bench at the slow and fast corners: where the jitter comes from
    model, loop and injection benches, the start-up time and the typical corner of this bench were
    not run with it. Two attempts are recorded.
 
-Supply bench: the capacitor from vbp to the supply kept
-   The capacitor of attempt 2 is now in the bias (spice/bias.spice, XCvbp, 22 MIM devices of 30 by
-   30 um, about 40 pF from vbp to vdd). The typical corner of the bench and the DCO, power, loop,
-   injection and model benches with it are taken from the sign-off run that follows this change.
+Supply bench: the capacitor from vbp to the supply taken out again
+   The capacitor of attempt 2 went into the bias (22 MIM devices of 30 by 30 um, about 40 pF from vbp
+   to vdd) for one sign-off run (clean clone of commit e650624, stopped after its spec runs). The
+   supply bench read 69.57 ps at tt and 75.25 ps at ss (worst N), and the DCO bench gave the same
+   range as before within 0.1 %. The loop bench did not hold with it. At ss_125C_1v71 the settling run
+   reached its cap of 64 cycles without settled codes, with the frequency loop still in its first
+   gear, and at tt the spur rose to -46.30 dBc against -55.24 dBc without the capacitor (lock error
+   24.54 ps). With the capacitor the bias restores vbp after a code step of the DCO about four times
+   more slowly, so the block runs read the ring before it has settled and the loop sees a DCO with
+   a slow tail on every fine step. The capacitor was taken out, and the supply row stays missed at
+   ss and ff.
 
 Injection pull-up from the ring supply
    The injection pull-up on out300 and its off copy on out120 were tried with their sources on

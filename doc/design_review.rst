@@ -409,10 +409,12 @@ or plainly that nothing does yet.
        ps from the locked phase (C9).
      - The lock runs place refi from the delay line's own run and fail beyond
        3 ps of it. Each code is held until the ring has settled at lock, and
-       the ripple run continues that state. The bias carries 40 pF from vbp
-       to vdd, which took the slow and fast corners from 83.6 and 80.1 ps to
-       75.3 and 71.1 ps at N = 12 in the bench's own runs.
-     - ``supply`` bench, dj_pp_ps at every corner.
+       the ripple run continues that state. The slow and fast corners still
+       miss 80 ps at N = 12 (83.6 and 80.1 ps). 40 pF from vbp to vdd met it
+       but slowed the DCO's settling after code steps, and the loop's settling
+       run failed at ss, so it was taken out.
+     - ``supply`` bench, dj_pp_ps at every corner. Pending row
+       agoria:spec:supply_jitter.
    * - L23
      - serious
      - refi from tap 16 left about 200 ps of delay-line codes below the

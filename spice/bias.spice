@@ -32,9 +32,6 @@ XRfilter drain sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 XCfilter sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 XMsink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=288
-* The DCO's gate line draws its displacement current through the diode's 600 ohm, which left
-* vdd - vbp 0.135 mV pp at 5 MHz ripple; 40 pF to vdd carries that current instead.
-XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 cw_vbp vbp vss 20f
 * vbp routed about 150 um to the DCO
 
