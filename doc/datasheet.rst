@@ -15,7 +15,7 @@ blocks are schematics with junction areas and estimated wire loads. Model
 figures come from the sampled loop model with its parameters taken from
 block runs at the same corner, which hold the extracted DCO. Unless a row
 says otherwise, the figures come from one clean-clone run of ``.ci/run`` at
-commit 0fe8cec (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
+commit 9f19688 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
 
 Operating conditions
 --------------------
@@ -101,22 +101,23 @@ the specification's rows.
      - Optimal-edge mode
      - Fallback mode
    * - Reference spur, N = 10 (limit -35 dBc)
-     - -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff (``loop``, all-transistor run, extracted DCO)
+     - -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff (``loop``, all-transistor run, extracted DCO)
      - -46.23 dBc tt (``loop_fallback``, all-transistor run,
-       extracted DCO, clean-clone run of commit c0913e6)
+       extracted DCO, clean-clone run of commit c0913e6, refi on tap 16)
    * - Lock error, worst held cycle (limit 50 ps)
-     - 12.64 ps tt, 19.74 ps ss, 11.56 ps ff (``loop``, extracted DCO)
+     - 20.07 ps tt, 17.55 ps ss, 15.39 ps ff (``loop``, extracted DCO)
      - 7.49 ps at tt against the fallback edge
        (``loop_fallback``, extracted DCO, run of commit c0913e6)
    * - Integrated jitter, 10 kHz to 50 MHz, worst N (limit 8 ps)
-     - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)
-     - 1.490 ps tt, 2.010 ps ss, 4.100 ps ff (``model``, estimate)
+     - 4.597 ps tt, 4.876 ps ss, 6.211 ps ff (``model``, estimate)
+     - 4.597 ps tt, 4.876 ps ss, 6.211 ps ff (``model``, estimate)
    * - Supply-induced jitter, 10 mV at 5 MHz, worst N (limit 80 ps)
-     - 77.47 ps tt, 85.23 ps ss, 82.00 ps ff (``supply``, extracted DCO)
-     - 73.52 ps tt, 84.78 ps ss, 78.55 ps ff (``supply``, extracted DCO)
+     - 78.67 ps tt, 83.64 ps ss, 80.11 ps ff (``supply``, extracted DCO);
+       missed at ss and ff
+     - 78.02 ps tt, 83.15 ps ss, 80.11 ps ff (``supply``, extracted DCO)
    * - Lock time from cold start, N = 12 (limit 40 us)
-     - 33.56 us tt, 32.56 us ss, 32.26 us ff (``model``, RTL against the model)
-     - 33.53 us tt, 33.85 us ss, 34.23 us ff (``model``)
+     - 32.32 us tt, 35.26 us ss, 31.56 us ff (``model``, RTL against the model)
+     - 33.69 us tt, 33.95 us ss, 33.49 us ff (``model``)
 
 The loop bench starts its settling run from preset codes with refd 200 ps
 late, runs it until both loops are in their fine gear with the DCO code
@@ -138,11 +139,11 @@ Tracking loop and injection
      - Run, view
    * - Tracking bandwidth, worst N
      - 1 MHz
-     - 0.3688 MHz tt, 0.3335 MHz ss, 0.3939 MHz ff
+     - 0.3056 MHz tt, 0.2599 MHz ss, 0.1459 MHz ff
      - ``model``, model
-   * - Phase margin, worst N
+   * - Phase margin, worse of the frequency and delay loops, worst N
      - 60 deg
-     - 99.91 deg tt, 97.50 deg ss, 104.08 deg ff
+     - 77.38 deg tt, 74.48 deg ss, 85.40 deg ff
      - ``model``, model
    * - Injection lock range, N = 12, one pulse in four skipped, smaller side
      - 0.5 %
@@ -150,17 +151,18 @@ Tracking loop and injection
      - ``injection``, held runs, extracted DCO
    * - Model against transistors, 100 ps phase step
      - 20 %
-     - 8.2 % tt, 3.1 % ss, 1.7 % ff
+     - 8.9 % tt, 4.7 % ss, 4.0 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Model against transistors, 0.2 % frequency step
      - 20 %
-     - 19.7 % tt, 3.6 % ss, 4.1 % ff
+     - 13.9 % tt, 4.0 % ss, 6.6 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Injection timing after calibration, 8 mismatch samples
      - 15 ps
-     - not measured in CI; one sample (seed 2) on the DCO schematic before
-       the layout gave 2.01 ps at tt and 13.86 ps at ss
-     - ``make timing`` (bench/timing.toml), schematic
+     - not measured in CI; the completed samples on the extracted DCO read
+       9.98 and 0.71 ps at tt (seeds 1 and 2) and 6.71 and 8.67 ps at ss
+       (seeds 1 and 2, direct runs), and no corner has its eight samples
+     - ``make timing`` (bench/timing.toml), extracted DCO
 
 .. image:: phase_noise.png
 
@@ -174,13 +176,13 @@ Power
      - Value
      - Run, view
    * - Analog blocks at 1.2 GHz in lock (limit 12 mW)
-     - 8.222 mW tt
+     - 8.278 mW tt
      - ``power``, tt_025C_1v80, extracted DCO
    * - Logic at the reference rate
-     - 4.094 mW
+     - 4.433 mW
      - ``flow``, routed logic at typical Liberty with default activity
    * - Total (limit 12 mW)
-     - 12.316 mW, missed (on signoff/pending)
+     - 12.711 mW, missed (on signoff/pending)
      - sum of the two
 
 Logic implementation
@@ -198,7 +200,7 @@ time, with a 5 % derate, at ss_100C_1v60 and ff_n40C_1v95.
      - Value
    * - Worst setup and hold slack, slow and fast corners
      - 0 ns
-     - 0.0221 ns (hold, ff_n40C_1v95), setup 0.1552 ns (ss_100C_1v60)
+     - 0.0345 ns (hold, ff_n40C_1v95), setup 0.1336 ns (ss_100C_1v60)
    * - Routing and DRC violations
      - 0
      - 0 routing violations, 0 antenna nets, 0 KLayout DRC markers
@@ -255,9 +257,10 @@ Each block is one hand-written subcircuit in spice/.
    * - bbpd
      - Two equal inverters on each of refd, fb and repinj, matched input
        mux, StrongARM latch clocked by refd, NAND SR latch
-     - Decides early once fb leads refd by 11.87 ps at tt (``model``
-       block run with kit buffers on both inputs); in place the offset is
-       set by the edges at its inputs (see design notes)
+     - Decides early once fb leads refd by 12.88 ps at tt (``model``
+       block run with kit buffers on both inputs); in place, with its
+       input buffers, the turn lies between about 11 ps before and 8 ps
+       after fb over the mismatch samples run (``timing`` bench)
    * - divider
      - TSPC divide-by-2 and a kit-cell counter dividing by 4, 5 or 6
      - Counts N output periods a divider period in every loop run

@@ -27,40 +27,40 @@ Every figure names the run that made it and whether it comes from the model, the
 extracted layout. The DCO is drawn (layout/dco.py), and every bench that holds it simulates its
 extracted netlist, capacitance only. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures are the sampled loop model with parameters from block runs at the
-same corner. The figures come from one clean-clone run of `.ci/run` at commit 0fe8cec on this
-machine (8 cores), which took 47 minutes of wall time and 300 CPU minutes and ended `SIGNOFF PASS` for
-signoff/dco.toml and `SIGNOFF OPEN` for signoff/agoria.toml. The commits after it change documents and
-the reasons on signoff/pending only.
+same corner. The figures come from one clean-clone run of `.ci/run` at commit 9f19688 on this
+machine (8 cores), which ended `SIGNOFF PASS` for signoff/dco.toml and `SIGNOFF OPEN` for
+signoff/agoria.toml (wall time and CPU below). The commits after it change documents and the reasons
+on signoff/pending only.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
-| Lock on transistors (refd against the optimal edge, worst held cycle) | 50 ps | 12.64 ps tt, 19.74 ps ss, 11.56 ps ff | `loop` bench, all-transistor run after the settling run, extracted DCO |
-| Reference spur, N = 10, optimal-edge mode | -35 dBc | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | `loop` bench, all-transistor run, extracted DCO |
+| Lock on transistors (refd against the optimal edge, worst held cycle) | 50 ps | 20.07 ps tt, 17.55 ps ss, 15.39 ps ff | `loop` bench, all-transistor run after the settling run, extracted DCO |
+| Reference spur, N = 10, optimal-edge mode | -35 dBc | -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff | `loop` bench, all-transistor run, extracted DCO |
 | Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 0.905 % tt, 0.779 % ss, 1.354 % ff | `injection` bench, extracted DCO |
-| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | `supply` bench, extracted DCO |
+| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 78.67 ps tt, 83.64 ps ss, 80.11 ps ff (missed at ss and ff, on signoff/pending) | `supply` bench, settled lock, extracted DCO |
 | Range, highest frequency (extracted DCO alone) | 1.2 GHz | 1.3142 GHz least (ff_n40C_1v89, -40 C), 1.3425 GHz most (tt_025C_1v80, 125 C) | `dco` bench of signoff/dco.toml (band 0 at fine 255), extracted DCO |
 | Range and band overlap | 0.8 and 1.2 GHz, 3 % | see doc/datasheet.rst | `dco` bench, extracted DCO, -40 and 125 C |
-| Analog power at 1.2 GHz | 12 mW | 8.222 mW tt | `power` bench, extracted DCO |
-| Logic power, and the total | 12 mW in all | 4.094 mW logic, 12.316 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
-| Lock time from cold start, N = 12 | 40 us | 33.56 us tt, 32.56 us ss, 32.26 us ff | `model` bench, RTL under cocotb against the model |
-| Tracking bandwidth, worst N | 1 MHz | 0.3688 MHz tt, 0.3335 MHz ss, 0.3939 MHz ff | `model` bench, model |
-| Phase margin, worst N | 60 deg | 99.91 deg tt, 97.50 deg ss, 104.08 deg ff | `model` bench, model |
-| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
-| Model against transistors, 100 ps phase step | 20 % | 8.2 % tt, 3.1 % ss, 1.7 % ff | `loop` bench step runs, extracted DCO against model |
-| Model against transistors, 0.2 % frequency step | 20 % | 19.7 % tt, 3.6 % ss, 4.1 % ff | `loop` bench step runs, extracted DCO against model |
-| Logic slack, slow and fast corners, 5 % derate | 0 ns | 0.0221 ns (hold at ff_n40C_1v95; setup 0.1552 ns at ss_100C_1v60) | `flow` bench, stock OpenROAD flow |
+| Analog power at 1.2 GHz | 12 mW | 8.278 mW tt | `power` bench, extracted DCO |
+| Logic power, and the total | 12 mW in all | 4.433 mW logic, 12.711 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
+| Lock time from cold start, N = 12 | 40 us | 32.32 us tt, 35.26 us ss, 31.56 us ff | `model` bench, RTL under cocotb against the model |
+| Tracking bandwidth, worst N | 1 MHz | 0.3056 MHz tt, 0.2599 MHz ss, 0.1459 MHz ff | `model` bench, model |
+| Phase margin, worse of the two loops, worst N | 60 deg | 77.38 deg tt, 74.48 deg ss, 85.40 deg ff | `model` bench, model |
+| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | `model` bench, model estimate |
+| Model against transistors, 100 ps phase step | 20 % | 8.9 % tt, 4.7 % ss, 4.0 % ff | `loop` bench step runs, extracted DCO against model |
+| Model against transistors, 0.2 % frequency step | 20 % | 13.9 % tt, 4.0 % ss, 6.6 % ff | `loop` bench step runs, extracted DCO against model |
+| Logic slack, slow and fast corners, 5 % derate | 0 ns | 0.0345 ns (hold at ff_n40C_1v95; setup 0.1336 ns at ss_100C_1v60) | `flow` bench, stock OpenROAD flow |
 | Routing and DRC violations | 0 | 0 routing, 0 antenna nets, 0 KLayout DRC markers | `flow` bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 tt, 0 tt | `logic` bench, Icarus and cocotb around the model |
-| Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing`, schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 tt, 0 tt (listed misses apart) | `logic` bench, Icarus and cocotb around the model |
+| Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing`, extracted DCO |
 
 Both modes side by side (N = 12 lock time, worst N otherwise):
 
 | Figure | Optimal-edge mode | Fallback mode | Run, view |
 |---|---|---|---|
-| Lock time from cold start | 33.56 us tt, 32.56 us ss, 32.26 us ff | 33.53 us tt, 33.85 us ss, 34.23 us ff | `model` bench, model |
-| Integrated jitter estimate | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | 1.490 ps tt, 2.010 ps ss, 4.100 ps ff | `model` bench, model estimate |
-| Supply-induced jitter | 77.47 ps tt, 85.23 ps ss, 82.00 ps ff | 73.52 ps tt, 84.78 ps ss, 78.55 ps ff | `supply` bench, extracted DCO |
-| Reference spur, N = 10 | -55.48 dBc tt, -50.09 dBc ss, -49.78 dBc ff | -46.23 dBc tt | `loop` bench; `loop_fallback` outside CI, in the clean-clone run of commit c0913e6; extracted DCO |
+| Lock time from cold start | 32.32 us tt, 35.26 us ss, 31.56 us ff | 33.69 us tt, 33.95 us ss, 33.49 us ff | `model` bench, model |
+| Integrated jitter estimate | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | `model` bench, model estimate |
+| Supply-induced jitter | 78.67 ps tt, 83.64 ps ss, 80.11 ps ff | 78.02 ps tt, 83.15 ps ss, 80.11 ps ff | `supply` bench, extracted DCO |
+| Reference spur, N = 10 | -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff | -46.23 dBc tt | `loop` bench; `loop_fallback` outside CI, in the clean-clone run of commit c0913e6 (refi on tap 16); extracted DCO |
 
 The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
 and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
@@ -70,26 +70,27 @@ most). The all-transistor runs then continue from its last state, with the logic
 and every oscillator node started from a settled run.
 
 The rows that are not met, with their best figures, and every part not built yet are listed in
-[signoff/pending](signoff/pending), which CI prints. Injection timing and the
-supply-induced jitter at the slow and fast corners are among them, and so is the total power goal.
-The supply bench's figures carry a start transient of its ripple runs (design review C9), so the
-typical corner's 77.47 ps is not yet the ring's own figure.
+[signoff/pending](signoff/pending), which CI prints. Not met today: the supply-induced jitter at the
+slow and fast corners (83.64 and 80.11 ps against 80), the injection timing row (its bench runs
+outside CI), and the total power goal. The supply bench now holds each code at a settled lock
+before its ripple run, so its figures are the ring's own.
 
 CPU of each bench in that run, as each bench logged it (a corner each, tt, ss, ff), with every
 ngspice process of both configurations sharing one slot a core:
 
 | Bench | CPU minutes | Budget a corner |
 |---|---|---|
-| loop | 36.9, 31.2, 47.0 | 20 |
-| supply | 18.4, 19.4, 25.0 | 12 |
-| injection | 7.7, 7.8, 8.9 | 8 |
-| model (and again under the planted circuit fault) | 4.5, 4.4, 6.8 | 6 |
-| dco, range rows (two temperatures a corner) | 7.4, 6.5, 6.0 | 5 |
-| dco, drawn DCO alone (two temperatures a corner) | 1.0, 1.0, 1.0 | |
-| flow (no corner) | 23.9 | 10 |
+| loop | 23.1, 18.3, 29.4 | 20 |
+| supply | 15.6, 16.6, 16.5 | 12 |
+| injection | 5.2, 5.1, 6.1 | 8 |
+| model | 5.1, 4.5, 7.3 | 6 |
+| dco, range rows (two temperatures a corner) | 4.3, 4.5, 4.5 | 5 |
+| power (typical corner only) | 4.5 | 3 |
+| flow (no corner) | 10.2 | 10 |
 
-The whole run took 300 CPU minutes against the 200 that a machine of 2 cores needs to finish inside
-CI's 120 minutes, so that budget is still missed (ci-time on signoff/pending).
+The whole run took 35 minutes of wall time and 231 CPU minutes, the planted faults' reruns, the
+set-up and the tests included. That is still above the 200 CPU minutes that a machine of 2 cores needs
+to finish inside CI's 120 minutes (ci-time on signoff/pending).
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -107,7 +108,7 @@ make test    # unit tests of the measurement code and the model, Icarus and coco
 ```
 
 Both create a Python environment in build/venv from requirements.txt on first use, and `make loop`
-draws and extracts the DCO first. On the extracted DCO the loop bench logged 37 CPU minutes at tt in the
+draws and extracts the DCO first. On the extracted DCO the loop bench logged 23 CPU minutes at tt in the
 CI run above, and its three all-transistor runs go side by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
 range bench at one corner, and `make signoff` runs the whole sign-off. `make layout` draws the DCO
 into build/layout/dco.gds and `make layout-extracted` extracts it for the benches (CI does both before
