@@ -15,7 +15,7 @@ blocks are schematics with junction areas and estimated wire loads. Model
 figures come from the sampled loop model with its parameters taken from
 block runs at the same corner, which hold the extracted DCO. Unless a row
 says otherwise, the figures come from one clean-clone run of ``.ci/run`` at
-commit 9f19688 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
+commit f35cb09 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
 
 Operating conditions
 --------------------

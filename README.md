@@ -27,10 +27,9 @@ Every figure names the run that made it and whether it comes from the model, the
 extracted layout. The DCO is drawn (layout/dco.py), and every bench that holds it simulates its
 extracted netlist, capacitance only. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures are the sampled loop model with parameters from block runs at the
-same corner. The figures come from one clean-clone run of `.ci/run` at commit 9f19688 on this
+same corner. The figures come from one clean-clone run of `.ci/run` at commit f35cb09 on this
 machine (8 cores), which ended `SIGNOFF PASS` for signoff/dco.toml and `SIGNOFF OPEN` for
-signoff/agoria.toml (wall time and CPU below). The commits after it change documents and the reasons
-on signoff/pending only.
+signoff/agoria.toml (wall time and CPU below). The commits after it change documents only.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
@@ -80,15 +79,16 @@ ngspice process of both configurations sharing one slot a core:
 
 | Bench | CPU minutes | Budget a corner |
 |---|---|---|
-| loop | 23.1, 18.3, 29.4 | 20 |
-| supply | 15.6, 16.6, 16.5 | 12 |
-| injection | 5.2, 5.1, 6.1 | 8 |
-| model | 5.1, 4.5, 7.3 | 6 |
-| dco, range rows (two temperatures a corner) | 4.3, 4.5, 4.5 | 5 |
-| power (typical corner only) | 4.5 | 3 |
-| flow (no corner) | 10.2 | 10 |
+| loop | 22.9, 17.6, 28.2 | 20 |
+| supply | 15.1, 16.4, 16.6 | 12 |
+| injection | 5.5, 4.9, 6.3 | 8 |
+| model | 4.7, 4.3, 7.1 | 6 |
+| dco, range rows (two temperatures a corner) | 4.4, 4.3, 4.3 | 5 |
+| dco, drawn DCO alone (two temperatures a corner) | 1.0, 0.9, 1.0 | |
+| power (typical corner only) | 4.6 | 3 |
+| flow (no corner) | 9.7 | 10 |
 
-The whole run took 35 minutes of wall time and 231 CPU minutes, the planted faults' reruns, the
+The whole run took 33 minutes of wall time and 206 CPU minutes, the planted faults' reruns, the
 set-up and the tests included. That is still above the 200 CPU minutes that a machine of 2 cores needs
 to finish inside CI's 120 minutes (ci-time on signoff/pending).
 
