@@ -35,6 +35,21 @@ def decision(voltage, vdd):
     raise ValueError(f"early at {voltage:.3f} V is no logic level (vdd {vdd:.3f} V)")
 
 
+def start_code(start):
+    """A search's first fine code, checked against the fine range."""
+    start = int(start)
+    if not 0 <= start <= FINE_TOP:
+        raise ValueError(f"start code {start} outside 0 to {FINE_TOP}")
+    return start
+
+
+def checked_decision(early):
+    """One detector decision, which must be True or False."""
+    if not isinstance(early, (bool, np.bool_)):
+        raise ValueError(f"a decision is True or False, got {early!r}")
+    return bool(early)
+
+
 class CalibrationFailed(RuntimeError):
     pass
 
@@ -45,9 +60,7 @@ class EdgeCalibration:
     code, rounded half up. early = True puts refd after fb's rise, so refd moves earlier."""
 
     def __init__(self, start, dither=8, limit=32):
-        start = int(start)
-        if not 0 <= start <= FINE_TOP:
-            raise ValueError(f"start code {start} outside 0 to {FINE_TOP}")
+        start = start_code(start)
         if dither < 2 or limit < 1:
             raise ValueError("a dither of two decisions or more and a positive limit are needed")
         self.code = start
@@ -65,9 +78,7 @@ class EdgeCalibration:
         code is known."""
         if self.kept is not None:
             raise CalibrationFailed("calibration has already ended")
-        if not isinstance(early, (bool, np.bool_)):
-            raise ValueError(f"a decision is True or False, got {early!r}")
-        early = bool(early)
+        early = checked_decision(early)
         self.codes.append(self.code)
         self.decisions.append(early)
         turned = self.last is not None and early != self.last
@@ -99,9 +110,7 @@ class TurnSearch:
     up), so the turn gives EdgeCalibration's kept code in fewer cycles."""
 
     def __init__(self, start, step=1, limit=32):
-        start = int(start)
-        if not 0 <= start <= FINE_TOP:
-            raise ValueError(f"start code {start} outside 0 to {FINE_TOP}")
+        start = start_code(start)
         if step < 1 or limit < 2:
             raise ValueError("a step of one code or more and a limit of two decisions or more are needed")
         self.code = start
@@ -117,9 +126,7 @@ class TurnSearch:
         known."""
         if self.kept is not None:
             raise CalibrationFailed("the search has already ended")
-        if not isinstance(early, (bool, np.bool_)):
-            raise ValueError(f"a decision is True or False, got {early!r}")
-        early = bool(early)
+        early = checked_decision(early)
         turned = bool(self.decisions) and early != self.decisions[-1]
         self.codes.append(self.code)
         self.decisions.append(early)
