@@ -829,6 +829,11 @@ def detector_checks(t, early, ref, refd, fb, level, first=0):
     """(refd - fb in ps, the detector's decision) for each reference cycle from `first` on whose refd
     edge lies more than SIGN_MARGIN_PS from its nearest fb edge. The decision is read 0.2 ns before the
     next reference edge and is right when it is high with refd after fb."""
+    for name, values in (("time", t), ("ref", ref), ("refd", refd), ("fb", fb)):
+        if len(values) and not np.all(np.diff(values) > 0):
+            raise ValueError(f"detector_checks: {name} is not increasing")
+    if len(early) != len(t):
+        raise ValueError(f"detector_checks: {len(early)} early samples for {len(t)} time points")
     checks = []
     for edge, next_edge in zip(ref[first:-1], ref[first + 1:]):
         clock = refd[(refd > edge) & (refd < next_edge)]

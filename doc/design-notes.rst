@@ -323,6 +323,17 @@ Logic bench cases for S1, S4 and R12
    The logic fault (frequency loop on the skipped cycle) applied to a copy
    still fails the bench (build/h-logic/fault_run2).
 
+False lock while the ring flips beyond the lock range
+   With the model read over the whole period, the three false-lock cases at -1 % and +1.5 % (ff) and
+   -0.8 % (tt) no longer flip the ring, so their checks on a flip and a restart fail for want of one
+   (listed misses). Three cases were added beyond the injection's lock range at N = 12. At -2 % (ff)
+   the ring flips, the lost count restarts acquisition and the loop relocks. At +2.5 % (ff) and
+   -1.5 % (tt) the ring flips 13 and 36 times, lock is declared at 7.9 and 22.0 us, and the flips go
+   on after it without a restart within 4500 cycles (logic bench, model, build/runs/logic2). The
+   lock rule watches the divider count, which a flip of half a period may leave whole; that was not
+   checked further. No mend has been made; the cases are listed misses and the fault is on signoff/pending
+   (logic-false-lock-flip).
+
 Flow after the lock rules
    The stock flow on the new RTL (bench run build/h-logic/flow2, 13
    flip-flops more than before) routed with no violation, antenna net or

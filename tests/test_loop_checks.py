@@ -103,3 +103,11 @@ def test_response_size_needs_every_cycle():
         loop.response_size({0: 1.0, 2: 3.0}, [0, 1], [2])
     with pytest.raises(ValueError):
         loop.response_size({0: 1.0}, [], [0])
+
+
+def test_garbled_edges_or_samples_fail():
+    t, early, ref, refd, fb = decisions([40.0, -45.0])
+    with pytest.raises(ValueError, match="fb is not increasing"):
+        loop.detector_checks(t, early, ref, refd, fb[::-1], LEVEL)
+    with pytest.raises(ValueError, match="early samples"):
+        loop.detector_checks(t, early[:-5], ref, refd, fb, LEVEL)
