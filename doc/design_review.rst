@@ -7,7 +7,9 @@ only faults they could show. A second reading later added five cases (S1 to
 S5). A review of the revised plan added R12 to R16, the review of the
 first closed loop added L1 to L11, and a reading of the second loop's
 benches, model and logic added L12 to L25. The drawn DCO, the logic's flow
-and the closing benches found C1 to C9. Every finding below changed the plan or
+and the closing benches found C1 to C9, and a reading of the drawn DCO's
+control port found L26 to L30, which the revised plan's review extended with
+R17 to R21. Every finding below changed the plan or
 the design. The last column says which test or run covers the case today,
 or plainly that nothing does yet.
 
@@ -522,3 +524,91 @@ or plainly that nothing does yet.
      - refi in the lock runs placed from the delay line's own run, and ripple
        runs started from a settled lock (see L22).
      - ``supply`` bench, dj_pp_ps at every corner.
+   * - L26
+     - fatal
+     - The code lines of the drawn DCO ran beside the source gate (fineb0
+       18.7 fF, fine1 and fine2 13.0 fF, enb 19.4 fF). One fine LSB at tt,
+       band 8, pulled the gate down 2.7 mV and the ring up 1.7 % for about
+       30 ns. In injection lock at N = 12 the same step moved the injected
+       edge 128 to 179 ps against about 7 ps for the step itself. Every bench
+       settled 80 ns or more after a code step, so no figure saw it.
+     - The gate and vbp run in their own channel between vdd shields, with
+       no code line in it.
+     - Unit test on the extracted netlist (summed, signed coupling of the
+       lines one step switches, against a tenth of an LSB of gate voltage).
+       ``injection`` bench code-step runs at N = 8 and 12, every corner
+       (row code_step).
+   * - L27
+     - serious
+     - The gate followed vbp through a 2.27 kohm transmission gate, which set
+       the gate's time constant and carried its own share of the supply
+       figure. Its comment called it low-resistance.
+     - The gate is tied to vbp through a kit resistor with no switch, and a
+       pull-up holds it at vdd while the DCO is off.
+     - ``supply`` bench at every corner.
+   * - L28
+     - serious
+     - At l = 1 the source's output conductance was 0.164 /V at tt, about
+       20 ps of the supply figure with vbp following vdd exactly. There is
+       no headroom for a cascode at 1.71 V.
+     - Source and DAC units at l = 4 with the same W/L, and the bias diode
+       on the same unit.
+     - ``supply`` bench at every corner, with the source's share in its log.
+   * - L29
+     - serious
+     - The fine DAC switched its units at their sources, so every step moved
+       charge on the gate (bit 5 at tt: 1.4 mV, 28 ns of lag). A vbp
+       capacitor that met the supply row stretched this past the gating
+       window and broke the loop's settling at ss.
+     - The DAC's units stay on and their drains are steered between the ring
+       supply and a dump node near the ring's voltage.
+     - ``injection`` bench code-step runs; loop bench settling at every
+       corner.
+   * - L30
+     - serious
+     - The extracted DCO missed the range at two crossings (0.8111 GHz lowest
+       at slow devices with low passives, 125 C, 1.89 V; 1.1463 GHz highest at
+       fast devices with high passives, -40 C, 1.71 V), because the core
+       current follows the poly resistor while the load follows the MIM.
+     - More source current at the top and a wider band ladder in the redraw.
+     - ``make crossings`` on the extracted DCO (doc/runs/crossings.rst);
+       ``dco`` bench.
+   * - R17
+     - serious
+     - A gate filter at 100 kHz would let the bias core's flicker through
+       between the filter's corner and the injection's, about 4 to 5.5 ps at
+       N = 10 against the bias chain's 1.5 ps share.
+     - Filter corner at 10 kHz or below, set from the estimate by source.
+     - ``model`` bench jitter by source at every corner.
+   * - R18
+     - serious
+     - The source's output conductance was measured at tt with 0.37 V above
+       Vdsat. At ss, 1.71 V and the top code only 0.11 to 0.16 V remain, and
+       the source's share of the supply figure grows two to three times.
+     - The source is judged at ss, 1.71 V and the top code, at l = 4.
+     - ``supply`` bench at every corner, with each path's share.
+   * - R19
+     - serious
+     - A gate of about 224 pF cannot follow vbp within a 1 us start-up on the
+       bias's 0.22 mA, so the band search would end a band off.
+     - A settle input bypasses the resistor during start-up, and the logic's
+       start-up time is set from the gate's settling at ss and -40 C.
+     - Start-up run on transistors at ss, -40 C (``make startup``); ``model``
+       bench lock time.
+   * - R20
+     - serious
+     - Behind a slow filter a kick on the gate lasts the filter's time
+       constant, so 1 fF a line does not bound a code step: a 127 to 128
+       carry switches six lines at once.
+     - The bound is on the summed, signed coupling of every line that one
+       step switches, against a tenth of an LSB of gate voltage.
+     - Unit test on the extracted netlist; ``injection`` code-step runs.
+   * - R21
+     - serious
+     - About 9.5 mV sat across the bias core's 2.3 kohm, so the core pair's
+       mismatch moved the ring by 5 to 9 % at 3 sigma, and no range row ran
+       with mismatch.
+     - A core whose three-sigma offset moves the ring by less than the
+       range's margin.
+     - ``dco_mismatch`` bench, eight fixed-seed samples at the slow and fast
+       corners (rows range_low_mismatch and range_high_mismatch).
