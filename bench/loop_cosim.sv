@@ -21,7 +21,7 @@ module loop_logic #(
   input  logic        rst_n,
   input  logic        clk_div,
   input  logic        early,
-  output logic [34:0] outputs
+  output logic [35:0] outputs
 );
 
   // Register writes after reset
@@ -81,6 +81,7 @@ module loop_logic #(
   logic        bbpd_sel;
   logic [1:0]  div_n;
   logic        enable;
+  logic        settle;
   logic        lock;
   logic        lol;
   logic        cal_fail;
@@ -90,10 +91,11 @@ module loop_logic #(
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .fine(fine), .dcdl_coarse(dcdl_coarse), .dcdl_fine(dcdl_fine),
     .pg_width(pg_width), .en_short(en_short), .en_pd(en_pd), .repinj_stretch(repinj_stretch),
-    .bbpd_sel(bbpd_sel), .div_n(div_n), .enable(enable), .lock(lock), .lol(lol), .cal_fail(cal_fail)
+    .bbpd_sel(bbpd_sel), .div_n(div_n), .enable(enable), .settle(settle), .lock(lock), .lol(lol),
+    .cal_fail(cal_fail)
   );
 
-  assign outputs = {cal_fail, lol, lock, enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
+  assign outputs = {settle, cal_fail, lol, lock, enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
                     pg_width, dcdl_fine, dcdl_coarse, fine, band};
 
   // Reference cycles since the start, carried over by a restore
@@ -149,12 +151,12 @@ module loop_cosim #(
   parameter int START_DELAY   = 30
 ) (
   input  logic [3:0]   din,        // {early, clk_div, rst_n, clk_ref}
-  output logic [34:32] dout_high,  // {cal_fail, lol, lock}
+  output logic [35:32] dout_high,  // {settle, cal_fail, lol, lock}
   output logic [31:0]  dout_low    // {enable, div_n, bbpd_sel, repinj_stretch, en_pd, en_short,
                                    //  pg_width, dcdl_fine, dcdl_coarse, fine, band}
 );
 
-  logic [34:0] outputs;
+  logic [35:0] outputs;
 
   loop_logic #(
     .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_COARSE(PRESET_COARSE),
@@ -192,12 +194,12 @@ module loop_settle_cosim #(
   parameter int  SETTLE_WINDOW = 4
 ) (
   input  logic [4:0]   din,        // {inj, fb, early, rst_n, clk_ref}
-  output logic [42:35] dout_ring,  // {settled, div, out300, out240, out180, out120, out060, out000}
-  output logic [34:32] dout_high,
+  output logic [43:36] dout_ring,  // {settled, div, out300, out240, out180, out120, out060, out000}
+  output logic [35:32] dout_high,
   output logic [31:0]  dout_low
 );
 
-  logic [34:0] outputs;
+  logic [35:0] outputs;
   logic [5:0]  nodes;
   logic        div;
   logic        settled = 1'b0;
@@ -266,7 +268,7 @@ module loop_prelude #(
   logic        clk_ref = 1'b0;
   logic        clk_div = 1'b0;
   logic        rst_n   = 1'b1;
-  logic [34:0] outputs;
+  logic [35:0] outputs;
 
   // Reference at 100 MHz, a divider clock near it
   always #5000 clk_ref = !clk_ref;

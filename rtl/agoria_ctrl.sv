@@ -26,6 +26,7 @@ module agoria_ctrl (
   output logic        bbpd_sel,
   output logic [1:0]  div_n,
   output logic        enable,
+  output logic        settle,
   output logic        lock,
   output logic        lol,
   output logic        cal_fail
@@ -36,8 +37,20 @@ module agoria_ctrl (
   localparam logic [7:0] RESET_FINE   = 8'd100;
   localparam logic [4:0] RESET_COARSE = 5'd16;
   localparam logic [5:0] RESET_DFINE  = 6'd32;
-  localparam logic [6:0] STARTUP_LAST = 7'd99;  // 1 us at 100 MHz
-  localparam logic [6:0] PRIME_LAST   = 7'd15;  // pull-down cycles ahead of a preloaded start
+  localparam logic [8:0] PRIME_LAST   = 9'd15;   // pull-down cycles ahead of a preloaded start
+
+  // Start-up
+  // While settle is high the DCO's source gate follows vbp through its bypass, so the start-up lasts
+  // as long as the gate takes to settle at ss and -40 C (the timer reaches 5.12 us). settle falls
+  // SETTLE_LEAD cycles before acquisition begins. The first count holds divider edges only from five
+  // cycles into acquisition (its gap of eight cycles less the synchronizer's three), which is 13 cycles
+  // (130 ns) after the bypass opens. The switch's kick reaches the ring well within that time (the
+  // slowest response to a gate step met so far took 28 ns). What the kick leaves on the gate decays
+  // with the filter's 22 us, so a longer lead would gain nothing.
+  localparam int         STARTUP_CYCLES = 200;  // 2 us at 100 MHz
+  localparam int         SETTLE_LEAD    = 8;
+  localparam logic [8:0] STARTUP_LAST   = 9'(STARTUP_CYCLES - 1);
+  localparam logic [8:0] SETTLE_LAST    = 9'(STARTUP_CYCLES - SETTLE_LEAD - 1);
 
   localparam logic [2:0] STATE_IDLE      = 3'd0;
   localparam logic [2:0] STATE_STARTUP   = 3'd1;
@@ -106,7 +119,7 @@ module agoria_ctrl (
   // Sequencer
   logic [2:0] state;
   logic [2:0] state_next;
-  logic [6:0] startup_timer;
+  logic [8:0] startup_timer;
   logic       acquire_done;
   logic       acquire_fail;
   logic       calibrate_done;
@@ -169,7 +182,7 @@ module agoria_ctrl (
       if ((state != STATE_STARTUP && state != STATE_PRIME) || start_pulse)
         startup_timer <= '0;
       else
-        startup_timer <= startup_timer + 7'd1;
+        startup_timer <= startup_timer + 9'd1;
     end
   end
 
@@ -377,9 +390,14 @@ module agoria_ctrl (
   // Analog controls
   // Set from the next state, so that a value set at edge k acts in cycle k.
   logic calibrating_next;
+  logic settling_next;
   logic [1:0] n_clamped;
 
   assign calibrating_next = (state_next == STATE_CALIBRATE);
+  assign settling_next    = ctrl_enable && (state_next == STATE_IDLE
+                                            || (state_next == STATE_STARTUP
+                                                && (state != STATE_STARTUP || start_pulse
+                                                    || startup_timer < SETTLE_LAST)));
   assign n_clamped        = (ctrl_n_select == 2'd3) ? 2'd2 : ctrl_n_select;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -389,6 +407,7 @@ module agoria_ctrl (
       repinj_stretch <= 1'b0;
       bbpd_sel       <= 1'b0;
       enable         <= 1'b0;
+      settle         <= 1'b0;
       div_n          <= 2'd1;
       pg_width       <= 2'd1;
       lol            <= 1'b0;
@@ -401,6 +420,7 @@ module agoria_ctrl (
       repinj_stretch <= calibrating_next;
       bbpd_sel       <= (state_next == STATE_TRACK) || (calibrating_next && cal_phase_next >= CAL_EDGE);
       enable         <= ctrl_enable;
+      settle         <= settling_next;
       div_n          <= n_clamped;
       pg_width       <= n_clamped;
 

@@ -1,5 +1,5 @@
 * Agoria top level: block wiring and estimated wire loads
-.subckt agoria vdd vss ref enable
+.subckt agoria vdd vss ref enable settle
 + band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5
 + width0 width1 en_short en_pd stretch sel n0 n1
@@ -7,7 +7,7 @@
 
 * bias and oscillator
 xbias vdd vss enable vbp vbn bias
-xdco vdd vss enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
+xdco vdd vss enable vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + inj inj_pd rep_inj out000 out060 out120 out180 out240 out300 dco
 
 * reference path
@@ -44,6 +44,8 @@ cw_fb fb vss 15f
 cw_repinj repinj vss 15f
 * 60 um, divider to logic
 cw_div div vss 8f
+* 60 um, logic to the oscillator's filter bypass
+cw_settle settle vss 8f
 * 40 um, detector to logic
 cw_early early vss 5f
 .ends agoria

@@ -23,6 +23,7 @@ module reset_tb;
   logic        bbpd_sel;
   logic [1:0]  div_n;
   logic        enable;
+  logic        settle;
   logic        lock;
   logic        lol;
   logic        cal_fail;
@@ -32,13 +33,13 @@ module reset_tb;
   always #5 clk_ref = ~clk_ref;
   always #4.7 clk_div = ~clk_div;
 
-  logic [64:0] outputs;
+  logic [65:0] outputs;
   assign outputs = {reg_rdata, band, fine, dcdl_coarse, dcdl_fine, pg_width, en_short, en_pd,
-                    repinj_stretch, bbpd_sel, div_n, enable, lock, lol, cal_fail};
+                    repinj_stretch, bbpd_sel, div_n, enable, settle, lock, lol, cal_fail};
 
-  function automatic int unknown_bits(input logic [64:0] value);
+  function automatic int unknown_bits(input logic [65:0] value);
     int count = 0;
-    for (int i = 0; i < 65; i++)
+    for (int i = 0; i < 66; i++)
       if ($isunknown(value[i]))
         count++;
     return count;

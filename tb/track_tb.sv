@@ -23,6 +23,7 @@ module track_tb;
   logic        bbpd_sel;
   logic [1:0]  div_n;
   logic        enable;
+  logic        settle;
   logic        lock;
   logic        lol;
   logic        cal_fail;
@@ -208,6 +209,8 @@ module track_tb;
     real         frequency_error;
     logic [15:0] status;
     bit          lol_seen;
+    int          settle_startup;
+    int          settle_outside;
 
     n_ratio  = (n_select == 0) ? 8 : (n_select == 1) ? 10 : 12;
     t_out    = 10.0 / n_ratio;
@@ -243,12 +246,19 @@ module track_tb;
 
     lock_time = -1.0;
     lol_seen  = 1'b0;
+    settle_startup = 0;
+    settle_outside = 0;
     repeat ($rtoi(run_us * 100.0)) begin
       @(posedge clk_ref);
+      #0.1;
       if (lock && lock_time < 0.0)
         lock_time = ($realtime - started) / 1000.0;
       if (lol)
         lol_seen = 1'b1;
+      if (settle && dut.state == 3'd1)
+        settle_startup++;
+      if (settle && dut.state != 3'd1 && dut.state != 3'd0)
+        settle_outside++;
     end
     read_register(4'd5, status);
 
@@ -269,6 +279,9 @@ module track_tb;
       check(!lol_seen, {name, ": no loss of lock"});
       check(!cal_fail && !status[7], {name, ": no calibration or range failure"});
       check(slips == 0, {name, ": ring stayed on its edge"});
+      check(settle_outside == 0, {name, ": settle low once start-up ends"});
+      check(preload ? settle_startup == 0 : settle_startup >= 100, {name, preload ? ": settle low from a preloaded start"
+                                                                   : ": settle high through start-up"});
       check(fine_target - fine <= 1.5 && fine - fine_target <= 1.5, {name, ": fine code within 1.5 LSB of the ideal"});
       check(refd_error.size() >= 50 && worst < 0.015, {name, ": refd within 15 ps of the tracked edge"});
     end else if (outcome == 1) begin

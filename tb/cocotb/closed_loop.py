@@ -22,13 +22,24 @@ HALF_PS = T_REF_PS // 2
 DIVIDER_DELAY_PS = 300.0
 FALSE_LOCK_SPAN_CYCLES = 200
 
+# The DCO's bypass must be open this long before the first divider edge that acquisition counts, so
+# that the switch's kick has reached the ring (four times the 28 ns of the slowest gate step met).
+SETTLE_CLEAR_CYCLES = 12
+# settle may fall at most this many cycles before acquisition begins
+SETTLE_EARLY_CYCLES = 16
+# a count window's start takes the divider count from three reference edges earlier
+SYNC_LAG_CYCLES = 3
+
+STATE_IDLE = 0
+STATE_STARTUP = 1
 STATE_ACQUIRE = 2
 STATE_CALIBRATE = 3
 STATE_TRACK = 4
 STATE_STOPPED = 5
+STATE_PRIME = 6
 
 OUTPUTS = ("reg_rdata", "band", "fine", "dcdl_coarse", "dcdl_fine", "pg_width", "en_short", "en_pd",
-           "repinj_stretch", "bbpd_sel", "div_n", "enable", "lock", "lol", "cal_fail")
+           "repinj_stretch", "bbpd_sel", "div_n", "enable", "settle", "lock", "lol", "cal_fail")
 CODES = ("band", "fine", "dcdl_coarse", "dcdl_fine", "en_short", "en_pd", "repinj_stretch", "bbpd_sel", "div_n")
 
 
@@ -127,6 +138,7 @@ class Loop:
         self.last = {}
         self.outcome = None
         self.align_divider = False   # next rising edge of the divider on the next reference edge
+        self.settle_trace = []       # (cycle, enable, settle, state, count gap) at every edge
 
     # clock edges and scheduled events
     async def wait_until(self, target):
@@ -154,6 +166,8 @@ class Loop:
         values = self.read_outputs()
         self.last = values
         if values is not None:
+            self.settle_trace.append((self.cycle, values["enable"], values["settle"], self.inner("state"),
+                                      self.inner("counter.gap_left")))
             self.plant_cycle(values)
         await self.run_events(self.time + HALF_PS)
         await self.wait_until(self.time + HALF_PS)
@@ -479,6 +493,7 @@ async def run_case(dut, case):
             break
 
     # checks
+    settle_checks(loop, started, preload, checks, figures)
     figures["cycles"] = loop.cycle - started
     figures["dll_run_locked"] = dll_run_locked
     checks["no unknown output"] = loop.unknowns == 0
@@ -569,6 +584,41 @@ async def run_case(dut, case):
     else:
         checks["tracked edge chosen (S2)"] = False
     return result
+
+
+def settle_checks(loop, started, preload, checks, figures):
+    """The DCO's filter bypass: high from enable through start-up, open well before the first count,
+    and low while the analog side is off, from a preloaded start and once acquisition begins."""
+    trace = loop.settle_trace
+    after = [entry for entry in trace if entry[0] >= started]
+    checks["settle low while the analog side is off"] = all(not settle for _, enable, settle, _, _ in trace
+                                                            if not enable)
+    enabled = [entry for entry in trace if entry[0] < started and entry[1]]
+    checks["settle high from enable to the start"] = bool(enabled) and all(entry[2] for entry in enabled)
+    checks["settle low after start-up"] = bool(after) and not any(
+        settle for _, _, settle, state, _ in after if state not in (STATE_IDLE, STATE_STARTUP))
+    if preload:
+        primed = [entry for entry in after if entry[3] == STATE_PRIME]
+        checks["settle low from a preloaded start"] = bool(primed) and not any(
+            entry[2] for entry in after[next(i for i, e in enumerate(after) if e[3] != STATE_IDLE):])
+        return
+
+    # cold start: settle held from the start to a few cycles before acquisition
+    begin = next((i for i, entry in enumerate(after) if entry[3] == STATE_STARTUP), None)
+    acquire = next((i for i, entry in enumerate(after) if entry[3] == STATE_ACQUIRE), None)
+    if begin is None or acquire is None:
+        checks["settle high through start-up"] = False
+        checks["bypass open before the first count"] = False
+        return
+    fall = next((i for i in range(begin, len(after)) if not after[i][2]), None)
+    opened = next((i for i in range(acquire, len(after)) if after[i][3] == STATE_ACQUIRE and after[i][4] == 0),
+                  None)
+    checks["settle high through start-up"] = (fall is not None and acquire - SETTLE_EARLY_CYCLES <= fall <= acquire
+                                              and all(entry[2] for entry in after[begin:fall]))
+    lead = None if fall is None or opened is None else after[opened][0] - SYNC_LAG_CYCLES - after[fall][0]
+    checks["bypass open before the first count"] = lead is not None and lead >= SETTLE_CLEAR_CYCLES
+    figures["startup_us"] = (after[acquire][0] - after[begin][0]) / 100.0
+    figures["settle_lead_cycles"] = lead
 
 
 def values_flag(loop, name):
