@@ -90,6 +90,17 @@ crossings: setup $(EXTRACTED)
 		echo "# $$dco at start, $$(sha256sum $(EXTRACTED) | cut -c1-12) at end" >> $$out.out; \
 		cat $$out.out; done; exit $$status
 
+# Start-up at ss, 1.71 V and -40 C from enable through the band search, logic in d_cosim, outside
+# CI (bench/startup.toml): the DCO bench's band table at that corner first, then the start-up run
+STARTUP_CORNER := ss_n40C_1v71
+.PHONY: startup
+startup: setup $(EXTRACTED)
+	AGORIA_SPICE_PROCESSES=1 signoff sim bench/startup.toml dco --corner $(STARTUP_CORNER) --at temp=-40 \
+		--out build/startup-dco
+	table=$$(ls build/startup-dco/spec/dco/$(STARTUP_CORNER)*/dco_table.csv | head -n 1); \
+		AGORIA_DCO_TABLE=$(CURDIR)/$$table signoff sim bench/startup.toml startup --corner $(STARTUP_CORNER) \
+		--out build/startup
+
 # Unit tests and logic benches
 test: test-python test-rtl
 

@@ -27,5 +27,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # Floorplan and placement
+# The last met4 strap of the power grid may sit at the core's edge, and its via stack then comes
+# within met3 spacing of the pins on that die edge. A 3 um margin keeps the pins clear of it.
 export CORE_UTILIZATION = 35
+export CORE_MARGIN = 3
 export PLACE_DENSITY = 0.55
