@@ -93,13 +93,14 @@ crossings: setup $(EXTRACTED)
 # Start-up at ss, 1.71 V and -40 C from enable through the band search, logic in d_cosim, outside
 # CI (bench/startup.toml): the DCO bench's band table at that corner first, then the start-up run
 STARTUP_CORNER := ss_n40C_1v71
+STARTUP_N ?= 12
 .PHONY: startup
 startup: setup $(EXTRACTED)
 	AGORIA_SPICE_PROCESSES=1 signoff sim bench/startup.toml dco --corner $(STARTUP_CORNER) --at temp=-40 \
 		--out build/startup-dco
 	table=$$(ls build/startup-dco/spec/dco/$(STARTUP_CORNER)*/dco_table.csv | head -n 1); \
-		AGORIA_DCO_TABLE=$(CURDIR)/$$table signoff sim bench/startup.toml startup --corner $(STARTUP_CORNER) \
-		--out build/startup
+		AGORIA_DCO_TABLE=$(CURDIR)/$$table AGORIA_STARTUP_N=$(STARTUP_N) signoff sim bench/startup.toml startup --corner $(STARTUP_CORNER) \
+		--out build/startup-n$(STARTUP_N)
 
 # Unit tests and logic benches
 test: test-python test-rtl

@@ -20,7 +20,6 @@ from spicerun import Corner, SimulationError  # noqa: E402
 from model import measure  # noqa: E402
 
 ROOT = spicerun.ROOT
-N = 12
 N_SELECT = {8: 0, 10: 1, 12: 2}
 F_REF = 100e6
 COSIM_DELAY_PS = 10.0
@@ -245,9 +244,9 @@ def deck(corner, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(folder):
+def compile_logic(folder, n):
     command = ["iverilog", "-g2012", "-o", str(folder / "startup.vvp"), "-s", "startup_cosim",
-               f"-Pstartup_cosim.NSEL={N_SELECT[N]}", f"-Pstartup_cosim.AFTER_BANDS={AFTER_BANDS}",
+               f"-Pstartup_cosim.NSEL={N_SELECT[n]}", f"-Pstartup_cosim.AFTER_BANDS={AFTER_BANDS}",
                str(ROOT / "bench/startup_cosim.sv"), *map(str, sorted((ROOT / "rtl").glob("*.sv")))]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -284,7 +283,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=os.environ.get("AGORIA_DCO_TABLE"),
                         help="the DCO bench's dco_table.csv at the same corner (or AGORIA_DCO_TABLE)")
+    parser.add_argument("--n", type=int, choices=sorted(N_SELECT),
+                        default=int(os.environ.get("AGORIA_STARTUP_N", "12")),
+                        help="multiplication ratio (or AGORIA_STARTUP_N)")
     arguments = parser.parse_args(argv)
+    n = arguments.n
     if not arguments.table or not Path(arguments.table).is_file():
         raise SimulationError(f"no DCO band table at {arguments.table}; the band search cannot be judged")
     table = read_band_table(arguments.table)
@@ -294,7 +297,7 @@ def main(argv=None):
     view = dco_view(corner.netlist)
     started = time.process_time()
 
-    compile_logic(folder)
+    compile_logic(folder, n)
     t_stop = CAP_CYCLES / F_REF
     cpu = spicerun.run(deck(corner, t_stop), folder, "startup", stop=True)
 
@@ -317,10 +320,10 @@ def main(argv=None):
     acquire_edge = ref[summary["acquire_cycle"]]
     figures = settle_figures(t, data[f"v(xdco.{GATE})"], data["v(vbp)"], rises, fall[0], ref[change])
 
-    target = N * F_REF
+    target = n * F_REF
     bands = holding_bands(table, target)
     band = summary["band"]
-    print(f"# start-up at {corner.name} ({corner.vdd} V, {corner.temp:g} C), DCO {view}, N = {N}, "
+    print(f"# start-up at {corner.name} ({corner.vdd} V, {corner.temp:g} C), DCO {view}, N = {n}, "
           f"{t.size} time points to {t[-1] * 1e6:.3f} us, cpu {cpu:.0f} s "
           f"({cpu / (t[-1] * F_REF):.1f} s a reference cycle)")
     print(f"# enable at {enable[0] * 1e9:.1f} ns, settle fell at {fall[0] * 1e9:.1f} ns "
