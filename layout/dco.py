@@ -28,6 +28,8 @@ ROW_GAP = 0.1       # between neighbouring devices of a row
 WIDE_TRACK = {"vdd": 0.8, "vss": 0.8, "ring": 0.8}
 UNIT_GAP = 0.3      # between the diffusion rows of a unit array
 
+# the source gate and vbp run alone between vdd shields in the channel between the two rows
+MIDDLE_NETS = ("gate", "vbp")
 RING_NODES = ["out000", "out180", "out240", "out060", "out120", "out300"]
 PORTS = ["vdd", "vss", "en", "vbp"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] \
     + ["inj", "inj_pd", "inj_rep"] + RING_NODES
@@ -141,16 +143,23 @@ def fingers(device):
 
 
 def draw_mos(draw, device, x0, y0, facing):
-    """One multi-finger device with its gate bar toward the channel (facing -1: below, +1: above).
+    """One multi-finger device facing its row's channel (facing -1: below, +1: above).
 
-    Returns the device's width and its terminals as (net, x, y_edge) stubs, y_edge being where
-    the met1 stub leaves the device toward the channel."""
+    The gate bar and the source and drain stubs turn the other way, toward the middle channel,
+    where their nets run there (MIDDLE_NETS). Returns the device's width and its terminals as
+    (net, x, y_edge, side) stubs, y_edge being where the met1 stub leaves the device and side
+    "row" or "middle"."""
     count, width = fingers(device)
     length = device.l
     span = count * length + (count + 1) * SD
     bottom, top = (y0, y0 + width)
-    near = bottom if facing < 0 else top
-    far = top if facing < 0 else bottom
+    gate_side = -facing if device.pins[1] in MIDDLE_NETS else facing
+    strips_middle = bool({device.pins[0], device.pins[2]} & set(MIDDLE_NETS))
+    if strips_middle and not {device.pins[0], device.pins[2]} <= set(MIDDLE_NETS) | {"vdd"}:
+        raise ValueError(f"{device.name} joins the middle channel to other nets")
+    strip_side = -facing if strips_middle else facing
+    near = bottom if gate_side < 0 else top
+    far = top if gate_side < 0 else bottom
 
     shape = unit_array(device)
     bands = [(bottom, top)] if not shape else [
@@ -163,21 +172,21 @@ def draw_mos(draw, device, x0, y0, facing):
         draw.box("lvtn", x0 - 0.18, bottom - 0.18, x0 + span + 0.18, top + 0.18)
 
     # gates and their bar
-    bar_inner = near + facing * 0.27
-    bar_outer = near + facing * 0.6
-    endcap = far - facing * 0.13
+    bar_inner = near + gate_side * 0.27
+    bar_outer = near + gate_side * 0.6
+    endcap = far - gate_side * 0.13
     for index in range(count):
         gx = x0 + SD + index * (length + SD)
         draw.box("poly", gx, bar_inner, gx + length, endcap)
     draw.box("poly", x0 - 0.6, bar_inner, x0 + span - SD, bar_outer)
     gate_x = x0 - 0.435
-    gate_y = near + facing * 0.435
+    gate_y = near + gate_side * 0.435
     draw.square("licon", gate_x, gate_y, 0.17)
     draw.square("npc", gate_x, gate_y, 0.37)
     draw.square("li", gate_x, gate_y, 0.33)
     draw.square("mcon", gate_x, gate_y, 0.17)
-    draw.box("met1", gate_x - 0.13, gate_y - facing * 0.145, gate_x + 0.13, gate_y + facing * 0.2)
-    stubs = [(device.pins[1], gate_x, gate_y + facing * 0.2)]
+    draw.box("met1", gate_x - 0.13, gate_y - gate_side * 0.145, gate_x + 0.13, gate_y + gate_side * 0.2)
+    stubs = [(device.pins[1], gate_x, gate_y + gate_side * 0.2, "row" if gate_side == facing else "middle")]
 
     # source and drain strips, contacts along the finger
     ys, cut_ys = [], []
@@ -197,10 +206,10 @@ def draw_mos(draw, device, x0, y0, facing):
             draw.square("mcon", cx, y, 0.17)
         draw.box("li", cx - 0.085, min(ys[0], cut_ys[0]) - 0.165, cx + 0.085, max(ys[-1], cut_ys[-1]) + 0.165)
         low, high = cut_ys[0] - 0.145, cut_ys[-1] + 0.145
-        edge = low if facing < 0 else high
+        edge = low if strip_side < 0 else high
         draw.box("met1", cx - 0.13, low, cx + 0.13, high)
         net = device.pins[2] if index % 2 == 0 else device.pins[0]
-        stubs.append((net, cx, edge))
+        stubs.append((net, cx, edge, "middle" if strips_middle else "row"))
     return span, stubs
 
 
@@ -251,8 +260,9 @@ class Row:
         return stubs, found_starts, x
 
 
-def guard_ring(draw, kind, x1, y1, x2, y2, strap_sides):
-    """Tap ring (ptap to vss or ntap to vdd) with li all round and met1 only on the given sides."""
+def guard_ring(draw, kind, x1, y1, x2, y2, strap_sides, crossings=()):
+    """Tap ring (ptap to vss or ntap to vdd) with li all round and met1 only on the given sides;
+    a strap leaves gaps where met1 stubs cross it (crossings: x of each stub, bottom or top side)."""
     implant = "nsdm" if kind == "n" else "psdm"
     t = 0.41
     for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
@@ -268,15 +278,16 @@ def guard_ring(draw, kind, x1, y1, x2, y2, strap_sides):
     draw.box("li", x1 + c - li / 2, y1 + c - li / 2, x1 + c + li / 2, y2 - c + li / 2)
     draw.box("li", x2 - c - li / 2, y1 + c - li / 2, x2 - c + li / 2, y2 - c + li / 2)
 
-    def contacts(xa, ya, xb, yb, metal):
-        length = max(abs(xb - xa), abs(yb - ya))
-        count = max(1, int(length // 0.5))
-        for index in range(count):
-            f = (index + 0.5) / count
-            x, y = snap(xa + f * (xb - xa)), snap(ya + f * (yb - ya))
-            draw.square("licon", x, y, 0.17)
-            if metal:
-                draw.square("mcon", x, y, 0.17)
+    def segments(xa, xb):
+        """Pieces of a horizontal strap between xa and xb clear of the crossing stubs."""
+        pieces, start = [], xa
+        for x in sorted(crossings):
+            if x - 0.3 > start:
+                pieces.append((start, x - 0.3))
+            start = max(start, x + 0.3)
+        if xb > start:
+            pieces.append((start, xb))
+        return [(a, b) for a, b in pieces if b - a >= 0.5]
 
     sides = {
         "bottom": (x1 + c + 0.3, y1 + c, x2 - c - 0.3, y1 + c),
@@ -284,15 +295,25 @@ def guard_ring(draw, kind, x1, y1, x2, y2, strap_sides):
         "left": (x1 + c, y1 + c + 0.3, x1 + c, y2 - c - 0.3),
         "right": (x2 - c, y1 + c + 0.3, x2 - c, y2 - c - 0.3),
     }
-    straps = {
-        "bottom": (x1 + c, y1 + c, x2 - c, y1 + c), "top": (x1 + c, y2 - c, x2 - c, y2 - c),
-        "left": (x1 + c, y1 + c, x1 + c, y2 - c), "right": (x2 - c, y1 + c, x2 - c, y2 - c),
-    }
     for name, (xa, ya, xb, yb) in sides.items():
-        contacts(xa, ya, xb, yb, name in strap_sides)
-        if name in strap_sides:
-            xa, ya, xb, yb = straps[name]
+        strapped = name in strap_sides
+        pieces = segments(x1 + c, x2 - c) if strapped and name in ("bottom", "top") else None
+        length = max(abs(xb - xa), abs(yb - ya))
+        count = max(1, int(length // 0.5))
+        for index in range(count):
+            f = (index + 0.5) / count
+            x, y = snap(xa + f * (xb - xa)), snap(ya + f * (yb - ya))
+            draw.square("licon", x, y, 0.17)
+            if strapped and (pieces is None or any(a + 0.2 <= x <= b - 0.2 for a, b in pieces)):
+                draw.square("mcon", x, y, 0.17)
+        if not strapped:
+            continue
+        if pieces is None:
+            xa, ya, xb, yb = {"left": (x1 + c, y1 + c, x1 + c, y2 - c), "right": (x2 - c, y1 + c, x2 - c, y2 - c)}[name]
             draw.box("met1", xa - 0.145, ya - 0.145, xb + 0.145, yb + 0.145)
+        else:
+            for a, b in pieces:
+                draw.box("met1", a - 0.145 * (a == x1 + c), ya - 0.145, b + 0.145 * (b == x2 - c), ya + 0.145)
 
 
 # channels
@@ -356,10 +377,19 @@ def main(argv=None):
         nrow.gap(1.5)
         prow.gap(1.5)
 
-    # rows: nmos row facing channel N below, pmos row facing channel P above, sections lined up
+    # rows: nmos row facing channel N below, pmos row facing channel P above, sections lined up;
+    # the middle channel between them holds the source gate and vbp between vdd shields
     n_height, p_height = nrow.height(), prow.height()
+
+    def bars_to_middle(row):
+        return any(item.pins[1] in MIDDLE_NETS for item in row.items if isinstance(item, Device))
+
+    n_inner = 1.31 if bars_to_middle(nrow) else 0.71
+    p_inner = 1.31 if bars_to_middle(prow) else 0.71
     n_y = 0.0
-    p_y = n_y + n_height + 0.71 + 1.3 + 0.71
+    middle_y = n_y + n_height + n_inner + 0.5
+    middle_slots = ["vdd", "vbp", "gate", "vdd"]
+    p_y = middle_y + len(middle_slots) * TRACK_PITCH - (TRACK_PITCH - TRACK) + 0.5 + p_inner
     x_start = 1.5
     starts = {}
     for _ in range(3):
@@ -367,27 +397,63 @@ def main(argv=None):
             found = row.draw(None, x_start, 0.0, starts)[1]
             for name, x in found.items():
                 starts[name] = max(starts.get(name, x), x)
-    n_stubs, _, n_end = nrow.draw(draw, x_start, n_y, starts)
-    p_stubs, _, p_end = prow.draw(draw, x_start, p_y, starts)
+    n_all, _, n_end = nrow.draw(draw, x_start, n_y, starts)
+    p_all, _, p_end = prow.draw(draw, x_start, p_y, starts)
     width = max(n_end, p_end) + 1.0
+    n_stubs = [(net, x, edge) for net, x, edge, side in n_all if side == "row"]
+    p_stubs = [(net, x, edge) for net, x, edge, side in p_all if side == "row"]
+    middle_stubs = [(net, x, edge, side) for net, x, edge, side in
+                    [(n, x, e, +1) for n, x, e, s in n_all if s == "middle"] +
+                    [(n, x, e, -1) for n, x, e, s in p_all if s == "middle"]]
 
     # ring section's x range
     ring_x = [x for (net, x, _) in n_stubs + p_stubs if net in RING_NODES]
     ring_left, ring_right = min(ring_x) - 0.5, max(ring_x) + 0.5
 
     # guard rings: ptap round the nmos row, ntap in the n-well round the pmos row
-    n_ring = (x_start - 0.6, n_y - 0.6 - 0.3 - 0.41, width, n_y + n_height + 0.71)
-    p_ring = (x_start - 0.6, p_y - 0.71, width, p_y + p_height + 0.6 + 0.3 + 0.41)
-    guard_ring(draw, "p", *n_ring, strap_sides=("top", "left", "right"))
-    guard_ring(draw, "n", *p_ring, strap_sides=("bottom", "left", "right"))
+    n_ring = (x_start - 0.6, n_y - 0.6 - 0.3 - 0.41, width, n_y + n_height + n_inner)
+    p_ring = (x_start - 0.6, p_y - p_inner, width, p_y + p_height + 0.6 + 0.3 + 0.41)
+    guard_ring(draw, "p", *n_ring, strap_sides=("top", "left", "right"),
+               crossings=[x for _, x, _, side in middle_stubs if side > 0])
+    guard_ring(draw, "n", *p_ring, strap_sides=("bottom", "left", "right"),
+               crossings=[x for _, x, _, side in middle_stubs if side < 0])
     draw.box("nwell", p_ring[0] - 0.3, p_ring[1] - 0.3, p_ring[2] + 0.3, p_ring[3] + 0.3)
-    # ring straps into the channels, at both ends of each row
+    # ring straps into the channels, at both ends of each row; the pmos ring's also reach both shields
     for x in (n_ring[0] + 0.205, n_ring[2] - 0.205):
         n_stubs.append(("vss", x, n_ring[1] + 0.3))
         draw.box("met1", x - 0.13, n_ring[1] + 0.06, x + 0.13, n_ring[3] - 0.06)
+    middle_track = {}
+    for slot, net in enumerate(middle_slots):
+        y1 = middle_y + slot * TRACK_PITCH
+        middle_track.setdefault(net, []).append((y1, y1 + TRACK))
+    shield_y = middle_track["vdd"][0][0]
     for x in (p_ring[0] + 0.205, p_ring[2] - 0.205):
         p_stubs.append(("vdd", x, p_ring[3] - 0.3))
-        draw.box("met1", x - 0.13, p_ring[1] + 0.06, x + 0.13, p_ring[3] - 0.06)
+        draw.box("met1", x - 0.13, shield_y - 0.06, x + 0.13, p_ring[3] - 0.06)
+        for y1, y2 in middle_track["vdd"]:
+            draw.via1(x, (y1 + y2) / 2)
+
+    # middle channel: the shields run the whole row, gate and vbp from their first to last pin
+    for net, tracks in middle_track.items():
+        xs = [x for n, x, _, _ in middle_stubs if n == net]
+        if net == "vdd":
+            left, right = p_ring[0] + 0.205 - 0.2, p_ring[2] - 0.205 + 0.2
+        elif xs:
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+        else:
+            continue
+        for y1, y2 in tracks:
+            draw.box("met2", left, y1, right, y2)
+        middle_track[net] = [(left, right, y1, y2) for y1, y2 in tracks]
+    for net, x, edge, side in middle_stubs:
+        # a stub from below meets the nearest track of its net, one from above the farthest-up
+        y1, y2 = sorted(middle_track[net], key=lambda t: t[2])[0 if side > 0 else -1][2:]
+        y = (y1 + y2) / 2
+        if side > 0:
+            draw.box("met1", x - 0.13, edge, x + 0.13, y + 0.16)
+        else:
+            draw.box("met1", x - 0.13, y - 0.16, x + 0.13, edge)
+        draw.via1(x, y)
 
     # band bank above the ring section, one column per ring node
     bank_x0 = snap((ring_left + ring_right) / 2 - 3 * CELL_X)
@@ -406,11 +472,15 @@ def main(argv=None):
     # row pitch: the next row's drain tab keeps 1.34 um from the largest capacitor
     cell_y = snap(max(cap[3] for cap in caps if cap[0] != "XCring") + 2.0)
     taken = []
+    # no riser crosses the gate or vbp track, nor runs over the source gate's poly
+    keep_out = [(track[0][0] - 5.0, track[0][1] + 5.0) for net, track in middle_track.items() if net in MIDDLE_NETS]
 
     def free_x(x):
         step = 0
         while True:
             for candidate in (x + step, x - step):
+                if any(left < candidate < right for left, right in keep_out):
+                    continue
                 if all(abs(candidate - other) >= RISER_PITCH for other in taken):
                     taken.append(candidate)
                     return snap(candidate)
@@ -576,7 +646,7 @@ def main(argv=None):
             assert switch.pins[0] == bottom_net and switch.pins[2] == "vss"
             sx = x0 + SWITCH_X
             span, stubs = draw_mos(draw, switch, sx, y0 + 0.75, +1)
-            for net, x, edge in stubs:
+            for net, x, edge, _ in stubs:
                 if net == "vss":
                     draw.box("met1", x - 0.13, y0 + 0.2, x + 0.13, edge)
                 elif net == bottom_net:
@@ -609,6 +679,10 @@ def main(argv=None):
 
     # port labels on the channel tracks, at their left ends
     for port in PORTS:
+        if port in MIDDLE_NETS:
+            left, _, y1, y2 = middle_track[port][0]
+            draw.label("met2", port, left + 0.2, (y1 + y2) / 2)
+            continue
         for channel, spans in (("n", n_spans), ("p", p_spans)):
             if (port, channel) in track:
                 y1, y2 = track[port, channel]

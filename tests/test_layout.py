@@ -105,3 +105,33 @@ def test_merge_needs_a_subcircuit(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text("* nothing\n")
     assert merge_units.main([str(source), str(tmp_path / "out.spice")]) == 1
+
+
+class Recorder:
+    def __init__(self):
+        self.shapes = []
+
+    def box(self, layer, *corners):
+        self.shapes.append((layer, corners))
+
+    def square(self, layer, x, y, size):
+        self.shapes.append((layer, (x, y, size)))
+
+
+def test_gate_and_vbp_pins_turn_to_the_middle_channel():
+    source = dco_layout.Device("XMsource", "pfet_01v8_lvt", ["ring", "gate", "vdd", "vdd"], {"w": "0.42", "l": "1", "m": "60"})
+    _, stubs = dco_layout.draw_mos(Recorder(), source, 0.0, 0.0, +1)
+    sides = {(net, side) for net, _, _, side in stubs}
+    assert sides == {("gate", "middle"), ("ring", "row"), ("vdd", "row")}
+    # a pmos row faces up, so the gate stub leaves below the device and the strips above
+    gate_edge = next(edge for net, _, edge, _ in stubs if net == "gate")
+    strip_edges = [edge for net, _, edge, _ in stubs if net != "gate"]
+    assert gate_edge < 0 < min(strip_edges)
+
+    switch = dco_layout.Device("XMbypassn", "nfet_01v8_lvt", ["gate", "settle", "vbp", "vss"], {"w": "4", "l": "0.15"})
+    _, stubs = dco_layout.draw_mos(Recorder(), switch, 0.0, 0.0, -1)
+    assert {(net, side) for net, _, _, side in stubs} == {("settle", "row"), ("gate", "middle"), ("vbp", "middle")}
+
+    mixed = dco_layout.Device("XMmixed", "pfet_01v8", ["gate", "en", "ring", "vdd"], {"w": "1", "l": "0.15"})
+    with pytest.raises(ValueError):
+        dco_layout.draw_mos(Recorder(), mixed, 0.0, 0.0, +1)
