@@ -1,62 +1,78 @@
 * DCO: current-fed pseudo-differential three-stage ring
-.subckt dco vdd vss en vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
+.subckt dco vdd vss en vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + inj inj_pd inj_rep out000 out060 out120 out180 out240 out300
 
-* enable
-XMenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* local gate, pulled to vdd when off
-* The 14 pF gate needs a low-resistance switch to follow vbp. vbp sits near 0.86 V at ss,
-* -40 C, where the regular PMOS is off, so the NMOS side is lvt.
-XMgaten gate en vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgatep gate enb vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* source gate
+* The gate follows vbp through the resistor and the source's own gate capacitance (about
+* 250 pF) keeps the bias chain's noise and vbp's ripple off it above a few kHz.
+XRgate gate vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
+XMgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the DCO off while en is low
+
+* start-up bypass
+* vbp sits from 0.85 V (ss, -40 C, 1.71 V) to 1.5 V (ff, 125 C, 1.89 V), so both halves are lvt
+* and sized well under the bias diode's 820 ohm.
+XMsettlen settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsettlep settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbypassn gate settle vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbypassp gate settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * current source
-* 4500 of the bias mirror unit, 2.2 mA at tt. The unit is the fine DAC unit too, so the DAC
-* share of the ring current holds at every corner. The drawn ring carries about 65 fF of
-* wiring on every node; 3600 units left its top band at 1.08 GHz at ss, -40 C (extracted).
-XMsource ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4500
-* ring supply decoupling, 1 pF
+* The bias diode's unit at four times its former length, same W/L. Band 0 at fine 255 must reach
+* 1.2 GHz extracted at ff, -40 C, 1.71 V with high passives, where the drawn ring runs at 0.68 of
+* the schematic; 5000 units and the DAC's 765 are 12 % above the former 5138.
+XMsource ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5000
 XCring ring vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
 * fine DAC
-* Bit 0 is 3 units and bit k is 5 x 2^(k-1) units, 638 in all (14.2 % of the source).
-* A step is 2 or 3 units (0.056 % of the current on average), at most 0.048 % of f at
-* -40 C where the ring is most current-limited. Each bit outweighs all lower bits together,
-* so the steps are monotonic. Code 255 adds 14 % to the current and 9 to 12 % to the frequency.
+* Bit k is 3 x 2^k units, always on, steered at the drain between ring and dump, so a code step
+* moves no charge on the gate beyond that of the units it adds. Every step is 3 units. The
+* switches are 0.5 um per 3 units (about 20 mV at ss, -40 C).
 XMfine0n fineb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine0p fineb0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch0 dac0 fineb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
-XMdac0 ring gate dac0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
+XMdac0 dac0 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=3
+XMtoring0 ring fineb0 dac0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtodump0 dump fine0 dac0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfine1n fineb1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine1p fineb1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch1 dac1 fineb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
-XMdac1 ring gate dac1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
+XMdac1 dac1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=6
+XMtoring1 ring fineb1 dac1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtodump1 dump fine1 dac1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfine2n fineb2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine2p fineb2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch2 dac2 fineb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
-XMdac2 ring gate dac2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+XMdac2 dac2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=12
+XMtoring2 ring fineb2 dac2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtodump2 dump fine2 dac2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfine3n fineb3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine3p fineb3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch3 dac3 fineb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
-XMdac3 ring gate dac3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+XMdac3 dac3 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=24
+XMtoring3 ring fineb3 dac3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtodump3 dump fine3 dac3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfine4n fineb4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine4p fineb4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch4 dac4 fineb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40
-XMdac4 ring gate dac4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40
-XMfine5n fineb5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfine5p fineb5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch5 dac5 fineb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80
-XMdac5 ring gate dac5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80
-XMfine6n fineb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfine6p fineb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch6 dac6 fineb6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=160
-XMdac6 ring gate dac6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=160
-XMfine7n fineb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfine7p fineb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch7 dac7 fineb7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=320
-XMdac7 ring gate dac7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=320
+XMdac4 dac4 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=48
+XMtoring4 ring fineb4 dac4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtodump4 dump fine4 dac4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfine5n fineb5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfine5p fineb5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdac5 dac5 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=96
+XMtoring5 ring fineb5 dac5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMtodump5 dump fine5 dac5 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfine6n fineb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfine6p fineb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMdac6 dac6 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=192
+XMtoring6 ring fineb6 dac6 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMtodump6 dump fine6 dac6 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMfine7n fineb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMfine7p fineb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMdac7 dac7 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=384
+XMtoring7 ring fineb7 dac7 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMtodump7 dump fine7 dac7 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+* dump
+* An lvt diode stack in its own well sits at or below the ring over the dump's 0 to 0.45 mA.
+XMdumpp dump_mid dump_mid dump dump sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMdumpn dump_mid dump_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=18 l=14
 
 * stage 0
 * Sized for 2.2 mA at ss, -40 C (ring node near 1.35 V, source in saturation at 1.71 V);
@@ -190,206 +206,205 @@ XMline15pa line15_stack high3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XMline15pb line15 low3b line15_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bands
-* Steps are even because the 0.05 % fine LSB caps the fine range near 12.8 %.
-* Line k adds C(k) - C(k-1) to every node, with C(b) = 183 fF x 1.052^b, 183 fF being the
-* ring's own node capacitance in the schematic. The drawn ring's wiring (about 65 fF a node)
-* dilutes each step to 3.7 to 4.6 % of the node capacitance, against a fine range of at
-* least 9 %. Switches are 0.08 um per fF (RC under 10 ps), 0.42 um at least.
-* line 1, 9.5 fF
-XCband1_000 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_000 band1_000 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XCband1_060 out060 band1_060 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_060 band1_060 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XCband1_120 out120 band1_120 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_120 band1_120 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XCband1_180 out180 band1_180 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_180 band1_180 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XCband1_240 out240 band1_240 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_240 band1_240 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XCband1_300 out300 band1_300 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04
-XMband1_300 band1_300 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-* line 2, 10.0 fF
-XCband2_000 out000 band2_000 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_000 band2_000 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XCband2_060 out060 band2_060 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_060 band2_060 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XCband2_120 out120 band2_120 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_120 band2_120 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XCband2_180 out180 band2_180 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_180 band2_180 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XCband2_240 out240 band2_240 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_240 band2_240 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XCband2_300 out300 band2_300 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XMband2_300 band2_300 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* line 3, 10.5 fF
-XCband3_000 out000 band3_000 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_000 band3_000 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCband3_060 out060 band3_060 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_060 band3_060 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCband3_120 out120 band3_120 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_120 band3_120 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCband3_180 out180 band3_180 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_180 band3_180 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCband3_240 out240 band3_240 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_240 band3_240 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCband3_300 out300 band3_300 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XMband3_300 band3_300 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* line 4, 11.1 fF
-XCband4_000 out000 band4_000 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_000 band4_000 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband4_060 out060 band4_060 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_060 band4_060 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband4_120 out120 band4_120 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_120 band4_120 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband4_180 out180 band4_180 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_180 band4_180 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband4_240 out240 band4_240 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_240 band4_240 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband4_300 out300 band4_300 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband4_300 band4_300 high1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-* line 5, 11.7 fF
-XCband5_000 out000 band5_000 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_000 band5_000 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-XCband5_060 out060 band5_060 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_060 band5_060 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-XCband5_120 out120 band5_120 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_120 band5_120 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-XCband5_180 out180 band5_180 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_180 band5_180 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-XCband5_240 out240 band5_240 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_240 band5_240 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-XCband5_300 out300 band5_300 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
-XMband5_300 band5_300 line5 vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-* line 6, 12.3 fF
-XCband6_000 out000 band6_000 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_000 band6_000 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XCband6_060 out060 band6_060 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_060 band6_060 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XCband6_120 out120 band6_120 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_120 band6_120 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XCband6_180 out180 band6_180 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_180 band6_180 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XCband6_240 out240 band6_240 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_240 band6_240 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-XCband6_300 out300 band6_300 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33
-XMband6_300 band6_300 line6 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.2842 as=0.2842 pd=2.54 ps=2.54
-* line 7, 12.9 fF
-XCband7_000 out000 band7_000 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_000 band7_000 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-XCband7_060 out060 band7_060 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_060 band7_060 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-XCband7_120 out120 band7_120 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_120 band7_120 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-XCband7_180 out180 band7_180 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_180 band7_180 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-XCband7_240 out240 band7_240 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_240 band7_240 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-XCband7_300 out300 band7_300 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
-XMband7_300 band7_300 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-* line 8, 13.6 fF
-XCband8_000 out000 band8_000 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_000 band8_000 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XCband8_060 out060 band8_060 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_060 band8_060 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XCband8_120 out120 band8_120 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_120 band8_120 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XCband8_180 out180 band8_180 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_180 band8_180 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XCband8_240 out240 band8_240 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_240 band8_240 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-XCband8_300 out300 band8_300 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
-XMband8_300 band8_300 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-* line 9, 14.3 fF
-XCband9_000 out000 band9_000 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_000 band9_000 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-XCband9_060 out060 band9_060 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_060 band9_060 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-XCband9_120 out120 band9_120 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_120 band9_120 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-XCband9_180 out180 band9_180 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_180 band9_180 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-XCband9_240 out240 band9_240 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_240 band9_240 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-XCband9_300 out300 band9_300 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-XMband9_300 band9_300 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-* line 10, 15.0 fF
-XCband10_000 out000 band10_000 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_000 band10_000 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCband10_060 out060 band10_060 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_060 band10_060 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCband10_120 out120 band10_120 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_120 band10_120 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCband10_180 out180 band10_180 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_180 band10_180 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCband10_240 out240 band10_240 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_240 band10_240 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCband10_300 out300 band10_300 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-XMband10_300 band10_300 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* line 11, 15.8 fF
-XCband11_000 out000 band11_000 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_000 band11_000 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband11_060 out060 band11_060 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_060 band11_060 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband11_120 out120 band11_120 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_120 band11_120 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband11_180 out180 band11_180 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_180 band11_180 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband11_240 out240 band11_240 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_240 band11_240 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband11_300 out300 band11_300 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband11_300 band11_300 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* line 12, 16.6 fF
-XCband12_000 out000 band12_000 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_000 band12_000 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-XCband12_060 out060 band12_060 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_060 band12_060 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-XCband12_120 out120 band12_120 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_120 band12_120 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-XCband12_180 out180 band12_180 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_180 band12_180 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-XCband12_240 out240 band12_240 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_240 band12_240 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-XCband12_300 out300 band12_300 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband12_300 band12_300 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-* line 13, 17.5 fF
-XCband13_000 out000 band13_000 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_000 band13_000 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCband13_060 out060 band13_060 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_060 band13_060 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCband13_120 out120 band13_120 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_120 band13_120 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCband13_180 out180 band13_180 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_180 band13_180 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCband13_240 out240 band13_240 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_240 band13_240 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XCband13_300 out300 band13_300 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
-XMband13_300 band13_300 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* line 14, 18.4 fF
-XCband14_000 out000 band14_000 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_000 band14_000 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XCband14_060 out060 band14_060 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_060 band14_060 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XCband14_120 out120 band14_120 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_120 band14_120 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XCband14_180 out180 band14_180 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_180 band14_180 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XCband14_240 out240 band14_240 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_240 band14_240 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-XCband14_300 out300 band14_300 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
-XMband14_300 band14_300 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-* line 15, 19.3 fF
-XCband15_000 out000 band15_000 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_000 band15_000 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-XCband15_060 out060 band15_060 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_060 band15_060 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-XCband15_120 out120 band15_120 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_120 band15_120 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-XCband15_180 out180 band15_180 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_180 band15_180 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-XCband15_240 out240 band15_240 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_240 band15_240 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-XCband15_300 out300 band15_300 sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
-XMband15_300 band15_300 line15 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+* Line k adds C(k) - C(k-1) to every node, with C(b) = 183 fF x 1.0605^b. The former 1.052^b left
+* the lowest band of the drawn ring at 0.811 GHz at ss, 125 C, 1.89 V with low passives, where the
+* drawn ring runs at 0.85 of the schematic; the wider ladder lowers it by 12 % against the 12 %
+* of extra current. Switches are 0.08 um per fF (RC under 10 ps), 0.42 um at least.
+* line 1, 11.1 fF
+XCband1_000 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_000 band1_000 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+XCband1_060 out060 band1_060 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_060 band1_060 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+XCband1_120 out120 band1_120 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_120 band1_120 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+XCband1_180 out180 band1_180 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_180 band1_180 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+XCband1_240 out240 band1_240 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_240 band1_240 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+XCband1_300 out300 band1_300 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+XMband1_300 band1_300 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
+* line 2, 11.7 fF
+XCband2_000 out000 band2_000 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_000 band2_000 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XCband2_060 out060 band2_060 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_060 band2_060 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XCband2_120 out120 band2_120 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_120 band2_120 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XCband2_180 out180 band2_180 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_180 band2_180 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XCband2_240 out240 band2_240 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_240 band2_240 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+XCband2_300 out300 band2_300 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+XMband2_300 band2_300 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+* line 3, 12.5 fF
+XCband3_000 out000 band3_000 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_000 band3_000 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCband3_060 out060 band3_060 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_060 band3_060 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCband3_120 out120 band3_120 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_120 band3_120 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCband3_180 out180 band3_180 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_180 band3_180 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCband3_240 out240 band3_240 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_240 band3_240 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCband3_300 out300 band3_300 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XMband3_300 band3_300 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* line 4, 13.2 fF
+XCband4_000 out000 band4_000 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_000 band4_000 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+XCband4_060 out060 band4_060 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_060 band4_060 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+XCband4_120 out120 band4_120 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_120 band4_120 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+XCband4_180 out180 band4_180 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_180 band4_180 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+XCband4_240 out240 band4_240 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_240 band4_240 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+XCband4_300 out300 band4_300 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
+XMband4_300 band4_300 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
+* line 5, 14.0 fF
+XCband5_000 out000 band5_000 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_000 band5_000 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XCband5_060 out060 band5_060 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_060 band5_060 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XCband5_120 out120 band5_120 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_120 band5_120 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XCband5_180 out180 band5_180 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_180 band5_180 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XCband5_240 out240 band5_240 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_240 band5_240 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XCband5_300 out300 band5_300 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
+XMband5_300 band5_300 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+* line 6, 14.9 fF
+XCband6_000 out000 band6_000 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_000 band6_000 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+XCband6_060 out060 band6_060 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_060 band6_060 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+XCband6_120 out120 band6_120 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_120 band6_120 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+XCband6_180 out180 band6_180 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_180 band6_180 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+XCband6_240 out240 band6_240 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_240 band6_240 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+XCband6_300 out300 band6_300 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+XMband6_300 band6_300 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+* line 7, 15.7 fF
+XCband7_000 out000 band7_000 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_000 band7_000 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCband7_060 out060 band7_060 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_060 band7_060 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCband7_120 out120 band7_120 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_120 band7_120 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCband7_180 out180 band7_180 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_180 band7_180 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCband7_240 out240 band7_240 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_240 band7_240 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XCband7_300 out300 band7_300 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+XMband7_300 band7_300 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* line 8, 16.7 fF
+XCband8_000 out000 band8_000 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_000 band8_000 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+XCband8_060 out060 band8_060 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_060 band8_060 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+XCband8_120 out120 band8_120 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_120 band8_120 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+XCband8_180 out180 band8_180 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_180 band8_180 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+XCband8_240 out240 band8_240 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_240 band8_240 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+XCband8_300 out300 band8_300 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband8_300 band8_300 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+* line 9, 17.7 fF
+XCband9_000 out000 band9_000 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_000 band9_000 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband9_060 out060 band9_060 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_060 band9_060 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband9_120 out120 band9_120 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_120 band9_120 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband9_180 out180 band9_180 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_180 band9_180 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband9_240 out240 band9_240 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_240 band9_240 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband9_300 out300 band9_300 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband9_300 band9_300 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+* line 10, 18.8 fF
+XCband10_000 out000 band10_000 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_000 band10_000 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCband10_060 out060 band10_060 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_060 band10_060 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCband10_120 out120 band10_120 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_120 band10_120 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCband10_180 out180 band10_180 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_180 band10_180 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCband10_240 out240 band10_240 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_240 band10_240 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCband10_300 out300 band10_300 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+XMband10_300 band10_300 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* line 11, 19.9 fF
+XCband11_000 out000 band11_000 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_000 band11_000 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XCband11_060 out060 band11_060 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_060 band11_060 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XCband11_120 out120 band11_120 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_120 band11_120 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XCband11_180 out180 band11_180 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_180 band11_180 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XCband11_240 out240 band11_240 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_240 band11_240 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XCband11_300 out300 band11_300 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XMband11_300 band11_300 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+* line 12, 21.1 fF
+XCband12_000 out000 band12_000 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_000 band12_000 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XCband12_060 out060 band12_060 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_060 band12_060 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XCband12_120 out120 band12_120 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_120 band12_120 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XCband12_180 out180 band12_180 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_180 band12_180 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XCband12_240 out240 band12_240 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_240 band12_240 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XCband12_300 out300 band12_300 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
+XMband12_300 band12_300 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+* line 13, 22.4 fF
+XCband13_000 out000 band13_000 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_000 band13_000 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+XCband13_060 out060 band13_060 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_060 band13_060 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+XCband13_120 out120 band13_120 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_120 band13_120 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+XCband13_180 out180 band13_180 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_180 band13_180 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+XCband13_240 out240 band13_240 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_240 band13_240 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+XCband13_300 out300 band13_300 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
+XMband13_300 band13_300 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+* line 14, 23.8 fF
+XCband14_000 out000 band14_000 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_000 band14_000 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCband14_060 out060 band14_060 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_060 band14_060 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCband14_120 out120 band14_120 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_120 band14_120 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCband14_180 out180 band14_180 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_180 band14_180 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCband14_240 out240 band14_240 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_240 band14_240 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCband14_300 out300 band14_300 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
+XMband14_300 band14_300 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* line 15, 25.2 fF
+XCband15_000 out000 band15_000 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_000 band15_000 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+XCband15_060 out060 band15_060 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_060 band15_060 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+XCband15_120 out120 band15_120 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_120 band15_120 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+XCband15_180 out180 band15_180 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_180 band15_180 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+XCband15_240 out240 band15_240 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_240 band15_240 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+XCband15_300 out300 band15_300 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
+XMband15_300 band15_300 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
 
 * injection
 * The pulse switches both inputs of stage 0 at once, out120 low and out300 high, so stage 0
