@@ -15,6 +15,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "polyres": (66, 13), "rpm": (86, 20), "urpm": (79, 20),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
@@ -27,16 +28,17 @@ RISER_PITCH = 0.8
 ROW_GAP = 0.1       # between neighbouring devices of a row
 WIDE_TRACK = {"vdd": 0.8, "vss": 0.8, "ring": 0.8}
 UNIT_GAP = 0.3      # between the diffusion rows of a unit array
+UNIT_HEIGHT = 210.0 # tallest unit array
+TIER_HEIGHT = 24.0  # diffusion rows between two well-tie rows: every diffusion within 15 um of a tie
+TIER_GAP = 1.74     # endcap, tie row and the next tier's gate bar
 
 # the source gate and vbp run alone between vdd shields in the channel between the two rows
 MIDDLE_NETS = ("gate", "vbp")
 RING_NODES = ["out000", "out180", "out240", "out060", "out120", "out300"]
-PORTS = ["vdd", "vss", "en", "vbp"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] \
-    + ["inj", "inj_pd", "inj_rep"] + RING_NODES
 
 # band bank cell
-CELL_X = 4.5
-CAP_X = 2.25        # cap centre in its cell
+CELL_X = 4.5        # at least; the largest band capacitor with 1.34 um to the next
+CAP_X = 2.25        # cap centre in its cell, at least
 PLATE_Y = 4.0       # bottom plate's lower edge in its cell
 SWITCH_X = 1.6      # switch diffusion's left edge
 LINE_Y = 3.1        # band line rail
@@ -99,6 +101,28 @@ class Device:
         return self.model.endswith("_lvt")
 
 
+class Resistor:
+    """Kit poly resistor between pins[0] and pins[1], body pins[2], drawn straight."""
+
+    kind = "n"
+    lvt = False
+    m = 1
+
+    def __init__(self, name, model, pins, params):
+        self.name = name
+        self.model = model
+        self.pins = pins
+        self.l = float(params["l"])
+        found = re.search(r"_(\d+)p(\d+)$", model)
+        self.w = float(params["w"]) if "w" in params else float(f"{found.group(1)}.{found.group(2)}")
+
+
+def read_ports(path):
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"^\.subckt\s+\S+\s+([^\n]*)", text, re.M | re.I)
+    return found.group(1).split()
+
+
 def read_schematic(path):
     devices, caps = [], []
     for line in Path(path).read_text().splitlines():
@@ -111,6 +135,8 @@ def read_schematic(path):
         model = nodes[-1].replace("sky130_fd_pr__", "")
         if model.startswith("cap_mim"):
             caps.append((words[0], nodes[0], nodes[1], float(params["w"]), float(params["l"])))
+        elif model.startswith("res_"):
+            devices.append(Resistor(words[0], model, nodes[:3], params))
         else:
             devices.append(Device(words[0], model, nodes[:4], params))
     return devices, caps
@@ -118,24 +144,51 @@ def read_schematic(path):
 
 # transistors
 
+def tier_rows(device):
+    return max(1, int((TIER_HEIGHT + UNIT_GAP + 1e-9) // (device.w + UNIT_GAP)))
+
+
+def tier_sizes(device, rows, gate_side=-1):
+    """Rows of each tier from the bottom. The tier at the gate bars has a tie row on one side
+    only, so it holds half as many rows."""
+    per = tier_rows(device)
+    sizes, left = [], rows
+    first = max(1, per // 2)
+    while left:
+        size = min(left, first if not sizes else per)
+        sizes.append(size)
+        left -= size
+    return sizes if gate_side < 0 else sizes[::-1]
+
+
+def array_height(device, rows):
+    tiers = len(tier_sizes(device, rows))
+    return snap(rows * device.w + (rows - tiers) * UNIT_GAP + (tiers - 1) * TIER_GAP)
+
+
 def unit_array(device):
-    """Rows and columns for a mirror-unit device (the bias unit, w = 0.42 l = 1), or None.
+    """Rows and columns for a mirror-unit device (the bias unit), or None.
 
     Such a device keeps its unit width in layout: a wide finger has another threshold
-    from the narrow bias diode, and mirrored a different current at each corner. Thirty
-    rows at most keep every diffusion within 15 um of the well tie ring (latch-up)."""
-    if device.l < 0.5 or device.w > 0.42 + 1e-9 or device.m < 2:
+    from the bias diode's unit, and mirrored a different current at each corner. A tall
+    array is cut into tiers with a well-tie row between them, which needs a vdd strip."""
+    if not isinstance(device, Device) or device.l < 0.5 or device.w > 2.0 + 1e-9 or device.m < 2:
         return None
-    rows = max(r for r in range(1, 31) if device.m % r == 0)
+    tall = "vdd" in (device.pins[0], device.pins[2])
+    fits = [r for r in range(1, device.m + 1) if device.m % r == 0
+            and array_height(device, r) <= UNIT_HEIGHT and (tall or r <= tier_rows(device) // 2)]
+    rows = max(fits)
     return rows, device.m // rows
 
 
 def fingers(device):
     """Finger count and finger width (for a unit array, columns and array height)."""
+    if isinstance(device, Resistor):
+        return 1, device.w
     shape = unit_array(device)
     if shape:
         rows, columns = shape
-        return columns, snap(rows * (device.w + UNIT_GAP) - UNIT_GAP)
+        return columns, array_height(device, rows)
     total = device.w * device.m
     widest = 20.0 if device.l >= 0.5 else 10.0
     count = max(1, math.ceil(total / widest - 1e-9))
@@ -146,9 +199,10 @@ def draw_mos(draw, device, x0, y0, facing):
     """One multi-finger device facing its row's channel (facing -1: below, +1: above).
 
     The gate bar and the source and drain stubs turn the other way, toward the middle channel,
-    where their nets run there (MIDDLE_NETS). Returns the device's width and its terminals as
-    (net, x, y_edge, side) stubs, y_edge being where the met1 stub leaves the device and side
-    "row" or "middle"."""
+    where their nets run there (MIDDLE_NETS). A tall unit array has a gate bar under each tier
+    and a well-tie row between tiers, tied through its vdd strips. Returns the device's width and
+    its terminals as (net, x, y_edge, side) stubs, y_edge being where the met1 stub leaves the
+    device and side "row" or "middle"."""
     count, width = fingers(device)
     length = device.l
     span = count * length + (count + 1) * SD
@@ -158,39 +212,52 @@ def draw_mos(draw, device, x0, y0, facing):
     if strips_middle and not {device.pins[0], device.pins[2]} <= set(MIDDLE_NETS) | {"vdd"}:
         raise ValueError(f"{device.name} joins the middle channel to other nets")
     strip_side = -facing if strips_middle else facing
-    near = bottom if gate_side < 0 else top
-    far = top if gate_side < 0 else bottom
 
     shape = unit_array(device)
-    bands = [(bottom, top)] if not shape else [
-        (bottom + row * (device.w + UNIT_GAP), bottom + row * (device.w + UNIT_GAP) + device.w) for row in range(shape[0])]
-    for band_bottom, band_top in bands:
-        draw.box("diff", x0, band_bottom, x0 + span, band_top)
+    tiers = []
+    if shape:
+        y = bottom
+        for size in tier_sizes(device, shape[0], gate_side):
+            bands = [(y + k * (device.w + UNIT_GAP), y + k * (device.w + UNIT_GAP) + device.w) for k in range(size)]
+            tiers.append(bands)
+            y = bands[-1][1] + TIER_GAP
+    else:
+        tiers = [[(bottom, top)]]
     implant = "psdm" if device.kind == "p" else "nsdm"
-    draw.box(implant, x0 - 0.125, bottom - 0.125, x0 + span + 0.125, top + 0.125)
-    if device.lvt:
-        draw.box("lvtn", x0 - 0.18, bottom - 0.18, x0 + span + 0.18, top + 0.18)
+    gate_ys = []
+    for bands in tiers:
+        tier_bottom, tier_top = bands[0][0], bands[-1][1]
+        for band_bottom, band_top in bands:
+            draw.box("diff", x0, band_bottom, x0 + span, band_top)
+        draw.box(implant, x0 - 0.125, tier_bottom - 0.125, x0 + span + 0.125, tier_top + 0.125)
+        if device.lvt:
+            draw.box("lvtn", x0 - 0.18, tier_bottom - 0.18, x0 + span + 0.18, tier_top + 0.18)
 
-    # gates and their bar
-    bar_inner = near + gate_side * 0.27
-    bar_outer = near + gate_side * 0.6
-    endcap = far - gate_side * 0.13
-    for index in range(count):
-        gx = x0 + SD + index * (length + SD)
-        draw.box("poly", gx, bar_inner, gx + length, endcap)
-    draw.box("poly", x0 - 0.6, bar_inner, x0 + span - SD, bar_outer)
+        # gates and their bar
+        near = tier_bottom if gate_side < 0 else tier_top
+        far = tier_top if gate_side < 0 else tier_bottom
+        bar_inner = near + gate_side * 0.27
+        bar_outer = near + gate_side * 0.6
+        endcap = far - gate_side * 0.13
+        for index in range(count):
+            gx = x0 + SD + index * (length + SD)
+            draw.box("poly", gx, bar_inner, gx + length, endcap)
+        draw.box("poly", x0 - 0.6, bar_inner, x0 + span - SD, bar_outer)
+        gate_y = near + gate_side * 0.435
+        draw.square("licon", x0 - 0.435, gate_y, 0.17)
+        draw.square("npc", x0 - 0.435, gate_y, 0.37)
+        draw.square("li", x0 - 0.435, gate_y, 0.33)
+        draw.square("mcon", x0 - 0.435, gate_y, 0.17)
+        gate_ys.append(gate_y)
     gate_x = x0 - 0.435
-    gate_y = near + gate_side * 0.435
-    draw.square("licon", gate_x, gate_y, 0.17)
-    draw.square("npc", gate_x, gate_y, 0.37)
-    draw.square("li", gate_x, gate_y, 0.33)
-    draw.square("mcon", gate_x, gate_y, 0.17)
-    draw.box("met1", gate_x - 0.13, gate_y - gate_side * 0.145, gate_x + 0.13, gate_y + gate_side * 0.2)
-    stubs = [(device.pins[1], gate_x, gate_y + gate_side * 0.2, "row" if gate_side == facing else "middle")]
+    outer = min(gate_ys) if gate_side < 0 else max(gate_ys)
+    draw.box("met1", gate_x - 0.13, min(gate_ys) - 0.145 - 0.055 * (gate_side < 0),
+             gate_x + 0.13, max(gate_ys) + 0.145 + 0.055 * (gate_side > 0))
+    stubs = [(device.pins[1], gate_x, outer + gate_side * 0.2, "row" if gate_side == facing else "middle")]
 
     # source and drain strips, contacts along the finger
     ys, cut_ys = [], []
-    for band_bottom, band_top in bands:
+    for band_bottom, band_top in [band for bands in tiers for band in bands]:
         band = band_top - band_bottom
         rows = max(1, int((band - 0.16 + 0.17 + 1e-6) // 0.34))
         first = snap(band_bottom + (band - (rows * 0.34 - 0.17)) / 2 + 0.085)
@@ -198,6 +265,7 @@ def draw_mos(draw, device, x0, y0, facing):
         first_cut = snap(band_bottom + (band - (cuts * 0.36 - 0.19)) / 2 + 0.085)
         ys += [first + row * 0.34 for row in range(rows)]
         cut_ys += [first_cut + row * 0.36 for row in range(cuts)]
+    strip_x = []
     for index in range(count + 1):
         cx = snap(x0 + SD / 2 + index * (length + SD))
         for y in ys:
@@ -209,8 +277,73 @@ def draw_mos(draw, device, x0, y0, facing):
         edge = low if strip_side < 0 else high
         draw.box("met1", cx - 0.13, low, cx + 0.13, high)
         net = device.pins[2] if index % 2 == 0 else device.pins[0]
+        strip_x.append((net, cx))
         stubs.append((net, cx, edge, "middle" if strips_middle else "row"))
+
+    # well-tie rows between tiers, contacted under the vdd strips' li
+    tie = "tap"
+    tie_implant = "nsdm" if device.kind == "p" else "psdm"
+    for lower, upper in zip(tiers, tiers[1:]):
+        tie_y = lower[-1][1] + 0.635 if gate_side < 0 else upper[0][0] - 0.635
+        draw.box(tie, x0, tie_y - 0.205, x0 + span, tie_y + 0.205)
+        draw.box(tie_implant, x0 - 0.125, tie_y - 0.33, x0 + span + 0.125, tie_y + 0.33)
+        for net, cx in strip_x:
+            if net == "vdd":
+                draw.square("licon", cx, tie_y, 0.17)
     return span, stubs
+
+
+def draw_resistor(draw, resistor, x0, y0, facing):
+    """Straight kit poly resistor along x, as the kit's own generator draws it: 2.08 um heads with a
+    0.19 x 2.0 um contact, the resistor marker over the body alone, implant and sheet markers round
+    it. Stubs leave both heads toward the middle channel when a terminal runs there."""
+    length, width = resistor.l, resistor.w
+    head = 2.08
+    px0 = x0 + 0.8
+    px1 = px0 + length + 2 * head
+    y_centre = y0 + width / 2
+    draw.box("poly", px0, y0, px1, y0 + width)
+    draw.box("polyres", px0 + head, y0, px1 - head, y0 + width)
+    draw.box("psdm", px0 - 0.11, y_centre - width / 2 - 0.11, px1 + 0.11, y_centre + width / 2 + 0.11)
+    draw.box("npc", px0 - 0.095, y_centre - width / 2 - 0.095, px1 + 0.095, y_centre + width / 2 + 0.095)
+    marker = "urpm" if "xhigh" in resistor.model else "rpm"
+    draw.box(marker, px0 - 0.2, y_centre - width / 2 - 0.46, px1 + 0.2, y_centre + width / 2 + 0.46)
+    middle = bool(set(resistor.pins[:2]) & set(MIDDLE_NETS))
+    side = -facing if middle else facing
+    stubs = []
+    for net, body_end, direction in ((resistor.pins[0], px0 + head, -1), (resistor.pins[1], px1 - head, +1)):
+        inner = body_end + direction * 0.0
+        draw.box("licon", inner, y_centre - 0.095, inner + direction * 2.0, y_centre + 0.095)
+        draw.box("li", inner - direction * 0.08, y_centre - width / 2, inner + direction * head, y_centre + width / 2)
+        for k in range(6):
+            draw.square("mcon", inner + direction * (0.095 + 0.36 * k), y_centre, 0.17)
+        draw.box("met1", inner - direction * 0.055, y_centre - 0.125, inner + direction * 2.05, y_centre + 0.125)
+        centre = inner + direction * 1.0
+        stubs.append((net, snap(centre), y_centre + side * 0.125, "middle" if middle else "row"))
+    return px1 + 0.8 - x0, stubs
+
+
+def draw_island(draw, device, x0, y0, facing):
+    """A pmos device among the nmos devices, in its own n-well tied to its body through a tap column
+    at its right end."""
+    span, stubs = draw_mos(draw, device, x0, y0, facing)
+    _, width = fingers(device)
+    tap_x0 = x0 + span + 0.27
+    tap_x1 = tap_x0 + 0.41
+    draw.box("tap", tap_x0, y0, tap_x1, y0 + width)
+    draw.box("nsdm", tap_x0 - 0.125, y0 - 0.125, tap_x1 + 0.125, y0 + width + 0.125)
+    cx = (tap_x0 + tap_x1) / 2
+    count = max(1, int((width - 0.2) // 0.5))
+    for index in range(count):
+        y = y0 + 0.2 + (index + 0.5) * (width - 0.4) / count
+        draw.square("licon", cx, y, 0.17)
+        draw.square("mcon", cx, y, 0.17)
+    draw.box("li", cx - 0.085, y0 + 0.1, cx + 0.085, y0 + width - 0.1)
+    draw.box("met1", cx - 0.13, y0 + 0.05, cx + 0.13, y0 + width - 0.05)
+    draw.box("nwell", x0 - 0.4, y0 - 0.3, tap_x1 + 0.3, y0 + width + 0.3)
+    edge = y0 + 0.05 if facing < 0 else y0 + width - 0.05
+    stubs.append((device.pins[3], cx, edge, "row"))
+    return tap_x1 + 0.3 + 0.4 - x0, stubs
 
 
 class Row:
@@ -219,7 +352,7 @@ class Row:
     def __init__(self, kind, facing):
         self.kind = kind
         self.facing = facing
-        self.items = []     # (device or gap)
+        self.items = []     # device, resistor, gap or section name
 
     def add(self, device):
         self.items.append(device)
@@ -227,36 +360,61 @@ class Row:
     def gap(self, size):
         self.items.append(size)
 
-    def height(self):
-        return max(fingers(item)[1] for item in self.items if isinstance(item, Device))
+    def height(self, sections=None):
+        """Tallest device, of the given sections or of all."""
+        heights, section = [0.0], None
+        for item in self.items:
+            if isinstance(item, str):
+                section = item
+            elif isinstance(item, (Device, Resistor)) and (sections is None or section in sections):
+                heights.append(fingers(item)[1])
+        return max(heights)
 
-    def draw(self, draw, x0, y0, starts=None):
-        """Draws the row with its diffusion band between y0 and y0 + height(); a pmos row's devices
-        line up on the channel side. Sections begin at the given starts, or as early as they can
-        when draw is None (a dry run). Returns stubs, section starts and the extent."""
+    def span(self, item):
+        if isinstance(item, Resistor):
+            return item.l + 2 * 2.08 + 1.6
+        count, _ = fingers(item)
+        span = count * item.l + (count + 1) * SD
+        if item.kind != self.kind:
+            span += 1.4 + 1.5
+        return span
+
+    def draw(self, draw, x0, y0, starts=None, tops=None):
+        """Draws the row from y0; an nmos row's devices line up at y0, a pmos row's at the top of
+        their section (tops, or y0 + height()). Sections begin at the given starts, or as early as
+        they can when draw is None (a dry run). Returns stubs, section starts and the extent."""
         stubs, found_starts = [], {}
         x = x0
         lvt = None
-        height = self.height()
+        section = None
         for item in self.items:
             if isinstance(item, str):
                 x = max(x, (starts or {}).get(item, x))
                 found_starts[item] = x
+                section = item
                 lvt = None
                 continue
-            if not isinstance(item, Device):
+            if not isinstance(item, (Device, Resistor)):
                 x += item
                 continue
             if lvt is not None and item.lvt != lvt:
                 x += 0.6
             lvt = item.lvt
             x += 0.7
-            count, width = fingers(item)
-            span = count * item.l + (count + 1) * SD
+            island = isinstance(item, Device) and item.kind != self.kind
+            if island:
+                x += 1.5
+            _, width = fingers(item)
             if draw is not None:
-                y = y0 if self.facing < 0 else y0 + height - width
-                stubs += draw_mos(draw, item, x, y, self.facing)[1]
-            x += span + ROW_GAP
+                top = (tops or {}).get(section, y0 + self.height())
+                y = y0 if self.facing < 0 else top - width
+                if isinstance(item, Resistor):
+                    stubs += draw_resistor(draw, item, x, y, self.facing)[1]
+                elif island:
+                    stubs += draw_island(draw, item, x, y, self.facing)[1]
+                else:
+                    stubs += draw_mos(draw, item, x, y, self.facing)[1]
+            x += self.span(item) - (1.5 if island else 0.0) + ROW_GAP
         return stubs, found_starts, x
 
 
@@ -348,12 +506,14 @@ def main(argv=None):
     import klayout.db as db
 
     devices, caps = read_schematic(args.schematic)
+    ports = read_ports(args.schematic)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("dco")
     draw = Drawing(layout, top)
 
-    # device groups, left to right: band decoder, source and fine DAC, ring and injection
+    # device groups, left to right: band decoder and ring under a short pmos row; source arrays,
+    # the switches and logic of the fine DAC under a tall one
     by_name = {device.name: device for device in devices}
     bank = [device for device in devices if device.name.startswith("XMband")]
     decoder = [d for d in devices if re.match(r"XM(high|low|line)", d.name)]
@@ -365,31 +525,56 @@ def main(argv=None):
     injection = [d for d in devices if re.match(r"XM(inj|rep|pull)", d.name)]
     ring = [by_name[name] for name in ring_names] + injection
     used = {d.name for d in bank + decoder + ring}
-    source = [d for d in devices if d.name not in used]
-    source.sort(key=lambda d: (not d.lvt, d.name != "XMsource", d.name))
+
+    def on_middle(device):
+        return bool(set(device.pins[:3]) & set(MIDDLE_NETS))
+
+    source = [d for d in devices if d.name not in used and on_middle(d)]
+    switch = [d for d in devices if d.name not in used and not on_middle(d)]
+    # unit arrays first, so the lines that drive the switches on the gate never pass over them
+    source.sort(key=lambda d: (unit_array(d) is None, d.name != "XMsource", d.name))
+    switch.sort(key=lambda d: (d.lvt, d.name))
+    for device in devices:
+        if isinstance(device, Device) and device.kind == "p" and device not in switch + source:
+            assert device.pins[3] == "vdd", device.name
+        if isinstance(device, Device) and device.kind == "n":
+            assert device.pins[3] == "vss", device.name
 
     nrow, prow = Row("n", -1), Row("p", +1)
-    for section, group in (("decoder", decoder), ("source", source), ("ring", ring)):
+    sections = (("decoder", decoder), ("ring", ring), ("source", source), ("switch", switch))
+    for section, group in sections:
         nrow.items.append(section)
         prow.items.append(section)
         for device in group:
-            (prow if device.kind == "p" else nrow).add(device)
-        nrow.gap(1.5)
-        prow.gap(1.5)
+            in_p = isinstance(device, Device) and device.kind == "p" and device.pins[3] == "vdd"
+            (prow if in_p else nrow).add(device)
+        # the two pmos rows' well ties need room between ring and source
+        nrow.gap(3.5 if section == "ring" else 1.5)
+        prow.gap(3.5 if section == "ring" else 1.5)
+    short, tall = ("decoder", "ring"), ("source", "switch")
 
-    # rows: nmos row facing channel N below, pmos row facing channel P above, sections lined up;
-    # the middle channel between them holds the source gate and vbp between vdd shields
-    n_height, p_height = nrow.height(), prow.height()
+    # rows: nmos row facing channel N below, pmos rows facing channels PA (short) and PB (tall)
+    # above; the middle channel between them holds the source gate and vbp between vdd shields
+    n_height = nrow.height()
+    heights = {"A": prow.height(short), "B": prow.height(tall)}
 
-    def bars_to_middle(row):
-        return any(item.pins[1] in MIDDLE_NETS for item in row.items if isinstance(item, Device))
+    def bars_to_middle(row, names=None):
+        section, found = None, False
+        for item in row.items:
+            if isinstance(item, str):
+                section = item
+            elif isinstance(item, Device) and item.pins[1] in MIDDLE_NETS and (names is None or section in names):
+                found = True
+        return found
 
-    n_inner = 1.31 if bars_to_middle(nrow) else 0.71
+    islands = any(isinstance(item, Device) and item.kind == "p" for item in nrow.items)
+    n_inner = (1.31 if bars_to_middle(nrow) else 0.71) + (0.6 if islands else 0.0)
     p_inner = 1.31 if bars_to_middle(prow) else 0.71
     n_y = 0.0
     middle_y = n_y + n_height + n_inner + 0.5
     middle_slots = ["vdd", "vbp", "gate", "vdd"]
     p_y = middle_y + len(middle_slots) * TRACK_PITCH - (TRACK_PITCH - TRACK) + 0.5 + p_inner
+    tops = {name: p_y + heights["A" if name in short else "B"] for name in short + tall}
     x_start = 1.5
     starts = {}
     for _ in range(3):
@@ -397,28 +582,58 @@ def main(argv=None):
             found = row.draw(None, x_start, 0.0, starts)[1]
             for name, x in found.items():
                 starts[name] = max(starts.get(name, x), x)
+
+    # bank cells wide enough for the largest band capacitor and Magic's 1.34 um MIM spacing
+    global CELL_X, CAP_X
+    CELL_X = max(4.5, snap(max(cap[3] for cap in caps if re.match(r"XC(band|fixed)", cap[0])) + 0.28 + 1.5))
+    CAP_X = snap(CELL_X / 2)
+
+    # band bank above channel PA over the ring section, its capacitors' stack above it; the tall
+    # row starts clear of both
+    x = starts["ring"]
+    for item in prow.items[prow.items.index("ring") + 1:]:
+        if isinstance(item, str):
+            break
+        if isinstance(item, (Device, Resistor)):
+            x += 0.7 + prow.span(item) + ROW_GAP
+    bank_x0 = snap((starts["ring"] + x) / 2 - 3 * CELL_X)
+    spine_x = bank_x0 + 6 * CELL_X + 1.0
+    starts["source"] = max(starts["source"], spine_x + 4.0 + 3.0)
+    for _ in range(3):
+        for row in (nrow, prow):
+            found = row.draw(None, x_start, 0.0, starts)[1]
+            for name, found_x in found.items():
+                starts[name] = max(starts.get(name, found_x), found_x)
+
     n_all, _, n_end = nrow.draw(draw, x_start, n_y, starts)
-    p_all, _, p_end = prow.draw(draw, x_start, p_y, starts)
+    p_all, _, p_end = prow.draw(draw, x_start, p_y, starts, tops)
     width = max(n_end, p_end) + 1.0
+    boundary = starts["source"] - 0.6
+    region_of = lambda x: "B" if x > boundary else "A"
     n_stubs = [(net, x, edge) for net, x, edge, side in n_all if side == "row"]
     p_stubs = [(net, x, edge) for net, x, edge, side in p_all if side == "row"]
-    middle_stubs = [(net, x, edge, side) for net, x, edge, side in
-                    [(n, x, e, +1) for n, x, e, s in n_all if s == "middle"] +
-                    [(n, x, e, -1) for n, x, e, s in p_all if s == "middle"]]
+    middle_stubs = [(n, x, e, +1) for n, x, e, s in n_all if s == "middle"] + \
+                   [(n, x, e, -1) for n, x, e, s in p_all if s == "middle"]
 
     # ring section's x range
     ring_x = [x for (net, x, _) in n_stubs + p_stubs if net in RING_NODES]
     ring_left, ring_right = min(ring_x) - 0.5, max(ring_x) + 0.5
 
-    # guard rings: ptap round the nmos row, ntap in the n-well round the pmos row
+    # guard rings: ptap round the nmos row, ntap in the n-well round each pmos row
     n_ring = (x_start - 0.6, n_y - 0.6 - 0.3 - 0.41, width, n_y + n_height + n_inner)
-    p_ring = (x_start - 0.6, p_y - p_inner, width, p_y + p_height + 0.6 + 0.3 + 0.41)
+    p_rings = {
+        "A": (x_start - 0.6, p_y - p_inner, boundary - 0.8, tops["ring"] + 0.6 + 0.3 + 0.41),
+        "B": (boundary, p_y - p_inner, width, tops["source"] + 0.6 + 0.3 + 0.41),
+    }
     guard_ring(draw, "p", *n_ring, strap_sides=("top", "left", "right"),
                crossings=[x for _, x, _, side in middle_stubs if side > 0])
-    guard_ring(draw, "n", *p_ring, strap_sides=("bottom", "left", "right"),
-               crossings=[x for _, x, _, side in middle_stubs if side < 0])
-    draw.box("nwell", p_ring[0] - 0.3, p_ring[1] - 0.3, p_ring[2] + 0.3, p_ring[3] + 0.3)
-    # ring straps into the channels, at both ends of each row; the pmos ring's also reach both shields
+    for name, box in p_rings.items():
+        guard_ring(draw, "n", *box, strap_sides=("bottom", "left", "right"),
+                   crossings=[x for _, x, _, side in middle_stubs if side < 0 and box[0] < x < box[2]])
+        # one n-well under both rows
+        right = p_rings["B"][0] if name == "A" else box[2]
+        draw.box("nwell", box[0] - 0.3, box[1] - 0.3, right + 0.3, box[3] + 0.3)
+    # ring straps into the channels, at both ends of each row; the pmos rings' also reach both shields
     for x in (n_ring[0] + 0.205, n_ring[2] - 0.205):
         n_stubs.append(("vss", x, n_ring[1] + 0.3))
         draw.box("met1", x - 0.13, n_ring[1] + 0.06, x + 0.13, n_ring[3] - 0.06)
@@ -427,17 +642,18 @@ def main(argv=None):
         y1 = middle_y + slot * TRACK_PITCH
         middle_track.setdefault(net, []).append((y1, y1 + TRACK))
     shield_y = middle_track["vdd"][0][0]
-    for x in (p_ring[0] + 0.205, p_ring[2] - 0.205):
-        p_stubs.append(("vdd", x, p_ring[3] - 0.3))
-        draw.box("met1", x - 0.13, shield_y - 0.06, x + 0.13, p_ring[3] - 0.06)
-        for y1, y2 in middle_track["vdd"]:
-            draw.via1(x, (y1 + y2) / 2)
+    for box in p_rings.values():
+        for x in (box[0] + 0.205, box[2] - 0.205):
+            p_stubs.append(("vdd", x, box[3] - 0.3))
+            draw.box("met1", x - 0.13, shield_y - 0.06, x + 0.13, box[3] - 0.06)
+            for y1, y2 in middle_track["vdd"]:
+                draw.via1(x, (y1 + y2) / 2)
 
     # middle channel: the shields run the whole row, gate and vbp from their first to last pin
     for net, tracks in middle_track.items():
         xs = [x for n, x, _, _ in middle_stubs if n == net]
         if net == "vdd":
-            left, right = p_ring[0] + 0.205 - 0.2, p_ring[2] - 0.205 + 0.2
+            left, right = p_rings["A"][0] + 0.205 - 0.2, p_rings["B"][2] - 0.205 + 0.2
         elif xs:
             left, right = min(xs) - 0.3, max(xs) + 0.3
         else:
@@ -455,13 +671,8 @@ def main(argv=None):
             draw.box("met1", x - 0.13, y - 0.16, x + 0.13, edge)
         draw.via1(x, y)
 
-    # band bank above the ring section, one column per ring node
-    bank_x0 = snap((ring_left + ring_right) / 2 - 3 * CELL_X)
+    # band bank, one column per ring node
     column_x = {node: bank_x0 + index * CELL_X + CAP_X for index, node in enumerate(RING_NODES)}
-
-    # risers: nets with pins in both channels, ring nodes, band lines, vss to the bank
-    n_nets = {net for net, _, _ in n_stubs}
-    p_nets = {net for net, _, _ in p_stubs}
     lines = {}
     for device in bank:
         row = int(re.match(r"XMband(\d+)_", device.name).group(1))
@@ -469,127 +680,153 @@ def main(argv=None):
     # row 0 holds the fixed capacitors where the schematic has them
     bank_rows = ([0] if any(cap[0].startswith("XCfixed") for cap in caps) else []) + sorted(lines)
     place = {row: index for index, row in enumerate(bank_rows)}
+    extra_caps = [cap for cap in caps if not re.match(r"XC(band|fixed)", cap[0])]
     # row pitch: the next row's drain tab keeps 1.34 um from the largest capacitor
-    cell_y = snap(max(cap[3] for cap in caps if cap[0] != "XCring") + 2.0)
+    cell_y = snap(max(cap[3] for cap in caps if cap not in extra_caps) + 2.0)
+
+    # channels: N under the nmos row, PA and PB over the pmos rows; each stub to its own
+    channel_stubs = {"N": n_stubs, "PA": [], "PB": []}
+    for net, x, edge in p_stubs:
+        channel_stubs["P" + region_of(x)].append((net, x, edge))
+    region_channel = {"A": "PA", "B": "PB"}
+
+    # risers: met3 from channel N to PA or PB within that row's region; ring nodes and band lines up
+    # to the bank, vss up the bank's spine, the extra capacitors' nets up to their plates
     taken = []
     # no riser crosses the gate or vbp track, nor runs over the source gate's poly
     keep_out = [(track[0][0] - 5.0, track[0][1] + 5.0) for net, track in middle_track.items() if net in MIDDLE_NETS]
+    bounds = {"A": (x_start, boundary - 1.0), "B": (boundary + 1.0, width - 1.0)}
 
-    def free_x(x):
+    def free_x(x, region):
+        low, high = bounds[region]
+        x = min(max(x, low), high)
         step = 0
         while True:
             for candidate in (x + step, x - step):
-                if any(left < candidate < right for left, right in keep_out):
+                if not low <= candidate <= high or any(left < candidate < right for left, right in keep_out):
                     continue
                 if all(abs(candidate - other) >= RISER_PITCH for other in taken):
                     taken.append(candidate)
                     return snap(candidate)
             step += 0.1
+            if step > 2000:
+                raise RuntimeError(f"no room for a riser near {x:.1f} in region {region}")
 
-    riser_x = {}
-    for node in RING_NODES:
-        riser_x[node] = free_x(column_x[node])
+    risers = []     # (net, x, channels, y_top)
     stub_x = {}
-    for net, x, _ in n_stubs + p_stubs:
-        stub_x.setdefault(net, []).append(x)
+    for channel, stubs in channel_stubs.items():
+        for net, x, _ in stubs:
+            stub_x.setdefault((net, channel), []).append(x)
+    nets_in = {}
+    for (net, channel) in stub_x:
+        nets_in.setdefault(net, set()).add(channel)
     line_nets = [lines[row] for row in sorted(lines)]
     decoder_right = max(x for net, x, _ in n_stubs + p_stubs if net in line_nets)
+    bank_top_nets = set(RING_NODES) | set(line_nets) | {"vss"} | {cap[1] for cap in extra_caps}
+    for net, channels in sorted(nets_in.items()):
+        if net in ("vdd",):
+            continue
+        uppers = sorted(c for c in channels if c != "N")
+        if len(uppers) == 2 or (uppers and "N" in channels) or net in bank_top_nets:
+            for upper in uppers:
+                if net in bank_top_nets and upper == "PA":
+                    continue
+                region = upper[1]
+                xs = stub_x[net, upper] + stub_x.get((net, "N"), [])
+                xs = [x for x in xs if region_of(x) == region] or stub_x[net, upper]
+                risers.append((net, free_x(sum(xs) / len(xs), region), ("N", upper), None))
+    riser_x = {}
+    for node in RING_NODES:
+        riser_x[node] = free_x(column_x[node], "A")
+    keep_out.append((bank_x0 - 1.5, bank_x0 + 6 * CELL_X + 0.6))
     for net in line_nets:
-        riser_x[net] = free_x(decoder_right + 1.0)
-    for net in sorted((n_nets & p_nets) - set(riser_x) - {"vdd", "vss"}):
-        riser_x[net] = free_x(sum(stub_x[net]) / len(stub_x[net]))
-    spine_x = bank_x0 + 6 * CELL_X + 1.0
-    riser_x["vss"] = free_x(spine_x)
-    riser_x["ring"] = free_x(spine_x + 3.0)
-    p_nets.add("ring")
+        riser_x[net] = free_x(min(decoder_right + 1.0, bank_x0 - 2.0), "A")
+    riser_x["vss"] = free_x(spine_x, "A")
+    for cap in extra_caps:
+        if cap[1] not in riser_x:
+            riser_x[cap[1]] = free_x(spine_x + 1.6, "A")
+    for net, x in riser_x.items():
+        risers.append((net, x, ("N", "PA"), "bank"))
 
     # channel spans: pins and risers; ring nodes span the ring section alike
-    def spans_of(stubs, nets):
-        spans = {}
+    spans = {}
+    for channel, stubs in channel_stubs.items():
+        found = {}
         for net, x, _ in stubs:
-            left, right = spans.get(net, (x, x))
-            spans[net] = (min(left, x), max(right, x))
-        for net, x in riser_x.items():
-            if net in nets:
-                left, right = spans.get(net, (x, x))
-                spans[net] = (min(left, x), max(right, x))
+            left, right = found.get(net, (x, x))
+            found[net] = (min(left, x), max(right, x))
+        spans[channel] = found
+    for net, x, channels, _ in risers:
+        for channel in channels:
+            if channel == "N" or net in nets_in and channel in nets_in[net] or channel == "PA" and net in ("ring",):
+                if channel != "N" and (net, channel) not in stub_x:
+                    continue
+                left, right = spans[channel].get(net, (x, x))
+                spans[channel][net] = (min(left, x), max(right, x))
+    for channel in ("N", "PA"):
         for node in RING_NODES:
-            if node in spans:
-                spans[node] = (min(spans[node][0], ring_left), max(spans[node][1], ring_right))
-        return {net: (left - 0.3, right + 0.3) for net, (left, right) in spans.items()}
-
-    n_spans = spans_of(n_stubs, n_nets | {"vss"})
-    p_spans = spans_of(p_stubs, p_nets)
+            if node in spans[channel]:
+                left, right = spans[channel][node]
+                spans[channel][node] = (min(left, ring_left), max(right, ring_right))
+    spans = {channel: {net: (left - 0.3, right + 0.3) for net, (left, right) in found.items()}
+             for channel, found in spans.items()}
     # supplies next to the rows, so the many source stubs stay short; ring nodes a slot apart
-    order = lambda spans: sorted(spans, key=lambda net: (net not in WIDE_TRACK, net not in RING_NODES, spans[net][0], net))
-    n_slots, n_count = pack_tracks(n_spans, order(n_spans))
-    p_slots, p_count = pack_tracks(p_spans, order(p_spans))
-
-    n_top = n_ring[1] - 0.5
-    p_bottom = p_ring[3] + 0.5
-
-    def track_y(slots, net, base, direction):
-        slot, need = slots[net]
-        if net in RING_NODES:
-            need = 1
-        low = base + direction * slot * TRACK_PITCH
-        high = base + direction * ((slot + need - 1) * TRACK_PITCH + TRACK)
-        return min(low, high), max(low, high)
+    order = lambda found: sorted(found, key=lambda net: (net not in WIDE_TRACK, net not in RING_NODES, found[net][0], net))
+    packed = {channel: pack_tracks(found, order(found)) for channel, found in spans.items()}
+    bases = {"N": (n_ring[1] - 0.5, -1), "PA": (p_rings["A"][3] + 0.5, +1), "PB": (p_rings["B"][3] + 0.5, +1)}
 
     track = {}
-    for net, (left, right) in n_spans.items():
-        y1, y2 = track_y(n_slots, net, n_top, -1)
-        track[net, "n"] = (y1, y2)
-        draw.box("met2", left, y1, right, y2)
-    for net, (left, right) in p_spans.items():
-        y1, y2 = track_y(p_slots, net, p_bottom, +1)
-        track[net, "p"] = (y1, y2)
-        draw.box("met2", left, y1, right, y2)
+    for channel, found in spans.items():
+        slots, _ = packed[channel]
+        base, direction = bases[channel]
+        for net, (left, right) in found.items():
+            slot, need = slots[net]
+            if net in RING_NODES:
+                need = 1
+            low = base + direction * slot * TRACK_PITCH
+            high = base + direction * ((slot + need - 1) * TRACK_PITCH + TRACK)
+            y1, y2 = min(low, high), max(low, high)
+            track[net, channel] = (y1, y2)
+            draw.box("met2", left, y1, right, y2)
 
     # stubs into the channels
-    for net, x, edge in n_stubs:
-        y1, y2 = track[net, "n"]
-        y = (y1 + y2) / 2
-        draw.box("met1", x - 0.13, y - 0.16, x + 0.13, edge)
-        draw.via1(x, y)
-    for net, x, edge in p_stubs:
-        y1, y2 = track[net, "p"]
-        y = (y1 + y2) / 2
-        draw.box("met1", x - 0.13, edge, x + 0.13, y + 0.16)
-        draw.via1(x, y)
+    for channel, stubs in channel_stubs.items():
+        for net, x, edge in stubs:
+            y1, y2 = track[net, channel]
+            y = (y1 + y2) / 2
+            if channel == "N":
+                draw.box("met1", x - 0.13, y - 0.16, x + 0.13, edge)
+            else:
+                draw.box("met1", x - 0.13, edge, x + 0.13, y + 0.16)
+            draw.via1(x, y)
 
-    n_bottom = n_top - n_count * TRACK_PITCH
-    p_top = p_bottom + p_count * TRACK_PITCH
-    bank_y0 = p_top + 3.0
+    pa_top = bases["PA"][0] + packed["PA"][1] * TRACK_PITCH
+    bank_y0 = pa_top + 3.0
 
-    def riser(net, y_top):
-        x = riser_x[net]
-        ends = [((track[net, c][0] + track[net, c][1]) / 2) for c in "np" if (net, c) in track]
-        y1 = min(ends)
-        y2 = max(ends + [y_top])
+    def riser(net, x, channels, y_top=None):
+        ends = [(track[net, c][0] + track[net, c][1]) / 2 for c in channels if (net, c) in track]
+        y1 = min(ends + ([y_top] if y_top is not None else []))
+        y2 = max(ends + ([y_top] if y_top is not None else []))
         draw.box("met3", x - RISER / 2, y1 - 0.2, x + RISER / 2, y2 + 0.2)
         for y in ends:
             draw.via2(x, y)
-        return x
 
-    for net in riser_x:
+    for net, x, channels, to in risers:
+        if to is None:
+            riser(net, x, channels)
+
+    for net, x in riser_x.items():
         if net in RING_NODES:
-            x = riser(net, bank_y0 + 1.0)
+            riser(net, x, ("N", "PA"), bank_y0 + 1.0)
             draw.via3(x, bank_y0 + 1.0)
             cx = column_x[net]
             draw.box("met4", min(x, cx - TRUNK / 2) - 0.165, bank_y0 + 0.835, max(x, cx + TRUNK / 2) + 0.165, bank_y0 + 1.165)
         elif net in line_nets:
             rows = [row for row in lines if lines[row] == net]
             y = bank_y0 + place[rows[0]] * cell_y + LINE_Y + 0.15
-            x = riser(net, y)
+            riser(net, x, ("N", "PA"), y)
             draw.via2(x, y)
             draw.box("met2", x - 0.2, y - 0.15, bank_x0 + 0.1, y + 0.15)
-        elif net == "vss":
-            riser(net, bank_y0 + (len(bank_rows) - 1) * cell_y + 0.2)
-        elif net == "ring":
-            pass
-        else:
-            riser(net, -1e9)
 
     # band bank
     cap_by_name = {name: (top_net, bottom_net, w, l) for name, top_net, bottom_net, w, l in caps}
@@ -658,35 +895,41 @@ def main(argv=None):
         cx = column_x[node]
         draw.box("met4", cx - TRUNK / 2, bank_y0 + 0.835, cx + TRUNK / 2, column_top[node])
 
-    # decoupling on the ring supply, right of the bank: bottom plate on the vss spine
-    ring_top, ring_bottom, cap_w, cap_l = cap_by_name["XCring"]
-    assert (ring_top, ring_bottom) == ("ring", "vss")
-    cx1 = riser_x["vss"] + 0.15
-    cy1 = bank_y0 + 4.0
-    capm = (cx1 + 0.14, cy1 + 0.14, cx1 + 0.14 + cap_w, cy1 + 0.14 + cap_l)
-    draw.box("capm", *capm)
-    draw.box("met3", cx1 - 0.2, cy1, capm[2] + 0.14, capm[3] + 0.14)
-    nx, ny = int((cap_w - 0.28 + 0.2) // 0.4), int((cap_l - 0.28 + 0.2) // 0.4)
-    for i in range(nx):
-        for j in range(ny):
-            draw.square("via3", capm[0] + 0.25 + i * 0.4, capm[1] + 0.25 + j * 0.4, 0.2)
-    draw.box("met4", capm[0], capm[1], capm[2], capm[3])
-    x = riser_x["ring"]
-    y_via = cy1 - 1.6
-    riser("ring", y_via)
-    draw.via3(x, y_via)
-    draw.box("met4", x - 0.165, y_via - 0.165, x + 0.165, capm[1] + 0.5)
+    # extra capacitors stacked over the bank: bottom plates on the vss spine, top plates up their
+    # own risers
+    cap_y = max(column_top.values()) + 2.0
+    spine = riser_x["vss"]
+    for name, top_net, bottom_net, cap_w, cap_l in extra_caps:
+        assert bottom_net == "vss", name
+        cx1 = bank_x0 + 0.5
+        capm = (cx1 + 0.14, cap_y + 0.14, cx1 + 0.14 + cap_w, cap_y + 0.14 + cap_l)
+        draw.box("capm", *capm)
+        draw.box("met3", cx1, cap_y, max(capm[2] + 0.14, spine + 0.2), capm[3] + 0.14)
+        nx, ny = int((cap_w - 0.28 + 0.2) // 0.4), int((cap_l - 0.28 + 0.2) // 0.4)
+        for i in range(nx):
+            for j in range(ny):
+                draw.square("via3", capm[0] + 0.25 + i * 0.4, capm[1] + 0.25 + j * 0.4, 0.2)
+        draw.box("met4", capm[0], capm[1], capm[2], capm[3])
+        x = riser_x[top_net]
+        y_via = cap_y - 1.2
+        riser(top_net, x, ("N", "PA"), y_via)
+        draw.via3(x, y_via)
+        inner = (capm[0] + capm[2]) / 2
+        draw.box("met4", min(x, inner) - 0.165, y_via - 0.165, max(x, inner) + 0.165, y_via + 0.165)
+        draw.box("met4", inner - 0.165, y_via - 0.165, inner + 0.165, capm[1] + 0.5)
+        cap_y = capm[3] + 0.14 + 3.0
+    riser("vss", spine, ("N",), cap_y - 3.0 - 0.5)
 
     # port labels on the channel tracks, at their left ends
-    for port in PORTS:
+    for port in ports:
         if port in MIDDLE_NETS:
             left, _, y1, y2 = middle_track[port][0]
             draw.label("met2", port, left + 0.2, (y1 + y2) / 2)
             continue
-        for channel, spans in (("n", n_spans), ("p", p_spans)):
+        for channel in ("N", "PA", "PB"):
             if (port, channel) in track:
                 y1, y2 = track[port, channel]
-                draw.label("met2", port, spans[port][0] + 0.2, (y1 + y2) / 2)
+                draw.label("met2", port, spans[channel][port][0] + 0.2, (y1 + y2) / 2)
                 break
         else:
             sys.exit(f"port {port} has no track")

@@ -96,7 +96,7 @@ def read_netlist(path):
                                      number(params.get("m", "1"))))
             except KeyError as missing:
                 raise NetlistError(f"capacitor without {missing}: {line}") from None
-        elif head.startswith("x") and len(nodes) == 3 and "res_" in nodes[2]:
+        elif head.startswith("x") and len(nodes) == 4 and "res_" in nodes[3]:
             continue
         else:
             raise NetlistError(f"unread line: {line}")

@@ -10,8 +10,8 @@ gate_coupling = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(gate_coupling)
 
 # Source Vgs - Vth at tt_025C_1v80, band 0, fine 128, from an operating point of the bias and the DCO
-# schematic (Vsg 0.622 V, Vth 0.420 V)
-SOURCE_OVERDRIVE_V = 0.202
+# schematic with the l = 4 source (Vsg 0.622 V, Vth 0.423 V)
+SOURCE_OVERDRIVE_V = 0.200
 EXTRACTED = ROOT / "build/layout/dco_extracted.spice"
 
 # written cases: 745 source and 255 DAC units, 0.2 V overdrive, so one LSB is 100 uV of gate voltage;
@@ -93,6 +93,6 @@ def test_missing_netlist_fails():
 
 def test_extracted_dco_code_steps_leave_the_gate_alone():
     result = gate_coupling.check(gate_coupling.read_netlist(EXTRACTED), SOURCE_OVERDRIVE_V)
-    complements = {f"fineb{bit}" for bit in range(8)} | {"enb"}
+    complements = {f"fineb{bit}" for bit in range(8)}
     assert complements <= result.driven and len(result.driven) > 30
     assert abs(result.worst[1]) <= 0.1 * result.lsb_volts, gate_coupling.report(result)

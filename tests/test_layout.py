@@ -18,11 +18,21 @@ def test_schematic_read():
     names = {device.name for device in devices}
     assert {"XMsource", "XMn0a", "XMp2b", "XMband15_300"} <= names
     source = next(device for device in devices if device.name == "XMsource")
-    assert (source.kind, source.lvt, source.l) == ("p", True, 1.0)
+    assert (source.kind, source.lvt) == ("p", True) and source.l >= 1.0
     assert source.m > 1000
     assert next(d for d in devices if d.name == "XMn0a").kind == "n"
     ring_cap = next(cap for cap in caps if cap[0] == "XCring")
     assert ring_cap[1:3] == ("ring", "vss")
+    assert dco_layout.read_ports(ROOT / "spice/dco.spice")[:4] == ["vdd", "vss", "en", "vbp"]
+
+
+def test_resistor_read(tmp_path):
+    deck = tmp_path / "r.spice"
+    deck.write_text(".subckt r a b vss\nXR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5\n"
+                    "XR2 a b vss sky130_fd_pr__res_high_po w=0.69 l=2\n.ends\n")
+    devices, _ = dco_layout.read_schematic(deck)
+    assert [(d.w, d.l, d.pins) for d in devices] == [(0.35, 13.5, ["a", "b", "vss"]), (0.69, 2.0, ["a", "b", "vss"])]
+    assert dco_layout.fingers(devices[0]) == (1, 0.35)
 
 
 def test_schematic_missing():
@@ -33,21 +43,28 @@ def test_schematic_missing():
 def test_fingers_keep_width():
     devices, _ = dco_layout.read_schematic(ROOT / "spice/dco.spice")
     for device in devices:
+        if isinstance(device, dco_layout.Resistor):
+            continue
         shape = dco_layout.unit_array(device)
         if shape:
-            assert shape[0] * shape[1] == device.m and shape[0] <= 30, device.name
-            assert device.w == 0.42 and device.l == 1.0
+            assert shape[0] * shape[1] == device.m, device.name
+            assert dco_layout.array_height(device, shape[0]) <= dco_layout.UNIT_HEIGHT
             continue
         count, width = dco_layout.fingers(device)
         total = device.w * device.m
         assert abs(count * width - total) <= 0.01 * total, device.name
         assert abs(width / 0.005 - round(width / 0.005)) < 1e-6
         assert width <= (20.0 if device.l >= 0.5 else 10.0) + 1e-9
-    unit = dco_layout.Device("XMunit", "pfet_01v8_lvt", ["d", "g", "s", "b"], {"w": "0.42", "l": "1", "m": "3600"})
-    assert dco_layout.unit_array(unit) == (30, 120)
-    assert dco_layout.fingers(unit) == (120, 21.3)
-    wide = dco_layout.Device("XMwide", "pfet_01v8_lvt", ["d", "g", "s", "b"], {"w": "1.0", "l": "1", "m": "40"})
-    assert dco_layout.unit_array(wide) is None and dco_layout.fingers(wide) == (2, 20.0)
+    unit = dco_layout.Device("XMunit", "pfet_01v8_lvt", ["ring", "gate", "vdd", "vdd"], {"w": "1.68", "l": "4", "m": "5000"})
+    # 100 rows: a half tier of 6 at the gate bars, then tiers of 12, with a tie row between tiers
+    assert dco_layout.tier_sizes(unit, 100) == [6] + [12] * 7 + [10]
+    assert dco_layout.unit_array(unit) == (100, 50)
+    assert dco_layout.fingers(unit) == (50, round(100 * 1.68 + 91 * 0.3 + 8 * 1.74, 3))
+    # without a vdd strip to tie the well there are no tiers, so half a tier at most
+    floating = dco_layout.Device("XMdac", "pfet_01v8_lvt", ["ring", "gate", "dac0", "vdd"], {"w": "1.68", "l": "4", "m": "24"})
+    assert dco_layout.unit_array(floating) == (6, 4)
+    wide = dco_layout.Device("XMwide", "pfet_01v8_lvt", ["d", "g", "s", "b"], {"w": "2.5", "l": "1", "m": "40"})
+    assert dco_layout.unit_array(wide) is None and dco_layout.fingers(wide) == (5, 20.0)
     short = dco_layout.Device("XMshort", "nfet_01v8", ["d", "g", "s", "b"], {"w": "20", "l": "0.15"})
     assert dco_layout.fingers(short) == (2, 10.0)
 
