@@ -2183,3 +2183,83 @@ CI with one ngspice process a core
    at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
    the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
    CPU s a cycle, against 15 to 24 before.
+
+Source gate coupling in the drawn DCO
+-------------------------------------
+
+Code lines beside the source gate
+   In the first drawn DCO the gate ran in the pmos row's channel among the fine lines and their
+   complements, and Magic's netlist put fineb0 18.7 fF, fine1 13.0 fF, fine2 13.0 fF and enb
+   19.4 fF on it. Behind the gate filter a kick lasts the filter's time constant, so the bound is on
+   the gate's voltage: the summed, signed coupling of the lines that one code step switches must move
+   the gate by less than a tenth of a fine LSB's worth of gate voltage. layout/gate_coupling.py works
+   out each code line's level at every code from the extracted transistors (switch level, so fineb*,
+   the band decoder's lines and their stacks come out without a list), and sums C x swing / C_gate
+   for every fine step at the lowest and highest band (carries included) and every band step at
+   the lowest and highest fine code. A net that floats on one side of a step counts over its whole
+   possible swing. C_gate is the wiring on the gate, the channel of every transistor it drives
+   (Cox of pfet_01v8_lvt, toxe 4.23 nm) and any MIM plate on it. The LSB's worth of gate voltage is
+   (DAC units / 255) / (source + DAC units) x (Vgs - Vth) / 2, with Vgs - Vth of the source from an
+   operating point of bias and DCO at tt_025C_1v80, band 0, fine 128 (build/op): 0.202 V for the
+   l = 1 source and 0.200 V for the l = 4 one (Vsg 0.622 V, Vth 0.423 V, with the l = 1 bias diode
+   of this branch). tests/test_gate_coupling.py runs it on build/layout/dco_extracted.spice.
+
+   On the extraction of the drawing before this change (l = 1 source, gate 18.46 pF, LSB 49.2 uV)
+   the worst step was fine 1 to 2 with +2.98 mV, 60.5 LSB against the 0.1 allowed, from fineb0
+   and fine1 rising together, so the test failed as it should. The review's 2.7 mV came from a
+   transient at fine 90 to 91; the static sum leaves out the devices' own gate overlap.
+
+Gate and vbp in their own channel
+   The gate and vbp now run in a channel of their own between the nmos and the pmos rows, as four
+   met2 tracks: vdd, gate, vbp, vdd. Every transistor whose gate is the source gate turns its gate
+   bar toward that channel while its source and drain strips still go to the row's channel, and the
+   gate switches turn their strips there while their gate pins stay on the row side. The guard
+   rings' met1 straps leave gaps where the stubs cross, and the shields are tied at both ends of
+   each pmos ring. No met3 riser may stand within 5 um of the gate or vbp track. A first try kept
+   the risers where they were: every fine line and its complement then held 0.6 to 1.4 fF to the
+   gate, from its riser crossing the channel and running over the source array's poly. With the
+   risers kept out, on the l = 1 schematic (extracted, build/runs/coupling_shielded_today.txt)
+   fineb0 fell from 18.7 to 0.001 fF, fine1 from 13.0 to 0.002 fF, enb from 19.4 to 0.05 fF, and the
+   largest code line was band line 1 with 0.11 fF (a 2 um margin left it at 0.47 fF). The test still
+   failed there at 25.9 LSB: the l = 1 DAC switched its units at their sources, and the dac0 to dac7
+   nodes, whose diffusion lies between the source gate's fingers, carry 0.1 to 12.8 fF. Without
+   them the code lines came to 0.22 LSB (band 0 to 1). DRC clean in both decks and LVS matched.
+
+Drawing the l = 4 source
+   The new source and DAC are 5000 and 765 units of w = 1.68 l = 4, 38,700 um2 of gate against
+   2,160 um2 before. As one pmos row with the ring and decoder, the row would have stood 200 um tall,
+   and the ring nodes, inj and injb would have crossed it on their risers. The source and the
+   DAC's switches and logic now have a pmos row of their own, right of the short row that holds the
+   ring and the decoder, with its own channel above it. The two rows share the n-well, the nmos row
+   and the gate channel. A unit array keeps the unit's width and stands up to 100 rows in tiers: a
+   tier of 6 rows at the gate bars, then tiers of 12, and a well-tie row between tiers, contacted
+   under the array's vdd strips. A first try with tiers of 12 from the bottom failed Magic's LU.3
+   (30 places, p diffusion 15.97 um from the nearest tie in the lowest tier of the shorter DAC
+   arrays). Each tier has its own gate bar, and a met1 spine down the array's left edge joins the
+   bars to the gate channel. The gate resistor (res_xhigh_po_0p35, l = 13.5) is drawn as the kit's
+   generator draws it, poly with its 66/13 body marker, psdm, npc and urpm (rpm for res_high_po),
+   with 0.19 x 2.0 um head contacts. It lies in the nmos row with both heads on the gate channel,
+   and Magic extracts it and netgen matches it. The dump node's pmos diode, whose body is the dump
+   node, has an n-well island with its own tie in the nmos row. A first placement touched the nmos
+   ring's tap (Magic diff/tap.11) and shorted dump to vss in LVS; the nmos row's inner margin is
+   now 0.6 um larger when it holds such an island. The wider band ladder (25.2 fF at the top) needs
+   5.33 um bank cells for Magic's 1.34 um MIM spacing, and the ring and dump capacitors are stacked
+   over the bank. The block is 448 x 260 um (116,600 um2, against 65,400 um2 before), with DRC clean
+   and LVS matched.
+
+   On the first cut of the new schematic (extracted, build/runs/coupling_firstcut.txt) the gate
+   holds 319.7 pF (316.3 pF channel, 3.46 pF wiring, 2.37 pF of it to vdd and 0.84 pF to ring), one
+   LSB is 52.0 uV, and the worst step is fine 3 to 4 with -0.30 uV, 0.006 LSB. The largest code
+   line is fine0 with 0.040 fF. The DAC's drain nodes float through their switches and carry 0.5 to
+   64 fF, but a code step only steers their current and leaves them near the ring's voltage, so the
+   check leaves them out as it does every node that the code never drives to a rail. The settle edge
+   kicks the gate -3.8 uV (0.07 LSB) through settleb's 0.81 fF. It is reported and not judged,
+   since it comes once at start-up.
+
+Extracted ring against the schematic, first cut
+   Range decks of the DCO bench (tt_025C_1v80, -40 C, each band 4 to 14 ns after its step, the bias
+   of this branch with its l = 1 diode; build/runs/dco-ext1-tt and dco-sch1-tt) gave 0.897 against
+   1.309 GHz at band 0, fine 0 (0.685) and 1.025 against 1.491 GHz at fine 255 (0.687), rising
+   smoothly to 0.874 at band 15. The ring nodes carry 61 to 76 fF of wiring, as in the former
+   drawing. The bench stopped on its own last window in both views (two rising edges after 198 ns),
+   so its rows were not printed. Each run took about 1.6 CPU minutes.
