@@ -91,6 +91,7 @@ class Device:
         self.w = float(params["w"])
         self.l = float(params["l"])
         self.m = int(float(params.get("m", 1)))
+        self.drain_first = False
 
     @property
     def kind(self):
@@ -276,7 +277,7 @@ def draw_mos(draw, device, x0, y0, facing):
         low, high = cut_ys[0] - 0.145, cut_ys[-1] + 0.145
         edge = low if strip_side < 0 else high
         draw.box("met1", cx - 0.13, low, cx + 0.13, high)
-        net = device.pins[2] if index % 2 == 0 else device.pins[0]
+        net = device.pins[2] if (index % 2 == 0) != device.drain_first else device.pins[0]
         strip_x.append((net, cx))
         stubs.append((net, cx, edge, "middle" if strips_middle else "row"))
 
@@ -530,6 +531,20 @@ def main(argv=None):
         return bool(set(device.pins[:3]) & set(MIDDLE_NETS))
 
     source = [d for d in devices if d.name not in used and on_middle(d)]
+    # A DAC array goes one column a piece, each piece with its drain strip on one side of its
+    # finger, so that a drain's wiring to the gate grows with its units and cancels in a carry.
+    pieces = []
+    for device in source:
+        shape = unit_array(device)
+        if shape and device.pins[0] not in ("ring", "vdd"):
+            for index in range(shape[1]):
+                piece = Device(f"{device.name}_{index}", device.model, device.pins,
+                               {"w": device.w, "l": device.l, "m": shape[0]})
+                piece.drain_first = True
+                pieces.append(piece)
+        else:
+            pieces.append(device)
+    source = pieces
     switch = [d for d in devices if d.name not in used and not on_middle(d)]
     # unit arrays first, so the lines that drive the switches on the gate never pass over them
     source.sort(key=lambda d: (unit_array(d) is None, d.name != "XMsource", d.name))

@@ -227,6 +227,7 @@ class Result:
         self.events = {}            # held line -> kick volts (reported only)
         self.lines = {}             # code-driven net -> coupling to the gate, farads
         self.driven = set()         # nets that the code inputs drive to a rail in some state
+        self.steered = None         # (name, farads): DAC drains that move between ring and dump
 
 
 def kick(coupling, before, after, gate_farads):
@@ -290,6 +291,25 @@ def check(netlist, overdrive, gate="gate", ring="ring"):
             if net in coupling:
                 result.lines[net] = coupling[net]
 
+    # DAC drains move by the ring-to-dump difference, which the code does not set: reported only
+    drains = {pin for _, (drain, g, source_net, _), _, _ in netlist.devices if g == gate
+              for pin in (drain, source_net) if pin not in (ring, "vdd")}
+    if drains:
+        def on_ring(levels):
+            links = {}
+            for _, (drain, g, source_net, _), model, _ in netlist.devices:
+                level = levels.get(g)
+                if level is not None and level != ("pfet" in model):
+                    links.setdefault(drain, set()).add(source_net)
+                    links.setdefault(source_net, set()).add(drain)
+            return {net for net in drains if ring in links.get(net, ())}
+
+        for name, before, after in steps():
+            was, now = on_ring(state(before)), on_ring(state(after))
+            farads = sum(coupling.get(net, 0.0) for net in now - was) - sum(coupling.get(net, 0.0) for net in was - now)
+            if result.steered is None or abs(farads) > abs(result.steered[1]):
+                result.steered = (name, farads)
+
     # enable and settle edges happen once at start-up, while the gate is driven: reported only
     for line, level in held.items():
         base = state((0, 0))
@@ -311,6 +331,11 @@ def report(result):
     for net, farads, low, high in sorted(terms, key=lambda term: -term[1]):
         shown = f"{low:+d}" if low == high else f"{low:+d} to {high:+d}"
         lines.append(f"  {net:14s} {farads * 1e15:8.3f} fF  swing {shown} x {SUPPLY} V")
+    if result.steered:
+        step, farads = result.steered
+        per_mv = farads * 1e-3 / result.gate_farads
+        lines.append(f"DAC drains (not judged): worst step {step}, {farads * 1e15:+.2f} fF net toward ring, "
+                     f"{per_mv / result.lsb_volts:+.5f} LSB per mV of ring above dump")
     for line, event in result.events.items():
         lines.append(f"{line} edge (start-up, not judged): {event * 1e6:+.3f} uV, {event / result.lsb_volts:+.3f} LSB")
     return "\n".join(lines)

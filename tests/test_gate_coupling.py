@@ -96,3 +96,12 @@ def test_extracted_dco_code_steps_leave_the_gate_alone():
     complements = {f"fineb{bit}" for bit in range(8)}
     assert complements <= result.driven and len(result.driven) > 30
     assert abs(result.worst[1]) <= 0.1 * result.lsb_volts, gate_coupling.report(result)
+
+
+def test_dac_drains_reported_apart():
+    result = run_case("coupling_steered.spice")
+    # the drains float through their switches, so the judged kick is the balanced case's
+    assert result.worst[1] == pytest.approx(0.01e-15 * 1.8 / 20.2345e-12, rel=1e-3)
+    assert result.steered[0] == "fine 3 to 4 (band 0)"
+    assert result.steered[1] == pytest.approx(-1.5e-15, rel=1e-6)
+    assert "tail0" not in result.driven
