@@ -61,6 +61,13 @@ layout-extracted: layout
 	signoff extract build/layout/extract.toml dco
 	python3 layout/merge_units.py build/extracted/dco.spice build/layout/dco_extracted.spice
 
+# Kick on the source gate from the code lines of one code step, on the extracted DCO (tests/test_gate_coupling.py
+# judges it); the overdrive is the source's Vgs - Vth at tt from an operating point of bias and DCO
+SOURCE_OVERDRIVE ?= 0.200
+.PHONY: layout-coupling
+layout-coupling: $(EXTRACTED)
+	python3 layout/gate_coupling.py $(EXTRACTED) --overdrive $(SOURCE_OVERDRIVE)
+
 # Injection timing with its eight mismatch samples at one corner (bench/timing.toml)
 .PHONY: timing
 timing: setup $(EXTRACTED)
