@@ -152,3 +152,20 @@ def test_gate_and_vbp_pins_turn_to_the_middle_channel():
     mixed = dco_layout.Device("XMmixed", "pfet_01v8", ["gate", "en", "ring", "vdd"], {"w": "1", "l": "0.15"})
     with pytest.raises(ValueError):
         dco_layout.draw_mos(Recorder(), mixed, 0.0, 0.0, +1)
+
+
+def test_resistor_body_and_markers():
+    for model, marker in (("res_xhigh_po_0p35", "urpm"), ("res_high_po_0p35", "rpm")):
+        resistor = dco_layout.Resistor("XR", model, ["gate", "vbp", "vss"], {"l": "13.5"})
+        recorder = Recorder()
+        _, stubs = dco_layout.draw_resistor(recorder, resistor, 0.0, 0.0, -1)
+        boxes = {}
+        for layer, corners in recorder.shapes:
+            boxes.setdefault(layer, []).append(corners)
+        # Magic takes l from the body marker (66/13) and w from the poly under it
+        (x1, y1, x2, y2), = boxes["polyres"]
+        assert (round(x2 - x1, 3), round(y2 - y1, 3)) == (13.5, 0.35)
+        assert marker in boxes and ({"urpm", "rpm"} - {marker}).isdisjoint(boxes)
+        # head contacts are 0.19 x 2.0 um slots
+        assert sorted((round(abs(b[2] - b[0]), 3), round(abs(b[3] - b[1]), 3)) for b in boxes["licon"]) == [(2.0, 0.19)] * 2
+        assert [(net, side) for net, _, _, side in stubs] == [("gate", "middle"), ("vbp", "middle")]
