@@ -283,6 +283,12 @@ def check(netlist, overdrive, gate="gate", ring="ring"):
         volts, terms = kick(coupling, state(before), state(after), result.gate_farads)
         if result.worst is None or abs(volts) > abs(result.worst[1]):
             result.worst = (name, volts, terms)
+    # settle falls once, as the bypass lets go of the gate, which then floats behind its filter
+    # as after a code step
+    if "settle" in held:
+        volts, terms = kick(coupling, state((0, 0), {"settle": 1}), state((0, 0)), result.gate_farads)
+        if abs(volts) > abs(result.worst[1]):
+            result.worst = ("settle falls", volts, terms)
     for code in states:
         for net, level in states[code].items():
             if level is None or net in ("vdd", "vss"):
@@ -310,8 +316,10 @@ def check(netlist, overdrive, gate="gate", ring="ring"):
             if result.steered is None or abs(farads) > abs(result.steered[1]):
                 result.steered = (name, farads)
 
-    # enable and settle edges happen once at start-up, while the gate is driven: reported only
+    # the enable edge comes while settle drives the gate: reported only
     for line, level in held.items():
+        if line == "settle":
+            continue
         base = state((0, 0))
         flipped = state((0, 0), {line: 1 - level})
         result.events[line] = kick(coupling, base, flipped, result.gate_farads)[0]
@@ -337,7 +345,8 @@ def report(result):
         lines.append(f"DAC drains (not judged): worst step {step}, {farads * 1e15:+.2f} fF net toward ring, "
                      f"{per_mv / result.lsb_volts:+.5f} LSB per mV of ring above dump")
     for line, event in result.events.items():
-        lines.append(f"{line} edge (start-up, not judged): {event * 1e6:+.3f} uV, {event / result.lsb_volts:+.3f} LSB")
+        lines.append(f"{line} edge (while settle drives the gate, not judged): {event * 1e6:+.3f} uV, "
+                     f"{event / result.lsb_volts:+.3f} LSB")
     return "\n".join(lines)
 
 

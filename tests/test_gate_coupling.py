@@ -105,3 +105,11 @@ def test_dac_drains_reported_apart():
     assert result.steered[0] == "fine 3 to 4 (band 0)"
     assert result.steered[1] == pytest.approx(-1.5e-15, rel=1e-6)
     assert "tail0" not in result.driven
+
+
+def test_settle_falling_is_judged():
+    result = run_case("coupling_settle.spice")
+    name, volts, _ = result.worst
+    assert name == "settle falls"
+    assert volts == pytest.approx(0.2e-15 * 1.8 / 20.228e-12, rel=1e-3)
+    assert "settle" not in result.events
