@@ -135,7 +135,10 @@ def read_schematic(path):
         nodes = [word for word in words[1:] if "=" not in word]
         model = nodes[-1].replace("sky130_fd_pr__", "")
         if model.startswith("cap_mim"):
-            caps.append((words[0], nodes[0], nodes[1], float(params["w"]), float(params["l"])))
+            count = int(float(params.get("m", 1)))
+            for index in range(count):
+                name = words[0] if count == 1 else f"{words[0]}_{index}"
+                caps.append((name, nodes[0], nodes[1], float(params["w"]), float(params["l"])))
         elif model.startswith("res_"):
             devices.append(Resistor(words[0], model, nodes[:3], params))
         else:
@@ -354,6 +357,7 @@ class Row:
         self.kind = kind
         self.facing = facing
         self.items = []     # device, resistor, gap or section name
+        self.placed = []    # (device, x, y) as drawn
 
     def add(self, device):
         self.items.append(device)
@@ -415,6 +419,7 @@ class Row:
                     stubs += draw_island(draw, item, x, y, self.facing)[1]
                 else:
                     stubs += draw_mos(draw, item, x, y, self.facing)[1]
+                self.placed.append((item, x, y))
             x += self.span(item) - (1.5 if island else 0.0) + ROW_GAP
         return stubs, found_starts, x
 
@@ -496,6 +501,76 @@ def pack_tracks(spans, order):
                 slots[net] = (slot, need)
                 break
     return slots, len(ends)
+
+
+def via_stack(draw, x, y, top):
+    """met1 up to met3 (top 3) or met4 (top 4) at one point."""
+    draw.via1(x, y)
+    draw.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    draw.via2(x, y)
+    draw.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    if top == 4:
+        draw.via3(x, y)
+
+
+def draw_gate_caps(draw, caps, prow, vdd_y):
+    """MIM capacitors on the source gate, tiled over the source array: bottom plates joined on met3,
+    top plates on met4. The gate reaches its plates through a stack on the array's gate spine, left
+    of the plates; vdd through a met3 strap up to its track in the channel over the array."""
+    source, x0, y0 = next((d, x, y) for d, x, y in prow.placed if isinstance(d, Device) and d.name == "XMsource")
+    count, height = fingers(source)
+    span = count * source.l + (count + 1) * SD
+    top_net, bottom_net = caps[0][1], caps[0][2]
+    assert all((cap[1], cap[2]) == (top_net, bottom_net) for cap in caps)
+    assert {top_net, bottom_net} == {source.pins[1], "vdd"}, "a gate capacitor goes from the gate to vdd"
+    spine = snap(x0 - 0.435)
+    width, length = caps[0][3], caps[0][4]
+    left, right = x0 + 1.5, x0 + span - 2.0
+    pitch_x, pitch_y = width + 0.28 + 1.5, length + 0.28 + 1.5
+    columns = int((right - left + 1.5) // pitch_x)
+    rows = -(-len(caps) // max(1, columns))
+    if columns < 1 or rows * pitch_y - 1.5 > height - 2.5:
+        raise ValueError(f"{len(caps)} gate capacitors of {width} x {length} um do not fit over the source array")
+    plates = []
+    for index in range(len(caps)):
+        px = left + (index % columns) * pitch_x
+        py = y0 + 2.0 + (index // columns) * pitch_y
+        capm = (px + 0.14, py + 0.14, px + 0.14 + width, py + 0.14 + length)
+        draw.box("capm", *capm)
+        draw.box("met3", px, py, capm[2] + 0.14, capm[3] + 0.14)
+        nx, ny = int((width - 0.28 + 0.2) // 0.4), int((length - 0.28 + 0.2) // 0.4)
+        for i in range(nx):
+            for j in range(ny):
+                draw.square("via3", capm[0] + 0.25 + i * 0.4, capm[1] + 0.25 + j * 0.4, 0.2)
+        draw.box("met4", capm[0], capm[1], capm[2], capm[3])
+        plates.append((px, py, capm[2] + 0.14, capm[3] + 0.14))
+    # bottom plates joined on met3 and top plates on met4, along each row and down the left column
+    for px, py, qx, qy in plates:
+        if qx + 1.5 < max(p[2] for p in plates if p[1] == py):
+            mid = (py + qy) / 2
+            draw.box("met3", qx - 0.5, mid - 0.5, qx + 2.0, mid + 0.5)
+            draw.box("met4", qx - 0.5, mid - 0.5, qx + 2.0, mid + 0.5)
+    y_first, y_last = plates[0][1], max(p[3] for p in plates)
+    draw.box("met3", left, y_first, left + 1.0, y_last)
+    draw.box("met4", left + 0.14, y_first + 0.14, left + 1.0, y_last - 0.14)
+    # the gate through a stack on its spine left of the plates, vdd up a strap to its track
+    gate_plate = "met3" if bottom_net != "vdd" else "met4"
+    vdd_plate = "met4" if gate_plate == "met3" else "met3"
+    y = y_first + 0.5
+    via_stack(draw, spine, y, 3 if gate_plate == "met3" else 4)
+    if gate_plate == "met4":
+        draw.box("met4", spine - 0.2, y - 0.2, left + 0.5, y + 0.2)
+    else:
+        draw.box("met3", spine - 0.25, y - 0.25, left + 0.5, y + 0.25)
+    strap_x = left + 0.5
+    if vdd_plate == "met3":
+        draw.box("met3", strap_x - 0.25, y_last - 0.5, strap_x + 0.25, vdd_y + 0.25)
+        draw.via2(strap_x, vdd_y)
+    else:
+        draw.box("met4", strap_x - 0.25, y_last - 0.5, strap_x + 0.25, vdd_y + 0.25)
+        draw.via3(strap_x, vdd_y)
+        draw.box("met3", strap_x - 0.25, vdd_y - 0.25, strap_x + 0.25, vdd_y + 0.25)
+        draw.via2(strap_x, vdd_y)
 
 
 def main(argv=None):
@@ -695,9 +770,10 @@ def main(argv=None):
     # row 0 holds the fixed capacitors where the schematic has them
     bank_rows = ([0] if any(cap[0].startswith("XCfixed") for cap in caps) else []) + sorted(lines)
     place = {row: index for index, row in enumerate(bank_rows)}
-    extra_caps = [cap for cap in caps if not re.match(r"XC(band|fixed)", cap[0])]
+    gate_caps = [cap for cap in caps if {cap[1], cap[2]} & set(MIDDLE_NETS)]
+    extra_caps = [cap for cap in caps if not re.match(r"XC(band|fixed)", cap[0]) and cap not in gate_caps]
     # row pitch: the next row's drain tab keeps 1.34 um from the largest capacitor
-    cell_y = snap(max(cap[3] for cap in caps if cap not in extra_caps) + 2.0)
+    cell_y = snap(max(cap[3] for cap in caps if cap not in extra_caps + gate_caps) + 2.0)
 
     # channels: N under the nmos row, PA and PB over the pmos rows; each stub to its own
     channel_stubs = {"N": n_stubs, "PA": [], "PB": []}
@@ -934,6 +1010,10 @@ def main(argv=None):
         draw.box("met4", inner - 0.165, y_via - 0.165, inner + 0.165, capm[1] + 0.5)
         cap_y = capm[3] + 0.14 + 3.0
     riser("vss", spine, ("N",), cap_y - 3.0 - 0.5)
+
+    if gate_caps:
+        y1, y2 = track["vdd", "PB"]
+        draw_gate_caps(draw, gate_caps, prow, (y1 + y2) / 2)
 
     # port labels on the channel tracks, at their left ends
     for port in ports:

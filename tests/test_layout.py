@@ -169,3 +169,10 @@ def test_resistor_body_and_markers():
         # head contacts are 0.19 x 2.0 um slots
         assert sorted((round(abs(b[2] - b[0]), 3), round(abs(b[3] - b[1]), 3)) for b in boxes["licon"]) == [(2.0, 0.19)] * 2
         assert [(net, side) for net, _, _, side in stubs] == [("gate", "middle"), ("vbp", "middle")]
+
+
+def test_capacitor_units_drawn_apart(tmp_path):
+    deck = tmp_path / "c.spice"
+    deck.write_text(".subckt c gate vdd\nXCgate gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=10 m=3\n.ends\n")
+    _, caps = dco_layout.read_schematic(deck)
+    assert caps == [(f"XCgate_{index}", "gate", "vdd", 20.0, 10.0) for index in range(3)]
