@@ -2249,12 +2249,31 @@ Drawing the l = 4 source
 
    On the first cut of the new schematic (extracted, build/runs/coupling_firstcut.txt) the gate
    holds 319.7 pF (316.3 pF channel, 3.46 pF wiring, 2.37 pF of it to vdd and 0.84 pF to ring), one
-   LSB is 52.0 uV, and the worst step is fine 3 to 4 with -0.30 uV, 0.006 LSB. The largest code
-   line is fine0 with 0.040 fF. The DAC's drain nodes float through their switches and carry 0.5 to
-   64 fF, but a code step only steers their current and leaves them near the ring's voltage, so the
-   check leaves them out as it does every node that the code never drives to a rail. The settle edge
-   kicks the gate -3.8 uV (0.07 LSB) through settleb's 0.81 fF. It is reported and not judged,
-   since it comes once at start-up.
+   LSB is 52.0 uV, and the worst code step is fine 3 to 4 with -0.30 uV, 0.006 LSB. The largest code
+   line is fine0 with 0.040 fF. settle's fall is judged with the code steps, since the gate then
+   floats behind its filter as after a step: -3.8 uV (0.074 LSB), nearly all of it settleb's 0.81 fF
+   on the bypass pmos, whose fingers lie between its gate and vbp strips. The enable edge comes
+   while settle drives the gate and is only reported.
+
+DAC drains beside the gate's fingers
+   The DAC's drain nodes float through their switches, so the check leaves them out, but a step
+   moves them by the difference between ring and dump, and each drain strip lies beside the gate's
+   poly fingers. With each bit drawn as one array, a bit of one column had one drain strip per
+   finger and a wider bit one per two fingers, so the drains held 0.5, 1.0, 3.2, 7.7, 16.5, 34.2,
+   32.2 and 64.4 fF for bits 0 to 7, and the 127 to 128 carry netted -30.9 fF: 0.0019 LSB per mV
+   of ring above dump, 0.1 LSB at 54 mV. Each DAC bit is now drawn one column a piece with its drain
+   strip first, so every unit has one drain strip beside its finger. Bits 5 to 7 then hold 32.2,
+   64.3 and 128.7 fF, the worst step is fine 31 to 32 with +4.7 fF, and 0.1 LSB needs 350 mV of
+   ring above dump (extracted; the devices' own overlap capacitance comes on top in simulation).
+   The check reports this figure apart.
+
+Kit resistors and a gate capacitor
+   A test cell with one res_xhigh_po_0p35 (l = 13.5) and one res_high_po_0p35 (l = 20) drawn by
+   draw_resistor passed DRC in both decks and matched in LVS, and Magic gave back both lengths
+   (build/rescell2). MIM capacitors from the gate to vdd, if the schematic gets them, are tiled over
+   the source array with the vdd plate below and the gate plate above, or the other way round as
+   the netlist orders them; four 20 x 20 um units on a trial netlist passed DRC and LVS in both
+   orders (build/gatecap).
 
 Extracted ring against the schematic, first cut
    Range decks of the DCO bench (tt_025C_1v80, -40 C, each band 4 to 14 ns after its step, the bias
@@ -2262,4 +2281,8 @@ Extracted ring against the schematic, first cut
    1.309 GHz at band 0, fine 0 (0.685) and 1.025 against 1.491 GHz at fine 255 (0.687), rising
    smoothly to 0.874 at band 15. The ring nodes carry 61 to 76 fF of wiring, as in the former
    drawing. The bench stopped on its own last window in both views (two rising edges after 198 ns),
-   so its rows were not printed. Each run took about 1.6 CPU minutes.
+   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
+   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
+   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
+   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
+   CPU minutes).
