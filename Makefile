@@ -48,7 +48,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/dco.py --output build/layout/dco.gds
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/dco.gds doc/layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/dco.gds doc/layout.png --width 800
 
 # Extracted DCO for simulation: Magic's netlist with its parallel unit transistors folded
 # signoff/dco.toml names the folded netlist as its extracted view, so Magic's extraction runs from a
