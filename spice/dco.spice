@@ -3,30 +3,34 @@
 + inj inj_pd inj_rep out000 out060 out120 out180 out240 out300
 
 * source gate
-* The gate follows vbp through the resistor and the source's own gate capacitance (about
-* 250 pF) keeps the bias chain's noise and vbp's ripple off it above a few kHz.
-XRgate gate vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=13.5
-XMgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the DCO off while en is low
+* The resistor and the source's own gate capacitance (about 200 pF) low-pass vbp at 4.7 to
+* 6.6 kHz over corners, so the bias chain's noise and vbp's ripple reach the ring only below
+* the frequency loop's bandwidth. No DC current flows in it.
+XRgate gate vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+XMgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the DCO off while en is low
 
 * start-up bypass
-* vbp sits from 0.85 V (ss, -40 C, 1.71 V) to 1.5 V (ff, 125 C, 1.89 V), so both halves are lvt
-* and sized well under the bias diode's 820 ohm.
+* vbp sits from 0.85 V (ss, -40 C, 1.71 V) to 1.5 V (ff, 125 C, 1.89 V), so both halves are lvt.
+* The gate follows vbp within 0.1 mV once the bias has settled; settle's fall moves it 15 uV.
 XMsettlen settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettlep settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbypassn gate settle vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMbypassp gate settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * current source
-* The bias diode's unit at four times its former length, same W/L. Band 0 at fine 255 must reach
-* 1.2 GHz extracted at ff, -40 C, 1.71 V with high passives, where the drawn ring runs at 0.68 of
-* the schematic; 5000 units and the DAC's 765 are 12 % above the former 5138.
-XMsource ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5000
+* The bias diode's unit, four times the former length at the same W/L. d ln I / d Vsd at fine 255
+* is 0.056 /V at tt and 0.12 /V at ss, 125 C, 1.71 V, but 0.38 /V at ss, -40 C, 1.71 V,
+* where the ring needs 1.44 V and leaves the source 0.09 V above Vdsat.
+* The count is set by the range and the fine step. Band 0 at fine 255 must reach 1.2 GHz at ff,
+* -40 C, 1.71 V with high passives once drawn (the drawn ring ran at 0.68 of the schematic there),
+* and 3 units must stay under 0.05 % of f where the ring is most current-limited (band 15, -40 C).
+XMsource ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5400
 XCring ring vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
 * fine DAC
-* Bit k is 3 x 2^k units, always on, steered at the drain between ring and dump, so a code step
-* moves no charge on the gate beyond that of the units it adds. Every step is 3 units. The
-* switches are 0.5 um per 3 units (about 20 mV at ss, -40 C).
+* Bit k is 3 x 2^k units, always on, and steers its current at the drain to the ring or to dump,
+* so the gate's charge stays put and every step is 3 units. Switches are 0.5 um per 3 units;
+* wider ones cut their drop but their node charge set the carry's phase step.
 XMfine0n fineb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfine0p fineb0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMdac0 dac0 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=3
@@ -69,14 +73,15 @@ XMtoring7 ring fineb7 dac7 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=1
 XMtodump7 dump fine7 dac7 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * dump
-* An lvt diode stack in its own well sits at or below the ring over the dump's 0 to 0.45 mA.
-XMdumpp dump_mid dump_mid dump dump sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.6 ps=240.6
-XMdumpn dump_mid dump_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* An lvt diode stack in its own well. At the carries (0.1 to 0.3 mA) it sits from 0.13 V below to 0.07 V above
+* the ring, so a bit's drain node swings little when it moves; regular devices sat 0.3 V above.
+XMdumpp dump_mid dump_mid dump dump sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMdumpn dump_mid dump_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=18 l=14
 
 * stage 0
 * Sized for 2.2 mA at ss, -40 C (ring node near 1.35 V, source in saturation at 1.71 V);
-* the ring now draws 25 % more. l=0.15 because the top band needs the speed.
+* it now draws 3.5 mA there at fine 255. l=0.15 because the top band needs the speed.
 XMn0a out000 out120 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMp0a out000 out120 ring vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMn0b out180 out300 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -206,205 +211,205 @@ XMline15pa line15_stack high3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XMline15pb line15 low3b line15_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bands
-* Line k adds C(k) - C(k-1) to every node, with C(b) = 183 fF x 1.0605^b. The former 1.052^b left
-* the lowest band of the drawn ring at 0.811 GHz at ss, 125 C, 1.89 V with low passives, where the
-* drawn ring runs at 0.85 of the schematic; the wider ladder lowers it by 12 % against the 12 %
-* of extra current. Switches are 0.08 um per fF (RC under 10 ps), 0.42 um at least.
-* line 1, 11.1 fF
-XCband1_000 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_000 band1_000 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband1_060 out060 band1_060 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_060 band1_060 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband1_120 out120 band1_120 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_120 band1_120 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband1_180 out180 band1_180 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_180 band1_180 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband1_240 out240 band1_240 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_240 band1_240 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-XCband1_300 out300 band1_300 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-XMband1_300 band1_300 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.2581 as=0.2581 pd=2.36 ps=2.36
-* line 2, 11.7 fF
-XCband2_000 out000 band2_000 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_000 band2_000 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XCband2_060 out060 band2_060 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_060 band2_060 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XCband2_120 out120 band2_120 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_120 band2_120 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XCband2_180 out180 band2_180 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_180 band2_180 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XCband2_240 out240 band2_240 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_240 band2_240 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XCband2_300 out300 band2_300 sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-XMband2_300 band2_300 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-* line 3, 12.5 fF
-XCband3_000 out000 band3_000 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_000 band3_000 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCband3_060 out060 band3_060 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_060 band3_060 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCband3_120 out120 band3_120 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_120 band3_120 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCband3_180 out180 band3_180 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_180 band3_180 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCband3_240 out240 band3_240 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_240 band3_240 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCband3_300 out300 band3_300 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XMband3_300 band3_300 line3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* line 4, 13.2 fF
-XCband4_000 out000 band4_000 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_000 band4_000 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XCband4_060 out060 band4_060 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_060 band4_060 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XCband4_120 out120 band4_120 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_120 band4_120 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XCband4_180 out180 band4_180 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_180 band4_180 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XCband4_240 out240 band4_240 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_240 band4_240 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XCband4_300 out300 band4_300 sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43
-XMband4_300 band4_300 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-* line 5, 14.0 fF
-XCband5_000 out000 band5_000 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_000 band5_000 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XCband5_060 out060 band5_060 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_060 band5_060 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XCband5_120 out120 band5_120 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_120 band5_120 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XCband5_180 out180 band5_180 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_180 band5_180 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XCband5_240 out240 band5_240 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_240 band5_240 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XCband5_300 out300 band5_300 sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50
-XMband5_300 band5_300 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-* line 6, 14.9 fF
-XCband6_000 out000 band6_000 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_000 band6_000 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-XCband6_060 out060 band6_060 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_060 band6_060 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-XCband6_120 out120 band6_120 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_120 band6_120 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-XCband6_180 out180 band6_180 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_180 band6_180 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-XCband6_240 out240 band6_240 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_240 band6_240 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-XCband6_300 out300 band6_300 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
-XMband6_300 band6_300 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-* line 7, 15.7 fF
-XCband7_000 out000 band7_000 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_000 band7_000 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband7_060 out060 band7_060 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_060 band7_060 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband7_120 out120 band7_120 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_120 band7_120 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband7_180 out180 band7_180 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_180 band7_180 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband7_240 out240 band7_240 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_240 band7_240 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XCband7_300 out300 band7_300 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-XMband7_300 band7_300 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* line 8, 16.7 fF
-XCband8_000 out000 band8_000 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_000 band8_000 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-XCband8_060 out060 band8_060 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_060 band8_060 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-XCband8_120 out120 band8_120 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_120 band8_120 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-XCband8_180 out180 band8_180 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_180 band8_180 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-XCband8_240 out240 band8_240 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_240 band8_240 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-XCband8_300 out300 band8_300 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-XMband8_300 band8_300 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
-* line 9, 17.7 fF
-XCband9_000 out000 band9_000 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_000 band9_000 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-XCband9_060 out060 band9_060 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_060 band9_060 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-XCband9_120 out120 band9_120 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_120 band9_120 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-XCband9_180 out180 band9_180 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_180 band9_180 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-XCband9_240 out240 band9_240 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_240 band9_240 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-XCband9_300 out300 band9_300 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-XMband9_300 band9_300 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
-* line 10, 18.8 fF
-XCband10_000 out000 band10_000 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_000 band10_000 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCband10_060 out060 band10_060 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_060 band10_060 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCband10_120 out120 band10_120 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_120 band10_120 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCband10_180 out180 band10_180 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_180 band10_180 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCband10_240 out240 band10_240 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_240 band10_240 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCband10_300 out300 band10_300 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-XMband10_300 band10_300 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* line 11, 19.9 fF
-XCband11_000 out000 band11_000 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_000 band11_000 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XCband11_060 out060 band11_060 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_060 band11_060 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XCband11_120 out120 band11_120 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_120 band11_120 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XCband11_180 out180 band11_180 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_180 band11_180 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XCband11_240 out240 band11_240 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_240 band11_240 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XCband11_300 out300 band11_300 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XMband11_300 band11_300 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-* line 12, 21.1 fF
-XCband12_000 out000 band12_000 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_000 band12_000 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-XCband12_060 out060 band12_060 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_060 band12_060 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-XCband12_120 out120 band12_120 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_120 band12_120 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-XCband12_180 out180 band12_180 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_180 band12_180 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-XCband12_240 out240 band12_240 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_240 band12_240 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-XCband12_300 out300 band12_300 sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10
-XMband12_300 band12_300 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
-* line 13, 22.4 fF
-XCband13_000 out000 band13_000 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_000 band13_000 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-XCband13_060 out060 band13_060 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_060 band13_060 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-XCband13_120 out120 band13_120 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_120 band13_120 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-XCband13_180 out180 band13_180 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_180 band13_180 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-XCband13_240 out240 band13_240 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_240 band13_240 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-XCband13_300 out300 band13_300 sky130_fd_pr__cap_mim_m3_1 w=3.20 l=3.20
-XMband13_300 band13_300 line13 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
-* line 14, 23.8 fF
-XCband14_000 out000 band14_000 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_000 band14_000 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XCband14_060 out060 band14_060 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_060 band14_060 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XCband14_120 out120 band14_120 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_120 band14_120 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XCband14_180 out180 band14_180 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_180 band14_180 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XCband14_240 out240 band14_240 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_240 band14_240 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XCband14_300 out300 band14_300 sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-XMband14_300 band14_300 line14 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-* line 15, 25.2 fF
-XCband15_000 out000 band15_000 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_000 band15_000 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-XCband15_060 out060 band15_060 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_060 band15_060 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-XCband15_120 out120 band15_120 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_120 band15_120 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-XCband15_180 out180 band15_180 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_180 band15_180 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-XCband15_240 out240 band15_240 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_240 band15_240 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-XCband15_300 out300 band15_300 sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-XMband15_300 band15_300 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+* Line k adds C(k) - C(k-1) to every node, with C(b) = 183 fF x 1.066^b. The former 1.052^b left
+* the lowest band of the drawn ring at 0.811 GHz at ss, 125 C, 1.89 V with low passives, and the
+* source now carries 20 % more. The drawn ring's wiring dilutes the steps, most in band 0, and
+* the least overlap with it sits at 3.7 % (ss, 125 C). Switches are 0.08 um per fF, 0.42 um at least.
+* line 1, 12.1 fF
+XCband1_000 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_000 band1_000 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+XCband1_060 out060 band1_060 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_060 band1_060 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+XCband1_120 out120 band1_120 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_120 band1_120 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+XCband1_180 out180 band1_180 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_180 band1_180 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+XCband1_240 out240 band1_240 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_240 band1_240 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+XCband1_300 out300 band1_300 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+XMband1_300 band1_300 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+* line 2, 12.9 fF
+XCband2_000 out000 band2_000 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_000 band2_000 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+XCband2_060 out060 band2_060 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_060 band2_060 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+XCband2_120 out120 band2_120 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_120 band2_120 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+XCband2_180 out180 band2_180 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_180 band2_180 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+XCband2_240 out240 band2_240 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_240 band2_240 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+XCband2_300 out300 band2_300 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
+XMband2_300 band2_300 line2 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+* line 3, 13.7 fF
+XCband3_000 out000 band3_000 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_000 band3_000 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XCband3_060 out060 band3_060 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_060 band3_060 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XCband3_120 out120 band3_120 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_120 band3_120 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XCband3_180 out180 band3_180 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_180 band3_180 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XCband3_240 out240 band3_240 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_240 band3_240 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XCband3_300 out300 band3_300 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
+XMband3_300 band3_300 line3 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* line 4, 14.6 fF
+XCband4_000 out000 band4_000 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_000 band4_000 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+XCband4_060 out060 band4_060 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_060 band4_060 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+XCband4_120 out120 band4_120 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_120 band4_120 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+XCband4_180 out180 band4_180 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_180 band4_180 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+XCband4_240 out240 band4_240 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_240 band4_240 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+XCband4_300 out300 band4_300 sky130_fd_pr__cap_mim_m3_1 w=2.56 l=2.56
+XMband4_300 band4_300 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+* line 5, 15.6 fF
+XCband5_000 out000 band5_000 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_000 band5_000 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCband5_060 out060 band5_060 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_060 band5_060 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCband5_120 out120 band5_120 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_120 band5_120 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCband5_180 out180 band5_180 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_180 band5_180 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCband5_240 out240 band5_240 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_240 band5_240 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCband5_300 out300 band5_300 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+XMband5_300 band5_300 line5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* line 6, 16.6 fF
+XCband6_000 out000 band6_000 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_000 band6_000 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XCband6_060 out060 band6_060 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_060 band6_060 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XCband6_120 out120 band6_120 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_120 band6_120 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XCband6_180 out180 band6_180 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_180 band6_180 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XCband6_240 out240 band6_240 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_240 band6_240 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XCband6_300 out300 band6_300 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+XMband6_300 band6_300 line6 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+* line 7, 17.7 fF
+XCband7_000 out000 band7_000 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_000 band7_000 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband7_060 out060 band7_060 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_060 band7_060 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband7_120 out120 band7_120 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_120 band7_120 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband7_180 out180 band7_180 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_180 band7_180 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband7_240 out240 band7_240 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_240 band7_240 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+XCband7_300 out300 band7_300 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XMband7_300 band7_300 line7 vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+* line 8, 18.9 fF
+XCband8_000 out000 band8_000 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_000 band8_000 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+XCband8_060 out060 band8_060 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_060 band8_060 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+XCband8_120 out120 band8_120 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_120 band8_120 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+XCband8_180 out180 band8_180 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_180 band8_180 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+XCband8_240 out240 band8_240 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_240 band8_240 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+XCband8_300 out300 band8_300 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+XMband8_300 band8_300 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+* line 9, 20.1 fF
+XCband9_000 out000 band9_000 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_000 band9_000 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+XCband9_060 out060 band9_060 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_060 band9_060 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+XCband9_120 out120 band9_120 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_120 band9_120 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+XCband9_180 out180 band9_180 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_180 band9_180 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+XCband9_240 out240 band9_240 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_240 band9_240 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+XCband9_300 out300 band9_300 sky130_fd_pr__cap_mim_m3_1 w=3.03 l=3.03
+XMband9_300 band9_300 line9 vss vss sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+* line 10, 21.5 fF
+XCband10_000 out000 band10_000 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_000 band10_000 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XCband10_060 out060 band10_060 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_060 band10_060 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XCband10_120 out120 band10_120 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_120 band10_120 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XCband10_180 out180 band10_180 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_180 band10_180 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XCband10_240 out240 band10_240 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_240 band10_240 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+XCband10_300 out300 band10_300 sky130_fd_pr__cap_mim_m3_1 w=3.13 l=3.13
+XMband10_300 band10_300 line10 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+* line 11, 22.9 fF
+XCband11_000 out000 band11_000 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_000 band11_000 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+XCband11_060 out060 band11_060 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_060 band11_060 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+XCband11_120 out120 band11_120 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_120 band11_120 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+XCband11_180 out180 band11_180 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_180 band11_180 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+XCband11_240 out240 band11_240 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_240 band11_240 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+XCband11_300 out300 band11_300 sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23
+XMband11_300 band11_300 line11 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+* line 12, 24.4 fF
+XCband12_000 out000 band12_000 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_000 band12_000 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XCband12_060 out060 band12_060 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_060 band12_060 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XCband12_120 out120 band12_120 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_120 band12_120 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XCband12_180 out180 band12_180 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_180 band12_180 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XCband12_240 out240 band12_240 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_240 band12_240 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XCband12_300 out300 band12_300 sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34
+XMband12_300 band12_300 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+* line 13, 26.0 fF
+XCband13_000 out000 band13_000 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_000 band13_000 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+XCband13_060 out060 band13_060 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_060 band13_060 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+XCband13_120 out120 band13_120 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_120 band13_120 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+XCband13_180 out180 band13_180 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_180 band13_180 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+XCband13_240 out240 band13_240 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_240 band13_240 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+XCband13_300 out300 band13_300 sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XMband13_300 band13_300 line13 vss vss sky130_fd_pr__nfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+* line 14, 27.7 fF
+XCband14_000 out000 band14_000 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_000 band14_000 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+XCband14_060 out060 band14_060 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_060 band14_060 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+XCband14_120 out120 band14_120 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_120 band14_120 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+XCband14_180 out180 band14_180 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_180 band14_180 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+XCband14_240 out240 band14_240 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_240 band14_240 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+XCband14_300 out300 band14_300 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
+XMband14_300 band14_300 line14 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+* line 15, 29.6 fF
+XCband15_000 out000 band15_000 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_000 band15_000 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+XCband15_060 out060 band15_060 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_060 band15_060 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+XCband15_120 out120 band15_120 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_120 band15_120 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+XCband15_180 out180 band15_180 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_180 band15_180 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+XCband15_240 out240 band15_240 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_240 band15_240 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+XCband15_300 out300 band15_300 sky130_fd_pr__cap_mim_m3_1 w=3.69 l=3.69
+XMband15_300 band15_300 line15 vss vss sky130_fd_pr__nfet_01v8 w=2.36 l=0.15 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
 
 * injection
 * The pulse switches both inputs of stage 0 at once, out120 low and out300 high, so stage 0
