@@ -674,9 +674,12 @@ def main(argv=None):
                 starts[name] = max(starts.get(name, x), x)
 
     # bank cells wide enough for the largest band capacitor and Magic's 1.34 um MIM spacing
-    global CELL_X, CAP_X
+    global CELL_X, CAP_X, LINE_Y, PAD_Y, PLATE_Y
     CELL_X = max(4.5, snap(max(cap[3] for cap in caps if re.match(r"XC(band|fixed)", cap[0])) + 0.28 + 1.5))
     CAP_X = snap(CELL_X / 2)
+    # band line rail, drain pad and plate above the widest switch's gate contact
+    lift = max(0.0, snap(0.75 + max(fingers(d)[1] for d in bank) + 0.8 - LINE_Y))
+    LINE_Y, PAD_Y, PLATE_Y = LINE_Y + lift, PAD_Y + lift, PLATE_Y + lift
 
     # band bank above channel PA over the ring section, its capacitors' stack above it; the tall
     # row starts clear of both

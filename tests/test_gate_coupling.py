@@ -10,7 +10,8 @@ gate_coupling = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(gate_coupling)
 
 # Source Vgs - Vth at tt_025C_1v80, band 0, fine 128, from an operating point of the bias and the DCO
-# schematic with the l = 4 source (Vsg 0.622 V, Vth 0.423 V)
+# schematic with the l = 4 source (Vsg 0.622 V, Vth 0.423 V). The bias on the l = 4 unit gives 0.245 V
+# (Vsg 0.668 V); the smaller figure makes the tighter bound.
 SOURCE_OVERDRIVE_V = 0.200
 EXTRACTED = ROOT / "build/layout/dco_extracted.spice"
 
