@@ -91,8 +91,7 @@ def search_summary(rows):
     begin = next(index for index, row in enumerate(rows) if row["cycle"] == enabled)
     fall = first(lambda row: not row["settle"], begin)
     acquire = first(lambda row: row["state"] == STATE_ACQUIRE, begin)
-    if any(row["state"] == STATE_STOPPED for row in rows):
-        raise SimulationError("the band search stopped with a range failure")
+    stopped = any(row["state"] == STATE_STOPPED for row in rows)
     if fall is None or acquire is None:
         raise SimulationError("the run ended before acquisition began")
     if not all(row["settle"] for row in rows[begin:] if row["cycle"] < fall):
@@ -101,12 +100,14 @@ def search_summary(rows):
         raise SimulationError("settle fell after acquisition began or rose again after its fall")
     counts = [(row["band"], row["window_count"]) for row in rows
               if row["state"] == STATE_ACQUIRE and row["phase"] == 0 and row["window_end"]]
-    searched = [row for row in rows if row["state"] == STATE_ACQUIRE and row["phase"] != 0]
+    # a band search that ends at either end stops with a range failure, on its last trial band
+    searched = [row for row in rows if row["state"] in (STATE_ACQUIRE, STATE_STOPPED) and row["phase"] != 0]
     if len(counts) != 4 or not searched:
         raise SimulationError(f"the band search made {len(counts)} counts of 4 and "
                               f"{'ended' if searched else 'did not end'}")
     return {"enable_cycle": enabled, "fall_cycle": fall, "acquire_cycle": acquire, "counts": counts,
-            "band": searched[-1]["band"], "fine": searched[-1]["fine"], "last_cycle": rows[-1]["cycle"]}
+            "band": None if stopped else searched[-1]["band"], "fine": searched[-1]["fine"],
+            "stopped": stopped, "last_cycle": rows[-1]["cycle"]}
 
 
 # Band table
@@ -286,6 +287,8 @@ def main(argv=None):
     parser.add_argument("--n", type=int, choices=sorted(N_SELECT),
                         default=int(os.environ.get("AGORIA_STARTUP_N", "12")),
                         help="multiplication ratio (or AGORIA_STARTUP_N)")
+    parser.add_argument("--report", action="store_true",
+                        help="measure the run already in the run folder rather than simulate again")
     arguments = parser.parse_args(argv)
     n = arguments.n
     if not arguments.table or not Path(arguments.table).is_file():
@@ -297,9 +300,12 @@ def main(argv=None):
     view = dco_view(corner.netlist)
     started = time.process_time()
 
-    compile_logic(folder, n)
-    t_stop = CAP_CYCLES / F_REF
-    cpu = spicerun.run(deck(corner, t_stop), folder, "startup", stop=True)
+    if arguments.report:
+        cpu = float("nan")
+        print(f"# measured again from the run in {folder}, whose CPU is in its own log")
+    else:
+        compile_logic(folder, n)
+        cpu = spicerun.run(deck(corner, CAP_CYCLES / F_REF), folder, "startup", stop=True)
 
     data = measure.read_wrdata(folder / "startup.dat")
     t = data["time"]
@@ -323,6 +329,8 @@ def main(argv=None):
     target = n * F_REF
     bands = holding_bands(table, target)
     band = summary["band"]
+    ended = f"stopped with a range failure after band {summary['counts'][-1][0]}" if band is None else \
+        f"ended on band {band} at fine {summary['fine']}"
     print(f"# start-up at {corner.name} ({corner.vdd} V, {corner.temp:g} C), DCO {view}, N = {n}, "
           f"{t.size} time points to {t[-1] * 1e6:.3f} us, cpu {cpu:.0f} s "
           f"({cpu / (t[-1] * F_REF):.1f} s a reference cycle)")
@@ -338,20 +346,21 @@ def main(argv=None):
     for trial, count in summary["counts"]:
         low, high = table[trial]
         print(f"# band {trial} at fine 100: count {count} of 64 (table: {low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
-    print(f"# band search ended on band {band} at fine {summary['fine']}; bands holding "
-          f"{target / 1e9:.2f} GHz in the table: {bands}; that band needs fine "
-          f"{fine_for(table, band, target):.0f}")
+    needs = "" if band is None else f"; that band needs fine {fine_for(table, band, target):.0f}"
+    print(f"# band search {ended}; bands holding {target / 1e9:.2f} GHz in the table: {bands}{needs}")
     print(f"# cpu total {time.process_time() - started + cpu:.0f} s")
     print(f"startup_drift_pct = {figures['drift_pct']:.4f}")
     print(f"startup_step_pct = {figures['step_pct']:.4f}")
-    print(f"startup_band = {band}")
+    print(f"startup_band = {-1 if band is None else band}")
 
     failures = []
     if abs(figures["drift_pct"]) > DRIFT_LIMIT_PCT:
         failures.append(f"the ring still moved {figures['drift_pct']:+.4f} % before settle fell")
     if abs(figures["step_pct"]) > STEP_LIMIT_PCT:
         failures.append(f"the ring stepped {figures['step_pct']:+.4f} % when the bypass opened")
-    if band not in bands:
+    if band is None:
+        failures.append("the band search stopped with a range failure")
+    elif band not in bands:
         failures.append(f"band {band} does not hold {target / 1e9:.2f} GHz")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)

@@ -2303,3 +2303,57 @@ Tuned DCO drawn
    -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
    highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
    range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
+Start-up and the settle output
+------------------------------
+
+settle in the logic
+   agoria_ctrl drives the DCO's filter bypass from a register. settle is high whenever the analog
+   side is enabled and the controller is idle or in its start-up, and it falls eight reference
+   cycles before acquisition begins. It is low while the analog side is off, in acquisition,
+   calibration and tracking, in a stopped state and from the first cycle of a preloaded start, so a
+   relock from tracking keeps the filter in. The start-up lasts STARTUP_CYCLES (200, 2 us) on a
+   9-bit timer that reaches 5.12 us. The first count window opens eight cycles into acquisition, and
+   the synchronizer and decode take three cycles, so the first count holds divider edges only from
+   13 cycles (130 ns) after settle falls. The bypass's own kick (the layout check gives 3.6 uV on a
+   342 pF gate when settle falls) and the ring's response to it are over long before that, and what
+   the kick leaves on the gate decays only with the filter's time constant, so a longer lead buys
+   nothing. The cocotb cases check settle in every case: high from enable to its fall, low while
+   enable is low, at least 12 cycles between the fall and the first counted divider edge, no more
+   than 16 cycles between the fall and acquisition, and low from a preloaded start. Run by hand
+   with the lead set to 0 (5 cycles to the first counted edge) and with settle tied to enable, the
+   quick subset failed on exactly those checks.
+
+Lock time with the longer start-up
+   The cocotb cold start at N = 12 (tb/cocotb/run.py cold-start, each corner's plant table in
+   tests/cases, seed 1, build/runs/cold-*) locked in 33.36, 33.58 and 33.20 us at tt, ss and ff in
+   optimal-edge mode and in 34.39, 34.87 and 34.61 us in the fallback mode, with the 2 us start-up.
+   The same runs with the start-up set by hand to 1 us gave 32.20 to 35.16 us and with 5 us 36.20 to
+   37.89 us (build/runs/cold100-*, cold500-*; the plant's noise lines up differently with each
+   length, so the change is not exactly the added time). Every start-up up to the timer's 5.12 us
+   therefore stays inside the specification's 40 us on the model.
+
+Flow with the larger logic
+   With the settle flop and two more timer bits the die came out at 260.755 um square at 35 %
+   utilization. The first flow run (build/flow-run) then ended with 20 KLayout markers, all
+   m3.2 on the right die edge: the last met4 strap of the power grid fell at x = 258.42 to 260.02 um,
+   just inside the core's edge, and its met1 via stack's met3 came 0.025 um below each pin on that
+   edge. A core margin of 3 um (CORE_MARGIN, 264.755 um die) keeps the pins 1.4 um or more from any
+   strap at the core's edge, whatever the core's size. The second run (build/flow-run2, detailed
+   routing on two threads, 765 CPU s) gave 0 routing, antenna and DRC violations, setup slack
+   0.0972 ns at ss_100C_1v60, hold slack 0.0468 ns at ff_n40C_1v95 and 4.330 mW of logic power
+   (typical Liberty, default activity), against 0.1031 ns, 0.0420 ns and 4.506 mW in the first run.
+
+Start-up of the first cut on its schematic
+   The start-up bench (bench/startup.py) was run by hand on the first cut's DCO schematic with the
+   bias of this branch (ss, 1.71 V, -40 C; build/startup-preview, 360702 time points to 5.013 us,
+   2180 CPU s; its band table was a placeholder, so its band check means nothing). The bias leaves
+   vbp at the supply for about 0.6 us after enable and then slews the gate down, reaching 0.876 V at
+   2 us and 0.856 V at 5 us, still moving 0.1 mV each 200 ns. Through the bypass the gate trails vbp
+   by 13 to 25 mV while it slews. When settle fell at 1.92 us after enable the gate stood 45 mV above
+   vbp's final value and the ring ran at 0.60 GHz, rising 33 % a 100 ns window, and behind the filter
+   the gate was still 44 mV high at 5 us. The band search counted 36, 48, 57 and 62 of 64 at bands 8,
+   4, 2 and 1 while the ring sped up, and ended on band 1. So 2 us is far too short at this corner
+   with this bias (design review R19). At one code the ring rose 1.4 % while the gate fell 1.4 mV
+   (2.2 to 2.8 us), so the gate must be within about 0.1 mV of its final value when settle falls
+   for the 0.1 % that the budget leaves to bias drift after the last count.

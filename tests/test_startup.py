@@ -69,11 +69,16 @@ def test_search_summary_of_a_cold_start():
     assert (summary["band"], summary["fine"]) == (11, 128)
 
 
-def test_search_that_stopped_or_never_ended_fails():
+def test_search_that_stopped_has_no_band():
     stopped = trace_rows()
-    stopped[-1]["state"] = startup.STATE_STOPPED
-    with pytest.raises(SimulationError, match="range failure"):
-        startup.search_summary(stopped)
+    for row in stopped[-6:]:
+        row["state"] = startup.STATE_STOPPED
+    summary = startup.search_summary(stopped)
+    assert summary["stopped"] and summary["band"] is None
+    assert not startup.search_summary(trace_rows())["stopped"]
+
+
+def test_search_that_never_ended_fails():
     with pytest.raises(SimulationError, match="counts"):
         startup.search_summary(trace_rows()[:-20])
 
