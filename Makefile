@@ -48,7 +48,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/dco.py --output build/layout/dco.gds
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/dco.gds doc/layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/dco.gds doc/layout.png --width 800
 
 # Extracted DCO for simulation: Magic's netlist with its parallel unit transistors folded
 # signoff/dco.toml names the folded netlist as its extracted view, so Magic's extraction runs from a
@@ -60,6 +60,13 @@ layout-extracted: layout
 	sed '/^extracted = /d' signoff/dco.toml > build/layout/extract.toml
 	signoff extract build/layout/extract.toml dco
 	python3 layout/merge_units.py build/extracted/dco.spice build/layout/dco_extracted.spice
+
+# Kick on the source gate from the code lines of one code step, on the extracted DCO (tests/test_gate_coupling.py
+# judges it); the overdrive is the source's Vgs - Vth at tt from an operating point of bias and DCO
+SOURCE_OVERDRIVE ?= 0.200
+.PHONY: layout-coupling
+layout-coupling: $(EXTRACTED)
+	python3 layout/gate_coupling.py $(EXTRACTED) --overdrive $(SOURCE_OVERDRIVE)
 
 # Injection timing with its eight mismatch samples at one corner (bench/timing.toml)
 .PHONY: timing
@@ -89,6 +96,18 @@ crossings: setup $(EXTRACTED)
 			$${at:+--at $$at} -j 1 --out $$out > $$out.out 2>&1 || status=1; \
 		echo "# $$dco at start, $$(sha256sum $(EXTRACTED) | cut -c1-12) at end" >> $$out.out; \
 		cat $$out.out; done; exit $$status
+
+# Start-up at ss, 1.71 V and -40 C from enable through the band search, logic in d_cosim, outside
+# CI (bench/startup.toml): the DCO bench's band table at that corner first, then the start-up run
+STARTUP_CORNER := ss_n40C_1v71
+STARTUP_N ?= 12
+.PHONY: startup
+startup: setup $(EXTRACTED)
+	AGORIA_SPICE_PROCESSES=1 signoff sim bench/startup.toml dco --corner $(STARTUP_CORNER) --at temp=-40 \
+		--out build/startup-dco
+	table=$$(ls build/startup-dco/spec/dco/$(STARTUP_CORNER)*/dco_table.csv | head -n 1); \
+		AGORIA_DCO_TABLE=$(CURDIR)/$$table AGORIA_STARTUP_N=$(STARTUP_N) signoff sim bench/startup.toml startup --corner $(STARTUP_CORNER) \
+		--out build/startup-n$(STARTUP_N)
 
 # Unit tests and logic benches
 test: test-python test-rtl
