@@ -23,21 +23,21 @@ XMmirror2 gate drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 
 * DCO gate
 * 288 units at 32 times the core current, 0.5 uA a unit at tt as in the DCO
-* source. The 144 uA leg keeps vbp's impedance low, so that vbp follows supply
-* ripple at 5 MHz across the DCO's 14 pF gate and its wiring, and slews that gate
-* well within the 1 us start-up time.
+* source, whose units are w=1.68 l=4 (the former w=0.42 l=1 at four times the
+* length). The 144 uA leg keeps vbp's impedance low, so that vbp follows supply
+* ripple at 5 MHz across the DCO's gate and its wiring.
 * Through the core current vdd - vbp moves by 2 % of a supply step, so the sink's
 * gate is filtered, 260 kohm and 1 pF, pole near 0.6 MHz.
 XRfilter drain sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 XCfilter sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 XMsink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
-XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=288
+XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.96 ps=3.96 m=288
 cw_vbp vbp vss 20f
 * vbp routed about 150 um to the DCO
 
 * buffer bias
-* 103 units give 50 uA at tt into a w=2 l=1 diode, 43 to 61 uA over corners
-XMbuffer vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=103
+* 103 units give 50 uA at tt into a w=2 l=1 diode, 39 to 61 uA over corners
+XMbuffer vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.96 ps=3.96 m=103
 XMbufferdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_vbn vbn vss 15f
 * vbn routed about 100 um to the output buffer
