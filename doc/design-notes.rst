@@ -2183,3 +2183,114 @@ CI with one ngspice process a core
    at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
    the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
    CPU s a cycle, against 15 to 24 before.
+
+Bias offset and start-up
+------------------------
+
+All figures in this section are from the schematic, from throw-away decks under build/bias/ of the
+bias's working tree (kit models through headers that signoff wrote for each corner). The DCO
+source is stood in for by 4500 units of the new w=1.68 l=4 lvt unit with its drain 0.45 V below
+vdd, and the ss at -40 C and ff at 125 C points use the slow corner's high and the fast corner's
+low passives.
+
+Offset of the core pair
+   With 1 mV in series with XMcore2's gate (operating point, tt_025C_1v80) the DCO source moved
+   2.30 % with the former core (run old_tt_os), 2.32 % once the diode was on the new unit
+   (x_g_old_os) and 2.49 % with the new core (x_new2_os). Sigma comes from the kit's matching
+   constants (A/sqrt(WL) of each device's threshold) times each device's own 1 mV sensitivity,
+   summed in power (runs bud_*). For the former core the pair alone gave 4.4 % sigma of the sink
+   current, 13 % at three sigma, and with its w=1 l=2 NMOS mirror and sink 7.1 % (21 %). The new
+   core gives 0.26 % for the pair (0.79 % at three sigma) and 0.39 % for the whole bias (1.2 %).
+   Forty fixed-seed mismatch operating points at tt (runs mc_final_*) read 0.50 % sigma, 1.5 % at
+   three sigma, 1.3 % worst. The kit draws one threshold for an instance whatever its m, so the
+   new core uses single wide instances, and mismatch runs of m-devices read high.
+
+Why the core is large and long
+   The ring needs the current's shape over corners, and that shape comes from the 55 to 90 mV
+   between the hvt and regular thresholds. Any core that turns the threshold difference's corner
+   shift into +13 % at ss and -15 % at ff has the same gain for the pair's offset, about 2.3 to
+   2.5 %/mV, so only area lowers the spread. A sigma of 0.2 mV needs 1000 to 3000 um2 a device.
+   At l=2, the length that gave the former temperature slope, that area at the same current
+   density would take about 330 uA of core current. The pair is therefore w=480 and w=290 at
+   l=20, the longest of the kit's length bins, at 13 uA. The NMOS mirror of the core moves the
+   current like an offset of the pair (3.4 %/mV at w=24 l=8), and widening it made that worse,
+   because the gate node has only 0.36 V at ss, -40 C, 1.71 V. Two w=48 l=20 devices in series
+   give 1.2 %/mV at 0.11 mV sigma.
+
+Temperature slope from a second reference
+   Every long pair that we tried (l=4, 8, 16 and 20, various widths and resistors) kept the
+   corner shape but rose 10 to 30 % from -40 to 125 C where the ring needs a 16 % fall; only the
+   former l=2 pair fell. A Vgs/R reference (w=400 l=1 NMOS in weak inversion over a 64 kohm
+   n-diffusion resistor) falls 48 % and moves less than 4 % with process, so 40 % of the sum
+   from it sets the slope. The source current now rises 15.3 and 14.7 % at ss (against 12.7 and
+   12.9 % before) and falls 16.9 and 15.9 % at ff (15.0 and 15.1 %), at 125 and -40 C, and falls
+   17.2, 16.9 and 16.3 % from -40 to 125 C at tt, ss and ff (16.3, 16.4 and 16.3 %).
+
+   ==================  ===================  ===================
+   corner              before (7ab64fc)     after (b88ebfc)
+   ==================  ===================  ===================
+   tt_025C_1v80        4.28 uA, 1.132 V     13.26 uA, 1.131 V
+   ss_125C_1v71        4.40 uA, 1.104 V     18.68 uA, 1.092 V
+   ss, -40 C, 1.71 V   5.38 uA, 0.848 V     19.01 uA, 0.838 V
+   ff_n40C_1v89        3.92 uA, 1.216 V      9.54 uA, 1.210 V
+   ff, 125 C, 1.89 V   3.20 uA, 1.484 V     11.47 uA, 1.477 V
+   ==================  ===================  ===================
+
+   The table gives the core pair's current and vbp (runs op_units_*, op_final_*). With the
+   former w=0.42 l=1 diode vbp was 1.178, 1.120, 0.856, 1.286 and 1.557 V. The DCO source reads
+   2.149, 2.204, 2.636, 1.983 and 1.660 mA before and 2.174, 2.392, 2.877, 2.084 and 1.745 mA
+   after.
+
+Passive crossings
+   Low passives at ss (ss_lowrc_125C_1v71 against ss_125C_1v71) raise the source current 16.3 %
+   where the former bias gave 7.4 %, and high passives at ff, -40 C, 1.71 V lower it 17.3 %
+   against 8.0 %. Both the n-diffusion reference and the larger voltage across the core's
+   resistor follow the resistors, so the current moves further away from the MIM capacitance,
+   the wrong way for the crossings. A reference without a resistor would be needed to help there.
+
+Supply rejection, power and noise
+   The sink's own gate (w=144 l=16, about 15 pF) now is the filter's capacitor, behind 20 kohm.
+   vdd - vbp moves 1.9 to 2.6 % of a supply sine at 1 kHz, 0.9 to 1.9 % at 100 kHz, 0.6 to 0.7 %
+   at 1 MHz and 0.56 to 0.62 % at 5 MHz (tt, ss at 125 and -40 C, runs ac_bias_final_*), against
+   2.5 to 2.9, 2.4 to 2.8, 1.2 to 1.3 and 0.94 to 1.03 % before. The bias draws 0.447 mW at tt,
+   0.565 mW at ss, -40 C and 0.374 mW at ff, 125 C, against 0.360, 0.419 and 0.292 mW.
+   A .noise run (sparse solver, tt, source gate on vbp, runs noise_bias_*) gives the source
+   current noise below. The core NMOS mirror, the sum and sink and the core pair lead, in that
+   order, at 1 kHz.
+
+   ===============  ==========  ==========  ==========  ==========  ==========
+   A/sqrt(Hz)       1 kHz       10 kHz      100 kHz     1 MHz       10 MHz
+   ===============  ==========  ==========  ==========  ==========  ==========
+   before           4.1e-8      1.6e-8      5.9e-9      7.2e-10     2.2e-11
+   after            2.0e-9      1.3e-9      5.5e-10     1.0e-10     1.9e-11
+   after, 85 kohm   1.9e-9      4.7e-10     2.6e-11     1.5e-11     1.5e-11
+   and 224 pF
+   ===============  ==========  ==========  ==========  ==========  ==========
+
+Start-up time
+   From en rising, the source current reaches 0.1 % of its final value in 12.9 to 19.3 us at the
+   corners (supply up, or en with a 1 us supply ramp, runs s_final_*), against 5.1 to 6.4 us with
+   the former core at ss (runs s_units_*). The former figure was not the 1 us that a 144 uA slew
+   suggests, because the 260 kohm filter into the sink's gate held the sink off for about 0.7 us
+   and then had a tail of its own. The new core's loop settles with a time constant of 2.8 us at
+   ss, 125 C and 3.8 us at tt (a 2 uA kick on the gate node, runs tau_*), against 0.5 and 0.6 us.
+   A threshold-difference loop settles with about C (n Vt)^2 / (I V_R), here about 130 pF of gate
+   (estimated from the gate area) at 13 uA with 10 mV on the resistor. With the supply ramp the
+   time counts from the ramp's start, since en rises with the supply. The bias starts at every corner on both ramps and ends within
+   0.4 % of its operating point. It does not meet the 1 us start-up of the lock-time budget, so
+   this core is not yet usable for start-up.
+
+Attempts that did not make it
+   A kick ten times stronger (w=4) drove the core to three times its current, which then decayed
+   with about 2 us. Core
+   and reference each with its own start-up released the core early, and it grew from a small
+   current for 9 us. A pair at l=8 with the same W/L settled in 7 to 10 us at 2.2 % three-sigma
+   (kit constants) or 2.8 % (30 seeds). Four times the core current at l=10 settled with a
+   0.7 us time constant, 6 to 8.6 us in all, for 0.59 mW. Degenerating only the mirror's diode
+   (0.4 to 2.3 kohm) turned the corner shape over before it fixed the temperature slope. An
+   n-diffusion core resistor did not fix the slope either. The first reference used regular
+   PMOS and stuck at ss, -40 C for lack of headroom, and a short kick on its mirror starved its
+   follower. An open-loop stage, the hvt diode fed from the reference and the regular device
+   into the sum without a resistor, settles with 0.46 us at 1.1 % three-sigma, but its current
+   falls 24 to 42 % from -40 to 125 C, because it follows its feed's slope. A feed that falls
+   about 24 % and stays flat with process would make it usable.

@@ -7,11 +7,13 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * core
 * The hvt diode sits 55 to 90 mV above the regular device and about 10 mV of that lands on
-* the 770 ohm resistor, so the core current rises 20 to 30 % at ss and falls as much at ff.
+* the 770 ohm resistor, so the core current rises 23 to 31 % at ss and falls 24 to 34 % at ff.
 * That gain also applies to the pair's offset: 1 mV in series with XMcore2's gate moves the
 * DCO source 2.5 % (tt). The devices are large for that reason, 0.056 and 0.077 mV sigma from
 * the kit's matching constants, which keeps the pair's share of the ring current at 0.26 %
 * sigma. Single wide instances, so that the kit's mismatch draw sees the whole area.
+* The large gate node makes the loop slow: 2.8 to 3.8 us time constant, 13 to 19 us to 0.1 %
+* after en.
 XMcore1 gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=480 l=20 ad=139.2 as=139.2 pd=960.6 ps=960.6
 XMcore2 drain gate source vdd sky130_fd_pr__pfet_01v8 w=290 l=20 ad=84.1 as=84.1 pd=580.6 ps=580.6
 XRcore0 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8
