@@ -2280,6 +2280,15 @@ Start-up time
    0.4 % of its operating point. It does not meet the 1 us start-up of the lock-time budget, so
    this core is not yet usable for start-up.
 
+The vbp part of start-up
+   To separate the sink's slew from the core, the former core was run with the sink's filter cut
+   to 20 kohm and no capacitor (runs s_unitsnf_*): 0.1 % took 2.5 and 2.9 us from en at ss, -40
+   and 125 C, and 3.2 and 3.6 us from the start of a 1 us supply ramp. The 144 uA sink needs
+   about 1.3 us to pull 224 pF down 0.86 V at ss, -40 C, and the diode's tail follows. Twice the
+   sink and twice the diode (m=576), which keeps vbp's value, gave 1.4 and 1.7 us, and 2.2 and
+   2.5 us from the ramp's start (runs s_unitsx2_*), for another 144 uA (0.26 mW). That fix only
+   pays once the core settles faster than the sink, so it is not in the netlist.
+
 Attempts that did not make it
    A kick ten times stronger (w=4) drove the core to three times its current, which then decayed
    with about 2 us. Core
