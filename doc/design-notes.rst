@@ -2299,7 +2299,19 @@ Attempts that did not make it
    (0.4 to 2.3 kohm) turned the corner shape over before it fixed the temperature slope. An
    n-diffusion core resistor did not fix the slope either. The first reference used regular
    PMOS and stuck at ss, -40 C for lack of headroom, and a short kick on its mirror starved its
-   follower. An open-loop stage, the hvt diode fed from the reference and the regular device
-   into the sum without a resistor, settles with 0.46 us at 1.1 % three-sigma, but its current
-   falls 24 to 42 % from -40 to 125 C, because it follows its feed's slope. A feed that falls
-   about 24 % and stays flat with process would make it usable.
+   follower.
+
+An open-loop core for the next step
+   The slow settling belongs to the positive-feedback loop, so we also tried the threshold
+   difference without one. The hvt diode (w=1000 l=5) is fed with about 12 uA from the Vgs/R
+   reference plus a small PTAT loop (n-diffusion resistor, 4:1 NMOS pair), and the regular device
+   (w=500 l=5, no resistor) drives the sum directly. In a first variant its small-signal time constant
+   was 0.42 us at ss, 125 C (run tau_bias_ol2_*), and with kicks on the reference, the PTAT loop and the gate
+   node, and a sink and sum at l=8 behind 40 kohm, 0.1 % took 2.6 and 3.9 us from en at ss, -40
+   and 125 C, and 3.4 and 3.6 us from the ramp's start (runs s_ol6_*). Forty seeds read 0.51 %
+   sigma (1.5 % three-sigma), the kit's constants 0.53 %, and the source current noise is
+   1.7e-9 A/sqrt(Hz) at 1 kHz. Its shape is not yet good enough: +10.5 and +16.4 % at ss, -13.8
+   and -9.2 % at ff, and a fall of 13.2, 17.6 and 8.4 % over temperature at tt, ss and ff, and
+   low passives raise it 19.4 % at ss. It draws 0.35 mW with its sink still at 99 uA (run
+   pw_ol6). Twice the sink and diode for vbp's slew should bring it near 2 us (not run). It is the
+   way we would take next, once the PTAT loop's process spread is trimmed out of the shape.
