@@ -2315,3 +2315,141 @@ An open-loop core for the next step
    low passives raise it 19.4 % at ss. It draws 0.35 mW with its sink still at 99 uA (run
    pw_ol6). Twice the sink and diode for vbp's slew should bring it near 2 us (not run). It is the
    way we would take next, once the PTAT loop's process spread is trimmed out of the shape.
+
+Second attempt: start-up assists and a wider core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures here are from the schematic, from throw-away decks under build/bias2/ of the
+bias's working tree (runs named b2* are under build/bias/, through the decks above) (the same corner headers as above, kit models only, single-threaded
+ngspice). A start-up run enables the bias into a 224 pF MIM from vbp to vdd (the DCO's source
+gate during settle) and a 45-unit copy of the DCO source with its drain 0.45 V below vdd, and
+reads the time after which that copy stays within 0.1 % of its value at the end of the run
+(10 us). "Step" counts from en rising with the supply up; "ramp" counts from the start of a
+1 us supply ramp with en tied to the supply. The former core (398ca1e) took 3.8 to 5.9 us
+(step) and 4.5 to 6.5 us (ramp) on this bench (runs s_base_*).
+
+What was added
+   Three things, all inside the bias and with its ports unchanged. (1) A replica of the
+   core's output branch (same device, resistor and the sink's own NMOS unit) now feeds the
+   sink's filter, so that the filter and its start-up bypass hang outside the core's loop.
+   (2) A timer (about 480 kohm onto 1.8 pF from en) holds a bypass across the filter's
+   resistor for 0.56 to 1.20 us after en (1.19 to 1.80 us from the ramp's start), then
+   releases it over about 0.2 us. (3) A current comparator between 10 diode units and one sink
+   unit drives a w=2 l=0.5 NMOS on vbp while the diode carries less than about 0.9 of the
+   sink current, gated off by the timer. Boost ends 0.2 to 0.44 us after en with the supply
+   up, 1 to 9 % past the final current. None of it draws current once the timer has run, except the replica
+   and the comparator's two legs.
+
+Start-up (run c3_10, the committed netlist's devices)
+   ======================  ==========  ==========
+   corner                  step, us    ramp, us
+   ======================  ==========  ==========
+   tt_025C_1v80            1.13        1.95
+   tt, -40 C, 1.80 V       0.98        1.84
+   tt, 125 C, 1.80 V       1.25        2.04
+   ss_125C_1v71            1.20        1.94
+   ss, -40 C, 1.71 V       1.03        1.90
+   ff_n40C_1v89            1.02        1.88
+   ff, 125 C, 1.89 V       1.32        1.99
+   ss_lowrc_125C_1v71      0.99        1.79
+   ff_highrc_n40C_1v71     1.36        2.23
+   ======================  ==========  ==========
+
+   The bias starts at every corner on both ramps. With fixed-seed mismatch (every unit its own
+   instance, eight seeds at ss_125C_1v71, ss, -40 C and ff, 125 C, runs smc_c3x_*) the step
+   figure stays within 1.00 to 1.45 us. With en low for 1 us and high again, the second start
+   takes 0.82 to 1.31 us (runs sre_c3_*); with en low the bias and its loads draw 0.3 to 0.7 nA
+   at tt and ss, -40 C and 350 nA at ff, 125 C. Longer supply ramps were not run: the timer starts with the
+   supply, so a ramp much slower than 1 us would run it out before the supply is up.
+
+Offset
+   The pair was made four times wider at the same length and current density (m=16, 17.3 uA at
+   tt, 16 resistors of l=8.4), the core's NMOS mirror w=16 l=4 and the sink and its reference
+   w=2 l=4 units. From the kit's matching constants times each device's 1 mV sensitivity at tt
+   (runs bud_b2c3_*), sigma of the DCO source current is 2.20 % (6.6 % at three sigma), against
+   7.04 % (21.1 %) for 398ca1e. The leading terms are core2 1.25 %, core1 1.13 %, each mirror
+   device 0.82 %, the replica's device 0.67 % and its NMOS 0.41 %. Forty fixed-seed mismatch
+   operating points of a copy of the netlist in which every m=N device is N instances, so that
+   each unit draws its own threshold (runs mcx_b2c3x_*), give 1.94 % sigma of the sink current
+   (5.8 % at three sigma, 4.5 % worst) against 9.75 % (29.2 %) for 398ca1e the same way
+   (mcx_b2basex_*). As run directly, where the kit draws one threshold for each m-device, the
+   same seeds read 8.1 % (mc_b2c3_*). The target of 2 % at three sigma is not met.
+
+   Why it stops here: at l=2 the pair's area comes with current at a fixed density, and the
+   bias is at 0.446 mW against 0.45 mW at tt. A three-sigma of 2 % would need about nine times
+   the pair's area again. Lengthening the pair at the same W/L (l=4) cut the current by 40 %
+   and turned the shape over (+23 and +27 % at ss, run op_p2_*); l=6 was worse (p3).
+
+Shape, vbp and vbn (runs op_c3_*, op_b2c3_*)
+   ======================  =========  ========  ==============  ==================
+   corner                  core, uA   vbp, V    source, mA      source vs tt
+   ======================  =========  ========  ==============  ==================
+   tt_025C_1v80            17.27      1.1317    2.153 (2.149)   0
+   tt, -40 C, 1.80 V       18.95      1.0293    2.348 (2.335)   +9.1 %
+   tt, 125 C, 1.80 V       15.45      1.2919    1.946 (1.955)   -9.6 %
+   ss_125C_1v71            17.78      1.1030    2.214 (2.204)   +2.8 %
+   ss, -40 C, 1.71 V       21.88      0.8457    2.681 (2.636)   +24.6 %
+   ff_n40C_1v89            15.77      1.2162    1.977 (1.983)   -8.2 %
+   ff, 125 C, 1.89 V       12.92      1.4848    1.654 (1.660)   -23.2 %
+   ss_lowrc_125C_1v71      19.23      1.0918    2.390 (2.368)   +11.0 %
+   ff_highrc_n40C_1v71     14.10      1.0486    1.760 (1.752)   -18.3 %
+   ======================  =========  ========  ==============  ==================
+
+   The source current column gives 398ca1e in brackets (4500 units, drain 0.45 V below vdd).
+   Against tt at the same temperature the source current is 13.8 and 14.2 % higher at ss
+   (12.7 and 12.9 % before) and 15.8 and 15.0 % lower at ff (15.0 and 15.1 %), at -40 and
+   125 C, and falls 17.1, 17.4 and 16.4 % from -40 to 125 C at tt, ss and ff (16.3, 16.4,
+   16.3 %). Low passives at ss raise it 8.0 % (7.4 % before) and high passives at ff, -40 C,
+   1.71 V lower it 8.4 % against ff, -40 C, 1.71 V (8.0 %): both 0.4 to 0.6 points worse.
+   vbn carries 49.9 uA at tt.
+
+   Mirror geometries tried at the same core (runs op_mm_*, op_r*): w=16 l=8 made the fall over
+   temperature 1.8 points steeper, w=32 l=8 moved ff, -40 C by 2.6 points, and with w=8 l=8 and
+   w=24 l=6 the current fell 17.5 to 18.5 %; w=16 l=4 came closest. Every variant read 7.6 to 8.0 % and -8.1 to -8.5 % at
+   the crossings, and longer core resistors (l=8 to 8.4, to bring the current back to
+   2.149 mA) moved the crossings by another 0.3 points.
+
+Supply rejection, power and noise
+   vdd - vbp moves 1.68, 1.78 and 1.73 % of a supply sine at 1 kHz and 0.87, 0.79 and 0.84 %
+   at 5 MHz (tt, ss at 125 and -40 C, runs ac_c3_*), against 2.49 to 2.94 % and 0.94 to
+   1.03 % for 398ca1e (ac_base_*). The bias draws 0.446 mW at tt, 0.530 mW at ss, -40 C and
+   0.359 mW at ff, 125 C (0.360, 0.419 and 0.293 mW before). The source current noise
+   (.noise, sparse solver, tt, runs noise_bias_b2c3_*) is 8.4e-9 A/sqrt(Hz) at 1 kHz with the
+   source gate on vbp (4.1e-8 before), 3.3e-9 at 10 kHz and 1.5e-9 at 100 kHz, still led by
+   the core's NMOS mirror.
+
+Failures on the way (all schematic, runs under build/bias2/)
+   - Bypass straight from drain onto the filter (v1): the 1.6 pF on the core's mirror node
+     slowed the core to 3.3 and 4.2 us at ss, 125 and -40 C. Without the filter capacitor and
+     with 20 kohm (v1nf) the core settled in 0.2 us and the source in 1.2 to 1.8 us, but
+     vdd - vbp moved 2.3 to 2.6 % at 5 MHz; 700 kohm into the sink's gate alone (v3) still
+     gave 2.1 to 2.3 %.
+   - An hvt copy of core1 as the sink's reference (v2) sat 0.2 to 0.5 V away from core1's
+     drain voltage and set the source 4.2 % low at ss, -40 C; the replica of core2's branch
+     replaced it.
+   - A w=0.42 NMOS bypass (v5) left sink_gate 2.5 mV short at ss, -40 C (0.1 % in 3.0 us);
+     w=2 (v4) injected 0.5 mV at release (1.8 and 2.4 us). An NMOS dummy on bypb cancelled
+     the charge but tied sink_gate to vdd through its channel (1.05 to 1.11 % at 5 MHz at tt and ss, -40 C, v10 and v11),
+     and without a dummy (v12) 0.1 % took up to 2.5 us. The lvt PMOS half of a transmission
+     gate cancels most of the charge with only its junction on vdd.
+   - Boost gated by the timer's RC node (v9) stopped as soon as that node passed an NMOS
+     threshold, at -41 % on the ramp at ff, 125 C (2.7 us); it is gated by bypb now.
+   - A comparator threshold of 3/4 (v7) left a 25 % step for the diode's tail, whose time
+     constant is about 0.27 us at ff, 125 C (224 pF over the diode's gm); 1.5 to 1.8 us.
+     18 and two units on the wider core overshot 7.7 % at ss, 125 C (r4).
+   - A w=8 l=4 reference diode for w=2 l=4 sink units (r5) set the source 11.5 % low, the
+     narrow-width threshold shift; the reference is four w=2 units now.
+   - A w=4 l=8 sink (1024 um2, about 10 pF) behind 260 kohm gave the filter a time constant of
+     about 2.9 us, and 0.1 % took up to 3.9 us (q4).
+   - Switching the comparator's NMOS leg off with the timer (c2, to save 9 uA) kicked sd by
+     1 mV at release: 2.6 us at ss, 125 C and 3.2 us on the ramp. One leg of half the size,
+     always on, replaced it.
+   - The open-loop core of the previous entry (bias_ol6) with the same comparator and timer
+     (ol6a_*) still took 2.9 and 4.0 us at ss, -40 and 125 C: its own start overshoots the sum
+     node by 2.6 times and decays with about 0.45 us, so its kicks need rework before its
+     shape does.
+
+Not done
+   The offset target (2 % at three sigma) and the passive-crossing figures are not met; no
+   signoff bench was run on this netlist, and there is no layout. The logged CPU time of this
+   attempt's runs is about 21 minutes.
