@@ -2183,3 +2183,132 @@ CI with one ngspice process a core
    at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
    the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
    CPU s a cycle, against 15 to 24 before.
+
+DCO control port
+----------------
+
+The source, its gate and the fine DAC were rebuilt on units of w=1.68 l=4,
+with the gate filtered to vbp, a start-up bypass and a DAC that steers its
+units at their drains. Unless an entry says otherwise the figures come from
+the schematic, with the bias whose diode and buffer mirror moved to the same
+unit (the bias rework's version) standing in for spice/bias.spice. Runs were
+scratch decks and the dco bench with settle held high, kept under
+build/cfg. Figures marked "wired" add a calibrated capacitance to every ring
+node as an estimate of the drawn ring (first entry).
+
+Extracted ratio at the crossings
+   The former schematic against the former extracted DCO where the latter
+   missed: band 0 at fine 255, ff, -40 C, 1.71 V, high passives 1.686 GHz
+   against 1.1463 (ratio 0.680), and band 15 at fine 0, ss, 125 C, 1.89 V,
+   low passives 0.950 against 0.8111 (0.854) (runs old_top_ffhi,
+   old_bot_sslo). 68 fF and 55 fF on each ring node of the former schematic
+   reproduce those two figures (runs cal_*), so the new design was judged
+   with 68 fF at the top crossing, 55 fF at the bottom one and 62 fF in the
+   dco bench. The new source is much larger than the former one, so the
+   drawn ratio may move, and the first extraction of this netlist should be
+   checked against these estimates.
+
+Range at the crossings
+   The first cut (5000 source units, DAC 765, ladder 1.0605^b) reached
+   1.256 GHz wired at the top crossing and 0.783 at the bottom one (runs
+   w_c1_*). The final netlist gives 1.917 GHz on the schematic and 1.318
+   wired at the top (need 1.2) and 0.880 and 0.772 at the bottom (need 0.8)
+   (runs s_c4_*, w_c4_*). Wired, the six bench points give 0.578 to 0.659 GHz
+   at the bottom and 1.427 to 1.601 GHz at the top (runs range-c4w-*).
+
+Fine step over 0.05 % at -40 C
+   With 5000 source units and 3-unit steps the fine range at -40 C implied a
+   step of 0.052 % of f at band 15, code 0, at tt and ff (d ln f / d ln I of
+   0.87 there, runs range-c1-*). The source was raised to 5400 units. Wired,
+   band 15 at ff, -40 C steps 0.0484 % from code 0 to 1 (runs
+   lsb_ffn40_w_*). With the ring held at 1.42 V at ss, -40 C, every one of
+   the 255 steps adds 2.98 to 3.04 units, so the DAC is monotonic (static
+   sweep, port/mono). The step can only shrink further with more units or
+   a smaller unit step, and the latter costs fine range that the overlap
+   needs.
+
+Band overlap on the schematic
+   The fine range at 125 C is about 9.5 % of f and the ladder's steps are
+   6 to 7.5 % on the schematic, so the overlap leans on the drawn ring's
+   wiring, which dilutes the steps most in band 0. Ladder 1.0605^b with 5000
+   units gave 3.22 % at ss, 125 C on the schematic (range-c1). With 5400
+   units, a ladder growing from 1.060 to 1.072 gave 3.14 % wired at band 14
+   (range-c2w), 1.063 to 1.069 gave 3.40 % wired and 2.27 % on the
+   schematic (range-c3w, c3s), and the kept 1.066^b gives 3.66 % wired at
+   ss, 125 C and a fine range of at least 1.63 steps, against 1.94 % and
+   1.26 steps on the schematic alone (range-c4w, c4s). The schematic's dco
+   bench therefore misses 3 % at ss and at tt, 125 C, while the drawn DCO is
+   expected to meet it.
+
+Output conductance of the source at ss, -40 C, 1.71 V
+   At fine 255 the ring needs 1.44 V there and leaves the source 0.09 V
+   above Vdsat, and d ln I / d Vsd is 0.38 /V, against 0.12 /V at ss, 125 C,
+   1.71 V and 0.056 /V at tt (operating points with the ring held at its
+   running voltage, port/dc). With 5000 units it was 0.30 /V (ring at
+   1.426 V), and a sweep of the ring voltage at ss, -40 C gave 0.13 /V at
+   1.35 V and 0.28 /V at 1.42 V, so every 20 mV that the ring needs costs
+   about a third. The current is set by the top crossing and the fine step,
+   and the bias gives 17 % more at ss than at tt, so this was not fixed in
+   the DCO. A bias current that does not rise at the slow, cold corner
+   would recover most of it.
+
+Dump node
+   A regular diode stack (pfet and nfet, l=0.15) sat 0.3 to 0.5 V above the
+   ring over corners (operating points, stack.py). An lvt stack of 120/60 um
+   sat 0.2 V below the ring at tt, band 8, and the 127 to 128 carry then
+   lost 37.9 ps of phase and dipped the ring supply 15.9 mV, because bit 7's
+   drain node is charged from the ring when it moves over (switches 1 um per
+   3 units). 48/24 um gave 17.9 ps. The kept 40/20 um stack with 0.5 um per
+   3 units gives +6.0 ps at tt, -9.0 ps at ss, -40 C and +24.1 ps at ff,
+   125 C (runs step_*). The stack sits 0.13 V below the ring at ff, 125 C
+   and 0.07 V above it at ss, -40 C, so no single stack tracks the ring
+   closely, since the stack's temperature coefficient is about twice the
+   ring's. Thermometer-coding the top bits would divide the carry's charge
+   by the segment count.
+
+Code steps
+   At tt, band 8, free running, with 50 ps edges and a reference run without
+   the step (runs step_tt_*): fine 90 to 91 moves f by +0.0413 %, the
+   period reaches its new value within three periods, the extra phase is
+   +0.29 ps and the gate moves 4.1 uV at most and 0.05 uV 120 ns later.
+   127 to 128 moves f by +0.0403 %, the edges are within 0.2 ps of their
+   final line 1.4 ns after the step, the extra phase is +6.0 ps and the
+   gate moves 5.3 uV at most and 0.09 uV 120 ns later. A fine LSB is worth
+   about 60 uV on the gate.
+
+Gate filter
+   The xhigh_po resistor of l=20 with the source's gate puts the corner at
+   4.65 kHz at ss, -40 C with high passives, 5.43 kHz at tt and 6.59 kHz at
+   ff, 125 C with low passives (AC runs with the ring held, port/ac). A port
+   deck whose ring nodes floated fell back to ngspice's transient operating
+   point, which left the gate 0.2 to 0.3 V away from vbp with no current
+   in the resistor, so the AC decks hold the ring nodes with resistors.
+
+Start-up
+   From en low with the gate at vdd, en rising with settle high, band 8,
+   fine 100 (runs su4_ssn40, su4_ss125): at ss, -40 C the gate is within 1 %
+   of its final ring current 3.85 us after en and within 0.1 % after
+   5.07 us, and at ss, 125 C after 4.32 and 5.56 us. The bias alone, with 20 fF on vbp, is within 0.1 % only
+   after 4.8 us at -40 C and 5.4 us at 125 C, so its core's own tail (about
+   0.6 us) sets the start-up, and the 0.22 mA sink and the DCO's gate add
+   only a few tenths of a microsecond. The logic's start-up therefore needs
+   about 6 us with this bias, and a stronger vbp leg would not shorten it;
+   the bias core's settling would.
+
+Gate move when settle falls
+   The bypass switches' channel charge moves the gate -15 uV at ss, -40 C
+   (-0.013 % of the current) and +85 uV at ss, 125 C (+0.058 %, f down
+   0.041 %), where vbp is higher and the 30 um PMOS carries more charge
+   (runs su4_ssn40, su4_ss125). Turning the switches off slowly through
+   l=2 inverters made it worse, +0.15 mV against +0.10 mV at the edge in
+   a short run at ss, 125 C (runs sf_c5_ss125, sf_c4_ss125), so the plain
+   inverter was kept. The move stays with the filter's 28 us.
+
+Operating point with settle low
+   A deck that starts from the operating point with settle low has the gate
+   on vbp at first, but the ring supply falls from the operating point's
+   1.54 V to 1.42 V as the ring starts (ss, -40 C), and the source's
+   gate-drain capacitance pulls the gate 0.9 mV down, 0.8 % of the current,
+   which then decays with the filter's 28 us (run op_settle0). Benches should
+   hold settle high for the first microseconds or start the gate from a
+   settled run.

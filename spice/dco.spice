@@ -11,7 +11,8 @@ XMgateoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * start-up bypass
 * vbp sits from 0.85 V (ss, -40 C, 1.71 V) to 1.5 V (ff, 125 C, 1.89 V), so both halves are lvt.
-* The gate follows vbp within 0.1 mV once the bias has settled; settle's fall moves it 15 uV.
+* The gate follows vbp within 0.1 mV once the bias has settled. When settle falls the
+* switches' charge moves the gate -15 uV at ss, -40 C and +85 uV at ss, 125 C (0.06 % of the current).
 XMsettlen settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsettlep settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbypassn gate settle vbp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
