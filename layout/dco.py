@@ -38,11 +38,11 @@ RING_NODES = ["out000", "out180", "out240", "out060", "out120", "out300"]
 
 # band bank cell
 CELL_X = 4.5        # at least; the largest band capacitor with 1.34 um to the next
-CAP_X = 2.25        # cap centre in its cell, at least
-PLATE_Y = 4.0       # bottom plate's lower edge in its cell
+CAP_X = 2.25        # cap centre in its cell
+PLATE_Y = 4.0       # bottom plate's lower edge in its cell, at least
 SWITCH_X = 1.6      # switch diffusion's left edge
-LINE_Y = 3.1        # band line rail
-PAD_Y = 3.6         # drain pad under the bottom plate's tab
+LINE_Y = 3.1        # band line rail, at least
+PAD_Y = 3.6         # drain pad under the bottom plate's tab, at least
 TRUNK = 0.8         # ring node trunk on met4 over a column
 
 
@@ -648,14 +648,8 @@ def main(argv=None):
     n_height = nrow.height()
     heights = {"A": prow.height(short), "B": prow.height(tall)}
 
-    def bars_to_middle(row, names=None):
-        section, found = None, False
-        for item in row.items:
-            if isinstance(item, str):
-                section = item
-            elif isinstance(item, Device) and item.pins[1] in MIDDLE_NETS and (names is None or section in names):
-                found = True
-        return found
+    def bars_to_middle(row):
+        return any(isinstance(item, Device) and item.pins[1] in MIDDLE_NETS for item in row.items)
 
     islands = any(isinstance(item, Device) and item.kind == "p" for item in nrow.items)
     n_inner = (1.31 if bars_to_middle(nrow) else 0.71) + (0.6 if islands else 0.0)
