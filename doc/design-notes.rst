@@ -2207,7 +2207,8 @@ Code lines beside the source gate
    On the extraction of the drawing before this change (l = 1 source, gate 18.46 pF, LSB 49.2 uV)
    the worst step was fine 1 to 2 with +2.98 mV, 60.5 LSB against the 0.1 allowed, from fineb0
    and fine1 rising together, so the test failed as it should. The review's 2.7 mV came from a
-   transient at fine 90 to 91; the static sum leaves out the devices' own gate overlap.
+   transient at fine 90 to 91 (design review L26); the static sum leaves out the devices' own gate
+   overlap.
 
 Gate and vbp in their own channel
    The gate and vbp now run in a channel of their own between the nmos and the pmos rows, as four
@@ -2251,7 +2252,7 @@ Drawing the l = 4 source
    holds 319.7 pF (316.3 pF channel, 3.46 pF wiring, 2.37 pF of it to vdd and 0.84 pF to ring), one
    LSB is 52.0 uV, and the worst code step is fine 3 to 4 with -0.30 uV, 0.006 LSB. The largest code
    line is fine0 with 0.040 fF. settle's fall is judged with the code steps, since the gate then
-   floats behind its filter as after a step: -3.8 uV (0.074 LSB), nearly all of it settleb's 0.81 fF
+   floats behind its filter as after a step: +3.8 uV (0.074 LSB), nearly all of it settleb's 0.81 fF
    on the bypass pmos, whose fingers lie between its gate and vbp strips. The enable edge comes
    while settle drives the gate and is only reported.
 
@@ -2303,3 +2304,10 @@ Tuned DCO drawn
    -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
    highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
    range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
+   signoff run signoff/dco.toml on this drawing passed lock, DRC, LVS, pex and the planted fault (the
+   open band switches, caught by LVS), and stopped in its spec check because the DCO bench of this
+   branch has no settle input (build/runs/signoff_final.log). The same configuration with the range
+   bench that drives settle and the bias on the l = 4 unit ended SIGNOFF PASS, with f_high of
+   1.5246 and 1.4483 GHz at tt, 1.5538 and 1.4686 at ss and 1.4646 and 1.3825 at ff, at -40 and
+   125 C (extracted, build/runs/signoff_trial.log, 1.3 CPU minutes of simulation).
