@@ -15,7 +15,7 @@ import spicerun  # noqa: E402
 from spicerun import SimulationError, measure  # noqa: E402
 
 sys.path.insert(0, str(spicerun.ROOT))
-from model import injection  # noqa: E402
+from model import code_step, injection  # noqa: E402
 
 N_VALUES = (12, 10, 8)
 SCAN_BANDS = (0, 3, 6, 9, 12, 15)
@@ -37,6 +37,10 @@ INSIDE, OUTSIDE, FALLBACK = 0.8, 1.1, 0.5
 # pulses over one ring period, as fractions of it after a rising ring edge; N = 8 and 10 are predicted
 # from fewer
 PULSES = {12: 12, 10: 8, 8: 8}
+# code step in lock: N values, then cycles locked before the step up and held after each step
+STEP_N = (12, 8)
+STEP_LOCK = 8
+STEP_HOLD = 8
 WORKERS = 2
 # one line at a time from the worker threads
 PRINT = threading.Lock()
@@ -81,10 +85,14 @@ class Bench:
         self.corner = corner
         self.folder = corner.folder
         self.cpu = {}
+        self.step_cpu = {}
 
-    def note_cpu(self, name, cpu, cycles):
+    def note_cpu(self, name, cpu, cycles, points=None, step=False):
         self.cpu[name] = cpu
-        say(f"# cpu {name}: {cpu:.1f} s, {cycles:.1f} reference cycles, {cpu / cycles:.2f} s a cycle")
+        if step:
+            self.step_cpu[name] = cpu
+        say(f"# cpu {name}: {cpu:.1f} s, {cycles:.1f} reference cycles, {cpu / cycles:.2f} s a cycle"
+            + ("" if points is None else f", {points} time points"))
 
     def check_settled(self, name, n, result, window):
         limit = DRIFT_PCT * window / DRIFT_WINDOW
@@ -103,12 +111,15 @@ class Bench:
         self.check_settled("start", 12, result, SETTLE_WINDOW)
         return result
 
-    def settled(self, folder, points, start, stop=SETTLE_FINE, window=SETTLE_WINDOW):
-        """Free-running rings at (name, N, codes) points, one process, from the settled start."""
+    def settled(self, folder, points, start, stop=SETTLE_FINE, window=SETTLE_WINDOW, step_points=0):
+        """Free-running rings at (name, N, codes) points, one process, from the settled start. The last
+        step_points points serve the code step alone, and their share of the CPU is booked to it."""
         results, cpu = runs.settle_codes(self.corner, self.folder / folder, points, start["state"], stop, window)
         self.note_cpu(f"{folder} settle at " + ", ".join(f"band {codes['band']} fine {codes['fine']}"
                                                          for _, _, codes in points),
                       cpu, len(points) * stop / runs.T_REF)
+        if step_points:
+            self.step_cpu[f"{folder} settle, share of the code step"] = cpu * step_points / len(points)
         for (name, n, _), result in zip(points, results):
             self.check_settled(f"{folder}/{name}", n, result, window)
         return results
@@ -184,6 +195,85 @@ class Bench:
         states = self.settled(folder, points, settled)
         return [self.held(point[2], state, response, point[0]) for point, state in zip(points, states)]
 
+    def step_plan(self, n, settled, settled_up, response):
+        """Free-running errors at both codes, the step's own share from them and the phase response, and the
+        first pulse's timing."""
+        error = {name: 100 * (state["f_hz"] / (n * runs.F_REF) - 1)
+                 for name, state in (("code", settled), ("up", settled_up))}
+        steady = {name: code_step.steady_edges(response["e_ps"], response["w_ps"], response["delta_ps"],
+                                               injection.error_step_ps(value, runs.T_REF), SKIP)
+                  for name, value in error.items()}
+        # the first pulse at the steady error of its slot
+        return {"error": error, "share": steady["up"]["edge_ps"] - steady["code"]["edge_ps"],
+                "share_before": steady["code"]["error_ps"] - steady["up"]["error_ps"],
+                "e_start": response["e_zero_ps"] + steady["code"]["error_ps"][0]}
+
+    def step_run(self, n, codes, settled, response, plan, stepped):
+        """The stepped run, or the control run that holds the code, from one deck up to the step."""
+        name = "step" if stepped else "control"
+        run = runs.step_edges(self.corner, self.folder / f"n{n}" / "code_step", n, codes, settled,
+                              codes["fine"] + 1 if stepped else codes["fine"], STEP_LOCK, STEP_HOLD,
+                              plan["e_start"], response["source_to_inj_ps"], skip=SKIP, name=name)
+        self.note_cpu(f"n{n}/code_step/{name} run", run["cpu_s"], run["simulated_s"] / runs.T_REF,
+                      run["time_points"], step=True)
+        return run
+
+    def step_edges(self, n, run, response, name):
+        """Injected edges and the edges before them at each reference cycle, or the reason for a slip."""
+        period = response["period_ps"]
+        cycles = run["cycles"]
+        injected = int(np.sum(run["pattern"]))
+        if run["inj"].size != injected or run["refi"].size < cycles:
+            raise SimulationError(f"{name}: {run['inj'].size} inj pulses for {injected} in the pattern, "
+                                  f"{run['refi'].size} refi rises for {cycles} cycles")
+        anchors = run["refi"][:cycles]
+        locked = [k for k in range(STEP_LOCK - SKIP, STEP_LOCK) if run["pattern"][k]]
+        inj_of_cycle = np.cumsum(run["pattern"]) - 1
+        lag = code_step.injected_lag(run["fb"], anchors, run["inj"][inj_of_cycle[locked]])
+        edges, counts = code_step.edge_offsets(run["fb"], anchors, lag, 1e-12 * period)
+        before, _ = code_step.edge_offsets(run["fb"], anchors, lag - 1e-12 * period, 1e-12 * period)
+
+        # slips: the count of fb rises and the ring's error against the single pulses' basin
+        ring = injection.phase_offsets(run["rises"], run["first"], runs.T_REF, n, cycles)
+        start = (1e12 * injection.timing_error(run["rises"], run["inj"][0]) - response["e_zero_ps"]) / period
+        _, _, low, high = injection.basin(response["e_ps"], response["w_ps"])
+        reason = code_step.slip(counts, n, ring - ring[0] + start, low / period, high / period)
+        if reason:
+            say(f"# {name}: slipped, {reason}")
+        return {"lag_ps": 1e12 * lag, "injected_ps": 1e12 * edges, "before_ps": 1e12 * before, "slip": reason}
+
+    def code_step(self, n, codes, response, plan, stepped, control):
+        """One LSB up and back in lock from the settled state at N's code, judged against the control run.
+        Returns the figures of both steps, or the reason for a slip."""
+        name = f"n{n}/code_step"
+        error = plan["error"]
+        say(f"# {name}: fine {codes['fine']} to {codes['fine'] + 1} at cycle {stepped['up']} and back at cycle "
+            f"{stepped['down']}, free-running error {error['code']:+.3f} % and {error['up']:+.3f} % (one LSB "
+            f"{error['up'] - error['code']:+.4f} %)")
+        edges = {run_name: self.step_edges(n, run, response, f"{name}/{run_name}")
+                 for run_name, run in (("step", stepped), ("control", control))}
+        reasons = [f"{run_name} run {result['slip']}" for run_name, result in edges.items() if result["slip"]]
+        if reasons:
+            return {"slip": "slipped, " + "; ".join(reasons)}
+        step, held = edges["step"], edges["control"]
+        up, down, cycles = stepped["up"], stepped["down"], stepped["cycles"]
+        say(f"# {name}: injected fb edge {step['lag_ps']:.0f} ps after refi; the step's own share by slot "
+            + " ".join(f"{value:+.1f}" for value in plan["share"])
+            + " ps (from the settled frequencies at both codes and the phase response)")
+        result = code_step.code_step(step["injected_ps"], held["injected_ps"], SKIP, up, down, plan["share"])
+        cycle = np.arange(cycles)
+        window = (cycle >= up) & (cycle < down)
+        for label, key, share in (("injected edge", "injected_ps", plan["share"]),
+                                  ("edge before the injection", "before_ps", plan["share_before"])):
+            beyond = step[key] - held[key] - np.where(window, share[cycle % SKIP], 0.0)
+            say(f"# {name}: {label} less the control run and the step's share, cycles 0 to {cycles - 1} (ps) "
+                + " ".join(f"{value:+.1f}" for value in beyond))
+            say(f"# {name}: control run's {label} against its cycle {up - SKIP} slot (ps) "
+                + " ".join(f"{value:+.1f}" for value in held[key] - held[key][up - SKIP:up][(cycle - up) % SKIP]))
+        for direction in ("up", "down"):
+            say(f"# {name}: step {direction}, injected edge beyond the step's share {result[direction]['ps']:+.1f} ps "
+                f"at cycle {result[direction]['cycle']}")
+        return result
 
 def confirmed_range(runs_at_sign, sign):
     """Largest error of the sign held in a run, with every run of smaller error held too."""
@@ -230,13 +320,19 @@ def main():
 
     def per_n(n):
         codes = bench.codes_for(n, table)
-        (settled,) = bench.settled(f"n{n}", [("settle", n, codes)], start)
+        points = [("settle", n, codes)]
+        # the code step's upper code settles in the same process, for the step's own share
+        if n in STEP_N:
+            if codes["fine"] + 1 > 255:
+                raise SimulationError(f"N = {n}: no fine code above {codes['fine']} for the code step")
+            points.append(("settle_up", n, {**codes, "fine": codes["fine"] + 1}))
+        settled, *above = bench.settled(f"n{n}", points, start, step_points=len(points) - 1)
         response, limits = bench.response(n, codes, settled)
-        return codes, settled, response, limits
+        return codes, settled, response, limits, (above[0] if above else None)
 
     found = dict(zip(N_VALUES, spicerun.parallel([lambda n=n: per_n(n) for n in N_VALUES], WORKERS)))
 
-    codes, settled, response, limits = found[12]
+    codes, settled, response, limits, _ = found[12]
     side = {1: "fast", -1: "slow"}
 
     def held(sign, plans, tag):
@@ -244,8 +340,24 @@ def main():
 
     plans = {sign: [(sign, sign * INSIDE * limits[sign], f"held_{side[sign]}_inside"),
                     (sign, sign * OUTSIDE * limits[sign], f"held_{side[sign]}_outside")] for sign in (1, -1)}
-    outcomes = dict(zip((1, -1), spicerun.parallel([lambda sign=sign: held(sign, plans[sign], "")
-                                                    for sign in (1, -1)], WORKERS)))
+    # the held runs of both sides, and the code steps' stepped and control runs, share the workers
+    calls = [lambda sign=sign: held(sign, plans[sign], "") for sign in (1, -1)]
+    step_plans = {n: bench.step_plan(n, found[n][1], found[n][4], found[n][2]) for n in STEP_N}
+    step_calls = [(n, stepped) for n in STEP_N for stepped in (True, False)]
+    calls += [lambda n=n, stepped=stepped: bench.step_run(n, found[n][0], found[n][1], found[n][2], step_plans[n],
+                                                          stepped) for n, stepped in step_calls]
+    *held_results, = spicerun.parallel(calls, WORKERS)
+    outcomes = dict(zip((1, -1), held_results[:2]))
+    step_runs = dict(zip(step_calls, held_results[2:]))
+    steps = {}
+    for n in STEP_N:
+        # a step that cannot be judged fails the bench after the lock range is printed
+        try:
+            steps[n] = bench.code_step(n, found[n][0], found[n][2], step_plans[n], step_runs[n, True],
+                                       step_runs[n, False])
+        except (SimulationError, ValueError) as error:
+            say(f"# n{n}/code_step: not judged, {error}")
+            steps[n] = {"slip": f"not judged: {error}"}
     # a ring lost inside the prediction gets one more run, further in
     again = {sign: [(sign, sign * FALLBACK * limits[sign], f"held_{side[sign]}_further")] for sign in (1, -1)
              if outcomes[sign][0][1] != "held"}
@@ -266,8 +378,15 @@ def main():
         say(f"# N = {n}: lock range +{found[n][3][1]:.3f} % / -{found[n][3][-1]:.3f} %, predicted from the "
             "phase response only")
     say(f"# N = 12: lock range held in runs +{confirmed[1]:.3f} % / -{confirmed[-1]:.3f} %")
+    slipped = {n: step["slip"] for n, step in steps.items() if "slip" in step}
+    for n, step in steps.items():
+        if n not in slipped:
+            say(f"# N = {n}: code step up {step['up']['ps']:+.1f} ps, down {step['down']['ps']:+.1f} ps beyond "
+                "the step's own share")
     total = sum(bench.cpu.values())
-    say(f"# cpu total {total:.0f} s ({total / 60:.1f} min)")
+    step_total = sum(bench.step_cpu.values())
+    say(f"# cpu total {total:.0f} s ({total / 60:.1f} min), of it the code step {step_total:.0f} s "
+        f"({step_total / 60:.1f} min)")
     say(spicerun.budget_line("injection", total))
     summary = {"corner": corner.name, "cpu_s": bench.cpu, "band_scan_hz": scanned,
                "fine_gain_pct": 100 * gain, "start": {"codes": start_codes, "f_hz": start["f_hz"]},
@@ -275,9 +394,17 @@ def main():
                          "response": {key: value for key, value in found[n][2].items() if key != "cpu_s"},
                          "predicted_pct": {"fast": found[n][3][1], "slow": found[n][3][-1]}} for n in N_VALUES},
                "held": [{"plan_pct": plan[1], "name": plan[2], "error_pct": result[0], "outcome": result[1]}
-                        for sign in (1, -1) for plan, result in zip(plans[sign], outcomes[sign])]}
+                        for sign in (1, -1) for plan, result in zip(plans[sign], outcomes[sign])],
+               "code_step": steps}
     (corner.folder / "injection.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
     say(f"lock_range_pct = {injection.lock_range(confirmed):.3f}")
+    if slipped:
+        for n, reason in slipped.items():
+            print(f"error: N = {n}: code step, {reason}", file=sys.stderr)
+        return 1
+    worst, n, step = code_step.worst_of(steps)
+    say(f"# code step: worst at N = {n}, step {step}")
+    say(f"code_step_ps = {worst:.1f}")
     return 0
 
 

@@ -410,3 +410,45 @@ def lock_edges(corner, folder, n, codes, settled, cycles, e_start_ps, source_to_
     return {"rises": ring_edges(data), "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
             "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,
             "simulated_s": t_stop, "cpu_s": cpu}
+
+
+# Code step in lock
+
+def fine_drivers(schedule, vdd, edge=50e-12):
+    """The fine code lines from kit buffers, as the logic drives them, their inputs stepped with 50 ps
+    edges at the schedule's times ([(time, code), ...] from time 0)."""
+    sources = spicerun.code_schedule("finesrc", [f"finesrc{bit}" for bit in range(8)], schedule, vdd, edge=edge)
+    buffers = [f"xfinebuf{bit} finesrc{bit} 0 0 vdd vdd fine{bit} sky130_fd_sc_hd__buf_1" for bit in range(8)]
+    return sources + buffers
+
+
+def step_edges(corner, folder, n, codes, settled, step_code, lock, hold, e_start_ps, source_to_inj_ps, skip=4,
+               name="step"):
+    """Injection with one pulse in `skip` skipped from a settled state, locked for `lock` reference cycles,
+    then the fine code stepped to step_code halfway through a cycle, held for `hold` cycles, and stepped
+    back for `hold` more. The first pulse's inj rise lands e_start_ps after a rising ring edge. Returns the
+    ring's and fb's rising edges, the inj and refi rises, the first reference instant, the pattern and the
+    first cycle after each step."""
+    vdd = corner.vdd
+    period = 1 / settled["f_hz"]
+    ahead = settled["next_rise_s"] + period * math.ceil((1e-9 - settled["next_rise_s"]) / period)
+    first = ahead + 1e-12 * (e_start_ps - source_to_inj_ps)
+    cycles = lock + 2 * hold
+    pattern = [(k % skip) != skip - 1 for k in range(cycles)]
+    schedule = [(0.0, codes["fine"]), (first + (lock - 0.5) * T_REF, step_code),
+                (first + (lock + hold - 0.5) * T_REF, codes["fine"])]
+    lines = [line for line in base_lines(corner, codes, n, "Fine code step in injection lock")
+             if not line.startswith("vfine")]
+    lines += [*fine_drivers(schedule, vdd), *reference(first, vdd), enable_schedule("en_short", pattern, first, vdd),
+              *held_lines(settled["state"])]
+    # the last cycle's injected edge and a few ring periods after it
+    t_stop = first + (cycles - 1) * T_REF + 1e-12 * source_to_inj_ps + 4 * period
+    commands = [f"tran {step_for(n):.4g} {t_stop:.6g} 0 {step_for(n):.4g}",
+                f"wrdata {name}.dat v({TAP_P}) v({TAP_N}) v(fb) v(inj) v(refi)"]
+    cpu = run("\n".join(lines + control(commands, klu=True)) + "\n", folder, name)
+    data = measure.read_wrdata(folder / f"{name}.dat")
+    return {"rises": ring_edges(data), "fb": measure.edges(data["time"], data["v(fb)"], vdd / 2),
+            "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
+            "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,
+            "up": lock, "down": lock + hold, "cycles": cycles, "simulated_s": t_stop,
+            "time_points": int(data["time"].size), "cpu_s": cpu}

@@ -128,3 +128,17 @@ def test_initial_lines_hold_every_node():
     assert all(line.startswith(".ic ") for line in lines)
     assert sum(line.count("v(") for line in lines) == 8
     assert "v(n7)=0.7" in lines[-1]
+
+
+# code step in lock
+
+def test_fine_drivers_step_through_kit_buffers():
+    lines = runs.fine_drivers([(0.0, 91), (80e-9, 92), (160e-9, 91)], 1.8)
+    sources = [line for line in lines if line.startswith("vfinesrc")]
+    buffers = [line for line in lines if line.startswith("xfinebuf")]
+    assert len(sources) == len(buffers) == 8
+    assert all(line.endswith("sky130_fd_sc_hd__buf_1") and f" fine{line[8]} " in line for line in buffers)
+    # 91 to 92 turns bits 0 and 1 off and bit 2 on, each with a 50 ps edge; bit 3 stays on
+    assert sources[0] == "vfinesrc0 finesrc0 0 pwl(0 1.8 8e-08 1.8 8.005e-08 0 1.6e-07 0 1.6005e-07 1.8)"
+    assert sources[2] == "vfinesrc2 finesrc2 0 pwl(0 0 8e-08 0 8.005e-08 1.8 1.6e-07 1.8 1.6005e-07 0)"
+    assert "pwl(0 1.8 8e-08 1.8 8.005e-08 1.8" in sources[3]
