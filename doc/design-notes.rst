@@ -2183,3 +2183,62 @@ CI with one ngspice process a core
    at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
    the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
    CPU s a cycle, against 15 to 24 before.
+
+Code step in injection lock
+---------------------------
+
+One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
+   The injection bench now steps the fine code by one LSB up and back in
+   lock at N = 12 and 8. The ring starts from the bench's settled state at
+   the code nearest N f_ref, with its first pulse at the steady error of its
+   skip slot, and locks for eight reference cycles with one pulse in four
+   skipped. The code then steps up halfway through a cycle, is held for
+   eight cycles and steps back for eight more. The fine lines come from kit
+   buffers whose inputs have 50 ps edges. A control run from the same deck
+   holds the code, and the stepped run is read against it cycle by cycle,
+   because the locked edge still drifts by 0.2 to 0.5 ps a cycle from the
+   settled state (6.3 ps over 24 cycles at N = 12, tt). The step's own share
+   comes from the settled frequencies at both codes, each run 65 ns from the
+   bench's start, through the per-cycle recursion with the measured w(e) and
+   delta(e). It is 5.7 to 8.9 ps at N = 12 and 9.1 to 11.3 ps at N = 8,
+   depending on the skip slot (tt). code_step_ps is the largest move of the
+   injected fb edge beyond that share, over the eight cycles after each
+   step, the worst of both steps and both N. A count of fb edges other than
+   N in a reference cycle, or a ring error outside the single pulses'
+   basin, fails the bench.
+
+   On the committed extracted DCO no run slipped, and the edge moved far
+   beyond the step's share:
+
+   ============  ===  =========  ===============  ===============  ==========
+   Corner        N    Fine       Step up (ps)     Step down (ps)   Edge before
+                                                                   injection
+   ============  ===  =========  ===============  ===============  ==========
+   tt_025C_1v80  12   91 to 92   +198.7 (cycle 3) -189.0 (cycle 4) +255.9
+   tt_025C_1v80  8    166 to 167 -211.9 (cycle 4) +172.1 (cycle 3) -201.7
+   ss_125C_1v71  12   106 to 107 -172.4 (cycle 4) +133.8 (cycle 4) -168.3
+   ss_125C_1v71  8    68 to 69   -183.1 (cycle 4) +130.2 (cycle 3) -185.4
+   ============  ===  =========  ===============  ===============  ==========
+
+   The cycle counts from the step. The last column is the largest move of
+   the edge before the injection after the step up, the optimal edge that
+   the frequency loop reads. code_step_ps read 211.9 ps at tt and 183.1 ps
+   at ss against the 5 ps row, and lock_range_pct 0.905 % and 0.779 %
+   (build/inj-tt and build/inj-ss, extracted DCO, other blocks on the
+   schematic). The move lasts past the eight-cycle windows: at N = 12, tt it
+   is still +95 ps in the eighth cycle after the step up. At N = 12, tt it
+   matches the design review's run at the same codes (128 to 179 ps). The
+   sign differs between bands 1 and 12 at tt, and between the corners at
+   N = 12. The fine lines' coupling to the source gate (design review L26)
+   is the cause, and the redrawn DCO is meant to remove it.
+
+   The step adds four runs of about 24 reference cycles and two settled
+   rings of 65 ns. With seven other benches on the eight cores (load 10)
+   that came to 272 CPU s at tt and 305 CPU s at ss, against 408 and 379
+   CPU s for the rest of the bench, so the bench took 11.3 and 11.4 CPU
+   minutes against its budget of 8. The stepped and control runs cost 75
+   and 75 CPU s at N = 12 (15108 and 15100 time points) and 43 and 44 CPU s
+   at N = 8 (10527 and 10537 time points) at tt. An earlier try judged the
+   stepped run against its own last skip pattern before the step. It failed
+   its settling check by 1.52 ps after eight cycles of lock and by 2.02 ps
+   after twelve, which is the drift that the control run now removes.
