@@ -2210,25 +2210,26 @@ One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
    On the committed extracted DCO no run slipped, and the edge moved far
    beyond the step's share:
 
-   ============  ===  =========  ===============  ===============  ==========
-   Corner        N    Fine       Step up (ps)     Step down (ps)   Edge before
-                                                                   injection
-   ============  ===  =========  ===============  ===============  ==========
-   tt_025C_1v80  12   91 to 92   +198.7 (cycle 3) -189.0 (cycle 4) +255.9
-   tt_025C_1v80  8    166 to 167 -211.9 (cycle 4) +172.1 (cycle 3) -201.7
-   ss_125C_1v71  12   106 to 107 -172.4 (cycle 4) +133.8 (cycle 4) -168.3
-   ss_125C_1v71  8    68 to 69   -183.1 (cycle 4) +130.2 (cycle 3) -185.4
-   ============  ===  =========  ===============  ===============  ==========
+   ============  ===  ==========  ================  ================  ===========
+   Corner        N    Fine        Step up (ps)      Step down (ps)    Edge before
+                                                                      injection
+   ============  ===  ==========  ================  ================  ===========
+   tt_025C_1v80  12   91 to 92    +198.7 (cycle 3)  -189.0 (cycle 4)  +255.9
+   tt_025C_1v80  8    166 to 167  -211.9 (cycle 4)  +172.1 (cycle 3)  -201.7
+   ss_125C_1v71  12   106 to 107  -172.4 (cycle 4)  +133.8 (cycle 4)  -168.3
+   ss_125C_1v71  8    68 to 69    -183.1 (cycle 4)  +130.2 (cycle 3)  -185.4
+   ============  ===  ==========  ================  ================  ===========
 
-   The cycle counts from the step. The last column is the largest move of
-   the edge before the injection after the step up, the optimal edge that
-   the frequency loop reads. code_step_ps read 211.9 ps at tt and 183.1 ps
-   at ss against the 5 ps row, and lock_range_pct 0.905 % and 0.779 %
-   (build/inj-tt and build/inj-ss, extracted DCO, other blocks on the
-   schematic). The move lasts past the eight-cycle windows: at N = 12, tt it
-   is still +95 ps in the eighth cycle after the step up. At N = 12, tt it
-   matches the design review's run at the same codes (128 to 179 ps). The
-   sign differs between bands 1 and 12 at tt, and between the corners at
+   Cycles count from the first reference cycle after the step, cycle 0. The
+   last column is the largest move of the edge before the injection after
+   the step up, the optimal edge that the frequency loop reads.
+   code_step_ps read 211.9 ps at tt and 183.1 ps at ss against the 5 ps
+   row, and lock_range_pct 0.905 % and 0.779 % (build/inj-tt and
+   build/inj-ss, extracted DCO, other blocks on the schematic). The move
+   lasts past the eight-cycle windows: at N = 12, tt it is still +95 ps in
+   the eighth cycle after the step up. At N = 12, tt it is close to the
+   design review's run at the same codes (128 to 179 ps). The sign differs
+   between bands 1 and 12 at tt, and between the corners at
    N = 12. The fine lines' coupling to the source gate (design review L26)
    is the cause, and the redrawn DCO is meant to remove it.
 
