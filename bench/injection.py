@@ -37,9 +37,11 @@ INSIDE, OUTSIDE, FALLBACK = 0.8, 1.1, 0.5
 # pulses over one ring period, as fractions of it after a rising ring edge; N = 8 and 10 are predicted
 # from fewer
 PULSES = {12: 12, 10: 8, 8: 8}
-# code step in lock: N values, then cycles locked before the step up and held after each step
+# code step in lock: N values, then cycles locked before the step up and held after each step. The first
+# pulse lands at its slot's steady error and the control run takes out what settling is left, so one skip
+# pattern of lock is enough.
 STEP_N = (12, 8)
-STEP_LOCK = 8
+STEP_LOCK = 4
 STEP_HOLD = 8
 WORKERS = 2
 # one line at a time from the worker threads

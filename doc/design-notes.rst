@@ -2231,11 +2231,11 @@ One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
    design review's run at the same codes (128 to 179 ps). The sign differs
    between bands 1 and 12 at tt, and between the corners at
    N = 12. The fine lines' coupling to the source gate (design review L26)
-   is the cause, and the redrawn DCO is meant to remove it.
+   is the known cause, and the redrawn DCO is meant to remove it.
 
    The step adds four runs of about 24 reference cycles and two settled
-   rings of 65 ns. With seven other benches on the eight cores (load 10)
-   that came to 272 CPU s at tt and 305 CPU s at ss, against 408 and 379
+   rings of 65 ns. With the machine loaded (load average near 10 on eight
+   cores) that came to 272 CPU s at tt and 305 CPU s at ss, against 408 and 379
    CPU s for the rest of the bench, so the bench took 11.3 and 11.4 CPU
    minutes against its budget of 8. The stepped and control runs cost 75
    and 75 CPU s at N = 12 (15108 and 15100 time points) and 43 and 44 CPU s
