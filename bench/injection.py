@@ -198,7 +198,7 @@ class Bench:
         return [self.held(point[2], state, response, point[0]) for point, state in zip(points, states)]
 
     def step_plan(self, n, settled, settled_up, response):
-        """Free-running errors at both codes, the step's own share from them and the phase response, and the
+        """Free-running errors at both codes, the steady move between them from the phase response, and the
         first pulse's timing."""
         error = {name: 100 * (state["f_hz"] / (n * runs.F_REF) - 1)
                  for name, state in (("code", settled), ("up", settled_up))}
@@ -206,8 +206,7 @@ class Bench:
                                                injection.error_step_ps(value, runs.T_REF), SKIP)
                   for name, value in error.items()}
         # the first pulse at the steady error of its slot
-        return {"error": error, "share": steady["up"]["edge_ps"] - steady["code"]["edge_ps"],
-                "share_before": steady["code"]["error_ps"] - steady["up"]["error_ps"],
+        return {"error": error, "steady": steady["up"]["edge_ps"] - steady["code"]["edge_ps"],
                 "e_start": response["e_zero_ps"] + steady["code"]["error_ps"][0]}
 
     def step_run(self, n, codes, settled, response, plan, stepped):
@@ -232,6 +231,8 @@ class Bench:
         locked = [k for k in range(STEP_LOCK - SKIP, STEP_LOCK) if run["pattern"][k]]
         inj_of_cycle = np.cumsum(run["pattern"]) - 1
         lag = code_step.injected_lag(run["fb"], anchors, run["inj"][inj_of_cycle[locked]])
+        # each cycle's pulse instant, where a skipped cycle would have had its pulse
+        pulses = anchors + np.median(run["inj"] - anchors[np.flatnonzero(run["pattern"])])
         edges, counts = code_step.edge_offsets(run["fb"], anchors, lag, 1e-12 * period)
         before, _ = code_step.edge_offsets(run["fb"], anchors, lag - 1e-12 * period, 1e-12 * period)
 
@@ -242,7 +243,8 @@ class Bench:
         reason = code_step.slip(counts, n, ring - ring[0] + start, low / period, high / period)
         if reason:
             say(f"# {name}: slipped, {reason}")
-        return {"lag_ps": 1e12 * lag, "injected_ps": 1e12 * edges, "before_ps": 1e12 * before, "slip": reason}
+        return {"lag_ps": 1e12 * lag, "injected_ps": 1e12 * edges, "before_ps": 1e12 * before, "pulses": pulses,
+                "slip": reason}
 
     def code_step(self, n, codes, response, plan, stepped, control):
         """One LSB up and back in lock from the settled state at N's code, judged against the control run.
@@ -259,23 +261,31 @@ class Bench:
             return {"slip": "slipped, " + "; ".join(reasons)}
         step, held = edges["step"], edges["control"]
         up, down, cycles = stepped["up"], stepped["down"], stepped["cycles"]
-        say(f"# {name}: injected fb edge {step['lag_ps']:.0f} ps after refi; the step's own share by slot "
-            + " ".join(f"{value:+.1f}" for value in plan["share"])
-            + " ps (from the settled frequencies at both codes and the phase response)")
-        result = code_step.code_step(step["injected_ps"], held["injected_ps"], SKIP, up, down, plan["share"])
+        # the step's own share: the recursion with the measured w(e) and delta(e), its per-cycle error
+        # stepped between the settled rings' at both codes for the part of each cycle after the step
+        rate = code_step.rates(step["pulses"], *stepped["steps_s"])
+        share = code_step.step_share(response["e_ps"], response["w_ps"], response["delta_ps"],
+                                     *(injection.error_step_ps(error[key], runs.T_REF) for key in ("code", "up")),
+                                     SKIP, rate)
+        say(f"# {name}: injected fb edge {step['lag_ps']:.0f} ps after refi; steady move between the codes by slot "
+            + " ".join(f"{value:+.1f}" for value in plan["steady"]) + " ps")
+        say(f"# {name}: the step's own share of the injected edge, cycles 0 to {cycles - 1} (ps) "
+            + " ".join(f"{value:+.1f}" for value in share["edge_ps"]))
+        result = code_step.code_step(step["injected_ps"], held["injected_ps"], SKIP, up, down, share["edge_ps"])
         cycle = np.arange(cycles)
-        window = (cycle >= up) & (cycle < down)
-        for label, key, share in (("injected edge", "injected_ps", plan["share"]),
-                                  ("edge before the injection", "before_ps", plan["share_before"])):
-            beyond = step[key] - held[key] - np.where(window, share[cycle % SKIP], 0.0)
+        for label, measured, key in (("injected edge", "injected_ps", "edge_ps"),
+                                     ("edge before the injection", "before_ps", "before_ps")):
+            beyond = step[measured] - held[measured] - share[key]
             say(f"# {name}: {label} less the control run and the step's share, cycles 0 to {cycles - 1} (ps) "
                 + " ".join(f"{value:+.1f}" for value in beyond))
+            drift = held[measured] - held[measured][up - SKIP:up][(cycle - up) % SKIP]
             say(f"# {name}: control run's {label} against its cycle {up - SKIP} slot (ps) "
-                + " ".join(f"{value:+.1f}" for value in held[key] - held[key][up - SKIP:up][(cycle - up) % SKIP]))
+                + " ".join(f"{value:+.1f}" for value in drift))
         for direction in ("up", "down"):
             say(f"# {name}: step {direction}, injected edge beyond the step's share {result[direction]['ps']:+.1f} ps "
                 f"at cycle {result[direction]['cycle']}")
         return result
+
 
 def confirmed_range(runs_at_sign, sign):
     """Largest error of the sign held in a run, with every run of smaller error held too."""

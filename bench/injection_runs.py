@@ -450,5 +450,6 @@ def step_edges(corner, folder, n, codes, settled, step_code, lock, hold, e_start
     return {"rises": ring_edges(data), "fb": measure.edges(data["time"], data["v(fb)"], vdd / 2),
             "inj": measure.edges(data["time"], data["v(inj)"], vdd / 2),
             "refi": measure.edges(data["time"], data["v(refi)"], vdd / 2), "first": first, "pattern": pattern,
-            "up": lock, "down": lock + hold, "cycles": cycles, "simulated_s": t_stop,
+            "up": lock, "down": lock + hold, "steps_s": (schedule[1][0], schedule[2][0]), "cycles": cycles,
+            "simulated_s": t_stop,
             "time_points": int(data["time"].size), "cpu_s": cpu}

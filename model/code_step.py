@@ -82,16 +82,20 @@ def edge_offsets(fb_rises, anchors, lag, period):
 
 # The step's own share
 
+def _tables(e_table, w_table, delta_table):
+    e_sorted, w_sorted, low, high = injection.basin(e_table, w_table)
+    delta = _times(delta_table, "delta", least=3)
+    if delta.shape != np.asarray(e_table).shape:
+        raise ValueError("delta: not one value an e point")
+    return e_sorted, w_sorted, delta[np.argsort(np.asarray(e_table, dtype=float))], low, high
+
+
 def steady_edges(e_table, w_table, delta_table, step_ps, skip, cycles=2000):
     """Steady state of the per-cycle recursion at a free-running error of step_ps a reference cycle, by
     skip slot (slot k % skip, the last slot skipped). Returns the ring's error before each slot's pulse and
     the position of the edge after it, -e + delta(e) where the slot is injected and -e where it is skipped
     (ps, positive later). The edge before the injection sits at -e."""
-    e_sorted, w_sorted, _, _ = injection.basin(e_table, w_table)
-    delta = _times(delta_table, "delta", least=3)
-    if delta.shape != np.asarray(e_table).shape:
-        raise ValueError("delta: not one value an e point")
-    delta_sorted = delta[np.argsort(np.asarray(e_table, dtype=float))]
+    e_sorted, w_sorted, delta_sorted, _, _ = _tables(e_table, w_table, delta_table)
     trace = injection.iterate(e_sorted, w_sorted, step_ps, skip, cycles)
     if trace is None:
         raise ValueError(f"the recursion leaves the basin at {step_ps:+.2f} ps a cycle")
@@ -105,42 +109,83 @@ def steady_edges(e_table, w_table, delta_table, step_ps, skip, cycles=2000):
     return {"error_ps": error, "edge_ps": after}
 
 
+def rates(pulses, t_up, t_down):
+    """Share of each interval between consecutive pulse instants that the ring spends at the second code,
+    between the step up at t_up and the step down at t_down. Interval k runs from pulse k to pulse k + 1,
+    and the last pulse closes the last interval."""
+    pulses = _increasing(pulses, "pulse instants", least=2)
+    t_up, t_down = float(t_up), float(t_down)
+    if not (math.isfinite(t_up) and math.isfinite(t_down) and t_up < t_down):
+        raise ValueError("the step up must come before the step down")
+    start, stop = pulses[:-1], pulses[1:]
+    inside = np.clip(np.minimum(stop, t_down) - np.maximum(start, t_up), 0.0, None)
+    return inside / (stop - start)
+
+
+def step_share(e_table, w_table, delta_table, before_ps, after_ps, skip, rate):
+    """The step's own share: the move of the edges of each cycle when the ring's per-cycle error goes from
+    before_ps to after_ps for the share rate[k] of interval k, from the recursion at its steady state at
+    before_ps (cycle 0 is slot 0). Returns the move of the edge after each pulse (-e + delta(e), -e where
+    the slot is skipped) and of the edge before it (-e), against the ring that stays at before_ps, over
+    len(rate) + 1 cycles (ps, positive later)."""
+    e_sorted, w_sorted, delta_sorted, low, high = _tables(e_table, w_table, delta_table)
+    rate = _times(rate, "rate")
+    if np.any((rate < 0) | (rate > 1)):
+        raise ValueError("rate: shares lie between 0 and 1")
+    skip = int(skip)
+    start = steady_edges(e_table, w_table, delta_table, before_ps, skip)["error_ps"][0]
+
+    def trace(shares):
+        error = [start]
+        for k, share in enumerate(shares):
+            injected = (k % skip) != skip - 1
+            value = error[-1] - (np.interp(error[-1], e_sorted, w_sorted) if injected else 0.0) \
+                + before_ps + share * (after_ps - before_ps)
+            if not low < value < high:
+                raise ValueError(f"the recursion leaves the basin at cycle {k + 1}")
+            error.append(value)
+        error = np.asarray(error)
+        injected = np.arange(error.size) % skip != skip - 1
+        return error, -error + np.where(injected, np.interp(error, e_sorted, delta_sorted), 0.0)
+
+    stepped, held = trace(rate), trace(np.zeros(rate.size))
+    return {"edge_ps": stepped[1] - held[1], "before_ps": -(stepped[0] - held[0])}
+
+
 # Judging the step
 
-def code_step(offsets_ps, control_ps, skip, up, down, steady_ps, cycles=CYCLES, agree_ps=AGREE_PS):
-    """Largest move of a per-cycle edge beyond the steady move between two codes, after a step up at cycle
-    up and back down at cycle down (the first cycles after each step, counted from the run's first cycle,
-    slot k % skip). The control run holds the first code throughout, so that the ring's own drift in lock
-    drops out, and it must agree with the stepped run before the step within agree_ps. steady_ps is the
-    steady move of each slot from the first code to the second. Returns the signed worst deviation after
-    each step (ps, positive later) and the cycle where it fell."""
+def code_step(offsets_ps, control_ps, skip, up, down, share_ps, cycles=CYCLES, agree_ps=AGREE_PS):
+    """Largest move of a per-cycle edge beyond the step's own share, after a step up before cycle up and
+    back down before cycle down (the first cycles after each step, counted from the run's first cycle).
+    The control run holds the first code throughout, so that the ring's own drift in lock drops out, and
+    it must agree with the stepped run before the step within agree_ps. share_ps is the step's own move
+    of the edge at each cycle. Returns the signed worst deviation after each step (ps, positive later) and
+    the cycle where it fell."""
     offsets = _times(offsets_ps, "offsets")
     control = _times(control_ps, "control offsets")
+    share = _times(share_ps, "share")
     skip = int(skip)
-    steady = _times(steady_ps, "steady move", least=1)
-    if skip < 1 or steady.size != skip:
-        raise ValueError(f"steady move: {steady.size} values for a skip pattern of {skip}")
     up, down, cycles = int(up), int(down), int(cycles)
-    if cycles < 1:
-        raise ValueError("cycles: need one or more")
+    if cycles < 1 or skip < 1:
+        raise ValueError("cycles and skip: need one or more")
     if up < skip:
         raise ValueError(f"step up at cycle {up}: a skip pattern must come before it")
     if down < up + cycles:
         raise ValueError(f"step down at cycle {down}: the step up is judged until cycle {up + cycles}")
-    for values, name in ((offsets, "stepped run"), (control, "control run")):
+    for values, name in ((offsets, "stepped run"), (control, "control run"), (share, "share")):
         if values.size < down + cycles:
             raise ValueError(f"{name}: {values.size} cycles, the step down is judged until cycle {down + cycles}")
     apart = np.max(np.abs(offsets[:up] - control[:up]))
     if apart > agree_ps:
         raise ValueError(f"the runs differ by {apart:.2f} ps before the step: not the same start")
 
-    def worst(first, move):
+    def worst(first):
         cycle = np.arange(first, first + cycles)
-        deviation = offsets[cycle] - control[cycle] - move[cycle % skip]
+        deviation = offsets[cycle] - control[cycle] - share[cycle]
         index = int(np.argmax(np.abs(deviation)))
         return {"ps": float(deviation[index]), "cycle": int(cycle[index])}
 
-    result = {"up": worst(up, steady), "down": worst(down, np.zeros(skip))}
+    result = {"up": worst(up), "down": worst(down)}
     result["worst_ps"] = max(abs(result["up"]["ps"]), abs(result["down"]["ps"]))
     return result
 

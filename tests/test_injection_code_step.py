@@ -21,18 +21,23 @@ def control(base=BASE):
     return base[cycle % SKIP] + DRIFT * cycle
 
 
-def planted(transient=None, steady=STEADY):
-    """The stepped run: the control, the steady move while the code is up, and a planted transient
-    {cycle: ps} on top."""
+def share(steady=STEADY):
+    """The step's own move at each cycle: the steady move while the code is up."""
     cycle = np.arange(CYCLES)
-    offsets = control() + np.where((cycle >= UP) & (cycle < DOWN), steady[cycle % SKIP], 0.0)
+    return np.where((cycle >= UP) & (cycle < DOWN), steady[cycle % SKIP], 0.0)
+
+
+def planted(transient=None, steady=STEADY):
+    """The stepped run: the control, the step's own move, and a planted transient {cycle: ps} on top."""
+    offsets = control() + share(steady)
     for index, value in (transient or {}).items():
         offsets[index] += value
     return offsets
 
 
 def judge(offsets, steady=STEADY, held=None, **keywords):
-    return code_step.code_step(offsets, control() if held is None else held, SKIP, UP, DOWN, steady, **keywords)
+    return code_step.code_step(offsets, control() if held is None else held, SKIP, UP, DOWN, share(steady),
+                               **keywords)
 
 
 def fb_edges(offsets_ps, anchors):
@@ -185,6 +190,60 @@ def test_steady_edges_lost_fails():
         code_step.steady_edges(E_TABLE, 0.05 * E_TABLE, np.zeros(E_TABLE.size), 80.0, SKIP)
 
 
+def test_rates_of_the_intervals_around_the_steps():
+    pulses = 1e-9 * np.array([0.0, 10.0, 20.0, 30.0, 40.0, 50.0])
+    assert code_step.rates(pulses, 15e-9, 37.5e-9) == pytest.approx([0.0, 0.5, 1.0, 0.75, 0.0])
+    assert code_step.rates(pulses, 10e-9, 20e-9) == pytest.approx([0.0, 1.0, 0.0, 0.0, 0.0])
+
+
+def test_rates_garbled_fails():
+    with pytest.raises(ValueError):
+        code_step.rates([0.0, 10e-9, 5e-9], 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        code_step.rates([0.0, 10e-9, 20e-9], 15e-9, 12e-9)
+    with pytest.raises(ValueError):
+        code_step.rates([0.0], 1e-9, 2e-9)
+
+
+def test_step_share_full_correction():
+    # w(e) = e: each injected pulse clears the error, so the error before a pulse is the step of the
+    # cycle before it, two steps after the skipped slot
+    rate = np.array([0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0.0])
+    moves = code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 9.0, SKIP, rate)
+    assert moves["edge_ps"] == pytest.approx([0, 0, 0, 0, 0, -4, -4, -4, -8, -4, 0, 0, 0])
+    assert moves["before_ps"] == pytest.approx(moves["edge_ps"])
+
+
+def test_step_share_part_of_a_cycle_twice_and_reversed():
+    rate = np.array([0, 0, 0, 0.5, 1, 1, 0.25, 0, 0, 0, 0.0])
+    once = code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 9.0, SKIP, rate)["edge_ps"]
+    # the half cycle before slot 0 adds to the skipped slot's own
+    assert once[:8] == pytest.approx([0, 0, 0, 0, -2, -4, -4, -1])
+    twice = code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 13.0, SKIP, rate)["edge_ps"]
+    reversed_ = code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 1.0, SKIP, rate)["edge_ps"]
+    assert twice == pytest.approx(2 * once)
+    assert reversed_ == pytest.approx(-once)
+
+
+def test_step_share_with_delta_and_partial_correction():
+    rate = np.array([0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1.0])
+    moves = code_step.step_share(E_TABLE, 0.5 * E_TABLE, 0.25 * E_TABLE, 4.0, 6.0, SKIP, rate)
+    steady = [code_step.steady_edges(E_TABLE, 0.5 * E_TABLE, 0.25 * E_TABLE, value, SKIP) for value in (4.0, 6.0)]
+    # the move settles to the steady move between both codes, slot by slot
+    # cycles 16 to 19 are slots 0 to 3
+    assert moves["edge_ps"][16:20] == pytest.approx(steady[1]["edge_ps"] - steady[0]["edge_ps"], abs=0.02)
+    assert moves["before_ps"][16:20] == pytest.approx(steady[0]["error_ps"] - steady[1]["error_ps"], abs=0.02)
+
+
+def test_step_share_garbled_rate_fails():
+    with pytest.raises(ValueError):
+        code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 9.0, SKIP, [0, 1.5, 0])
+    with pytest.raises(ValueError):
+        code_step.step_share(E_TABLE, E_TABLE, np.zeros(E_TABLE.size), 5.0, 9.0, SKIP, [0, np.nan, 0])
+    with pytest.raises(ValueError, match="basin"):
+        code_step.step_share(E_TABLE, 0.05 * E_TABLE, np.zeros(E_TABLE.size), 5.0, 90.0, SKIP, np.ones(30))
+
+
 # Missing or garbled input
 
 @pytest.mark.parametrize("offsets", [planted()[:DOWN + 3], [], np.append(planted()[:-1], np.nan),
@@ -206,12 +265,14 @@ def test_runs_apart_before_the_step_fail():
 @pytest.mark.parametrize("up, down", [(SKIP - 1, DOWN), (UP, UP + 3), (UP, CYCLES - 3)])
 def test_windows_that_do_not_fit_fail(up, down):
     with pytest.raises(ValueError):
-        code_step.code_step(planted(), control(), SKIP, up, down, STEADY)
+        code_step.code_step(planted(), control(), SKIP, up, down, share())
 
 
-def test_steady_move_of_the_wrong_length_fails():
+def test_share_of_the_wrong_length_or_garbled_fails():
     with pytest.raises(ValueError):
-        judge(planted(), STEADY[:3])
+        code_step.code_step(planted(), control(), SKIP, UP, DOWN, share()[:DOWN + 2])
+    with pytest.raises(ValueError):
+        code_step.code_step(planted(), control(), SKIP, UP, DOWN, np.append(share()[:-1], np.nan))
 
 
 def test_no_results_fail():
