@@ -21,7 +21,7 @@ N_VALUES = (12, 10, 8)
 SCAN_BANDS = (0, 3, 6, 9, 12, 15)
 MID_FINE = 128
 GAIN_CODES = (64, 192)
-# settling from a kick: coarse steps with the source gate held, then fine steps with the frequency over the
+# settling from a kick: coarse steps, then fine steps with the frequency over the
 # last window (s). Rings at other codes settle as long from that state: a code change still moves the ring
 # a little for some 20 ns, which the two windows leave out. The drift limit is for 30 ns windows and scales
 # with the window.
@@ -107,7 +107,7 @@ class Bench:
     def settled_start(self, codes):
         """A free-running ring at N = 12 settled from a kick, whose state starts every later run."""
         result = runs.settle(self.corner, self.folder / "start", 12, codes, coarse=SETTLE_COARSE, t_stop=SETTLE_FINE,
-                             window=SETTLE_WINDOW, hold=True)
+                             window=SETTLE_WINDOW)
         self.note_cpu(f"start settle at band {codes['band']}, fine {codes['fine']}", result["cpu_s"],
                       (SETTLE_COARSE + SETTLE_FINE) / runs.T_REF)
         self.check_settled("start", 12, result, SETTLE_WINDOW)

@@ -37,7 +37,7 @@ def ring_blocks():
     refi; the DCO's replica gate copy is held low."""
     return [
         "xbias vdd 0 enable vbp vbn bias",
-        "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+        "xdco vdd 0 enable vbp 0 band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
         "+ inj inj_pd 0 o000 o060 o120 o180 o240 o300 dco",
         "xpg vdd 0 refi width0 width1 0 en_short en_pd inj injb inj_pd pulsegen",
         f"xob vdd 0 vbn {TAP_P} {TAP_N} clk_out fb outbuf",
@@ -63,14 +63,12 @@ def quiet_blocks():
 
 
 # nodes that the codes set; a state carried to other codes leaves them to the operating point
-CODE_NODES = re.compile(r"^(band\d|fine\d|width\d|xdco\.(line|low|high|fineb|dac)\w*)$")
+CODE_NODES = re.compile(r"^(band\d|fine\d|width\d|xdco\.(line|low|high|fineb|dac|dump)\w*)$")
 # band k switches on the capacitors of lines 1 to k, each a plate on every ring node
 LINES = 15
 PHASES = ("000", "060", "120", "180", "240", "300")
 # nodes that a source drives, never given an initial condition: KLU has no matrix entry for one
 DRIVEN = re.compile(r"^(vdd|enable|en_pd|en_short|refsrc|band\d|fine\d|width\d)$")
-# the source gate's hold while a ring starts from a kick (F)
-GATE_HOLD = 1e-6
 # reference delay of a run whose reference never rises
 NEVER = 1.0
 
@@ -230,22 +228,19 @@ def step_for(n):
     return round(T_REF / n / 52, 13)
 
 
-def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, coarse=240e-9, hold=False):
+def settle(corner, folder, n, codes, t_stop=120e-9, window=50e-9, start=None, coarse=240e-9):
     """Free-running ring run until the bias has settled, from a kick or from a settled state. Returns the node
     voltages at the end, the frequency over the last window, its drift against the window before and the
     ring's next rising edge after the end (in a run started from that state).
 
     From a kick, the bias first settles in a run at a coarse time step (a third of the fine one), whose
-    frequency is not used, and the fine run then continues from its state. With hold, that first run holds
-    the DCO's 14 pF source gate at its operating point on a 1 uF capacitor, which the fine run does not
-    have: the ring's start would otherwise kick the gate, which the bias takes a few hundred nanoseconds to
-    restore. The fine run's drift check judges the result either way."""
+    frequency is not used, and the fine run then continues from its state. The ring's start kicks the
+    filtered source gate by a fraction of a millivolt, which then decays with the filter's time constant
+    of some 20 us, so the ring moves far less within a run than the fine run's drift check allows."""
     cpu = 0.0
     if start is None:
         lines = idle_lines(corner, codes, n, "Coarse settling of the free-running ring")
         lines += [f".ic v(o000)=0 v(o180)={corner.vdd}"]
-        if hold:
-            lines += [f"chold xdco.gate 0 {GATE_HOLD:g}"]
         lines += control([f"tran {3 * step_for(n):.4g} {coarse:.6g} {coarse - 0.5e-9:.6g} {3 * step_for(n):.4g}",
                           "wrnodev coarse.ic"], klu=True)
         cpu += run("\n".join(lines) + "\n", folder, "coarse")

@@ -92,7 +92,8 @@ def test_read_nodes_gives_the_rawfile_state(tmp_path):
 
 def test_carried_leaves_code_nodes_to_the_operating_point():
     state = {"band0": 1.8, "fine7": 0.0, "width1": 1.8, "xdco.fineb3": 1.8, "xdco.dac5": 1.79,
-             "xdco.line14": 0.0, "xdco.line14_stack": 0.9, "xdco.low2b": 1.8, "xdco.high3": 0.0}
+             "xdco.line14": 0.0, "xdco.line14_stack": 0.9, "xdco.low2b": 1.8, "xdco.high3": 0.0,
+             "xdco.dump": 1.21, "xdco.dump_mid": 0.62}
     kept = {"o000": 1.1, "xdco.ring": 1.2, "xdco.gate": 1.29, "xdco.band10_000": 0.54, "vbp": 1.18,
             "xpg.hold": 0.0, "en_short": 1.8}
     assert runs.carried({**state, **kept}, 3, 3) == kept
