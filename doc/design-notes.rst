@@ -2294,55 +2294,69 @@ One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
    The injection bench now steps the fine code by one LSB up and back in
    lock at N = 12 and 8. The ring starts from the bench's settled state at
    the code nearest N f_ref, with its first pulse at the steady error of its
-   skip slot, and locks for eight reference cycles with one pulse in four
-   skipped. The code then steps up halfway through a cycle, is held for
-   eight cycles and steps back for eight more. The fine lines come from kit
-   buffers whose inputs have 50 ps edges. A control run from the same deck
-   holds the code, and the stepped run is read against it cycle by cycle,
-   because the locked edge still drifts by 0.2 to 0.5 ps a cycle from the
-   settled state (6.3 ps over 24 cycles at N = 12, tt). The step's own share
-   comes from the settled frequencies at both codes, each run 65 ns from the
-   bench's start, through the per-cycle recursion with the measured w(e) and
-   delta(e). It is 5.7 to 8.9 ps at N = 12 and 9.1 to 11.3 ps at N = 8,
-   depending on the skip slot (tt). code_step_ps is the largest move of the
-   injected fb edge beyond that share, over the eight cycles after each
-   step, the worst of both steps and both N. A count of fb edges other than
-   N in a reference cycle, or a ring error outside the single pulses'
-   basin, fails the bench.
+   skip slot, and locks for one skip pattern (four reference cycles, one
+   pulse skipped). The code then steps up halfway through a cycle, is held
+   for eight cycles and steps back for eight more. The fine lines come from
+   kit buffers whose inputs have 50 ps edges. A control run from the same
+   deck holds the code, and the stepped run is read against it cycle by
+   cycle, because the locked edge still drifts by 0.2 to 0.5 ps a cycle
+   from the settled state (6.3 ps over 24 cycles at N = 12, tt).
 
-   On the committed extracted DCO no run slipped, and the edge moved far
-   beyond the step's share:
+   The step's own share is the move that an ideal step would give. The
+   per-cycle recursion of the model, with the measured w(e) and delta(e),
+   is run from its steady state at the first code, and its per-cycle error
+   moves to the second code's for the part of each cycle that follows the
+   step. Both errors come from settled free-running rings at the two
+   codes, each run 65 ns from the bench's start. At N = 12, tt the share
+   grows from -1.7 ps in the first cycle after the step to the steady -5.7
+   to -8.9 ps, depending on the skip slot. code_step_ps is the largest move
+   of the injected fb edge beyond that share over the eight cycles after
+   each step, the worst of both steps and both N. A count of fb edges
+   other than N in a reference cycle, or a ring error outside the single
+   pulses' basin, fails the bench.
+
+   On the committed extracted DCO (before the control port's redraw) no run
+   slipped, and the edge moved far beyond the step's share:
 
    ============  ===  ==========  ================  ================  ===========
    Corner        N    Fine        Step up (ps)      Step down (ps)    Edge before
                                                                       injection
    ============  ===  ==========  ================  ================  ===========
-   tt_025C_1v80  12   91 to 92    +198.7 (cycle 3)  -189.0 (cycle 4)  +255.9
-   tt_025C_1v80  8    166 to 167  -211.9 (cycle 4)  +172.1 (cycle 3)  -201.7
-   ss_125C_1v71  12   106 to 107  -172.4 (cycle 4)  +133.8 (cycle 4)  -168.3
-   ss_125C_1v71  8    68 to 69    -183.1 (cycle 4)  +130.2 (cycle 3)  -185.4
+   tt_025C_1v80  12   91 to 92    +198.3 (cycle 3)  -188.6 (cycle 4)  +255.5
+   tt_025C_1v80  8    166 to 167  -212.7 (cycle 4)  +173.7 (cycle 3)  -202.9
+   ss_125C_1v71  12   106 to 107  -174.1 (cycle 4)  +133.9 (cycle 4)  -169.9
+   ss_125C_1v71  8    68 to 69    -185.2 (cycle 4)  +132.9 (cycle 3)  -188.3
    ============  ===  ==========  ================  ================  ===========
 
    Cycles count from the first reference cycle after the step, cycle 0. The
    last column is the largest move of the edge before the injection after
    the step up, the optimal edge that the frequency loop reads.
-   code_step_ps read 211.9 ps at tt and 183.1 ps at ss against the 5 ps
+   code_step_ps read 212.7 ps at tt and 185.2 ps at ss against the 5 ps
    row, and lock_range_pct 0.905 % and 0.779 % (build/inj-tt and
    build/inj-ss, extracted DCO, other blocks on the schematic). The move
    lasts past the eight-cycle windows: at N = 12, tt it is still +95 ps in
    the eighth cycle after the step up. At N = 12, tt it is close to the
    design review's run at the same codes (128 to 179 ps). The sign differs
-   between bands 1 and 12 at tt, and between the corners at
-   N = 12. The fine lines' coupling to the source gate (design review L26)
-   is the known cause, and the redrawn DCO is meant to remove it.
+   between bands 1 and 12 at tt, and between the corners at N = 12. The
+   fine lines' coupling to the source gate (design review L26) is the known
+   cause.
 
-   The step adds four runs of about 24 reference cycles and two settled
-   rings of 65 ns. With the machine loaded (load average near 10 on eight
-   cores) that came to 272 CPU s at tt and 305 CPU s at ss, against 408 and 379
-   CPU s for the rest of the bench, so the bench took 11.3 and 11.4 CPU
-   minutes against its budget of 8. The stepped and control runs cost 75
-   and 75 CPU s at N = 12 (15108 and 15100 time points) and 43 and 44 CPU s
-   at N = 8 (10527 and 10537 time points) at tt. An earlier try judged the
-   stepped run against its own last skip pattern before the step. It failed
-   its settling check by 1.52 ps after eight cycles of lock and by 2.02 ps
-   after twelve, which is the drift that the control run now removes.
+   The first version of the measurement judged the edge against the steady
+   move between the two codes from the first cycle on. On the redrawn
+   DCO's schematic, where the control port leaves the gate alone, that read
+   +8.7 ps at N = 12 and +8.8 ps at N = 8 in the first cycle after each
+   step, since the ring had spent only half a cycle at the new code before
+   that pulse. Against the per-cycle share the same runs read 1.5 and 1.4
+   ps (build/pretest/tt, judged again from its waveforms). Before the
+   control run, the stepped run was judged against its own last skip
+   pattern before the step, which failed its settling check by 1.52 ps
+   after eight cycles of lock and by 2.02 ps after twelve (build/inj-tt-first,
+   build/inj-ss-first).
+
+   The step adds four runs of 20 reference cycles and two settled rings of
+   65 ns. With the machine loaded (load average near 10 on eight cores)
+   that came to 256 CPU s at tt and 239 CPU s at ss, against 409 and 382
+   CPU s for the rest of the bench, so the bench took 11.1 and 10.3 CPU
+   minutes against its budget of 8. At tt the stepped and control runs
+   cost 61 and 64 CPU s at N = 12 (12534 and 12532 time points) and 49 and
+   47 CPU s at N = 8 (8756 and 8763 time points).
