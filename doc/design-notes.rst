@@ -2342,12 +2342,14 @@ One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
    cause.
 
    The first version of the measurement judged the edge against the steady
-   move between the two codes from the first cycle on. On the redrawn
-   DCO's schematic, where the control port leaves the gate alone, that read
-   +8.7 ps at N = 12 and +8.8 ps at N = 8 in the first cycle after each
-   step, since the ring had spent only half a cycle at the new code before
-   that pulse. Against the per-cycle share the same runs read 1.5 and 1.4
-   ps (build/pretest/tt, judged again from its waveforms). Before the
+   move between the two codes from the first cycle on. On the schematic of
+   the redrawn DCO's first cut, where the control port leaves the gate
+   alone, that read +8.7 ps at N = 12 and +8.8 ps at N = 8 in the first
+   cycle after the step up, since the ring had spent only half a cycle at
+   the new code before that pulse. Against the per-cycle share the same
+   runs read 1.5 and 1.4 ps (tt, bench run outside signoff with the first
+   cut's schematic DCO, build/pretest/tt, judged again from its
+   waveforms). Before the
    control run, the stepped run was judged against its own last skip
    pattern before the step, which failed its settling check by 1.52 ps
    after eight cycles of lock and by 2.02 ps after twelve (build/inj-tt-first,
