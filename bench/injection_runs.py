@@ -426,7 +426,9 @@ def step_edges(corner, folder, n, codes, settled, step_code, lock, hold, e_start
     first cycle after each step."""
     vdd = corner.vdd
     period = 1 / settled["f_hz"]
-    ahead = settled["next_rise_s"] + period * math.ceil((1e-9 - settled["next_rise_s"]) / period)
+    # refi's first edge a ring period and more after the run's first ring edge, so that the ring's phase
+    # can be read at it at N = 8 too
+    ahead = settled["next_rise_s"] + period * math.ceil((1e-9 + period - settled["next_rise_s"]) / period)
     first = ahead + 1e-12 * (e_start_ps - source_to_inj_ps)
     cycles = lock + 2 * hold
     pattern = [(k % skip) != skip - 1 for k in range(cycles)]
