@@ -2362,3 +2362,30 @@ One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
    minutes against its budget of 8. At tt the stepped and control runs
    cost 61 and 64 CPU s at N = 12 (12534 and 12532 time points) and 49 and
    47 CPU s at N = 8 (8756 and 8763 time points).
+
+The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
+   With the first cut of the redrawn DCO extracted (drain-steered DAC, gate
+   filter through a poly resistor, settle port tied low in the bench) and
+   this branch's bias (l = 1 diode), the injection bench's band scan at fine
+   128 reads 0.9922 GHz in band 0 at tt_025C_1v80, so it stops before its
+   first N = 12 run and gives neither lock_range_pct nor code_step_ps
+   (build/inj-new-tt). With the l = 4 diode that the DCO was sized for, the
+   drawn cut reaches about 1.4 GHz in band 0 at fine 255, so the bench waits
+   for both changes.
+
+   The same bench functions run at N = 8 alone (a driver outside signoff
+   with the cells that signoff built for that run, build/pretest/new-tt-partial,
+   tt) give the code step on the extracted first cut: +15.0 ps after the
+   step up (fine 133 to 134, band 5) and -8.3 ps after the step down, both
+   in the first cycle after the step and down to 1.6 ps and 1.3 ps by the
+   third. No slip. So the gate is no longer kicked, but a short transient
+   is left that is three times the row. In the settled state the dump node
+   sits at 0.999 V against the ring's 1.173 V, and the steered units'
+   drains at 1.19 V (on the ring) and 1.04 V (on the dump). A unit moved
+   from the dump to the ring must first charge its drain by about 150 mV
+   from its own current, so the ring's current dips for a moment and the
+   edge comes late after a step up. A dump held closer to the ring's
+   voltage would shrink that step. The run cost 159 CPU s, 92 of them in
+   the stepped and control runs (41 and 39 CPU s, 8763 and 8765 time
+   points).
+
