@@ -2378,15 +2378,14 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    tt) give the code step on the extracted first cut: +15.0 ps after the
    step up (fine 133 to 134, band 5) and -8.3 ps after the step down, both
    in the first cycle after the step and down to 1.6 ps and 1.3 ps by the
-   third. No slip. Both moves oppose the step, as the former DCO's did, but
-   they are gone within three cycles, whereas a kick on the filtered gate
+   third. No slip. Both moves oppose the step, and they are gone within
+   three cycles, whereas a kick on the filtered gate
    would last its filter's 20 us, so the charge is moved at the steering
    switches or the units' drains rather than on the gate. In the settled
    state the dump node sits at 0.999 V against the ring's 1.173 V, and the
    steered units' drains at 1.19 V (on the ring) and 1.04 V (on the dump),
    so every steered unit's drain swings by about 150 mV. The switches'
    own gate charge is another candidate. Which of them sets the 15 ps was
-   not measured. The run cost 159 CPU s, 92 of them in
-   the stepped and control runs (41 and 39 CPU s, 8763 and 8765 time
-   points).
+   not measured. The run cost 159 CPU s, 92 of them in the stepped and
+   control runs (41 and 39 CPU s, 8763 and 8765 time points).
 
