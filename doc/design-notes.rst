@@ -2389,3 +2389,25 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    not measured. The run cost 159 CPU s, 92 of them in the stepped and
    control runs (41 and 39 CPU s, 8763 and 8765 time points).
 
+   With the bias that the redrawn DCO was sized for (l = 4 diode, not yet
+   on this branch) in place of this branch's, the whole injection bench
+   runs on the extracted first cut at tt_025C_1v80 (a run outside signoff
+   with the cells that signoff built, build/pretest/ext-bias4-tt). Band 0
+   reads 1.3638 GHz at fine 128, lock_range_pct is 1.065 % and
+   code_step_ps 12.3 ps:
+
+   ===  ==========  ================  ================
+   N    Fine        Step up (ps)      Step down (ps)
+   ===  ==========  ================  ================
+   12   122 to 123  -6.1 (cycle 0)    +8.0 (cycle 0)
+   8    151 to 152  +12.3 (cycle 0)   -3.8 (cycle 0)
+   ===  ==========  ================  ================
+
+   Each move is largest in the first cycle after the step and below 3.5 ps
+   from the third on. The sign follows the bits that switch: 122 to 123
+   turns bit 0 on alone and the edge comes early beyond the step's share,
+   while 151 to 152 turns bits 0 to 2 off and bit 3 on and the edge comes
+   late. On the first cut's schematic the same bench read 1.5 ps, so the
+   extracted parasitics at the steering switches and the units' drains
+   carry it. The bench took 590 CPU s, 219 of them for the code step.
+
