@@ -2407,7 +2407,7 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    from the third on. The sign follows the bits that switch: 122 to 123
    turns bit 0 on alone and the edge comes early beyond the step's share,
    while 151 to 152 turns bits 0 to 2 off and bit 3 on and the edge comes
-   late. On the first cut's schematic the same bench read 1.5 ps, so the
-   extracted parasitics at the steering switches and the units' drains
-   carry it. The bench took 590 CPU s, 219 of them for the code step.
+   late. On the first cut's schematic (with this branch's bias, at other
+   codes) the same bench read 1.5 ps, which points at the extracted
+   parasitics around the steering switches and the units' drains. The bench took 590 CPU s, 219 of them for the code step.
 
