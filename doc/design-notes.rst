@@ -2394,14 +2394,17 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    runs on the extracted first cut at tt_025C_1v80 (a run outside signoff
    with the cells that signoff built, build/pretest/ext-bias4-tt). Band 0
    reads 1.3638 GHz at fine 128, lock_range_pct is 1.065 % and
-   code_step_ps 12.3 ps:
+   code_step_ps 12.3 ps. At ss_125C_1v71 (build/pretest/ext-bias4-ss) they
+   read 0.823 % and 8.1 ps, and every held run held, the outer ones too:
 
-   ===  ==========  ================  ================
-   N    Fine        Step up (ps)      Step down (ps)
-   ===  ==========  ================  ================
-   12   122 to 123  -6.1 (cycle 0)    +8.0 (cycle 0)
-   8    151 to 152  +12.3 (cycle 0)   -3.8 (cycle 0)
-   ===  ==========  ================  ================
+   ============  ===  ==========  ================  ================
+   Corner        N    Fine        Step up (ps)      Step down (ps)
+   ============  ===  ==========  ================  ================
+   tt_025C_1v80  12   122 to 123  -6.1 (cycle 0)    +8.0 (cycle 0)
+   tt_025C_1v80  8    151 to 152  +12.3 (cycle 0)   -3.8 (cycle 0)
+   ss_125C_1v71  12   181 to 182  +8.1 (cycle 0)    -2.7 (cycle 0)
+   ss_125C_1v71  8    184 to 185  -3.2 (cycle 0)    +3.7 (cycle 0)
+   ============  ===  ==========  ================  ================
 
    Each move is largest in the first cycle after the step and below 3.5 ps
    from the third on. The sign follows the bits that switch: 122 to 123
