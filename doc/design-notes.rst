@@ -2412,5 +2412,7 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    while 151 to 152 turns bits 0 to 2 off and bit 3 on and the edge comes
    late. On the first cut's schematic (with this branch's bias, at other
    codes) the same bench read 1.5 ps, which points at the extracted
-   parasitics around the steering switches and the units' drains. The bench took 590 CPU s, 219 of them for the code step.
+   parasitics around the steering switches and the units' drains. The
+   bench took 590 CPU s at tt and 577 at ss, 219 and 218 of them for the
+   code step.
 
