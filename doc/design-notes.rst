@@ -2368,10 +2368,9 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    filter through a poly resistor, settle port tied low in the bench) and
    this branch's bias (l = 1 diode), the injection bench's band scan at fine
    128 reads 0.9922 GHz in band 0 at tt_025C_1v80, so it stops before its
-   first N = 12 run and gives neither lock_range_pct nor code_step_ps
-   (build/inj-new-tt). With the l = 4 diode that the DCO was sized for, the
-   drawn cut reaches about 1.4 GHz in band 0 at fine 255, so the bench waits
-   for both changes.
+   first N = 12 run and gives neither lock_range_pct nor code_step_ps. With
+   the l = 4 diode that the DCO was sized for, the drawn cut reaches about
+   1.4 GHz in band 0 at fine 255, so the bench waits for both changes.
 
    The same bench functions run at N = 8 alone (a driver outside signoff
    with the cells that signoff built for that run, build/pretest/new-tt-partial,
@@ -2432,3 +2431,38 @@ Tuned DCO drawn
    -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
    highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
    range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
+The tuned DCO still moves the edge 8.6 ps beyond a code step's share
+   The tuned control port, drawn and extracted, meets the same limit with
+   this branch's bias: band 0 reads 1.0336 GHz at fine 128 at tt_025C_1v80,
+   and the bench stops before N = 12 (build/inj-new-tt). With the bias on
+   the DCO's l = 4 unit (bias core of commit 923c40c, in a trial copy of
+   the sign-off configuration that differs only in the schematic folder,
+   build/bias4/agoria.toml), the bench runs through signoff on the
+   extracted tuned DCO (build/inj-new-tt-bias4). Band 0 reads 1.4161 GHz
+   at fine 128, every held run held, lock_range_pct is 0.983 % and
+   code_step_ps 8.6 ps against the 5 ps row:
+
+   ============  ===  ==========  ================  ================
+   Corner        N    Fine        Step up (ps)      Step down (ps)
+   ============  ===  ==========  ================  ================
+   tt_025C_1v80  12   163 to 164  +8.6 (cycle 0)    -6.1 (cycle 0)
+   tt_025C_1v80  8    160 to 161  -5.1 (cycle 0)    +4.7 (cycle 0)
+   ============  ===  ==========  ================  ================
+
+   After the step up at N = 12 the excess reads +8.6, +4.7, +2.3 and
+   +0.9 ps over the first four cycles, about half of the cycle before each
+   time, which is the injection's own pull-in of one phase kick. So the
+   disturbance is a kick of roughly 10 ps confined to the cycle of the
+   step, not a frequency error that lasts (a kick on the filtered gate
+   would last some 20 us). In the settled state the dump sits at 1.164 V
+   against the ring's 1.277 V, and the steered units' drains swing by
+   about 106 mV (1.193 V on the dump, 1.299 V on the ring). The extracted
+   wiring on the low bits' drains is 28 to 39 fF (249 fF on bit 7). Which
+   charge sets the kick was not measured.
+
+   The bench took 677 CPU s (11.3 min against its 8), 256 of them for the
+   code step, with a load average near 8 on the eight cores. The stepped
+   and control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
+   and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
+
