@@ -2441,13 +2441,21 @@ The tuned DCO still moves the edge 8.6 ps beyond a code step's share
    build/bias4/agoria.toml), the bench runs through signoff on the
    extracted tuned DCO (build/inj-new-tt-bias4). Band 0 reads 1.4161 GHz
    at fine 128, every held run held, lock_range_pct is 0.983 % and
-   code_step_ps 8.6 ps against the 5 ps row:
+   code_step_ps 8.6 ps against the 5 ps row. The same configuration gives
+   0.822 % and 7.7 ps at ss_125C_1v71 (build/inj-new-ss-bias4) and 1.337 %
+   and 9.1 ps at ff_n40C_1v89 (build/inj-new-ff-bias4). At all three
+   corners the outer held runs, at 1.1 times the predicted limit, held too,
+   so lock_range_pct is the outer run's error and the ring holds more:
 
    ============  ===  ==========  ================  ================
    Corner        N    Fine        Step up (ps)      Step down (ps)
    ============  ===  ==========  ================  ================
    tt_025C_1v80  12   163 to 164  +8.6 (cycle 0)    -6.1 (cycle 0)
    tt_025C_1v80  8    160 to 161  -5.1 (cycle 0)    +4.7 (cycle 0)
+   ss_125C_1v71  12   119 to 120  +7.7 (cycle 0)    -5.2 (cycle 0)
+   ss_125C_1v71  8    203 to 204  +6.8 (cycle 0)    -2.9 (cycle 0)
+   ff_n40C_1v89  12   160 to 161  -6.3 (cycle 0)    +8.7 (cycle 0)
+   ff_n40C_1v89  8    77 to 78    +8.1 (cycle 0)    -9.1 (cycle 0)
    ============  ===  ==========  ================  ================
 
    After the step up at N = 12 the excess reads +8.6, +4.7, +2.3 and
@@ -2461,8 +2469,9 @@ The tuned DCO still moves the edge 8.6 ps beyond a code step's share
    wiring on the low bits' drains is 28 to 39 fF (249 fF on bit 7). Which
    charge sets the kick was not measured.
 
-   The bench took 677 CPU s (11.3 min against its 8), 256 of them for the
-   code step, with a load average near 8 on the eight cores. The stepped
-   and control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
+   The bench took 677, 652 and 765 CPU s at tt, ss and ff (11.3, 10.9 and
+   12.8 min against its 8), 256, 235 and 301 of them for the code step,
+   with a load average near 8 on the eight cores. At tt the stepped and
+   control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
    and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
 
