@@ -2288,6 +2288,134 @@ Extracted ring against the schematic, first cut
    1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
    CPU minutes).
 
+Code step in injection lock
+---------------------------
+
+One fine LSB kicks the drawn DCO's edge by 130 to 210 ps in lock
+   The injection bench now steps the fine code by one LSB up and back in
+   lock at N = 12 and 8. The ring starts from the bench's settled state at
+   the code nearest N f_ref, with its first pulse at the steady error of its
+   skip slot, and locks for one skip pattern (four reference cycles, one
+   pulse skipped). The code then steps up halfway through a cycle, is held
+   for eight cycles and steps back for eight more. The fine lines come from
+   kit buffers whose inputs have 50 ps edges. A control run from the same
+   deck holds the code, and the stepped run is read against it cycle by
+   cycle, because the locked edge still drifts by 0.2 to 0.5 ps a cycle
+   from the settled state (6.3 ps over 24 cycles at N = 12, tt).
+
+   The step's own share is the move that an ideal step would give. The
+   per-cycle recursion of the model, with the measured w(e) and delta(e),
+   is run from its steady state at the first code, and its per-cycle error
+   moves to the second code's for the part of each cycle that follows the
+   step. Both errors come from settled free-running rings at the two
+   codes, each run 65 ns from the bench's start. At N = 12, tt the share
+   grows from -1.7 ps in the first cycle after the step to the steady -5.7
+   to -8.9 ps, depending on the skip slot. code_step_ps is the largest move
+   of the injected fb edge beyond that share over the eight cycles after
+   each step, the worst of both steps and both N. A count of fb edges
+   other than N in a reference cycle, or a ring error outside the single
+   pulses' basin, fails the bench.
+
+   On the committed extracted DCO (before the control port's redraw) no run
+   slipped, and the edge moved far beyond the step's share:
+
+   ============  ===  ==========  ================  ================  ===========
+   Corner        N    Fine        Step up (ps)      Step down (ps)    Edge before
+                                                                      injection
+   ============  ===  ==========  ================  ================  ===========
+   tt_025C_1v80  12   91 to 92    +198.3 (cycle 3)  -188.6 (cycle 4)  +255.5
+   tt_025C_1v80  8    166 to 167  -212.7 (cycle 4)  +173.7 (cycle 3)  -202.9
+   ss_125C_1v71  12   106 to 107  -174.1 (cycle 4)  +133.9 (cycle 4)  -169.9
+   ss_125C_1v71  8    68 to 69    -185.2 (cycle 4)  +132.9 (cycle 3)  -188.3
+   ============  ===  ==========  ================  ================  ===========
+
+   Cycles count from the first reference cycle after the step, cycle 0. The
+   last column is the largest move of the edge before the injection after
+   the step up, the optimal edge that the frequency loop reads.
+   code_step_ps read 212.7 ps at tt and 185.2 ps at ss against the 5 ps
+   row, and lock_range_pct 0.905 % and 0.779 % (build/inj-tt and
+   build/inj-ss, extracted DCO, other blocks on the schematic). The move
+   lasts past the eight-cycle windows: at N = 12, tt it is still +95 ps in
+   the eighth cycle after the step up. At N = 12, tt it is close to the
+   design review's run at the same codes (128 to 179 ps). The sign differs
+   between bands 1 and 12 at tt, and between the corners at N = 12. The
+   fine lines' coupling to the source gate (design review L26) is the known
+   cause.
+
+   The first version of the measurement judged the edge against the steady
+   move between the two codes from the first cycle on. On the schematic of
+   the redrawn DCO's first cut, where the control port leaves the gate
+   alone, that read +8.7 ps at N = 12 and +8.8 ps at N = 8 in the first
+   cycle after the step up, since the ring had spent only half a cycle at
+   the new code before that pulse. Against the per-cycle share the same
+   runs read 1.5 and 1.4 ps (tt, bench run outside signoff with the first
+   cut's schematic DCO, build/pretest/tt, judged again from its
+   waveforms). Before the
+   control run, the stepped run was judged against its own last skip
+   pattern before the step, which failed its settling check by 1.52 ps
+   after eight cycles of lock and by 2.02 ps after twelve (build/inj-tt-first,
+   build/inj-ss-first).
+
+   The step adds four runs of 20 reference cycles and two settled rings of
+   65 ns. With the machine loaded (load average near 10 on eight cores)
+   that came to 256 CPU s at tt and 239 CPU s at ss, against 409 and 382
+   CPU s for the rest of the bench, so the bench took 11.1 and 10.3 CPU
+   minutes against its budget of 8. At tt the stepped and control runs
+   cost 61 and 64 CPU s at N = 12 (12534 and 12532 time points) and 49 and
+   47 CPU s at N = 8 (8756 and 8763 time points).
+
+The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
+   With the first cut of the redrawn DCO extracted (drain-steered DAC, gate
+   filter through a poly resistor, settle port tied low in the bench) and
+   this branch's bias (l = 1 diode), the injection bench's band scan at fine
+   128 reads 0.9922 GHz in band 0 at tt_025C_1v80, so it stops before its
+   first N = 12 run and gives neither lock_range_pct nor code_step_ps. With
+   the l = 4 diode that the DCO was sized for, the drawn cut reaches about
+   1.4 GHz in band 0 at fine 255, so the bench waits for both changes.
+
+   The same bench functions run at N = 8 alone (a driver outside signoff
+   with the cells that signoff built for that run, build/pretest/new-tt-partial,
+   tt) give the code step on the extracted first cut: +15.0 ps after the
+   step up (fine 133 to 134, band 5) and -8.3 ps after the step down, both
+   in the first cycle after the step and down to 1.6 ps and 1.3 ps by the
+   third. No slip. Both moves oppose the step, and they are gone within
+   three cycles, whereas a kick on the filtered gate
+   would last its filter's 20 us, so the charge is moved at the steering
+   switches or the units' drains rather than on the gate. In the settled
+   state the dump node sits at 0.999 V against the ring's 1.173 V, and the
+   steered units' drains at 1.19 V (on the ring) and 1.04 V (on the dump),
+   so every steered unit's drain swings by about 150 mV. The switches'
+   own gate charge is another candidate. Which of them sets the 15 ps was
+   not measured. The run cost 159 CPU s, 92 of them in the stepped and
+   control runs (41 and 39 CPU s, 8763 and 8765 time points).
+
+   With the bias that the redrawn DCO was sized for (l = 4 diode, not yet
+   on this branch) in place of this branch's, the whole injection bench
+   runs on the extracted first cut at tt_025C_1v80 (a run outside signoff
+   with the cells that signoff built, build/pretest/ext-bias4-tt). Band 0
+   reads 1.3638 GHz at fine 128, lock_range_pct is 1.065 % and
+   code_step_ps 12.3 ps. At ss_125C_1v71 (build/pretest/ext-bias4-ss) they
+   read 0.823 % and 8.1 ps, and every held run held, the outer ones too:
+
+   ============  ===  ==========  ================  ================
+   Corner        N    Fine        Step up (ps)      Step down (ps)
+   ============  ===  ==========  ================  ================
+   tt_025C_1v80  12   122 to 123  -6.1 (cycle 0)    +8.0 (cycle 0)
+   tt_025C_1v80  8    151 to 152  +12.3 (cycle 0)   -3.8 (cycle 0)
+   ss_125C_1v71  12   181 to 182  +8.1 (cycle 0)    -2.7 (cycle 0)
+   ss_125C_1v71  8    184 to 185  -3.2 (cycle 0)    +3.7 (cycle 0)
+   ============  ===  ==========  ================  ================
+
+   Each move is largest in the first cycle after the step and below 3.5 ps
+   from the third on. The sign follows the bits that switch: 122 to 123
+   turns bit 0 on alone and the edge comes early beyond the step's share,
+   while 151 to 152 turns bits 0 to 2 off and bit 3 on and the edge comes
+   late. On the first cut's schematic (with this branch's bias, at other
+   codes) the same bench read 1.5 ps, which points at the extracted
+   parasitics around the steering switches and the units' drains. The
+   bench took 590 CPU s at tt and 577 at ss, 219 and 218 of them for the
+   code step.
+
 Tuned DCO drawn
    The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
    resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
@@ -2761,3 +2889,46 @@ Operating point with settle low
    which then decays with the filter's 28 us (run op_settle0). Benches should
    hold settle high for the first microseconds or start the gate from a
    settled run.
+The tuned DCO still moves the edge 8.6 ps beyond a code step's share
+   The tuned control port, drawn and extracted, meets the same limit with
+   this branch's bias: band 0 reads 1.0336 GHz at fine 128 at tt_025C_1v80,
+   and the bench stops before N = 12 (build/inj-new-tt). With the bias on
+   the DCO's l = 4 unit (bias core of commit 923c40c, in a trial copy of
+   the sign-off configuration that differs only in the schematic folder,
+   build/bias4/agoria.toml), the bench runs through signoff on the
+   extracted tuned DCO (build/inj-new-tt-bias4). Band 0 reads 1.4161 GHz
+   at fine 128, every held run held, lock_range_pct is 0.983 % and
+   code_step_ps 8.6 ps against the 5 ps row. The same configuration gives
+   0.822 % and 7.7 ps at ss_125C_1v71 (build/inj-new-ss-bias4) and 1.337 %
+   and 9.1 ps at ff_n40C_1v89 (build/inj-new-ff-bias4). At all three
+   corners the outer held runs, at 1.1 times the predicted limit, held too,
+   so lock_range_pct is the outer run's error and the ring holds more:
+
+   ============  ===  ==========  ================  ================
+   Corner        N    Fine        Step up (ps)      Step down (ps)
+   ============  ===  ==========  ================  ================
+   tt_025C_1v80  12   163 to 164  +8.6 (cycle 0)    -6.1 (cycle 0)
+   tt_025C_1v80  8    160 to 161  -5.1 (cycle 0)    +4.7 (cycle 0)
+   ss_125C_1v71  12   119 to 120  +7.7 (cycle 0)    -5.2 (cycle 0)
+   ss_125C_1v71  8    203 to 204  +6.8 (cycle 0)    -2.9 (cycle 0)
+   ff_n40C_1v89  12   160 to 161  -6.3 (cycle 0)    +8.7 (cycle 0)
+   ff_n40C_1v89  8    77 to 78    +8.1 (cycle 0)    -9.1 (cycle 0)
+   ============  ===  ==========  ================  ================
+
+   After the step up at N = 12 the excess reads +8.6, +4.7, +2.3 and
+   +0.9 ps over the first four cycles, about half of the cycle before each
+   time, which is the injection's own pull-in of one phase kick. So the
+   disturbance is a kick of roughly 10 ps confined to the cycle of the
+   step, not a frequency error that lasts (a kick on the filtered gate
+   would last some 20 us). In the settled state the dump sits at 1.164 V
+   against the ring's 1.277 V, and the steered units' drains swing by
+   about 106 mV (1.193 V on the dump, 1.299 V on the ring). The extracted
+   wiring on the low bits' drains is 28 to 39 fF (249 fF on bit 7). Which
+   charge sets the kick was not measured.
+
+   The bench took 677, 652 and 765 CPU s at tt, ss and ff (11.3, 10.9 and
+   12.8 min against its 8), 256, 235 and 301 of them for the code step,
+   with a load average near 8 on the eight cores. At tt the stepped and
+   control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
+   and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
+
