@@ -56,13 +56,14 @@ COSIM_DELAY_PS = 10.0
 # co-simulation output vector, bit 0 first
 OUTPUTS = ([f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)] + [f"c{i}" for i in range(5)]
            + [f"f{i}" for i in range(6)] + ["width0", "width1", "en_short", "en_pd", "stretch", "sel", "n0", "n1",
-                                           "enable", "lock", "lol", "cal_fail"])
+                                           "enable", "lock", "lol", "cal_fail", "settle"])
 RING_NODES = ["out000", "out060", "out120", "out180", "out240", "out300"]
 SETTLE_OUTPUTS = OUTPUTS + RING_NODES + ["div", "settled"]
 INPUTS = ["ref", "rst_n", "div", "early"]
 SETTLE_INPUTS = ["ref", "rst_n", "early", "fb", "inj"]
-TO_BLOCKS = OUTPUTS[:31]
-PORTS = (["vdd", "0", "ref", "enable"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
+# code lines that the logic drives into the blocks, each through a bridge and a kit buffer
+TO_BLOCKS = OUTPUTS[:31] + ["settle"]
+PORTS = (["vdd", "0", "ref", "enable", "settle"] + [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
          + [f"c{i}" for i in range(5)] + [f"f{i}" for i in range(6)]
          + ["width0", "width1", "en_short", "en_pd", "stretch", "sel", "n0", "n1",
             "clk_out", "div", "early", "refd", "fb", "inj", "repinj"])
@@ -239,21 +240,8 @@ def reference_source(vdd, phase_step_s=0.0, step_cycle=None, period=1 / F_REF, n
 
 
 def subckt_lines(netlist, name):
-    """Logical lines of one subcircuit of a netlist, continuations joined."""
-    lines, inside = [], False
-    for raw in Path(netlist).read_text().splitlines():
-        lower = raw.strip().lower()
-        if lower.startswith(".subckt") and lower.split()[1] == name:
-            inside = True
-            continue
-        if inside and lower.startswith(".ends"):
-            return lines
-        if inside and raw.strip() and not raw.strip().startswith("*"):
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw.split("$")[0].strip())
-    raise SimulationError(f"{netlist} holds no subcircuit {name}")
+    """Logical lines of one subcircuit of a netlist, continuations joined, without its .subckt line."""
+    return presets.subckt_lines(netlist, name)[1:]
 
 
 def gate_loads(netlist, block, gates, ports, depth):
@@ -325,7 +313,8 @@ def settle_deck(corner, ring, t_stop):
              f"ain [{' '.join(SETTLE_INPUTS)}] [{' '.join('d_' + name for name in SETTLE_INPUTS)}] to_logic",
              f"actrl [{' '.join('d_' + name for name in msb_first(SETTLE_INPUTS))}] "
              f"[{' '.join('q_' + name for name in msb_first(SETTLE_OUTPUTS))}] ctrl"]
-    blocks = [name for name in TO_BLOCKS if not name.startswith(("band", "fine"))]
+    # the DCO's own code lines, settle among them, have no transistor load in this run
+    blocks = [name for name in TO_BLOCKS if not name.startswith(("band", "fine", "settle"))]
     lines += [f"aout [{' '.join('q_' + name for name in blocks)}] [{' '.join('a_' + name for name in blocks)}] "
               "from_logic"]
     lines += [f"xb_{name} a_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in blocks]
@@ -357,7 +346,7 @@ def settle_deck(corner, ring, t_stop):
 OUTPUT_REGISTERS = {"band": "ctrl.dco_code.band", "fine": "ctrl.dco_code.fine", "c": "ctrl.dcdl_code.coarse",
                     "f": "ctrl.dcdl_code.fine", "width": "ctrl.pg_width", "n": "ctrl.div_n",
                     "en_short": "ctrl.en_short", "en_pd": "ctrl.en_pd", "stretch": "ctrl.repinj_stretch",
-                    "sel": "ctrl.bbpd_sel"}
+                    "sel": "ctrl.bbpd_sel", "settle": "ctrl.settle"}
 
 
 def code_lines(row, vdd):
@@ -658,6 +647,7 @@ def initial_state(corner, folder, blocks, rows, cpu):
             print(f"# initial-condition run at {1e12 * step:.0f} ps steps failed ({str(error)[-120:]}); retried")
     initial = {name: volts for name, volts in measure.last_row(ic_folder / "ic.dat").items()
                if name.startswith("xtop.") and "#" not in name}
+    presets.check_stored(initial, "xtop.xdco.", "the initial-condition run")
     print(f"# pulse {1e12 * inj_s:.1f} ps after the reference edge in the settling run")
     print(f"# initial conditions: {len(initial)} nodes of the oscillator, bias, pulse generator and output buffer "
           f"from a run of {IC_CYCLES} cycles at band {codes['band']} fine {codes['fine']} with injection on")

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import injection_runs  # noqa: E402
 import noise_sources  # noqa: E402
+import presets  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError, measure  # noqa: E402
 
@@ -104,8 +105,9 @@ def _ring_rises(data):
 OSCILLATOR = [
     "vdd vdd 0 {vdd}",
     "ven enable 0 dc {vdd}",
+    "vsettle settle 0 dc 0",
     "xbias vdd 0 enable vbp vbn bias",
-    "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+    "xdco vdd 0 enable vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
     "+ 0 0 0 o000 o060 o120 o180 o240 o300 dco",
     "xob vdd 0 vbn o000 o180 out fb outbuf",
     "* PHY load, 100 fF",
@@ -232,7 +234,7 @@ def paths(corner, folder, n, coarse=16, fine=0, step=10e-12):
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {LEAD * 1e9:g}n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
         f"xrefbuf refsrc 0 0 vdd vdd ref {KIT_BUFFER}",
         "xbias vdd 0 enable vbp vbn bias",
-        "xdco vdd 0 dcoen vbp 0 0 0 0 0 0 0 0 0 0 0 0 inj inj_pd rep_inj o000 o060 o120 o180 o240 o300 dco",
+        "xdco vdd 0 dcoen vbp 0 0 0 0 0 0 0 0 0 0 0 0 0 inj inj_pd rep_inj o000 o060 o120 o180 o240 o300 dco",
         "xdcdl vdd 0 ref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 refd refi dcdl",
         "xpg vdd 0 refi width0 width1 0 en_short 0 inj injb inj_pd pulsegen",
         "xpgrep vdd 0 refi width0 width1 stretch vdd 0 rep_inj rep_injb rep_pd pulsegen",
@@ -509,6 +511,7 @@ def settle_ring(corner, folder, n, codes, length=140e-9, window=40e-9, rounds=4)
         data = measure.read_wrdata(folder / f"{name}.dat")
         drift = window_drift_pct(data["time"], data["v(o000)"] - data["v(o180)"], t_stop, window)
         state = injection_runs.read_nodes(folder / f"{name}.ic")
+        presets.check_stored(state, "xdco.", f"{folder.name}/{name}")
         print(f"# settling run {index + 1}: drift {drift:+.4f} % in {window * 1e9:.0f} ns", flush=True)
         if abs(drift) * SETTLE_SPAN / window < SETTLE_DRIFT_PCT:
             return {"state": state, "drift_pct": drift, "rounds": index + 1, "simulated_s": simulated, "cpu_s": cpu}
@@ -535,6 +538,7 @@ def phase_response(corner, folder, n, codes, state, phases, first=1e-9):
     t_stop = first + 2.5e-9 + 5 * injection_runs.T_REF / n
     # en_short is a source, raised for the pulses, so it takes no initial condition
     held = {node: value for node, value in state.items() if node != "en_short"}
+    presets.check_stored(held, "xdco.", f"{folder.name}, the settled state")
     lines = ring_deck(corner, codes, n, "Phase response of single injection pulses", first, False)
     lines += injection_runs.initial_lines(held)
     tran = f"tran {step:.4g} {t_stop:.6g} 0 {step:.4g}"

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -25,8 +26,10 @@ WIDTH_BITS = N_BITS
 OSCILLATOR_CELLS = [
     "vdd vdd 0 {vdd}",
     "ven enable 0 dc {vdd}",
+    "* the source gate's filter in place, as after start-up",
+    "vsettle settle 0 dc 0",
     "xbias vdd 0 enable vbp vbn bias",
-    "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+    "xdco vdd 0 enable vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
     "+ 0 0 0 o000 o060 o120 o180 o240 o300 dco",
     "xob vdd 0 vbn o000 o180 out fb outbuf",
     "xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
@@ -147,6 +150,7 @@ def injection_deck(corner, codes, n, t_stop):
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
         "xrefbuf refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_4",
         "ven enable 0 dc {vdd}",
+        "vsettle settle 0 dc 0",
         *spicerun.code_sources("band", BAND_NETS, codes["band"], vdd),
         *spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd),
         *spicerun.code_sources("coarse", COARSE_NETS, codes["coarse"], vdd),
@@ -158,7 +162,7 @@ def injection_deck(corner, codes, n, t_stop):
         "vstretch stretch 0 dc 0",
         "vsel sel 0 dc {vdd}",
     ]
-    ports = " ".join(["vdda", "0", "ref", "enable", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS,
+    ports = " ".join(["vdda", "0", "ref", "enable", "settle", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS,
                       "width0", "width1", "en_short", "en_pd", "stretch", "sel", "n0", "n1",
                       "clk_out", "div", "early", "refd", "fb", "inj", "repinj"])
     lines += [
@@ -325,7 +329,7 @@ def nets_of(line):
     return tokens[1:-1]
 
 
-RING_PORTS = ["vdd", "vss", "refi", "enable", *BAND_NETS, *FINE_NETS, "width0", "width1", "en_short", "en_pd",
+RING_PORTS = ["vdd", "vss", "refi", "enable", "settle", *BAND_NETS, *FINE_NETS, "width0", "width1", "en_short", "en_pd",
               "clk_out", "fb"]
 
 
@@ -371,6 +375,7 @@ def ring_deck(corner, codes, n, refi_times, short_schedule, t_stop, record, star
     lines += [
         "vdd vdd 0 {vdd}",
         "ven enable 0 dc {vdd}",
+        "vsettle settle 0 dc 0",
         f"vrefi refi_src 0 pwl({' '.join(points)})",
         "xrefibuf refi_src 0 0 vdd vdd refi sky130_fd_sc_hd__buf_4",
         "* tap wire and the replica pulse generator's input",
@@ -468,3 +473,93 @@ def ring_fit(corner, folder, n, codes, period_ps):
         "fb_from_ring_ps": 1e12 * float(np.median(ring_to_fb)),
         "kick_rises_s": [float(value) for value in rises[rises < 30e-9]],
     }
+
+
+# DCO netlist: stored states and the supply bench's split copy
+
+# internal DCO nodes that every run from a stored state must carry: the source gate behind its slow
+# filter and the fine DAC's dump node, which would otherwise restart from the operating point
+STORED_DCO_NODES = ("gate", "dump")
+# DCO inputs that the codes and enables set
+CODE_PORTS = re.compile(r"^(band\d|fine\d|settle|en)$")
+
+
+def subckt_lines(netlist, name):
+    """Logical lines of one subcircuit of a netlist, continuations joined and comments dropped; the
+    .subckt line comes first."""
+    lines, inside = [], False
+    for raw in Path(netlist).read_text().splitlines():
+        text = raw.split("$")[0].strip()
+        lower = text.lower()
+        if lower.startswith(".subckt") and len(lower.split()) > 1 and lower.split()[1] == name:
+            inside = True
+            lines.append(text)
+            continue
+        if not inside or not text or text.startswith("*"):
+            continue
+        if lower.startswith(".ends"):
+            return lines
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    raise SimulationError(f"{netlist} holds no complete subcircuit {name}")
+
+
+def element(line):
+    """(name, nodes, model) of an instance or capacitor line; model is None for a plain capacitor."""
+    tokens = [token for token in line.split() if "=" not in token]
+    if not tokens or tokens[0][0].lower() not in "xcr":
+        raise SimulationError(f"unexpected DCO netlist line: {line!r}")
+    if tokens[0][0].lower() == "x":
+        if len(tokens) < 4:
+            raise SimulationError(f"unexpected DCO netlist line: {line!r}")
+        return tokens[0], tokens[1:-1], tokens[-1].lower()
+    if len(tokens) != 4:
+        raise SimulationError(f"unexpected DCO netlist line: {line!r}")
+    return tokens[0], tokens[1:3], None if tokens[0][0].lower() == "c" else "resistor"
+
+
+def code_nets(lines):
+    """Internal nets of a subcircuit that only its code inputs set: every transistor whose drain or source
+    is on the net has its gate on a code input or on such a net, and nothing else but gates and plain
+    (parasitic) capacitors touches it. Decoder lines, stack nodes and switch drives are such nets; a
+    band plate (a capacitor), a unit's drain (a transistor on the source gate), the ring, the dump node
+    and the source gate are not."""
+    ports = set(lines[0].split()[2:])
+    elements = [element(line) for line in lines[1:]]
+    nets = {node for _, nodes, _ in elements for node in nodes} - ports
+    code = {port for port in ports if CODE_PORTS.match(port)}
+    found = set()
+    while True:
+        known = code | found
+        more = set()
+        for net in nets - found:
+            driven = False
+            for _, nodes, model in elements:
+                if net not in nodes:
+                    continue
+                if model is None:
+                    continue
+                if "fet" in model and len(nodes) == 4:
+                    drain, gate, source, _ = nodes
+                    if net in (drain, source):
+                        if gate not in known:
+                            break
+                        driven = True
+                    continue
+                break
+            else:
+                if driven:
+                    more.add(net)
+        if not more:
+            return found
+        found |= more
+
+
+def check_stored(state, prefix, where):
+    """A stored state must hold the DCO's slow nodes (STORED_DCO_NODES) under the DCO's instance prefix."""
+    missing = [f"{prefix}{node}" for node in STORED_DCO_NODES if f"{prefix}{node}" not in state]
+    if missing:
+        raise SimulationError(f"{where}: the stored state lacks {', '.join(missing)}, which the slow gate "
+                              "filter needs")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import presets  # noqa: E402
 import spicerun  # noqa: E402
 import numpy as np  # noqa: E402
 from spicerun import SimulationError, measure  # noqa: E402
@@ -88,15 +89,33 @@ REPLICA_INPUT = 6e-15
 # where the copy of the lock runs' refi source crosses mid-supply in the delay line's run
 FIXTURE_PROBE = 2.5e-9
 
+# Supply paths, each rippled alone in a run of its own at the worst N, from the held state, without the
+# delay line. The DCO is a bench-side copy of its subcircuit with its vdd pins split by what they feed
+# (split_dco): the source and DAC units' sources and bulks, the pins on vdd that touch the source
+# gate (its filter's capacitance and wiring to vdd, its pull-up and bypass devices), and the bulks of
+# every other PMOS device. The bias gets a supply net of its own for vbp's path.
+PATHS = {"source": "source and DAC units' sources and bulks", "gate": "source gate's own pins on vdd",
+         "bias": "bias (vbp)", "well": "n-well of the other DCO PMOS devices"}
+SPLIT_PINS = ("vdd_source", "vdd_gate", "vdd_well")
+PATH_PINS = {"source": "vdd_source", "gate": "vdd_gate", "well": "vdd_well"}
+SPLIT_NAME = "dco_split"
+# The path runs take 25 steps an output cycle, half the ripple runs' 50, to keep their four runs
+# within about 3 CPU minutes a corner. Each share is read as the ripple's fitted tone, which the step
+# moves far less than the skipping pattern that the coarser step reads high.
+PATH_STEPS = 25
+
 
 # Decks
 
-def oscillator_lines(supply_net):
-    """Bias, DCO and output buffer with its loads, all on one supply net."""
+def oscillator_lines(supply_net, split=None, bias_net=None):
+    """Bias, DCO and output buffer with its loads, all on one supply net. With split, a mapping of the
+    split DCO copy's extra supply pins to nets, the DCO is that copy (split_dco); bias_net moves the
+    bias to a supply net of its own."""
+    pins = [supply_net] if split is None else [supply_net, *(split[pin] for pin in SPLIT_PINS)]
     return [
-        f"xbias {supply_net} 0 enable vbp vbn bias",
-        f"xdco {supply_net} 0 enable vbp {' '.join(BAND_NETS)} {' '.join(FINE_NETS)}",
-        "+ inj inj_pd rep_inj out000 out060 out120 out180 out240 out300 dco",
+        f"xbias {bias_net or supply_net} 0 enable vbp vbn bias",
+        f"xdco {' '.join(pins)} 0 enable vbp settle {' '.join(BAND_NETS)} {' '.join(FINE_NETS)}",
+        f"+ inj inj_pd rep_inj out000 out060 out120 out180 out240 out300 {'dco' if split is None else SPLIT_NAME}",
         f"xob {supply_net} 0 vbn out000 out180 clk_out fb outbuf",
         "* PHY load, 100 fF",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
@@ -129,6 +148,8 @@ def scan_deck(corner):
         f"rvdd_source vdd_source vdd {SOURCE_OHMS:g}",
         f"cvdd_decoupling vdd 0 {DECOUPLING:.4g}",
         "ven enable 0 dc {vdd}",
+        "* the source gate's filter in place from the start, as after start-up",
+        "vsettle settle 0 dc 0",
         "vinj inj 0 0",
         "vinj_pd inj_pd 0 0",
         "vrep_inj rep_inj 0 0",
@@ -248,16 +269,28 @@ def line_deck(corner, kit, load_ohms):
 
 
 def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=None, guide=False, refi=None,
-               name="run", t_stop=None):
+               name="run", t_stop=None, path=None, split=None):
     """Bias, pulse generator, DCO and output buffer with the codes held, and the delay line. With refi,
     the delay line is left out and a kit buffer gives refi that many seconds after the reference.
     The replica pulse generator is left out and its input buffer's gates load refi. ripple and shared
-    are as in supply_lines."""
+    are as in supply_lines. With path (one of PATHS), the supply network carries no ripple and the
+    ripple rides on that path's pins alone, through a source in series with the ring's supply, so that
+    every pin keeps the held run's DC level; split is the split DCO copy's lines (split_dco)."""
     vdd = corner.vdd
     t_stop = t_stop or cycles * T_REF
+    if path is not None and (ripple or path not in PATHS or split is None):
+        raise ValueError(f"a path run ripples one of {sorted(PATHS)} alone, with the split DCO, not {path!r}")
     supply_net, groups, nets = supply_lines(ripple, shared)
     ring, line_net = groups["ring"], groups["line"]
     lines = [f"* Supply ripple bench, N = {n}", *spicerun.includes(corner, top=False), f".include {kit}", *supply_net]
+    pins, bias_net = None, None
+    if path is not None:
+        rippled = "vdd_path"
+        lines += [f"* ripple on the {PATHS[path]} alone",
+                  f"vripple_path {rippled} {ring} dc 0 sin(0 {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:.6g})", *split]
+        pins = {pin: (rippled if pin == PATH_PINS.get(path) else ring) for pin in SPLIT_PINS}
+        bias_net = rippled if path == "bias" else None
+        nets = [*nets, rippled]
 
     # en_short from the logic on the shared supply
     lines += [
@@ -265,9 +298,10 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
         f"xen_short_buf en_short_logic 0 0 {ring} {ring} en_short sky130_fd_sc_hd__buf_2",
     ]
 
-    # held codes
+    # held codes, and the source gate's filter in place as in tracking
     lines += [
         "ven enable 0 dc {vdd}",
+        "vsettle settle 0 dc 0",
         *spicerun.code_sources("band", BAND_NETS, codes["band"], vdd),
         *(spicerun.code_schedule("fine", FINE_NETS, codes["fine"], vdd) if isinstance(codes["fine"], list)
           else spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd)),
@@ -292,7 +326,7 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
     lines += [
         "* en_pd low: in tracking the pulses drive the shorting switch only",
         f"xpg {ring} 0 refi width0 width1 0 en_short 0 inj injb inj_pd pulsegen",
-        *oscillator_lines(ring),
+        *oscillator_lines(ring, pins, bias_net),
         "* loads: replica pulse generator input, wires as in the top level",
         f"crep_input refi 0 {REPLICA_INPUT:.4g}",
         "cw_refi refi 0 20f",
@@ -320,17 +354,22 @@ def guide_pulse_generator(instances=("xpg",)):
 
 # Settled state
 
-# nodes that a held code or a bench source sets, and the fine DAC's switch nodes, which follow the code
-SOURCE_NODES = re.compile(r"^(band\d|fine\d|c\d|f\d|width\d|en_pd|enable|refsrc|refisrc|en_short_logic|vbench|vdd\w*_source"
-                          r"|xdco\.fineb\d|xdco\.dac\d)$")
+# nodes that a held code or a bench source sets
+SOURCE_NODES = re.compile(r"^(band\d|fine\d|c\d|f\d|width\d|en_pd|enable|settle|refsrc|refisrc|en_short_logic|vbench"
+                          r"|vdd\w*_source)$")
 STATE_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+# the DCO's nodes that only its codes set (presets.code_nets), which a run at other codes must not
+# start from another code's level; filled from the netlist at the start of the bench
+CODE_NODES = set()
 
 
-def state_lines(path, keep=None, shared=True):
-    """.ic lines from a wrnodev file, without the nodes that sources set. keep limits the nodes to those
-    whose name starts with one of its prefixes. A split supply takes the shared node's voltage on both
-    of its nodes."""
-    lines = []
+def state_lines(path, keep=None, shared=True, skip=None):
+    """.ic lines from a wrnodev file, without the nodes that sources set or that the DCO's codes set
+    (skip, CODE_NODES by default). keep limits the nodes to those whose name starts with one of its
+    prefixes. A split supply takes the shared node's voltage on both of its nodes. A state that holds
+    DCO nodes must hold its source gate and dump node."""
+    skip = CODE_NODES if skip is None else skip
+    lines, kept = [], set()
     for text in Path(path).read_text().splitlines():
         if not text.startswith(".ic"):
             continue
@@ -338,13 +377,61 @@ def state_lines(path, keep=None, shared=True):
         if not match:
             raise SimulationError(f"{path}: unreadable state line {text!r}")
         node, value = match.group(1), float(match.group(2))
-        if SOURCE_NODES.match(node) or (keep and not node.startswith(keep)):
+        if SOURCE_NODES.match(node) or node in skip or (keep and not node.startswith(keep)):
             continue
+        kept.add(node)
         names = [node] if shared or node != "vdd" else ["vdd_ring", "vdd_line"]
         lines += [f".ic v({name})={value:.9g}" for name in names]
     if not lines:
         raise SimulationError(f"{path}: no node voltages")
+    if any(node.startswith("xdco.") for node in kept):
+        presets.check_stored(kept, "xdco.", str(path))
     return lines
+
+
+def split_dco(lines):
+    """A bench-side copy of the DCO subcircuit (lines from presets.subckt_lines) named SPLIT_NAME, with
+    its vdd pins split by path: vdd_source for the sources and bulks of the transistors whose gate is the
+    source gate, vdd_gate for every other vdd terminal of an element that touches the source gate, and
+    vdd_well for the bulks of the other PMOS devices; the rest stays on vdd. The extra pins follow vdd
+    in the port list. Returns the lines and the count of elements moved to each pin."""
+    header = lines[0].split()
+    if len(header) < 3 or "vdd" not in header[2:]:
+        raise SimulationError("split_dco: the DCO subcircuit has no vdd port")
+    ports = header[2:]
+    at = ports.index("vdd") + 1
+    out = [" ".join([".subckt", SPLIT_NAME, *ports[:at], *SPLIT_PINS, *ports[at:]])]
+    counts = dict.fromkeys(SPLIT_PINS, 0)
+    touches_gate = False
+    for line in lines[1:]:
+        tokens = line.split()
+        _, nodes, model = presets.element(line)
+        moved = list(nodes)
+        if model and "fet" in model and len(nodes) == 4:
+            drain, gate, source, bulk = nodes
+            if gate == "gate":
+                pin = "vdd_source"
+                touches_gate = True
+            elif "gate" in (drain, source):
+                pin = "vdd_gate"
+            else:
+                pin = None
+            if pin:
+                moved = [pin if node == "vdd" else node for node in nodes]
+            elif "pfet" in model and bulk == "vdd":
+                moved[3] = "vdd_well"
+        elif "gate" in nodes:
+            moved = ["vdd_gate" if node == "vdd" else node for node in nodes]
+        for pin in SPLIT_PINS:
+            counts[pin] += int(pin in moved)
+        out.append(" ".join([tokens[0], *moved, *tokens[1 + len(nodes):]]))
+    out.append(f".ends {SPLIT_NAME}")
+    if not touches_gate or not counts["vdd_source"]:
+        raise SimulationError("split_dco: no transistor of the DCO has the source gate as its gate and vdd as "
+                              "its source")
+    if not counts["vdd_well"]:
+        raise SimulationError("split_dco: no PMOS bulk of the DCO is on vdd")
+    return out, counts
 
 
 # Runs
@@ -550,6 +637,8 @@ def ripple_figures(data, vdd, n, start, supply_net):
         figures[key] = supply.tone_pp(data["time"], ring_supply - data[f"v({node})"], RIPPLE_HZ, start)
     figures["pattern_s"], figures["remainder_s"] = supply.pattern_split(out, t_out, GATING * n, ripple_period,
                                                                        out_start)
+    figures["tone"] = supply.ripple_phasor(out, t_out, GATING * n, ripple_period, out_start)
+    figures["refi_tone"] = supply.ripple_phasor(refi, T_REF, GATING, ripple_period, refi_start)
     return figures
 
 
@@ -687,6 +776,53 @@ def ripple_run(corner, kit, folder, n, codes, state_file, step, ripple=frozenset
     return figures, cpu, t_stop / T_REF
 
 
+def path_run(corner, kit, folder, n, codes, state_file, line, path, split):
+    """Ring, pulse generator and output buffer without the delay line, from the held run's end state at
+    the held code, with the ripple on one path's pins alone from time 0; refi from a kit buffer where
+    the delay line puts it, as in the lock runs. Read as the ripple runs are."""
+    cycles = SETTLE_CYCLES + RIPPLE_CYCLES
+    state = state_lines(state_file, keep=LOCK_STATE)
+    t_stop = cycles * T_REF + 2 * T_REF / n
+    step = T_REF / n / PATH_STEPS
+    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, refi=line["refi_at_s"] - line["fixture_s"],
+                      name="ripple", t_stop=t_stop, path=path, split=split)
+    cpu = run_deck(deck, folder, "ripple")
+    data = measure.read_wrdata(folder / "ripple.dat")
+    figures = ripple_figures(data, corner.vdd, n, SETTLE_CYCLES * T_REF, "vdd_path")
+    return figures, cpu, t_stop / T_REF
+
+
+def share_report(n, full, paths, line_run=None):
+    """Log lines of each path's share of the supply figure at the worst N, in the order of the plan's
+    budget, with how each was measured."""
+    whole = full["tone"]
+    print(f"# supply figure by path at N = {n} (worst N): {full['dj_s'] * 1e12:.2f} ps pp in all, of which the "
+          f"ripple's fitted tone is {2 * abs(whole) * 1e12:.2f} ps pp and the skipping pattern "
+          f"{full['pattern_s'] * 1e12:.2f} ps pp")
+    rows = []
+    for path in ("source", "gate", "bias", "well"):
+        figures = paths[path]
+        rows.append((PATHS[path], figures["tone"], f"ripple on the {PATHS[path]} alone (gate "
+                     f"{figures['gate_v'] * 1e3:.3f} mV pp, vbp {figures['vbp_v'] * 1e3:.3f} mV pp against the clean "
+                     f"supply)"))
+    if line_run is not None:
+        rows.append(("delay-line taps ahead of refi", line_run["tone"], "ripple on the delay line's supply alone"))
+    else:
+        rows.append(("delay-line taps ahead of refi", full["refi_tone"],
+                     "refi's own tone in the whole run, which the injection hands on to the ring"))
+    for label, tone, how in rows:
+        print(f"# share, {label}: {2 * abs(tone) * 1e12:.2f} ps pp, {supply.signed_share(tone, whole) * 1e12:+.2f} ps "
+              f"along the whole run's tone; {how}")
+    print(f"# share, skipping pattern: {full['pattern_s'] * 1e12:.2f} ps pp, the part of the whole run's error that "
+          f"repeats every gating period")
+    rest = whole - sum(tone for _, tone, _ in rows)
+    print(f"# the paths' tones leave {2 * abs(rest) * 1e12:.2f} ps pp of the whole run's tone to the rest (pulse "
+          f"generator, output buffer, the DCO's other pins) and to what does not superpose; each path run holds "
+          f"the ripple on its own pins with every other pin at the held DC level, from the held state without the "
+          f"delay line, at {PATH_STEPS} steps an output cycle against the whole run's {STEPS_PER_CYCLE}, so the "
+          f"shares need not add exactly to the whole", flush=True)
+
+
 # Bench
 
 def lock_codes(first, locks, line, n):
@@ -740,6 +876,9 @@ def main():
         work = corner.folder
         work.mkdir(parents=True, exist_ok=True)
         kit = kit_cells(work)
+        dco_lines = presets.subckt_lines(corner.netlist, "dco")
+        CODE_NODES.update(f"xdco.{net}" for net in presets.code_nets(dco_lines))
+        split, split_counts = split_dco(dco_lines)
 
         # free-running scan, then the delay line alone with the oscillator's supply current
         found = scan(corner, work / "scan")
@@ -830,18 +969,35 @@ def main():
         if args.line_ripple:
             calls.append(lambda: ripple(worst_n, "optimal", frozenset({"line"}), "line",
                                         "optimal-edge codes, ripple on the delay line's supply only"))
-        extra = spicerun.parallel(calls, WORKERS) if calls else []
+
+        # each path's share at the worst N, side by side with the runs above
+        def path_share(path):
+            figures, seconds, cycles = path_run(corner, kit, work / f"path_n{worst_n}_{path}", worst_n,
+                                                codes[worst_n]["optimal"], held[worst_n, "optimal"], line, path, split)
+            cpu[f"path N={worst_n} {path}"] = (seconds, cycles)
+            return figures
+
+        print(f"# split DCO copy for the path runs: {', '.join(f'{count} elements on {pin}' for pin, count in split_counts.items())}",
+              flush=True)
+        calls += [lambda path=path: path_share(path) for path in PATHS]
+        extra = spicerun.parallel(calls, WORKERS)
+        shares = dict(zip(PATHS, extra[len(extra) - len(PATHS):]))
+        line_share = extra[len(extra) - len(PATHS) - 1] if args.line_ripple else None
         if reuse:
             print(f"# N = {fallback_n}: the fallback code is the optimal-edge code, so its figure is that run's")
             fallback = results[args.n.index(fallback_n)]
         else:
             fallback = extra[0]
+        share_report(worst_n, results[args.n.index(worst_n)], shares, line_share)
     except (SimulationError, ValueError, KeyError, OSError) as error:
         print_cpu(cpu)
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print_cpu(cpu)
+    added = sum(seconds for label, (seconds, _) in cpu.items() if label.startswith("path "))
+    print(f"# cpu of the path runs, added for the shares: {added:.0f} s ({added / 60:.1f} min)")
+    print(spicerun.budget_line("supply", sum(seconds for seconds, _ in cpu.values())))
     print(f"# worst N = {worst_n}; fallback figure at N = {fallback_n}, the worst N with a fallback lock code")
     print(f"dj_pp_ps = {worst_ps:.2f}")
     print(f"dj_fallback_pp_ps = {fallback['dj_s'] * 1e12:.2f}")

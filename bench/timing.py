@@ -37,13 +37,12 @@ MID_FINE = 128
 # scan points from the operating point, frequency after the first few nanoseconds
 SCAN_STOP = 9e-9
 SCAN_SETTLE = 3e-9
-# the settled start: coarse steps with the DCO's source gate held, then fine steps, frequency over the
-# last window against the window before
+# the settled start: coarse steps, then fine steps, frequency over the last window against the window
+# before
 START_COARSE = 30e-9
 START_FINE = 40e-9
 START_WINDOW = 20e-9
 START_DRIFT_PCT = 0.05
-GATE_HOLD = 1e-6
 # The top level's blocks in the order that the timing deck instantiates them. A mismatch sample is drawn
 # device by device in deck order, so the free-running runs, which hold the first three, and the
 # injection-locked run, which holds all but the detector, draw the same devices as the timing deck.
@@ -118,7 +117,7 @@ def ring_core():
     """Bias, DCO and output buffer of the top level, under its instance names and in the timing deck's order."""
     body = presets.top_lines()
     used = [presets.instance(body, name) for name in ORDER[:3]]
-    return [f".subckt ring_core vdd vss enable {' '.join(BAND_NETS + FINE_NETS)} rep_inj clk_out fb", *used,
+    return [f".subckt ring_core vdd vss enable settle {' '.join(BAND_NETS + FINE_NETS)} rep_inj clk_out fb", *used,
             "* the pulse generators' outputs at rest", "rinj inj vss 1k", "rinj_pd inj_pd vss 1k",
             "* divider, detector and wire on fb", "cfb fb vss 25f", ".ends ring_core"]
 
@@ -132,8 +131,8 @@ def ring_lock():
     nets = {net for line in used for net in presets.nets_of(line)} | {"vss"}
     loads = [line for line in body if line not in used and line.split()[0].lower() not in ORDER + ("xdiv",)
              and set(presets.nets_of(line) if line.lower().startswith("x") else line.split()[1:3]) <= nets]
-    ports = ["vdd", "vss", "ref", "enable", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0", "width1",
-             "en_short", "en_pd", "stretch", "clk_out", "fb", "inj", "refd"]
+    ports = ["vdd", "vss", "ref", "enable", "settle", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0",
+             "width1", "en_short", "en_pd", "stretch", "clk_out", "fb", "inj", "refd"]
     return [f".subckt ring_lock {' '.join(ports)}", *used, *loads,
             "* the detector's inputs on fb, refd and repinj, and the divider's clock input",
             "cfb_detector fb vss 3f", "crefd_detector refd vss 3f", "crepinj_detector repinj vss 3f",
@@ -144,7 +143,7 @@ def core_lines(corner, codes, title):
     """The ring core as the deck's first instance, with the top level's loads on its outputs."""
     return [
         f"* {title}", *spicerun.includes(corner, top=False, kit_cells=True),
-        f"xtop vdda 0 enable {' '.join(BAND_NETS + FINE_NETS)} 0 clk_out fb ring_core", *ring_core(),
+        f"xtop vdda 0 enable 0 {' '.join(BAND_NETS + FINE_NETS)} 0 clk_out fb ring_core", *ring_core(),
         "vdda vdda 0 {vdd}",
         "ven enable 0 dc {vdd}",
         *spicerun.code_sources("band", BAND_NETS, codes["band"], corner.vdd),
@@ -154,6 +153,7 @@ def core_lines(corner, codes, title):
 
 
 def initial_lines(state):
+    presets.check_stored(state, "xtop.xdco.", "the timing bench's stored state")
     return runs.initial_lines({node: value for node, value in state.items() if not DRIVEN.match(node)})
 
 
@@ -219,15 +219,16 @@ def scanned(bands, gain, codes):
 
 
 def settled_start(corner, folder, bands, gain, n):
-    """A free-running ring at N settled from a kick. A first run with coarse steps and the source gate
-    held at its operating point reads the ring at the scan's codes; the codes move by its error against the
-    scan, and a second such run and a run at fine steps without the hold settle the ring there, floating
-    band plates included, so that the runs at N start close to their own codes. Returns the state,
-    its codes and frequency, the scan's error and the frequency's drift."""
+    """A free-running ring at N settled from a kick. A first run with coarse steps reads the ring at the
+    scan's codes; the codes move by its error against the scan, and a second such run and a run at fine
+    steps settle the ring there, floating band plates included, so that the runs at N start close to
+    their own codes. The source gate needs no hold: it starts at vbp from the operating point and its
+    filter (about 22 us) keeps it there over these runs. Returns the state, its codes and frequency, the
+    scan's error and the frequency's drift."""
     step = 3 * runs.step_for(n)
     codes = codes_for(n, bands, gain)
-    lines = core_lines(corner, codes, "Free-running ring from a kick, source gate held")
-    lines += [f".ic v(xtop.out000)=0 v(xtop.out180)={corner.vdd}", f"chold xtop.xdco.gate 0 {GATE_HOLD:g}"]
+    lines = core_lines(corner, codes, "Free-running ring from a kick")
+    lines += [f".ic v(xtop.out000)=0 v(xtop.out180)={corner.vdd}"]
     lines += runs.control([f"tran {step:.4g} {START_COARSE:.6g} {START_COARSE - START_WINDOW - 1e-9:.6g} {step:.4g}",
                            "wrdata kick.dat v(fb)", "wrnodev kick.ic"])
     cpu = run("\n".join(lines) + "\n", folder, "kick")
@@ -238,8 +239,8 @@ def settled_start(corner, folder, bands, gain, n):
     state = carried(runs.read_nodes(folder / "kick.ic"), codes["band"], moved["band"])
     codes = moved
 
-    lines = core_lines(corner, codes, "Free-running ring at new codes, source gate held")
-    lines += [*initial_lines(state), f"chold xtop.xdco.gate 0 {GATE_HOLD:g}"]
+    lines = core_lines(corner, codes, "Free-running ring at new codes")
+    lines += initial_lines(state)
     lines += runs.control([f"tran {step:.4g} {START_COARSE:.6g} {START_COARSE - 0.5e-9:.6g} {step:.4g}",
                            "wrnodev coarse.ic"])
     cpu += run("\n".join(lines) + "\n", folder, "coarse")
@@ -402,8 +403,8 @@ def lock(corner, folder, n, codes, start, first):
     vdd = corner.vdd
     period = 1 / (n * F_REF)
     step = runs.step_for(n)
-    ports = ["ref", "enable", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0", "width1", "en_short",
-             "en_pd", "stretch", "clk_out", "fb", "inj", "refd"]
+    ports = ["ref", "enable", "0", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0", "width1",
+             "en_short", "en_pd", "stretch", "clk_out", "fb", "inj", "refd"]
     lines = [
         "* Injection-locked ring", *spicerun.includes(corner, top=False, kit_cells=True),
         f"xtop vdda 0 {' '.join(ports)} ring_lock", *ring_lock(),
@@ -484,9 +485,9 @@ def deck(corner, n, codes, seed, state, first):
     """The top level with the ring's codes held, injection every cycle and the delay line's code lines
     from sources that the run alters between cycles, each through a kit buffer, from the locked state."""
     vdd = corner.vdd
-    ports = ["vdda", "0", "ref", "enable", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0", "width1",
-             "en_short", "en_pd", "stretch", "sel", "n0", "n1", "clk_out", "div", "early", "refd", "fb", "inj",
-             "repinj"]
+    ports = ["vdda", "0", "ref", "enable", "0", *BAND_NETS, *FINE_NETS, *COARSE_NETS, *DFINE_NETS, "width0",
+             "width1", "en_short", "en_pd", "stretch", "sel", "n0", "n1", "clk_out", "div", "early", "refd", "fb",
+             "inj", "repinj"]
     if len(ports) != len(top_ports()):
         raise SimulationError("the top level's ports differ from the timing deck's")
     lines = [

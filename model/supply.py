@@ -179,3 +179,39 @@ def median_delay(starts, stops):
     if not kept.any():
         raise ValueError("median_delay: no stop edge after a start edge")
     return float(np.median(stops[index[kept]] - starts[kept]))
+
+
+def ripple_phasor(edges, period, group, ripple_period, start):
+    """The ripple's tone in the time interval error over whole ripple periods from start, as a complex
+    amplitude A in seconds (the tone is Re(A exp(j 2 pi t / ripple_period)), so its peak-to-peak is
+    2 |A|). The fit also takes out a pattern that repeats every group edges (the skipping pattern) and a
+    straight line (a ring that still drifts), so that neither reads as ripple. The phase is referred to
+    time 0, where every bench run starts its ripple."""
+    group = int(group)
+    ripple_period = _number(ripple_period, "ripple_period", positive=True)
+    inside, _ = whole_periods(edges, start, ripple_period)
+    if group < 1 or inside.size % group or inside.size // group < 2:
+        raise ValueError(f"ripple_phasor: {inside.size} edges do not make two or more whole groups of {group}")
+    error = time_interval_error(inside, period)
+    omega = 2 * np.pi / ripple_period
+    position = np.arange(inside.size) % group
+    columns = [(position == k).astype(float) for k in range(group)]
+    columns += [(inside - inside.mean()) / ripple_period, np.cos(omega * inside), np.sin(omega * inside)]
+    design = np.column_stack(columns)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("ripple_phasor: the window cannot tell the tone from the pattern and the drift")
+    solution = np.linalg.lstsq(design, error, rcond=None)[0]
+    cosine, sine = solution[-2], solution[-1]
+    return complex(cosine, -sine)
+
+
+def signed_share(part, whole):
+    """Peak-to-peak of a path's tone projected on the whole run's tone: positive where the path adds to
+    the whole, negative where it takes from it. Projections of paths that superpose add up to the
+    whole's own peak-to-peak, 2 |whole|."""
+    part, whole = complex(part), complex(whole)
+    if not (np.isfinite(part.real) and np.isfinite(part.imag) and np.isfinite(whole.real) and np.isfinite(whole.imag)):
+        raise ValueError("signed_share: not a finite tone")
+    if abs(whole) == 0:
+        raise ValueError("signed_share: the whole run has no tone to project on")
+    return float(2 * (part * whole.conjugate()).real / abs(whole))

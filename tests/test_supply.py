@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -506,3 +507,173 @@ def test_window_pp_fails_on_a_missing_edge():
     edges = np.delete(4.83e-9 + 10e-9 * np.arange(25), 7)
     with pytest.raises(ValueError, match="19 edges"):
         bench.window_pp(edges, 10e-9, 0.0, 20)
+
+
+# Ripple tone of a path, with the skipping pattern and a drift taken out
+
+GROUP = 8
+
+
+def patterned(amplitude, phase=0.3, drift=0.0, pattern_pp=0.0, periods=1):
+    """Edges with a sine phase modulation at the ripple frequency, a pattern that repeats every GROUP
+    edges and a drift that grows by drift seconds a ripple period."""
+    count = round(periods * RIPPLE / T_OUT) + 2 * GROUP
+    ideal = 3e-9 + T_OUT * np.arange(count)
+    pattern = pattern_pp * np.array([0.0, 0.5, 1.0, 0.2, -0.3, 0.1, 0.0, 0.4])[np.arange(count) % GROUP]
+    return ideal + amplitude * np.sin(2 * np.pi * ideal / RIPPLE + phase) + pattern + drift * ideal / RIPPLE
+
+
+def test_ripple_phasor_reads_the_tone_beside_a_pattern_and_a_drift():
+    edges = patterned(6e-12, drift=15e-12, pattern_pp=30e-12)
+    tone = supply.ripple_phasor(edges, T_OUT, GROUP, RIPPLE, 3e-9 - T_OUT / 2)
+    assert 2 * abs(tone) == pytest.approx(12e-12, rel=2e-3)
+
+
+def test_ripple_phasor_of_twice_the_modulation_is_twice_as_large():
+    one = supply.ripple_phasor(patterned(5e-12), T_OUT, GROUP, RIPPLE, 2.5e-9)
+    two = supply.ripple_phasor(patterned(10e-12), T_OUT, GROUP, RIPPLE, 2.5e-9)
+    assert abs(two) / abs(one) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ripple_phasor_keeps_the_phase_against_time_zero():
+    # an edge late at the ripple's crest: sin(w t) in the edges is Re(-j exp(j w t))
+    tone = supply.ripple_phasor(patterned(5e-12, phase=0.0), T_OUT, GROUP, RIPPLE, 2.5e-9)
+    assert tone.real == pytest.approx(0.0, abs=1e-15)
+    assert tone.imag == pytest.approx(-5e-12, rel=1e-3)
+    early = supply.ripple_phasor(patterned(-5e-12, phase=0.0), T_OUT, GROUP, RIPPLE, 2.5e-9)
+    assert early.imag == pytest.approx(5e-12, rel=1e-3)
+
+
+def test_ripple_phasor_of_a_pattern_and_drift_alone_is_zero():
+    tone = supply.ripple_phasor(patterned(0.0, drift=20e-12, pattern_pp=40e-12), T_OUT, GROUP, RIPPLE, 2.5e-9)
+    assert abs(tone) < 1e-16
+
+
+def test_ripple_phasor_fails_on_a_missing_edge_or_a_short_window():
+    edges = np.delete(patterned(5e-12), 90)
+    with pytest.raises(ValueError):
+        supply.ripple_phasor(edges, T_OUT, GROUP, RIPPLE, 2.5e-9)
+    with pytest.raises(ValueError, match="need 1"):
+        supply.ripple_phasor(patterned(5e-12, periods=0.5), T_OUT, GROUP, RIPPLE, 2.5e-9)
+
+
+def test_ripple_phasor_needs_whole_groups():
+    with pytest.raises(ValueError, match="whole groups"):
+        supply.ripple_phasor(patterned(5e-12), T_OUT, 7, RIPPLE, 2.5e-9)
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9, float("nan"), 3e-9], "edges"])
+def test_ripple_phasor_rejects_garbled_edges(bad):
+    with pytest.raises(ValueError):
+        supply.ripple_phasor(bad, T_OUT, GROUP, RIPPLE, 0.0)
+
+
+def test_signed_share_of_paths_in_and_against_phase():
+    whole = complex(0.0, -5e-12)
+    assert supply.signed_share(complex(0.0, -2e-12), whole) == pytest.approx(4e-12)
+    assert supply.signed_share(complex(0.0, 1.5e-12), whole) == pytest.approx(-3e-12)
+    assert supply.signed_share(complex(3e-12, 0.0), whole) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_signed_shares_of_superposed_paths_add_to_the_whole():
+    parts = [complex(1e-12, -2e-12), complex(-0.5e-12, 0.7e-12), complex(2e-12, -1e-12)]
+    whole = sum(parts)
+    assert sum(supply.signed_share(part, whole) for part in parts) == pytest.approx(2 * abs(whole))
+
+
+@pytest.mark.parametrize("part, whole", [(1e-12, 0.0), (complex(float("nan"), 0), 1e-12), ("a", 1e-12)])
+def test_signed_share_fails_without_a_tone(part, whole):
+    with pytest.raises(ValueError):
+        supply.signed_share(part, whole)
+
+
+# Split DCO copy and stored states
+
+CASE = Path(__file__).resolve().parent / "cases" / "dco_split_case.spice"
+
+
+def split_case():
+    bench = bench_module()
+    return bench, bench.split_dco(bench.presets.subckt_lines(CASE, "dco"))
+
+
+def element_of(lines, name):
+    return next(line.split() for line in lines if line.split()[0] == name)
+
+
+def test_split_dco_adds_the_path_pins_after_vdd():
+    _, (lines, _) = split_case()
+    assert lines[0].split()[:6] == [".subckt", "dco_split", "vdd", "vdd_source", "vdd_gate", "vdd_well"]
+    assert lines[-1] == ".ends dco_split"
+
+
+def test_split_dco_puts_the_units_sources_and_bulks_on_the_source_pin():
+    _, (lines, counts) = split_case()
+    assert element_of(lines, "XMsource")[1:5] == ["ring", "gate", "vdd_source", "vdd_source"]
+    assert element_of(lines, "XMunit0")[1:5] == ["unit0", "gate", "vdd_source", "vdd_source"]
+    assert counts["vdd_source"] == 2
+
+
+def test_split_dco_puts_what_touches_the_gate_on_the_gate_pin():
+    _, (lines, counts) = split_case()
+    assert element_of(lines, "XRfilter")[1:4] == ["gate", "vbp", "vdd_gate"]
+    assert element_of(lines, "XMbypass")[1:5] == ["gate", "settleb", "vbp", "vdd_gate"]
+    assert element_of(lines, "XMoff")[1:5] == ["gate", "en", "vdd_gate", "vdd_gate"]
+    assert element_of(lines, "XCgate")[1:3] == ["gate", "vdd_gate"]
+    assert element_of(lines, "C1")[1:4] == ["gate", "vdd_gate", "0.2f"]
+    # coupling between the gate and a code line stays as it is
+    assert element_of(lines, "C3")[1:3] == ["line1", "gate"]
+    assert counts["vdd_gate"] == 5
+
+
+def test_split_dco_puts_other_pmos_bulks_on_the_well_pin_and_leaves_their_sources():
+    _, (lines, _) = split_case()
+    assert element_of(lines, "XMp0")[1:5] == ["out000", "out180", "ring", "vdd_well"]
+    assert element_of(lines, "XMinv0p")[1:5] == ["fineb0", "fine0", "vdd", "vdd_well"]
+    assert element_of(lines, "XMinv0n")[1:5] == ["fineb0", "fine0", "vss", "vss"]
+    assert element_of(lines, "XMsource")[5:] == ["sky130_fd_pr__pfet_01v8_lvt", "w=1.68", "l=4", "m=300"]
+
+
+def test_split_dco_fails_without_source_units_or_vdd():
+    bench = bench_module()
+    lines = bench.presets.subckt_lines(CASE, "dco")
+    without = [line for line in lines if not line.startswith(("XMsource", "XMunit0"))]
+    with pytest.raises(bench.SimulationError, match="source gate"):
+        bench.split_dco(without)
+    with pytest.raises(bench.SimulationError, match="vdd port"):
+        bench.split_dco([lines[0].replace(" vdd ", " vdda ")] + lines[1:])
+
+
+def test_state_lines_drop_code_nodes_and_need_the_gate_and_dump(tmp_path):
+    bench = bench_module()
+    state = tmp_path / "run.ic"
+    nodes = {"xdco.gate": 1.21, "xdco.dump": 1.33, "xdco.fineb0": 1.8, "xdco.ring": 1.35, "fine0": 0.0, "vbp": 1.2}
+    state.write_text("".join(f".ic v({node})={value}\n" for node, value in nodes.items()))
+    lines = bench.state_lines(state, keep=("xdco.", "vbp", "fine"), skip={"xdco.fineb0"})
+    assert lines == [".ic v(xdco.gate)=1.21", ".ic v(xdco.dump)=1.33", ".ic v(xdco.ring)=1.35", ".ic v(vbp)=1.2"]
+    state.write_text("".join(f".ic v({node})={value}\n" for node, value in nodes.items() if node != "xdco.dump"))
+    with pytest.raises(bench.SimulationError, match="dump"):
+        bench.state_lines(state, keep=("xdco.",), skip=set())
+
+
+def test_bench_deck_ripples_one_path_through_a_series_source():
+    bench, (split, _) = split_case()
+
+    class Corner:
+        header, netlist, vdd = Path("header.spice"), Path("cells.spice"), 1.8
+
+    codes = {"band": 3, "fine": 100, "coarse": 16, "dfine": 32}
+    deck = bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), state=[".ic v(out000)=0"], refi=1e-9,
+                            path="source", split=split)
+    assert "vripple_path vdd_path vdd dc 0 sin(0 0.005 5e+06)" in deck
+    assert "xdco vdd vdd_path vdd vdd 0 enable vbp settle" in deck
+    assert "xbias vdd 0 enable vbp vbn bias" in deck
+    assert "vsettle settle 0 dc 0" in deck
+    deck = bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), state=[".ic v(out000)=0"], refi=1e-9,
+                            path="bias", split=split)
+    assert "xbias vdd_path 0 enable vbp vbn bias" in deck
+    assert "xdco vdd vdd vdd vdd 0 enable vbp settle" in deck
+    with pytest.raises(ValueError):
+        bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, {"ring"}, refi=1e-9, path="source", split=split)
+    with pytest.raises(ValueError):
+        bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), refi=1e-9, path="ring", split=split)
