@@ -638,7 +638,7 @@ def ripple_figures(data, vdd, n, start, supply_net):
     figures["pattern_s"], figures["remainder_s"] = supply.pattern_split(out, t_out, GATING * n, ripple_period,
                                                                        out_start)
     figures["tone"] = supply.ripple_phasor(out, t_out, GATING * n, ripple_period, out_start)
-    figures["refi_tone"] = supply.ripple_phasor(refi, T_REF, GATING, ripple_period, refi_start)
+    figures["refi_tone"] = supply.ripple_phasor(refi, T_REF, GATING, ripple_period, refi_start, periods=1)
     return figures
 
 
@@ -784,8 +784,9 @@ def path_run(corner, kit, folder, n, codes, state_file, line, path, split):
     state = state_lines(state_file, keep=LOCK_STATE)
     t_stop = cycles * T_REF + 2 * T_REF / n
     step = T_REF / n / PATH_STEPS
-    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, refi=line["refi_at_s"] - line["fixture_s"],
-                      name="ripple", t_stop=t_stop, path=path, split=split)
+    refi = line["refi_at_s"] - line["fixture_s"]
+    deck = bench_deck(corner, kit, codes, n, cycles, step, set(), state=state, refi=refi, name="ripple", t_stop=t_stop,
+                      path=path, split=split)
     cpu = run_deck(deck, folder, "ripple")
     data = measure.read_wrdata(folder / "ripple.dat")
     figures = ripple_figures(data, corner.vdd, n, SETTLE_CYCLES * T_REF, "vdd_path")
@@ -977,8 +978,8 @@ def main():
             cpu[f"path N={worst_n} {path}"] = (seconds, cycles)
             return figures
 
-        print(f"# split DCO copy for the path runs: {', '.join(f'{count} elements on {pin}' for pin, count in split_counts.items())}",
-              flush=True)
+        moved = ", ".join(f"{count} elements on {pin}" for pin, count in split_counts.items())
+        print(f"# split DCO copy for the path runs: {moved}", flush=True)
         calls += [lambda path=path: path_share(path) for path in PATHS]
         extra = spicerun.parallel(calls, WORKERS)
         shares = dict(zip(PATHS, extra[len(extra) - len(PATHS):]))

@@ -181,15 +181,25 @@ def median_delay(starts, stops):
     return float(np.median(stops[index[kept]] - starts[kept]))
 
 
-def ripple_phasor(edges, period, group, ripple_period, start):
+def ripple_phasor(edges, period, group, ripple_period, start, periods=None):
     """The ripple's tone in the time interval error over whole ripple periods from start, as a complex
     amplitude A in seconds (the tone is Re(A exp(j 2 pi t / ripple_period)), so its peak-to-peak is
     2 |A|). The fit also takes out a pattern that repeats every group edges (the skipping pattern) and a
     straight line (a ring that still drifts), so that neither reads as ripple. The phase is referred to
-    time 0, where every bench run starts its ripple."""
+    time 0, where every bench run starts its ripple. With periods, the window holds that many ripple
+    periods and exactly as many edges as clock periods, where the edges need not go past its end."""
     group = int(group)
     ripple_period = _number(ripple_period, "ripple_period", positive=True)
-    inside, _ = whole_periods(edges, start, ripple_period)
+    if periods is None:
+        inside, _ = whole_periods(edges, start, ripple_period)
+    else:
+        edges = _increasing(edges, "edges")
+        start = _number(start, "start")
+        span = int(periods) * ripple_period
+        inside = edges[(edges >= start) & (edges < start + span)]
+        expected = round(span / _number(period, "period", positive=True))
+        if int(periods) < 1 or inside.size != expected:
+            raise ValueError(f"edges: {inside.size} edges in {periods} ripple periods, expected {expected}")
     if group < 1 or inside.size % group or inside.size // group < 2:
         raise ValueError(f"ripple_phasor: {inside.size} edges do not make two or more whole groups of {group}")
     error = time_interval_error(inside, period)

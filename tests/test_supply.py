@@ -677,3 +677,12 @@ def test_bench_deck_ripples_one_path_through_a_series_source():
         bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, {"ring"}, refi=1e-9, path="source", split=split)
     with pytest.raises(ValueError):
         bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), refi=1e-9, path="ring", split=split)
+
+
+def test_ripple_phasor_over_a_given_window_needs_no_edge_past_it():
+    edges = patterned(6e-12)
+    edges = edges[edges < 2.5e-9 + RIPPLE]
+    tone = supply.ripple_phasor(edges, T_OUT, GROUP, RIPPLE, 2.5e-9, periods=1)
+    assert 2 * abs(tone) == pytest.approx(12e-12, rel=2e-3)
+    with pytest.raises(ValueError, match="expected 200"):
+        supply.ripple_phasor(np.delete(edges, 50), T_OUT, GROUP, RIPPLE, 2.5e-9, periods=1)
