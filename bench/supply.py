@@ -95,7 +95,9 @@ FIXTURE_PROBE = 2.5e-9
 # gate (its filter's capacitance and wiring to vdd, its pull-up and bypass devices), and the bulks of
 # every other PMOS device. The bias gets a supply net of its own for vbp's path.
 PATHS = {"source": "source and DAC units' sources and bulks", "gate": "source gate's own pins on vdd",
-         "bias": "bias (vbp)", "well": "n-well of the other DCO PMOS devices"}
+         "bias": "bias's supply", "well": "bulks of the DCO's other PMOS devices"}
+SHARE_LABELS = {"source": "the source (ripple across the source and DAC units)", "gate": "the gate path",
+                "bias": "vbp (the bias)", "well": "the n-well"}
 SPLIT_PINS = ("vdd_source", "vdd_gate", "vdd_well")
 PATH_PINS = {"source": "vdd_source", "gate": "vdd_gate", "well": "vdd_well"}
 SPLIT_NAME = "dco_split"
@@ -803,18 +805,18 @@ def share_report(n, full, paths, line_run=None):
     rows = []
     for path in ("source", "gate", "bias", "well"):
         figures = paths[path]
-        rows.append((PATHS[path], figures["tone"], f"ripple on the {PATHS[path]} alone (gate "
-                     f"{figures['gate_v'] * 1e3:.3f} mV pp, vbp {figures['vbp_v'] * 1e3:.3f} mV pp against the clean "
-                     f"supply)"))
+        rows.append((SHARE_LABELS[path], figures["tone"], f"ripple on the {PATHS[path]} alone (source gate "
+                     f"{figures['gate_v'] * 1e3:.3f} mV pp, vbp {figures['vbp_v'] * 1e3:.3f} mV pp, each against the "
+                     f"clean ring supply)"))
     if line_run is not None:
-        rows.append(("delay-line taps ahead of refi", line_run["tone"], "ripple on the delay line's supply alone"))
+        rows.append(("the delay-line taps ahead of refi", line_run["tone"], "ripple on the delay line's supply alone"))
     else:
-        rows.append(("delay-line taps ahead of refi", full["refi_tone"],
+        rows.append(("the delay-line taps ahead of refi", full["refi_tone"],
                      "refi's own tone in the whole run, which the injection hands on to the ring"))
     for label, tone, how in rows:
         print(f"# share, {label}: {2 * abs(tone) * 1e12:.2f} ps pp, {supply.signed_share(tone, whole) * 1e12:+.2f} ps "
               f"along the whole run's tone; {how}")
-    print(f"# share, skipping pattern: {full['pattern_s'] * 1e12:.2f} ps pp, the part of the whole run's error that "
+    print(f"# share, the skipping pattern: {full['pattern_s'] * 1e12:.2f} ps pp, the part of the whole run's error that "
           f"repeats every gating period")
     rest = whole - sum(tone for _, tone, _ in rows)
     print(f"# the paths' tones leave {2 * abs(rest) * 1e12:.2f} ps pp of the whole run's tone to the rest (pulse "

@@ -686,3 +686,22 @@ def test_ripple_phasor_over_a_given_window_needs_no_edge_past_it():
     assert 2 * abs(tone) == pytest.approx(12e-12, rel=2e-3)
     with pytest.raises(ValueError, match="expected 200"):
         supply.ripple_phasor(np.delete(edges, 50), T_OUT, GROUP, RIPPLE, 2.5e-9, periods=1)
+
+
+def test_share_report_prints_each_path_signed_along_the_whole(capsys):
+    bench = bench_module()
+    whole = complex(0.0, -10e-12)
+    full = {"dj_s": 30e-12, "pattern_s": 8e-12, "tone": whole, "refi_tone": complex(0.0, -4e-12)}
+    paths = {path: {"tone": complex(0.0, sign * 1e-12), "gate_v": 1e-5, "vbp_v": 1e-4}
+             for path, sign in zip(bench.PATHS, (-3, -1, 0.5, 1))}
+    bench.share_report(12, full, paths)
+    text = capsys.readouterr().out
+    assert "the source (ripple across the source and DAC units): 6.00 ps pp, +6.00 ps" in text
+    assert "the n-well: 2.00 ps pp, -2.00 ps" in text
+    assert "the delay-line taps ahead of refi: 8.00 ps pp, +8.00 ps" in text
+    assert "the skipping pattern: 8.00 ps pp" in text
+    # 10 ps of tone less 3 + 1 - 0.5 - 1 + 4 = 6.5 ps leaves 3.5 ps, 7 ps pp
+    assert "leave 7.00 ps pp" in text
+    del paths["well"]
+    with pytest.raises(KeyError):
+        bench.share_report(12, full, paths)
