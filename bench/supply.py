@@ -101,10 +101,13 @@ SHARE_LABELS = {"source": "the source (ripple across the source and DAC units)",
 SPLIT_PINS = ("vdd_source", "vdd_gate", "vdd_well")
 PATH_PINS = {"source": "vdd_source", "gate": "vdd_gate", "well": "vdd_well"}
 SPLIT_NAME = "dco_split"
-# The path runs take 25 steps an output cycle, half the ripple runs' 50, to keep their four runs
-# within about 3 CPU minutes a corner. Each share is read as the ripple's fitted tone, which the step
-# moves far less than the skipping pattern that the coarser step reads high.
-PATH_STEPS = 25
+# The path runs take 20 steps an output cycle, against the ripple runs' 50, to keep their five runs
+# within about 3 CPU minutes a corner. A run with no pin rippled starts from the same state at the same
+# step, and each share is its path run's fitted tone less that run's: the held state was made at 50
+# steps, and the ring's move to the coarser step read as 6.9 ps pp of tone in a path run whose pins
+# carried almost nothing (schematic DCO, tt, N = 12, 25 steps).
+PATH_STEPS = 20
+BASELINE = "none"
 
 
 # Decks
@@ -280,15 +283,16 @@ def bench_deck(corner, kit, codes, n, cycles, step, ripple, shared=True, state=N
     every pin keeps the held run's DC level; split is the split DCO copy's lines (split_dco)."""
     vdd = corner.vdd
     t_stop = t_stop or cycles * T_REF
-    if path is not None and (ripple or path not in PATHS or split is None):
-        raise ValueError(f"a path run ripples one of {sorted(PATHS)} alone, with the split DCO, not {path!r}")
+    if path is not None and (ripple or (path not in PATHS and path != BASELINE) or split is None):
+        raise ValueError(f"a path run ripples one of {sorted(PATHS)} alone, or none, with the split DCO, "
+                         f"not {path!r}")
     supply_net, groups, nets = supply_lines(ripple, shared)
     ring, line_net = groups["ring"], groups["line"]
     lines = [f"* Supply ripple bench, N = {n}", *spicerun.includes(corner, top=False), f".include {kit}", *supply_net]
     pins, bias_net = None, None
     if path is not None:
         rippled = "vdd_path"
-        lines += [f"* ripple on the {PATHS[path]} alone",
+        lines += [f"* ripple on the {PATHS.get(path, 'no pin')} alone",
                   f"vripple_path {rippled} {ring} dc 0 sin(0 {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:.6g})", *split]
         pins = {pin: (rippled if pin == PATH_PINS.get(path) else ring) for pin in SPLIT_PINS}
         bias_net = rippled if path == "bias" else None
@@ -797,17 +801,20 @@ def path_run(corner, kit, folder, n, codes, state_file, line, path, split):
 
 def share_report(n, full, paths, line_run=None):
     """Log lines of each path's share of the supply figure at the worst N, in the order of the plan's
-    budget, with how each was measured."""
-    whole = full["tone"]
+    budget, with how each was measured. paths holds the figures of each path run and of the run with
+    no pin rippled (BASELINE), whose tone each path's is taken from."""
+    whole, baseline = full["tone"], paths[BASELINE]["tone"]
     print(f"# supply figure by path at N = {n} (worst N): {full['dj_s'] * 1e12:.2f} ps pp in all, of which the "
           f"ripple's fitted tone is {2 * abs(whole) * 1e12:.2f} ps pp and the skipping pattern "
           f"{full['pattern_s'] * 1e12:.2f} ps pp")
+    print(f"# path runs: the run with no pin rippled reads {2 * abs(baseline) * 1e12:.2f} ps pp of tone, taken "
+          f"from each path's")
     rows = []
     for path in ("source", "gate", "bias", "well"):
         figures = paths[path]
-        rows.append((SHARE_LABELS[path], figures["tone"], f"ripple on the {PATHS[path]} alone (source gate "
-                     f"{figures['gate_v'] * 1e3:.3f} mV pp, vbp {figures['vbp_v'] * 1e3:.3f} mV pp, each against the "
-                     f"clean ring supply)"))
+        rows.append((SHARE_LABELS[path], figures["tone"] - baseline, f"ripple on the {PATHS[path]} alone (source "
+                     f"gate {figures['gate_v'] * 1e3:.3f} mV pp, vbp {figures['vbp_v'] * 1e3:.3f} mV pp, each against "
+                     f"the clean ring supply)"))
     if line_run is not None:
         rows.append(("the delay-line taps ahead of refi", line_run["tone"], "ripple on the delay line's supply alone"))
     else:
@@ -816,8 +823,8 @@ def share_report(n, full, paths, line_run=None):
     for label, tone, how in rows:
         print(f"# share, {label}: {2 * abs(tone) * 1e12:.2f} ps pp, {supply.signed_share(tone, whole) * 1e12:+.2f} ps "
               f"along the whole run's tone; {how}")
-    print(f"# share, the skipping pattern: {full['pattern_s'] * 1e12:.2f} ps pp, the part of the whole run's error that "
-          f"repeats every gating period")
+    print(f"# share, the skipping pattern: {full['pattern_s'] * 1e12:.2f} ps pp, the part of the whole run's error "
+          f"that repeats every gating period")
     rest = whole - sum(tone for _, tone, _ in rows)
     print(f"# the paths' tones leave {2 * abs(rest) * 1e12:.2f} ps pp of the whole run's tone to the rest (pulse "
           f"generator, output buffer, the DCO's other pins) and to what does not superpose; each path run holds "
@@ -982,10 +989,11 @@ def main():
 
         moved = ", ".join(f"{count} elements on {pin}" for pin, count in split_counts.items())
         print(f"# split DCO copy for the path runs: {moved}", flush=True)
-        calls += [lambda path=path: path_share(path) for path in PATHS]
+        runs = [BASELINE, *PATHS]
+        calls += [lambda path=path: path_share(path) for path in runs]
         extra = spicerun.parallel(calls, WORKERS)
-        shares = dict(zip(PATHS, extra[len(extra) - len(PATHS):]))
-        line_share = extra[len(extra) - len(PATHS) - 1] if args.line_ripple else None
+        shares = dict(zip(runs, extra[len(extra) - len(runs):]))
+        line_share = extra[len(extra) - len(runs) - 1] if args.line_ripple else None
         if reuse:
             print(f"# N = {fallback_n}: the fallback code is the optimal-edge code, so its figure is that run's")
             fallback = results[args.n.index(fallback_n)]

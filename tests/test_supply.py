@@ -677,6 +677,9 @@ def test_bench_deck_ripples_one_path_through_a_series_source():
         bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, {"ring"}, refi=1e-9, path="source", split=split)
     with pytest.raises(ValueError):
         bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), refi=1e-9, path="ring", split=split)
+    deck = bench.bench_deck(Corner, "kit.spice", codes, 12, 22, 3e-12, set(), state=[".ic v(out000)=0"], refi=1e-9,
+                            path="none", split=split)
+    assert "xdco vdd vdd vdd vdd 0 enable vbp settle" in deck and "xbias vdd 0 enable" in deck
 
 
 def test_ripple_phasor_over_a_given_window_needs_no_edge_past_it():
@@ -692,8 +695,10 @@ def test_share_report_prints_each_path_signed_along_the_whole(capsys):
     bench = bench_module()
     whole = complex(0.0, -10e-12)
     full = {"dj_s": 30e-12, "pattern_s": 8e-12, "tone": whole, "refi_tone": complex(0.0, -4e-12)}
-    paths = {path: {"tone": complex(0.0, sign * 1e-12), "gate_v": 1e-5, "vbp_v": 1e-4}
-             for path, sign in zip(bench.PATHS, (-3, -1, 0.5, 1))}
+    # every path run carries the run with no pin rippled, 0.5 - 2 j ps, which the shares leave out
+    offset = complex(0.5e-12, -2e-12)
+    paths = {path: {"tone": offset + complex(0.0, sign * 1e-12), "gate_v": 1e-5, "vbp_v": 1e-4}
+             for path, sign in zip([*bench.PATHS, bench.BASELINE], (-3, -1, 0.5, 1, 0))}
     bench.share_report(12, full, paths)
     text = capsys.readouterr().out
     assert "the source (ripple across the source and DAC units): 6.00 ps pp, +6.00 ps" in text
@@ -702,6 +707,6 @@ def test_share_report_prints_each_path_signed_along_the_whole(capsys):
     assert "the skipping pattern: 8.00 ps pp" in text
     # 10 ps of tone less 3 + 1 - 0.5 - 1 + 4 = 6.5 ps leaves 3.5 ps, 7 ps pp
     assert "leave 7.00 ps pp" in text
-    del paths["well"]
-    with pytest.raises(KeyError):
-        bench.share_report(12, full, paths)
+    for missing in ("well", bench.BASELINE):
+        with pytest.raises(KeyError):
+            bench.share_report(12, full, {path: value for path, value in paths.items() if path != missing})
