@@ -102,10 +102,11 @@ SPLIT_PINS = ("vdd_source", "vdd_gate", "vdd_well")
 PATH_PINS = {"source": "vdd_source", "gate": "vdd_gate", "well": "vdd_well"}
 SPLIT_NAME = "dco_split"
 # The path runs take 20 steps an output cycle, against the ripple runs' 50, to keep their five runs
-# within about 3 CPU minutes a corner. A run with no pin rippled starts from the same state at the same
-# step, and each share is its path run's fitted tone less that run's: the held state was made at 50
-# steps, and the ring's move to the coarser step read as 6.9 ps pp of tone in a path run whose pins
-# carried almost nothing (schematic DCO, tt, N = 12, 25 steps).
+# near 3 CPU minutes a corner (216 s with the schematic DCO at tt). A run with no pin rippled starts
+# from the same state at the same step, and each share is its path run's fitted tone less that run's:
+# the held state was made at 50 steps, and the ring's move to the coarser step read as 6.9 ps pp of
+# tone in a path run whose pins carried almost nothing (schematic DCO, tt, N = 12, 25 steps). Paths
+# that move the gate by a few microvolts still read 3 to 4 ps pp, which is the reading's floor.
 PATH_STEPS = 20
 BASELINE = "none"
 
