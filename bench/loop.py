@@ -313,8 +313,9 @@ def settle_deck(corner, ring, t_stop):
              f"ain [{' '.join(SETTLE_INPUTS)}] [{' '.join('d_' + name for name in SETTLE_INPUTS)}] to_logic",
              f"actrl [{' '.join('d_' + name for name in msb_first(SETTLE_INPUTS))}] "
              f"[{' '.join('q_' + name for name in msb_first(SETTLE_OUTPUTS))}] ctrl"]
-    # the DCO's own code lines, settle among them, have no transistor load in this run
-    blocks = [name for name in TO_BLOCKS if not name.startswith(("band", "fine", "settle"))]
+    # settle keeps its bridge and buffer, since its wire load stays on the top level and a floating
+    # net there made the operating point singular and left the pulse generator stuck
+    blocks = [name for name in TO_BLOCKS if not name.startswith(("band", "fine"))]
     lines += [f"aout [{' '.join('q_' + name for name in blocks)}] [{' '.join('a_' + name for name in blocks)}] "
               "from_logic"]
     lines += [f"xb_{name} a_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in blocks]
