@@ -2263,3 +2263,35 @@ Extracted ring against the schematic, first cut
    smoothly to 0.874 at band 15. The ring nodes carry 61 to 76 fF of wiring, as in the former
    drawing. The bench stopped on its own last window in both views (two rising edges after 198 ns),
    so its rows were not printed. Each run took about 1.6 CPU minutes.
+
+Benches on the DCO's new control port
+-------------------------------------
+
+Ports and stored states
+   Every bench deck that holds the DCO or the top level now wires its settle input. Benches that
+   start from an operating point or from a settled state hold it at 0 V, so the source gate sits
+   behind its filter as in tracking. In the loop bench's co-simulated runs settle comes from the
+   logic's own register through a bridge and a kit buffer, like every other code line. The settling
+   run, whose DCO is behavioural, first left settle undriven, and its 8 fF wire load then floated:
+   the operating point was singular at settle, gmin and source stepping failed, and the transient's
+   fallback operating point left the pulse generator stuck, so that no injection pulse came in 57
+   cycles (build/runs/loop-tt-fail1, extracted DCO, tt_025C_1v80). settle now keeps its bridge and
+   buffer in that run too.
+
+   With a filter of about 22 us on the source gate, the gate and the fine DAC's dump node no longer
+   settle within any bench run, so every run that starts from a stored state must carry both. The
+   supply, loop, timing and model benches check that a stored state holds them and stop otherwise.
+   A run from an operating point needs nothing more, because no DC current flows through the gate
+   resistor and the gate starts exactly at vbp. The supply bench used to drop the fine DAC's switch
+   nodes (fineb and dac) from a stored state by name, since they follow the code. It now finds the
+   nodes that only the codes set from the DCO's own netlist (a net whose every transistor channel is
+   switched by a code input or by such a net, and that nothing but gates and parasitic capacitors
+   touches), so the band decoder's lines and stacks, the switch drives and the settle inverter are
+   found in the schematic and in Magic's netlist alike, and the ring, the dump node, the gate, the
+   units' drains and the band plates are kept.
+
+   The timing bench held the source gate with a 1 uF capacitor (chold) while a ring started from a
+   kick and after its code moved, because the gate then sat on vbp and the ring's start pulled it.
+   Behind the filter the gate starts at vbp and moves by microvolts over the bench's 30 and 40 ns
+   runs, so the capacitor is gone. The injection bench's settling runs still add one, which can go
+   for the same reason.
