@@ -2336,3 +2336,60 @@ Tuned DCO drawn
    -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
    highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
    range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
+Bias diode against the l = 4 source
+   The DCO's source and DAC units are now w = 1.68, l = 4, while the bias on this branch still
+   mirrors them from its w = 0.42, l = 1 diode. With that pairing the extracted first cut of the
+   control port drew 2.98 mA from the supply at tt_025C_1v80 (supply bench, build/runs/supply-tt)
+   against 4.21 to 4.22 mA with the diode and buffer mirror on the l = 4 unit (bias of the branch's
+   bias work at its commit 7ab64fc, schematic and extracted runs below), and its band 0 reached only
+   1.025 GHz at fine 192. Neither the supply bench (fine code 564 needed at N = 12) nor the power
+   bench (10.5 fb edges a reference cycle at N = 12, build/runs/power-tt, tuned DCO) can run there.
+   The loop bench at N = 10 ran on the first cut with that bias (build/runs/loop-tt, 31.8 CPU
+   minutes): lock_error_ps 18.97, spur_dbc -41.10 (FFT sideband -37.36 dBc),
+   phase_step_error_pct 10.8, frequency_step_error_pct 15.6, frequency drift of the held run
+   0.013 % against the 0.1 % allowed. Its restored state held the gate and dump node. The mend is
+   the l = 4 diode in the bias; the figures below take it from that commit in a copy of this branch
+   (build/alt, not committed) and name it.
+
+Supply figure by path
+   The supply bench now prints each path's share at the worst N, in the order of the plan's
+   budget. The DCO in the path runs is a bench-side copy of the netlist's own subcircuit (the
+   product netlist is untouched) whose vdd pins are split: the source and DAC units' sources and
+   bulks, every other vdd pin of an element that touches the source gate (its wiring to the vdd
+   shields, the bypass and the pull-up), and the bulks of the other PMOS devices. The bias gets a
+   net of its own. Each path run continues the held state at the worst N without the delay line,
+   with 10 mV pp at 5 MHz on one path through a source in series with the ring supply, so every
+   pin keeps its DC level, and reads the ripple's tone in clk_out's time interval error by a least
+   squares fit that also takes out the skipping pattern and a straight drift. The share printed is
+   that tone's peak-to-peak and its projection on the whole run's tone, so that shares of opposite
+   sign show as such. The delay line's share is refi's own tone in the whole run, the skipping
+   pattern's the part of the whole run's error that repeats every gating period.
+
+   The first version ran the path runs at 25 steps an output cycle from a state made at 50 steps.
+   Every path then read 4 to 5 ps of a tone in the same phase, the gate path's included, whose pins
+   moved the gate by 5 uV (schematic DCO of the control port's first cut, bias at 7ab64fc, tt,
+   N = 12, build/mock-supply-tt-25steps): the ring's move to the coarser step leaked into the fit.
+   A sixth run with no pin rippled now starts from the same state at the same step, and each share
+   is its run's tone less that run's. With it the schematic shares were 14.8 ps (source), -2.5 ps
+   (gate path), -0.9 ps (vbp), -5.8 ps (n-well), 16.4 ps (delay line) and 12.2 ps (skipping)
+   against 36.55 ps in all (build/mock-supply-tt). A path that moves the gate by microvolts still
+   reads 3 to 4 ps pp, which is the reading's floor.
+
+   On the tuned, extracted DCO with the l = 4 diode at tt_025C_1v80
+   (build/runs/supply-tt-tuned-bias7ab64fc) the figure is 42.96 ps at N = 12 (38.68 at N = 8, 36.51
+   at N = 10; fallback 47.12 ps), against 78.67 ps on the former DCO. Along the whole run's tone the
+   source reads +31.1 ps, the gate path -16.5 ps, vbp +4.2 ps, the n-well -8.0 ps, the delay line
+   +15.9 ps, and the skipping pattern 12.8 ps pp; 8.2 ps pp of the tone is left to the pulse
+   generator, the output buffer and the DCO's other pins. The source and gate path pull against
+   each other because the gate follows whatever its capacitance sees: with the source pins alone
+   rippled it kept 9.79 of the 10 mV, and with its own vdd pins alone it moved 0.12 mV, so each run
+   holds part of the other's effect. Together they come to +14.6 ps, inside the plan's 13 to
+   19 ps for the source. The vbp share sits at the reading's floor, as the filter intends (the
+   gate moved 7 uV with vbp rippling 9.8 mV). The five path runs cost 275 CPU s, and the whole
+   bench 27.0 CPU minutes against 12 planned; the ripple runs on the larger extracted DCO cost 145
+   to 201 CPU s each against about 160 before.
+
+Power on the tuned DCO
+   With the l = 4 diode the power bench reads 9.347 mW at tt_025C_1v80, band 4 fine 168 at N = 12
+   (build/runs/power-tt-tuned-bias7ab64fc, 5.8 CPU minutes).
