@@ -2393,3 +2393,12 @@ Supply figure by path
 Power on the tuned DCO
    With the l = 4 diode the power bench reads 9.347 mW at tt_025C_1v80, band 4 fine 168 at N = 12
    (build/runs/power-tt-tuned-bias7ab64fc, 5.8 CPU minutes).
+
+Loop on the tuned DCO
+   With the tuned, extracted DCO and the l = 4 diode the loop bench at tt_025C_1v80 reads
+   lock_error_ps 21.67, spur_dbc -38.35 (FFT sideband -37.18 dBc), phase_step_error_pct 2.0 and
+   frequency_step_error_pct 4.2 (build/runs/loop-tt-tuned-bias7ab64fc, 29.7 CPU minutes against 20
+   planned). The all-transistor runs started from 238 stored nodes, the source gate and dump node
+   among them, and the held run's frequency drift was 0.007 % against the 0.1 % allowed. Its
+   first cycle still carries the hand-off's offset (21.7 ps), and the later cycles repeat a
+   pattern of 7 to 16 ps every gating period. The slow-corner supply run was not made.
