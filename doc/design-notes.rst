@@ -2282,6 +2282,39 @@ Extracted ring against the schematic, first cut
    1.309 GHz at band 0, fine 0 (0.685) and 1.025 against 1.491 GHz at fine 255 (0.687), rising
    smoothly to 0.874 at band 15. The ring nodes carry 61 to 76 fF of wiring, as in the former
    drawing. The bench stopped on its own last window in both views (two rising edges after 198 ns),
+   so its rows were not printed. Each run took about 1.6 CPU minutes.
+
+Benches on the DCO's new control port
+-------------------------------------
+
+Ports and stored states
+   Every bench deck that holds the DCO or the top level now wires its settle input. Benches that
+   start from an operating point or from a settled state hold it at 0 V, so the source gate sits
+   behind its filter as in tracking. In the loop bench's co-simulated runs settle comes from the
+   logic's own register through a bridge and a kit buffer, like every other code line. The settling
+   run, whose DCO is behavioural, first left settle undriven, and its 8 fF wire load then floated:
+   the operating point was singular at settle, gmin and source stepping failed, and the transient's
+   fallback operating point left the pulse generator stuck, so that no injection pulse came in 57
+   cycles (build/runs/loop-tt-fail1, extracted DCO, tt_025C_1v80). settle now keeps its bridge and
+   buffer in that run too.
+
+   With a filter of about 22 us on the source gate, the gate and the fine DAC's dump node no longer
+   settle within any bench run, so every run that starts from a stored state must carry both. The
+   supply, loop, timing and model benches check that a stored state holds them and stop otherwise.
+   A run from an operating point needs nothing more, because no DC current flows through the gate
+   resistor and the gate starts exactly at vbp. The supply bench used to drop the fine DAC's switch
+   nodes (fineb and dac) from a stored state by name, since they follow the code. It now finds the
+   nodes that only the codes set from the DCO's own netlist (a net whose every transistor channel is
+   switched by a code input or by such a net, and that nothing but gates and parasitic capacitors
+   touches), so the band decoder's lines and stacks, the switch drives and the settle inverter are
+   found in the schematic and in Magic's netlist alike, and the ring, the dump node, the gate, the
+   units' drains and the band plates are kept.
+
+   The timing bench held the source gate with a 1 uF capacitor (chold) while a ring started from a
+   kick and after its code moved, because the gate then sat on vbp and the ring's start pulled it.
+   Behind the filter the gate starts at vbp and moves by microvolts over the bench's 30 and 40 ns
+   runs, so the capacitor is gone. The injection bench's settling runs still add one, which can go
+   for the same reason.
    so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
    source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
    1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
@@ -2932,3 +2965,68 @@ The tuned DCO still moves the edge 8.6 ps beyond a code step's share
    control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
    and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
 
+Bias diode against the l = 4 source
+   The DCO's source and DAC units are now w = 1.68, l = 4, while the bias on this branch still
+   mirrors them from its w = 0.42, l = 1 diode. With that pairing the extracted first cut of the
+   control port drew 2.98 mA from the supply at tt_025C_1v80 (supply bench, build/runs/supply-tt)
+   against 4.21 to 4.22 mA with the diode and buffer mirror on the l = 4 unit (bias of the branch's
+   bias work at its commit 7ab64fc, schematic and extracted runs below), and its band 0 reached only
+   1.025 GHz at fine 192. Neither the supply bench (fine code 564 needed at N = 12) nor the power
+   bench (10.5 fb edges a reference cycle at N = 12, build/runs/power-tt, tuned DCO) can run there.
+   The loop bench at N = 10 ran on the first cut with that bias (build/runs/loop-tt, 31.8 CPU
+   minutes): lock_error_ps 18.97, spur_dbc -41.10 (FFT sideband -37.36 dBc),
+   phase_step_error_pct 10.8, frequency_step_error_pct 15.6, frequency drift of the held run
+   0.013 % against the 0.1 % allowed. Its restored state held the gate and dump node. The mend is
+   the l = 4 diode in the bias; the figures below take it from that commit in a copy of this branch
+   (build/alt, not committed) and name it.
+
+Supply figure by path
+   The supply bench now prints each path's share at the worst N, in the order of the plan's
+   budget. The DCO in the path runs is a bench-side copy of the netlist's own subcircuit (the
+   product netlist is untouched) whose vdd pins are split: the source and DAC units' sources and
+   bulks, every other vdd pin of an element that touches the source gate (its wiring to the vdd
+   shields, the bypass and the pull-up), and the bulks of the other PMOS devices. The bias gets a
+   net of its own. Each path run continues the held state at the worst N without the delay line,
+   with 10 mV pp at 5 MHz on one path through a source in series with the ring supply, so every
+   pin keeps its DC level, and reads the ripple's tone in clk_out's time interval error by a least
+   squares fit that also takes out the skipping pattern and a straight drift. The share printed is
+   that tone's peak-to-peak and its projection on the whole run's tone, so that shares of opposite
+   sign show as such. The delay line's share is refi's own tone in the whole run, the skipping
+   pattern's the part of the whole run's error that repeats every gating period.
+
+   The first version ran the path runs at 25 steps an output cycle from a state made at 50 steps.
+   Every path then read 4 to 5 ps of a tone in the same phase, the gate path's included, whose pins
+   moved the gate by 5 uV (schematic DCO of the control port's first cut, bias at 7ab64fc, tt,
+   N = 12, build/mock-supply-tt-25steps): the ring's move to the coarser step leaked into the fit.
+   A sixth run with no pin rippled now starts from the same state at the same step, and each share
+   is its run's tone less that run's. With it the schematic shares were 14.8 ps (source), -2.5 ps
+   (gate path), -0.9 ps (vbp), -5.8 ps (n-well), 16.4 ps (delay line) and 12.2 ps (skipping)
+   against 36.55 ps in all (build/mock-supply-tt). A path that moves the gate by microvolts still
+   reads 3 to 4 ps pp, which is the reading's floor.
+
+   On the tuned, extracted DCO with the l = 4 diode at tt_025C_1v80
+   (build/runs/supply-tt-tuned-bias7ab64fc) the figure is 42.96 ps at N = 12 (38.68 at N = 8, 36.51
+   at N = 10; fallback 47.12 ps), against 78.67 ps on the former DCO. Along the whole run's tone the
+   source reads +31.1 ps, the gate path -16.5 ps, vbp +4.2 ps, the n-well -8.0 ps, the delay line
+   +15.9 ps, and the skipping pattern 12.8 ps pp; 8.2 ps pp of the tone is left to the pulse
+   generator, the output buffer and the DCO's other pins. The source and gate path pull against
+   each other because the gate follows whatever its capacitance sees: with the source pins alone
+   rippled it kept 9.79 of the 10 mV, and with its own vdd pins alone it moved 0.12 mV, so each run
+   holds part of the other's effect. Together they come to +14.6 ps, inside the plan's 13 to
+   19 ps for the source. The vbp share sits at the reading's floor, as the filter intends (the
+   gate moved 7 uV with vbp rippling 9.8 mV). The five path runs cost 275 CPU s, and the whole
+   bench 27.0 CPU minutes against 12 planned; the ripple runs on the larger extracted DCO cost 145
+   to 201 CPU s each against about 160 before.
+
+Power on the tuned DCO
+   With the l = 4 diode the power bench reads 9.347 mW at tt_025C_1v80, band 4 fine 168 at N = 12
+   (build/runs/power-tt-tuned-bias7ab64fc, 5.8 CPU minutes).
+
+Loop on the tuned DCO
+   With the tuned, extracted DCO and the l = 4 diode the loop bench at tt_025C_1v80 reads
+   lock_error_ps 21.67, spur_dbc -38.35 (FFT sideband -37.18 dBc), phase_step_error_pct 2.0 and
+   frequency_step_error_pct 4.2 (build/runs/loop-tt-tuned-bias7ab64fc, 29.7 CPU minutes against 20
+   planned). The all-transistor runs started from 238 stored nodes, the source gate and dump node
+   among them, and the held run's frequency drift was 0.007 % against the 0.1 % allowed. Its
+   first cycle still carries the hand-off's offset (21.7 ps), and the later cycles repeat a
+   pattern of 7 to 16 ps every gating period. The slow-corner supply run was not made.
