@@ -1,103 +1,168 @@
 #!/usr/bin/env python3
-"""DCO range bench: every band at the lowest and highest fine code, after the bias has settled."""
+"""DCO range bench: every band at the lowest and highest fine code, after the bias and the source gate have settled."""
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
 from model.measure import band_overlap_pct, frequency, read_wrdata  # noqa: E402
-from spicerun import budget_line, machine_slot  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SimulationError, budget_line  # noqa: E402
 
-BANDS = range(16)
+BANDS = tuple(range(16))
 FINE_CODES = (0, 255)
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 CODE_PINS = [f"band{i}" for i in range(4)] + [f"fine{i}" for i in range(8)]
+PORTS = ["vdd", "vss", "en", "vbp", "settle", *CODE_PINS, "inj", "inj_pd", "inj_rep",
+         "out000", "out060", "out120", "out180", "out240", "out300"]
+# the DCO's source gate, which sits behind its filter once settle is low, and the ring supply below the source
+GATE = "gate"
+RING = "ring"
+PHASES = ("000", "060", "120", "180", "240", "300")
+LINES = range(1, 16)
+# A switched-off band capacitor's floating plate rides on its ring node at about this share of the node's
+# swing, against its switch's junction, and leaks to its settled level only over microseconds. A plate
+# that starts near ground pumps up over hundreds of nanoseconds and the ring speeds up meanwhile, so each
+# run starts the plates of the lines that its first band leaves off at their share of the kick's levels.
+PLATE_SHARE = 0.87
 
-# One run for each fine code, one after the other, steps through the bands. The source gate and the
-# bias take about 150 ns to settle from the operating point (the ring drifts 0.5 % meanwhile), so
-# band 0 is held that long. A band step moves neither and settles within 10 ns. A fine step kicks
-# the source gate for over 100 ns, which is why the fine code never changes within a run. Holding the
-# source gate while the ring starts does not shorten band 0's hold: the ring still rises 0.15 % from
-# 20 to 150 ns.
-SETTLE_NS = 150.0
-HOLD_NS = 18.0
-USE_NS = 14.0
-# at least 50 steps a period at the fastest band of each run, which each run checks
-STEP_PS = {0: 15.5, 255: 14.0}
-STEPS_A_PERIOD = 50
+# Each run holds one fine code and steps through its bands. The first band is held SETTLE_NS, with settle
+# high until SETTLE_LOW_NS, as in the product's start-up; once settle is low the gate filter holds any
+# offset left on the source gate for tens of microseconds, so each window's gate offset is read and
+# judged beside the frequency's drift between the window's halves. The ring supply falls by up to 0.16 V
+# from its operating point when the ring starts, which pulled the gate 0.5 mV down through the source's
+# drain capacitance (0.2 % of f at ss_125C_1v71), and the bypass restores that only over about 0.5 us.
+# Each run therefore starts the ring supply at its mean while running, taken from the probe run, and the
+# kick is gone. A band step moves the ring supply by a few millivolts and settles within 10 ns. A fine
+# step moves the DAC's drains, so each fine code has a run of its own, and the two run side by side.
+SETTLE_NS = 40.0
+SETTLE_LOW_NS = 20.0
+EDGE_NS = 0.05
+HOLD_NS = 14.0
+USE_NS = 10.0
 # largest change of frequency between the two halves of a measured window
 DRIFT_LIMIT_PCT = 0.1
-# The bands only add capacitance and the fine code only adds current, so the highest frequency is band 0 at
-# the highest fine code, measured at the end of band 0's hold as in the full run.
-HIGHEST = (0, 255)
+# Largest offset of the source gate from vbp's operating point in a measured window. The gate moves the
+# ring by about 0.46 % a millivolt (schematic, ss_125C_1v71, band 0, fine 255), so 0.2 mV is 0.1 % of f,
+# the drift limit. When settle falls the bypass switches' charge lifts vbp by about 1.5 mV for a few
+# nanoseconds and leaves the gate about 0.1 mV high, which the filter then holds.
+GATE_LIMIT_MV = 0.2
+
+# Time step. A short probe run finds the first band of each run, which is its fastest, and the run's
+# step gives STEPS_A_PERIOD times STEP_MARGIN steps a period there; the margin covers the ring's
+# drift from its first nanoseconds to its settled frequency (under 0.1 % from the kicked state). Each run checks that its
+# settled fastest band still had STEPS_A_PERIOD.
+STEPS_A_PERIOD = 50
+STEP_MARGIN = 1.03
+PROBE_STEP_PS = 8.0
+PROBE_NS = 8.0
+PROBE_SETTLE_NS = 3.0
+# ring supply of the probe's start, as a share of vdd
+PROBE_RING = 0.7
+
+# vbp's operating point in the probe and the run of one sample, which hold the same bias and DCO
+VBP_MATCH_V = 20e-6
+
+# CPU allowed a sample in the mismatch mode, in minutes
+EXTREMES_BUDGET_MINUTES = 1.0
 
 
-def band_start_ns(band):
-    return 0.0 if band == 0 else SETTLE_NS + (band - 1) * HOLD_NS
+@dataclass(frozen=True)
+class Run:
+    fine: int
+    bands: tuple
+
+    @property
+    def name(self):
+        return f"dco_f{self.fine:03d}_b{self.bands[0]:02d}"
 
 
-def band_end_ns(band):
-    return SETTLE_NS + band * HOLD_NS
+# every band at both fine ends; band 0 at fine 255 alone (the drawn DCO's own bench); the lowest band at
+# fine 0 and band 0 at fine 255, which are all that the range needs, for the mismatch samples
+MODES = {
+    "full": (Run(0, BANDS), Run(255, BANDS)),
+    "highest": (Run(255, (0,)),),
+    "extremes": (Run(0, (BANDS[-1],)), Run(255, (BANDS[0],))),
+}
 
 
-def data_name(fine):
-    return f"dco_f{fine:03d}.txt"
+# Timeline
 
+def window_end_ns(position):
+    """End of the measured window of the band at this position in its run."""
+    return SETTLE_NS + position * HOLD_NS
+
+
+def window_start_ns(position):
+    return window_end_ns(position) - USE_NS
+
+
+def band_start_ns(position):
+    return 0.0 if position == 0 else window_end_ns(position - 1)
+
+
+def time_step_ps(expected_hz, steps=STEPS_A_PERIOD, margin=STEP_MARGIN):
+    """Largest time step, in 0.1 ps, that leaves steps times margin steps in a period at expected_hz."""
+    if not np.isfinite(expected_hz) or expected_hz <= 0:
+        raise ValueError(f"time_step_ps: bad expected frequency {expected_hz}")
+    return float(np.floor(1e13 / (expected_hz * steps * margin)) / 10)
+
+
+# Decks
 
 def kit_buffer(cells):
-    """The kit buffer cell that drives the code inputs, copied out of the cell library."""
+    """The kit buffer cell that drives the code and settle inputs, copied out of the cell library."""
     text = Path(cells).read_text().splitlines()
     start = next(i for i, line in enumerate(text) if line.lower().startswith(f".subckt {BUFFER} "))
     end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
     return "\n".join(["* kit buffer cell copied from the standard-cell library", *text[start:end + 1]]) + "\n"
 
 
-def band_source(pin, bit, supply):
-    """Band line stepped at each band's start, through the run."""
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+
+
+def band_points(bands, bit, supply):
     points = []
-    for band in BANDS:
+    for position, band in enumerate(bands):
         level = supply if (band >> bit) & 1 else 0.0
-        start = band_start_ns(band)
-        if band:
-            points += [f"{start:g}n {points[-1].split()[1]}", f"{start + 0.05:g}n {level:g}"]
+        if position:
+            start = band_start_ns(position)
+            points += [(start, points[-1][1]), (start + EDGE_NS, level)]
         else:
-            points.append(f"0 {level:g}")
-    return f"V{pin} {pin}_source 0 pwl({' '.join(points)})"
+            points.append((0.0, level))
+    return points
 
 
-def deck(header, netlist, buffer, fine, supply, last_band=BANDS[-1]):
-    lines = [
-        f"* DCO range bench, fine code {fine}",
+def settle_points(supply):
+    return [(0.0, supply), (SETTLE_LOW_NS, supply), (SETTLE_LOW_NS + EDGE_NS, 0.0)]
+
+
+def blocks(header, netlist, buffer):
+    """Bias and DCO first, so that every deck of a mismatch sample draws the same devices for them."""
+    return [
         f".include {header}",
         f".include {netlist}",
         f".include {buffer}",
         "",
+        "* blocks",
+        "Xbias vdd vss en vbp vbn bias",
+        "Xdco " + " ".join(PORTS) + " dco",
+        "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "",
-        "* band lines step through a kit buffer each, the other inputs are held",
-    ]
-    for pin in CODE_PINS + ["en", "inj", "inj_pd", "inj_rep"]:
-        if pin.startswith("band"):
-            lines.append(band_source(pin, int(pin[4:]), supply))
-            lines.append(f"Xbuffer_{pin} {pin}_source vss vss vdd vdd {pin} {BUFFER}")
-        else:
-            on = pin == "en" or (pin.startswith("fine") and (fine >> int(pin[4:])) & 1)
-            lines.append(f"V{pin} {pin} 0 {'{vdd}' if on else '0'}")
-    lines += [
-        "",
-        "* blocks",
-        "Xbias vdd vss en vbp vbn bias",
-        "Xdco vdd vss en vbp " + " ".join(CODE_PINS)
-        + " inj inj_pd inj_rep out000 out060 out120 out180 out240 out300 dco",
+        "Ven en 0 {vdd}",
         "",
         "* output buffer inputs and bias load",
         "Cbuffer000 out000 vss 10f",
@@ -105,148 +170,335 @@ def deck(header, netlist, buffer, fine, supply, last_band=BANDS[-1]):
         "XMbuffer_bias vbn_load vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Vbuffer_bias vdd vbn_load 0",
         "",
-        "* kick the ring off its balanced point",
-        ".ic v(out000)=0 v(out180)={vdd}",
-        ".options method=trap klu",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran {STEP_PS[fine]:g}p {band_end_ns(last_band):g}n 0 {STEP_PS[fine]:g}p",
-        f"wrdata {data_name(fine)} v(out000) v(out180)",
-        "quit",
-        ".endc",
-        "",
-        ".end",
-        "",
+        "* injection off",
+        "Vinj inj 0 0",
+        "Vinj_pd inj_pd 0 0",
+        "Vinj_rep inj_rep 0 0",
     ]
+
+
+def control(lines):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            *lines, "quit", ".endc", "", ".end", ""]
+
+
+def deck(header, netlist, buffer, run, supply, step_ps, ring_v):
+    """One run: settle and the band lines through a kit buffer each, the fine code held."""
+    lines = [f"* DCO range bench, fine code {run.fine}, bands {', '.join(map(str, run.bands))}",
+             *blocks(header, netlist, buffer), "",
+             "* settle, then the band lines, through a kit buffer each"]
+    sources = [("settle", settle_points(supply))]
+    sources += [(f"band{bit}", band_points(run.bands, bit, supply)) for bit in range(4)]
+    for pin, points in sources:
+        lines.append(f"V{pin} {pin}_source 0 {pwl(points)}")
+        lines.append(f"Xbuffer_{pin} {pin}_source vss vss vdd vdd {pin} {BUFFER}")
+    lines.append("* fine code")
+    for bit in range(8):
+        lines.append(f"Vfine{bit} fine{bit} 0 {supply if (run.fine >> bit) & 1 else 0:g}")
+    stop = window_end_ns(len(run.bands) - 1)
+    lines += ["", "* the ring stopped in its running pattern, floating plates and the ring supply at their levels"]
+    items = [f"v({node})={value:.5g}" for node, value in initial_state(run.bands[0], ring_v).items()]
+    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    lines += [".options method=trap klu", ""]
+    lines += control([f"tran {step_ps:g}p {stop:g}n 0 {step_ps:g}p",
+                      f"wrdata {run.name}.txt v(out000) v(out180) v(vbp) v(xdco.{GATE}) v(xdco.{RING})"])
     return "\n".join(lines)
 
 
-def simulate(work, fine, text):
-    """One run; returns its CPU seconds, or raises on a failed run."""
-    name = f"dco_f{fine:03d}"
-    (work / f"{name}.sp").write_text(text)
-    (work / data_name(fine)).unlink(missing_ok=True)
-    with machine_slot(), open(work / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise RuntimeError(f"ngspice exited with {code} on {name}.sp")
-    return usage.ru_utime + usage.ru_stime
+def initial_state(band, ring_v):
+    """Half of the ring's phases low and half at the ring supply, the supply at ring_v and the floating plate
+    of every band line that the band leaves off at its share of its node."""
+    nodes = {f"out{phase}": 0.0 if phase in ("000", "240", "300") else ring_v for phase in PHASES}
+    state = {**nodes, f"xdco.{RING}": ring_v}
+    # band line k is switched on for band codes of k and above
+    for line in LINES:
+        if line > band:
+            for phase in PHASES:
+                state[f"xdco.band{line}_{phase}"] = PLATE_SHARE * nodes[f"out{phase}"]
+    return state
 
 
-def measure_bands(path, bands=BANDS):
-    """Frequency of each band over the end of its hold, and the change between the window's halves."""
-    wave = read_wrdata(path)
+def probe_deck(header, netlist, buffer, run, supply):
+    """The first band of a run at its fine code with settle high and the codes held, one short transient."""
+    lines = [f"* DCO range bench, probe of band {run.bands[0]} at fine code {run.fine}",
+             *blocks(header, netlist, buffer), "", "* settle high, codes held", f"Vsettle settle 0 {supply:g}"]
+    for bit in range(4):
+        lines.append(f"Vband{bit} band{bit} 0 {supply if (run.bands[0] >> bit) & 1 else 0:g}")
+    for bit in range(8):
+        lines.append(f"Vfine{bit} fine{bit} 0 {supply if (run.fine >> bit) & 1 else 0:g}")
+    items = [f"v({node})={value:.5g}" for node, value in initial_state(run.bands[0], PROBE_RING * supply).items()]
+    lines += ["", *[".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)],
+              ".options method=trap klu", ""]
+    lines += control([f"tran {PROBE_STEP_PS:g}p {PROBE_NS:g}n 0 {PROBE_STEP_PS:g}p",
+                      f"wrdata probe_{run.name}.txt v(out000) v(out180) v(vbp) v(xdco.{RING})"])
+    return "\n".join(lines)
+
+
+# Measurements
+
+def ring_frequency(wave, start_s, end_s):
     t = wave["time"]
     v = wave["v(out000)"] - wave["v(out180)"]
+    inside = t <= end_s
+    return frequency(t[inside], v[inside], 0.0, settle=start_s)
+
+
+def probe_point(path):
+    """The ring's frequency and the ring supply's mean over the end of a probe run."""
+    wave = read_wrdata(path)
+    ring = f"v(xdco.{RING})"
+    if ring not in wave:
+        raise ValueError(f"{path}: no {ring}")
+    start, end = PROBE_SETTLE_NS * 1e-9, PROBE_NS * 1e-9
+    f = ring_frequency(wave, start, end)
+    inside = (wave["time"] >= start) & (wave["time"] <= end)
+    return f, float(np.mean(wave[ring][inside])), float(wave["v(vbp)"][0])
+
+
+def measure_bands(path, bands):
+    """For each band of a run: frequency over the end of its hold, the change between the window's halves
+    in %, and the source gate's mean offset in the window in mV from vbp's operating point, which is where
+    the filter takes the gate in the end."""
+    wave = read_wrdata(path)
+    gate = f"v(xdco.{GATE})"
+    if gate not in wave or "v(vbp)" not in wave:
+        raise ValueError(f"{path}: no {gate} or v(vbp)")
+    t = wave["time"]
     found = {}
-    for band in bands:
-        end = band_end_ns(band) * 1e-9
-        start = end - USE_NS * 1e-9
+    for position, band in enumerate(bands):
+        end = window_end_ns(position) * 1e-9
+        start = window_start_ns(position) * 1e-9
         middle = 0.5 * (start + end)
-        whole = frequency(t[t <= end], v[t <= end], 0.0, settle=start)
-        first = frequency(t[t <= middle], v[t <= middle], 0.0, settle=start)
-        second = frequency(t[t <= end], v[t <= end], 0.0, settle=middle)
-        found[band] = (whole, 100.0 * (second - first) / whole)
+        if t[-1] < end - 1e-15:
+            raise ValueError(f"{path}: ends at {t[-1] * 1e9:.2f} ns, before band {band}'s window ends")
+        whole = ring_frequency(wave, start, end)
+        first = ring_frequency(wave, start, middle)
+        second = ring_frequency(wave, middle, end)
+        inside = (t >= start) & (t <= end)
+        offset = 1e3 * float(np.mean(wave[gate][inside]) - wave["v(vbp)"][0])
+        found[band] = (whole, 100.0 * (second - first) / whole, offset)
     return found
 
 
-def steps_a_period(table):
+def steps_a_period(table, steps_ps):
     """Time steps a period at the fastest band of each run, by fine code."""
     fastest = {}
-    for (_, fine), (f, _) in table.items():
-        fastest[fine] = max(fastest.get(fine, 0.0), f)
-    return {fine: 1e12 / (f * STEP_PS[fine]) for fine, f in fastest.items()}
+    for (_, fine), values in table.items():
+        fastest[fine] = max(fastest.get(fine, 0.0), values[0])
+    return {fine: 1e12 / (f * steps_ps[fine]) for fine, f in fastest.items()}
+
+
+def _checked(table):
+    if not table:
+        raise ValueError("no measured point")
+    for point, values in table.items():
+        f = values[0]
+        if not np.isfinite(f) or f <= 0:
+            raise ValueError(f"band {point[0]}, fine {point[1]}: bad frequency {f}")
+    return {point: values[0] for point, values in table.items()}
+
+
+def range_figures(table, bands=BANDS, fine_codes=FINE_CODES):
+    """f_low and f_high in Hz over every band at both fine ends, and the least overlap of adjacent bands in
+    %, from a table of (band, fine) -> (frequency, ...). A missing point fails."""
+    f = _checked(table)
+    missing = [(band, fine) for band in bands for fine in fine_codes if (band, fine) not in f]
+    if missing:
+        raise ValueError(f"range_figures: no measurement at (band, fine) {missing}")
+    low = [min(f[band, fine] for fine in fine_codes) for band in bands]
+    high = [max(f[band, fine] for fine in fine_codes) for band in bands]
+    return {"f_low": min(low), "f_high": max(high), "overlap_pct": band_overlap_pct(low, high)}
+
+
+def extreme_figures(table, lowest=(BANDS[-1], FINE_CODES[0]), highest=(BANDS[0], FINE_CODES[-1])):
+    """f_low from the lowest band at the lowest fine code and f_high from band 0 at the highest, in Hz. The
+    bands only add capacitance and the fine code only adds current, so these are the range's ends; a
+    table where the one is not below the other fails."""
+    f = _checked(table)
+    for point in (lowest, highest):
+        if point not in f:
+            raise ValueError(f"extreme_figures: no measurement at band {point[0]}, fine {point[1]}")
+    if not f[lowest] < f[highest]:
+        raise ValueError(f"extreme_figures: the lowest point {f[lowest]:.6g} Hz is not below the highest "
+                         f"{f[highest]:.6g} Hz")
+    return {"f_low": f[lowest], "f_high": f[highest]}
+
+
+def worst_settling(table):
+    """The largest drift and the largest gate offset, each as (magnitude, band, fine)."""
+    drift = max((abs(values[1]), band, fine) for (band, fine), values in table.items())
+    gate = max((abs(values[2]), band, fine) for (band, fine), values in table.items())
+    return drift, gate
+
+
+# Bench
+
+def supply_of(header):
+    for line in Path(header).read_text().splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 3 and parts[0].lower() == ".param" and parts[1].lower() == "vdd":
+            return float(parts[2])
+    raise SimulationError("no .param vdd in the header")
+
+
+def dco_ports(netlist_text):
+    """The port list of the dco subcircuit and the nets that its body names."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == "dco":
+            ports = fields[2:]
+            body = index + 1
+            while body < len(lines) and lines[body].startswith("+"):
+                ports += lines[body][1:].split()
+                body += 1
+            end = next((i for i in range(body, len(lines)) if lines[i].lower().startswith(".ends")), len(lines))
+            named = {field for line in lines[body:end] if not line.startswith("*") for field in line.split()}
+            return ports, named
+    raise SimulationError("the cells netlist holds no dco subcircuit")
+
+
+def required_nets():
+    return [GATE, RING] + [f"band{line}_{phase}" for line in LINES for phase in PHASES]
+
+
+def data_points(path):
+    return sum(1 for _ in open(path)) - 1
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--highest", action="store_true",
-                        help="band 0 at fine 255 only, up to the end of its window, for f_high_ghz alone")
-    highest = parser.parse_args().highest
-    bands = BANDS[:HIGHEST[0] + 1] if highest else BANDS
-    fine_codes = (HIGHEST[1],) if highest else FINE_CODES
+    group = parser.add_mutually_exclusive_group()
+    group.add_argument("--highest", action="store_true",
+                       help="band 0 at fine 255 only, for f_high_ghz alone")
+    group.add_argument("--extremes", action="store_true",
+                       help="the lowest band at fine 0 and band 0 at fine 255 only, for f_low_ghz and f_high_ghz")
+    arguments = parser.parse_args()
+    mode = "highest" if arguments.highest else "extremes" if arguments.extremes else "full"
+    runs = MODES[mode]
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set num_threads=1\n")
-
-    supply = None
-    for line in Path(header).read_text().splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 3 and parts[0].lower() == ".param" and parts[1].lower() == "vdd":
-            supply = float(parts[2])
-    if supply is None:
-        print("error: no .param vdd in the header", file=sys.stderr)
-        return 1
+    supply = supply_of(header)
+    text = Path(netlist).read_text()
+    ports, named = dco_ports(text)
+    if [port.lower() for port in ports] != PORTS:
+        raise SimulationError(f"the dco's ports {' '.join(ports)} differ from the bench's {' '.join(PORTS)}")
+    missing = [net for net in required_nets() if net not in named]
+    if missing:
+        raise SimulationError(f"the dco subcircuit names no net {', '.join(missing[:4])}, which the bench reads "
+                              f"or starts")
+    view = "extracted layout" if "extracted by" in text else "schematic"
+    (work / "kit_buffer.spice").write_text(kit_buffer(os.path.expandvars(CELLS)))
     buffer = work / "kit_buffer.spice"
-    buffer.write_text(kit_buffer(os.path.expandvars(CELLS)))
 
-    table, cpu = {}, {}
-    try:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            jobs = {fine: pool.submit(simulate, work, fine, deck(header, netlist, buffer, fine, supply, bands[-1]))
-                    for fine in fine_codes}
-            cpu = {fine: job.result() for fine, job in jobs.items()}
-        for fine in fine_codes:
-            for band, value in measure_bands(work / data_name(fine), bands).items():
-                table[band, fine] = value
-    except (KeyError, ValueError, RuntimeError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    # time step of each run from its first band
+    processes = max(1, int(os.environ.get("AGORIA_SPICE_PROCESSES", "2")))
+    with ThreadPoolExecutor(max_workers=min(processes, len(runs))) as pool:
+        jobs = {run: pool.submit(spicerun.run, probe_deck(header, netlist, buffer, run, supply), work,
+                                 f"probe_{run.name}") for run in runs}
+        cpu = {("probe", run): job.result() for run, job in jobs.items()}
+    probed = {run: probe_point(work / f"probe_{run.name}.txt") for run in runs}
+    steps = {run: time_step_ps(probed[run][0]) for run in runs}
+    for run in runs:
+        print(f"# probe: band {run.bands[0]}, fine {run.fine} near {probed[run][0] / 1e9:.4f} GHz, "
+              f"ring supply {probed[run][1]:.4f} V, step {steps[run]:g} ps")
 
+    decks = {run: deck(header, netlist, buffer, run, supply, steps[run], probed[run][1]) for run in runs}
+    with ThreadPoolExecutor(max_workers=min(processes, len(runs))) as pool:
+        jobs = {run: pool.submit(spicerun.run, decks[run], work, run.name) for run in runs}
+        cpu.update({run: job.result() for run, job in jobs.items()})
+
+    table, start_vbp, first_ring = {}, {}, {}
+    for run in runs:
+        for band, values in measure_bands(work / f"{run.name}.txt", run.bands).items():
+            table[band, run.fine] = values
+        wave = read_wrdata(work / f"{run.name}.txt")
+        start_vbp[run] = wave["v(vbp)"][0]
+        # the probe and the run of a mismatch sample must draw the same bias and DCO
+        if abs(start_vbp[run] - probed[run][2]) > VBP_MATCH_V:
+            raise SimulationError(f"vbp starts at {probed[run][2]:.6f} V in the probe and {start_vbp[run]:.6f} V "
+                                  f"in the fine {run.fine} run: the decks drew different devices")
+        inside = (wave["time"] >= window_start_ns(0) * 1e-9) & (wave["time"] <= window_end_ns(0) * 1e-9)
+        first_ring[run] = float(np.mean(wave[f"v(xdco.{RING})"][inside]))
+
+    print(f"# DCO tuning at {corner}, {view}, mismatch seed {seed}; each band measured over its last {USE_NS:g} ns, "
+          f"the first band of a run {SETTLE_NS:g} ns after start with settle low from {SETTLE_LOW_NS:g} ns, "
+          f"the others {HOLD_NS:g} ns after their band step")
+    print("# band fine frequency_ghz drift_pct gate_offset_mv")
     rows = ["band,fine,frequency_ghz"]
-    view = "extracted layout" if "extracted by" in Path(netlist).read_text() else "schematic"
-    print(f"# DCO tuning at {corner}, {view}, each band measured over its last {USE_NS:g} ns, "
-          f"{SETTLE_NS:g} ns after start for band 0 and {HOLD_NS:g} ns after its band step for the others")
-    print("# band fine frequency_ghz drift_pct")
-    for band in bands:
-        for fine in fine_codes:
-            f, drift = table[band, fine]
-            rows.append(f"{band},{fine},{f / 1e9:.5f}")
-            print(f"# {band} {fine} {f / 1e9:.5f} {drift:+.3f}")
+    for run in runs:
+        for band in run.bands:
+            f, drift, offset = table[band, run.fine]
+            rows.append(f"{band},{run.fine},{f / 1e9:.5f}")
+            print(f"# {band} {run.fine} {f / 1e9:.6f} {drift:+.3f} {offset:+.4f}")
     (work / "dco_table.csv").write_text("\n".join(rows) + "\n")
-    worst = max((abs(drift), band, fine) for (band, fine), (_, drift) in table.items())
-    print(f"# largest drift between the halves of a window: {worst[0]:.3f} % (band {worst[1]}, fine {worst[2]})")
-    for fine in fine_codes:
-        print(f"# cpu fine {fine} run: {cpu[fine]:.0f} s for {band_end_ns(bands[-1]):g} ns")
-    print(f"# cpu total {sum(cpu.values()):.0f} s")
-    print(budget_line("dco", sum(cpu.values())))
-    steps = steps_a_period(table)
+    for run in runs:
+        print(f"# fine {run.fine} run: vbp {start_vbp[run]:.6f} V at the start, ring supply started at "
+              f"{probed[run][1]:.4f} V and {first_ring[run]:.4f} V in the first window")
+    total = sum(cpu.values())
+    for run in runs:
+        print(f"# cpu probe of fine {run.fine}: {cpu['probe', run]:.1f} s, "
+              f"{data_points(work / f'probe_{run.name}.txt')} time points for {PROBE_NS:g} ns at {PROBE_STEP_PS:g} ps")
+    for run in runs:
+        points = data_points(work / f"{run.name}.txt")
+        print(f"# cpu fine {run.fine} run: {cpu[run]:.1f} s, {points} time points for "
+              f"{window_end_ns(len(run.bands) - 1):g} ns at {steps[run]:g} ps")
+    print(f"# cpu total {total:.1f} s")
+    if mode == "extremes":
+        minutes = total / 60
+        state = "over" if minutes > EXTREMES_BUDGET_MINUTES else "within"
+        print(f"# cpu budget: {minutes:.2f} CPU minutes against {EXTREMES_BUDGET_MINUTES:g} a sample, {state} the budget")
+    else:
+        print(budget_line("dco", total))
+
+    by_fine = {run.fine: steps[run] for run in runs}
+    resolved = steps_a_period(table, by_fine)
     print("# time steps a period at the fastest band: "
-          + ", ".join(f"{steps[fine]:.1f} at fine {fine}" for fine in fine_codes))
-    if worst[0] > DRIFT_LIMIT_PCT:
-        print(f"error: band {worst[1]} at fine {worst[2]} drifts {worst[0]:.3f} % within its window, "
-              f"more than {DRIFT_LIMIT_PCT} %: not settled", file=sys.stderr)
-        return 1
-    coarse = min(steps, key=steps.get)
-    if steps[coarse] < STEPS_A_PERIOD:
-        print(f"error: the fine {coarse} run had {steps[coarse]:.1f} time steps a period at its fastest band, "
-              f"fewer than {STEPS_A_PERIOD}", file=sys.stderr)
+          + ", ".join(f"{resolved[fine]:.1f} at fine {fine}" for fine in sorted(resolved)))
+    drift, gate = worst_settling(table)
+    print(f"# largest drift between the halves of a window: {drift[0]:.3f} % (band {drift[1]}, fine {drift[2]}); "
+          f"largest gate offset from vbp: {gate[0]:.4f} mV (band {gate[1]}, fine {gate[2]})")
+    failures = []
+    if drift[0] > DRIFT_LIMIT_PCT:
+        failures.append(f"band {drift[1]} at fine {drift[2]} drifts {drift[0]:.3f} % within its window, "
+                        f"more than {DRIFT_LIMIT_PCT} %: not settled")
+    if gate[0] > GATE_LIMIT_MV:
+        failures.append(f"the source gate sits {gate[0]:.4f} mV off vbp at band {gate[1]}, fine {gate[2]}, "
+                        f"more than {GATE_LIMIT_MV} mV: not settled")
+    coarse = min(resolved, key=resolved.get)
+    if resolved[coarse] < STEPS_A_PERIOD:
+        failures.append(f"the fine {coarse} run had {resolved[coarse]:.1f} time steps a period at its fastest "
+                        f"band, fewer than {STEPS_A_PERIOD}")
+    if failures:
+        for failure in failures:
+            print(f"error: {failure}", file=sys.stderr)
         return 1
 
-    if highest:
-        print(f"f_high_ghz = {table[HIGHEST][0] / 1e9:.4f}")
+    if mode == "highest":
+        print(f"f_high_ghz = {table[0, 255][0] / 1e9:.4f}")
         return 0
-
-    low = [min(table[band, f][0] for f in FINE_CODES) for band in BANDS]
-    high = [max(table[band, f][0] for f in FINE_CODES) for band in BANDS]
+    if mode == "extremes":
+        figures = extreme_figures(table)
+        print(f"f_low_ghz = {figures['f_low'] / 1e9:.5f}")
+        print(f"f_high_ghz = {figures['f_high'] / 1e9:.5f}")
+        return 0
+    figures = range_figures(table)
     top = max(table, key=lambda point: table[point][0])
     print(f"# highest frequency at band {top[0]}, fine {top[1]}")
-    print(f"f_low_ghz = {min(low) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(high) / 1e9:.4f}")
-    print(f"overlap_pct = {band_overlap_pct(low, high):.3f}")
+    print(f"f_low_ghz = {figures['f_low'] / 1e9:.4f}")
+    print(f"f_high_ghz = {figures['f_high'] / 1e9:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,77 +8,385 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import dco  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+GATE = f"v(xdco.{dco.GATE})"
+RING = f"v(xdco.{dco.RING})"
 
-def write_bands(path, frequencies, chirp=None, step=10e-12):
+
+def write_bands(path, frequencies, chirp=None, step=10e-12, vbp=1.1, gate_offsets=None, ring=1.25, columns=None):
     """Ring waveform at a frequency for each band's hold, continuous in phase, with a linear frequency ramp
-    in one band."""
-    end = dco.band_end_ns(len(frequencies) - 1) * 1e-9
+    in one band and the source gate held at an offset from vbp's start in each band."""
+    end = dco.window_end_ns(len(frequencies) - 1) * 1e-9
     t = np.arange(0.0, end + step / 2, step)
     f = np.empty_like(t)
-    for band, value in enumerate(frequencies):
-        inside = (t >= dco.band_start_ns(band) * 1e-9) & (t <= dco.band_end_ns(band) * 1e-9 + step / 2)
+    gate = np.full_like(t, vbp)
+    # the later band first, so that each window's last point keeps its own band
+    for position, value in reversed(list(enumerate(frequencies))):
+        inside = (t >= dco.band_start_ns(position) * 1e-9) & (t <= dco.window_end_ns(position) * 1e-9 + step / 2)
         f[inside] = value
+        if gate_offsets is not None:
+            gate[inside] = vbp + gate_offsets[position] * 1e-3
     if chirp is not None:
-        band, per_ns = chirp
-        start = dco.band_start_ns(band) * 1e-9
-        inside = (t >= start) & (t <= dco.band_end_ns(band) * 1e-9 + step / 2)
+        position, per_ns = chirp
+        start = dco.band_start_ns(position) * 1e-9
+        inside = (t >= start) & (t <= dco.window_end_ns(position) * 1e-9 + step / 2)
         f[inside] *= 1 + per_ns * (t[inside] - start) * 1e9
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
     v = 0.6 * np.sin(phase)
-    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
+    # vbp itself wanders after its start, which the gate offset must not follow
+    vbp_wave = vbp + 1.5e-3 * (t > 5e-9)
+    values = {"v(out000)": 0.6 + v, "v(out180)": 0.6 - v, "v(vbp)": vbp_wave, GATE: gate, RING: np.full_like(t, ring)}
+    names = columns or list(values)
+    rows = [" ".join(["time", *names])]
+    rows += [" ".join([f"{t[i]:.12e}", *(f"{values[name][i]:.9f}" for name in names)]) for i in range(t.size)]
     path.write_text("\n".join(rows) + "\n")
+
+
+# timeline and time step
+
+def test_windows_follow_the_first_band_and_the_holds():
+    assert dco.window_end_ns(0) == dco.SETTLE_NS
+    assert dco.window_start_ns(0) == dco.SETTLE_NS - dco.USE_NS
+    assert dco.band_start_ns(0) == 0.0
+    assert dco.band_start_ns(3) == dco.SETTLE_NS + 2 * dco.HOLD_NS
+    assert dco.window_end_ns(3) - dco.band_start_ns(3) == dco.HOLD_NS
+    assert dco.SETTLE_LOW_NS < dco.window_start_ns(0)
+
+
+def test_time_step_known_answer():
+    # 1.3375 GHz: 747.7 ps a period, 51.5 steps a period at 14.5 ps
+    assert dco.time_step_ps(1.3375e9) == pytest.approx(14.5)
+    assert dco.time_step_ps(1.0e9, steps=50, margin=1.0) == pytest.approx(20.0)
+    assert dco.time_step_ps(2.0e9, steps=50, margin=1.0) == pytest.approx(10.0)
+
+
+def test_time_step_always_leaves_the_steps():
+    for f in np.linspace(0.4e9, 2.5e9, 97):
+        assert 1e12 / (f * dco.time_step_ps(f)) >= dco.STEPS_A_PERIOD * dco.STEP_MARGIN
+
+
+@pytest.mark.parametrize("f", [0.0, -1e9, float("nan"), float("inf")])
+def test_time_step_bad_frequency(f):
+    with pytest.raises(ValueError):
+        dco.time_step_ps(f)
+
+
+# band lines and settle
+
+def test_band_lines_step_at_each_band():
+    points = dco.band_points((0, 1, 2, 3), 0, 1.8)
+    assert points[0] == (0.0, 0.0)
+    # bit 0 rises at band 1, falls at band 2, rises at band 3
+    levels = [level for _, level in points]
+    assert levels == [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8]
+    assert points[1][0] == dco.band_start_ns(1)
+    assert points[2][0] == pytest.approx(dco.band_start_ns(1) + dco.EDGE_NS)
+
+
+def test_settle_falls_before_the_first_window():
+    points = dco.settle_points(1.71)
+    assert points[0] == (0.0, 1.71)
+    assert points[-1][1] == 0.0
+    assert points[-1][0] < dco.window_start_ns(0)
+
+
+def test_initial_state_floats_only_the_lines_left_off():
+    state = dco.initial_state(12, 1.2)
+    plates = [node for node in state if node.startswith("xdco.band")]
+    assert sorted({node.split("_")[0] for node in plates}) == ["xdco.band13", "xdco.band14", "xdco.band15"]
+    assert state[f"xdco.{dco.RING}"] == 1.2
+    assert state["out000"] == 0.0 and state["out180"] == 1.2
+    assert state["xdco.band13_180"] == pytest.approx(dco.PLATE_SHARE * 1.2)
+    assert state["xdco.band13_000"] == 0.0
+    assert not any(node.startswith("xdco.band") for node in dco.initial_state(15, 1.2))
+    assert len([node for node in dco.initial_state(0, 1.2) if node.startswith("xdco.band")]) == 90
+
+
+# deck
+
+def test_deck_holds_the_new_port_list(tmp_path):
+    text = dco.deck("header.spice", "cells.spice", "buffer.spice", dco.MODES["full"][1], 1.8, 12.3, 1.25)
+    instance = next(line for line in text.splitlines() if line.startswith("Xdco "))
+    assert instance.split()[1:-1] == dco.PORTS
+    assert instance.split()[5] == "settle"
+    assert "tran 12.3p 250n 0 12.3p" in text
+    assert "Xbuffer_settle settle_source vss vss vdd vdd settle" in text
+    # bias and DCO come before any other device, so every deck of a sample draws them alike
+    devices = [line.split()[0] for line in text.splitlines() if line and line[0] in "XxMmCcRr"]
+    assert devices[:2] == ["Xbias", "Xdco"]
+    probe = dco.probe_deck("header.spice", "cells.spice", "buffer.spice", dco.MODES["full"][1], 1.8)
+    assert [line.split()[0] for line in probe.splitlines() if line and line[0] in "XxMmCcRr"][:2] == ["Xbias", "Xdco"]
 
 
 # measure_bands
 
 def test_each_band_reads_its_own_frequency(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9, 1.25e9, 1.2e9])
-    found = dco.measure_bands(path, range(3))
+    write_bands(path, [1.3e9, 1.25e9, 1.2e9], gate_offsets=[0.05, -0.1, 0.3])
+    found = dco.measure_bands(path, (0, 1, 2))
     assert sorted(found) == [0, 1, 2]
     for band, expected in enumerate([1.3e9, 1.25e9, 1.2e9]):
         assert found[band][0] == pytest.approx(expected, rel=1e-4)
         assert found[band][1] == pytest.approx(0.0, abs=1e-3)
+    # offsets against vbp's start, not its later 1.5 mV
+    assert [found[band][2] for band in range(3)] == pytest.approx([0.05, -0.1, 0.3], abs=1e-6)
+
+
+def test_bands_keyed_by_their_code(tmp_path):
+    path = tmp_path / "bands.txt"
+    write_bands(path, [0.75e9])
+    found = dco.measure_bands(path, (15,))
+    assert list(found) == [15]
+    assert found[15][0] == pytest.approx(0.75e9, rel=1e-4)
 
 
 def test_rising_frequency_gives_positive_drift(tmp_path):
     path = tmp_path / "bands.txt"
     write_bands(path, [1.3e9, 1.2e9], chirp=(1, 1e-4))
-    whole, drift = dco.measure_bands(path, range(2))[1]
-    # halves 7 ns apart at 0.01 % a nanosecond
-    assert drift == pytest.approx(0.07, rel=0.1)
+    whole, drift, _ = dco.measure_bands(path, (0, 1))[1]
+    # halves half a window apart at 0.01 % a nanosecond
+    assert drift == pytest.approx(0.01 * dco.USE_NS / 2, rel=0.1)
     assert whole > 1.2e9
 
 
 def test_falling_frequency_gives_negative_drift(tmp_path):
     path = tmp_path / "bands.txt"
     write_bands(path, [1.3e9, 1.2e9], chirp=(1, -1e-4))
-    assert dco.measure_bands(path, range(2))[1][1] == pytest.approx(-0.07, rel=0.1)
+    assert dco.measure_bands(path, (0, 1))[1][1] == pytest.approx(-0.01 * dco.USE_NS / 2, rel=0.1)
 
 
 def test_run_shorter_than_its_bands_fails(tmp_path):
     path = tmp_path / "bands.txt"
     write_bands(path, [1.3e9])
     with pytest.raises(ValueError):
-        dco.measure_bands(path, range(2))
+        dco.measure_bands(path, (0, 1))
+
+
+def test_run_without_the_gate_fails(tmp_path):
+    path = tmp_path / "bands.txt"
+    write_bands(path, [1.3e9], columns=["v(out000)", "v(out180)", "v(vbp)"])
+    with pytest.raises(ValueError):
+        dco.measure_bands(path, (0,))
 
 
 def test_garbled_data_fails(tmp_path):
     path = tmp_path / "bands.txt"
-    path.write_text("time v(out000) v(out180)\n0 0.1 0.2\n1e-12 0.3\n")
+    path.write_text(f"time v(out000) v(out180) v(vbp) {GATE}\n0 0.1 0.2 1.1 1.1\n1e-12 0.3 0.1 1.1\n")
     with pytest.raises(ValueError):
-        dco.measure_bands(path, range(1))
+        dco.measure_bands(path, (0,))
+    for name in ("wrdata_empty.txt", "wrdata_text_in_number.txt", "wrdata_time_back.txt"):
+        with pytest.raises(ValueError):
+            dco.measure_bands(CASES / name, (0,))
 
 
-# steps_a_period
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        dco.measure_bands(tmp_path / "none.txt", (0,))
+
+
+def test_stopped_ring_fails(tmp_path):
+    path = tmp_path / "bands.txt"
+    write_bands(path, [1.3e9])
+    rows = path.read_text().splitlines()
+    flat = [rows[0]] + [" ".join([row.split()[0], "0.6", "0.6", *row.split()[3:]]) for row in rows[1:]]
+    path.write_text("\n".join(flat) + "\n")
+    with pytest.raises(ValueError):
+        dco.measure_bands(path, (0,))
+
+
+# probe
+
+def test_probe_point_known_answer(tmp_path):
+    path = tmp_path / "probe.txt"
+    t = np.arange(0.0, dco.PROBE_NS * 1e-9 + 5e-12, 8e-12)
+    v = 0.6 * np.sin(2 * np.pi * 1.4e9 * t)
+    rows = ["time v(out000) v(out180) v(vbp) " + RING]
+    rows += [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f} 1.1 {1.2 + 0.01 * np.sin(9e9 * a):.9f}" for a, b in zip(t, v)]
+    path.write_text("\n".join(rows) + "\n")
+    f, ring, vbp = dco.probe_point(path)
+    assert f == pytest.approx(1.4e9, rel=1e-3)
+    assert ring == pytest.approx(1.2, abs=1e-3)
+    assert vbp == 1.1
+
+
+def test_probe_without_the_ring_supply_fails(tmp_path):
+    path = tmp_path / "probe.txt"
+    path.write_text("time v(out000) v(out180) v(vbp)\n0 0 1 1.1\n1e-9 1 0 1.1\n")
+    with pytest.raises(ValueError):
+        dco.probe_point(path)
+
+
+# steps a period
 
 def test_steps_count_at_the_fastest_band_of_each_run():
-    table = {(0, 255): (1.4e9, 0.0), (1, 255): (0.7e9, 0.0), (0, 0): (0.5e9, 0.0), (1, 0): (1.0e9, 0.0)}
-    steps = dco.steps_a_period(table)
-    assert steps[255] == pytest.approx(1e12 / (1.4e9 * dco.STEP_PS[255]))
-    assert steps[0] == pytest.approx(1e12 / (1.0e9 * dco.STEP_PS[0]))
+    table = {(0, 255): (1.4e9, 0.0, 0.0), (1, 255): (0.7e9, 0.0, 0.0), (0, 0): (0.5e9, 0.0, 0.0),
+             (1, 0): (1.0e9, 0.0, 0.0)}
+    steps = dco.steps_a_period(table, {0: 15.0, 255: 10.0})
+    assert steps[255] == pytest.approx(1e12 / (1.4e9 * 10.0))
+    assert steps[0] == pytest.approx(1e12 / (1.0e9 * 15.0))
 
 
 def test_steps_of_a_fine_code_without_a_step_fail():
     with pytest.raises(KeyError):
-        dco.steps_a_period({(0, 128): (1.2e9, 0.0)})
+        dco.steps_a_period({(0, 128): (1.2e9, 0.0, 0.0)}, {0: 15.0, 255: 10.0})
+
+
+# figures
+
+def ladder(low=1.0e9, ratio=1.06, span=1.12, bands=16):
+    """Band b at fine 0 and 255: each band ratio below the last, fine 255 span above fine 0."""
+    table = {}
+    for band in range(bands):
+        base = low * ratio ** (bands - 1 - band)
+        table[band, 0] = (base, 0.0, 0.0)
+        table[band, 255] = (base * span, 0.0, 0.0)
+    return table
+
+
+def test_range_figures_known_answer():
+    figures = dco.range_figures(ladder())
+    assert figures["f_low"] == pytest.approx(1.0e9)
+    assert figures["f_high"] == pytest.approx(1.0e9 * 1.06 ** 15 * 1.12)
+    # each band's top against the next band's bottom: 1.12 / 1.06 - 1
+    assert figures["overlap_pct"] == pytest.approx(100 * (1.12 / 1.06 - 1))
+
+
+def test_range_figures_gap_is_negative():
+    assert dco.range_figures(ladder(ratio=1.15, span=1.1))["overlap_pct"] < 0
+
+
+@pytest.mark.parametrize("lowest", [3, 14, 15])
+def test_range_low_is_the_least_wherever_it_sits(lowest):
+    table = ladder()
+    table[lowest, 0] = (0.79e9, 0.0, 0.0)
+    table[lowest, 255] = (0.90e9, 0.0, 0.0)
+    assert dco.range_figures(table)["f_low"] == pytest.approx(0.79e9)
+
+
+@pytest.mark.parametrize("highest", [0, 1, 12])
+def test_range_high_is_the_greatest_wherever_it_sits(highest):
+    table = ladder()
+    table[highest, 255] = (3.0e9, 0.0, 0.0)
+    assert dco.range_figures(table)["f_high"] == pytest.approx(3.0e9)
+
+
+def test_range_figures_either_fine_order():
+    # a fine code that slows the ring: the ends come from the other fine code
+    table = {point: (values[0] if point[1] == 0 else values[0] / 1.12 ** 2, 0.0, 0.0)
+             for point, values in ladder().items()}
+    figures = dco.range_figures(table)
+    assert figures["f_high"] == pytest.approx(1.0e9 * 1.06 ** 15)
+    assert figures["f_low"] == pytest.approx(1.0e9 / 1.12)
+
+
+def test_range_figures_worst_overlap_in_either_order():
+    table = ladder()
+    table[7, 0] = (table[7, 0][0] * 1.04, 0.0, 0.0)
+    forward = dco.range_figures(table)["overlap_pct"]
+    table = ladder()
+    table[8, 255] = (table[8, 255][0] / 1.04, 0.0, 0.0)
+    backward = dco.range_figures(table)["overlap_pct"]
+    assert forward == pytest.approx(100 * (1.12 / (1.06 * 1.04) - 1))
+    assert backward == pytest.approx(100 * (1.12 / 1.04 / 1.06 - 1))
+
+
+def test_range_figures_missing_point_fails():
+    table = ladder()
+    del table[9, 255]
+    with pytest.raises(ValueError):
+        dco.range_figures(table)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1e9, float("inf")])
+def test_range_figures_bad_frequency_fails(bad):
+    table = ladder()
+    table[4, 0] = (bad, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        dco.range_figures(table)
+
+
+def test_range_figures_empty_fails():
+    with pytest.raises(ValueError):
+        dco.range_figures({})
+
+
+def test_extreme_figures_known_answer():
+    table = {(15, 0): (0.7512e9, 0.0, 0.0), (0, 255): (1.3051e9, 0.0, 0.0)}
+    assert dco.extreme_figures(table) == {"f_low": 0.7512e9, "f_high": 1.3051e9}
+
+
+def test_extreme_figures_swapped_points_fail():
+    table = {(15, 0): (1.3051e9, 0.0, 0.0), (0, 255): (0.7512e9, 0.0, 0.0)}
+    with pytest.raises(ValueError):
+        dco.extreme_figures(table)
+
+
+@pytest.mark.parametrize("table", [{(15, 0): (0.75e9, 0.0, 0.0)}, {(0, 255): (1.3e9, 0.0, 0.0)},
+                                   {(15, 255): (0.8e9, 0.0, 0.0), (0, 0): (1.2e9, 0.0, 0.0)},
+                                   {(15, 0): (float("nan"), 0.0, 0.0), (0, 255): (1.3e9, 0.0, 0.0)}])
+def test_extreme_figures_missing_or_bad_point_fails(table):
+    with pytest.raises(ValueError):
+        dco.extreme_figures(table)
+
+
+def test_extremes_mode_measures_the_range_ends():
+    runs = dco.MODES["extremes"]
+    assert {(run.bands[0], run.fine) for run in runs} == {(15, 0), (0, 255)}
+    assert all(len(run.bands) == 1 for run in runs)
+
+
+# settling
+
+def test_worst_settling_in_either_order():
+    table = {(0, 0): (1e9, 0.02, -0.05), (1, 0): (1e9, -0.09, 0.01), (0, 255): (1e9, 0.01, 0.12)}
+    drift, gate = dco.worst_settling(table)
+    assert drift == (pytest.approx(0.09), 1, 0)
+    assert gate == (pytest.approx(0.12), 0, 255)
+    table = {(0, 0): (1e9, -0.02, 0.15), (1, 0): (1e9, 0.09, 0.01), (0, 255): (1e9, 0.01, -0.12)}
+    drift, gate = dco.worst_settling(table)
+    assert drift == (pytest.approx(0.09), 1, 0)
+    assert gate == (pytest.approx(0.15), 0, 0)
+
+
+# netlist
+
+NETLIST = """* The cells of bench dco
+* dco, extracted by the project
+.subckt dco vdd vss en vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ inj inj_pd inj_rep out000 out060 out120 out180 out240 out300
+X0 ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 m=5000
+{plates}
+.ends dco
+.subckt bias vdd vss en vbp vbn
+XR1 gate_b vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=13
+.ends bias
+"""
+PLATES = "\n".join(f"XC{line}_{phase} out{phase} band{line}_{phase} sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+                   for line in dco.LINES for phase in dco.PHASES)
+
+
+def test_dco_ports_with_continuation():
+    ports, named = dco.dco_ports(NETLIST.format(plates=PLATES))
+    assert [port.lower() for port in ports] == dco.PORTS
+    assert set(dco.required_nets()) <= named
+
+
+def test_dco_ports_nets_of_another_cell_do_not_count():
+    _, named = dco.dco_ports(NETLIST.format(plates=PLATES).replace("X0 ring gate", "X0 ring gate_a"))
+    assert "gate" not in named
+
+
+def test_dco_ports_without_dco_fails():
+    with pytest.raises(dco.SimulationError):
+        dco.dco_ports(".subckt bias vdd vss en vbp vbn\n.ends bias\n")
+
+
+def test_supply_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=1.71\n")
+    assert dco.supply_of(header) == 1.71
+    header.write_text("* ss\n.temp 125\n")
+    with pytest.raises(dco.SimulationError):
+        dco.supply_of(header)
+    header.write_text(".param vdd = 1.89\n")
+    assert dco.supply_of(header) == 1.89
