@@ -52,11 +52,14 @@ HOLD_NS = 14.0
 USE_NS = 10.0
 # largest change of frequency between the two halves of a measured window
 DRIFT_LIMIT_PCT = 0.1
-# Largest offset of the source gate from vbp's operating point in a measured window. The gate moves the
-# ring by about 0.46 % a millivolt (schematic, ss_125C_1v71, band 0, fine 255), so 0.2 mV is 0.1 % of f,
-# the drift limit. When settle falls the bypass switches' charge lifts vbp by about 1.5 mV for a few
-# nanoseconds and leaves the gate about 0.1 mV high, which the filter then holds.
-GATE_LIMIT_MV = 0.2
+# When settle falls the bypass switches' charge leaves the gate high, more so where vbp is high: 0.01 mV
+# at ss_125C_1v71, -40 C (vbp 0.85 V), 0.18 mV at tt_025C_1v80, 125 C and 0.26 mV at ff_n40C_1v89, 125 C
+# (vbp 1.48 V), schematic. The filter holds that for tens of microseconds, and at 0.46 to 0.78 % a
+# millivolt the ring reads up to 0.13 % slow until it has relaxed; the log prints each run's shift
+# across settle's fall at its first band. The range rows keep 1.4 % of margin or more at the crossings,
+# so a gate within 0.5 mV of vbp's operating point (under 0.4 % of f) serves them; further off, the gate
+# has not settled.
+GATE_LIMIT_MV = 0.5
 
 # Time step. A short probe run finds the first band of each run, which is its fastest, and the run's
 # step gives STEPS_A_PERIOD times STEP_MARGIN steps a period there; the margin covers the ring's
@@ -280,6 +283,14 @@ def measure_bands(path, bands):
     return found
 
 
+def settle_shift_pct(path):
+    """The first band's frequency after settle has fallen against its frequency just before, in %."""
+    wave = read_wrdata(path)
+    before = ring_frequency(wave, (SETTLE_LOW_NS - USE_NS) * 1e-9, SETTLE_LOW_NS * 1e-9)
+    after = ring_frequency(wave, window_start_ns(0) * 1e-9, window_end_ns(0) * 1e-9)
+    return 100.0 * (after / before - 1)
+
+
 def steps_a_period(table, steps_ps):
     """Time steps a period at the fastest band of each run, by fine code."""
     fastest = {}
@@ -439,7 +450,8 @@ def main():
     (work / "dco_table.csv").write_text("\n".join(rows) + "\n")
     for run in runs:
         print(f"# fine {run.fine} run: vbp {start_vbp[run]:.6f} V at the start, ring supply started at "
-              f"{probed[run][1]:.4f} V and {first_ring[run]:.4f} V in the first window")
+              f"{probed[run][1]:.4f} V and {first_ring[run]:.4f} V in the first window, settle's fall moved "
+              f"band {run.bands[0]} by {settle_shift_pct(work / f'{run.name}.txt'):+.4f} %")
     total = sum(cpu.values())
     for run in runs:
         print(f"# cpu probe of fine {run.fine}: {cpu['probe', run]:.1f} s, "

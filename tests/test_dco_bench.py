@@ -390,3 +390,31 @@ def test_supply_from_the_header(tmp_path):
         dco.supply_of(header)
     header.write_text(".param vdd = 1.89\n")
     assert dco.supply_of(header) == 1.89
+
+
+# settle's fall
+
+def test_settle_shift_known_answer(tmp_path):
+    path = tmp_path / "bands.txt"
+    end = dco.window_end_ns(0) * 1e-9
+    t = np.arange(0.0, end + 5e-12, 10e-12)
+    # 1.3 GHz with settle high, 0.1 % slower from its fall on
+    f = np.where(t < (dco.SETTLE_LOW_NS + 1) * 1e-9, 1.3e9, 1.3e9 * 0.999)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    v = 0.6 * np.sin(phase)
+    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
+    path.write_text("\n".join(rows) + "\n")
+    assert dco.settle_shift_pct(path) == pytest.approx(-0.1, abs=0.005)
+    f = np.where(t < (dco.SETTLE_LOW_NS + 1) * 1e-9, 1.3e9 * 0.999, 1.3e9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    v = 0.6 * np.sin(phase)
+    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
+    path.write_text("\n".join(rows) + "\n")
+    assert dco.settle_shift_pct(path) == pytest.approx(0.1, abs=0.005)
+
+
+def test_settle_shift_of_a_short_run_fails(tmp_path):
+    path = tmp_path / "bands.txt"
+    path.write_text("time v(out000) v(out180)\n0 0 1\n1e-9 1 0\n2e-9 0 1\n")
+    with pytest.raises(ValueError):
+        dco.settle_shift_pct(path)
