@@ -39,12 +39,14 @@ PLATE_SHARE = 0.87
 # Each run holds one fine code and steps through its bands. The first band is held SETTLE_NS, with settle
 # high until SETTLE_LOW_NS, as in the product's start-up; once settle is low the gate filter holds any
 # offset left on the source gate for tens of microseconds, so each window's gate offset is read and
-# judged beside the frequency's drift between the window's halves. The ring supply falls by up to 0.16 V
-# from its operating point when the ring starts, which pulled the gate 0.5 mV down through the source's
-# drain capacitance (0.2 % of f at ss_125C_1v71), and the bypass restores that only over about 0.5 us.
-# Each run therefore starts the ring supply at its mean while running, taken from the probe run, and the
-# kick is gone. A band step moves the ring supply by a few millivolts and settles within 10 ns. A fine
-# step moves the DAC's drains, so each fine code has a run of its own, and the two run side by side.
+# judged beside the frequency's drift between the window's halves. The ring supply moves from its
+# operating point when the ring starts, which pulled the gate and vbp 0.06 mV down through the source's
+# drain capacitance (ss_125C_1v71, 125 C, band 0, fine 255, schematic), and the bias restores the 250 pF
+# gate only slowly. Each run therefore starts the ring supply at its mean while running, taken from the
+# probe run, and the gate then stays within 0.002 mV of vbp until settle falls. A band step moves the
+# ring supply by a few millivolts and the ring's period is within 0.01 % of its new value after 5 ns
+# (HOLD_NS 14 and USE_NS 10 read every band within 0.002 % of 18 and 14). A fine step moves the DAC's
+# drains, so each fine code has a run of its own, and the two run side by side.
 SETTLE_NS = 40.0
 SETTLE_LOW_NS = 20.0
 EDGE_NS = 0.05
