@@ -36,22 +36,25 @@ LINES = range(1, 16)
 # run starts the plates of the lines that its first band leaves off at their share of the kick's levels.
 PLATE_SHARE = 0.87
 
-# Each run holds one fine code and steps through its bands. The first band is held SETTLE_NS, with settle
-# high until SETTLE_LOW_NS, as in the product's start-up; once settle is low the gate filter holds any
-# offset left on the source gate for tens of microseconds, so each window's gate offset is read and
+# Each run holds one fine code and steps through its bands. The first band is measured twice, with settle
+# high and after settle has fallen, as in the product's start-up; once settle is low the gate filter holds
+# any offset left on the source gate for tens of microseconds, so each window's gate offset is read and
 # judged beside the frequency's drift between the window's halves. The ring supply moves from its
 # operating point when the ring starts, which pulled the gate and vbp 0.06 mV down through the source's
 # drain capacitance (ss_125C_1v71, 125 C, band 0, fine 255, schematic), and the bias restores the 250 pF
 # gate only slowly. Each run therefore starts the ring supply at its mean while running, taken from the
 # probe run, and the gate then stays within 0.002 mV of vbp until settle falls. A band step moves the
-# ring supply by a few millivolts and the ring's period is within 0.01 % of its new value after 5 ns
-# (HOLD_NS 14 and USE_NS 10 read every band within 0.002 % of 18 and 14). A fine step moves the DAC's
-# drains, so each fine code has a run of its own, and the two run side by side.
-SETTLE_NS = 40.0
-SETTLE_LOW_NS = 20.0
+# ring supply by a few millivolts and the ring's period is within 0.01 % of its new value after 5 ns. A
+# fine step moves the DAC's drains, so each fine code has a run of its own, and the two run side by side.
+FIRST_LEAD_NS = 4.0
+SETTLE_LEAD_NS = 6.0
+LEAD_NS = 4.0
 EDGE_NS = 0.05
-HOLD_NS = 14.0
-USE_NS = 10.0
+# Each window holds WINDOW_PERIODS periods of its band's expected frequency, so that either half has three
+# rising edges, and USE_MIN_NS at least. The lowest band of the extracted ring runs near 0.44 GHz at
+# tt_025C_1v80, -40 C, and a fixed window long enough there would cost the fast bands as much.
+WINDOW_PERIODS = 7
+USE_MIN_NS = 10.0
 # largest change of frequency between the two halves of a measured window
 DRIFT_LIMIT_PCT = 0.1
 # When settle falls the bypass switches' charge leaves the gate high, more so where vbp is high: 0.01 mV
@@ -63,14 +66,15 @@ DRIFT_LIMIT_PCT = 0.1
 # has not settled.
 GATE_LIMIT_MV = 0.5
 
-# Time step. A short probe run finds the first band of each run, which is its fastest, and the run's
-# step gives STEPS_A_PERIOD times STEP_MARGIN steps a period there; the margin covers the ring's
-# drift from its first nanoseconds to its settled frequency (under 0.1 % from the kicked state). Each run checks that its
-# settled fastest band still had STEPS_A_PERIOD.
+# Time step and windows. Short probe runs find the first and last band of each run, its fastest and
+# slowest. The run's step gives STEPS_A_PERIOD times STEP_MARGIN steps a period at the first; the margin
+# covers the ring's drift from its first nanoseconds to its settled frequency (under 0.4 % from the
+# kicked state). Each run checks that its settled fastest band still had STEPS_A_PERIOD. The bands between
+# are expected on a geometric ladder between the two probes.
 STEPS_A_PERIOD = 50
 STEP_MARGIN = 1.03
 PROBE_STEP_PS = 8.0
-PROBE_NS = 8.0
+PROBE_NS = 12.0
 PROBE_SETTLE_NS = 3.0
 # ring supply of the probe's start, as a share of vdd
 PROBE_RING = 0.7
@@ -103,17 +107,55 @@ MODES = {
 
 # Timeline
 
-def window_end_ns(position):
-    """End of the measured window of the band at this position in its run."""
-    return SETTLE_NS + position * HOLD_NS
+def window_ns(expected_hz):
+    """Length of a measured window, in 0.5 ns, for a band expected near expected_hz."""
+    if not np.isfinite(expected_hz) or expected_hz <= 0:
+        raise ValueError(f"window_ns: bad expected frequency {expected_hz}")
+    return max(USE_MIN_NS, float(np.ceil(2e9 * WINDOW_PERIODS / expected_hz) / 2))
 
 
-def window_start_ns(position):
-    return window_end_ns(position) - USE_NS
+def expected_ladder(bands, first_hz, last_hz):
+    """Expected frequency of each band of a run, geometric between its first and last band's probes."""
+    if len(bands) == 1:
+        return [first_hz]
+    span = bands[-1] - bands[0]
+    return [first_hz * (last_hz / first_hz) ** ((band - bands[0]) / span) for band in bands]
 
 
-def band_start_ns(position):
-    return 0.0 if position == 0 else window_end_ns(position - 1)
+@dataclass(frozen=True)
+class Timeline:
+    """A run's time plan from the length of each band's measured window, in ns. The first band is measured
+    over windows[0] with settle high and again after settle has fallen; every later band's window follows
+    its band step by LEAD_NS."""
+    windows: tuple
+
+    def __post_init__(self):
+        if not self.windows or any(not np.isfinite(w) or w <= 0 for w in self.windows):
+            raise ValueError(f"Timeline: bad windows {self.windows}")
+
+    @property
+    def settle_low_ns(self):
+        return FIRST_LEAD_NS + self.windows[0]
+
+    def before_settle(self):
+        return FIRST_LEAD_NS, self.settle_low_ns
+
+    def window(self, position):
+        """(start, end) of the measured window of the band at this position."""
+        end = self.settle_low_ns + SETTLE_LEAD_NS + self.windows[0]
+        if position == 0:
+            return end - self.windows[0], end
+        for index in range(1, position + 1):
+            start = end + LEAD_NS
+            end = start + self.windows[index]
+        return start, end
+
+    def band_start(self, position):
+        return 0.0 if position == 0 else self.window(position - 1)[1]
+
+    @property
+    def stop_ns(self):
+        return self.window(len(self.windows) - 1)[1]
 
 
 def time_step_ps(expected_hz, steps=STEPS_A_PERIOD, margin=STEP_MARGIN):
@@ -137,20 +179,21 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
 
 
-def band_points(bands, bit, supply):
+def band_points(bands, bit, supply, timeline):
     points = []
     for position, band in enumerate(bands):
         level = supply if (band >> bit) & 1 else 0.0
         if position:
-            start = band_start_ns(position)
+            start = timeline.band_start(position)
             points += [(start, points[-1][1]), (start + EDGE_NS, level)]
         else:
             points.append((0.0, level))
     return points
 
 
-def settle_points(supply):
-    return [(0.0, supply), (SETTLE_LOW_NS, supply), (SETTLE_LOW_NS + EDGE_NS, 0.0)]
+def settle_points(supply, timeline):
+    low = timeline.settle_low_ns
+    return [(0.0, supply), (low, supply), (low + EDGE_NS, 0.0)]
 
 
 def blocks(header, netlist, buffer):
@@ -187,20 +230,20 @@ def control(lines):
             *lines, "quit", ".endc", "", ".end", ""]
 
 
-def deck(header, netlist, buffer, run, supply, step_ps, ring_v):
+def deck(header, netlist, buffer, run, supply, step_ps, ring_v, timeline):
     """One run: settle and the band lines through a kit buffer each, the fine code held."""
     lines = [f"* DCO range bench, fine code {run.fine}, bands {', '.join(map(str, run.bands))}",
              *blocks(header, netlist, buffer), "",
              "* settle, then the band lines, through a kit buffer each"]
-    sources = [("settle", settle_points(supply))]
-    sources += [(f"band{bit}", band_points(run.bands, bit, supply)) for bit in range(4)]
+    sources = [("settle", settle_points(supply, timeline))]
+    sources += [(f"band{bit}", band_points(run.bands, bit, supply, timeline)) for bit in range(4)]
     for pin, points in sources:
         lines.append(f"V{pin} {pin}_source 0 {pwl(points)}")
         lines.append(f"Xbuffer_{pin} {pin}_source vss vss vdd vdd {pin} {BUFFER}")
     lines.append("* fine code")
     for bit in range(8):
         lines.append(f"Vfine{bit} fine{bit} 0 {supply if (run.fine >> bit) & 1 else 0:g}")
-    stop = window_end_ns(len(run.bands) - 1)
+    stop = timeline.stop_ns
     lines += ["", "* the ring stopped in its running pattern, floating plates and the ring supply at their levels"]
     items = [f"v({node})={value:.5g}" for node, value in initial_state(run.bands[0], ring_v).items()]
     lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
@@ -223,20 +266,24 @@ def initial_state(band, ring_v):
     return state
 
 
-def probe_deck(header, netlist, buffer, run, supply):
-    """The first band of a run at its fine code with settle high and the codes held, one short transient."""
-    lines = [f"* DCO range bench, probe of band {run.bands[0]} at fine code {run.fine}",
+def probe_deck(header, netlist, buffer, band, fine, supply):
+    """One band at one fine code with settle high and the codes held, one short transient."""
+    lines = [f"* DCO range bench, probe of band {band} at fine code {fine}",
              *blocks(header, netlist, buffer), "", "* settle high, codes held", f"Vsettle settle 0 {supply:g}"]
     for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {supply if (run.bands[0] >> bit) & 1 else 0:g}")
+        lines.append(f"Vband{bit} band{bit} 0 {supply if (band >> bit) & 1 else 0:g}")
     for bit in range(8):
-        lines.append(f"Vfine{bit} fine{bit} 0 {supply if (run.fine >> bit) & 1 else 0:g}")
-    items = [f"v({node})={value:.5g}" for node, value in initial_state(run.bands[0], PROBE_RING * supply).items()]
+        lines.append(f"Vfine{bit} fine{bit} 0 {supply if (fine >> bit) & 1 else 0:g}")
+    items = [f"v({node})={value:.5g}" for node, value in initial_state(band, PROBE_RING * supply).items()]
     lines += ["", *[".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)],
               ".options method=trap klu", ""]
     lines += control([f"tran {PROBE_STEP_PS:g}p {PROBE_NS:g}n 0 {PROBE_STEP_PS:g}p",
-                      f"wrdata probe_{run.name}.txt v(out000) v(out180) v(vbp) v(xdco.{RING})"])
+                      f"wrdata {probe_name(band, fine)}.txt v(out000) v(out180) v(vbp) v(xdco.{RING})"])
     return "\n".join(lines)
+
+
+def probe_name(band, fine):
+    return f"probe_f{fine:03d}_b{band:02d}"
 
 
 # Measurements
@@ -260,7 +307,7 @@ def probe_point(path):
     return f, float(np.mean(wave[ring][inside])), float(wave["v(vbp)"][0])
 
 
-def measure_bands(path, bands):
+def measure_bands(path, bands, timeline):
     """For each band of a run: frequency over the end of its hold, the change between the window's halves
     in %, and the source gate's mean offset in the window in mV from vbp's operating point, which is where
     the filter takes the gate in the end."""
@@ -271,8 +318,7 @@ def measure_bands(path, bands):
     t = wave["time"]
     found = {}
     for position, band in enumerate(bands):
-        end = window_end_ns(position) * 1e-9
-        start = window_start_ns(position) * 1e-9
+        start, end = (value * 1e-9 for value in timeline.window(position))
         middle = 0.5 * (start + end)
         if t[-1] < end - 1e-15:
             raise ValueError(f"{path}: ends at {t[-1] * 1e9:.2f} ns, before band {band}'s window ends")
@@ -285,11 +331,11 @@ def measure_bands(path, bands):
     return found
 
 
-def settle_shift_pct(path):
+def settle_shift_pct(path, timeline):
     """The first band's frequency after settle has fallen against its frequency just before, in %."""
     wave = read_wrdata(path)
-    before = ring_frequency(wave, (SETTLE_LOW_NS - USE_NS) * 1e-9, SETTLE_LOW_NS * 1e-9)
-    after = ring_frequency(wave, window_start_ns(0) * 1e-9, window_end_ns(0) * 1e-9)
+    before = ring_frequency(wave, *(value * 1e-9 for value in timeline.before_settle()))
+    after = ring_frequency(wave, *(value * 1e-9 for value in timeline.window(0)))
     return 100.0 * (after / before - 1)
 
 
@@ -409,39 +455,53 @@ def main():
     (work / "kit_buffer.spice").write_text(kit_buffer(os.path.expandvars(CELLS)))
     buffer = work / "kit_buffer.spice"
 
-    # time step of each run from its first band
+    # probes of each run's first and last band: time step, windows and the ring supply's start
+    points = sorted({(band, run.fine) for run in runs for band in (run.bands[0], run.bands[-1])})
     processes = max(1, int(os.environ.get("AGORIA_SPICE_PROCESSES", "2")))
-    with ThreadPoolExecutor(max_workers=min(processes, len(runs))) as pool:
-        jobs = {run: pool.submit(spicerun.run, probe_deck(header, netlist, buffer, run, supply), work,
-                                 f"probe_{run.name}") for run in runs}
-        cpu = {("probe", run): job.result() for run, job in jobs.items()}
-    probed = {run: probe_point(work / f"probe_{run.name}.txt") for run in runs}
-    steps = {run: time_step_ps(probed[run][0]) for run in runs}
+    with ThreadPoolExecutor(max_workers=min(processes, len(points))) as pool:
+        jobs = {point: pool.submit(spicerun.run, probe_deck(header, netlist, buffer, *point, supply), work,
+                                   probe_name(*point)) for point in points}
+        cpu = {("probe", *point): job.result() for point, job in jobs.items()}
+    probed = {point: probe_point(work / f"{probe_name(*point)}.txt") for point in points}
+    for band, fine in points:
+        f, ring, _ = probed[band, fine]
+        print(f"# probe: band {band}, fine {fine} near {f / 1e9:.4f} GHz, ring supply {ring:.4f} V")
+    steps, timelines = {}, {}
     for run in runs:
-        print(f"# probe: band {run.bands[0]}, fine {run.fine} near {probed[run][0] / 1e9:.4f} GHz, "
-              f"ring supply {probed[run][1]:.4f} V, step {steps[run]:g} ps")
+        first, last = probed[run.bands[0], run.fine], probed[run.bands[-1], run.fine]
+        steps[run] = time_step_ps(first[0])
+        ladder = expected_ladder(run.bands, first[0], last[0])
+        timelines[run] = Timeline(tuple(window_ns(f) for f in ladder))
+        print(f"# fine {run.fine} run: step {steps[run]:g} ps, windows "
+              + " ".join(f"{w:g}" for w in timelines[run].windows) + " ns")
 
-    decks = {run: deck(header, netlist, buffer, run, supply, steps[run], probed[run][1]) for run in runs}
+    decks = {run: deck(header, netlist, buffer, run, supply, steps[run], probed[run.bands[0], run.fine][1],
+                       timelines[run]) for run in runs}
     with ThreadPoolExecutor(max_workers=min(processes, len(runs))) as pool:
         jobs = {run: pool.submit(spicerun.run, decks[run], work, run.name) for run in runs}
         cpu.update({run: job.result() for run, job in jobs.items()})
 
-    table, start_vbp, first_ring = {}, {}, {}
+    table, start_vbp, first_ring, shift = {}, {}, {}, {}
     for run in runs:
-        for band, values in measure_bands(work / f"{run.name}.txt", run.bands).items():
+        path = work / f"{run.name}.txt"
+        timeline = timelines[run]
+        for band, values in measure_bands(path, run.bands, timeline).items():
             table[band, run.fine] = values
-        wave = read_wrdata(work / f"{run.name}.txt")
+        wave = read_wrdata(path)
         start_vbp[run] = wave["v(vbp)"][0]
         # the probe and the run of a mismatch sample must draw the same bias and DCO
-        if abs(start_vbp[run] - probed[run][2]) > VBP_MATCH_V:
-            raise SimulationError(f"vbp starts at {probed[run][2]:.6f} V in the probe and {start_vbp[run]:.6f} V "
+        probe_vbp = probed[run.bands[0], run.fine][2]
+        if abs(start_vbp[run] - probe_vbp) > VBP_MATCH_V:
+            raise SimulationError(f"vbp starts at {probe_vbp:.6f} V in the probe and {start_vbp[run]:.6f} V "
                                   f"in the fine {run.fine} run: the decks drew different devices")
-        inside = (wave["time"] >= window_start_ns(0) * 1e-9) & (wave["time"] <= window_end_ns(0) * 1e-9)
+        start, end = (value * 1e-9 for value in timeline.window(0))
+        inside = (wave["time"] >= start) & (wave["time"] <= end)
         first_ring[run] = float(np.mean(wave[f"v(xdco.{RING})"][inside]))
+        shift[run] = settle_shift_pct(path, timeline)
 
-    print(f"# DCO tuning at {corner}, {view}, mismatch seed {seed}; each band measured over its last {USE_NS:g} ns, "
-          f"the first band of a run {SETTLE_NS:g} ns after start with settle low from {SETTLE_LOW_NS:g} ns, "
-          f"the others {HOLD_NS:g} ns after their band step")
+    print(f"# DCO tuning at {corner}, {view}, mismatch seed {seed}; each band measured over a window of "
+          f"{WINDOW_PERIODS} periods or {USE_MIN_NS:g} ns, the first band from {SETTLE_LEAD_NS:g} ns after settle "
+          f"falls, the others from {LEAD_NS:g} ns after their band step")
     print("# band fine frequency_ghz drift_pct gate_offset_mv")
     rows = ["band,fine,frequency_ghz"]
     for run in runs:
@@ -452,16 +512,16 @@ def main():
     (work / "dco_table.csv").write_text("\n".join(rows) + "\n")
     for run in runs:
         print(f"# fine {run.fine} run: vbp {start_vbp[run]:.6f} V at the start, ring supply started at "
-              f"{probed[run][1]:.4f} V and {first_ring[run]:.4f} V in the first window, settle's fall moved "
-              f"band {run.bands[0]} by {settle_shift_pct(work / f'{run.name}.txt'):+.4f} %")
+              f"{probed[run.bands[0], run.fine][1]:.4f} V and {first_ring[run]:.4f} V in the first window, "
+              f"settle's fall at {timelines[run].settle_low_ns:g} ns moved band {run.bands[0]} by {shift[run]:+.4f} %")
     total = sum(cpu.values())
+    for band, fine in points:
+        print(f"# cpu probe of band {band}, fine {fine}: {cpu['probe', band, fine]:.1f} s, "
+              f"{data_points(work / f'{probe_name(band, fine)}.txt')} time points for {PROBE_NS:g} ns at "
+              f"{PROBE_STEP_PS:g} ps")
     for run in runs:
-        print(f"# cpu probe of fine {run.fine}: {cpu['probe', run]:.1f} s, "
-              f"{data_points(work / f'probe_{run.name}.txt')} time points for {PROBE_NS:g} ns at {PROBE_STEP_PS:g} ps")
-    for run in runs:
-        points = data_points(work / f"{run.name}.txt")
-        print(f"# cpu fine {run.fine} run: {cpu[run]:.1f} s, {points} time points for "
-              f"{window_end_ns(len(run.bands) - 1):g} ns at {steps[run]:g} ps")
+        print(f"# cpu fine {run.fine} run: {cpu[run]:.1f} s, {data_points(work / f'{run.name}.txt')} time points "
+              f"for {timelines[run].stop_ns:g} ns at {steps[run]:g} ps")
     print(f"# cpu total {total:.1f} s")
     if mode == "extremes":
         minutes = total / 60

@@ -13,23 +13,29 @@ GATE = f"v(xdco.{dco.GATE})"
 RING = f"v(xdco.{dco.RING})"
 
 
-def write_bands(path, frequencies, chirp=None, step=10e-12, vbp=1.1, gate_offsets=None, ring=1.25, columns=None):
+def timeline_for(frequencies):
+    return dco.Timeline(tuple(dco.window_ns(f) for f in frequencies))
+
+
+def write_bands(path, frequencies, chirp=None, step=10e-12, vbp=1.1, gate_offsets=None, ring=1.25, columns=None,
+                timeline=None):
     """Ring waveform at a frequency for each band's hold, continuous in phase, with a linear frequency ramp
     in one band and the source gate held at an offset from vbp's start in each band."""
-    end = dco.window_end_ns(len(frequencies) - 1) * 1e-9
+    timeline = timeline or timeline_for(frequencies)
+    end = timeline.stop_ns * 1e-9
     t = np.arange(0.0, end + step / 2, step)
     f = np.empty_like(t)
     gate = np.full_like(t, vbp)
     # the later band first, so that each window's last point keeps its own band
     for position, value in reversed(list(enumerate(frequencies))):
-        inside = (t >= dco.band_start_ns(position) * 1e-9) & (t <= dco.window_end_ns(position) * 1e-9 + step / 2)
+        inside = (t >= timeline.band_start(position) * 1e-9) & (t <= timeline.window(position)[1] * 1e-9 + step / 2)
         f[inside] = value
         if gate_offsets is not None:
             gate[inside] = vbp + gate_offsets[position] * 1e-3
     if chirp is not None:
         position, per_ns = chirp
-        start = dco.band_start_ns(position) * 1e-9
-        inside = (t >= start) & (t <= dco.window_end_ns(position) * 1e-9 + step / 2)
+        start = timeline.band_start(position) * 1e-9
+        inside = (t >= start) & (t <= timeline.window(position)[1] * 1e-9 + step / 2)
         f[inside] *= 1 + per_ns * (t[inside] - start) * 1e9
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
     v = 0.6 * np.sin(phase)
@@ -40,17 +46,47 @@ def write_bands(path, frequencies, chirp=None, step=10e-12, vbp=1.1, gate_offset
     rows = [" ".join(["time", *names])]
     rows += [" ".join([f"{t[i]:.12e}", *(f"{values[name][i]:.9f}" for name in names)]) for i in range(t.size)]
     path.write_text("\n".join(rows) + "\n")
+    return timeline
 
 
 # timeline and time step
 
-def test_windows_follow_the_first_band_and_the_holds():
-    assert dco.window_end_ns(0) == dco.SETTLE_NS
-    assert dco.window_start_ns(0) == dco.SETTLE_NS - dco.USE_NS
-    assert dco.band_start_ns(0) == 0.0
-    assert dco.band_start_ns(3) == dco.SETTLE_NS + 2 * dco.HOLD_NS
-    assert dco.window_end_ns(3) - dco.band_start_ns(3) == dco.HOLD_NS
-    assert dco.SETTLE_LOW_NS < dco.window_start_ns(0)
+def test_timeline_known_answer():
+    timeline = dco.Timeline((10.0, 12.0, 15.0))
+    assert timeline.before_settle() == (dco.FIRST_LEAD_NS, dco.FIRST_LEAD_NS + 10.0)
+    assert timeline.settle_low_ns == dco.FIRST_LEAD_NS + 10.0
+    first = dco.FIRST_LEAD_NS + 10.0 + dco.SETTLE_LEAD_NS
+    assert timeline.window(0) == (first, first + 10.0)
+    assert timeline.band_start(1) == first + 10.0
+    assert timeline.window(1) == (first + 10.0 + dco.LEAD_NS, first + 22.0 + dco.LEAD_NS)
+    assert timeline.window(2) == (first + 22.0 + 2 * dco.LEAD_NS, first + 37.0 + 2 * dco.LEAD_NS)
+    assert timeline.stop_ns == timeline.window(2)[1]
+    assert timeline.band_start(0) == 0.0
+
+
+@pytest.mark.parametrize("windows", [(), (10.0, 0.0), (10.0, float("nan")), (-1.0,)])
+def test_timeline_bad_windows(windows):
+    with pytest.raises(ValueError):
+        dco.Timeline(windows)
+
+
+def test_window_holds_its_periods():
+    assert dco.window_ns(2.0e9) == dco.USE_MIN_NS
+    # 7 periods at 0.44 GHz are 15.9 ns
+    assert dco.window_ns(0.44e9) == pytest.approx(16.0)
+    for f in np.linspace(0.2e9, 2.5e9, 47):
+        assert dco.window_ns(f) * 1e-9 * f >= dco.WINDOW_PERIODS
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            dco.window_ns(bad)
+
+
+def test_expected_ladder_between_the_probes():
+    ladder = dco.expected_ladder(tuple(range(16)), 1.6e9, 0.64e9)
+    assert ladder[0] == pytest.approx(1.6e9)
+    assert ladder[15] == pytest.approx(0.64e9)
+    assert ladder[5] == pytest.approx(1.6e9 * 0.4 ** (5 / 15))
+    assert dco.expected_ladder((15,), 0.7e9, 0.7e9) == [0.7e9]
 
 
 def test_time_step_known_answer():
@@ -74,20 +110,22 @@ def test_time_step_bad_frequency(f):
 # band lines and settle
 
 def test_band_lines_step_at_each_band():
-    points = dco.band_points((0, 1, 2, 3), 0, 1.8)
+    timeline = dco.Timeline((10.0, 10.0, 10.0, 10.0))
+    points = dco.band_points((0, 1, 2, 3), 0, 1.8, timeline)
     assert points[0] == (0.0, 0.0)
     # bit 0 rises at band 1, falls at band 2, rises at band 3
     levels = [level for _, level in points]
     assert levels == [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8]
-    assert points[1][0] == dco.band_start_ns(1)
-    assert points[2][0] == pytest.approx(dco.band_start_ns(1) + dco.EDGE_NS)
+    assert points[1][0] == timeline.band_start(1)
+    assert points[2][0] == pytest.approx(timeline.band_start(1) + dco.EDGE_NS)
 
 
-def test_settle_falls_before_the_first_window():
-    points = dco.settle_points(1.71)
+def test_settle_falls_between_the_first_band_s_windows():
+    timeline = dco.Timeline((12.0,))
+    points = dco.settle_points(1.71, timeline)
     assert points[0] == (0.0, 1.71)
     assert points[-1][1] == 0.0
-    assert points[-1][0] < dco.window_start_ns(0)
+    assert timeline.before_settle()[1] <= points[-2][0] < points[-1][0] < timeline.window(0)[0]
 
 
 def test_initial_state_floats_only_the_lines_left_off():
@@ -105,16 +143,17 @@ def test_initial_state_floats_only_the_lines_left_off():
 # deck
 
 def test_deck_holds_the_new_port_list(tmp_path):
-    text = dco.deck("header.spice", "cells.spice", "buffer.spice", dco.MODES["full"][1], 1.8, 12.3, 1.25)
+    timeline = dco.Timeline((10.0,) * 16)
+    text = dco.deck("header.spice", "cells.spice", "buffer.spice", dco.MODES["full"][1], 1.8, 12.3, 1.25, timeline)
     instance = next(line for line in text.splitlines() if line.startswith("Xdco "))
     assert instance.split()[1:-1] == dco.PORTS
     assert instance.split()[5] == "settle"
-    assert "tran 12.3p 250n 0 12.3p" in text
+    assert f"tran 12.3p {timeline.stop_ns:g}n 0 12.3p" in text
     assert "Xbuffer_settle settle_source vss vss vdd vdd settle" in text
     # bias and DCO come before any other device, so every deck of a sample draws them alike
     devices = [line.split()[0] for line in text.splitlines() if line and line[0] in "XxMmCcRr"]
     assert devices[:2] == ["Xbias", "Xdco"]
-    probe = dco.probe_deck("header.spice", "cells.spice", "buffer.spice", dco.MODES["full"][1], 1.8)
+    probe = dco.probe_deck("header.spice", "cells.spice", "buffer.spice", 15, 255, 1.8)
     assert [line.split()[0] for line in probe.splitlines() if line and line[0] in "XxMmCcRr"][:2] == ["Xbias", "Xdco"]
 
 
@@ -122,8 +161,8 @@ def test_deck_holds_the_new_port_list(tmp_path):
 
 def test_each_band_reads_its_own_frequency(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9, 1.25e9, 1.2e9], gate_offsets=[0.05, -0.1, 0.3])
-    found = dco.measure_bands(path, (0, 1, 2))
+    timeline = write_bands(path, [1.3e9, 1.25e9, 1.2e9], gate_offsets=[0.05, -0.1, 0.3])
+    found = dco.measure_bands(path, (0, 1, 2), timeline)
     assert sorted(found) == [0, 1, 2]
     for band, expected in enumerate([1.3e9, 1.25e9, 1.2e9]):
         assert found[band][0] == pytest.approx(expected, rel=1e-4)
@@ -134,64 +173,65 @@ def test_each_band_reads_its_own_frequency(tmp_path):
 
 def test_bands_keyed_by_their_code(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [0.75e9])
-    found = dco.measure_bands(path, (15,))
+    timeline = write_bands(path, [0.75e9])
+    found = dco.measure_bands(path, (15,), timeline)
     assert list(found) == [15]
     assert found[15][0] == pytest.approx(0.75e9, rel=1e-4)
 
 
 def test_rising_frequency_gives_positive_drift(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9, 1.2e9], chirp=(1, 1e-4))
-    whole, drift, _ = dco.measure_bands(path, (0, 1))[1]
+    timeline = write_bands(path, [1.3e9, 1.2e9], chirp=(1, 1e-4))
+    whole, drift, _ = dco.measure_bands(path, (0, 1), timeline)[1]
     # halves half a window apart at 0.01 % a nanosecond
-    assert drift == pytest.approx(0.01 * dco.USE_NS / 2, rel=0.1)
+    assert drift == pytest.approx(0.01 * timeline.windows[1] / 2, rel=0.1)
     assert whole > 1.2e9
 
 
 def test_falling_frequency_gives_negative_drift(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9, 1.2e9], chirp=(1, -1e-4))
-    assert dco.measure_bands(path, (0, 1))[1][1] == pytest.approx(-0.01 * dco.USE_NS / 2, rel=0.1)
+    timeline = write_bands(path, [1.3e9, 1.2e9], chirp=(1, -1e-4))
+    assert dco.measure_bands(path, (0, 1), timeline)[1][1] == pytest.approx(-0.01 * timeline.windows[1] / 2, rel=0.1)
 
 
 def test_run_shorter_than_its_bands_fails(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9])
+    timeline = write_bands(path, [1.3e9])
     with pytest.raises(ValueError):
-        dco.measure_bands(path, (0, 1))
+        dco.measure_bands(path, (0, 1), dco.Timeline(timeline.windows * 2))
 
 
 def test_run_without_the_gate_fails(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9], columns=["v(out000)", "v(out180)", "v(vbp)"])
+    timeline = write_bands(path, [1.3e9], columns=["v(out000)", "v(out180)", "v(vbp)"])
     with pytest.raises(ValueError):
-        dco.measure_bands(path, (0,))
+        dco.measure_bands(path, (0,), timeline)
 
 
 def test_garbled_data_fails(tmp_path):
     path = tmp_path / "bands.txt"
     path.write_text(f"time v(out000) v(out180) v(vbp) {GATE}\n0 0.1 0.2 1.1 1.1\n1e-12 0.3 0.1 1.1\n")
+    timeline = dco.Timeline((10.0,))
     with pytest.raises(ValueError):
-        dco.measure_bands(path, (0,))
+        dco.measure_bands(path, (0,), timeline)
     for name in ("wrdata_empty.txt", "wrdata_text_in_number.txt", "wrdata_time_back.txt"):
         with pytest.raises(ValueError):
-            dco.measure_bands(CASES / name, (0,))
+            dco.measure_bands(CASES / name, (0,), timeline)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        dco.measure_bands(tmp_path / "none.txt", (0,))
+        dco.measure_bands(tmp_path / "none.txt", (0,), dco.Timeline((10.0,)))
 
 
 def test_stopped_ring_fails(tmp_path):
     path = tmp_path / "bands.txt"
-    write_bands(path, [1.3e9])
+    timeline = write_bands(path, [1.3e9])
     rows = path.read_text().splitlines()
     flat = [rows[0]] + [" ".join([row.split()[0], "0.6", "0.6", *row.split()[3:]]) for row in rows[1:]]
     path.write_text("\n".join(flat) + "\n")
     with pytest.raises(ValueError):
-        dco.measure_bands(path, (0,))
+        dco.measure_bands(path, (0,), timeline)
 
 
 # probe
@@ -394,27 +434,28 @@ def test_supply_from_the_header(tmp_path):
 
 # settle's fall
 
+def write_shift(path, timeline, before_hz, after_hz):
+    end = timeline.stop_ns * 1e-9
+    t = np.arange(0.0, end + 5e-12, 10e-12)
+    f = np.where(t < (timeline.settle_low_ns + 1) * 1e-9, before_hz, after_hz)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    v = 0.6 * np.sin(phase)
+    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def test_settle_shift_known_answer(tmp_path):
     path = tmp_path / "bands.txt"
-    end = dco.window_end_ns(0) * 1e-9
-    t = np.arange(0.0, end + 5e-12, 10e-12)
-    # 1.3 GHz with settle high, 0.1 % slower from its fall on
-    f = np.where(t < (dco.SETTLE_LOW_NS + 1) * 1e-9, 1.3e9, 1.3e9 * 0.999)
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
-    v = 0.6 * np.sin(phase)
-    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
-    path.write_text("\n".join(rows) + "\n")
-    assert dco.settle_shift_pct(path) == pytest.approx(-0.1, abs=0.005)
-    f = np.where(t < (dco.SETTLE_LOW_NS + 1) * 1e-9, 1.3e9 * 0.999, 1.3e9)
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
-    v = 0.6 * np.sin(phase)
-    rows = ["time v(out000) v(out180)"] + [f"{a:.12e} {0.6 + b:.9f} {0.6 - b:.9f}" for a, b in zip(t, v)]
-    path.write_text("\n".join(rows) + "\n")
-    assert dco.settle_shift_pct(path) == pytest.approx(0.1, abs=0.005)
+    timeline = dco.Timeline((12.0,))
+    # 0.1 % slower from settle's fall on, and then the other way
+    write_shift(path, timeline, 1.3e9, 1.3e9 * 0.999)
+    assert dco.settle_shift_pct(path, timeline) == pytest.approx(-0.1, abs=0.005)
+    write_shift(path, timeline, 1.3e9 * 0.999, 1.3e9)
+    assert dco.settle_shift_pct(path, timeline) == pytest.approx(0.1, abs=0.005)
 
 
 def test_settle_shift_of_a_short_run_fails(tmp_path):
     path = tmp_path / "bands.txt"
     path.write_text("time v(out000) v(out180)\n0 0 1\n1e-9 1 0\n2e-9 0 1\n")
     with pytest.raises(ValueError):
-        dco.settle_shift_pct(path)
+        dco.settle_shift_pct(path, dco.Timeline((10.0,)))
