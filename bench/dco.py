@@ -54,7 +54,7 @@ EDGE_NS = 0.05
 # rising edges, and USE_MIN_NS at least. The lowest band of the extracted ring runs near 0.44 GHz at
 # tt_025C_1v80, -40 C, and a fixed window long enough there would cost the fast bands as much.
 WINDOW_PERIODS = 7
-USE_MIN_NS = 10.0
+USE_MIN_NS = 8.0
 # largest change of frequency between the two halves of a measured window
 DRIFT_LIMIT_PCT = 0.1
 # When settle falls the bypass switches' charge leaves the gate high, more so where vbp is high: 0.01 mV
@@ -73,7 +73,7 @@ GATE_LIMIT_MV = 0.5
 # are expected on a geometric ladder between the two probes.
 STEPS_A_PERIOD = 50
 STEP_MARGIN = 1.03
-PROBE_STEP_PS = 8.0
+PROBE_STEP_PS = 16.0
 PROBE_NS = 12.0
 PROBE_SETTLE_NS = 3.0
 # ring supply of the probe's start, as a share of vdd
