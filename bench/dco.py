@@ -79,6 +79,11 @@ PROBE_SETTLE_NS = 3.0
 # ring supply of the probe's start, as a share of vdd
 PROBE_RING = 0.7
 
+# At ss_125C_1v71, 125 C, the extracted DCO's fine 255 run stopped at 13.6 ps on a vanishing time step at a
+# band step (201.5 ns) with or without KLU and with buffered fine lines, and ran through at 13.5 ps, so a
+# run that stops so is run once more with a step shorter by RETRY_PS.
+RETRY_PS = 0.1
+
 # vbp's operating point in the probe and the run of one sample, which hold the same bias and DCO
 VBP_MATCH_V = 20e-6
 
@@ -417,6 +422,20 @@ def dco_ports(netlist_text):
     raise SimulationError("the cells netlist holds no dco subcircuit")
 
 
+def run_retried(text, step_ps, work, name, retry_ps=RETRY_PS):
+    """Run the deck that text(step) gives; where ngspice stops on a vanishing time step, run it once more
+    with a step shorter by retry_ps. Returns the step used and the CPU seconds of both runs."""
+    try:
+        return step_ps, spicerun.run(text(step_ps), work, name)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        spent = sum(seconds for folder, seconds, _ in spicerun.RUNS if folder.endswith(f"/{name}"))
+        print(f"# {name}: the time step vanished at {step_ps:g} ps, run again at {step_ps - retry_ps:g} ps "
+              f"({error})", flush=True)
+    return step_ps - retry_ps, spent + spicerun.run(text(step_ps - retry_ps), work, name)
+
+
 def required_nets():
     return [GATE, RING] + [f"band{line}_{phase}" for line in LINES for phase in PHASES]
 
@@ -475,10 +494,16 @@ def main():
         print(f"# fine {run.fine} run: step {steps[run]:g} ps, windows "
               + " ".join(f"{w:g}" for w in timelines[run].windows) + " ns")
 
-    decks = {run: deck(header, netlist, buffer, run, supply, steps[run], probed[run.bands[0], run.fine][1],
-                       timelines[run]) for run in runs}
+    def simulate(run):
+        def text(step_ps):
+            return deck(header, netlist, buffer, run, supply, step_ps, probed[run.bands[0], run.fine][1],
+                        timelines[run])
+        used, seconds = run_retried(text, steps[run], work, run.name)
+        steps[run] = used
+        return seconds
+
     with ThreadPoolExecutor(max_workers=min(processes, len(runs))) as pool:
-        jobs = {run: pool.submit(spicerun.run, decks[run], work, run.name) for run in runs}
+        jobs = {run: pool.submit(simulate, run) for run in runs}
         cpu.update({run: job.result() for run, job in jobs.items()})
 
     table, start_vbp, first_ring, shift = {}, {}, {}, {}

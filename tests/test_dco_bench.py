@@ -459,3 +459,50 @@ def test_settle_shift_of_a_short_run_fails(tmp_path):
     path.write_text("time v(out000) v(out180)\n0 0 1\n1e-9 1 0\n2e-9 0 1\n")
     with pytest.raises(ValueError):
         dco.settle_shift_pct(path, dco.Timeline((10.0,)))
+
+
+# a vanishing time step
+
+def fake_runs(monkeypatch, outcomes):
+    """spicerun.run replaced by a list of outcomes: seconds, or an error to raise."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        dco.spicerun.RUNS.append((f"{folder.name}/{name}", 2.0, None))
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(dco.spicerun, "run", run)
+    monkeypatch.setattr(dco.spicerun, "RUNS", [])
+    return calls
+
+
+def test_vanished_step_runs_again_shorter(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, [dco.SimulationError("ngspice failed: Timestep too small; time = 2.015e-07"), 3.0])
+    step, seconds = dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f255_b00")
+    assert step == pytest.approx(13.5)
+    assert calls == ["tran 13.6p", "tran 13.5p"]
+    assert seconds == pytest.approx(2.0 + 3.0)
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, [dco.SimulationError("ngspice failed: unknown subckt"), 3.0])
+    with pytest.raises(dco.SimulationError):
+        dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f255_b00")
+    assert len(calls) == 1
+
+
+def test_a_second_vanished_step_fails(tmp_path, monkeypatch):
+    error = dco.SimulationError("ngspice failed: Timestep too small")
+    fake_runs(monkeypatch, [error, dco.SimulationError("ngspice failed: Timestep too small")])
+    with pytest.raises(dco.SimulationError):
+        dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f255_b00")
+
+
+def test_a_clean_run_keeps_its_step(tmp_path, monkeypatch):
+    calls = fake_runs(monkeypatch, [4.0])
+    assert dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f000_b00") == (13.6, 4.0)
+    assert len(calls) == 1
