@@ -44,12 +44,16 @@ PLATE_SHARE = 0.87
 # drain capacitance (ss_125C_1v71, 125 C, band 0, fine 255, schematic), and the bias restores the 250 pF
 # gate only slowly. Each run therefore starts the ring supply at its mean while running, taken from the
 # probe run, and the gate then stays within 0.002 mV of vbp until settle falls. A band step moves the
-# ring supply by a few millivolts and the ring's period is within 0.01 % of its new value after 5 ns. A
-# fine step moves the DAC's drains, so each fine code has a run of its own, and the two run side by side.
+# ring supply by a few millivolts. A fine step moves the DAC's drains, so each fine code has a run of its
+# own, and the two run side by side.
 FIRST_LEAD_NS = 4.0
 SETTLE_LEAD_NS = 6.0
-LEAD_NS = 4.0
 EDGE_NS = 0.05
+# After a band step the extracted ring's period overshoots by 0.2 % and settles within 0.01 % after
+# about five periods (band 12, ss_125C_1v71, 125 C, 1.3 ns a period), so each window starts
+# LEAD_PERIODS periods of its band after the step, and LEAD_NS at least.
+LEAD_PERIODS = 6
+LEAD_NS = 4.0
 # Each window holds WINDOW_PERIODS periods of its band's expected frequency, so that either half has three
 # rising edges, and USE_MIN_NS at least. The lowest band of the extracted ring runs near 0.44 GHz at
 # tt_025C_1v80, -40 C, and a fixed window long enough there would cost the fast bands as much.
@@ -112,11 +116,21 @@ MODES = {
 
 # Timeline
 
-def window_ns(expected_hz):
-    """Length of a measured window, in 0.5 ns, for a band expected near expected_hz."""
+def periods_ns(expected_hz, periods, least):
+    """A span of periods at expected_hz in ns, rounded up to 0.5 ns, and least at least."""
     if not np.isfinite(expected_hz) or expected_hz <= 0:
-        raise ValueError(f"window_ns: bad expected frequency {expected_hz}")
-    return max(USE_MIN_NS, float(np.ceil(2e9 * WINDOW_PERIODS / expected_hz) / 2))
+        raise ValueError(f"periods_ns: bad expected frequency {expected_hz}")
+    return max(least, float(np.ceil(2e9 * periods / expected_hz) / 2))
+
+
+def window_ns(expected_hz):
+    """Length of a measured window for a band expected near expected_hz."""
+    return periods_ns(expected_hz, WINDOW_PERIODS, USE_MIN_NS)
+
+
+def lead_ns(expected_hz):
+    """Time from a band step to its window for a band expected near expected_hz."""
+    return periods_ns(expected_hz, LEAD_PERIODS, LEAD_NS)
 
 
 def expected_ladder(bands, first_hz, last_hz):
@@ -129,14 +143,19 @@ def expected_ladder(bands, first_hz, last_hz):
 
 @dataclass(frozen=True)
 class Timeline:
-    """A run's time plan from the length of each band's measured window, in ns. The first band is measured
-    over windows[0] with settle high and again after settle has fallen; every later band's window follows
-    its band step by LEAD_NS."""
+    """A run's time plan from the length of each band's measured window and the lead from each band step to
+    its window, in ns. The first band is measured over windows[0] with settle high and again after settle
+    has fallen; leads[0] is not used."""
     windows: tuple
+    leads: tuple = None
 
     def __post_init__(self):
-        if not self.windows or any(not np.isfinite(w) or w <= 0 for w in self.windows):
-            raise ValueError(f"Timeline: bad windows {self.windows}")
+        if self.leads is None:
+            object.__setattr__(self, "leads", (LEAD_NS,) * len(self.windows))
+        spans = tuple(self.windows) + tuple(self.leads)
+        if not self.windows or len(self.leads) != len(self.windows) or any(not np.isfinite(w) or w <= 0
+                                                                           for w in spans):
+            raise ValueError(f"Timeline: bad windows {self.windows} or leads {self.leads}")
 
     @property
     def settle_low_ns(self):
@@ -151,7 +170,7 @@ class Timeline:
         if position == 0:
             return end - self.windows[0], end
         for index in range(1, position + 1):
-            start = end + LEAD_NS
+            start = end + self.leads[index]
             end = start + self.windows[index]
         return start, end
 
@@ -431,8 +450,12 @@ def run_retried(text, step_ps, work, name, retry_ps=RETRY_PS):
         if "timestep too small" not in str(error).lower():
             raise
         spent = sum(seconds for folder, seconds, _ in spicerun.RUNS if folder.endswith(f"/{name}"))
-        print(f"# {name}: the time step vanished at {step_ps:g} ps, run again at {step_ps - retry_ps:g} ps "
-              f"({error})", flush=True)
+        # the stopped run's log is kept; signoff would void the bench on its message in the bench's output
+        log = work / f"{name}.log"
+        if log.is_file():
+            log.replace(work / f"{name}.stopped.log")
+        print(f"# {name}: ngspice stopped on a vanishing time step at {step_ps:g} ps ({name}.stopped.log), "
+              f"run again at {step_ps - retry_ps:g} ps", flush=True)
     return step_ps - retry_ps, spent + spicerun.run(text(step_ps - retry_ps), work, name)
 
 
@@ -490,9 +513,11 @@ def main():
         first, last = probed[run.bands[0], run.fine], probed[run.bands[-1], run.fine]
         steps[run] = time_step_ps(first[0])
         ladder = expected_ladder(run.bands, first[0], last[0])
-        timelines[run] = Timeline(tuple(window_ns(f) for f in ladder))
-        print(f"# fine {run.fine} run: step {steps[run]:g} ps, windows "
-              + " ".join(f"{w:g}" for w in timelines[run].windows) + " ns")
+        timelines[run] = Timeline(tuple(window_ns(f) for f in ladder), tuple(lead_ns(f) for f in ladder))
+        print(f"# fine {run.fine} run: step {steps[run]:g} ps, leads and windows "
+              + " ".join(f"{lead:g}+{window:g}" for lead, window in zip(timelines[run].leads[1:],
+                                                                       timelines[run].windows[1:]))
+              + f" ns after the first band's {timelines[run].windows[0]:g} ns")
 
     def simulate(run):
         def text(step_ps):
@@ -526,7 +551,7 @@ def main():
 
     print(f"# DCO tuning at {corner}, {view}, mismatch seed {seed}; each band measured over a window of "
           f"{WINDOW_PERIODS} periods or {USE_MIN_NS:g} ns, the first band from {SETTLE_LEAD_NS:g} ns after settle "
-          f"falls, the others from {LEAD_NS:g} ns after their band step")
+          f"falls, the others from {LEAD_PERIODS} periods or {LEAD_NS:g} ns after their band step")
     print("# band fine frequency_ghz drift_pct gate_offset_mv")
     rows = ["band,fine,frequency_ghz"]
     for run in runs:

@@ -64,10 +64,28 @@ def test_timeline_known_answer():
     assert timeline.band_start(0) == 0.0
 
 
-@pytest.mark.parametrize("windows", [(), (10.0, 0.0), (10.0, float("nan")), (-1.0,)])
-def test_timeline_bad_windows(windows):
+def test_timeline_with_leads():
+    timeline = dco.Timeline((10.0, 12.0, 15.0), (99.0, 7.0, 9.5))
+    first = dco.FIRST_LEAD_NS + 10.0 + dco.SETTLE_LEAD_NS
+    assert timeline.window(0) == (first, first + 10.0)
+    assert timeline.window(1) == (first + 17.0, first + 29.0)
+    assert timeline.band_start(2) == first + 29.0
+    assert timeline.window(2) == (first + 38.5, first + 53.5)
+
+
+@pytest.mark.parametrize("windows, leads", [((), None), ((10.0, 0.0), None), ((10.0, float("nan")), None),
+                                            ((-1.0,), None), ((10.0, 10.0), (4.0,)), ((10.0, 10.0), (4.0, -4.0))])
+def test_timeline_bad_windows(windows, leads):
     with pytest.raises(ValueError):
-        dco.Timeline(windows)
+        dco.Timeline(windows, leads)
+
+
+def test_lead_holds_its_periods():
+    assert dco.lead_ns(2.0e9) == dco.LEAD_NS
+    # 6 periods at 0.75 GHz are 8 ns
+    assert dco.lead_ns(0.75e9) == pytest.approx(8.0)
+    for f in np.linspace(0.2e9, 2.5e9, 47):
+        assert dco.lead_ns(f) * 1e-9 * f >= dco.LEAD_PERIODS
 
 
 def test_window_holds_its_periods():
@@ -480,12 +498,17 @@ def fake_runs(monkeypatch, outcomes):
     return calls
 
 
-def test_vanished_step_runs_again_shorter(tmp_path, monkeypatch):
+def test_vanished_step_runs_again_shorter(tmp_path, monkeypatch, capsys):
     calls = fake_runs(monkeypatch, [dco.SimulationError("ngspice failed: Timestep too small; time = 2.015e-07"), 3.0])
+    (tmp_path / "dco_f255_b00.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
     step, seconds = dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f255_b00")
     assert step == pytest.approx(13.5)
     assert calls == ["tran 13.6p", "tran 13.5p"]
     assert seconds == pytest.approx(2.0 + 3.0)
+    assert "Timestep too small" in (tmp_path / "dco_f255_b00.stopped.log").read_text()
+    # the bench's own output carries no line that would void the second run
+    printed = capsys.readouterr().out
+    assert "13.5 ps" in printed and "timestep too small" not in printed.lower() and "error" not in printed.lower()
 
 
 def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
