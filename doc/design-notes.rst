@@ -2396,79 +2396,6 @@ An open-loop core for the next step
    pw_ol6). Twice the sink and diode for vbp's slew should bring it near 2 us (not run). It is the
    way we would take next, once the PTAT loop's process spread is trimmed out of the shape.
 
-DCO range bench on the filtered gate
-------------------------------------
-
-The figures in this section come from the dco bench (bench/dco.py) on the first cut of the new
-control port: its schematic with the bias on the new source unit (run folders under
-build/standin/, a configuration outside the repository that holds the two schematics), and its
-extracted layout through signoff/agoria.toml (build/try/). Run folders are named beside each
-figure.
-
-Settle's fall leaves the source gate high
-   When settle falls, the bypass's channel charge lands on the 250 pF source gate and the filter
-   holds it for tens of microseconds. The gate sat above vbp's operating point by 0.10 mV at
-   ss_125C_1v71 (125 C, vbp 1.10 V), 0.18 mV at tt_025C_1v80, 125 C (vbp 1.29 V) and 0.26 mV at
-   ff_n40C_1v89, 125 C (vbp 1.48 V), and by 0.01 to 0.11 mV at -40 C (schematic, runs
-   sch_full_*). The ring ran 0.05, 0.09 and 0.13 % slower across the fall at those three points,
-   0.46 to 0.78 % a millivolt. The extracted DCO gave the same at tt_025C_1v80: 0.18 mV and
-   -0.09 % at 125 C, 0.05 mV and -0.03 % at -40 C (build/try/dco-tt2). The lvt PMOS half of the
-   bypass (w=30 l=0.35) carries more channel charge than the NMOS half (w=10 l=0.15), and more so
-   as vbp rises. In the product this is a frequency drift of up to 0.13 %, about 2.6 fine LSBs,
-   that decays with the filter's 22 us through acquisition. A dummy half-size switch on the gate
-   side driven by the opposite phase, or halves sized for equal charge at the fast corner's vbp,
-   would remove most of it (not tried). The bench reads each window's gate offset against vbp's
-   operating point and fails above 0.5 mV, and prints the shift across settle's fall at the first
-   band of each run.
-
-Ring start and floating plates
-   From the former bench's start (out000 and out180 set, every other node from the operating
-   point), band 0 at fine 255 ran at 1.97504 GHz 10 ns after start and 1.97967 GHz at 190 ns, still
-   rising 0.005 % every 10 ns, while the floating plates of the switched-off band capacitors
-   pumped up from ground. The ring's start also pulled the gate 0.26 mV below vbp, which the
-   bypass had not restored when settle fell (schematic, ss_125C_1v71, 125 C, run
-   build/standin/var4). Started in its running pattern, with each floating plate at 0.87 of its
-   node and the ring supply at its mean from a 12 ns probe, the same band read 1.98252 GHz from
-   25 ns to 95 ns within 0.0004 % (run var3). Setting the ring supply on its own took the start's
-   pull on the gate from -0.057 to +0.001 mV. The first band is measured 6 ns after settle's fall.
-
-Time step and windows from probes
-   The former bench fixed its time steps (15.5 and 14 ps) and stopped on its own check at slow
-   devices with low passives, 125 C, 1.89 V, with 48.2 steps a period at band 0. Each run's step
-   now comes from a probe of its fastest band (51.5 steps a period expected, 50 required). On the
-   schematic the runs had 51.4 to 52.9 steps a period at every corner and temperature, and the
-   extracted DCO 51.5 to 52.0 at tt_025C_1v80. The extracted lowest band runs near 0.44 GHz at
-   tt_025C_1v80, -40 C, with the bias of the former unit, where a fixed 7 ns half window held two
-   rising edges and the bench stopped. Each window now holds seven periods of its band's expected
-   frequency, geometric between probes of the run's first and last band, and 8 ns at least.
-   Against windows of 10 ns at least and 8 ps probes, every band of the extracted DCO read within
-   0.004 % (build/try/dco-tt against dco-tt2).
-
-Band steps on the extracted ring
-   After a band step the extracted ring's period overshoots by about 0.2 % and settles within
-   0.01 % after about five periods (band 12, fine 255, ss_125C_1v71, 125 C, 1.3 ns a period), where
-   the schematic had settled within 5 ns. With windows 4 ns after each step the halves of band
-   12's window differed by 0.097 %, against the bench's limit of 0.1 % (build/try/dco-ss_125C_1v71).
-   Each window now starts six periods of its band after the step, and 4 ns at least.
-
-A vanishing time step at a band step
-   The extracted DCO's fine 255 run at ss_125C_1v71, 125 C, stopped with "Timestep too small" at
-   the band step at 201.5 ns with a 13.6 ps step, with or without KLU and with the fine lines
-   through kit buffers, and ran through with a 13.5 ps step (build/debug). The bench now runs such
-   a run once more with a step 0.1 ps shorter, keeps the stopped run's log, and fails if the
-   second stops too.
-
-Range ends with mismatch
-   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine 255,
-   one run of 34 to 50 ns each. On the schematic two samples at each of ss_125C_1v71 and
-   ff_n40C_1v89 cost 25 to 29 CPU s each (build/standin/mm3). signoff writes the sample's seed
-   into the header (``.option seed``) with the kit's mismatch switch on, and every deck of a sample
-   instantiates the bias and the DCO first, so they draw the same devices: vbp's operating point
-   matched to the microvolt between a sample's probes and runs (1.100191 and 1.092796 V in samples
-   1 and 2 at ss_125C_1v71), and the bench fails if it differs by more than 20 uV. The two
-   samples gave f_high 2.0142 and 2.0342 GHz at ss_125C_1v71 and 2.1330 and 2.1818 GHz at
-   ff_n40C_1v89, and f_low 0.8001 and 0.8119 GHz at ff_n40C_1v89 on the schematic, where the
-   lowest band misses 0.8 GHz before extraction lowers it.
 Second attempt: start-up assists and a wider core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2606,3 +2533,78 @@ Not done
    The offset target (2 % at three sigma) and the passive-crossing figures are not met; no
    signoff bench was run on this netlist, and there is no layout. The logged CPU time of this
    attempt's runs is about 21 minutes.
+
+
+DCO range bench on the filtered gate
+------------------------------------
+
+The figures in this section come from the dco bench (bench/dco.py) on the first cut of the new
+control port: its schematic with the bias on the new source unit (run folders under
+build/standin/, a configuration outside the repository that holds the two schematics), and its
+extracted layout through signoff/agoria.toml (build/try/). Run folders are named beside each
+figure.
+
+Settle's fall leaves the source gate high
+   When settle falls, the bypass's channel charge lands on the 250 pF source gate and the filter
+   holds it for tens of microseconds. The gate sat above vbp's operating point by 0.10 mV at
+   ss_125C_1v71 (125 C, vbp 1.10 V), 0.18 mV at tt_025C_1v80, 125 C (vbp 1.29 V) and 0.26 mV at
+   ff_n40C_1v89, 125 C (vbp 1.48 V), and by 0.01 to 0.11 mV at -40 C (schematic, runs
+   sch_full_*). The ring ran 0.05, 0.09 and 0.13 % slower across the fall at those three points,
+   0.46 to 0.78 % a millivolt. The extracted DCO gave the same at tt_025C_1v80: 0.18 mV and
+   -0.09 % at 125 C, 0.05 mV and -0.03 % at -40 C (build/try/dco-tt2). The lvt PMOS half of the
+   bypass (w=30 l=0.35) carries more channel charge than the NMOS half (w=10 l=0.15), and more so
+   as vbp rises. In the product this is a frequency drift of up to 0.13 %, about 2.6 fine LSBs,
+   that decays with the filter's 22 us through acquisition. A dummy half-size switch on the gate
+   side driven by the opposite phase, or halves sized for equal charge at the fast corner's vbp,
+   would remove most of it (not tried). The bench reads each window's gate offset against vbp's
+   operating point and fails above 0.5 mV, and prints the shift across settle's fall at the first
+   band of each run.
+
+Ring start and floating plates
+   From the former bench's start (out000 and out180 set, every other node from the operating
+   point), band 0 at fine 255 ran at 1.97504 GHz 10 ns after start and 1.97967 GHz at 190 ns, still
+   rising 0.005 % every 10 ns, while the floating plates of the switched-off band capacitors
+   pumped up from ground. The ring's start also pulled the gate 0.26 mV below vbp, which the
+   bypass had not restored when settle fell (schematic, ss_125C_1v71, 125 C, run
+   build/standin/var4). Started in its running pattern, with each floating plate at 0.87 of its
+   node and the ring supply at its mean from a 12 ns probe, the same band read 1.98252 GHz from
+   25 ns to 95 ns within 0.0004 % (run var3). Setting the ring supply on its own took the start's
+   pull on the gate from -0.057 to +0.001 mV. The first band is measured 6 ns after settle's fall.
+
+Time step and windows from probes
+   The former bench fixed its time steps (15.5 and 14 ps) and stopped on its own check at slow
+   devices with low passives, 125 C, 1.89 V, with 48.2 steps a period at band 0. Each run's step
+   now comes from a probe of its fastest band (51.5 steps a period expected, 50 required). On the
+   schematic the runs had 51.4 to 52.9 steps a period at every corner and temperature, and the
+   extracted DCO 51.5 to 52.0 at tt_025C_1v80. The extracted lowest band runs near 0.44 GHz at
+   tt_025C_1v80, -40 C, with the bias of the former unit, where a fixed 7 ns half window held two
+   rising edges and the bench stopped. Each window now holds seven periods of its band's expected
+   frequency, geometric between probes of the run's first and last band, and 8 ns at least.
+   Against windows of 10 ns at least and 8 ps probes, every band of the extracted DCO read within
+   0.004 % (build/try/dco-tt against dco-tt2).
+
+Band steps on the extracted ring
+   After a band step the extracted ring's period overshoots by about 0.2 % and settles within
+   0.01 % after about five periods (band 12, fine 255, ss_125C_1v71, 125 C, 1.3 ns a period), where
+   the schematic had settled within 5 ns. With windows 4 ns after each step the halves of band
+   12's window differed by 0.097 %, against the bench's limit of 0.1 % (build/try/dco-ss_125C_1v71).
+   Each window now starts six periods of its band after the step, and 4 ns at least.
+
+A vanishing time step at a band step
+   The extracted DCO's fine 255 run at ss_125C_1v71, 125 C, stopped with "Timestep too small" at
+   the band step at 201.5 ns with a 13.6 ps step, with or without KLU and with the fine lines
+   through kit buffers, and ran through with a 13.5 ps step (build/debug). The bench now runs such
+   a run once more with a step 0.1 ps shorter, keeps the stopped run's log, and fails if the
+   second stops too.
+
+Range ends with mismatch
+   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine 255,
+   one run of 34 to 50 ns each. On the schematic two samples at each of ss_125C_1v71 and
+   ff_n40C_1v89 cost 25 to 29 CPU s each (build/standin/mm3). signoff writes the sample's seed
+   into the header (``.option seed``) with the kit's mismatch switch on, and every deck of a sample
+   instantiates the bias and the DCO first, so they draw the same devices: vbp's operating point
+   matched to the microvolt between a sample's probes and runs (1.100191 and 1.092796 V in samples
+   1 and 2 at ss_125C_1v71), and the bench fails if it differs by more than 20 uV. The two
+   samples gave f_high 2.0142 and 2.0342 GHz at ss_125C_1v71 and 2.1330 and 2.1818 GHz at
+   ff_n40C_1v89, and f_low 0.8001 and 0.8119 GHz at ff_n40C_1v89 on the schematic, where the
+   lowest band misses 0.8 GHz before extraction lowers it.
