@@ -10,7 +10,8 @@ gate_coupling = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(gate_coupling)
 
 # Source Vgs - Vth at tt_025C_1v80, band 0, fine 128, from an operating point of the bias and the DCO
-# schematic with the l = 4 source (Vsg 0.622 V, Vth 0.423 V)
+# schematic with the l = 4 source (Vsg 0.622 V, Vth 0.423 V). The bias on the l = 4 unit gives 0.245 V
+# (Vsg 0.668 V); the smaller figure makes the tighter bound.
 SOURCE_OVERDRIVE_V = 0.200
 EXTRACTED = ROOT / "build/layout/dco_extracted.spice"
 
@@ -96,3 +97,20 @@ def test_extracted_dco_code_steps_leave_the_gate_alone():
     complements = {f"fineb{bit}" for bit in range(8)}
     assert complements <= result.driven and len(result.driven) > 30
     assert abs(result.worst[1]) <= 0.1 * result.lsb_volts, gate_coupling.report(result)
+
+
+def test_dac_drains_reported_apart():
+    result = run_case("coupling_steered.spice")
+    # the drains float through their switches, so the judged kick is the balanced case's
+    assert result.worst[1] == pytest.approx(0.01e-15 * 1.8 / 20.2345e-12, rel=1e-3)
+    assert result.steered[0] == "fine 3 to 4 (band 0)"
+    assert result.steered[1] == pytest.approx(-1.5e-15, rel=1e-6)
+    assert "tail0" not in result.driven
+
+
+def test_settle_falling_is_judged():
+    result = run_case("coupling_settle.spice")
+    name, volts, _ = result.worst
+    assert name == "settle falls"
+    assert volts == pytest.approx(0.2e-15 * 1.8 / 20.228e-12, rel=1e-3)
+    assert "settle" not in result.events
