@@ -2553,6 +2553,29 @@ Not done
    signoff bench was run on this netlist, and there is no layout. The logged CPU time of this
    attempt's runs is about 21 minutes.
 
+   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
+   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
+   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
+   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
+   CPU minutes).
+
+Tuned DCO drawn
+   The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
+   resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
+   overlapped the band line rail: LVS lost lines 13 to 15 and Magic found met1 and via1 faults. The
+   rail, drain pad and plate of every bank cell are now lifted over the widest switch's gate contact.
+   The block is 470 x 262 um (123,000 um2), with DRC clean in both decks and LVS matched.
+   On its extraction (build/runs/coupling_tuned.txt) the gate holds 342.0 pF (338.2 pF channel,
+   3.84 pF wiring), one LSB is 48.7 uV with the 0.200 V overdrive (59.6 uV with the 0.245 V that the
+   bias on the l = 4 unit gives, Vsg 0.668 V, build/op/run5), the worst code step is fine 3 to 4
+   with -0.28 uV (0.006 LSB), settle's fall +3.6 uV (0.074 LSB), and the DAC drains net +4.7 fF at
+   fine 31 to 32, 0.1 LSB at 350 mV of ring above dump. At tt_025C_1v80, with the bias on the l = 4
+   unit and the range bench's decks, band 0 at fine 255 ran at 1.5246 GHz extracted at -40 C and
+   1.4483 GHz at 125 C against 2.038 GHz on the schematic at 125 C (0.711); the schematic run at
+   -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
+   highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
+   range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
 
 DCO range bench on the filtered gate
 ------------------------------------
@@ -2627,25 +2650,3 @@ Range ends with mismatch
    samples gave f_high 2.0142 and 2.0342 GHz at ss_125C_1v71 and 2.1330 and 2.1818 GHz at
    ff_n40C_1v89, and f_low 0.8001 and 0.8119 GHz at ff_n40C_1v89 on the schematic, where the
    lowest band misses 0.8 GHz before extraction lowers it.
-   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
-   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
-   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
-   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
-   CPU minutes).
-
-Tuned DCO drawn
-   The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
-   resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
-   overlapped the band line rail: LVS lost lines 13 to 15 and Magic found met1 and via1 faults. The
-   rail, drain pad and plate of every bank cell are now lifted over the widest switch's gate contact.
-   The block is 470 x 262 um (123,000 um2), with DRC clean in both decks and LVS matched.
-   On its extraction (build/runs/coupling_tuned.txt) the gate holds 342.0 pF (338.2 pF channel,
-   3.84 pF wiring), one LSB is 48.7 uV with the 0.200 V overdrive (59.6 uV with the 0.245 V that the
-   bias on the l = 4 unit gives, Vsg 0.668 V, build/op/run5), the worst code step is fine 3 to 4
-   with -0.28 uV (0.006 LSB), settle's fall +3.6 uV (0.074 LSB), and the DAC drains net +4.7 fF at
-   fine 31 to 32, 0.1 LSB at 350 mV of ring above dump. At tt_025C_1v80, with the bias on the l = 4
-   unit and the range bench's decks, band 0 at fine 255 ran at 1.5246 GHz extracted at -40 C and
-   1.4483 GHz at 125 C against 2.038 GHz on the schematic at 125 C (0.711); the schematic run at
-   -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
-   highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
-   range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
