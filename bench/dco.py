@@ -459,6 +459,51 @@ def run_retried(text, step_ps, work, name, retry_ps=RETRY_PS):
     return step_ps - retry_ps, spent + spicerun.run(text(step_ps - retry_ps), work, name)
 
 
+def kit_multiplied(header, depth=4):
+    """Names of the kit subcircuits that take a mult parameter, from the files that the header includes."""
+    names, seen = set(), set()
+
+    def visit(path, level):
+        path = Path(os.path.expandvars(str(path)))
+        if level > depth or path in seen or not path.is_file():
+            return
+        seen.add(path)
+        for line in path.read_text(errors="replace").splitlines():
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].lower() == ".include":
+                visit(path.parent / fields[1].strip("'\""), level + 1)
+            elif len(fields) >= 2 and fields[0].lower() == ".subckt" and any(
+                    field.lower().startswith("mult=") for field in fields[2:]):
+                names.add(fields[1].lower())
+
+    visit(Path(header), 0)
+    return names
+
+
+def with_mult(netlist_text, multiplied):
+    """The netlist with mult set to m on every instance of a kit subcircuit in multiplied that has m and no
+    mult. The kit scales each device's mismatch by 1 / sqrt(l w mult), while ngspice's m only repeats the
+    device, so an instance of m units left at mult = 1 draws the mismatch of a single unit. Returns the
+    netlist and the count of instances changed."""
+    lines = netlist_text.splitlines()
+    out, changed, index = [], 0, 0
+    while index < len(lines):
+        group = [lines[index]]
+        index += 1
+        while index < len(lines) and lines[index].startswith("+"):
+            group.append(lines[index])
+            index += 1
+        fields = " ".join(part.lstrip("+") for part in group).split()
+        if fields and fields[0][:1] in "xX":
+            bare = [field for field in fields[1:] if "=" not in field]
+            params = {field.split("=", 1)[0].lower(): field.split("=", 1)[1] for field in fields if "=" in field}
+            if bare and bare[-1].lower() in multiplied and "m" in params and "mult" not in params:
+                group[-1] = f"{group[-1]} mult={params['m']}"
+                changed += 1
+        out += group
+    return "\n".join(out) + "\n", changed
+
+
 def required_nets():
     return [GATE, RING] + [f"band{line}_{phase}" for line in LINES for phase in PHASES]
 
@@ -494,6 +539,10 @@ def main():
         raise SimulationError(f"the dco subcircuit names no net {', '.join(missing[:4])}, which the bench reads "
                               f"or starts")
     view = "extracted layout" if "extracted by" in text else "schematic"
+    # the cells with each multiplied kit device's mult set, so that a mismatch sample draws its m units
+    text, multiplied = with_mult(text, kit_multiplied(header))
+    netlist = work / "cells_mult.spice"
+    netlist.write_text(text)
     (work / "kit_buffer.spice").write_text(kit_buffer(os.path.expandvars(CELLS)))
     buffer = work / "kit_buffer.spice"
 
@@ -549,6 +598,7 @@ def main():
         first_ring[run] = float(np.mean(wave[f"v(xdco.{RING})"][inside]))
         shift[run] = settle_shift_pct(path, timeline)
 
+    print(f"# mult set to m on {multiplied} multiplied kit devices of the cells netlist (cells_mult.spice)")
     print(f"# DCO tuning at {corner}, {view}, mismatch seed {seed}; each band measured over a window of "
           f"{WINDOW_PERIODS} periods or {USE_MIN_NS:g} ns, the first band from {SETTLE_LEAD_NS:g} ns after settle "
           f"falls, the others from {LEAD_PERIODS} periods or {LEAD_NS:g} ns after their band step")

@@ -529,3 +529,41 @@ def test_a_clean_run_keeps_its_step(tmp_path, monkeypatch):
     calls = fake_runs(monkeypatch, [4.0])
     assert dco.run_retried(lambda step: f"tran {step:g}p", 13.6, tmp_path, "dco_f000_b00") == (13.6, 4.0)
     assert len(calls) == 1
+
+
+# mult for mismatch
+
+KIT = {"sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
+
+
+def test_mult_follows_m_on_kit_devices():
+    text = ("* cells\n.subckt dco vdd gate ring\n"
+            "X0 ring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 m=5400\n"
+            "X1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=2\n"
+            "X2 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 mult=32\n"
+            "XC1 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 m=2\n"
+            "Xinv a b vdd vss inverter m=4\n"
+            "XMdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4\n+ ad=0.4872 m=288\n"
+            ".ends dco\n")
+    result, changed = dco.with_mult(text, KIT)
+    lines = result.splitlines()
+    assert changed == 3
+    assert lines[2].endswith("m=5400 mult=5400")
+    assert lines[3].endswith("l=2")
+    assert lines[4].endswith("m=32 mult=32")
+    assert lines[5].endswith("m=2 mult=2")
+    # not a kit device
+    assert lines[6].endswith("inverter m=4")
+    # continued instance line
+    assert lines[8] == "+ ad=0.4872 m=288 mult=288"
+    assert dco.with_mult(result, KIT) == (result, 0)
+
+
+def test_kit_multiplied_reads_included_files(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "fet.spice").write_text(".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n.ends\n"
+                                      ".subckt other a b\n.ends\n")
+    (models / "top.spice").write_text(".include fet.spice\n")
+    (tmp_path / "header.spice").write_text(f"* tt\n.include {models / 'top.spice'}\n.param vdd=1.8\n")
+    assert dco.kit_multiplied(tmp_path / "header.spice") == {"sky130_fd_pr__nfet_01v8"}
