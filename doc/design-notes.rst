@@ -2580,11 +2580,12 @@ Tuned DCO drawn
 DCO range bench on the filtered gate
 ------------------------------------
 
-The figures in this section come from the dco bench (bench/dco.py) on the first cut of the new
-control port: its schematic with the bias on the new source unit (run folders under
-build/standin/, a configuration outside the repository that holds the two schematics), and its
-extracted layout through signoff/agoria.toml (build/try/). Run folders are named beside each
-figure.
+The figures in this section come from the dco bench (bench/dco.py). Those under build/standin/
+are the first cut of the new control port as a schematic with the bias on the new source unit,
+through a configuration outside the repository that holds the two schematics; those under
+build/try/ are the first cut's extracted layout through signoff/agoria.toml; those under
+build/dco-*, build/dco_mismatch and build/crossings are the tuned DCO's extracted layout with the
+four-times-wider bias core. Run folders are named beside each figure.
 
 Settle's fall leaves the source gate high
    When settle falls, the bypass's channel charge lands on the 250 pF source gate and the filter
@@ -2639,14 +2640,48 @@ A vanishing time step at a band step
    a run once more with a step 0.1 ps shorter, keeps the stopped run's log, and fails if the
    second stops too.
 
+Mismatch of multiplied devices
+   The kit scales each device's mismatch by 1 / sqrt(l w mult), where mult is a parameter of the
+   kit's subcircuit, while our netlists multiply devices with ngspice's m, which repeats the device
+   and leaves mult at 1. Every multiplied device therefore drew the mismatch of one unit: the DCO's
+   source (m = 5000 in the first cut, 5400 tuned), its DAC bits, the bias's diode (m = 288) and its
+   core. On the drawn first cut with the bias of the former unit, eight samples at ff_n40C_1v89 gave
+   f_high from 1.2603 to 1.6011 GHz with vbp from 1.197 to 1.231 V (build/try/mismatch), and with
+   the four-times-wider bias core still 1.2795 to 1.5621 GHz
+   (build/dco_mismatch-firstcut-bias923c40c-nomult), so the spread was the units' and not the core
+   pair's. With mult set to m on the 47 multiplied kit devices, two samples of the tuned DCO at
+   ff_n40C_1v89 gave 1.4530 and 1.4672 GHz with vbp at 1.2169 and 1.2158 V (build/try/mult). The
+   bench now includes a copy of the cells netlist with mult set (cells_mult.spice in each run
+   folder), which leaves every figure without mismatch as it was. The schematics and
+   layout/merge_units.py still write m alone, so every other bench that draws mismatch (the timing
+   bench) still draws one unit's mismatch for each multiplied device.
+
 Range ends with mismatch
-   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine 255,
-   one run of 34 to 50 ns each. On the schematic two samples at each of ss_125C_1v71 and
-   ff_n40C_1v89 cost 25 to 29 CPU s each (build/standin/mm3). signoff writes the sample's seed
-   into the header (``.option seed``) with the kit's mismatch switch on, and every deck of a sample
-   instantiates the bias and the DCO first, so they draw the same devices: vbp's operating point
-   matched to the microvolt between a sample's probes and runs (1.100191 and 1.092796 V in samples
-   1 and 2 at ss_125C_1v71), and the bench fails if it differs by more than 20 uV. The two
-   samples gave f_high 2.0142 and 2.0342 GHz at ss_125C_1v71 and 2.1330 and 2.1818 GHz at
-   ff_n40C_1v89, and f_low 0.8001 and 0.8119 GHz at ff_n40C_1v89 on the schematic, where the
-   lowest band misses 0.8 GHz before extraction lowers it.
+   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine
+   255, one run of 26 to 32 ns each. signoff writes the sample's seed into the header
+   (``.option seed``) with the kit's mismatch switch on, and every deck of a sample instantiates the
+   bias and the DCO first, so they draw the same devices: vbp's operating point matched to the
+   microvolt between a sample's probes and runs, and the bench fails if it differs by more than
+   20 uV. Two samples differ, as signoff requires (vbp 1.2169 and 1.2158 V at ff_n40C_1v89 above).
+
+Tuned DCO on the range bench
+   The tuned DCO's extracted layout (sha256 6cff24578ba9) met every range row at the three corners
+   and both temperatures: f_low 0.6338 and 0.6238 GHz, f_high 1.5314 and 1.4437 GHz and overlap
+   5.912 and 4.327 % at tt_025C_1v80 (-40 and 125 C); 0.6044 and 0.5860, 1.5729 and 1.4729, 4.495
+   and 3.788 % at ss_125C_1v71; 0.6560 and 0.6485, 1.4606 and 1.3791, 6.461 and 4.653 % at
+   ff_n40C_1v89 (build/dco-*). The least overlap, 3.788 % at ss_125C_1v71, 125 C, keeps 0.79 % of
+   margin. At the crossings (doc/runs/crossings.rst) the ends keep 4.0 % at the bottom and 8.8 %
+   at the top. The bench cost 306, 289 and 294 CPU s a corner for both temperatures (tt, ss, ff),
+   with 35,400 to 40,100 time points a temperature in its runs and 3,000 in its probes, against
+   about 57,000 in the former bench's two 420 ns runs. On this machine's load (about 8 on 8
+   cores) the tuned DCO's extracted netlist costs 3.0 to 3.8 ms a time point, against 2.3 for the
+   former DCO in the former bench's 4.4 CPU minutes a corner, so the CPU is 5 CPU minutes a corner
+   although the time points fell by about a quarter.
+
+   With mismatch (``--extremes``, eight samples at ss_125C_1v71 and ff_n40C_1v89, build/dco_mismatch)
+   f_low ran from 0.5780 to 0.5943 GHz and 0.6413 to 0.6734 GHz, and f_high from 1.4559 to 1.4931
+   GHz and 1.4288 to 1.4971 GHz, both rows met, with vbp from 1.1002 to 1.1055 V and 1.2132 to
+   1.2192 V. The worst sample keeps 15.8 % below 0.8 GHz and 19.1 % above 1.2 GHz. The 16
+   sample-corners cost 21.6 to 28.8 CPU s each, 392 CPU s in all, against a budget of one CPU
+   minute each.
+
