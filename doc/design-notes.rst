@@ -2577,115 +2577,6 @@ Tuned DCO drawn
    highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
    range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
 
-
-DCO range bench on the filtered gate
-------------------------------------
-
-The figures in this section come from the dco bench (bench/dco.py). Those under build/standin/
-are the first cut of the new control port as a schematic with the bias on the new source unit,
-through a configuration outside the repository that holds the two schematics; those under
-build/try/ are the first cut's extracted layout through signoff/agoria.toml; those under
-build/dco-*, build/dco_mismatch and build/crossings are the tuned DCO's extracted layout with the
-four-times-wider bias core. Run folders are named beside each figure.
-
-Settle's fall leaves the source gate high
-   When settle falls, the bypass's channel charge lands on the 250 pF source gate and the filter
-   holds it for tens of microseconds. The gate sat above vbp's operating point by 0.10 mV at
-   ss_125C_1v71 (125 C, vbp 1.10 V), 0.18 mV at tt_025C_1v80, 125 C (vbp 1.29 V) and 0.26 mV at
-   ff_n40C_1v89, 125 C (vbp 1.48 V), and by 0.01 to 0.11 mV at -40 C (schematic, runs
-   sch_full_*). The ring ran 0.05, 0.09 and 0.13 % slower across the fall at those three points,
-   0.46 to 0.78 % a millivolt. The extracted DCO gave the same at tt_025C_1v80: 0.18 mV and
-   -0.09 % at 125 C, 0.05 mV and -0.03 % at -40 C (build/try/dco-tt2). The lvt PMOS half of the
-   bypass (w=30 l=0.35) carries more channel charge than the NMOS half (w=10 l=0.15), and more so
-   as vbp rises. In the product this is a frequency drift of up to 0.13 %, about 2.6 fine LSBs,
-   that decays with the filter's 22 us through acquisition. A dummy half-size switch on the gate
-   side driven by the opposite phase, or halves sized for equal charge at the fast corner's vbp,
-   would remove most of it (not tried). The bench reads each window's gate offset against vbp's
-   operating point and fails above 0.5 mV, and prints the shift across settle's fall at the first
-   band of each run.
-
-Ring start and floating plates
-   From the former bench's start (out000 and out180 set, every other node from the operating
-   point), band 0 at fine 255 ran at 1.97504 GHz 10 ns after start and 1.97967 GHz at 190 ns, still
-   rising 0.005 % every 10 ns, while the floating plates of the switched-off band capacitors
-   pumped up from ground. The ring's start also pulled the gate 0.26 mV below vbp, which the
-   bypass had not restored when settle fell (schematic, ss_125C_1v71, 125 C, run
-   build/standin/var4). Started in its running pattern, with each floating plate at 0.87 of its
-   node and the ring supply at its mean from a 12 ns probe, the same band read 1.98252 GHz from
-   25 ns to 95 ns within 0.0004 % (run var3). Setting the ring supply on its own took the start's
-   pull on the gate from -0.057 to +0.001 mV. The first band is measured 6 ns after settle's fall.
-
-Time step and windows from probes
-   The former bench fixed its time steps (15.5 and 14 ps) and stopped on its own check at slow
-   devices with low passives, 125 C, 1.89 V, with 48.2 steps a period at band 0. Each run's step
-   now comes from a probe of its fastest band (51.5 steps a period expected, 50 required). On the
-   schematic the runs had 51.4 to 52.9 steps a period at every corner and temperature, and the
-   extracted DCO 51.5 to 52.0 at tt_025C_1v80. The extracted lowest band runs near 0.44 GHz at
-   tt_025C_1v80, -40 C, with the bias of the former unit, where a fixed 7 ns half window held two
-   rising edges and the bench stopped. Each window now holds seven periods of its band's expected
-   frequency, geometric between probes of the run's first and last band, and 8 ns at least.
-   Against windows of 10 ns at least and 8 ps probes, every band of the extracted DCO read within
-   0.004 % (build/try/dco-tt against dco-tt2).
-
-Band steps on the extracted ring
-   After a band step the extracted ring's period overshoots by about 0.2 % and settles within
-   0.01 % after about five periods (band 12, fine 255, ss_125C_1v71, 125 C, 1.3 ns a period), where
-   the schematic had settled within 5 ns. With windows 4 ns after each step the halves of band
-   12's window differed by 0.097 %, against the bench's limit of 0.1 % (build/try/dco-ss_125C_1v71).
-   Each window now starts six periods of its band after the step, and 4 ns at least.
-
-A vanishing time step at a band step
-   The extracted DCO's fine 255 run at ss_125C_1v71, 125 C, stopped with "Timestep too small" at
-   the band step at 201.5 ns with a 13.6 ps step, with or without KLU and with the fine lines
-   through kit buffers, and ran through with a 13.5 ps step (build/debug). The bench now runs such
-   a run once more with a step 0.1 ps shorter, keeps the stopped run's log, and fails if the
-   second stops too.
-
-Mismatch of multiplied devices
-   The kit scales each device's mismatch by 1 / sqrt(l w mult), where mult is a parameter of the
-   kit's subcircuit, while our netlists multiply devices with ngspice's m, which repeats the device
-   and leaves mult at 1. Every multiplied device therefore drew the mismatch of one unit: the DCO's
-   source (m = 5000 in the first cut, 5400 tuned), its DAC bits, the bias's diode (m = 288) and its
-   core. On the drawn first cut with the bias of the former unit, eight samples at ff_n40C_1v89 gave
-   f_high from 1.2603 to 1.6011 GHz with vbp from 1.197 to 1.231 V (build/try/mismatch), and with
-   the four-times-wider bias core still 1.2795 to 1.5621 GHz
-   (build/dco_mismatch-firstcut-bias923c40c-nomult), so the spread was the units' and not the core
-   pair's. With mult set to m on the 47 multiplied kit devices, two samples of the tuned DCO at
-   ff_n40C_1v89 gave 1.4530 and 1.4672 GHz with vbp at 1.2169 and 1.2158 V (build/try/mult). The
-   bench now includes a copy of the cells netlist with mult set (cells_mult.spice in each run
-   folder), which leaves every figure without mismatch as it was. The schematics and
-   layout/merge_units.py still write m alone, so every other bench that draws mismatch (the timing
-   bench) still draws one unit's mismatch for each multiplied device.
-
-Range ends with mismatch
-   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine
-   255, one run of 26 to 32 ns each. signoff writes the sample's seed into the header
-   (``.option seed``) with the kit's mismatch switch on, and every deck of a sample instantiates the
-   bias and the DCO first, so they draw the same devices: vbp's operating point matched to the
-   microvolt between a sample's probes and runs, and the bench fails if it differs by more than
-   20 uV. Two samples differ, as signoff requires (vbp 1.2169 and 1.2158 V at ff_n40C_1v89 above).
-
-Tuned DCO on the range bench
-   The tuned DCO's extracted layout (sha256 6cff24578ba9) met every range row at the three corners
-   and both temperatures: f_low 0.6338 and 0.6238 GHz, f_high 1.5314 and 1.4437 GHz and overlap
-   5.912 and 4.327 % at tt_025C_1v80 (-40 and 125 C); 0.6044 and 0.5860, 1.5729 and 1.4729, 4.495
-   and 3.788 % at ss_125C_1v71; 0.6560 and 0.6485, 1.4606 and 1.3791, 6.461 and 4.653 % at
-   ff_n40C_1v89 (build/dco-*). The least overlap, 3.788 % at ss_125C_1v71, 125 C, keeps 0.79 % of
-   margin. At the crossings (doc/runs/crossings.rst) the ends keep 4.0 % at the bottom and 8.8 %
-   at the top. The bench cost 306, 289 and 294 CPU s a corner for both temperatures (tt, ss, ff),
-   with 35,400 to 40,100 time points a temperature in its runs and 3,000 in its probes, against
-   about 57,000 in the former bench's two 420 ns runs. On this machine's load (about 8 on 8
-   cores) the tuned DCO's extracted netlist costs 3.0 to 3.8 ms a time point, against 2.3 for the
-   former DCO in the former bench's 4.4 CPU minutes a corner, so the CPU is 5 CPU minutes a corner
-   although the time points fell by about a quarter.
-
-   With mismatch (``--extremes``, eight samples at ss_125C_1v71 and ff_n40C_1v89, build/dco_mismatch)
-   f_low ran from 0.5780 to 0.5943 GHz and 0.6413 to 0.6734 GHz, and f_high from 1.4559 to 1.4931
-   GHz and 1.4288 to 1.4971 GHz, both rows met, with vbp from 1.1002 to 1.1055 V and 1.2132 to
-   1.2192 V. The worst sample keeps 15.8 % below 0.8 GHz and 19.1 % above 1.2 GHz. The 16
-   sample-corners cost 21.6 to 28.8 CPU s each, 392 CPU s in all, against a budget of one CPU
-   minute each.
-
    signoff run signoff/dco.toml on this drawing passed lock, DRC, LVS, pex and the planted fault (the
    open band switches, caught by LVS), and stopped in its spec check because the DCO bench of this
    branch has no settle input (build/runs/signoff_final.log). The same configuration with the range
@@ -2820,3 +2711,112 @@ Operating point with settle low
    which then decays with the filter's 28 us (run op_settle0). Benches should
    hold settle high for the first microseconds or start the gate from a
    settled run.
+
+
+DCO range bench on the filtered gate
+------------------------------------
+
+The figures in this section come from the dco bench (bench/dco.py). Those under build/standin/
+are the first cut of the new control port as a schematic with the bias on the new source unit,
+through a configuration outside the repository that holds the two schematics; those under
+build/try/ are the first cut's extracted layout through signoff/agoria.toml; those under
+build/dco-*, build/dco_mismatch and build/crossings are the tuned DCO's extracted layout with the
+four-times-wider bias core. Run folders are named beside each figure.
+
+Settle's fall leaves the source gate high
+   When settle falls, the bypass's channel charge lands on the 250 pF source gate and the filter
+   holds it for tens of microseconds. The gate sat above vbp's operating point by 0.10 mV at
+   ss_125C_1v71 (125 C, vbp 1.10 V), 0.18 mV at tt_025C_1v80, 125 C (vbp 1.29 V) and 0.26 mV at
+   ff_n40C_1v89, 125 C (vbp 1.48 V), and by 0.01 to 0.11 mV at -40 C (schematic, runs
+   sch_full_*). The ring ran 0.05, 0.09 and 0.13 % slower across the fall at those three points,
+   0.46 to 0.78 % a millivolt. The extracted DCO gave the same at tt_025C_1v80: 0.18 mV and
+   -0.09 % at 125 C, 0.05 mV and -0.03 % at -40 C (build/try/dco-tt2). The lvt PMOS half of the
+   bypass (w=30 l=0.35) carries more channel charge than the NMOS half (w=10 l=0.15), and more so
+   as vbp rises. In the product this is a frequency drift of up to 0.13 %, about 2.6 fine LSBs,
+   that decays with the filter's 22 us through acquisition. A dummy half-size switch on the gate
+   side driven by the opposite phase, or halves sized for equal charge at the fast corner's vbp,
+   would remove most of it (not tried). The bench reads each window's gate offset against vbp's
+   operating point and fails above 0.5 mV, and prints the shift across settle's fall at the first
+   band of each run.
+
+Ring start and floating plates
+   From the former bench's start (out000 and out180 set, every other node from the operating
+   point), band 0 at fine 255 ran at 1.97504 GHz 10 ns after start and 1.97967 GHz at 190 ns, still
+   rising 0.005 % every 10 ns, while the floating plates of the switched-off band capacitors
+   pumped up from ground. The ring's start also pulled the gate 0.26 mV below vbp, which the
+   bypass had not restored when settle fell (schematic, ss_125C_1v71, 125 C, run
+   build/standin/var4). Started in its running pattern, with each floating plate at 0.87 of its
+   node and the ring supply at its mean from a 12 ns probe, the same band read 1.98252 GHz from
+   25 ns to 95 ns within 0.0004 % (run var3). Setting the ring supply on its own took the start's
+   pull on the gate from -0.057 to +0.001 mV. The first band is measured 6 ns after settle's fall.
+
+Time step and windows from probes
+   The former bench fixed its time steps (15.5 and 14 ps) and stopped on its own check at slow
+   devices with low passives, 125 C, 1.89 V, with 48.2 steps a period at band 0. Each run's step
+   now comes from a probe of its fastest band (51.5 steps a period expected, 50 required). On the
+   schematic the runs had 51.4 to 52.9 steps a period at every corner and temperature, and the
+   extracted DCO 51.5 to 52.0 at tt_025C_1v80. The extracted lowest band runs near 0.44 GHz at
+   tt_025C_1v80, -40 C, with the bias of the former unit, where a fixed 7 ns half window held two
+   rising edges and the bench stopped. Each window now holds seven periods of its band's expected
+   frequency, geometric between probes of the run's first and last band, and 8 ns at least.
+   Against windows of 10 ns at least and 8 ps probes, every band of the extracted DCO read within
+   0.004 % (build/try/dco-tt against dco-tt2).
+
+Band steps on the extracted ring
+   After a band step the extracted ring's period overshoots by about 0.2 % and settles within
+   0.01 % after about five periods (band 12, fine 255, ss_125C_1v71, 125 C, 1.3 ns a period), where
+   the schematic had settled within 5 ns. With windows 4 ns after each step the halves of band
+   12's window differed by 0.097 %, against the bench's limit of 0.1 % (build/try/dco-ss_125C_1v71).
+   Each window now starts six periods of its band after the step, and 4 ns at least.
+
+A vanishing time step at a band step
+   The extracted DCO's fine 255 run at ss_125C_1v71, 125 C, stopped with "Timestep too small" at
+   the band step at 201.5 ns with a 13.6 ps step, with or without KLU and with the fine lines
+   through kit buffers, and ran through with a 13.5 ps step (build/debug). The bench now runs such
+   a run once more with a step 0.1 ps shorter, keeps the stopped run's log, and fails if the
+   second stops too.
+
+Mismatch of multiplied devices
+   The kit scales each device's mismatch by 1 / sqrt(l w mult), where mult is a parameter of the
+   kit's subcircuit, while our netlists multiply devices with ngspice's m, which repeats the device
+   and leaves mult at 1. Every multiplied device therefore drew the mismatch of one unit: the DCO's
+   source (m = 5000 in the first cut, 5400 tuned), its DAC bits, the bias's diode (m = 288) and its
+   core. On the drawn first cut with the bias of the former unit, eight samples at ff_n40C_1v89 gave
+   f_high from 1.2603 to 1.6011 GHz with vbp from 1.197 to 1.231 V (build/try/mismatch), and with
+   the four-times-wider bias core still 1.2795 to 1.5621 GHz
+   (build/dco_mismatch-firstcut-bias923c40c-nomult), so the spread was the units' and not the core
+   pair's. With mult set to m on the 47 multiplied kit devices, two samples of the tuned DCO at
+   ff_n40C_1v89 gave 1.4530 and 1.4672 GHz with vbp at 1.2169 and 1.2158 V (build/try/mult). The
+   bench now includes a copy of the cells netlist with mult set (cells_mult.spice in each run
+   folder), which leaves every figure without mismatch as it was. The schematics and
+   layout/merge_units.py still write m alone, so every other bench that draws mismatch (the timing
+   bench) still draws one unit's mismatch for each multiplied device.
+
+Range ends with mismatch
+   The mismatch mode (``--extremes``) probes and runs only band 15 at fine 0 and band 0 at fine
+   255, one run of 26 to 32 ns each. signoff writes the sample's seed into the header
+   (``.option seed``) with the kit's mismatch switch on, and every deck of a sample instantiates the
+   bias and the DCO first, so they draw the same devices: vbp's operating point matched to the
+   microvolt between a sample's probes and runs, and the bench fails if it differs by more than
+   20 uV. Two samples differ, as signoff requires (vbp 1.2169 and 1.2158 V at ff_n40C_1v89 above).
+
+Tuned DCO on the range bench
+   The tuned DCO's extracted layout (sha256 6cff24578ba9) met every range row at the three corners
+   and both temperatures: f_low 0.6338 and 0.6238 GHz, f_high 1.5314 and 1.4437 GHz and overlap
+   5.912 and 4.327 % at tt_025C_1v80 (-40 and 125 C); 0.6044 and 0.5860, 1.5729 and 1.4729, 4.495
+   and 3.788 % at ss_125C_1v71; 0.6560 and 0.6485, 1.4606 and 1.3791, 6.461 and 4.653 % at
+   ff_n40C_1v89 (build/dco-*). The least overlap, 3.788 % at ss_125C_1v71, 125 C, keeps 0.79 % of
+   margin. At the crossings (doc/runs/crossings.rst) the ends keep 4.0 % at the bottom and 8.8 %
+   at the top. The bench cost 306, 289 and 294 CPU s a corner for both temperatures (tt, ss, ff),
+   with 35,400 to 40,100 time points a temperature in its runs and 3,000 in its probes, against
+   about 57,000 in the former bench's two 420 ns runs. On this machine's load (about 8 on 8
+   cores) the tuned DCO's extracted netlist costs 3.0 to 3.8 ms a time point, against 2.3 for the
+   former DCO in the former bench's 4.4 CPU minutes a corner, so the CPU is 5 CPU minutes a corner
+   although the time points fell by about a quarter.
+
+   With mismatch (``--extremes``, eight samples at ss_125C_1v71 and ff_n40C_1v89, build/dco_mismatch)
+   f_low ran from 0.5780 to 0.5943 GHz and 0.6413 to 0.6734 GHz, and f_high from 1.4559 to 1.4931
+   GHz and 1.4288 to 1.4971 GHz, both rows met, with vbp from 1.1002 to 1.1055 V and 1.2132 to
+   1.2192 V. The worst sample keeps 15.8 % below 0.8 GHz and 19.1 % above 1.2 GHz. The 16
+   sample-corners cost 21.6 to 28.8 CPU s each, 392 CPU s in all, against a budget of one CPU
+   minute each.
