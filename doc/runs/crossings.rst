@@ -28,7 +28,8 @@ blocks with their wire loads. ``bench/crossings.toml`` includes the
 sign-off configuration, whose ``[[cell]]`` entry for the DCO names
 build/layout/dco_extracted.spice, made by ``make layout-extracted`` from
 the drawing before these runs (sha256 6cff24578ba9, the same at the start
-and end of every run). The bias is the schematic with the four-times-wider
+and end of every run). The drawing's last revision of this round, extracted
+again after the runs, gives the same netlist byte for byte. The bias is the schematic with the four-times-wider
 core pair on the new source unit. The dco bench was that of commit d9f6a89
 (bench/dco.py).
 
