@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -17,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import model_runs as runs  # noqa: E402
+import noise_sources  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
@@ -41,6 +43,7 @@ class Bench:
         self.corner = corner
         self.folder = corner.folder
         self.cpu = {}
+        self.views = netlist_views(corner.netlist)
 
     def note(self, name, cpu, seconds_simulated=None):
         self.cpu[name] = cpu
@@ -158,12 +161,22 @@ class Bench:
             dcdl_base_ps=dcdl["base_ps"], dcdl_coarse_ps=dcdl["coarse_ps"], dcdl_fine_ps=dcdl["fine_ps"],
             refi_ps=round(refi, 2), pulse_ps=round(paths["inj_ps"], 2), replica_ps=round(replica, 2),
             bbpd_offset_ps=round(blocks["offset"], 2), fb_ps=round(blocks["fb_ps"], 2),
-            source=f"written by bench/model.py at {self.corner.name} (schematic block runs)",
+            source=f"written by bench/model.py at {self.corner.name} (block runs with {self.views})",
             notes={"lock_point_ps": round(lock, 2), "operating_codes": {str(n): list(code) for n, code in ops.items()},
                    "settled_f12_hz": settled["f_hz"], "settled_drift_pct": settled["drift_pct"],
                    "sweep_correction": ratio, "inj_width_ps": paths["inj_width_ps"],
                    "dcdl_fine_weights_ps": dcdl["fine_weights_ps"], "dcdl_coarse_step_ps": dcdl["coarse_step_ps"],
                    "refi_tap_ps": dcdl["refi_tap_ps"], "phase_response_period_ps": period12})
+
+
+def netlist_views(netlist):
+    """Which cells the netlist holds as extracted layout, from the header lines that signoff writes."""
+    extracted = []
+    for text in Path(netlist).read_text().splitlines()[:40]:
+        match = re.match(r"^\*\s*(\w+), extracted\b", text)
+        if match:
+            extracted.append(match.group(1))
+    return f"the {', '.join(extracted)} extracted and other cells schematic" if extracted else "schematic cells"
 
 
 def model_terms(response, period_ps, zero_ps=None):
@@ -238,7 +251,7 @@ def lock_time_from(lines, returncode, mode, folder="."):
 def main():
     corner = spicerun.Corner.from_environment()
     bench = Bench(corner)
-    print(f"# model bench at {corner.name}: schematic block runs, loop model, RTL cold start under cocotb")
+    print(f"# model bench at {corner.name}: block runs ({bench.views}), loop model, RTL cold start under cocotb")
 
     found = bench.sweep()
     fit = bench.band_fit(found)
@@ -264,7 +277,8 @@ def main():
               "settled": {key: settled[key] for key in ("f_hz", "drift_pct")},
               "isf": {key: blocks["isf"][key] for key in ("phases", "shifts_s", "charge_c", "period_s")},
               "noise": {"phases": blocks["noise"]["phases"], "f_hz": blocks["noise"]["f_hz"],
-                        "psd": blocks["noise"]["psd"], "sources": blocks["noise"]["sources"]},
+                        "psd": blocks["noise"]["psd"], "sources": blocks["noise"]["sources"],
+                        "gate": blocks["noise"]["gate"]},
               "responses": {str(n): {key: other[1][key] for key in ("e_ps", "w_ps", "delta_ps", "e_zero_ps",
                                                                     "period_ps")} for n, other in others.items()},
               "paths": blocks["paths"], "dcdl": blocks["dcdl"], "offset_ps": blocks["offset"]}
@@ -272,6 +286,7 @@ def main():
 
     # ring noise, and the detector's input noise that the model's tables carry for the logic's bench
     isf, noise = blocks["isf"], blocks["noise"]
+    report_gate(noise)
     h_phase, h_values = jitter.sensitivity(isf["phases"], isf["shifts_s"], isf["charge_c"])
     ring = jitter.ring_by_source(h_phase, h_values, noise["phases"], noise["sources"], noise["f_hz"])
     path_ps = blocks["paths"]["inj_ps"]
@@ -291,12 +306,13 @@ def main():
     report_tables(tables, blocks)
 
     # linear loops and jitter
-    rows = []
+    rows, estimates = [], {}
     for n in N_VALUES:
         sigma = sigmas[n]
         loop = linear.analyse(tables, n, sigma)
         estimate = jitter.estimate(tables, n, ring, path_ps, sigma)
         rows.append((n, loop, estimate))
+        estimates[n] = estimate
         print(f"# N = {n}: beta {loop['beta']:.3f}, {loop['period_gain_ps']:.3f} ps a fine LSB, detector sigma "
               f"{sigma[0]:.2f} ps (DLL) and {sigma[1]:.2f} ps (FTL); FTL bandwidth {loop['bandwidth_mhz']:.3f} MHz "
               f"(crossover {loop['crossover_mhz']:.3f}), margin {loop['ftl_margin_deg']:.1f} deg; DLL bandwidth "
@@ -312,7 +328,10 @@ def main():
         print(f"# N = {n}: by source, {shares}")
         if n == 10:
             jitter.write_spectrum(estimate, corner.folder / "phase_noise_n10.json",
-                                  f"bench/model.py at {corner.name}, model estimate")
+                                  f"bench/model.py at {corner.name}, model estimate, .noise and block runs with "
+                                  f"{bench.views}")
+
+    report_budget(estimates)
 
     # cold start on the RTL
     lock_time, cpu = cold_start(path, corner.folder / "cold_optimal", "optimal")
@@ -324,7 +343,7 @@ def main():
     bench.note("model and bench script", own.ru_utime + own.ru_stime)
     total = sum(bench.cpu.values())
     print(f"# cpu total {total:.1f} s ({total / 60:.1f} min)")
-    print("# figures below are model estimates from schematic block runs")
+    print(f"# figures below are model estimates from block runs with {bench.views}")
     bandwidth, margin = linear.worst([loop for _, loop, _ in rows])
     print(f"bandwidth_mhz = {bandwidth:.4f}")
     print(f"phase_margin_deg = {margin:.2f}")
@@ -336,6 +355,33 @@ def main():
         return 1
     print(f"lock_time_us = {lock_time:.2f}")
     return 0
+
+
+def report_gate(noise):
+    """The source gate's bias and filter as the .noise run saw them."""
+    gate = noise["gate"]
+    bias = np.mean(noise["sources"][jitter.BIAS_CHAIN], axis=0)
+    ring = np.mean(noise["sources"][jitter.RING_DEVICES], axis=0)
+    print(f"# source gate at {gate['gate_v']:.4f} V, vbp at {gate['vbp_v']:.4f} V (.noise operating point); "
+          f"gate path in the DCO: {', '.join(gate['path']) or 'none'}")
+    print(f"# bias chain's ring current noise falls {noise_sources.falloff(noise['f_hz'], bias):.0f} times "
+          f"from 1 kHz to 1 MHz, the ring devices' {noise_sources.falloff(noise['f_hz'], ring):.0f} times")
+
+
+def report_budget(estimates):
+    """Each source's part of the estimate at the worst N, against its budget."""
+    n = jitter.worst_n(estimates)
+    estimate = estimates[n]
+    parts = estimate["parts_ps"]
+    share = jitter.shares(parts)
+    print(f"# worst N = {n}, {estimate['optimal_ps']:.3f} ps (model estimate), by source:")
+    for name, value in parts.items():
+        print(f"#   {name}: {value:.3f} ps, {share[name]:.1f} % of the variance")
+    print(f"#   skip pattern: {estimate['pattern_optimal_ps']:.3f} ps (deterministic, no budget item)")
+    for item, value, budget in jitter.against_budget(parts):
+        state = "within" if value <= budget else "over"
+        print(f"# budget {item}: {value:.3f} ps against {budget:.1f} ps, {state}")
+    print(f"# the random part ({estimate['random_ps']:.3f} ps) is led by the {jitter.random_leader(parts)}")
 
 
 def report_tables(tables, blocks):

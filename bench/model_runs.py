@@ -423,8 +423,10 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
     body += ["* the held node's current as a voltage, 1 V a A", "hsense sense 0 vho000 1",
              "* input-referred noise is not used, but the analysis needs an input source",
              "vnoisein nin 0 dc 0 ac 1", ".options sparse"]
-    # every device's own spectrum (a summary each point) goes to a binary rawfile for the split by source
-    control = ["set filetype=binary"]
+    dco = noise_sources.dco_terminals(corner.netlist)
+    # every device's own spectrum (a summary each point) goes to a binary rawfile for the split by source;
+    # the operating point first shows the source gate against vbp through the gate filter
+    control = ["set filetype=binary", "op", f"print v(vbp) v(xdco.{dco.gate})", "destroy all"]
     for index, state in enumerate(states):
         for node in RING:
             control.append(f"alter vh{node} dc={state[node]:.6g}")
@@ -434,12 +436,16 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
     text = _deck("Noise currents of the ring held at points of its cycle", corner, body, control)
     text = text.replace(".options method=trap\n", "")
     cpu = run(text, folder, "noise")
+    log = (folder / "noise.log").read_text(errors="replace")
+    try:
+        gate = noise_sources.gate_bias(log, dco.gate)
+    except ValueError as error:
+        raise SimulationError(f"noise run: {error}") from error
     spectra, frequencies = [], None
-    terminals = noise_sources.dco_terminals(corner.netlist)
     by_source = {group: [] for group in noise_sources.GROUPS}
     for index in range(len(states)):
         try:
-            groups = noise_sources.grouped(noise_sources.read_raw(folder / f"noise{index}.raw"), terminals)
+            groups = noise_sources.grouped(noise_sources.read_raw(folder / f"noise{index}.raw"), dco)
         except (OSError, ValueError) as error:
             raise SimulationError(f"noise run {index}: {error}") from error
         for group, values in groups.items():
@@ -455,7 +461,8 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
         frequencies = scale
         spectra.append(values)
     return {"phases": [index / len(states) for index in range(len(states))], "f_hz": frequencies,
-            "psd": np.array(spectra), "sources": {group: np.array(rows) for group, rows in by_source.items()}}, cpu
+            "psd": np.array(spectra), "sources": {group: np.array(rows) for group, rows in by_source.items()},
+            "gate": {**gate, "path": noise_sources.gate_path(dco)}}, cpu
 
 
 # settled ring at the operating codes, and single injection pulses into it

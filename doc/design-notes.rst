@@ -2183,3 +2183,28 @@ CI with one ngspice process a core
    at tt, ss and ff, the supply benches 18.4, 19.4 and 25.0, the injection benches 7.7, 7.8 and 8.9,
    the model benches 4.5, 4.4 and 6.8, and the flow 23.9. The loops' settling runs cost 10.5 to 14.9
    CPU s a cycle, against 15 to 24 before.
+
+Jitter by source with the filtered source gate
+----------------------------------------------
+
+Noise split for the filtered source gate
+   The .noise split groups each device of the DCO by the nets that it sits on, found from the
+   netlist rather than from instance names, so that it reads the schematic and the extracted DCO
+   alike. The widest transistor is the current source, and its gate is the source gate. Units on
+   that gate, with the switches and dump loads that steer their drain current, go with the current
+   source and fine DAC. Every other device on the source gate or vbp goes with the bias chain: the
+   kit resistor from vbp, the settle bypass (held off, settle at 0) with its driver, and the pull-up
+   that holds a disabled DCO off. Their noise reaches the ring only through the gate and its filter,
+   as the bias core's does, so the group is now named the bias chain through the gate filter. The
+   series switch of the unfiltered DCO moves into that group for the same reason. A resistor in the
+   DCO off that path stops the run, as does any device that fits no group, a .noise run on any
+   solver but the sparse one, or a source gate more than 10 mV from vbp at the operating point.
+   The groups still sum to .noise's own total within 1 %.
+
+   Developed against a copy of the DCO with an RC gate filter (w=1.68 l=4 source and DAC units,
+   drain-steered DAC, a 10 um xhigh_po resistor, a settle bypass), N = 10 near 1 GHz, tt, schematic
+   (runs build/noise/today_tt and rc_tt, 37 to 39 CPU s each). The bias chain's noise current in the
+   ring falls 43 times from 1 kHz to 1 MHz with the gate on vbp and 3015 times behind the filter,
+   where it lies below the ring devices' from about 100 kHz up. Run through the estimate with the
+   committed typical-corner tables, the bias chain's part fell from 3.0 to 0.12 ps and the ring's
+   devices then led the random part with 0.47 ps of 0.54 ps.

@@ -345,6 +345,56 @@ def shares(parts):
     return {name: 100 * value ** 2 / total for name, value in parts.items()}
 
 
+# budget by source (ps rms, 10 kHz to 50 MHz), each item with the parts of the estimate that it covers
+RING_DEVICES = "ring devices"
+SOURCE_DAC = "current source and fine DAC"
+BIAS_CHAIN = "bias chain through the gate filter"
+BUDGET_PS = (
+    ("ring devices", (RING_DEVICES,), 2.5),
+    ("current source, fine DAC and bias chain", (SOURCE_DAC, BIAS_CHAIN), 1.5),
+    ("delay line and pulse generator", (PATH,), 1.0),
+    ("reference", (REFERENCE,), 0.2),
+    ("frequency loop dither", (DITHER,), 3.0),
+)
+GOAL_PS = 5.0
+
+
+def _checked_parts(parts):
+    known = {name for _, names, _ in BUDGET_PS for name in names}
+    if set(parts) != known:
+        raise ValueError(f"parts {sorted(parts)} do not match the budget's {sorted(known)}")
+    for name, value in parts.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name}: {value!r} is no jitter figure")
+    return parts
+
+
+def against_budget(parts):
+    """(item, ps, budget ps) for each budget item, its parts added as independent, and the total of the
+    random parts and dither against the goal last."""
+    _checked_parts(parts)
+    rows = [(item, math.sqrt(sum(parts[name] ** 2 for name in names)), budget) for item, names, budget in BUDGET_PS]
+    rows.append(("total", math.sqrt(sum(value ** 2 for value in parts.values())), GOAL_PS))
+    return rows
+
+
+def random_leader(parts):
+    """The part with the largest variance among the random ones (every part but the dither)."""
+    random = {name: value for name, value in _checked_parts(parts).items() if name != DITHER}
+    return max(random, key=random.get)
+
+
+def worst_n(estimates):
+    """The N whose estimate (optimal-edge mode) is largest, from {N: estimate}."""
+    if not estimates:
+        raise ValueError("no estimates to judge")
+    figures = {n: result.get("optimal_ps") for n, result in estimates.items()}
+    for n, value in figures.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"N = {n}: {value!r} is no jitter figure")
+    return max(figures, key=figures.get)
+
+
 # detector noise, consistent with the loops it sets
 
 def detector_variances(tables, n, ring, path_ps, dll, ftl, grid, gate=GATE):

@@ -249,3 +249,58 @@ def test_detector_noise_rises_with_flicker():
     quiet = jitter.detector_sigmas(tables, 10, ring, 0.0)
     loud = jitter.detector_sigmas(tables, 10, {**ring, "psd": white * (1 + 1e7 / f)}, 0.0)
     assert loud[0] > 1.25 * quiet[0] and loud[1] > 1.25 * quiet[1]
+
+
+def budget_parts(**changes):
+    parts = {jitter.RING_DEVICES: 2.0, jitter.SOURCE_DAC: 0.3, jitter.BIAS_CHAIN: 0.4, jitter.PATH: 0.5,
+             jitter.REFERENCE: 0.1, jitter.DITHER: 3.0}
+    parts.update(changes)
+    return parts
+
+
+def test_budget_items_add_their_parts_as_independent():
+    rows = {item: (value, budget) for item, value, budget in jitter.against_budget(budget_parts())}
+    assert rows["ring devices"] == (pytest.approx(2.0), 2.5)
+    assert rows["current source, fine DAC and bias chain"] == (pytest.approx(0.5), 1.5)
+    assert rows["delay line and pulse generator"] == (pytest.approx(0.5), 1.0)
+    assert rows["reference"] == (pytest.approx(0.1), 0.2)
+    assert rows["frequency loop dither"] == (pytest.approx(3.0), 3.0)
+    assert rows["total"] == (pytest.approx(math.sqrt(4 + 0.09 + 0.16 + 0.25 + 0.01 + 9)), 5.0)
+    # the budget's own items add to 4.3 ps against the 5 ps goal
+    assert math.sqrt(sum(budget ** 2 for _, _, budget in jitter.BUDGET_PS)) == pytest.approx(4.3, abs=0.05)
+
+
+def test_the_random_part_is_led_by_its_largest_source_in_either_order():
+    assert jitter.random_leader(budget_parts()) == jitter.RING_DEVICES
+    assert jitter.random_leader(budget_parts(**{jitter.BIAS_CHAIN: 2.1})) == jitter.BIAS_CHAIN
+    # the dither is a pattern, never the random part's leader
+    assert jitter.random_leader(budget_parts(**{jitter.DITHER: 9.0})) == jitter.RING_DEVICES
+    swapped = dict(reversed(list(budget_parts(**{jitter.SOURCE_DAC: 2.5}).items())))
+    assert jitter.random_leader(swapped) == jitter.SOURCE_DAC
+
+
+@pytest.mark.parametrize("parts", [
+    {name: value for name, value in budget_parts().items() if name != jitter.REFERENCE},
+    budget_parts(**{"supply": 1.0}),
+    budget_parts(**{jitter.BIAS_CHAIN: math.nan}),
+    budget_parts(**{jitter.RING_DEVICES: -1.0}),
+    budget_parts(**{jitter.PATH: "0.5"}),
+])
+def test_budget_fails_on_missing_unknown_or_garbled_parts(parts):
+    with pytest.raises(ValueError):
+        jitter.against_budget(parts)
+    with pytest.raises(ValueError):
+        jitter.random_leader(parts)
+
+
+def test_worst_n_in_either_order():
+    assert jitter.worst_n({8: {"optimal_ps": 3.1}, 10: {"optimal_ps": 3.4}, 12: {"optimal_ps": 3.2}}) == 10
+    assert jitter.worst_n({12: {"optimal_ps": 3.2}, 10: {"optimal_ps": 3.0}, 8: {"optimal_ps": 3.1}}) == 12
+    assert jitter.worst_n({8: {"optimal_ps": 3.5}, 12: {"optimal_ps": 3.2}}) == 8
+
+
+@pytest.mark.parametrize("estimates", [{}, {8: {"optimal_ps": math.nan}, 10: {"optimal_ps": 3.0}},
+                                       {8: {"optimal_ps": 0.0}}, {8: {}}])
+def test_worst_n_fails_on_missing_or_garbled_estimates(estimates):
+    with pytest.raises(ValueError):
+        jitter.worst_n(estimates)

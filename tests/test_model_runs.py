@@ -206,3 +206,37 @@ def test_kick_state_sets_the_plates_of_the_lines_switched_off():
     assert state["xdco.band9_240"] == 0.0
     assert not any(node.startswith("xdco.band") for node in model_runs.kick_state(15))
     assert len(model_runs.kick_state(0)) == 6 + 15 * 6
+
+
+def test_netlist_views_name_the_extracted_cells(tmp_path):
+    model_bench = load_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* bias\n.subckt bias vdd vss\n.ends\n* dco, extracted by Magic\n.subckt dco vdd vss\n.ends\n")
+    assert model_bench.netlist_views(netlist) == "the dco extracted and other cells schematic"
+    netlist.write_text("* bias\n.subckt bias vdd vss\n.ends\n* dco\n.subckt dco vdd vss\n.ends\n")
+    assert model_bench.netlist_views(netlist) == "schematic cells"
+    with pytest.raises(OSError):
+        model_bench.netlist_views(tmp_path / "missing.spice")
+
+
+def estimate_with(parts, optimal, random=1.0, pattern=0.5):
+    return {"parts_ps": parts, "optimal_ps": optimal, "random_ps": random, "pattern_optimal_ps": pattern}
+
+
+def test_budget_report_at_the_worst_n(capsys):
+    from model import jitter
+    model_bench = load_bench()
+    small = {jitter.RING_DEVICES: 1.0, jitter.SOURCE_DAC: 0.2, jitter.BIAS_CHAIN: 0.3, jitter.PATH: 0.1,
+             jitter.REFERENCE: 0.05, jitter.DITHER: 3.0}
+    large = dict(small, **{jitter.BIAS_CHAIN: 1.6})
+    for order in ((8, 12), (12, 8)):
+        estimates = {8: estimate_with(small, 3.2), 12: estimate_with(large, 3.6)}
+        model_bench.report_budget({n: estimates[n] for n in order})
+        text = capsys.readouterr().out
+        assert "worst N = 12, 3.600 ps" in text
+        assert "bias chain through the gate filter: 1.600 ps" in text
+        assert "budget current source, fine DAC and bias chain: 1.612 ps against 1.5 ps, over" in text
+        assert "budget ring devices: 1.000 ps against 2.5 ps, within" in text
+        assert "led by the bias chain through the gate filter" in text
+    with pytest.raises(ValueError):
+        model_bench.report_budget({8: estimate_with({jitter.RING_DEVICES: 1.0}, 3.2)})
