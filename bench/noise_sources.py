@@ -136,10 +136,16 @@ def dco_terminals(netlist):
     for drain, gate, other in transistors.values():
         if gate == dco.gate:
             dco.steered |= {drain, other} - {dco.vdd, dco.ring, dco.gate}
-    for drain, gate, other in transistors.values():
-        if {drain, other} & dco.steered:
-            dco.dumps |= {drain, other} - dco.steered - {dco.vdd, dco.vss, dco.ring}
-    return dco
+    # and the nets that the steered current flows on to, down the dump's stack
+    rails = {dco.vdd, dco.vss, dco.ring, dco.gate}
+    while True:
+        reached = set()
+        for drain, gate, other in transistors.values():
+            if {drain, other} & (dco.steered | dco.dumps):
+                reached |= {drain, other} - dco.steered - dco.dumps - rails
+        if not reached:
+            return dco
+        dco.dumps |= reached
 
 
 def dco_group(name, dco):

@@ -40,7 +40,8 @@ XMdac6 dac6 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 m=160
 XMfine6n fineb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMsteer6 ring fineb6 dac6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=160
 XMdump6 dump fine6 dac6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=160
-XMdumpload dump dump vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2
+XMdumpp dump_mid dump_mid dump dump sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35
+XMdumpload dump_mid dump_mid vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2
 XMp0a out000 out180 ring vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15
 .ends
 """
@@ -134,7 +135,7 @@ def test_filtered_gate_groups_resistor_and_bypass_with_the_bias_chain(tmp_path):
     netlist.write_text(FILTERED)
     dco = noise_sources.dco_terminals(netlist)
     assert dco.resistors["xrgate"] == ("gate", "vbp", "vdd")
-    assert (dco.gate, dco.ring, dco.steered, dco.dumps) == ("gate", "ring", {"dac6"}, {"dump"})
+    assert (dco.gate, dco.ring, dco.steered, dco.dumps) == ("gate", "ring", {"dac6"}, {"dump", "dump_mid"})
     groups = noise_sources.grouped(noise_sources.read_raw(raw), dco)
     assert groups[BIAS] == pytest.approx(np.full(3, 1 + 2 + 4 + 8 + 16 + 32 + 16384))
     assert groups[SOURCE] == pytest.approx(np.full(3, 64 + 128 + 256 + 512 + 1024 + 2048))
