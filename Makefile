@@ -116,8 +116,9 @@ model: setup
 model-cases: setup
 	AGORIA_WRITE_CASES=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-$(CORNER)
 
+MODEL_RUN ?= build/model-tt_025C_1v80
 phase-noise-plot: setup
-	$(PY) bench/plot_phase_noise.py build/model-tt_025C_1v80/spec/model/tt_025C_1v80/phase_noise_n10.json --run "schematic block runs"
+	$(PY) bench/plot_phase_noise.py $(MODEL_RUN)/spec/model/tt_025C_1v80/phase_noise_n10.json --run "run $(MODEL_RUN)"
 
 signoff: setup $(EXTRACTED)
 	signoff run $(CONFIG) -j $(JOBS)

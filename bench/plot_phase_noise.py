@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -40,7 +41,7 @@ def main():
     axis.set_xlabel("offset from 1.0 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     run = f"{data['run']}, {arguments.run}" if arguments.run else data["run"]
-    axis.set_title(f"Model estimate of phase noise by source, N = 10\n{run}", fontsize=9)
+    axis.set_title("Model estimate of phase noise by source, N = 10\n" + "\n".join(textwrap.wrap(run, 90)), fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.15), ncol=2)
     figure.tight_layout()
