@@ -2208,3 +2208,22 @@ Noise split for the filtered source gate
    where it lies below the ring devices' from about 100 kHz up. Run through the estimate with the
    committed typical-corner tables, the bias chain's part fell from 3.0 to 0.12 ps and the ring's
    devices then led the random part with 0.47 ps of 0.54 ps.
+
+Model bench on the first cut of the filtered DCO
+   The whole model bench ran on the first cut of the new control port as a schematic (5000-unit
+   w=1.68 l=4 source, 13.5 um xhigh_po gate resistor, settle bypass held off, drain-steered DAC with
+   its dump stack), with the ported benches, the logic's settle output and the bias on the new
+   unit, from a scratch merge (runs build/integ/build/model-cut-tt, -ss and -ff, 4.4 to 6.7 CPU
+   minutes each). The source gate sat on vbp at the .noise operating point at every corner, and the
+   bias chain's noise current fell 4994, 6309 and 3641 times from 1 kHz to 1 MHz at tt, ss and ff
+   against 43 times with the gate on vbp. At the worst N the bias chain through the gate filter
+   gave 0.080, 0.067 and 0.079 ps, and the ring's devices led the random part with 0.366 of 0.439,
+   0.408 of 0.471 and 0.362 of 0.452 ps. With the unfiltered gate the bias chain had led it at
+   every corner (1.23 of 1.53 ps at tt, run build/model-today-tt, extracted DCO of today).
+   jitter_ps read 5.003, 4.880 and 4.430 ps, bandwidth_mhz 0.640, 0.463 and 0.818, phase margin
+   70.3, 68.5 and 73.5 degrees, and lock_time_us 33.40, 33.58 and 34.08 with the 2 us start-up.
+   The frequency loop's dither is now 98.8 to 99.2 % of the estimate's variance, 4.0 to 4.9 ps
+   rms against its 3 ps budget, because a fine step of three units moves the period by 0.35 to
+   0.57 ps. The estimate meets the specification's 8 ps but sits at the 5 ps goal at tt, N = 8.
+   A finer fine step, or a first-order modulator on the frequency loop's fractional bits, is what
+   would bring the dither back inside its budget.
