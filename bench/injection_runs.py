@@ -37,7 +37,7 @@ def ring_blocks():
     refi; the DCO's replica gate copy is held low."""
     return [
         "xbias vdd 0 enable vbp vbn bias",
-        "xdco vdd 0 enable vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
+        "xdco vdd 0 enable vbp settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7",
         "+ inj inj_pd 0 o000 o060 o120 o180 o240 o300 dco",
         "xpg vdd 0 refi width0 width1 0 en_short en_pd inj injb inj_pd pulsegen",
         f"xob vdd 0 vbn {TAP_P} {TAP_N} clk_out fb outbuf",
@@ -68,7 +68,7 @@ CODE_NODES = re.compile(r"^(band\d|fine\d|width\d|xdco\.(line|low|high|fineb|dac
 LINES = 15
 PHASES = ("000", "060", "120", "180", "240", "300")
 # nodes that a source drives, never given an initial condition: KLU has no matrix entry for one
-DRIVEN = re.compile(r"^(vdd|enable|en_pd|en_short|refsrc|band\d|fine\d|width\d)$")
+DRIVEN = re.compile(r"^(vdd|enable|settle|en_pd|en_short|refsrc|band\d|fine\d|width\d)$")
 # the source gate's hold while a ring starts from a kick (F)
 GATE_HOLD = 1e-6
 # reference delay of a run whose reference never rises
@@ -106,6 +106,8 @@ def base_lines(corner, codes, n, title, pulses=True):
         f"* {title}", *spicerun.includes(corner, top=False, kit_cells=True),
         "vdd vdd 0 {vdd}",
         "ven enable 0 dc {vdd}",
+        "* the source gate's filter in place, as after start-up",
+        "vsettle settle 0 dc 0",
         *spicerun.code_sources("band", BAND_NETS, codes["band"], vdd),
         *spicerun.code_sources("fine", FINE_NETS, codes["fine"], vdd),
         *spicerun.code_sources("width", ["width0", "width1"], width, vdd),
