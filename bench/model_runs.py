@@ -359,14 +359,22 @@ def flip_point(decisions):
 RING = ("o000", "o060", "o120", "o180", "o240", "o300")
 
 
+def kick_times(start, period, kicks, seed=2):
+    """Kick instants four nominal periods apart, each moved by its own share of a period from a fixed
+    permutation of evenly spaced shares. Evenly spaced kicks fell on five phases of a ring whose period
+    was 0.5 % short of nominal (3.382 periods a kick read as 3.4), and a scrambled offset keeps the
+    phases spread for any period within 20 % of nominal, with at least 3.45 periods between kicks."""
+    shares = (np.random.default_rng(seed).permutation(kicks) + 0.5) / kicks - 0.5
+    return [start + period * (4 * k + float(shares[k])) for k in range(kicks)]
+
+
 def isf_run(corner, folder, band, fine, n, kicks=20, charge=5e-15, start=6e-9, points=12):
     """Shift of the ring's later edges from each kick, against the ring's phase at the kick, and the ring
     nodes' voltages at points of one undisturbed cycle."""
     period = 1 / (n * F_REF)
-    spacing = period * 3.382
     width = 20e-12
     peak = 2 * charge / width
-    times = [start + k * spacing for k in range(kicks)]
+    times = kick_times(start, period, kicks)
     pwl = ["0 0"]
     for t in times:
         pwl += [f"{t - width / 2:.6g} 0", f"{t:.6g} {peak:.6g}", f"{t + width / 2:.6g} 0"]

@@ -240,3 +240,20 @@ def test_budget_report_at_the_worst_n(capsys):
         assert "led by the bias chain through the gate filter" in text
     with pytest.raises(ValueError):
         model_bench.report_budget({8: estimate_with({jitter.RING_DEVICES: 1.0}, 3.2)})
+
+
+def kick_bins(times, period, bins=24):
+    return len({int((t / period % 1.0) * bins) for t in times})
+
+
+def test_kicks_spread_over_the_cycle_whatever_the_ring_period():
+    nominal = 1e-9
+    times = model_runs.kick_times(6e-9, nominal, 20)
+    assert len(times) == 20
+    assert min(np.diff(times)) == pytest.approx(3.45 * nominal)
+    # the evenly spaced kicks of 3.382 periods fell on five phases of a ring 0.5 % fast
+    even = [6e-9 + k * 3.382 * nominal for k in range(20)]
+    assert kick_bins(even, 0.995 * nominal) <= 6
+    assert kick_bins(times, 0.995 * nominal) >= 10
+    assert kick_bins(times, nominal) == 20
+    assert min(kick_bins(times, ratio * nominal) for ratio in np.linspace(0.8, 1.25, 2001)) >= 9
