@@ -251,9 +251,10 @@ def test_kicks_spread_over_the_cycle_whatever_the_ring_period():
     times = model_runs.kick_times(6e-9, nominal, 20)
     assert len(times) == 20
     assert min(np.diff(times)) == pytest.approx(3.45 * nominal)
-    # the evenly spaced kicks of 3.382 periods fell on five phases of a ring 0.5 % fast
+    # evenly spaced kicks of 3.382 periods cover fewer than the 8 bins that the sensitivity needs on a
+    # ring 0.5 % fast
     even = [6e-9 + k * 3.382 * nominal for k in range(20)]
-    assert kick_bins(even, 0.995 * nominal) <= 6
+    assert kick_bins(even, 0.995 * nominal) < 8
     assert kick_bins(times, 0.995 * nominal) >= 10
     assert kick_bins(times, nominal) == 20
     assert min(kick_bins(times, ratio * nominal) for ratio in np.linspace(0.8, 1.25, 2001)) >= 9
