@@ -2288,8 +2288,8 @@ Model bench on the drawn DCO with the filtered gate
    but the reference. Every row holds, but the dither is 99.4 to 99.5 % of the variance and 4.9 to
    5.3 ps rms against its 3 ps budget, so the estimate passes the 5 ps goal at ss. The lock time
    is the logic's cold start against the model and takes the gate as settled when settle falls.
-   The fast corner was not run on the drawn DCO. The runs before the kick change (build/model-tt_025C_1v80.evenkicks)
-   read the same rows within 0.05 MHz of bandwidth and 0.7 degrees of margin.
+   The fast corner was not run on the drawn DCO. The tt run before the kick change
+   (build/model-tt_025C_1v80.evenkicks) read 0.5865 MHz, 69.94 degrees, 4.930 ps and 33.28 us.
 Source gate coupling in the drawn DCO
 -------------------------------------
 
