@@ -2288,7 +2288,9 @@ Model bench on the drawn DCO with the filtered gate
    but the reference. Every row holds, but the dither is 99.4 to 99.5 % of the variance and 4.9 to
    5.3 ps rms against its 3 ps budget, so the estimate passes the 5 ps goal at ss. The lock time
    is the logic's cold start against the model and takes the gate as settled when settle falls.
-   The fast corner was not run on the drawn DCO. The tt run before the kick change
+   At ff_n40C_1v89 (run build/model-ff_n40C_1v89, 534 CPU s, 47 471 time points) the rows read
+   32.34 us, 0.7898 MHz, 72.54 degrees and 4.996 ps (N = 12), with the bias chain at 0.023 ps and
+   the ring's devices leading the random part with 0.395 of 0.471 ps. The tt run before the kick change
    (build/model-tt_025C_1v80.evenkicks) read 0.5865 MHz, 69.94 degrees, 4.930 ps and 33.28 us.
 Source gate coupling in the drawn DCO
 -------------------------------------
