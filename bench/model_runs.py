@@ -359,14 +359,22 @@ def flip_point(decisions):
 RING = ("o000", "o060", "o120", "o180", "o240", "o300")
 
 
+def kick_times(start, period, kicks, seed=2):
+    """Kick instants four nominal periods apart, each moved by its own share of a period from a fixed
+    permutation of evenly spaced shares. Evenly spaced kicks fell on five phases of a ring whose period
+    was 0.5 % short of nominal (3.382 periods a kick read as 3.4), and a scrambled offset keeps the
+    phases spread for any period within 20 % of nominal, with at least 3.45 periods between kicks."""
+    shares = (np.random.default_rng(seed).permutation(kicks) + 0.5) / kicks - 0.5
+    return [start + period * (4 * k + float(shares[k])) for k in range(kicks)]
+
+
 def isf_run(corner, folder, band, fine, n, kicks=20, charge=5e-15, start=6e-9, points=12):
     """Shift of the ring's later edges from each kick, against the ring's phase at the kick, and the ring
     nodes' voltages at points of one undisturbed cycle."""
     period = 1 / (n * F_REF)
-    spacing = period * 3.382
     width = 20e-12
     peak = 2 * charge / width
-    times = [start + k * spacing for k in range(kicks)]
+    times = kick_times(start, period, kicks)
     pwl = ["0 0"]
     for t in times:
         pwl += [f"{t - width / 2:.6g} 0", f"{t:.6g} {peak:.6g}", f"{t + width / 2:.6g} 0"]
@@ -425,8 +433,10 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
     body += ["* the held node's current as a voltage, 1 V a A", "hsense sense 0 vho000 1",
              "* input-referred noise is not used, but the analysis needs an input source",
              "vnoisein nin 0 dc 0 ac 1", ".options sparse"]
-    # every device's own spectrum (a summary each point) goes to a binary rawfile for the split by source
-    control = ["set filetype=binary"]
+    dco = noise_sources.dco_terminals(corner.netlist)
+    # every device's own spectrum (a summary each point) goes to a binary rawfile for the split by source;
+    # the operating point first shows the source gate against vbp through the gate filter
+    control = ["set filetype=binary", "op", f"print v(vbp) v(xdco.{dco.gate})", "destroy all"]
     for index, state in enumerate(states):
         for node in RING:
             control.append(f"alter vh{node} dc={state[node]:.6g}")
@@ -436,12 +446,16 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
     text = _deck("Noise currents of the ring held at points of its cycle", corner, body, control)
     text = text.replace(".options method=trap\n", "")
     cpu = run(text, folder, "noise")
+    log = (folder / "noise.log").read_text(errors="replace")
+    try:
+        gate = noise_sources.gate_bias(log, dco.gate)
+    except ValueError as error:
+        raise SimulationError(f"noise run: {error}") from error
     spectra, frequencies = [], None
-    terminals = noise_sources.dco_terminals(corner.netlist)
     by_source = {group: [] for group in noise_sources.GROUPS}
     for index in range(len(states)):
         try:
-            groups = noise_sources.grouped(noise_sources.read_raw(folder / f"noise{index}.raw"), terminals)
+            groups = noise_sources.grouped(noise_sources.read_raw(folder / f"noise{index}.raw"), dco)
         except (OSError, ValueError) as error:
             raise SimulationError(f"noise run {index}: {error}") from error
         for group, values in groups.items():
@@ -457,7 +471,8 @@ def noise_run(corner, folder, band, fine, states, start_hz=1e3, stop_hz=1e9, per
         frequencies = scale
         spectra.append(values)
     return {"phases": [index / len(states) for index in range(len(states))], "f_hz": frequencies,
-            "psd": np.array(spectra), "sources": {group: np.array(rows) for group, rows in by_source.items()}}, cpu
+            "psd": np.array(spectra), "sources": {group: np.array(rows) for group, rows in by_source.items()},
+            "gate": {**gate, "path": noise_sources.gate_path(dco)}}, cpu
 
 
 # settled ring at the operating codes, and single injection pulses into it
