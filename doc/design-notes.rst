@@ -2357,3 +2357,14 @@ Start-up of the first cut on its schematic
    with this bias (design review R19). At one code the ring rose 1.4 % while the gate fell 1.4 mV
    (2.2 to 2.8 us), so the gate must be within about 0.1 mV of its final value when settle falls
    for the 0.1 % that the budget leaves to bias drift after the last count.
+
+Start-up of the tuned DCO, extracted
+   make startup's bench on the tuned DCO's extracted layout (ss, 1.71 V, -40 C, this branch's bias,
+   recorded in the start-up run record) failed with the RTL's 2 us: when settle fell the gate was
+   still slewing, behind the filter it then stayed 57 to 59 mV above vbp, the ring ran at 0.42 GHz
+   rising 50 % a 100 ns window, and the band search stopped with a range failure (counts 26, 33, 38
+   and 40 of 64; build/startup-n12, 2414 CPU s). The same run with the start-up set to 5 us by hand
+   passed: the ring moved 0.024 % in the last 100 ns before the fall and 0.032 % across it, and the
+   search ended on band 3, which holds 1.2 GHz in the band table (build/startup-whatif5us, 4283
+   CPU s). The first cut's extracted run, stopped at 2.96 us when the tuned DCO came, had counted 26
+   of 64 in its first window as well (build/startup-firstcut-n12-stopped).
