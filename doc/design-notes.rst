@@ -2366,5 +2366,5 @@ Start-up of the tuned DCO, extracted
    and 40 of 64; build/startup-n12, 2414 CPU s). The same run with the start-up set to 5 us by hand
    passed: the ring moved 0.024 % in the last 100 ns before the fall and 0.032 % across it, and the
    search ended on band 3, which holds 1.2 GHz in the band table (build/startup-whatif5us, 4283
-   CPU s). The first cut's extracted run, stopped at 2.96 us when the tuned DCO came, had counted 26
+   CPU s). The first cut's extracted run, stopped at 2.96 us when the tuned DCO came, had counted 28
    of 64 in its first window as well (build/startup-firstcut-n12-stopped).
