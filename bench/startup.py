@@ -25,8 +25,8 @@ F_REF = 100e6
 COSIM_DELAY_PS = 10.0
 
 # The run ends a few cycles after the band search has loaded its band. The search ends near cycle
-# 505 (2 us start-up, four 72-cycle band counts), so CAP_CYCLES bounds a run that never gets there.
-CAP_CYCLES = 560
+# 605 (3 us start-up, four 72-cycle band counts), so CAP_CYCLES bounds a run that never gets there.
+CAP_CYCLES = 660
 AFTER_BANDS = 5
 
 # 50 time steps a period at 1.2 GHz. A step of 20 ps, which divides the reference's breakpoints, ran

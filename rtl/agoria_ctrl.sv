@@ -47,7 +47,7 @@ module agoria_ctrl (
   // (130 ns) after the bypass opens. The switch's kick reaches the ring well within that time (the
   // slowest response to a gate step met so far took 28 ns). What the kick leaves on the gate decays
   // with the filter's 22 us, so a longer lead would gain nothing.
-  localparam int         STARTUP_CYCLES = 200;  // 2 us at 100 MHz
+  localparam int         STARTUP_CYCLES = 300;  // 3 us at 100 MHz
   localparam int         SETTLE_LEAD    = 8;
   localparam logic [8:0] STARTUP_LAST   = 9'(STARTUP_CYCLES - 1);
   localparam logic [8:0] SETTLE_LAST    = 9'(STARTUP_CYCLES - SETTLE_LEAD - 1);
