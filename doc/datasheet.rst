@@ -8,6 +8,15 @@ free-running frequency at N times the reference. It compares the ring edge
 just before an injection with a delayed copy of the reference after one pulse
 in G has been skipped, so the accumulated error is read where it is largest.
 
+The ring's current source takes its gate from the bias's vbp through a kit
+poly resistor, so the source's own gate capacitance (about 340 pF) low-passes
+vbp at 4.7 to 6.6 kHz. The bias chain's noise and vbp's supply ripple then
+reach the ring only below the frequency loop's bandwidth. During start-up the
+logic raises ``settle``, which bypasses the resistor so that the gate can
+follow vbp while the bias comes up. The fine DAC keeps its units on and steers
+their drain current between the ring and a dump node, so a code step moves no
+charge on the source gate.
+
 Every figure here names its run and whether it comes from the model, the
 schematic or an extracted layout. The DCO is drawn, and every bench that
 holds it simulates its extracted netlist (capacitance only). The other
@@ -15,7 +24,11 @@ blocks are schematics with junction areas and estimated wire loads. Model
 figures come from the sampled loop model with its parameters taken from
 block runs at the same corner, which hold the extracted DCO. Unless a row
 says otherwise, the figures come from one clean-clone run of ``.ci/run`` at
-commit f35cb09 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml).
+commit d815182 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml),
+called the CI run below. It ended SIGNOFF PASS for signoff/dco.toml and
+SIGNOFF FAIL for signoff/agoria.toml, because the planted model fault was
+not caught on the lock time that it names (39.72, 35.12 and 39.08 us with
+the fault, inside 40 us).
 
 Operating conditions
 --------------------
@@ -61,6 +74,10 @@ buffer cells.
    * - enable
      - input
      - bias and oscillator enable
+   * - settle
+     - input
+     - DCO source gate bypass, high during start-up (agoria_ctrl's
+       ``settle`` output)
    * - band[3:0], fine[7:0]
      - input
      - DCO band (thermometer-decoded inside) and fine code
@@ -88,6 +105,50 @@ buffer cells.
      - logic output
      - register read data and status
 
+agoria_ctrl holds ``settle`` high whenever the analog side is enabled and
+the controller is idle or in its start-up, and drops it eight reference
+cycles before acquisition begins. It stays low while the analog side is off,
+through acquisition, calibration and tracking, in a stopped state and from
+the first cycle of a preloaded start, so a relock from tracking keeps the
+filter in. The start-up lasts 300 reference cycles (3 us, ``STARTUP_CYCLES``).
+
+The DCO subcircuit (spice/dco.spice) has these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - ring supply comes from vdd through the current source
+   * - en
+     - input
+     - high to run; low pulls the source gate to vdd
+   * - vbp
+     - input
+     - the bias's PMOS gate voltage, reaching the source gate through the
+       gate resistor
+   * - settle
+     - input
+     - high bypasses the gate resistor
+   * - band0 to band3
+     - input
+     - band code, decoded to 15 thermometer lines
+   * - fine0 to fine7
+     - input
+     - fine code, steering bit k's 3 x 2^k units to the ring or the dump
+   * - inj, inj_pd
+     - input
+     - injection pulse and calibration pull-downs
+   * - inj_rep
+     - input
+     - gate load for the replica pulse generator
+   * - out000, out060, out120, out180, out240, out300
+     - output
+     - ring phases; out000 and out180 go to the output buffer
+
 Results by mode
 ---------------
 
@@ -101,31 +162,34 @@ the specification's rows.
      - Optimal-edge mode
      - Fallback mode
    * - Reference spur, N = 10 (limit -35 dBc)
-     - -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff (``loop``, all-transistor run, extracted DCO)
-     - -46.23 dBc tt (``loop_fallback``, all-transistor run,
-       extracted DCO, clean-clone run of commit c0913e6, refi on tap 16)
+     - -44.37 dBc tt, -40.32 dBc ss, -55.18 dBc ff (``loop``, all-transistor run, extracted DCO)
+     - not run on the rebuilt DCO (``make loop-fallback``, outside CI)
    * - Lock error, worst held cycle (limit 50 ps)
-     - 20.07 ps tt, 17.55 ps ss, 15.39 ps ff (``loop``, extracted DCO)
-     - 7.49 ps at tt against the fallback edge
-       (``loop_fallback``, extracted DCO, run of commit c0913e6)
+     - 17.77 ps tt, 25.45 ps ss, 13.98 ps ff (``loop``, extracted DCO)
+     - not run on the rebuilt DCO
    * - Integrated jitter, 10 kHz to 50 MHz, worst N (limit 8 ps)
-     - 4.597 ps tt, 4.876 ps ss, 6.211 ps ff (``model``, estimate)
-     - 4.597 ps tt, 4.876 ps ss, 6.211 ps ff (``model``, estimate)
+     - 4.925 ps tt, 5.278 ps ss, 4.996 ps ff (``model``, estimate)
+     - 4.925 ps tt, 5.278 ps ss, 5.221 ps ff (``model``, estimate)
    * - Supply-induced jitter, 10 mV at 5 MHz, worst N (limit 80 ps)
-     - 78.67 ps tt, 83.64 ps ss, 80.11 ps ff (``supply``, extracted DCO);
-       missed at ss and ff
-     - 78.02 ps tt, 83.15 ps ss, 80.11 ps ff (``supply``, extracted DCO)
+     - 38.57 ps tt (N = 8), 57.40 ps ss (N = 12), 34.74 ps ff (N = 12) (``supply``, extracted DCO)
+     - 49.99 ps tt, 64.97 ps ss, 41.52 ps ff (``supply``, extracted DCO)
    * - Lock time from cold start, N = 12 (limit 40 us)
-     - 32.32 us tt, 35.26 us ss, 31.56 us ff (``model``, RTL against the model)
-     - 33.69 us tt, 33.95 us ss, 33.49 us ff (``model``)
+     - 36.82 us tt, 34.66 us ss, 33.30 us ff (``model``, RTL against the model)
+     - 35.57 us tt, 35.91 us ss, 35.89 us ff (``model``)
 
 The loop bench starts its settling run from preset codes with refd 200 ps
 late, runs it until both loops are in their fine gear with the DCO code
 steady for one gating window, and continues it on transistors alone. The
-fallback run tracks the first edge after injection instead. Both runs print
-the spur's shares (the injection's disturbance after each pulse, the
-frequency loop's dither and any sawtooth from a biased decision) in their
-logs, and the skipping spur at f_ref / 4 beside the reference spur.
+fallback run tracks the first edge after injection instead. Both print the
+spur's shares (the injection's disturbance after each pulse, the frequency
+loop's dither and any sawtooth from a biased decision) in their logs, and
+the skipping spur at f_ref / 4 beside the reference spur. In the CI run the
+biased-decision sawtooth led the spur's shares at tt and ss (-43.2 and
+-39.8 dBc), and the skipping spur read -50.52, -50.56 and -57.96 dBc at tt,
+ss and ff. The worst held cycle is the first at every corner, which still
+carries the hand-off's offset from the settling run. The lock time includes
+the 3 us start-up, and the model takes the source gate as settled when
+``settle`` falls.
 
 Tracking loop and injection
 ---------------------------
@@ -139,32 +203,179 @@ Tracking loop and injection
      - Run, view
    * - Tracking bandwidth, worst N
      - 1 MHz
-     - 0.3056 MHz tt, 0.2599 MHz ss, 0.1459 MHz ff
+     - 0.6154 MHz tt, 0.4394 MHz ss, 0.7898 MHz ff
      - ``model``, model
    * - Phase margin, worse of the frequency and delay loops, worst N
      - 60 deg
-     - 77.38 deg tt, 74.48 deg ss, 85.40 deg ff
+     - 69.24 deg tt, 67.57 deg ss, 72.54 deg ff
      - ``model``, model
    * - Injection lock range, N = 12, one pulse in four skipped, smaller side
      - 0.5 %
-     - 0.905 % tt, 0.779 % ss, 1.354 % ff
+     - 0.983 % tt, 0.822 % ss, 1.337 % ff
      - ``injection``, held runs, extracted DCO
+   * - Injected edge's move beyond a one-LSB code step's own share, N = 12
+       and 8, eight cycles after each step
+     - 5 ps
+     - 8.6 ps tt, 7.7 ps ss, 9.1 ps ff (missed, on signoff/pending)
+     - ``injection``, code-step runs, extracted DCO
    * - Model against transistors, 100 ps phase step
      - 20 %
-     - 8.9 % tt, 4.7 % ss, 4.0 % ff
+     - 2.5 % tt, 13.4 % ss, 6.2 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Model against transistors, 0.2 % frequency step
      - 20 %
-     - 13.9 % tt, 4.0 % ss, 6.6 % ff
+     - 3.9 % tt, 15.8 % ss, 8.0 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Injection timing after calibration, 8 mismatch samples
      - 15 ps
-     - not measured in CI; the completed samples on the extracted DCO read
-       9.98 and 0.71 ps at tt (seeds 1 and 2) and 6.71 and 8.67 ps at ss
-       (seeds 1 and 2, direct runs), and no corner has its eight samples
-     - ``make timing`` (bench/timing.toml), extracted DCO
+     - not measured in CI, and not run on the rebuilt DCO
+     - ``make timing`` (bench/timing.toml)
+
+The code step is the injection bench's own row (signoff/agoria.toml). The
+fine code steps by one LSB up and back in lock, and the injected fb edge is
+read against a control run that holds the code and against the move that an
+ideal step gives. The excess is one phase kick in the cycle of the step,
+which the injection halves each cycle after it. The steered bits' drain
+nodes swing about 106 mV between the ring (1.277 V at tt) and the dump
+(1.164 V) when a bit moves over, and which charge sets the kick has not been
+measured. On the former DCO, whose code lines ran beside the source gate, the
+same run read 212.7 ps at tt.
+
+Jitter by source
+~~~~~~~~~~~~~~~~
+
+The model bench splits the estimate at the worst N by source, from
+``.noise`` runs at the cycle's bias points and the ring's impulse
+sensitivity (model estimate, extracted DCO).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Worst N
+     - 10
+     - 8
+     - 12
+   * - Estimate at the worst N
+     - 4.925 ps
+     - 5.278 ps
+     - 4.996 ps
+   * - Ring devices
+     - 0.320 ps
+     - 0.336 ps
+     - 0.395 ps
+   * - Current source and fine DAC
+     - 0.145 ps
+     - 0.138 ps
+     - 0.219 ps
+   * - Bias chain through the gate filter
+     - 0.014 ps
+     - 0.014 ps
+     - 0.023 ps
+   * - Delay line and pulse generator
+     - 0.096 ps
+     - 0.098 ps
+     - 0.112 ps
+   * - Reference
+     - 0.064 ps
+     - 0.059 ps
+     - 0.067 ps
+   * - Random part, all of the above
+     - 0.370 ps
+     - 0.381 ps
+     - 0.471 ps
+   * - Frequency loop dither (3 ps budget)
+     - 4.911 ps
+     - 5.262 ps
+     - 4.974 ps
+   * - Bias chain's ring current noise, 1 kHz against 1 MHz
+     - 3773 times
+     - 4158 times
+     - 3092 times
+
+The bias chain reaches the ring only through the gate filter. With the
+source gate straight on vbp it had led the random part at every corner
+(1.23 of 1.53 ps at tt on the former DCO). The frequency loop's dither
+between integer fine codes is most of the estimate, against its 3 ps share
+of the budget.
 
 .. image:: phase_noise.png
+
+The phase-noise plot comes from a model bench run at tt_025C_1v80 on the
+same drawn DCO with the 2 us start-up, made before the CI run (run
+build/model-tt_025C_1v80 of the noise work, model estimate, extracted DCO).
+Its estimate at N = 10 was 4.93 ps.
+
+Supply-induced jitter by path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply bench holds each code at a settled lock and ripples the shared
+supply by 10 mV peak-to-peak at 5 MHz. At the worst N it then ripples one
+path at a time through a copy of the DCO whose vdd pins are split, and reads
+the ripple's tone in clk_out's time interval error. Each path's share is its
+run's tone less that of a run with no pin rippled from the same state (last
+row), projected on the whole run's tone, so shares of opposite sign pull
+against each other. The source and its own gate pins do so because the gate
+follows whatever its capacitance sees. vbp's share is small because the
+source gate moves 8 uV peak-to-peak at most behind its filter while vbp
+ripples 9.8 mV. The delay line's share is refi's own tone in the whole run,
+and the skipping pattern is the part of the error that repeats every gating
+period (CI run, supply bench, extracted DCO).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Worst N
+     - 8
+     - 12
+     - 12
+   * - Figure, dj_pp_ps
+     - 38.57 ps
+     - 57.40 ps
+     - 34.74 ps
+   * - Ripple's fitted tone
+     - 27.28 ps
+     - 38.45 ps
+     - 26.26 ps
+   * - Source and DAC units
+     - +23.49 ps
+     - +37.67 ps
+     - +39.20 ps
+   * - Source gate's own pins
+     - -6.90 ps
+     - -11.27 ps
+     - -20.34 ps
+   * - vbp (the bias)
+     - +0.98 ps
+     - +0.73 ps
+     - -2.36 ps
+   * - n-well of the other PMOS devices
+     - -9.04 ps
+     - -7.15 ps
+     - +3.25 ps
+   * - Delay-line taps ahead of refi
+     - +16.89 ps
+     - +26.93 ps
+     - +9.22 ps
+   * - Left to the pulse generator, output buffer and other pins
+     - 10.49 ps
+     - 9.18 ps
+     - 12.59 ps
+   * - Skipping pattern, repeating every gating period
+     - 10.10 ps
+     - 14.90 ps
+     - 8.30 ps
+   * - Tone of the path runs' reference run, no pin rippled
+     - 12.67 ps
+     - 34.96 ps
+     - 5.21 ps
 
 Power
 -----
@@ -176,14 +387,17 @@ Power
      - Value
      - Run, view
    * - Analog blocks at 1.2 GHz in lock (limit 12 mW)
-     - 8.278 mW tt
+     - 9.445 mW tt
      - ``power``, tt_025C_1v80, extracted DCO
    * - Logic at the reference rate
-     - 4.433 mW
+     - 4.451 mW
      - ``flow``, routed logic at typical Liberty with default activity
    * - Total (limit 12 mW)
-     - 12.711 mW, missed (on signoff/pending)
+     - 13.896 mW, missed (on signoff/pending)
      - sum of the two
+
+The fine DAC draws its whole current at every code, and the source carries
+more current than the former DCO's for the range at the crossings.
 
 Logic implementation
 --------------------
@@ -200,24 +414,63 @@ time, with a 5 % derate, at ss_100C_1v60 and ff_n40C_1v95.
      - Value
    * - Worst setup and hold slack, slow and fast corners
      - 0 ns
-     - 0.0345 ns (hold, ff_n40C_1v95), setup 0.1336 ns (ss_100C_1v60)
+     - 0.0311 ns (hold, ff_n40C_1v95), setup 0.1448 ns (ss_100C_1v60)
    * - Routing and DRC violations
      - 0
      - 0 routing violations, 0 antenna nets, 0 KLayout DRC markers
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
-     - 0 tt, 0 tt
+     - 0 tt, 0 tt (listed misses apart)
 
 DCO layout
 ----------
 
 The DCO is drawn by layout/dco.py with klayout.db. The two halves of each
-stage are mirrored, the six ring nodes run on tracks of equal length, the
-band capacitors sit in one column for each node above the ring, and the
-current source and fine DAC are arrays of the bias diode's unit. It passes the
-kit's KLayout deck and Magic's full rules with no error and matches its
-schematic in LVS (349 devices and 25 ports match). Area 65367 um2, wiring
-4827 fF (``signoff run signoff/dco.toml``, extracted).
+stage are mirrored, the six ring nodes run on tracks of equal length and the
+band capacitors sit in one column for each node. The current source and the
+fine DAC are arrays of the w = 1.68, l = 4 unit in a PMOS row of their own,
+stacked in tiers with a well-tie row between tiers. The source gate and vbp
+run in a channel of their own between the NMOS and PMOS rows, as four met2
+tracks (vdd, gate, vbp, vdd), and no met3 riser stands within 5 um of them.
+The gate resistor is the kit's res_xhigh_po_0p35, drawn as the kit's
+generator draws it. Each DAC bit is one column with its drain strip first,
+so every unit has one drain strip beside its gate finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run, view
+   * - Size
+     - 470 x 262 um, 122,961 um2
+     - CI run, signoff/dco.toml (LVS)
+   * - DRC, LVS
+     - no DRC violation; LVS matches 361 devices and 26 ports
+     - CI run, signoff/dco.toml
+   * - Wiring capacitance
+     - 15,404 fF
+     - CI run, signoff/dco.toml (pex, capacitance only)
+   * - Source gate capacitance
+     - 342.0 pF (338.2 pF of channel, 3.84 pF of wiring)
+     - layout/gate_coupling.py on the extracted DCO (build/runs/coupling_tuned.txt)
+   * - Worst code step's kick on the source gate
+     - -0.28 uV, 0.006 of a fine LSB's gate voltage (fine 3 to 4)
+     - same run, extracted; tests/test_gate_coupling.py holds it under 0.1
+   * - settle's fall on the source gate
+     - +3.6 uV, 0.074 of a fine LSB's gate voltage
+     - same run, extracted
+   * - Steered drains' net coupling to the gate
+     - +4.7 fF at fine 31 to 32, a tenth of an LSB at 350 mV of ring
+       above dump
+     - same run, extracted
+
+The coupling check sums, for every fine step at the lowest and highest band
+and every band step at the lowest and highest fine code, each switched
+line's capacitance to the gate times its swing, over the gate's whole
+capacitance. One fine LSB is worth 48.7 uV on the gate with a 0.200 V
+overdrive. On the former drawing, whose code lines ran beside the gate, the
+worst step was 60.5 LSB.
 
 .. image:: layout.png
 
@@ -234,33 +487,48 @@ Each block is one hand-written subcircuit in spice/.
      - Function
      - Figures
    * - bias
-     - Threshold-difference beta multiplier (hvt and regular PMOS) with
-       start-up; vbn for the buffer, and vbp for the ring's current source
-       from a 288-unit leg whose sink gate is filtered near 0.6 MHz, so
-       that vbp follows supply ripple at 5 MHz
-     - No figure of its own
+     - Threshold-difference beta multiplier (hvt and regular PMOS, pair
+       w = 4 and 1.6 at l = 2, m = 16) whose output branch has a replica
+       feeding the sink's filter; a timer holds a bypass across the filter
+       for 0.56 to 1.20 us after en, and a current comparator pulls vbp
+       down while the diode carries less than about 0.9 of the sink's
+       current. vbn for the buffer, and vbp
+       from a diode on the DCO's w = 1.68, l = 4 unit
+     - Start-up to 0.1 % of the source current in 0.98 to 1.36 us from en
+       over nine corners and crossings, 1.79 to 2.23 us from the start of
+       a 1 us supply ramp (schematic, run c3_10). Mismatch moves the source
+       current 5.8 % at three sigma over 40 fixed-seed operating points and
+       6.6 % from the kit's matching constants (schematic). 0.446 mW at tt
    * - dco
      - Current-fed pseudo-differential three-stage ring with
-       cross-coupled loads; 16 thermometer-decoded geometric MIM bands
-       (183 fF x 1.052^b), 8-bit fine DAC. inj pulls out120 down and out300
-       up, the inputs of stage 0. Drawn and extracted
-     - See the range table below
+       cross-coupled loads; 5400-unit current source whose gate is tied to
+       vbp through a res_xhigh_po_0p35 of l = 20, with a transmission-gate
+       bypass on settle; 8-bit fine DAC of 3 x 2^k units steered at the
+       drains between the ring supply and an lvt diode-stack dump node;
+       16 thermometer-decoded geometric MIM bands (183 fF x 1.066^b). inj
+       pulls out120 down and out300 up, the inputs of stage 0. Drawn and
+       extracted
+     - Gate filter corner 4.65 kHz at ss, -40 C with high passives, 5.43
+       kHz at tt and 6.59 kHz at ff, 125 C with low passives (schematic,
+       AC runs port/ac). Range in the tables below
    * - dcdl
      - 32 coarse taps, 32-to-1 transmission-gate mux, 6-bit switched-load
        fine stage; tap 18 leaves as refi
-     - Coarse step 145.3 ps, fine step 3.34 ps at tt (``model`` block
+     - Coarse step 145.3 ps, fine step 3.32 ps at tt (``model`` block
        runs, schematic)
    * - pulsegen
      - Pulse former (resistor-ramp delay) and gated drivers; a second
        instance with stretch held high is the replica
-     - Pulse about 250 ps wide at tt, N = 12 (``injection`` log)
+     - Pulse 246 ps wide at tt, N = 12 (``model`` block run of the
+       injection paths, schematic, loaded by the extracted DCO)
    * - bbpd
      - Two equal inverters on each of refd, fb and repinj, matched input
        mux, StrongARM latch clocked by refd, NAND SR latch
      - Decides early once fb leads refd by 12.88 ps at tt (``model``
        block run with kit buffers on both inputs); in place, with its
-       input buffers, the turn lies between about 11 ps before and 8 ps
-       after fb over the mismatch samples run (``timing`` bench)
+       input buffers, the turn lay between about 11 ps before and 8 ps
+       after fb over the mismatch samples run on the former drawn DCO
+       (``timing`` bench)
    * - divider
      - TSPC divide-by-2 and a kit-cell counter dividing by 4, 5 or 6
      - Counts N output periods a divider period in every loop run
@@ -269,8 +537,16 @@ Each block is one hand-written subcircuit in spice/.
        and fb drivers
      - No figure of its own
 
-DCO range (``dco`` bench on the extracted DCO, every band at fine 0 and 255,
-each measured after the bias and the band plates have settled):
+DCO range
+---------
+
+The ``dco`` bench of signoff/agoria.toml runs the extracted DCO with the
+bias schematic, every band at fine 0 and 255. Each run starts the ring in
+its running pattern with the floating band plates and the ring supply at
+their running levels, holds settle high for the first band's first window
+and drops it before the first band is measured again. Every window is
+judged for drift (0.1 %) and for the source gate's offset from vbp
+(0.5 mV).
 
 .. list-table::
    :header-rows: 1
@@ -282,50 +558,138 @@ each measured after the bias and the band plates have settled):
      - Least overlap (%)
    * - tt_025C_1v80
      - -40 C
-     - 0.6385
-     - 1.3270
-     - 6.791
+     - 0.6338
+     - 1.5314
+     - 5.912
    * - tt_025C_1v80
      - 125 C
-     - 0.6773
-     - 1.3425
-     - 5.093
+     - 0.6238
+     - 1.4437
+     - 4.327
    * - ss_125C_1v71
      - -40 C
-     - 0.5936
-     - 1.3220
-     - 5.825
+     - 0.6044
+     - 1.5729
+     - 4.495
    * - ss_125C_1v71
      - 125 C
-     - 0.6196
-     - 1.3303
-     - 4.600
+     - 0.5860
+     - 1.4729
+     - 3.788
    * - ff_n40C_1v89
      - -40 C
-     - 0.6878
-     - 1.3142
-     - 7.263
+     - 0.6560
+     - 1.4606
+     - 6.461
    * - ff_n40C_1v89
      - 125 C
-     - 0.7245
-     - 1.3264
-     - 5.372
+     - 0.6485
+     - 1.3791
+     - 4.653
+
+The drawn DCO's own configuration (signoff/dco.toml, band 0 at fine 255
+alone) read 1.5314 and 1.4437 at tt, 1.5729 and 1.4729 at ss and 1.4606 and 1.3791 at ff (-40 and 125 C) GHz in the same run, SIGNOFF PASS.
+
+With mismatch, the ``dco_mismatch`` bench runs the lowest band at fine 0 and
+band 0 at fine 255 for eight fixed-seed samples at the slow and fast corners
+(rows range_low_mismatch and range_high_mismatch). The kit scales a device's
+mismatch by its ``mult`` parameter, so this bench simulates a copy of the
+cells with ``mult`` set to each multiplied device's count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, 8 samples (GHz)
+     - Highest, 8 samples (GHz)
+   * - ss_125C_1v71 (125 C)
+     - 0.5780 to 0.5943
+     - 1.4559 to 1.4931
+   * - ff_n40C_1v89 (-40 C)
+     - 0.6413 to 0.6734
+     - 1.4288 to 1.4971
+
+When settle falls, the bypass's channel charge leaves the source gate a
+little above vbp, and the filter holds it there for 22 to 28 us. In the CI
+run's dco bench the gate sat at most 0.233 mV above vbp (ff_n40C_1v89 at
+125 C, where vbp is highest at 1.485 V), and band 0 moved by +0.009 %
+(ss_125C_1v71, -40 C) to -0.127 % (ff_n40C_1v89, 125 C) across the fall,
+about three fine LSBs of drift that decays through acquisition.
 
 .. image:: dco_tuning.png
+
+The tuning plot is the dco bench's typical-corner run at -40 C on the same
+extracted DCO (run build/dco-tt_025C_1v80 of the range bench work).
+
+Start-up
+--------
+
+The bias reaches its operating point about 1 us after enable. While
+``settle`` is high the source gate follows vbp through its bypass, and when
+``settle`` falls whatever distance the gate still has to go is held by the
+filter and carried into every count of acquisition. ``make startup`` runs
+the loop from enable through the start-up and the band search at ss,
+1.71 V and -40 C with high passives, where the bias and the gate settle
+slowest, with the bias, DCO, output buffer, divider and detector on
+transistors (extracted DCO) and the logic in Icarus. It requires the ring
+to move at most 0.05 % over the last 100 ns before the fall and 0.1 % from
+that window to the first count, and the band search to end on a band that
+holds N f_ref.
+
+The RTL's start-up is 300 reference cycles (3 us), on a 9-bit timer that
+reaches 5.12 us. The bias of this commit settles to 0.1 % of its source
+current in 0.98 to 1.36 us after enable at every corner and crossing, and in
+1.79 to 2.23 us from the start of a 1 us supply ramp (schematic, run c3_10 of
+the bias work, into 224 pF on vbp and a copy of the DCO's source). The
+start-up run record (doc/runs/startup.rst) holds the runs made with the
+former bias, whose diode was still on the l = 1 unit and which had no
+start-up assists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start-up
+     - Ring before the fall
+     - Across the fall
+     - Band search
+   * - build/startup-n12, former bias
+     - 2 us
+     - 0.422 GHz, +49.9 % in 100 ns; gate 21 mV above vbp and falling
+     - +15.4 %
+     - range failure (counts 26, 33, 38, 40 of 64)
+   * - build/startup-whatif5us, former bias
+     - 5 us
+     - 0.8816 GHz, +0.024 % in 100 ns
+     - +0.032 %
+     - band 3, which holds 1.2 GHz (passes)
+   * - this commit's bias and 3 us start-up
+     - 3 us
+     - not run yet
+     - not run yet
+     - not run yet
+
+Both former runs held the extracted DCO and the schematics of the other blocks
+(ss, 1.71 V, -40 C, high passives, N = 12). The model's cold start takes the
+source gate as settled when ``settle`` falls, so its lock times above include
+the 3 us start-up and nothing of the gate's own settling.
 
 Corner crossings
 ----------------
 
 ``make crossings`` runs each block's shortest bench at the crossings that
-the supply and temperature ranges allow, and its run on the extracted DCO is
-recorded in doc/runs/crossings.rst. The delay line, detector and divider met
-their rows at all seven crossings. The DCO misses the range at two crossings
-of passives against transistors. Its lowest band runs at 0.8111 GHz with slow
-devices, low passives, 125 C and 1.89 V, and its highest frequency is
-1.1463 GHz with fast devices, high passives, -40 C and 1.71 V, where N = 12
-cannot be reached. The injection paths run stops at its first time point
-with slow devices, low passives and 125 C. These are on signoff/pending with
-the benches that were not run at the crossings.
+the supply and temperature ranges allow, and its run on the rebuilt,
+extracted DCO is recorded in doc/runs/crossings.rst. The dco bench met the
+range and overlap at all six crossings that it ran. The range's ends keep
+4.0 % at the bottom (0.7681 GHz at slow devices with low passives, 125 C and
+1.89 V) and 8.8 % at the top (1.3056 GHz at fast devices with high passives,
+-40 C and 1.71 V), where the former DCO missed by 1.4 % and 4.5 %. The least
+overlap is 4.394 % (slow devices, low passives, 125 C, 1.71 V). The delay
+line, detector and divider met their rows at all seven crossings. The pulse,
+power and model benches stopped on the top level's netlist in that run,
+which did not yet carry settle, so the injection paths, the whole set at
+1.2 GHz and the loop have no figure at the crossings. The supply, timing and
+loop benches are not run there.
 
 Registers
 ---------
@@ -372,6 +736,55 @@ the edge search first.
 Not met
 -------
 
-Rows that are not met, and parts not built yet, are listed in
-signoff/pending, which CI prints, with their best figures.
+Every row that is not met and every part that is not finished stands in
+signoff/pending, which CI prints. The list as of this run:
 
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - What stands
+   * - injection_timing (row)
+     - Not measured in CI. The timing bench runs outside it (``make timing``) at 4.1 to 8.1 CPU minutes a sample on the extracted DCO, and no corner has its eight samples; its completed samples (9.98 and 0.71 ps at tt through signoff, 6.71 and 8.67 ps at ss in direct runs) were on the former drawn DCO
+   * - code_step (row)
+     - 8.6 ps at tt, 7.7 ps at ss_125C_1v71 and 9.1 ps at ff_n40C_1v89 (CI run, injection bench, extracted DCO) against 5 ps, one phase kick in the step's own cycle from the steered bits' drain nodes; one attempt recorded, and a dump node that tracks the ring or thermometer-coded upper bits are the next
+   * - total_power_mw (goal)
+     - 9.445 mW analog at tt (power bench, extracted DCO) and 4.451 mW of logic at default activity (flow bench) come to 13.896 mW (CI run) against 12 mW; the drain-steered DAC draws its whole current at every code, and the logic runs past its 1.5 mW budget at default activity
+   * - bench-timing
+     - The timing bench is built and run on the extracted DCO but kept outside CI, at 4.1 to 8.1 CPU minutes a sample against about 1 planned; the ring's drift after the settled start's code step stops some samples
+   * - loop-long-runs
+     - ``make loop-full`` failed in its analysis after 100 cycles at tt (doc/runs/loop_long.rst), and ``make loop-step`` has not run (about 135 CPU minutes, past the bench's time-out)
+   * - crossing-pulse-ss-lowrc
+     - The injection and replica paths run stops at its first time point at slow devices with low passives and 125 C; source stepping finds its operating point, and the mend in bench/model_runs.py is not made
+   * - crossings-extracted
+     - On the rebuilt DCO the pulse, power and model benches stopped at their netlist at the crossings, and the loop, supply and timing benches are not run there
+   * - review-R2-margin
+     - The margin of one 0.8 GHz period of delay-line codes around the optimal and fallback edges is short at tt, N = 8 and at ff_n40C_1v89; the mend is a longer delay line
+   * - detector-offset
+     - In place the detector's decision turns between about 11 ps before and 8 ps after the injected fb edge (timing bench, former drawn DCO); a clock path 3 to 4 ps slower, prepared and not run, would centre it
+   * - supply-bench-cost
+     - The supply bench logged 23.8, 25.1 and 38.2 CPU minutes at tt, ss and ff in the CI run against its 12, 4.0, 3.8 and 10.0 of them for the path-share runs
+   * - loop-fallback-ci
+     - The fallback-mode loop runs outside CI (``make loop-fallback``) and has not run on the rebuilt DCO
+   * - ci-time
+     - The CI run took 60.4 minutes of wall time and 331.8 CPU minutes (user and system) on 8 cores, against about 200 CPU minutes for a machine of 2 cores to land inside CI's 120 minutes; the loop (101.2 CPU minutes over three corners), supply (87.1) and injection (38.0) benches are most of it
+   * - logic-false-lock-flip
+     - Two logic bench cases preloaded beyond the injection's lock range at N = 12 declare lock while the ring flips between its edges (listed misses)
+   * - review-L12-handoff
+     - The settling run's divider delay is the bench default of 300 ps, and no check fails a hand-off whose edge timing differs by more than 5 ps between the behavioural and the transistor ring
+   * - review-L13-window
+     - The settling run ends on the logic's settled flag, which holds for one gating period rather than two
+   * - dco-settle-charge
+     - The bypass's charge leaves the source gate 0.1 to 0.26 mV above vbp when settle falls, up to 0.13 % of ring frequency for the filter's 22 to 28 us; halves sized for equal charge or a dummy are not tried
+   * - mismatch-mult
+     - Multiplied devices draw one unit's mismatch in every bench but dco and dco_mismatch, since the netlists write m and the kit scales by mult
+   * - review-R21-crossings
+     - The bias's mismatch moves the ring current 5.8 to 6.6 % at three sigma (schematic), inside the margins at the slow and fast corners but close to the 4.0 % left at the bottom crossing; no crossing runs with mismatch
+   * - review-R18-cold
+     - The source's output conductance at the top code is 0.38 /V at ss, -40 C, 1.71 V (schematic), a point that the supply bench's corners do not run
+   * - jitter-dither-budget
+     - The frequency loop's dither between integer fine codes is 4.911, 5.262 and 4.974 ps rms at tt, ss and ff (CI run, model bench) of the estimate against its 3 ps share, so the 5 ps goal is missed at ss_125C_1v71 while the 8 ps row holds
+
+The uncaught model fault of the CI run (see the top of this datasheet) is not
+on that list yet.

@@ -18,7 +18,7 @@ injection instead, for comparison.
                   │                                                                   └─ fb ─┤
                   │                                                           divider ◄──────┘
                   └── coarse, fine ◄─── agoria_ctrl (SystemVerilog, 100 MHz) ◄── early, div
-                                             └──► band, fine, en_short, en_pd, width ──► dco, pulsegen
+                                             └──► band, fine, settle, en_short, en_pd, width ──► dco, pulsegen
 ```
 
 ## Results
@@ -27,72 +27,123 @@ Every figure names the run that made it and whether it comes from the model, the
 extracted layout. The DCO is drawn (layout/dco.py), and every bench that holds it simulates its
 extracted netlist, capacitance only. The other blocks are schematics with junction areas and
 estimated wire loads. Model figures are the sampled loop model with parameters from block runs at the
-same corner. The figures come from one clean-clone run of `.ci/run` at commit f35cb09 on this
-machine (8 cores), which ended `SIGNOFF PASS` for signoff/dco.toml and `SIGNOFF OPEN` for
-signoff/agoria.toml (wall time and CPU below). The commits after it change documents only.
+same corner. The figures come from one clean-clone run of `.ci/run` at commit d815182 on this
+machine (8 cores). It ended `SIGNOFF PASS` for signoff/dco.toml and `SIGNOFF FAIL` for
+signoff/agoria.toml, with exit status 1 (wall time and CPU below). Every row of signoff/agoria.toml
+that fails is on the pending list, but one planted fault was not caught. The model fault (delay-line
+fine stage switching one unit a bit) is judged on the lock time, and with it the lock time read
+39.72, 35.12 and 39.08 us at tt, ss and ff, inside the 40 us row. The same fault moved the
+bandwidth to 6.86, 6.65 and 6.04 MHz and the phase margin to 51.2 to 57.2 deg, so the rows that it
+does break are the bandwidth and phase margin, which the fault entry does not name.
+
+The DCO's control port was rebuilt for this run. Its current source and fine DAC are units of
+w = 1.68, l = 4 (5400 source units, DAC bits of 3 x 2^k units steered at their drains between the
+ring supply and a dump node), and the source gate is tied to vbp through a kit xhigh_po resistor,
+which with the gate's own 340 pF puts the filter's corner at 4.7 to 6.6 kHz. The logic's new
+`settle` output bypasses the resistor during a 3 us start-up. The bias has start-up assists and a
+four-times-wider core. See [doc/datasheet.rst](doc/datasheet.rst) for the blocks.
 
 | Row | Limit | Figure | Run, view |
 |---|---|---|---|
-| Lock on transistors (refd against the optimal edge, worst held cycle) | 50 ps | 20.07 ps tt, 17.55 ps ss, 15.39 ps ff | `loop` bench, all-transistor run after the settling run, extracted DCO |
-| Reference spur, N = 10, optimal-edge mode | -35 dBc | -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff | `loop` bench, all-transistor run, extracted DCO |
-| Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 0.905 % tt, 0.779 % ss, 1.354 % ff | `injection` bench, extracted DCO |
-| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 78.67 ps tt, 83.64 ps ss, 80.11 ps ff (missed at ss and ff, on signoff/pending) | `supply` bench, settled lock, extracted DCO |
-| Range, highest frequency (extracted DCO alone) | 1.2 GHz | 1.3142 GHz least (ff_n40C_1v89, -40 C), 1.3425 GHz most (tt_025C_1v80, 125 C) | `dco` bench of signoff/dco.toml (band 0 at fine 255), extracted DCO |
-| Range and band overlap | 0.8 and 1.2 GHz, 3 % | see doc/datasheet.rst | `dco` bench, extracted DCO, -40 and 125 C |
-| Analog power at 1.2 GHz | 12 mW | 8.278 mW tt | `power` bench, extracted DCO |
-| Logic power, and the total | 12 mW in all | 4.433 mW logic, 12.711 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
-| Lock time from cold start, N = 12 | 40 us | 32.32 us tt, 35.26 us ss, 31.56 us ff | `model` bench, RTL under cocotb against the model |
-| Tracking bandwidth, worst N | 1 MHz | 0.3056 MHz tt, 0.2599 MHz ss, 0.1459 MHz ff | `model` bench, model |
-| Phase margin, worse of the two loops, worst N | 60 deg | 77.38 deg tt, 74.48 deg ss, 85.40 deg ff | `model` bench, model |
-| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | `model` bench, model estimate |
-| Model against transistors, 100 ps phase step | 20 % | 8.9 % tt, 4.7 % ss, 4.0 % ff | `loop` bench step runs, extracted DCO against model |
-| Model against transistors, 0.2 % frequency step | 20 % | 13.9 % tt, 4.0 % ss, 6.6 % ff | `loop` bench step runs, extracted DCO against model |
-| Logic slack, slow and fast corners, 5 % derate | 0 ns | 0.0345 ns (hold at ff_n40C_1v95; setup 0.1336 ns at ss_100C_1v60) | `flow` bench, stock OpenROAD flow |
+| Lock on transistors (refd against the optimal edge, worst held cycle) | 50 ps | 17.77 ps tt, 25.45 ps ss, 13.98 ps ff | `loop` bench, all-transistor run after the settling run, extracted DCO |
+| Reference spur, N = 10, optimal-edge mode | -35 dBc | -44.37 dBc tt, -40.32 dBc ss, -55.18 dBc ff (the -45 dBc stretch row missed at tt and ss) | `loop` bench, all-transistor run, extracted DCO |
+| Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 0.983 % tt, 0.822 % ss, 1.337 % ff | `injection` bench, held runs, extracted DCO |
+| Injected edge's move beyond a one-LSB code step's own share, N = 12 and 8 | 5 ps | 8.6 ps tt, 7.7 ps ss, 9.1 ps ff (missed, on signoff/pending) | `injection` bench, code-step runs, extracted DCO |
+| Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 38.57 ps tt (N = 8), 57.40 ps ss (N = 12), 34.74 ps ff (N = 12) | `supply` bench, settled lock, extracted DCO |
+| Range, lowest frequency, -40 and 125 C | 0.8 GHz | 0.6560 GHz at most (ff_n40C_1v89, -40 C) | `dco` bench, extracted DCO |
+| Range, highest frequency, -40 and 125 C | 1.2 GHz | 1.3791 GHz at least (ff_n40C_1v89, 125 C), the same in signoff/dco.toml | `dco` bench, extracted DCO |
+| Least overlap of adjacent bands, -40 and 125 C | 3 % | 3.788 % (ss_125C_1v71, 125 C) | `dco` bench, extracted DCO |
+| Range ends with mismatch, 8 samples at ss and ff | 0.8 and 1.2 GHz | lowest frequency 0.6734 GHz at most, highest 1.4288 GHz at least (both ff_n40C_1v89) | `dco_mismatch` bench, extracted DCO |
+| Analog power at 1.2 GHz | 12 mW | 9.445 mW tt | `power` bench, extracted DCO |
+| Logic power, and the total | 12 mW in all | 4.451 mW logic, 13.896 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
+| Lock time from cold start, N = 12 | 40 us | 36.82 us tt, 34.66 us ss, 33.30 us ff | `model` bench, RTL under cocotb against the model, 3 us start-up |
+| Tracking bandwidth, worst N | 1 MHz | 0.6154 MHz tt, 0.4394 MHz ss, 0.7898 MHz ff | `model` bench, model |
+| Phase margin, worse of the two loops, worst N | 60 deg | 69.24 deg tt, 67.57 deg ss, 72.54 deg ff | `model` bench, model |
+| Integrated jitter, 10 kHz to 50 MHz, worst N | 8 ps | 4.925 ps tt, 5.278 ps ss, 4.996 ps ff | `model` bench, model estimate |
+| Model against transistors, 100 ps phase step | 20 % | 2.5 % tt, 13.4 % ss, 6.2 % ff | `loop` bench step runs, extracted DCO against model |
+| Model against transistors, 0.2 % frequency step | 20 % | 3.9 % tt, 15.8 % ss, 8.0 % ff | `loop` bench step runs, extracted DCO against model |
+| Logic slack, slow and fast corners, 5 % derate | 0 ns | 0.0311 ns (hold at ff_n40C_1v95; setup 0.1448 ns at ss_100C_1v60) | `flow` bench, stock OpenROAD flow |
 | Routing and DRC violations | 0 | 0 routing, 0 antenna nets, 0 KLayout DRC markers | `flow` bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 tt, 0 tt (listed misses apart) | `logic` bench, Icarus and cocotb around the model |
-| Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing`, extracted DCO |
+| Drawn DCO, DRC and LVS | 0, match | no violation; 361 devices and 26 ports match | signoff/dco.toml, drawn DCO |
+| Injection timing after calibration, 8 mismatch samples | 15 ps | not in CI (see signoff/pending) | `make timing` |
 
 Both modes side by side (N = 12 lock time, worst N otherwise):
 
 | Figure | Optimal-edge mode | Fallback mode | Run, view |
 |---|---|---|---|
-| Lock time from cold start | 32.32 us tt, 35.26 us ss, 31.56 us ff | 33.69 us tt, 33.95 us ss, 33.49 us ff | `model` bench, model |
-| Integrated jitter estimate | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | 4.597 ps tt, 4.876 ps ss, 6.211 ps ff | `model` bench, model estimate |
-| Supply-induced jitter | 78.67 ps tt, 83.64 ps ss, 80.11 ps ff | 78.02 ps tt, 83.15 ps ss, 80.11 ps ff | `supply` bench, extracted DCO |
-| Reference spur, N = 10 | -55.24 dBc tt, -61.37 dBc ss, -54.86 dBc ff | -46.23 dBc tt | `loop` bench; `loop_fallback` outside CI, in the clean-clone run of commit c0913e6 (refi on tap 16); extracted DCO |
+| Lock time from cold start | 36.82 us tt, 34.66 us ss, 33.30 us ff | 35.57 us tt, 35.91 us ss, 35.89 us ff | `model` bench, model |
+| Integrated jitter estimate | 4.925 ps tt, 5.278 ps ss, 4.996 ps ff | 4.925 ps tt, 5.278 ps ss, 5.221 ps ff | `model` bench, model estimate |
+| Supply-induced jitter | 38.57 ps tt (N = 8), 57.40 ps ss (N = 12), 34.74 ps ff (N = 12) | 49.99 ps tt, 64.97 ps ss, 41.52 ps ff | `supply` bench, extracted DCO |
+| Reference spur, N = 10 | -44.37 dBc tt, -40.32 dBc ss, -55.18 dBc ff | not run on the rebuilt DCO | `loop` bench, extracted DCO; `make loop-fallback` runs outside CI |
 
 The loop bench runs the two-run form at every corner. Block runs at the corner find the preset codes
 and fit a behavioural ring and divider. The settling run holds that ring and divider, every other
 block on transistors and the logic co-simulated in Icarus, and starts with refd 200 ps late. It runs
 until both loops are in their fine gear with the DCO code steady for a gating window (64 cycles at
 most). The all-transistor runs then continue from its last state, with the logic's registers restored
-and every oscillator node started from a settled run.
+and every oscillator node, the DCO's source gate and dump node among them, started from a settled
+run.
 
-The rows that are not met, with their best figures, and every part not built yet are listed in
-[signoff/pending](signoff/pending), which CI prints. Not met today: the supply-induced jitter at the
-slow and fast corners (83.64 and 80.11 ps against 80), the injection timing row (its bench runs
-outside CI), and the total power goal. The supply bench now holds each code at a settled lock
-before its ripple run, so its figures are the ring's own.
+Every row that is not met, with its best figure, and every part not finished stands in
+[signoff/pending](signoff/pending), which CI prints. Not met in this run:
+
+- the code step in injection lock, 8.6, 7.7 and 9.1 ps at tt, ss and ff against 5 ps (one phase
+  kick in the cycle of the step, against 212.7 ps at tt on the former DCO)
+- the injection timing row, whose bench runs outside CI and has not run on the rebuilt DCO and bias
+- the total power goal, 13.896 mW against 12 mW
+
+Also open on that list:
+
+- the timing bench, built and run on the former drawn DCO but kept outside CI for its cost
+  (4.1 to 8.1 CPU minutes a sample)
+- the long loop runs (`make loop-full` failed in its analysis, `make loop-step` has not run)
+- the injection and replica paths run, which stops at its first time point at slow devices with low
+  passives and 125 C
+- the pulse, power and model benches at the crossings on the rebuilt DCO, and the loop, supply and
+  timing benches, which are not run there
+- the delay line's margin around the optimal and fallback edges at tt, N = 8 and at ff (design
+  review R2)
+- the detector's offset in place, from 11 ps before to 8 ps after the injected edge
+- the supply bench's cost, 23.8 to 38.2 CPU minutes a corner against 12
+- the fallback-mode loop, which runs outside CI and has not run on the rebuilt DCO
+- CI's CPU time (below)
+- two logic bench cases that declare lock while the ring flips between its edges
+- the settling run's hand-off check (design review L12) and its settled window (L13)
+- the charge that settle's fall leaves on the source gate, up to 0.13 % of frequency for the
+  filter's 22 to 28 us
+- mismatch of multiplied devices, which only the dco benches draw by the kit's mult
+- the bias's mismatch against the 4.0 % left at the bottom crossing (design review R21)
+- the source's output conductance at ss, -40 C and 1.71 V (design review R18)
+- the frequency loop's dither, 4.9 to 5.3 ps rms against its 3 ps share, so that the jitter
+  estimate misses its 5 ps goal at ss (5.278 ps) while the 8 ps row holds
+
+The uncaught model fault of this run is not on that list yet.
 
 CPU of each bench in that run, as each bench logged it (a corner each, tt, ss, ff), with every
 ngspice process of both configurations sharing one slot a core:
 
 | Bench | CPU minutes | Budget a corner |
 |---|---|---|
-| loop | 22.9, 17.6, 28.2 | 20 |
-| supply | 15.1, 16.4, 16.6 | 12 |
-| injection | 5.5, 4.9, 6.3 | 8 |
-| model | 4.7, 4.3, 7.1 | 6 |
-| dco, range rows (two temperatures a corner) | 4.4, 4.3, 4.3 | 5 |
-| dco, drawn DCO alone (two temperatures a corner) | 1.0, 0.9, 1.0 | |
-| power (typical corner only) | 4.6 | 3 |
-| flow (no corner) | 9.7 | 10 |
+| loop | 32.3, 26.4, 42.5 | 20 |
+| supply | 23.8, 25.1, 38.2 | 12 |
+| injection | 10.7, 12.3, 15.0 | 8 |
+| model (its `cpu total`, no budget line) | 6.3, 5.9, 9.6 | 6 |
+| dco, range rows (-40 and 125 C) | 2.5 and 2.1, 2.7 and 2.4, 2.6 and 2.2 | 5 |
+| dco_mismatch (eight samples at ss and at ff) | 3.2 ss, 3.8 ff | 1 a sample |
+| dco of signoff/dco.toml, drawn DCO alone (-40 and 125 C) | 0.5, 0.5, 0.5 | |
+| power (typical corner only) | 6.0 | 3 |
+| flow (no corner) | 15.1 | 10 |
+| logic (no corner, cocotb cases) | 1.5 | |
+| planted faults: model rerun | 6.6, 6.5, 9.6 | |
+| planted faults: power rerun | 6.4 | |
 
-The whole run took 33 minutes of wall time and 206 CPU minutes, the planted faults' reruns, the
-set-up and the tests included. That is still above the 200 CPU minutes that a machine of 2 cores needs
-to finish inside CI's 120 minutes (ci-time on signoff/pending).
-
-![Lock transient](doc/lock_transient.png)
+The whole run took 60.4 minutes of wall time (real 60m21.5s) and 331.8 CPU minutes (user 327.4,
+sys 4.3), the set-up, layout, tests, both configurations and the planted faults' reruns included.
+The benches' own logs above add up to about 323 CPU minutes. That is well over the 200 CPU minutes
+that a machine of 2 cores needs to finish inside CI's 120 minutes, and over the 30 minutes of wall
+time that CI aims at on 8 cores (ci-time on signoff/pending). The loop, supply and injection
+benches are over their budgets at every corner.
 
 ![DCO tuning](doc/dco_tuning.png)
 
@@ -108,16 +159,23 @@ make test    # unit tests of the measurement code and the model, Icarus and coco
 ```
 
 Both create a Python environment in build/venv from requirements.txt on first use, and `make loop`
-draws and extracts the DCO first. On the extracted DCO the loop bench logged 23 CPU minutes at tt in the
-CI run above, and its three all-transistor runs go side by side. `make test` takes under a minute. `make dco CORNER=ss_125C_1v71` runs the DCO
-range bench at one corner, and `make signoff` runs the whole sign-off. `make layout` draws the DCO
-into build/layout/dco.gds and `make layout-extracted` extracts it for the benches (CI does both before
-sign-off). `make flow` runs the logic through the stock OpenROAD flow. Longer runs are kept outside CI
-and their results are recorded in doc/runs/: `make loop-full` (the whole 100-cycle run on
-transistors), `make loop-step` (the 0.2 % reference frequency step), `make loop-fallback` (the
-fallback-mode loop at one corner), `make timing` (injection timing
-with eight mismatch samples) and `make crossings` (each block's shortest bench at the corner
-crossings).
+draws and extracts the DCO first. On the extracted DCO the loop bench logged 32.3 CPU minutes at tt
+in the CI run above, and its three all-transistor runs go side by side. `make test` takes under a
+minute. `make dco CORNER=ss_125C_1v71` runs the DCO range bench at one corner, and `make signoff`
+runs the whole sign-off. `make layout` draws the DCO into build/layout/dco.gds and
+`make layout-extracted` extracts it for the benches (CI does both before sign-off).
+`make layout-coupling` prints each code step's kick on the extracted DCO's source gate. `make flow`
+runs the logic through the stock OpenROAD flow.
+
+Longer runs are kept outside CI and their results are recorded in doc/runs/: `make loop-full` (the
+whole 100-cycle run on transistors), `make loop-step` (the 0.2 % reference frequency step),
+`make loop-fallback` (the fallback-mode loop at one corner), `make timing` (injection timing with
+eight mismatch samples), `make crossings` (each block's shortest bench at the corner crossings) and
+`make startup` (the start-up on transistors at ss, 1.71 V and -40 C, from enable through the band
+search, with the logic in Icarus). The start-up run checks that the DCO's source gate has settled
+when the logic drops `settle`, the top level's port after `enable` that bypasses the gate's filter
+during start-up. Benches that start from an operating point or a stored state hold `settle` low,
+and the loop bench's co-simulated runs take it from the logic like every other code line.
 
 The project needs these tools, which the machine provides: ngspice 45 with XSPICE d_cosim for Icarus,
 Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
@@ -133,8 +191,8 @@ on the pending list.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top-level wiring agoria.spice |
 | rtl/ | the control logic, agoria_ctrl and its modules |
-| bench/ | sign-off command benches (loop, injection, model, supply, dco, power, flow, timing), their block runs, the co-simulation wrapper and the behavioural ring of the settling run, and the configurations run outside CI (timing.toml, crossings.toml) |
-| layout/ | the DCO's klayout.db layout script, its plot and the folding of the extracted netlist |
+| bench/ | sign-off command benches (loop, injection, model, supply, dco, power, flow, timing, startup), their block runs, the co-simulation wrappers and the behavioural ring of the settling run, and the configurations run outside CI (timing.toml, crossings.toml, startup.toml, loop_fallback.toml) |
+| layout/ | the DCO's klayout.db layout script, its plot, the folding of the extracted netlist and the source gate's coupling check |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow on sky130hd, and its run script |
 | tb/ | Icarus benches of the logic and the cocotb bench that closes its loops around the model |
 | model/ | the sampled loop model, its linear analysis and jitter estimate, and the measurement code |
