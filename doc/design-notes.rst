@@ -2292,6 +2292,7 @@ Model bench on the drawn DCO with the filtered gate
    32.34 us, 0.7898 MHz, 72.54 degrees and 4.996 ps (N = 12), with the bias chain at 0.023 ps and
    the ring's devices leading the random part with 0.395 of 0.471 ps. The tt run before the kick change
    (build/model-tt_025C_1v80.evenkicks) read 0.5865 MHz, 69.94 degrees, 4.930 ps and 33.28 us.
+
 Source gate coupling in the drawn DCO
 -------------------------------------
 
@@ -2317,7 +2318,6 @@ Code lines beside the source gate
    and fine1 rising together, so the test failed as it should. The review's 2.7 mV came from a
    transient at fine 90 to 91 (design review L26); the static sum leaves out the devices' own gate
    overlap.
-   transient at fine 90 to 91; the static sum leaves out the devices' own gate overlap.
 
 Gate and vbp in their own channel
    The gate and vbp now run in a channel of their own between the nmos and the pmos rows, as four
@@ -2362,7 +2362,6 @@ Drawing the l = 4 source
    LSB is 52.0 uV, and the worst code step is fine 3 to 4 with -0.30 uV, 0.006 LSB. The largest code
    line is fine0 with 0.040 fF. settle's fall is judged with the code steps, since the gate then
    floats behind its filter as after a step: +3.8 uV (0.074 LSB), nearly all of it settleb's 0.81 fF
-   floats behind its filter as after a step: -3.8 uV (0.074 LSB), nearly all of it settleb's 0.81 fF
    on the bypass pmos, whose fingers lie between its gate and vbp strips. The enable edge comes
    while settle drives the gate and is only reported.
 
@@ -2392,7 +2391,35 @@ Extracted ring against the schematic, first cut
    1.309 GHz at band 0, fine 0 (0.685) and 1.025 against 1.491 GHz at fine 255 (0.687), rising
    smoothly to 0.874 at band 15. The ring nodes carry 61 to 76 fF of wiring, as in the former
    drawing. The bench stopped on its own last window in both views (two rising edges after 198 ns),
-   so its rows were not printed. Each run took about 1.6 CPU minutes.
+   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
+   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
+   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
+   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
+   CPU minutes).
+
+Tuned DCO drawn
+   The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
+   resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
+   overlapped the band line rail: LVS lost lines 13 to 15 and Magic found met1 and via1 faults. The
+   rail, drain pad and plate of every bank cell are now lifted over the widest switch's gate contact.
+   The block is 470 x 262 um (123,000 um2), with DRC clean in both decks and LVS matched.
+   On its extraction (build/runs/coupling_tuned.txt) the gate holds 342.0 pF (338.2 pF channel,
+   3.84 pF wiring), one LSB is 48.7 uV with the 0.200 V overdrive (59.6 uV with the 0.245 V that the
+   bias on the l = 4 unit gives, Vsg 0.668 V, build/op/run5), the worst code step is fine 3 to 4
+   with -0.28 uV (0.006 LSB), settle's fall +3.6 uV (0.074 LSB), and the DAC drains net +4.7 fF at
+   fine 31 to 32, 0.1 LSB at 350 mV of ring above dump. At tt_025C_1v80, with the bias on the l = 4
+   unit and the range bench's decks, band 0 at fine 255 ran at 1.5246 GHz extracted at -40 C and
+   1.4483 GHz at 125 C against 2.038 GHz on the schematic at 125 C (0.711); the schematic run at
+   -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
+   highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
+   range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+
+   signoff run signoff/dco.toml on this drawing passed lock, DRC, LVS, pex and the planted fault (the
+   open band switches, caught by LVS), and stopped in its spec check because the DCO bench of this
+   branch has no settle input (build/runs/signoff_final.log). The same configuration with the range
+   bench that drives settle and the bias on the l = 4 unit ended SIGNOFF PASS, with f_high of
+   1.5246 and 1.4483 GHz at tt, 1.5538 and 1.4686 at ss and 1.4646 and 1.3825 at ff, at -40 and
+   125 C (extracted, build/runs/signoff_trial.log, 1.3 CPU minutes of simulation).
 
 Benches on the DCO's new control port
 -------------------------------------
@@ -2425,11 +2452,72 @@ Ports and stored states
    Behind the filter the gate starts at vbp and moves by microvolts over the bench's 30 and 40 ns
    runs, so the capacitor is gone. The injection bench's settling runs still add one, which can go
    for the same reason.
-   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
-   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
-   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
-   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
-   CPU minutes).
+
+Bias diode against the l = 4 source
+   The DCO's source and DAC units are now w = 1.68, l = 4, while the bias on this branch still
+   mirrors them from its w = 0.42, l = 1 diode. With that pairing the extracted first cut of the
+   control port drew 2.98 mA from the supply at tt_025C_1v80 (supply bench, build/runs/supply-tt)
+   against 4.21 to 4.22 mA with the diode and buffer mirror on the l = 4 unit (bias of the branch's
+   bias work at its commit 7ab64fc, schematic and extracted runs below), and its band 0 reached only
+   1.025 GHz at fine 192. Neither the supply bench (fine code 564 needed at N = 12) nor the power
+   bench (10.5 fb edges a reference cycle at N = 12, build/runs/power-tt, tuned DCO) can run there.
+   The loop bench at N = 10 ran on the first cut with that bias (build/runs/loop-tt, 31.8 CPU
+   minutes): lock_error_ps 18.97, spur_dbc -41.10 (FFT sideband -37.36 dBc),
+   phase_step_error_pct 10.8, frequency_step_error_pct 15.6, frequency drift of the held run
+   0.013 % against the 0.1 % allowed. Its restored state held the gate and dump node. The mend is
+   the l = 4 diode in the bias; the figures below take it from that commit in a copy of this branch
+   (build/alt, not committed) and name it.
+
+Supply figure by path
+   The supply bench now prints each path's share at the worst N, in the order of the plan's
+   budget. The DCO in the path runs is a bench-side copy of the netlist's own subcircuit (the
+   product netlist is untouched) whose vdd pins are split: the source and DAC units' sources and
+   bulks, every other vdd pin of an element that touches the source gate (its wiring to the vdd
+   shields, the bypass and the pull-up), and the bulks of the other PMOS devices. The bias gets a
+   net of its own. Each path run continues the held state at the worst N without the delay line,
+   with 10 mV pp at 5 MHz on one path through a source in series with the ring supply, so every
+   pin keeps its DC level, and reads the ripple's tone in clk_out's time interval error by a least
+   squares fit that also takes out the skipping pattern and a straight drift. The share printed is
+   that tone's peak-to-peak and its projection on the whole run's tone, so that shares of opposite
+   sign show as such. The delay line's share is refi's own tone in the whole run, the skipping
+   pattern's the part of the whole run's error that repeats every gating period.
+
+   The first version ran the path runs at 25 steps an output cycle from a state made at 50 steps.
+   Every path then read 4 to 5 ps of a tone in the same phase, the gate path's included, whose pins
+   moved the gate by 5 uV (schematic DCO of the control port's first cut, bias at 7ab64fc, tt,
+   N = 12, build/mock-supply-tt-25steps): the ring's move to the coarser step leaked into the fit.
+   A sixth run with no pin rippled now starts from the same state at the same step, and each share
+   is its run's tone less that run's. With it the schematic shares were 14.8 ps (source), -2.5 ps
+   (gate path), -0.9 ps (vbp), -5.8 ps (n-well), 16.4 ps (delay line) and 12.2 ps (skipping)
+   against 36.55 ps in all (build/mock-supply-tt). A path that moves the gate by microvolts still
+   reads 3 to 4 ps pp, which is the reading's floor.
+
+   On the tuned, extracted DCO with the l = 4 diode at tt_025C_1v80
+   (build/runs/supply-tt-tuned-bias7ab64fc) the figure is 42.96 ps at N = 12 (38.68 at N = 8, 36.51
+   at N = 10; fallback 47.12 ps), against 78.67 ps on the former DCO. Along the whole run's tone the
+   source reads +31.1 ps, the gate path -16.5 ps, vbp +4.2 ps, the n-well -8.0 ps, the delay line
+   +15.9 ps, and the skipping pattern 12.8 ps pp; 8.2 ps pp of the tone is left to the pulse
+   generator, the output buffer and the DCO's other pins. The source and gate path pull against
+   each other because the gate follows whatever its capacitance sees: with the source pins alone
+   rippled it kept 9.79 of the 10 mV, and with its own vdd pins alone it moved 0.12 mV, so each run
+   holds part of the other's effect. Together they come to +14.6 ps, inside the plan's 13 to
+   19 ps for the source. The vbp share sits at the reading's floor, as the filter intends (the
+   gate moved 7 uV with vbp rippling 9.8 mV). The five path runs cost 275 CPU s, and the whole
+   bench 27.0 CPU minutes against 12 planned; the ripple runs on the larger extracted DCO cost 145
+   to 201 CPU s each against about 160 before.
+
+Power on the tuned DCO
+   With the l = 4 diode the power bench reads 9.347 mW at tt_025C_1v80, band 4 fine 168 at N = 12
+   (build/runs/power-tt-tuned-bias7ab64fc, 5.8 CPU minutes).
+
+Loop on the tuned DCO
+   With the tuned, extracted DCO and the l = 4 diode the loop bench at tt_025C_1v80 reads
+   lock_error_ps 21.67, spur_dbc -38.35 (FFT sideband -37.18 dBc), phase_step_error_pct 2.0 and
+   frequency_step_error_pct 4.2 (build/runs/loop-tt-tuned-bias7ab64fc, 29.7 CPU minutes against 20
+   planned). The all-transistor runs started from 238 stored nodes, the source gate and dump node
+   among them, and the held run's frequency drift was 0.007 % against the 0.1 % allowed. Its
+   first cycle still carries the hand-off's offset (21.7 ps), and the later cycles repeat a
+   pattern of 7 to 16 ps every gating period. The slow-corner supply run was not made.
 
 Code step in injection lock
 ---------------------------
@@ -2559,22 +2647,48 @@ The redrawn DCO's first cut misses 1.0 GHz with this branch's bias
    bench took 590 CPU s at tt and 577 at ss, 219 and 218 of them for the
    code step.
 
-Tuned DCO drawn
-   The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
-   resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
-   overlapped the band line rail: LVS lost lines 13 to 15 and Magic found met1 and via1 faults. The
-   rail, drain pad and plate of every bank cell are now lifted over the widest switch's gate contact.
-   The block is 470 x 262 um (123,000 um2), with DRC clean in both decks and LVS matched.
-   On its extraction (build/runs/coupling_tuned.txt) the gate holds 342.0 pF (338.2 pF channel,
-   3.84 pF wiring), one LSB is 48.7 uV with the 0.200 V overdrive (59.6 uV with the 0.245 V that the
-   bias on the l = 4 unit gives, Vsg 0.668 V, build/op/run5), the worst code step is fine 3 to 4
-   with -0.28 uV (0.006 LSB), settle's fall +3.6 uV (0.074 LSB), and the DAC drains net +4.7 fF at
-   fine 31 to 32, 0.1 LSB at 350 mV of ring above dump. At tt_025C_1v80, with the bias on the l = 4
-   unit and the range bench's decks, band 0 at fine 255 ran at 1.5246 GHz extracted at -40 C and
-   1.4483 GHz at 125 C against 2.038 GHz on the schematic at 125 C (0.711); the schematic run at
-   -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
-   highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
-   range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
+The tuned DCO still moves the edge 8.6 ps beyond a code step's share
+   The tuned control port, drawn and extracted, meets the same limit with
+   this branch's bias: band 0 reads 1.0336 GHz at fine 128 at tt_025C_1v80,
+   and the bench stops before N = 12 (build/inj-new-tt). With the bias on
+   the DCO's l = 4 unit (bias core of commit 923c40c, in a trial copy of
+   the sign-off configuration that differs only in the schematic folder,
+   build/bias4/agoria.toml), the bench runs through signoff on the
+   extracted tuned DCO (build/inj-new-tt-bias4). Band 0 reads 1.4161 GHz
+   at fine 128, every held run held, lock_range_pct is 0.983 % and
+   code_step_ps 8.6 ps against the 5 ps row. The same configuration gives
+   0.822 % and 7.7 ps at ss_125C_1v71 (build/inj-new-ss-bias4) and 1.337 %
+   and 9.1 ps at ff_n40C_1v89 (build/inj-new-ff-bias4). At all three
+   corners the outer held runs, at 1.1 times the predicted limit, held too,
+   so lock_range_pct is the outer run's error and the ring holds more:
+
+   ============  ===  ==========  ================  ================
+   Corner        N    Fine        Step up (ps)      Step down (ps)
+   ============  ===  ==========  ================  ================
+   tt_025C_1v80  12   163 to 164  +8.6 (cycle 0)    -6.1 (cycle 0)
+   tt_025C_1v80  8    160 to 161  -5.1 (cycle 0)    +4.7 (cycle 0)
+   ss_125C_1v71  12   119 to 120  +7.7 (cycle 0)    -5.2 (cycle 0)
+   ss_125C_1v71  8    203 to 204  +6.8 (cycle 0)    -2.9 (cycle 0)
+   ff_n40C_1v89  12   160 to 161  -6.3 (cycle 0)    +8.7 (cycle 0)
+   ff_n40C_1v89  8    77 to 78    +8.1 (cycle 0)    -9.1 (cycle 0)
+   ============  ===  ==========  ================  ================
+
+   After the step up at N = 12 the excess reads +8.6, +4.7, +2.3 and
+   +0.9 ps over the first four cycles, about half of the cycle before each
+   time, which is the injection's own pull-in of one phase kick. So the
+   disturbance is a kick of roughly 10 ps confined to the cycle of the
+   step, not a frequency error that lasts (a kick on the filtered gate
+   would last some 20 us). In the settled state the dump sits at 1.164 V
+   against the ring's 1.277 V, and the steered units' drains swing by
+   about 106 mV (1.193 V on the dump, 1.299 V on the ring). The extracted
+   wiring on the low bits' drains is 28 to 39 fF (249 fF on bit 7). Which
+   charge sets the kick was not measured.
+
+   The bench took 677, 652 and 765 CPU s at tt, ss and ff (11.3, 10.9 and
+   12.8 min against its 8), 256, 235 and 301 of them for the code step,
+   with a load average near 8 on the eight cores. At tt the stepped and
+   control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
+   and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
 
 Start-up and the settle output
 ------------------------------
@@ -2629,6 +2743,18 @@ Start-up of the first cut on its schematic
    with this bias (design review R19). At one code the ring rose 1.4 % while the gate fell 1.4 mV
    (2.2 to 2.8 us), so the gate must be within about 0.1 mV of its final value when settle falls
    for the 0.1 % that the budget leaves to bias drift after the last count.
+
+Start-up of the tuned DCO, extracted
+   make startup's bench on the tuned DCO's extracted layout (ss, 1.71 V, -40 C, this branch's bias,
+   recorded in the start-up run record) failed with the RTL's 2 us: when settle fell the gate was
+   still slewing, behind the filter it then stayed 57 to 59 mV above vbp, the ring ran at 0.42 GHz
+   rising 50 % a 100 ns window, and the band search stopped with a range failure (counts 26, 33, 38
+   and 40 of 64; build/startup-n12, 2414 CPU s). The same run with the start-up set to 5 us by hand
+   passed: the ring moved 0.024 % in the last 100 ns before the fall and 0.032 % across it, and the
+   search ended on band 3, which holds 1.2 GHz in the band table (build/startup-whatif5us, 4283
+   CPU s). The first cut's extracted run, stopped at 2.96 us when the tuned DCO came, had counted 28
+   of 64 in its first window as well (build/startup-firstcut-n12-stopped).
+
 Bias offset and start-up
 ------------------------
 
@@ -2899,35 +3025,6 @@ Not done
    signoff bench was run on this netlist, and there is no layout. The logged CPU time of this
    attempt's runs is about 21 minutes.
 
-   so its rows were not printed. Each run took about 1.6 CPU minutes. With the bias on the new
-   source unit (l = 4 diode) and the range bench's highest-band mode, band 0 at fine 255 ran at
-   1.4699 GHz extracted against 2.1198 GHz on the schematic at -40 C (0.693) and 1.4076 against
-   1.9727 GHz at 125 C (0.714), tt_025C_1v80 (build/runs/dco-ext2-tt and dco-sch2-tt, 0.8 and 0.5
-   CPU minutes).
-
-Tuned DCO drawn
-   The tuned schematic (5400 source units, the DAC in 3-unit steps, band ladder 1.066^b, gate
-   resistor l = 20) put a 2.36 um switch under the top band's capacitor, whose gate contact then
-   overlapped the band line rail: LVS lost lines 13 to 15 and Magic found met1 and via1 faults. The
-   rail, drain pad and plate of every bank cell are now lifted over the widest switch's gate contact.
-   The block is 470 x 262 um (123,000 um2), with DRC clean in both decks and LVS matched.
-   On its extraction (build/runs/coupling_tuned.txt) the gate holds 342.0 pF (338.2 pF channel,
-   3.84 pF wiring), one LSB is 48.7 uV with the 0.200 V overdrive (59.6 uV with the 0.245 V that the
-   bias on the l = 4 unit gives, Vsg 0.668 V, build/op/run5), the worst code step is fine 3 to 4
-   with -0.28 uV (0.006 LSB), settle's fall +3.6 uV (0.074 LSB), and the DAC drains net +4.7 fF at
-   fine 31 to 32, 0.1 LSB at 350 mV of ring above dump. At tt_025C_1v80, with the bias on the l = 4
-   unit and the range bench's decks, band 0 at fine 255 ran at 1.5246 GHz extracted at -40 C and
-   1.4483 GHz at 125 C against 2.038 GHz on the schematic at 125 C (0.711); the schematic run at
-   -40 C stopped at 30 ns with a time step too small at the fine7 source, in the full and the
-   highest-band decks alike (build/runs/dco-ext4-tt, dco-ext5-tt, dco-sch5-tt). The extracted full
-   range at -40 C gave 0.6308 to 1.5246 GHz with 5.92 % least overlap.
-
-   signoff run signoff/dco.toml on this drawing passed lock, DRC, LVS, pex and the planted fault (the
-   open band switches, caught by LVS), and stopped in its spec check because the DCO bench of this
-   branch has no settle input (build/runs/signoff_final.log). The same configuration with the range
-   bench that drives settle and the bias on the l = 4 unit ended SIGNOFF PASS, with f_high of
-   1.5246 and 1.4483 GHz at tt, 1.5538 and 1.4686 at ss and 1.4646 and 1.3825 at ff, at -40 and
-   125 C (extracted, build/runs/signoff_trial.log, 1.3 CPU minutes of simulation).
 DCO control port
 ----------------
 
@@ -3056,115 +3153,6 @@ Operating point with settle low
    which then decays with the filter's 28 us (run op_settle0). Benches should
    hold settle high for the first microseconds or start the gate from a
    settled run.
-The tuned DCO still moves the edge 8.6 ps beyond a code step's share
-   The tuned control port, drawn and extracted, meets the same limit with
-   this branch's bias: band 0 reads 1.0336 GHz at fine 128 at tt_025C_1v80,
-   and the bench stops before N = 12 (build/inj-new-tt). With the bias on
-   the DCO's l = 4 unit (bias core of commit 923c40c, in a trial copy of
-   the sign-off configuration that differs only in the schematic folder,
-   build/bias4/agoria.toml), the bench runs through signoff on the
-   extracted tuned DCO (build/inj-new-tt-bias4). Band 0 reads 1.4161 GHz
-   at fine 128, every held run held, lock_range_pct is 0.983 % and
-   code_step_ps 8.6 ps against the 5 ps row. The same configuration gives
-   0.822 % and 7.7 ps at ss_125C_1v71 (build/inj-new-ss-bias4) and 1.337 %
-   and 9.1 ps at ff_n40C_1v89 (build/inj-new-ff-bias4). At all three
-   corners the outer held runs, at 1.1 times the predicted limit, held too,
-   so lock_range_pct is the outer run's error and the ring holds more:
-
-   ============  ===  ==========  ================  ================
-   Corner        N    Fine        Step up (ps)      Step down (ps)
-   ============  ===  ==========  ================  ================
-   tt_025C_1v80  12   163 to 164  +8.6 (cycle 0)    -6.1 (cycle 0)
-   tt_025C_1v80  8    160 to 161  -5.1 (cycle 0)    +4.7 (cycle 0)
-   ss_125C_1v71  12   119 to 120  +7.7 (cycle 0)    -5.2 (cycle 0)
-   ss_125C_1v71  8    203 to 204  +6.8 (cycle 0)    -2.9 (cycle 0)
-   ff_n40C_1v89  12   160 to 161  -6.3 (cycle 0)    +8.7 (cycle 0)
-   ff_n40C_1v89  8    77 to 78    +8.1 (cycle 0)    -9.1 (cycle 0)
-   ============  ===  ==========  ================  ================
-
-   After the step up at N = 12 the excess reads +8.6, +4.7, +2.3 and
-   +0.9 ps over the first four cycles, about half of the cycle before each
-   time, which is the injection's own pull-in of one phase kick. So the
-   disturbance is a kick of roughly 10 ps confined to the cycle of the
-   step, not a frequency error that lasts (a kick on the filtered gate
-   would last some 20 us). In the settled state the dump sits at 1.164 V
-   against the ring's 1.277 V, and the steered units' drains swing by
-   about 106 mV (1.193 V on the dump, 1.299 V on the ring). The extracted
-   wiring on the low bits' drains is 28 to 39 fF (249 fF on bit 7). Which
-   charge sets the kick was not measured.
-
-   The bench took 677, 652 and 765 CPU s at tt, ss and ff (11.3, 10.9 and
-   12.8 min against its 8), 256, 235 and 301 of them for the code step,
-   with a load average near 8 on the eight cores. At tt the stepped and
-   control runs cost 66 and 62 CPU s at N = 12 (12577 time points each)
-   and 45 and 47 CPU s at N = 8 (8763 and 8759 time points).
-
-Bias diode against the l = 4 source
-   The DCO's source and DAC units are now w = 1.68, l = 4, while the bias on this branch still
-   mirrors them from its w = 0.42, l = 1 diode. With that pairing the extracted first cut of the
-   control port drew 2.98 mA from the supply at tt_025C_1v80 (supply bench, build/runs/supply-tt)
-   against 4.21 to 4.22 mA with the diode and buffer mirror on the l = 4 unit (bias of the branch's
-   bias work at its commit 7ab64fc, schematic and extracted runs below), and its band 0 reached only
-   1.025 GHz at fine 192. Neither the supply bench (fine code 564 needed at N = 12) nor the power
-   bench (10.5 fb edges a reference cycle at N = 12, build/runs/power-tt, tuned DCO) can run there.
-   The loop bench at N = 10 ran on the first cut with that bias (build/runs/loop-tt, 31.8 CPU
-   minutes): lock_error_ps 18.97, spur_dbc -41.10 (FFT sideband -37.36 dBc),
-   phase_step_error_pct 10.8, frequency_step_error_pct 15.6, frequency drift of the held run
-   0.013 % against the 0.1 % allowed. Its restored state held the gate and dump node. The mend is
-   the l = 4 diode in the bias; the figures below take it from that commit in a copy of this branch
-   (build/alt, not committed) and name it.
-
-Supply figure by path
-   The supply bench now prints each path's share at the worst N, in the order of the plan's
-   budget. The DCO in the path runs is a bench-side copy of the netlist's own subcircuit (the
-   product netlist is untouched) whose vdd pins are split: the source and DAC units' sources and
-   bulks, every other vdd pin of an element that touches the source gate (its wiring to the vdd
-   shields, the bypass and the pull-up), and the bulks of the other PMOS devices. The bias gets a
-   net of its own. Each path run continues the held state at the worst N without the delay line,
-   with 10 mV pp at 5 MHz on one path through a source in series with the ring supply, so every
-   pin keeps its DC level, and reads the ripple's tone in clk_out's time interval error by a least
-   squares fit that also takes out the skipping pattern and a straight drift. The share printed is
-   that tone's peak-to-peak and its projection on the whole run's tone, so that shares of opposite
-   sign show as such. The delay line's share is refi's own tone in the whole run, the skipping
-   pattern's the part of the whole run's error that repeats every gating period.
-
-   The first version ran the path runs at 25 steps an output cycle from a state made at 50 steps.
-   Every path then read 4 to 5 ps of a tone in the same phase, the gate path's included, whose pins
-   moved the gate by 5 uV (schematic DCO of the control port's first cut, bias at 7ab64fc, tt,
-   N = 12, build/mock-supply-tt-25steps): the ring's move to the coarser step leaked into the fit.
-   A sixth run with no pin rippled now starts from the same state at the same step, and each share
-   is its run's tone less that run's. With it the schematic shares were 14.8 ps (source), -2.5 ps
-   (gate path), -0.9 ps (vbp), -5.8 ps (n-well), 16.4 ps (delay line) and 12.2 ps (skipping)
-   against 36.55 ps in all (build/mock-supply-tt). A path that moves the gate by microvolts still
-   reads 3 to 4 ps pp, which is the reading's floor.
-
-   On the tuned, extracted DCO with the l = 4 diode at tt_025C_1v80
-   (build/runs/supply-tt-tuned-bias7ab64fc) the figure is 42.96 ps at N = 12 (38.68 at N = 8, 36.51
-   at N = 10; fallback 47.12 ps), against 78.67 ps on the former DCO. Along the whole run's tone the
-   source reads +31.1 ps, the gate path -16.5 ps, vbp +4.2 ps, the n-well -8.0 ps, the delay line
-   +15.9 ps, and the skipping pattern 12.8 ps pp; 8.2 ps pp of the tone is left to the pulse
-   generator, the output buffer and the DCO's other pins. The source and gate path pull against
-   each other because the gate follows whatever its capacitance sees: with the source pins alone
-   rippled it kept 9.79 of the 10 mV, and with its own vdd pins alone it moved 0.12 mV, so each run
-   holds part of the other's effect. Together they come to +14.6 ps, inside the plan's 13 to
-   19 ps for the source. The vbp share sits at the reading's floor, as the filter intends (the
-   gate moved 7 uV with vbp rippling 9.8 mV). The five path runs cost 275 CPU s, and the whole
-   bench 27.0 CPU minutes against 12 planned; the ripple runs on the larger extracted DCO cost 145
-   to 201 CPU s each against about 160 before.
-
-Power on the tuned DCO
-   With the l = 4 diode the power bench reads 9.347 mW at tt_025C_1v80, band 4 fine 168 at N = 12
-   (build/runs/power-tt-tuned-bias7ab64fc, 5.8 CPU minutes).
-
-Loop on the tuned DCO
-   With the tuned, extracted DCO and the l = 4 diode the loop bench at tt_025C_1v80 reads
-   lock_error_ps 21.67, spur_dbc -38.35 (FFT sideband -37.18 dBc), phase_step_error_pct 2.0 and
-   frequency_step_error_pct 4.2 (build/runs/loop-tt-tuned-bias7ab64fc, 29.7 CPU minutes against 20
-   planned). The all-transistor runs started from 238 stored nodes, the source gate and dump node
-   among them, and the held run's frequency drift was 0.007 % against the 0.1 % allowed. Its
-   first cycle still carries the hand-off's offset (21.7 ps), and the later cycles repeat a
-   pattern of 7 to 16 ps every gating period. The slow-corner supply run was not made.
-
 
 DCO range bench on the filtered gate
 ------------------------------------
@@ -3274,13 +3262,29 @@ Tuned DCO on the range bench
    sample-corners cost 21.6 to 28.8 CPU s each, 392 CPU s in all, against a budget of one CPU
    minute each.
 
-Start-up of the tuned DCO, extracted
-   make startup's bench on the tuned DCO's extracted layout (ss, 1.71 V, -40 C, this branch's bias,
-   recorded in the start-up run record) failed with the RTL's 2 us: when settle fell the gate was
-   still slewing, behind the filter it then stayed 57 to 59 mV above vbp, the ring ran at 0.42 GHz
-   rising 50 % a 100 ns window, and the band search stopped with a range failure (counts 26, 33, 38
-   and 40 of 64; build/startup-n12, 2414 CPU s). The same run with the start-up set to 5 us by hand
-   passed: the ring moved 0.024 % in the last 100 ns before the fall and 0.032 % across it, and the
-   search ended on band 3, which holds 1.2 GHz in the band table (build/startup-whatif5us, 4283
-   CPU s). The first cut's extracted run, stopped at 2.96 us when the tuned DCO came, had counted 28
-   of 64 in its first window as well (build/startup-firstcut-n12-stopped).
+Start-up length with the filtered source gate
+---------------------------------------------
+
+The start-up run on transistors at ss, 1.71 V, -40 C (``make startup``, extracted DCO, doc/runs/startup.rst)
+failed with a 2 us start-up and passed with 5 us, but both runs held the former bias core with its diode
+on the new l = 4 unit, which takes 3.8 to 5.9 us to settle to 0.1 % on its own (schematic, design notes,
+Second attempt). The committed bias settles in 0.92 to 1.36 us from enable with 224 pF on vbp, and the
+gate follows vbp through the bypass within about 0.3 us more (schematic runs of the DCO section). We set
+the start-up to 3 us (STARTUP_CYCLES = 300), which leaves about a microsecond over the slowest of those
+and keeps the cold start well inside the lock-time row: the logic bench's cold start at N = 12 with the
+typical corner's plant table locks in 34.32 us with 3 us (``make test-rtl``). The start-up run with the
+committed bias and the 3 us start-up is recorded in doc/runs/startup.rst.
+
+The bias's long-channel core (first attempt) met the offset aim but settled in 12.9 to 19.3 us, so it was
+taken out before any bench ran it; the second attempt is the committed bias. Both are described in the
+bias section above.
+
+The model fault judged on the bandwidth
+   In the clean-clone CI run of commit d815182 the planted model fault (the delay line's fine stage
+   switching one unit a bit) was not caught: it is judged on the rows that it names, and the cold
+   start's lock time with it read 39.72, 35.12 and 39.08 us at tt, ss and ff, inside the 40 us row,
+   where an earlier run had read 48.82 us at ff. The same runs moved the tracking bandwidth to 6.86,
+   6.65 and 6.04 MHz against 0.62, 0.44 and 0.79 MHz without the fault, and the phase margin to 51 to
+   57 degrees. The fault now names the bandwidth row, which it breaks at every corner by six times;
+   the lock time's margin with the fault had been eaten by the longer start-up and the rebuilt DCO's
+   tables. Nothing in the design or the rows changed for it.

@@ -533,7 +533,11 @@ or plainly that nothing does yet.
        edge 128 to 179 ps against about 7 ps for the step itself. Every bench
        settled 80 ns or more after a code step, so no figure saw it.
      - The gate and vbp run in their own channel between vdd shields, with
-       no code line in it.
+       no code line in it, and the fine DAC no longer switches at the
+       gate's side (L29). The worst step now moves the gate by 0.006 of an
+       LSB. A one-LSB step in lock still moves the injected edge 7.7 to
+       9.1 ps beyond its own share, a kick in the step's own cycle from the
+       steered drains (row code_step, pending).
      - Unit test on the extracted netlist (summed, signed coupling of the
        lines one step switches, against a tenth of an LSB of gate voltage).
        ``injection`` bench code-step runs at N = 8 and 12, every corner
@@ -570,7 +574,9 @@ or plainly that nothing does yet.
        at slow devices with low passives, 125 C, 1.89 V; 1.1463 GHz highest at
        fast devices with high passives, -40 C, 1.71 V), because the core
        current follows the poly resistor while the load follows the MIM.
-     - More source current at the top and a wider band ladder in the redraw.
+     - More source current at the top (5400 units) and a ladder of
+       1.066^b in the redraw. The crossings now read 0.7681 GHz lowest and
+       1.3056 GHz highest.
      - ``make crossings`` on the extracted DCO (doc/runs/crossings.rst);
        ``dco`` bench.
    * - R17
@@ -591,8 +597,9 @@ or plainly that nothing does yet.
      - serious
      - A gate of about 224 pF cannot follow vbp within a 1 us start-up on the
        bias's 0.22 mA, so the band search would end a band off.
-     - A settle input bypasses the resistor during start-up, and the logic's
-       start-up time is set from the gate's settling at ss and -40 C.
+     - A settle input bypasses the resistor during start-up, the bias
+       gained start-up assists (0.1 % in 0.9 to 1.4 us), and the logic's
+       start-up is 3 us.
      - Start-up run on transistors at ss, -40 C (``make startup``); ``model``
        bench lock time.
    * - R20
@@ -608,7 +615,9 @@ or plainly that nothing does yet.
      - About 9.5 mV sat across the bias core's 2.3 kohm, so the core pair's
        mismatch moved the ring by 5 to 9 % at 3 sigma, and no range row ran
        with mismatch.
-     - A core whose three-sigma offset moves the ring by less than the
-       range's margin.
+     - A wider core with start-up assists: 5.8 to 6.6 % of ring current at
+       three sigma, inside the corners' margins. A long-channel core reached
+       1.5 % but settled in 13 to 19 us. The crossings' margin is still
+       close (pending row review-R21-crossings).
      - ``dco_mismatch`` bench, eight fixed-seed samples at the slow and fast
        corners (rows range_low_mismatch and range_high_mismatch).
