@@ -146,6 +146,11 @@ that a machine of 2 cores needs to finish inside CI's 120 minutes, and over the 
 time that CI aims at on 8 cores (ci-time on signoff/pending). The loop, supply and injection
 benches are over their budgets at every corner.
 
+![Lock transient](doc/lock_transient.png)
+
+The lock transient is the loop bench's settling run and all-transistor run at the typical corner,
+from the CI run of commit d815182 (extracted DCO).
+
 ![DCO tuning](doc/dco_tuning.png)
 
 ![DCO layout](doc/layout.png)
