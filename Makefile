@@ -143,11 +143,12 @@ signoff: setup $(EXTRACTED)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Plots for doc/, from the runs of `make dco` and `make loop` at the typical corner
+LOOP_RUN ?= make loop
 plots: setup
 	$(PY) bench/plot_dco.py build/dco-tt_025C_1v80/spec/dco/tt_025C_1v80_temp_-40/dco_table.csv \
 		--corner "tt_025C_1v80 at -40 C" --view "extracted layout" --output doc/dco_tuning.png
 	$(PY) bench/plot_loop.py build/loop-tt_025C_1v80/spec/loop/tt_025C_1v80/loop_trace.csv doc/lock_transient.png \
-		"Loop bench, tt_025C_1v80, N = 10 (schematic): settling run | all-transistor run"
+		"Loop bench, tt, N = 10, extracted DCO ($(LOOP_RUN))"
 
 clean:
 	rm -rf build/signoff build/loop-* build/dco-* build/rtl
