@@ -665,11 +665,11 @@ start-up assists:
      - 0.8816 GHz, +0.024 % in 100 ns
      - +0.032 %
      - band 3, which holds 1.2 GHz (passes)
-   * - this commit's bias and 3 us start-up
+   * - ``make startup`` on commit d815182, committed bias
      - 3 us
-     - not run yet
-     - not run yet
-     - not run yet
+     - 0.948 GHz, +0.0014 % in 100 ns; gate 0.45 mV from vbp
+     - +0.0104 %
+     - band 4, the only band that holds 1.2 GHz (passes)
 
 Both former runs held the extracted DCO and the schematics of the other blocks
 (ss, 1.71 V, -40 C, high passives, N = 12). The model's cold start takes the

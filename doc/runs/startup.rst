@@ -94,3 +94,15 @@ longer start-up than the timer and the lock-time budget allow.
 The run with 5 us was made from a copy of the repository's bench, model, RTL and SPICE with
 STARTUP_CYCLES set to 500 and the run's cap to 860 cycles (build/whatif5us, not committed). Both
 runs went side by side, one ngspice process each, under the machine's shared slots.
+
+Committed bias and 3 us start-up
+--------------------------------
+
+The run was made again on commit d815182 (the committed bias, the extracted DCO and STARTUP_CYCLES =
+300), by ``make startup`` at ss_n40C_1v71 with its own band table from the same corner. settle fell
+2.920 us after enable. Over the last 100 ns before the fall the ring (0.948 GHz) moved 0.0014 %
+against the bench's 0.05 %, the gate sat 0.45 mV from vbp and moved -0.06 mV over the last 200 ns,
+and the ring stepped 0.0104 % across the fall against 0.1 %. The band counts were 50, 64, 71 and 67
+of 64 at bands 8, 4, 2 and 3, and the search ended on band 4, the only band whose range holds
+1.2 GHz in the table. The run passed. It took 69.9 CPU minutes under nice beside the CI run, and
+95.8 minutes of wall time.
