@@ -78,22 +78,30 @@ supply: setup
 	signoff sim $(CONFIG) supply --corner $(CORNER) --out build/supply-$(CORNER)
 
 # Each block's shortest bench at the corner crossings (bench/crossings.toml), one ngspice process at a
-# time, in order of risk; each run's log records the revision of the extracted DCO that it used
-CROSSINGS ?= dco:ss_lowrc_125C_1v89:temp=125 dco:ff_highrc_n40C_1v71:temp=-40 pulse:ss_lowrc_125C_1v71 \
-	dco:ss_n40C_1v89:temp=-40 dco:ff_125C_1v71:temp=125 dco:ss_lowrc_125C_1v71:temp=125 \
-	dco:ff_highrc_n40C_1v89:temp=-40 pulse:ss_n40C_1v71 pulse:ff_125C_1v71 pulse:ff_highrc_n40C_1v89 \
+# time, in order of risk; each run's log records the revision of the extracted DCO that it used. A cold
+# start takes the DCO ladder of the dco run at its corner earlier in the same list, so that ladder is
+# simulated once.
+CROSSINGS_LADDER := ss_lowrc_n40C_1v71:-40 ss_lowrc_n40C_1v89:-40 ss_lowrc_125C_1v71:125 ss_lowrc_125C_1v89:125 \
+	ff_highrc_n40C_1v71:-40 ff_highrc_n40C_1v89:-40 ff_highrc_125C_1v71:125 ff_highrc_125C_1v89:125
+CROSSINGS ?= $(foreach point,$(CROSSINGS_LADDER),dco:$(word 1,$(subst :, ,$(point))):temp=$(word 2,$(subst :, ,$(point)))) \
+	$(foreach point,$(CROSSINGS_LADDER),coldstart:$(word 1,$(subst :, ,$(point)))) \
+	pulse:ss_lowrc_125C_1v71 dco:ss_n40C_1v89:temp=-40 dco:ff_125C_1v71:temp=125 \
+	pulse:ss_n40C_1v71 pulse:ff_125C_1v71 pulse:ff_highrc_n40C_1v89 \
 	pulse:ss_n40C_1v89 pulse:ss_lowrc_125C_1v89 blocks:ss_n40C_1v71 blocks:ff_125C_1v71 \
 	blocks:ss_lowrc_125C_1v71 blocks:ff_highrc_n40C_1v89 blocks:ss_n40C_1v89 blocks:ss_lowrc_125C_1v89 \
 	blocks:ff_highrc_n40C_1v71 power:ss_n40C_1v71 power:ff_125C_1v71 power:ss_lowrc_125C_1v71 \
 	power:ff_highrc_n40C_1v89 model:ss_n40C_1v71
 .PHONY: crossings
 crossings: setup $(EXTRACTED)
-	@mkdir -p build/crossings; status=0; for run in $(CROSSINGS); do \
+	@mkdir -p build/crossings; status=0; measured=" "; for run in $(CROSSINGS); do \
 		IFS=: read -r bench corner at <<< "$$run"; out=build/crossings/$$bench-$$corner; \
 		dco="$(EXTRACTED) $$(sha256sum $(EXTRACTED) | cut -c1-12)"; \
-		git diff --quiet HEAD -- spice/dco.spice layout || dco="$$dco (DCO source changed since HEAD)"; \
-		AGORIA_SPICE_PROCESSES=1 signoff sim bench/crossings.toml $$bench --corner $$corner \
-			$${at:+--at $$at} -j 1 --out $$out > $$out.out 2>&1 || status=1; \
+		git diff --quiet HEAD -- spice/dco.spice spice/bias.spice layout || dco="$$dco (DCO or bias source changed since HEAD)"; \
+		table=""; case "$$bench:$$measured" in coldstart:*" $$corner "*) \
+			table=$$(ls $(CURDIR)/build/crossings/dco-$$corner/spec/dco/*/dco_table.csv | head -n 1);; esac; \
+		AGORIA_DCO_TABLE=$$table AGORIA_SPICE_PROCESSES=1 signoff sim bench/crossings.toml $$bench --corner $$corner \
+			$${at:+--at $$at} -j 1 --out $$out > $$out.out 2>&1 && { [ "$$bench" != dco ] || measured="$$measured$$corner "; } \
+			|| status=1; \
 		echo "# $$dco at start, $$(sha256sum $(EXTRACTED) | cut -c1-12) at end" >> $$out.out; \
 		cat $$out.out; done; exit $$status
 

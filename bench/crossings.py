@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
-"""Short block benches for the corner crossings: pulse generator and injection, delay line, detector, divider."""
+"""Short block benches for the corner crossings: pulse generator and injection, delay line, detector, divider,
+and the logic's cold start against the crossing's DCO ladder."""
 
+import csv
+import json
+import os
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +24,7 @@ from spicerun import SimulationError, measure  # noqa: E402
 
 from model import injection  # noqa: E402
 
+ROOT = HERE.parent
 F_REF = 100e6
 T_REF = 1 / F_REF
 N = 12
@@ -272,15 +279,135 @@ def blocks(corner):
     print(f"divider_miscounts = {misses}")
 
 
+# cold start against the crossing's DCO ladder
+
+COLD_N = (8, 10, 12)
+# the locked corner of the same devices, whose block tables stand in for everything but the DCO
+PLANT_BY_PROCESS = {"tt": "tt_025C_1v80", "ss": "ss_125C_1v71", "ff": "ff_n40C_1v89"}
+
+
+def ladder_fit(rows, bands=range(16), ends=(0, 255)):
+    """The model's per-band line f = f0 + slope fine, in Hz, through the dco bench's two fine ends of each
+    band, from rows of (band, fine, frequency in GHz). A missing or non-positive point, or a band whose top
+    code does not run faster than its bottom one, fails."""
+    found = {}
+    for band, fine, f_ghz in rows:
+        value = float(f_ghz)
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"ladder_fit: bad frequency {f_ghz} at band {band}, fine {fine}")
+        found[int(band), int(fine)] = value * 1e9
+    missing = [(band, fine) for band in bands for fine in ends if (band, fine) not in found]
+    if missing:
+        raise ValueError(f"ladder_fit: no point at (band, fine) {missing}")
+    low, high = ends
+    f0, slope = [], []
+    for band in bands:
+        rise = (found[band, high] - found[band, low]) / (high - low)
+        if rise <= 0:
+            raise ValueError(f"ladder_fit: band {band} runs no faster at fine {high} than at fine {low}")
+        slope.append(rise)
+        f0.append(found[band, low] - rise * low)
+    return {"f0": f0, "slope": slope}
+
+
+def read_ladder(path):
+    """Rows of the dco bench's dco_table.csv (band, fine, frequency_ghz)."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["band", "fine", "frequency_ghz"]:
+            raise ValueError(f"{path}: expected the columns band, fine, frequency_ghz, not {reader.fieldnames}")
+        return [(row["band"], row["fine"], row["frequency_ghz"]) for row in reader]
+
+
+def cold_start_outcome(lines, returncode):
+    """(locked, lock time in us or None, reason) from the cocotb runner's cold-start output. Lock counts only
+    where the runner passed and printed one lock time; otherwise its FAIL lines give the reason."""
+    times = [line.split("=", 1)[1].strip() for line in lines if line.startswith("lock_time_us =")]
+    fails = [line[len("# FAIL:"):].strip() for line in lines if line.startswith("# FAIL:")]
+    if returncode == 0 and len(times) == 1 and not fails:
+        return True, float(times[0]), "locked"
+    reason = ", ".join(fails) if fails else f"runner exit {returncode} without a lock time"
+    return False, None, reason
+
+
+def crossing_dco_table(corner):
+    """The dco bench's whole ladder at this corner, run in a folder of its own, or the table that
+    AGORIA_DCO_TABLE names."""
+    given = os.environ.get("AGORIA_DCO_TABLE")
+    if given:
+        print(f"# DCO ladder from {given}")
+        return Path(given)
+    folder = corner.folder / "dco"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    done = subprocess.run([sys.executable, str(HERE / "dco.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (folder / "dco.log").write_text(done.stdout + done.stderr)
+    for line in done.stdout.splitlines():
+        if line.startswith("# cpu total"):
+            print(f"# dco bench: {line[2:]}")
+        elif not line.startswith("#") and "=" in line:
+            name, value = (part.strip() for part in line.split("=", 1))
+            print(f"# dco bench: {name} {value}")
+    if done.returncode != 0:
+        raise SimulationError(f"the dco bench failed (exit {done.returncode}); see {folder / 'dco.log'}")
+    return folder / "dco_table.csv"
+
+
+def cold_starts(corner):
+    process = os.environ.get("SIGNOFF_PROCESS", corner.name[:2])
+    if process not in PLANT_BY_PROCESS:
+        raise SimulationError(f"no locked corner's tables for process {process}")
+    table_path = crossing_dco_table(corner)
+    fit = ladder_fit(read_ladder(table_path))
+    plant = ROOT / "tests/cases" / f"plant_{PLANT_BY_PROCESS[process]}.json"
+    tables = json.loads(plant.read_text())
+    tables["dco_hz"] = fit
+    tables["corner"] = corner.name
+    tables["source"] = (f"{tables['source']}; DCO ladder from the dco bench at {corner.name} ({table_path}), "
+                        f"a line through fine 0 and 255 of each band")
+    path = corner.folder / f"plant_{corner.name}.json"
+    path.write_text(json.dumps(tables, indent=1) + "\n")
+    print(f"# tables: {plant.name} with the DCO ladder of this corner, band 15 at fine 0 "
+          f"{fit['f0'][15] / 1e9:.4f} GHz, band 0 at fine 255 {(fit['f0'][0] + 255 * fit['slope'][0]) / 1e9:.4f} GHz")
+
+    unlocked, times = 0, {}
+    for n in COLD_N:
+        folder = corner.folder / f"cold_n{n}"
+        command = [sys.executable, str(ROOT / "tb/cocotb/run.py"), "cold-start", "--tables", str(path), "--n", str(n),
+                   "--mode", "optimal", "--out", str(folder)]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(done.stdout + done.stderr)
+        lines = done.stdout.splitlines()
+        locked, lock_time, reason = cold_start_outcome(lines, done.returncode)
+        figures = {line[2:].split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines
+                   if line.startswith("# ") and ":" in line}
+        codes = ", ".join(f"{key} {figures[key]}" for key in ("band", "fine", "stopped", "acquired_error_pct")
+                          if key in figures)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        state = f"lock at {lock_time:.2f} us" if locked else f"no lock ({reason})"
+        print(f"# N = {n}: {state}{'; ' + codes if codes else ''}; {cpu:.1f} CPU s")
+        if locked:
+            times[n] = lock_time
+        else:
+            unlocked += 1
+    print(f"unlocked = {unlocked}")
+    if 12 in times:
+        print(f"lock_time_us = {times[12]:.2f}")
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("pulse", "blocks"):
-        print("usage: crossings.py pulse|blocks", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("pulse", "blocks", "coldstart"):
+        print("usage: crossings.py pulse|blocks|coldstart", file=sys.stderr)
         return 2
     corner = spicerun.Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     view = dco_view(corner.netlist.read_text())
     print(f"# {sys.argv[1]} at {corner.name}, {view}")
-    {"pulse": pulse, "blocks": blocks}[sys.argv[1]](corner)
+    {"pulse": pulse, "blocks": blocks, "coldstart": cold_starts}[sys.argv[1]](corner)
     return 0
 
 

@@ -205,3 +205,63 @@ def test_rescaled_codes_between_scanned_bands():
 def test_rescaled_codes_bad_input(codes, settled):
     with pytest.raises(ValueError):
         crossings.rescaled_codes(SCAN, 1.2e9, 4e-4, codes, settled)
+
+
+# DCO ladder for the cold start
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_ladder_fit_known_line():
+    fit = crossings.ladder_fit(crossings.read_ladder(CASES / "ladder_good.csv"))
+    # band 4: 1.3 GHz at fine 0 and 1.43 GHz at fine 255
+    assert fit["f0"][4] == pytest.approx(1.3e9, rel=1e-6)
+    assert fit["slope"][4] == pytest.approx(0.13e9 / 255, rel=1e-4)
+    assert fit["f0"][4] + 255 * fit["slope"][4] == pytest.approx(1.43e9, rel=1e-6)
+    assert len(fit["f0"]) == len(fit["slope"]) == 16
+
+
+def test_ladder_fit_rows_in_either_order():
+    rows = crossings.read_ladder(CASES / "ladder_good.csv")
+    assert crossings.ladder_fit(rows) == crossings.ladder_fit(list(reversed(rows)))
+
+
+def test_ladder_fit_swapped_ends_fail():
+    rows = [(band, 255 - int(fine), f) for band, fine, f in crossings.read_ladder(CASES / "ladder_good.csv")]
+    with pytest.raises(ValueError):
+        crossings.ladder_fit(rows)
+
+
+@pytest.mark.parametrize("name", ["ladder_missing_band.csv", "ladder_garbled.csv", "ladder_wrong_header.csv"])
+def test_ladder_bad_files_fail(name):
+    with pytest.raises(ValueError):
+        crossings.ladder_fit(crossings.read_ladder(CASES / name))
+
+
+@pytest.mark.parametrize("value", ["0", "-1.2", "nan"])
+def test_ladder_fit_bad_frequency(value):
+    rows = [(band, fine, value if (band, fine) == ("3", "0") else f)
+            for band, fine, f in crossings.read_ladder(CASES / "ladder_good.csv")]
+    with pytest.raises(ValueError):
+        crossings.ladder_fit(rows)
+
+
+# cold start outcome
+
+def test_cold_start_locked():
+    lines = ["# cycles: 3724", "# lock_time_us: 34.24", "lock_time_us = 34.24"]
+    assert crossings.cold_start_outcome(lines, 0) == (True, pytest.approx(34.24), "locked")
+
+
+def test_cold_start_range_fail():
+    lines = ["# stopped: range_fail", "# FAIL: lock declared", "# FAIL: no calibration or range failure"]
+    locked, time, reason = crossings.cold_start_outcome(lines, 1)
+    assert not locked and time is None
+    assert reason == "lock declared, no calibration or range failure"
+
+
+@pytest.mark.parametrize("lines, code", [([], 0), (["lock_time_us = 30.0"], 1),
+                                         (["lock_time_us = 30.0", "lock_time_us = 31.0"], 0),
+                                         (["# FAIL: lock declared", "lock_time_us = 30.0"], 0)])
+def test_cold_start_without_a_clean_lock(lines, code):
+    assert crossings.cold_start_outcome(lines, code)[0] is False
