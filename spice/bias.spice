@@ -7,35 +7,36 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * core
 * The hvt diode sits 55 to 90 mV above the regular device, more at the slow corner, and the
-* half-width device on the resistor turns that into a current 13.8 and 14.2 % higher at ss
-* and 15.8 and 15.0 % lower at ff than at tt (at -40 and 125 C), falling 16 to 17 % from -40
-* to 125 C. The ring needs that shape, because its MIM capacitance and node swing are highest
-* at ss and at -40 C. The pair sets the current's offset (2.3 %/mV on core1, 1.5 %/mV on
-* core2, operating point at tt), so the former m=4 pair is four times wider at the same
-* length and current density, 17.3 uA at tt: sigma 1.1 and 1.2 % of the DCO source current
-* from the kit's matching constants, against 2.3 and 2.5 %. A longer pair (l=4, same W/L)
-* lost the shape (+23/+27 % at ss) and half the current.
+* narrower device on the resistor turns that into the current's process shape. The small lvt
+* device beside it takes a larger share of its branch at the fast corner, so the shape is only
+* +4 and +5 % at ss and -4 and -5 % at ff against tt (locked corners, -40 and 125 C). Without it
+* the current rose 14 % at ss and 23 to 25 % at ss with low passives, where the MIM bands are
+* smallest, and band 15 ran above 0.8 GHz there. The current falls 16.6 % from -40 to 125 C.
+* The pair sets the current's offset (1.8 %/mV on core1, 1.0 %/mV on core2 and 0.03 %/mV on
+* the lvt device, operating point at tt), so the pair is wide at a modest current density.
+* A longer pair (l=4, same W/L) lost the shape (+23/+27 % at ss) and half the current.
 XMcore1 gate gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 XMcore2 drain gate source vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16
-* high_po for its small positive temperature coefficient, about 0.6 kohm in all; l=8.4
-* puts the DCO source at 2.153 mA and vbp at 1.132 V at tt
-XRcore0 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore1 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore2 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore3 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore4 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore5 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore6 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore7 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore8 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore9 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore10 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore11 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore12 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore13 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore14 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRcore15 vdd source vss sky130_fd_pr__res_high_po_0p35 l=8.4
-* l=4 w=16: 0.42 mV sigma, 0.8 % of the source current each (1.3 %/mV); w=1 l=2 gave 3.0 %.
+XMcore2b drain gate source vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* high_po for its small positive temperature coefficient, about 1 kohm in all; l=18 sets the
+* DCO source 5.7 % below l=8.4 to centre the band ladder on the crossings (vbp 1.139 V at tt)
+XRcore0 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore1 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore2 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore3 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore4 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore5 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore6 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore7 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore8 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore9 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore10 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore11 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore12 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore13 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore14 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+XRcore15 vdd source vss sky130_fd_pr__res_high_po_0p35 l=18
+* l=4 w=16: 0.42 mV sigma, 0.6 % of the source current each (1.5 %/mV); w=1 l=2 gave 3.0 %.
 * l=8 w=32 moved the ff, -40 C point 3 points, w=16 l=8 made the slope 1.8 points steeper.
 XMmirror1 drain drain vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMmirror2 gate drain vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -43,24 +44,26 @@ XMmirror2 gate drain vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd
 * replica of the core's output branch (same device, resistor and the sink's own NMOS unit),
 * outside the core's loop: the sink's filter and its start-up bypass hang on sd, where a
 * 1.6 pF load on drain slowed the core to 2.5 to 3 us at ss, -40 C. sd is four sink
-* units, since a w=8 diode set the sink 11 % low (narrow-width threshold shift).
+* units, since a w=8 diode set the sink 11 % low (narrow-width threshold shift). The lvt
+* device and the resistor copy the core's.
 XMrep sd gate rsource vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16
-XRrep0 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep1 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep2 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep3 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep4 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep5 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep6 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep7 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep8 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep9 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep10 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep11 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep12 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep13 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep14 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
-XRrep15 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=8.4
+XMrepb sd gate rsource vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRrep0 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep1 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep2 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep3 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep4 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep5 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep6 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep7 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep8 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep9 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep10 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep11 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep12 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep13 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep14 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
+XRrep15 vdd rsource vss sky130_fd_pr__res_high_po_0p35 l=18
 XMsd sd sd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
 * DCO gate

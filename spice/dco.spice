@@ -20,8 +20,8 @@ XMbypassp gate settleb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as
 
 * current source
 * The bias diode's unit, four times the former length at the same W/L. d ln I / d Vsd at fine 255
-* is 0.056 /V at tt and 0.12 /V at ss, 125 C, 1.71 V, but 0.38 /V at ss, -40 C, 1.71 V,
-* where the ring needs 1.44 V and leaves the source 0.09 V above Vdsat.
+* is about 0.05 /V at tt and 0.08 /V at ss, 125 C, 1.71 V, but 0.22 /V at ss, -40 C, 1.71 V,
+* where the ring needs 1.41 V.
 * The count is set by the range and the fine step. Band 0 at fine 255 must reach 1.2 GHz at ff,
 * -40 C, 1.71 V with high passives once drawn (the drawn ring ran at 0.68 of the schematic there),
 * and 3 units must stay under 0.05 % of f where the ring is most current-limited (band 15, -40 C).
@@ -82,7 +82,7 @@ XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=18 l=14
 
 * stage 0
 * Sized for 2.2 mA at ss, -40 C (ring node near 1.35 V, source in saturation at 1.71 V);
-* it now draws 3.5 mA there at fine 255. l=0.15 because the top band needs the speed.
+* it now draws 3.1 mA there at fine 255. l=0.15 because the top band needs the speed.
 XMn0a out000 out120 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMp0a out000 out120 ring vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMn0b out180 out300 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -215,7 +215,8 @@ XMline15pb line15 low3b line15_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 * Line k adds C(k) - C(k-1) to every node, with C(b) = 183 fF x 1.066^b. The former 1.052^b left
 * the lowest band of the drawn ring at 0.811 GHz at ss, 125 C, 1.89 V with low passives, and the
 * source now carries 20 % more. The drawn ring's wiring dilutes the steps, most in band 0, and
-* the least overlap with it sits at 3.7 % (ss, 125 C). Switches are 0.08 um per fF, 0.42 um at least.
+* the least overlap with it sits at 3.9 % (ff with high passives, 125 C). Switches are 0.08 um
+* per fF, 0.42 um at least.
 * line 1, 12.1 fF
 XCband1_000 out000 band1_000 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
 XMband1_000 band1_000 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
