@@ -385,7 +385,7 @@ def cold_starts(corner):
         locked, lock_time, reason = cold_start_outcome(lines, done.returncode)
         figures = {line[2:].split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines
                    if line.startswith("# ") and ":" in line}
-        codes = ", ".join(f"{key} {figures[key]}" for key in ("band", "fine", "stopped", "acquired_error_pct")
+        codes = ", ".join(f"{key} {figures[key]}" for key in ("acquired_codes", "stopped", "acquired_error_pct")
                           if key in figures)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         state = f"lock at {lock_time:.2f} us" if locked else f"no lock ({reason})"

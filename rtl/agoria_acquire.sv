@@ -4,7 +4,9 @@
 // A binary search sets the band from 64-cycle counts with the fine code held at 100, then fine
 // bits 7 to 4 from 128-cycle counts and bits 3 and 2 from 512-cycle counts. One more 512-cycle
 // count trims the fine code by four LSBs per count of error (one LSB is about 0.26 counts).
-// We keep whichever of the last two bands came closer, and a band at either end stops with range_fail.
+// We keep whichever of the last two bands came closer. The search may end in band 0 or 15, and there
+// the trim tells whether the fine code reaches the target: a trim past the end of the fine range by
+// more than one count stops with range_fail.
 // Each count is compared in the cycle after its window closes and acted on in the next.
 module agoria_acquire (
   input  logic        clk,
@@ -31,6 +33,7 @@ module agoria_acquire (
 
   localparam logic [7:0]  BAND_SEARCH_FINE = 8'd100;
   localparam logic [11:0] SLOW_REACH       = 12'd3;
+  localparam logic signed [13:0] TRIM_REACH = 14'sd4;
 
   logic [2:0]  bit_index;
   logic [11:0] fast_error;  // count above target at the last band that ran fast
@@ -89,6 +92,13 @@ module agoria_acquire (
   logic [11:0] count_above;
   logic [11:0] count_below;
   logic [7:0]  fine_trimmed;
+  logic        out_of_reach;
+
+  // An end band's trim past its end of the fine range
+  logic out_of_reach_now;
+
+  assign out_of_reach_now = (band == 4'd0 && trimmed > 14'sd255 + TRIM_REACH)
+                            || (band == 4'd15 && trimmed < -TRIM_REACH);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,6 +108,7 @@ module agoria_acquire (
       count_above  <= '0;
       count_below  <= '0;
       fine_trimmed <= '0;
+      out_of_reach <= 1'b0;
     end else begin
       counted      <= active && window_end && !begin_search;
       too_fast     <= too_fast_now;
@@ -105,6 +116,7 @@ module agoria_acquire (
       count_above  <= window_count - 12'd64;
       count_below  <= 12'd64 - window_count;
       fine_trimmed <= fine_trimmed_now;
+      out_of_reach <= out_of_reach_now;
     end
   end
 
@@ -158,8 +170,6 @@ module agoria_acquire (
         PHASE_BAND: begin
           if (bit_index != 3'd0)
             load_band = band_trial_next;
-          else if (band_final == 4'd0 || band_final == 4'd15)
-            load = 1'b0;
           else begin
             load_band = band_final;
             load_fine = 8'b1000_0000;
@@ -178,14 +188,16 @@ module agoria_acquire (
             load_fine = fine_kept | 8'b0000_0010;
         end
         default:
-          load_fine = fine_trimmed;
+          if (out_of_reach)
+            load = 1'b0;
+          else
+            load_fine = fine_trimmed;
       endcase
     end
   end
 
-  assign done       = active && counted && phase == PHASE_TRIM;
-  assign range_fail = active && counted && phase == PHASE_BAND && bit_index == 3'd0
-                      && (band_final == 4'd0 || band_final == 4'd15);
+  assign done       = active && counted && phase == PHASE_TRIM && !out_of_reach;
+  assign range_fail = active && counted && phase == PHASE_TRIM && out_of_reach;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -315,7 +315,7 @@ module track_tb;
     div_delay  = 3.7;
     div_jitter = 0.0;
     run_case("repinj out of DCDL range", 0, 1, 0,  0.0,    0.0, 2, 1.80, 5.5,   1,     40.0);
-    run_case("DCO too slow",           0,  1, 0,  0.0,    0.0, 2, 0.80, 3.0,   2,     10.0);
+    run_case("DCO too slow",           0,  1, 0,  0.0,    0.0, 2, 0.80, 3.0,   2,     40.0);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -1,5 +1,6 @@
 """Cases of the logic bench around the loop model."""
 
+import json
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -37,6 +38,18 @@ def preload(corner, n, mode, name, **extra):
     return case
 
 
+def end_band_scales(corner):
+    """Scales of the corner's DCO ladder that put N = 8 at band 15's fine code 40 and N = 12 at band 0's
+    fine code 215, and each 30 codes past the end of that band's fine range."""
+    data = json.loads((ROOT / corner_tables(corner)["tables"]).read_text())["dco_hz"]
+
+    def frequency(band, fine):
+        return data["f0"][band] + data["slope"][band] * fine
+
+    return {"inside_15": 8e8 / frequency(15, 40), "inside_0": 1.2e9 / frequency(0, 215),
+            "past_15": 8e8 / frequency(15, -30), "past_0": 1.2e9 / frequency(0, 285)}
+
+
 def bench_cases(subset="full"):
     cases = []
     dcdl_presets = [(0, 0), (16, 32), (31, 63)]
@@ -59,6 +72,18 @@ def bench_cases(subset="full"):
                       dco_scale=0.5))
     cases.append(cold(tt, 10, "optimal", name="range_fail: DCO too fast for every band", expect="range_fail",
                       dco_scale=1.6))
+
+    # the end bands: a target inside band 15's or band 0's fine range locks there, one past it by about 30
+    # fine codes stops with range_fail (scales on the typical corner's ladder)
+    end_scales = end_band_scales(tt)
+    cases.append(cold(tt, 8, "optimal", name="end band: N = 8 inside band 15's fine range",
+                      dco_scale=end_scales["inside_15"], expect_band=15, acquired_limit_pct=0.25))
+    cases.append(cold(tt, 12, "optimal", name="end band: N = 12 inside band 0's fine range",
+                      dco_scale=end_scales["inside_0"], expect_band=0, acquired_limit_pct=0.25))
+    cases.append(cold(tt, 8, "optimal", name="range_fail: N = 8 below band 15's fine range", expect="range_fail",
+                      dco_scale=end_scales["past_15"]))
+    cases.append(cold(tt, 12, "optimal", name="range_fail: N = 12 above band 0's fine range", expect="range_fail",
+                      dco_scale=end_scales["past_0"]))
 
     # loss of lock and relock after the ring jumps one band
     for mode in ("optimal", "fallback"):
@@ -159,7 +184,7 @@ def bench_cases(subset="full"):
 
     if subset == "quick":
         keep = ("cold start tt_025C_1v80 N=12 optimal", "cold start tt_025C_1v80 N=8 fallback",
-                "cal_fail: repinj after", "range_fail: DCO too slow", "R1 preload +0.3 % optimal",
+                "cal_fail: repinj after", "range_fail: DCO too slow", "end band: N = 8", "R1 preload +0.3 % optimal",
                 "R1 preload -0.3 % fallback", "L24 gate lowered", "L24 edge runs away from refd at +1")
         cases = [case for case in cases if case["name"].startswith(keep)]
 

@@ -312,6 +312,7 @@ async def run_case(dut, case):
     lock_cycle = None
     fail_cycle = None
     acquired_error = None
+    acquired_codes = None
     flips = 0
     lol_seen = False
     drift = case.get("drift")
@@ -369,6 +370,7 @@ async def run_case(dut, case):
 
         if state_previous == STATE_ACQUIRE and state == STATE_CALIBRATE and acquired_error is None:
             acquired_error = tables.f_dco(values["band"], values["fine"]) / (n * tables.f_ref_hz) - 1.0
+            acquired_codes = [values["band"], values["fine"]]
         if case.get("divider_on_sampling_edge") and state == STATE_TRACK and state_previous != STATE_TRACK:
             place_divider_on_sampling_edge(loop)
         # the divider edge that an acquisition window's start samples: the next cycle's last edge, which
@@ -535,6 +537,9 @@ async def run_case(dut, case):
     figures["flips"] = flips
     if acquired_error is not None:
         figures["acquired_error_pct"] = round(100 * acquired_error, 4)
+        figures["acquired_codes"] = acquired_codes
+    if case.get("expect_band") is not None:
+        checks["acquired in the expected band"] = acquired_error is not None and acquired_codes[0] == case["expect_band"]
     if case.get("acquired_limit_pct") is not None:
         checks["acquisition residual within limit"] = (acquired_error is not None
                                                        and abs(100 * acquired_error) <= case["acquired_limit_pct"])
