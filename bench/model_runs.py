@@ -116,13 +116,16 @@ OSCILLATOR = [
     "cfb fb 0 20f",
 ]
 KICK_OFF = ".ic v(o000)=0 v(o180)={vdd}"
-SWEEP_RUN = 6.5e-9
+# 7 ns after the settling time holds three periods of a band at 0.43 GHz; the lowest band runs at 0.53 GHz
+# at ss_125C_1v71, where 5 ns left too few fb edges after the ring's
+SWEEP_RUN = 8.5e-9
 
 
 def dco_sweep(corner, folder, points, t_stop=SWEEP_RUN, settle=1.5e-9, step=20e-12, with_fb=False):
-    """Frequency at each (band, fine) point, short runs in one process. Each starts from the kick with every
-    band plate at its share of its node (those of lines switched on drop to ground in the first ps), so
-    that the ring runs near its settled frequency from the start; 5 ns leaves three periods of the lowest band."""
+    """Frequency at each (band, fine) point, short runs in one process, and with with_fb the delay from each
+    ring rise to the next fb rise. Each starts from the kick with every band plate at its share of its node
+    (those of lines switched on drop to ground in the first ps), so that the ring runs near its settled
+    frequency from the start."""
     body = [*OSCILLATOR, *injection_runs.initial_lines(kick_state(0)),
             *spicerun.code_sources("band", BAND_NETS, points[0][0], corner.vdd),
             *spicerun.code_sources("fine", FINE_NETS, points[0][1], corner.vdd)]
@@ -141,7 +144,8 @@ def dco_sweep(corner, folder, points, t_stop=SWEEP_RUN, settle=1.5e-9, step=20e-
         if rises.size < 3:
             raise SimulationError(f"DCO sweep point {points[index]}: {rises.size} ring edges after settling")
         result.append(float((rises.size - 1) / (rises[-1] - rises[0])))
-        delays.append(ring_to_fb_ps(rises, _edges(data, "v(fb)", corner.vdd / 2)))
+        if with_fb:
+            delays.append(ring_to_fb_ps(rises, _edges(data, "v(fb)", corner.vdd / 2)))
     if with_fb:
         return result, cpu, delays
     return result, cpu
