@@ -24,13 +24,10 @@ blocks are schematics with junction areas and estimated wire loads. Model
 figures come from the sampled loop model with its parameters taken from
 block runs at the same corner, which hold the extracted DCO. Unless a row
 says otherwise, the figures come from one clean-clone run of ``.ci/run`` at
-commit d815182 (``signoff run`` of signoff/agoria.toml and signoff/dco.toml),
+commit e215c9c (``signoff run`` of signoff/agoria.toml and signoff/dco.toml),
 called the CI run below. It ended SIGNOFF PASS for signoff/dco.toml and
-SIGNOFF FAIL for signoff/agoria.toml, because the planted model fault was
-not caught on the lock time that it named (39.72, 35.12 and 39.08 us with
-the fault, inside 40 us). The fault moved the bandwidth to 6.86, 6.65 and
-6.04 MHz, and its entry now names the bandwidth row; the figures below are
-from that run.
+SIGNOFF OPEN for signoff/agoria.toml, every failure of which is on the
+pending list, and every planted fault was caught.
 
 Operating conditions
 --------------------
@@ -164,20 +161,20 @@ the specification's rows.
      - Optimal-edge mode
      - Fallback mode
    * - Reference spur, N = 10 (limit -35 dBc)
-     - -44.37 dBc tt, -40.32 dBc ss, -55.18 dBc ff (``loop``, all-transistor run, extracted DCO)
+     - -38.55 dBc tt, -40.40 dBc ss, -50.08 dBc ff (``loop``, all-transistor run, extracted DCO)
      - not run on the rebuilt DCO (``make loop-fallback``, outside CI)
    * - Lock error, worst held cycle (limit 50 ps)
-     - 17.77 ps tt, 25.45 ps ss, 13.98 ps ff (``loop``, extracted DCO)
+     - 23.42 ps tt, 20.52 ps ss, 14.28 ps ff (``loop``, extracted DCO)
      - not run on the rebuilt DCO
    * - Integrated jitter, 10 kHz to 50 MHz, worst N (limit 8 ps)
-     - 4.925 ps tt, 5.278 ps ss, 4.996 ps ff (``model``, estimate)
-     - 4.925 ps tt, 5.278 ps ss, 5.221 ps ff (``model``, estimate)
+     - 4.799 ps tt, 4.851 ps ss, 5.126 ps ff (``model``, estimate)
+     - 4.799 ps tt, 4.851 ps ss, 5.126 ps ff (``model``, estimate)
    * - Supply-induced jitter, 10 mV at 5 MHz, worst N (limit 80 ps)
-     - 38.57 ps tt (N = 8), 57.40 ps ss (N = 12), 34.74 ps ff (N = 12) (``supply``, extracted DCO)
-     - 49.99 ps tt, 64.97 ps ss, 41.52 ps ff (``supply``, extracted DCO)
+     - 42.95 ps tt (N = 8), 54.36 ps ss (N = 10), 32.72 ps ff (N = 12) (``supply``, extracted DCO)
+     - 46.71 ps tt, 61.19 ps ss, 37.97 ps ff (``supply``, extracted DCO)
    * - Lock time from cold start, N = 12 (limit 40 us)
-     - 36.82 us tt, 34.66 us ss, 33.30 us ff (``model``, RTL against the model)
-     - 35.57 us tt, 35.91 us ss, 35.89 us ff (``model``)
+     - 34.28 us tt, 34.72 us ss, 33.30 us ff (``model``, RTL against the model)
+     - 35.57 us tt, 35.97 us ss, 34.59 us ff (``model``)
 
 The loop bench starts its settling run from preset codes with refd 200 ps
 late, runs it until both loops are in their fine gear with the DCO code
@@ -186,9 +183,11 @@ fallback run tracks the first edge after injection instead. Both print the
 spur's shares (the injection's disturbance after each pulse, the frequency
 loop's dither and any sawtooth from a biased decision) in their logs, and
 the skipping spur at f_ref / 4 beside the reference spur. In the CI run the
-biased-decision sawtooth led the spur's shares at tt and ss (-43.2 and
--39.8 dBc), and the skipping spur read -50.52, -50.56 and -57.96 dBc at tt,
-ss and ff. The worst held cycle is the first at every corner, which still
+biased-decision sawtooth led the spur's shares at every corner (-37.5,
+-40.7 and -46.4 dBc at tt, ss and ff), and the skipping spur read -39.16,
+-50.92 and -49.84 dBc. At tt the held run starts 23.4 ps off the lock point
+and closes to 7 ps within its 12 cycles, and the spur's window holds that
+closing. The worst held cycle is the first at every corner, which still
 carries the hand-off's offset from the settling run. The lock time includes
 the 3 us start-up, and the model takes the source gate as settled when
 ``settle`` falls.
@@ -205,28 +204,28 @@ Tracking loop and injection
      - Run, view
    * - Tracking bandwidth, worst N
      - 1 MHz
-     - 0.6154 MHz tt, 0.4394 MHz ss, 0.7898 MHz ff
+     - 0.6181 MHz tt, 0.4079 MHz ss, 0.8215 MHz ff
      - ``model``, model
    * - Phase margin, worse of the frequency and delay loops, worst N
      - 60 deg
-     - 69.24 deg tt, 67.57 deg ss, 72.54 deg ff
+     - 69.47 deg tt, 68.46 deg ss, 72.16 deg ff
      - ``model``, model
    * - Injection lock range, N = 12, one pulse in four skipped, smaller side
      - 0.5 %
-     - 0.983 % tt, 0.822 % ss, 1.337 % ff
+     - 1.033 % tt, 0.940 % ss, 1.232 % ff
      - ``injection``, held runs, extracted DCO
    * - Injected edge's move beyond a one-LSB code step's own share, N = 12
        and 8, eight cycles after each step
      - 5 ps
-     - 8.6 ps tt, 7.7 ps ss, 9.1 ps ff (missed, on signoff/pending)
+     - 8.1 ps tt, 6.9 ps ss, 10.2 ps ff (missed, on signoff/pending)
      - ``injection``, code-step runs, extracted DCO
    * - Model against transistors, 100 ps phase step
      - 20 %
-     - 2.5 % tt, 13.4 % ss, 6.2 % ff
+     - 1.8 % tt, 15.3 % ss, 3.5 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Model against transistors, 0.2 % frequency step
      - 20 %
-     - 3.9 % tt, 15.8 % ss, 8.0 % ff
+     - 4.4 % tt, 16.7 % ss, 4.5 % ff
      - ``loop`` step runs, extracted DCO against the model
    * - Injection timing after calibration, 8 mismatch samples
      - 15 ps
@@ -238,9 +237,9 @@ fine code steps by one LSB up and back in lock, and the injected fb edge is
 read against a control run that holds the code and against the move that an
 ideal step gives. The excess is one phase kick in the cycle of the step,
 which the injection halves each cycle after it. The steered bits' drain
-nodes swing about 106 mV between the ring (1.277 V at tt) and the dump
-(1.164 V) when a bit moves over, and which charge sets the kick has not been
-measured. On the former DCO, whose code lines ran beside the source gate, the
+nodes swing between the ring and the dump (about 106 mV at tt, measured
+with the bias before commit bfe474a) when a bit moves over, and which charge
+sets the kick has not been measured. On the former DCO, whose code lines ran beside the source gate, the
 same run read 212.7 ps at tt.
 
 Jitter by source
@@ -262,41 +261,41 @@ sensitivity (model estimate, extracted DCO).
      - 8
      - 12
    * - Estimate at the worst N
-     - 4.925 ps
-     - 5.278 ps
-     - 4.996 ps
+     - 4.799 ps
+     - 4.851 ps
+     - 5.126 ps
    * - Ring devices
-     - 0.320 ps
-     - 0.336 ps
-     - 0.395 ps
+     - 0.328 ps
+     - 0.421 ps
+     - 0.388 ps
    * - Current source and fine DAC
-     - 0.145 ps
-     - 0.138 ps
-     - 0.219 ps
+     - 0.150 ps
+     - 0.146 ps
+     - 0.209 ps
    * - Bias chain through the gate filter
-     - 0.014 ps
-     - 0.014 ps
-     - 0.023 ps
+     - 0.013 ps
+     - 0.013 ps
+     - 0.020 ps
    * - Delay line and pulse generator
-     - 0.096 ps
-     - 0.098 ps
-     - 0.112 ps
+     - 0.105 ps
+     - 0.125 ps
+     - 0.103 ps
    * - Reference
+     - 0.066 ps
+     - 0.061 ps
      - 0.064 ps
-     - 0.059 ps
-     - 0.067 ps
    * - Random part, all of the above
-     - 0.370 ps
      - 0.381 ps
-     - 0.471 ps
+     - 0.467 ps
+     - 0.458 ps
    * - Frequency loop dither (3 ps budget)
-     - 4.911 ps
-     - 5.262 ps
-     - 4.974 ps
+     - 4.784 ps
+     - 4.826 ps
+     - 5.106 ps
    * - Bias chain's ring current noise, 1 kHz against 1 MHz
-     - 3773 times
-     - 4158 times
-     - 3092 times
+     - 3599 times
+     - 3805 times
+     - 3161 times
 
 The bias chain reaches the ring only through the gate filter. With the
 source gate straight on vbp it had led the random part at every corner
@@ -306,10 +305,8 @@ of the budget.
 
 .. image:: phase_noise.png
 
-The phase-noise plot comes from a model bench run at tt_025C_1v80 on the
-same drawn DCO with the 2 us start-up, made before the CI run (run
-build/model-tt_025C_1v80 of the noise work, model estimate, extracted DCO).
-Its estimate at N = 10 was 4.93 ps.
+The phase-noise plot comes from the CI run's model bench at tt_025C_1v80
+(model estimate, extracted DCO), drawn by bench/plot_phase_noise.py.
 
 Supply-induced jitter by path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -321,9 +318,14 @@ the ripple's tone in clk_out's time interval error. Each path's share is its
 run's tone less that of a run with no pin rippled from the same state (last
 row), projected on the whole run's tone, so shares of opposite sign pull
 against each other. The source and its own gate pins do so because the gate
-follows whatever its capacitance sees. vbp's share is small because the
-source gate moves 8 uV peak-to-peak at most behind its filter while vbp
-ripples 9.8 mV. The delay line's share is refi's own tone in the whole run,
+follows whatever its capacitance sees. The source gate moves 8 uV
+peak-to-peak at most behind its filter while vbp ripples 9.8 mV, so the
+source gate is not how the bias's path reaches clk_out. vbn, which feeds
+the output buffer, is the other route from the bias, and no run separates
+it. At
+ss the path runs add up poorly against the whole run (66 ps left over, and
+a reference run of 19 ps), so there the shares say little about each
+path. The delay line's share is refi's own tone in the whole run,
 and the skipping pattern is the part of the error that repeats every gating
 period (CI run, supply bench, extracted DCO).
 
@@ -336,48 +338,48 @@ period (CI run, supply bench, extracted DCO).
      - ff_n40C_1v89
    * - Worst N
      - 8
-     - 12
+     - 10
      - 12
    * - Figure, dj_pp_ps
-     - 38.57 ps
-     - 57.40 ps
-     - 34.74 ps
+     - 42.95 ps
+     - 54.36 ps
+     - 32.72 ps
    * - Ripple's fitted tone
-     - 27.28 ps
-     - 38.45 ps
-     - 26.26 ps
+     - 27.58 ps
+     - 36.31 ps
+     - 25.58 ps
    * - Source and DAC units
-     - +23.49 ps
-     - +37.67 ps
-     - +39.20 ps
+     - +22.53 ps
+     - +17.17 ps
+     - +38.20 ps
    * - Source gate's own pins
-     - -6.90 ps
-     - -11.27 ps
-     - -20.34 ps
+     - -14.20 ps
+     - -25.71 ps
+     - -4.42 ps
    * - vbp (the bias)
-     - +0.98 ps
-     - +0.73 ps
-     - -2.36 ps
+     - -2.65 ps
+     - -18.53 ps
+     - +4.53 ps
    * - n-well of the other PMOS devices
-     - -9.04 ps
-     - -7.15 ps
-     - +3.25 ps
+     - -3.49 ps
+     - -21.18 ps
+     - -16.05 ps
    * - Delay-line taps ahead of refi
-     - +16.89 ps
-     - +26.93 ps
-     - +9.22 ps
+     - +16.43 ps
+     - +27.54 ps
+     - +9.54 ps
    * - Left to the pulse generator, output buffer and other pins
-     - 10.49 ps
-     - 9.18 ps
-     - 12.59 ps
+     - 10.69 ps
+     - 66.48 ps
+     - 28.89 ps
    * - Skipping pattern, repeating every gating period
-     - 10.10 ps
-     - 14.90 ps
-     - 8.30 ps
+     - 12.12 ps
+     - 16.02 ps
+     - 7.50 ps
    * - Tone of the path runs' reference run, no pin rippled
-     - 12.67 ps
-     - 34.96 ps
-     - 5.21 ps
+     - 6.19 ps
+     - 18.94 ps
+     - 9.33 ps
 
 Power
 -----
@@ -389,13 +391,13 @@ Power
      - Value
      - Run, view
    * - Analog blocks at 1.2 GHz in lock (limit 12 mW)
-     - 9.445 mW tt
+     - 9.060 mW tt
      - ``power``, tt_025C_1v80, extracted DCO
    * - Logic at the reference rate
-     - 4.451 mW
+     - 4.446 mW
      - ``flow``, routed logic at typical Liberty with default activity
    * - Total (limit 12 mW)
-     - 13.896 mW, missed (on signoff/pending)
+     - 13.506 mW, missed (on signoff/pending)
      - sum of the two
 
 The fine DAC draws its whole current at every code, and the source carries
@@ -416,7 +418,7 @@ time, with a 5 % derate, at ss_100C_1v60 and ff_n40C_1v95.
      - Value
    * - Worst setup and hold slack, slow and fast corners
      - 0 ns
-     - 0.0311 ns (hold, ff_n40C_1v95), setup 0.1448 ns (ss_100C_1v60)
+     - 0.0339 ns (hold, ff_n40C_1v95), setup 0.1406 ns (ss_100C_1v60)
    * - Routing and DRC violations
      - 0
      - 0 routing violations, 0 antenna nets, 0 KLayout DRC markers
@@ -490,17 +492,20 @@ Each block is one hand-written subcircuit in spice/.
      - Figures
    * - bias
      - Threshold-difference beta multiplier (hvt and regular PMOS, pair
-       w = 4 and 1.6 at l = 2, m = 16) whose output branch has a replica
+       w = 4 and 1.6 at l = 2, m = 16, with an lvt w = 0.42, l = 4 device
+       beside the regular one) whose output branch has a replica
        feeding the sink's filter; a timer holds a bypass across the filter
        for 0.56 to 1.20 us after en, and a current comparator pulls vbp
        down while the diode carries less than about 0.9 of the sink's
        current. vbn for the buffer, and vbp
        from a diode on the DCO's w = 1.68, l = 4 unit
-     - Start-up to 0.1 % of the source current in 0.98 to 1.36 us from en
-       over nine corners and crossings, 1.79 to 2.23 us from the start of
-       a 1 us supply ramp (schematic, run c3_10). Mismatch moves the source
-       current 5.8 % at three sigma over 40 fixed-seed operating points and
-       6.6 % from the kit's matching constants (schematic). 0.446 mW at tt
+     - Source current against tt +4 and +5 % at ss_125C_1v71 and -4 and
+       -5 % at ff_n40C_1v89 (-40 and 125 C), +18 % at ss and -17 % at ff
+       with the passives crossed; falls 16.6 % from -40 to 125 C. Start-up
+       to 0.1 % of the source current in 0.43 to 1.72 us from en over seven
+       corners and crossings. Forty fixed-seed operating points at tt, with
+       mult set on every multiplied device, read 3.28 % sigma of the source
+       current. 0.422 mW at tt (schematic operating points and transients)
    * - dco
      - Current-fed pseudo-differential three-stage ring with
        cross-coupled loads; 5400-unit current source whose gate is tied to
@@ -560,37 +565,42 @@ judged for drift (0.1 %) and for the source gate's offset from vbp
      - Least overlap (%)
    * - tt_025C_1v80
      - -40 C
-     - 0.6338
-     - 1.5314
-     - 5.912
+     - 0.6010
+     - 1.4572
+     - 6.086
    * - tt_025C_1v80
      - 125 C
-     - 0.6238
-     - 1.4437
-     - 4.327
+     - 0.5992
+     - 1.3904
+     - 4.407
    * - ss_125C_1v71
      - -40 C
-     - 0.6044
-     - 1.5729
-     - 4.495
+     - 0.5317
+     - 1.4019
+     - 5.283
    * - ss_125C_1v71
      - 125 C
-     - 0.5860
-     - 1.4729
-     - 3.788
+     - 0.5305
+     - 1.3445
+     - 4.064
    * - ff_n40C_1v89
      - -40 C
-     - 0.6560
-     - 1.4606
-     - 6.461
+     - 0.6972
+     - 1.5478
+     - 6.318
    * - ff_n40C_1v89
      - 125 C
-     - 0.6485
-     - 1.3791
-     - 4.653
+     - 0.6765
+     - 1.4353
+     - 4.581
 
 The drawn DCO's own configuration (signoff/dco.toml, band 0 at fine 255
-alone) read 1.5314 and 1.4437 at tt, 1.5729 and 1.4729 at ss and 1.4606 and 1.3791 at ff (-40 and 125 C) GHz in the same run, SIGNOFF PASS.
+alone) read 1.4572 and 1.3904 at tt, 1.4019 and 1.3445 at ss and 1.5478 and
+1.4353 at ff (-40 and 125 C) GHz in the same run, SIGNOFF PASS. Band 14 at
+fine 0 and band 1 at fine 255 reach past 0.8 and 1.2 GHz at these three
+corners too. At the crossings' cold starts the band search ends in an end
+band only once, in band 15 for N = 8 at slow devices with low passives,
+-40 C and 1.89 V (see Corner crossings).
 
 With mismatch, the ``dco_mismatch`` bench runs the lowest band at fine 0 and
 band 0 at fine 255 for eight fixed-seed samples at the slow and fast corners
@@ -605,23 +615,23 @@ cells with ``mult`` set to each multiplied device's count.
      - Lowest, 8 samples (GHz)
      - Highest, 8 samples (GHz)
    * - ss_125C_1v71 (125 C)
-     - 0.5780 to 0.5943
-     - 1.4559 to 1.4931
+     - 0.5152 to 0.5500
+     - 1.3093 to 1.3910
    * - ff_n40C_1v89 (-40 C)
-     - 0.6413 to 0.6734
-     - 1.4288 to 1.4971
+     - 0.6703 to 0.7327
+     - 1.4904 to 1.6217
 
 When settle falls, the bypass's channel charge leaves the source gate a
 little above vbp, and the filter holds it there for 22 to 28 us. In the CI
-run's dco bench the gate sat at most 0.233 mV above vbp (ff_n40C_1v89 at
-125 C, where vbp is highest at 1.485 V), and band 0 moved by +0.009 %
-(ss_125C_1v71, -40 C) to -0.127 % (ff_n40C_1v89, 125 C) across the fall,
+run's dco bench the gate sat at most 0.228 mV above vbp (ff_n40C_1v89 at
+125 C, where vbp is highest at 1.477 V), and band 0 moved by +0.009 %
+(ss_125C_1v71, -40 C) to -0.121 % (ff_n40C_1v89, 125 C) across the fall,
 about three fine LSBs of drift that decays through acquisition.
 
 .. image:: dco_tuning.png
 
-The tuning plot is the dco bench's typical-corner run at -40 C on the same
-extracted DCO (run build/dco-tt_025C_1v80 of the range bench work).
+The tuning plot is the CI run's dco bench at tt_025C_1v80, -40 C, on the
+extracted DCO, drawn by bench/plot_dco.py.
 
 Start-up
 --------
@@ -639,13 +649,11 @@ that window to the first count, and the band search to end on a band that
 holds N f_ref.
 
 The RTL's start-up is 300 reference cycles (3 us), on a 9-bit timer that
-reaches 5.12 us. The bias of this commit settles to 0.1 % of its source
-current in 0.98 to 1.36 us after enable at every corner and crossing, and in
-1.79 to 2.23 us from the start of a 1 us supply ramp (schematic, run c3_10 of
-the bias work, into 224 pF on vbp and a copy of the DCO's source). The
-start-up run record (doc/runs/startup.rst) holds the runs made with the
-former bias, whose diode was still on the l = 1 unit and which had no
-start-up assists:
+reaches 5.12 us. The bias settles to 0.1 % of its source current in 0.43
+to 1.72 us after enable at seven corners and crossings (schematic,
+throw-away runs into 224 pF on vbp and a copy of the DCO's source; the
+supply ramp was not run on this bias). The start-up run record
+(doc/runs/startup.rst) holds the runs on transistors:
 
 .. list-table::
    :header-rows: 1
@@ -665,11 +673,16 @@ start-up assists:
      - 0.8816 GHz, +0.024 % in 100 ns
      - +0.032 %
      - band 3, which holds 1.2 GHz (passes)
-   * - ``make startup`` on commit d815182, committed bias
+   * - ``make startup`` on commit d815182, the bias before bfe474a
      - 3 us
      - 0.948 GHz, +0.0014 % in 100 ns; gate 0.45 mV from vbp
      - +0.0104 %
      - band 4, the only band that holds 1.2 GHz (passes)
+   * - ``make startup`` with the bias of bfe474a (build/startup-n12)
+     - 3 us
+     - 0.838 GHz, +0.0020 % in 100 ns; gate 0.49 mV from vbp
+     - +0.0125 %
+     - band 2, one of the two bands that hold 1.2 GHz (passes)
 
 Both former runs held the extracted DCO and the schematics of the other blocks
 (ss, 1.71 V, -40 C, high passives, N = 12). The model's cold start takes the
@@ -680,18 +693,23 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs each block's shortest bench at the crossings that
-the supply and temperature ranges allow, and its run on the rebuilt,
-extracted DCO is recorded in doc/runs/crossings.rst. The dco bench met the
-range and overlap at all six crossings that it ran. The range's ends keep
-4.0 % at the bottom (0.7681 GHz at slow devices with low passives, 125 C and
-1.89 V) and 8.8 % at the top (1.3056 GHz at fast devices with high passives,
--40 C and 1.71 V), where the former DCO missed by 1.4 % and 4.5 %. The least
-overlap is 4.394 % (slow devices, low passives, 125 C, 1.71 V). The delay
-line, detector and divider met their rows at all seven crossings. The pulse,
-power and model benches stopped on the top level's netlist in that run,
-which did not yet carry settle, so the injection paths, the whole set at
-1.2 GHz and the loop have no figure at the crossings. The supply, timing and
-loop benches are not run there.
+the supply and temperature ranges allow, recorded in
+doc/runs/crossings.rst. At the eight crossings of passives against
+transistors (slow devices with low passives and fast devices with high
+passives, at -40 and 125 C and 1.71 and 1.89 V) and three more, the dco
+bench met the range and overlap on the extracted DCO. The range's ends keep
+7.4 % at the bottom (band 15 at fine 0, 0.7451 GHz at slow devices with low
+passives, -40 C, 1.89 V) and 8.0 % at the top (band 0 at fine 255, 1.2954
+GHz at fast devices with high passives, 125 C, 1.71 V), and the least
+overlap is 3.883 % (fast devices, high passives, 125 C, 1.89 V). Eight
+mismatch samples at those two crossings read at worst 0.7760 and 1.2541
+GHz. The logic's cold start, run around the loop model with each crossing's
+own DCO ladder, locks at N = 8, 10 and 12 at all eight, in 34.2 to 35.8 us
+at N = 12; N = 8 at slow devices, low passives, -40 C, 1.89 V is acquired
+in band 15, which the band search may end in when the fine code reaches
+the target. The delay line, detector and divider met their rows at seven
+crossings. The pulse, power and model benches have no figure at the
+crossings, and the supply, timing and loop benches are not run there.
 
 Registers
 ---------
@@ -735,6 +753,12 @@ out000 rises at the pulse, and then tracks from the register codes. A start
 without preload runs start-up, acquisition, Injection Edge Calibration and
 the edge search first.
 
+Acquisition's band search may end in any band, the end bands included. The
+fine search then runs in that band, and in band 0 or 15 the final trim
+raises range_fail when the target lies more than one count (four fine
+codes) past that band's end of the fine range. The logic then stops with
+injection off (STATUS state 11).
+
 Not met
 -------
 
@@ -750,9 +774,9 @@ signoff/pending, which CI prints. The list as of this run:
    * - injection_timing (row)
      - Not measured in CI. The timing bench runs outside it (``make timing``) at 4.1 to 8.1 CPU minutes a sample on the extracted DCO, and no corner has its eight samples; its completed samples (9.98 and 0.71 ps at tt through signoff, 6.71 and 8.67 ps at ss in direct runs) were on the former drawn DCO
    * - code_step (row)
-     - 8.6 ps at tt, 7.7 ps at ss_125C_1v71 and 9.1 ps at ff_n40C_1v89 (CI run, injection bench, extracted DCO) against 5 ps, one phase kick in the step's own cycle from the steered bits' drain nodes; one attempt recorded, and a dump node that tracks the ring or thermometer-coded upper bits are the next
+     - 8.1 ps at tt, 6.9 ps at ss_125C_1v71 and 10.2 ps at ff_n40C_1v89 (CI run, injection bench, extracted DCO) against 5 ps, one phase kick in the step's own cycle from the steered bits' drain nodes; one attempt recorded, and a dump node that tracks the ring or thermometer-coded upper bits are the next
    * - total_power_mw (goal)
-     - 9.445 mW analog at tt (power bench, extracted DCO) and 4.451 mW of logic at default activity (flow bench) come to 13.896 mW (CI run) against 12 mW; the drain-steered DAC draws its whole current at every code, and the logic runs past its 1.5 mW budget at default activity
+     - 9.060 mW analog at tt (power bench, extracted DCO) and 4.446 mW of logic at default activity (flow bench) come to 13.506 mW (CI run) against 12 mW; the drain-steered DAC draws its whole current at every code, and the logic runs past its 1.5 mW budget at default activity
    * - bench-timing
      - The timing bench is built and run on the extracted DCO but kept outside CI, at 4.1 to 8.1 CPU minutes a sample against about 1 planned; the ring's drift after the settled start's code step stops some samples
    * - loop-long-runs
@@ -760,17 +784,17 @@ signoff/pending, which CI prints. The list as of this run:
    * - crossing-pulse-ss-lowrc
      - The injection and replica paths run stops at its first time point at slow devices with low passives and 125 C; source stepping finds its operating point, and the mend in bench/model_runs.py is not made
    * - crossings-extracted
-     - On the rebuilt DCO the pulse, power and model benches stopped at their netlist at the crossings, and the loop, supply and timing benches are not run there
+     - The pulse, power and model benches have not run at the crossings on this DCO and bias, and the loop, supply and timing benches are not run there
    * - review-R2-margin
      - The margin of one 0.8 GHz period of delay-line codes around the optimal and fallback edges is short at tt, N = 8 and at ff_n40C_1v89; the mend is a longer delay line
    * - detector-offset
      - In place the detector's decision turns between about 11 ps before and 8 ps after the injected fb edge (timing bench, former drawn DCO); a clock path 3 to 4 ps slower, prepared and not run, would centre it
    * - supply-bench-cost
-     - The supply bench logged 23.8, 25.1 and 38.2 CPU minutes at tt, ss and ff in the CI run against its 12, 4.0, 3.8 and 10.0 of them for the path-share runs
+     - The supply bench logged 22.6, 28.0 and 36.5 CPU minutes at tt, ss and ff in the CI run against its 12, 3.4, 4.3 and 9.9 of them for the path-share runs
    * - loop-fallback-ci
      - The fallback-mode loop runs outside CI (``make loop-fallback``) and has not run on the rebuilt DCO
    * - ci-time
-     - The CI run took 60.4 minutes of wall time and 331.8 CPU minutes (user and system) on 8 cores, against about 200 CPU minutes for a machine of 2 cores to land inside CI's 120 minutes; the loop (101.2 CPU minutes over three corners), supply (87.1) and injection (38.0) benches are most of it
+     - The CI run took 50.0 minutes of wall time and 315.4 CPU minutes (user and system) on 8 cores, against about 200 CPU minutes for a machine of 2 cores to land inside CI's 120 minutes; the loop (95.3 CPU minutes over three corners), supply (87.1) and injection (33.0) benches are most of it
    * - logic-false-lock-flip
      - Two logic bench cases preloaded beyond the injection's lock range at N = 12 declare lock while the ring flips between its edges (listed misses)
    * - review-L12-handoff
@@ -778,12 +802,12 @@ signoff/pending, which CI prints. The list as of this run:
    * - review-L13-window
      - The settling run ends on the logic's settled flag, which holds for one gating period rather than two
    * - dco-settle-charge
-     - The bypass's charge leaves the source gate 0.1 to 0.26 mV above vbp when settle falls, up to 0.13 % of ring frequency for the filter's 22 to 28 us; halves sized for equal charge or a dummy are not tried
+     - The bypass's charge leaves the source gate up to 0.23 mV above vbp when settle falls, up to 0.12 % of ring frequency for the filter's 22 to 28 us; halves sized for equal charge or a dummy are not tried
    * - mismatch-mult
      - Multiplied devices draw one unit's mismatch in every bench but dco and dco_mismatch, since the netlists write m and the kit scales by mult
    * - review-R21-crossings
-     - The bias's mismatch moves the ring current 5.8 to 6.6 % at three sigma (schematic), inside the margins at the slow and fast corners but close to the 4.0 % left at the bottom crossing; no crossing runs with mismatch
+     - Eight mismatch samples hold the range at the two crossings that set its ends (3.0 and 4.5 % inside at the worst sample), but about 2 % sigma of frequency leaves three sigma within about 1 % of the bottom's 7.4 %, and no run has more samples
    * - review-R18-cold
-     - The source's output conductance at the top code is 0.38 /V at ss, -40 C, 1.71 V (schematic), a point that the supply bench's corners do not run
+     - The source's output conductance at the top code is 0.22 /V at ss, -40 C, 1.71 V (schematic), a point that the supply bench's corners do not run
    * - jitter-dither-budget
-     - The frequency loop's dither between integer fine codes is 4.911, 5.262 and 4.974 ps rms at tt, ss and ff (CI run, model bench) of the estimate against its 3 ps share, so the 5 ps goal is missed at ss_125C_1v71 while the 8 ps row holds
+     - The frequency loop's dither between integer fine codes is 4.784, 4.826 and 5.106 ps rms at tt, ss and ff (CI run, model bench) of the estimate against its 3 ps share, so the 5 ps goal is missed at ff_n40C_1v89 while the 8 ps row holds

@@ -3288,3 +3288,90 @@ The model fault judged on the bandwidth
    57 degrees. The fault now names the bandwidth row, which it breaks at every corner by six times;
    the lock time's margin with the fault had been eaten by the longer start-up and the rebuilt DCO's
    tables. Nothing in the design or the rows changed for it.
+
+Range at the crossings of passives against transistors
+------------------------------------------------------
+
+The figures in this section are from the dco bench (extracted DCO, bias schematic) at each crossing's
+own temperature, run through bench/crossings.toml, and from the crossings' cold-start bench, the RTL in
+Icarus around the loop model with the DCO ladder of that crossing. Runs under build/base hold the
+bias before this change and runs under build/b1 the committed one. Operating points of the bias come
+from throw-away decks outside the repository: the bias with 6165 units of the DCO's source unit, its
+drain 0.45 V below vdd, at 19 corner points.
+
+N = 8 out of reach at slow devices with low passives
+   With slow devices and low passives, band 15 at fine 0 ran at 0.7931 and 0.8203 GHz at -40 C (1.71
+   and 1.89 V) and at 0.7562 and 0.7681 GHz at 125 C, and band 14 above 0.8 GHz at all four. The band
+   search stops with range_fail when it ends in band 0 or 15, so the cold start at N = 8 stopped
+   there at all four crossings (build/base/cold-ss_lowrc_*), and at -40 C and 1.89 V no code at all
+   reached 0.8 GHz (range_low missed). With fast devices and high passives at 125 C and 1.71 V band 1
+   at fine 255 reached 1.2039 GHz, 0.3 % above 1.2 GHz. Both crossings had only been run at one
+   temperature, and only the dco bench's band 15 and band 0, so no run had seen the search fail.
+
+   The cause is the bias's process shape. At equal passives (high, 125 C, 1.71 V) the bias gave the
+   slow devices 1.48 times the fast devices' current, while the ring at a fixed current runs only
+   about 1.27 times faster at ff than at ss (band 0 against the source current). The shape had been
+   set at the locked corners, where slow devices come with high passives, so their high resistor and
+   large MIM bands took part of it up. With low passives the slow corner got 8 % more current from
+   the resistor and smaller bands on top, and the ladder sat about 30 % higher than at the slow corner.
+
+First attempt: a flatter process shape and a search that may end in the end bands (kept)
+   The ladder's span cannot grow much, because its step is held to the fine range less 3 % of
+   overlap at hot, high-passive corners (3.8 to 4.0 % left there). An optimisation of the range's
+   margins over the fourteen measured points, scaling the current by process, passives, temperature
+   and supply and letting the search end in the end bands, gave about 1.6 % at best from the
+   current's level alone, 3 % with its temperature slope, and 9 to 12 % with a flatter process
+   shape; with the former search the flatter shape alone gave 3 to 4 %. A current that falls with the MIM corner would
+   do better still, but every resistor-set reference here rises as the passives fall.
+
+   Operating points of core variants, each with the resistor length set for the same tt current:
+   an hvt and lvt pair turned the shape over (ss/ff 0.85 at equal passives) with the current almost
+   1/R (low passives +30 %), a regular and lvt pair 0.74 to 0.79, and some of the core's resistors in
+   xhigh_po (negative temperature coefficient) moved the temperature slope by 3 points at 12 of 16,
+   worth about 1.4 % of margin, not taken. A small lvt device in parallel with the resistor-side
+   device (and with its replica) takes a share of that branch that grows at ff: with w=0.42 and l=1,
+   2, 3, 4 and 5 the ss/ff ratio was 0.95, 1.13, 1.21, 1.27 and 1.30, and l=3 to 4 gave the best
+   margins. We kept w=0.42 l=4 with the core's resistors at l=18 (from 8.4), which sets the DCO's
+   source 5.7 % lower at tt and centres the ladder between the crossings. At tt the pair's offset
+   now moves the current 1.8 and 1.0 %/mV (2.3 and 1.5 before) and the mirror 1.5 %/mV (1.9), and
+   the lvt device 0.03 %/mV. Forty fixed-seed operating points at tt with mult set to m on every
+   multiplied device read 3.28 % sigma against 3.07 % for the former bias by the same method, equal
+   within the spread of forty samples.
+
+   The band search now goes on into the fine search when it ends in band 0 or 15, and the trim
+   raises range_fail when the trimmed code would lie more than one count (four codes) past that
+   band's end of the fine range. The logic bench holds a lock inside band 15's and band 0's fine
+   range and a range failure 30 codes past each; the two locks fail on the former search.
+
+   Results (runs build/b1): band 15 at fine 0 is at most 0.7451 GHz (ss_lowrc_n40C_1v89, 7.4 %
+   inside) and band 0 at fine 255 at least 1.2954 GHz (ff_highrc_125C_1v71, 8.0 % inside), where the
+   operating points had predicted 0.7359 and 1.2965 GHz. The span that the former search could use,
+   band 14 at fine 0 to band 1 at fine 255, keeps 2.0 and 2.3 % at those points. The least overlap
+   is 3.88 % (ff_highrc_125C_1v71), against 3.79 % before at ss_125C_1v71. Every cold start at the
+   eight crossings locks, 34.2 to 35.8 us at N = 12 and up to 39.7 us at N = 8
+   (ss_lowrc_125C_1v89). Eight fixed-seed mismatch samples of the bias and DCO hold the range at the
+   two crossings that set its ends: band 15 at fine 0 reads 0.7218 to 0.7760 GHz at
+   ss_lowrc_n40C_1v89 and band 0 at fine 255 1.2541 to 1.3484 GHz at ff_highrc_125C_1v71 (runs
+   build/b1/mm-*), 3.0 and 4.5 % inside at the worst sample.
+
+   The bias settles to 0.1 % of the source current in 0.43 to 1.72 us from enable with 224 pF on vbp
+   (seven corner points, throw-away runs) against 0.94 to 1.54 us before, inside the 3 us start-up.
+   At ss, -40 C, 1.71 V the source now carries 3.10 mA at fine 255 with the ring at 1.406 V (3.57 mA
+   at 1.443 V), and d ln I / d Vsd falls from 0.39 to 0.22 /V there. The whole loop at tt (make loop,
+   build/loop-tt_025C_1v80) held lock at 23.42 ps with a spur of -38.55 dBc, against 17.77 ps and
+   -44.37 dBc in the former CI run; its spur shares name the biased-decision sawtooth (-37.5 dBc), and
+   the held run started 23.4 ps off the lock point.
+
+The model bench's DCO sweep at the slow corner
+   In the first clean-clone CI run with the flattened bias (commit c14971c) the model bench stopped
+   at ss_125C_1v71 with "no fb edges follow the ring's edges". Band 15 at fine 0 now runs at
+   0.53 GHz there (0.586 GHz before), and the sweep's 6.5 ns runs, 5 ns of them after the settling
+   time, left fewer than three fb rises after the ring's. The sweep now runs 8.5 ns and reads the
+   ring-to-fb delay only in the run near the operating codes, which uses it (commit e215c9c). The
+   model bench then met every row there (build/model-ss-fix). The second clean-clone CI run, of
+   e215c9c, ended SIGNOFF PASS for signoff/dco.toml and SIGNOFF OPEN for signoff/agoria.toml in
+   50.0 minutes and 315.4 CPU minutes, every planted fault caught (the model fault at 5.5 to 6.7 MHz
+   of bandwidth). Against the CI run of d815182 the loop held lock at 23.42, 20.52 and 14.28 ps
+   (17.77, 25.45 and 13.98) with spurs of -38.55, -40.40 and -50.08 dBc (-44.37, -40.32 and
+   -55.18), the supply figure read 42.95, 54.36 and 32.72 ps, the lock range 1.033, 0.940 and
+   1.232 %, and the analog power fell from 9.445 to 9.060 mW.

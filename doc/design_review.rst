@@ -7,10 +7,10 @@ only faults they could show. A second reading later added five cases (S1 to
 S5). A review of the revised plan added R12 to R16, the review of the
 first closed loop added L1 to L11, and a reading of the second loop's
 benches, model and logic added L12 to L25. The drawn DCO, the logic's flow
-and the closing benches found C1 to C9, and a reading of the drawn DCO's
-control port found L26 to L30, which the revised plan's review extended with
-R17 to R21. Every finding below changed the plan or
-the design. The last column says which test or run covers the case today,
+and the closing benches found C1 to C9, the runs at the corner crossings
+C10, and a reading of the drawn DCO's control port found L26 to L30, which
+the revised plan's review extended with R17 to R21. Every finding below
+changed the plan or the design. The last column says which test or run covers the case today,
 or plainly that nothing does yet.
 
 .. list-table::
@@ -524,6 +524,12 @@ or plainly that nothing does yet.
      - refi in the lock runs placed from the delay line's own run, and ripple
        runs started from a settled lock (see L22).
      - ``supply`` bench, dj_pp_ps at every corner.
+   * - C10
+     - fatal
+     - Slow devices with low passives: band 15 above 0.8 GHz; the search,
+       barred from bands 0 and 15, stopped N = 8.
+     - Flatter bias process shape; search may end in end bands.
+     - crossing_* rows (``make crossings``); logic bench end-band cases.
    * - L26
      - fatal
      - The code lines of the drawn DCO ran beside the source gate (fineb0
@@ -598,7 +604,7 @@ or plainly that nothing does yet.
      - A gate of about 224 pF cannot follow vbp within a 1 us start-up on the
        bias's 0.22 mA, so the band search would end a band off.
      - A settle input bypasses the resistor during start-up, the bias
-       gained start-up assists (0.1 % in 0.9 to 1.4 us), and the logic's
+       gained start-up assists (0.1 % in 0.4 to 1.7 us), and the logic's
        start-up is 3 us.
      - Start-up run on transistors at ss, -40 C (``make startup``); ``model``
        bench lock time.

@@ -106,3 +106,17 @@ and the ring stepped 0.0104 % across the fall against 0.1 %. The band counts wer
 of 64 at bands 8, 4, 2 and 3, and the search ended on band 4, the only band whose range holds
 1.2 GHz in the table. The run passed. It took 69.9 CPU minutes under nice beside the CI run, and
 95.8 minutes of wall time.
+
+Flattened bias and the search that may end in an end band
+---------------------------------------------------------
+
+The run was made again on the working tree that became commits bfe474a and c14971c, that is with
+the bias whose core has the lvt device beside its resistor-side device and the band search that may
+end in band 0 or 15 (their SPICE and RTL as committed), by ``make startup`` (build/startup-n12, its band table from build/startup-dco, extracted
+DCO sha256 6cff24578ba9). settle fell 2.920 us after enable. Over the last 100 ns before the fall
+the ring (0.838 GHz) moved 0.0020 % against 0.05 %, the gate sat 0.49 mV from vbp and moved
+-0.05 mV over the last 200 ns, and the ring stepped 0.0125 % across the fall against 0.1 %. The
+band counts were 44, 56, 63 and 66 of 64 at bands 8, 4, 2 and 1, and the search ended on band 2,
+one of the two bands (1 and 2) whose range holds 1.2 GHz in the table, at fine code 128 for the fine
+search, which needs about 139. The run passed. It took 52.8 CPU minutes (437,529 time points to
+6.013 us) under nice, beside a whole-loop run and the crossing runs.
