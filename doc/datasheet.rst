@@ -505,7 +505,8 @@ Each block is one hand-written subcircuit in spice/.
        to 0.1 % of the source current in 0.43 to 1.72 us from en over seven
        corners and crossings. Forty fixed-seed operating points at tt, with
        mult set on every multiplied device, read 3.28 % sigma of the source
-       current. 0.422 mW at tt (schematic operating points and transients)
+       current. 0.422 mW at tt (schematic, throw-away operating points and
+       transients, design notes, Range at the crossings)
    * - dco
      - Current-fed pseudo-differential three-stage ring with
        cross-coupled loads; 5400-unit current source whose gate is tied to

@@ -37,11 +37,13 @@ The DCO's current source and fine DAC are units of w = 1.68, l = 4 (5400 source 
 is tied to vbp through a kit xhigh_po resistor, which with the gate's own 340 pF puts the filter's
 corner at 4.7 to 6.6 kHz. The logic's `settle` output bypasses the resistor during a 3 us start-up.
 A small lvt device beside the bias core's resistor-side device flattens the current's process shape
-to +5 % at ss and -4 % at ff against tt, about what the ring itself needs, so the band ladder keeps
+to +5 % at ss and -4 % at ff against tt (operating points of the bias schematic), about what the
+ring itself needs, so the band ladder keeps
 its place where slow devices meet low passives or fast devices meet high ones. The band search may
 end in band 0 or 15, and raises range_fail only when the fine code cannot reach the target there.
-At those crossings the range keeps 7.4 % below 0.8 GHz and 8.0 % above 1.2 GHz, and the logic's
-cold start locks at N = 8, 10 and 12 (doc/runs/crossings.rst). See
+At those crossings the range keeps 7.4 % below 0.8 GHz and 8.0 % above 1.2 GHz (`dco` bench,
+extracted DCO), and the logic's cold start locks at N = 8, 10 and 12 (RTL against the model with
+each crossing's DCO ladder), in the crossing runs build/b1 recorded in doc/runs/crossings.rst. See
 [doc/datasheet.rst](doc/datasheet.rst) for the blocks.
 
 | Row | Limit | Figure | Run, view |
@@ -51,9 +53,9 @@ cold start locks at N = 8, 10 and 12 (doc/runs/crossings.rst). See
 | Injection lock range, N = 12, one pulse in four skipped, smaller side | 0.5 % | 1.033 % tt, 0.940 % ss, 1.232 % ff | `injection` bench, held runs, extracted DCO |
 | Injected edge's move beyond a one-LSB code step's own share, N = 12 and 8 | 5 ps | 8.1 ps tt, 6.9 ps ss, 10.2 ps ff (missed, on signoff/pending) | `injection` bench, code-step runs, extracted DCO |
 | Supply-induced jitter, 10 mV at 5 MHz, worst N | 80 ps | 42.95 ps tt (N = 8), 54.36 ps ss (N = 10), 32.72 ps ff (N = 12) | `supply` bench, settled lock, extracted DCO |
-| Range, lowest frequency, -40 and 125 C | 0.8 GHz | 0.6972 GHz at most (ff_n40C_1v89, -40 C); 0.7451 GHz at most over the crossings (outside CI) | `dco` bench, extracted DCO |
-| Range, highest frequency, -40 and 125 C | 1.2 GHz | 1.3445 GHz at least (ss_125C_1v71, 125 C), the same in signoff/dco.toml; 1.2954 GHz at least over the crossings (outside CI) | `dco` bench, extracted DCO |
-| Least overlap of adjacent bands, -40 and 125 C | 3 % | 4.064 % (ss_125C_1v71, 125 C); 3.883 % over the crossings (outside CI) | `dco` bench, extracted DCO |
+| Range, lowest frequency, -40 and 125 C | 0.8 GHz | 0.6972 GHz at most (ff_n40C_1v89, -40 C); 0.7451 GHz at most over the crossings (crossing runs build/b1, outside CI) | `dco` bench, extracted DCO |
+| Range, highest frequency, -40 and 125 C | 1.2 GHz | 1.3445 GHz at least (ss_125C_1v71, 125 C), the same in signoff/dco.toml; 1.2954 GHz at least over the crossings (crossing runs build/b1, outside CI) | `dco` bench, extracted DCO |
+| Least overlap of adjacent bands, -40 and 125 C | 3 % | 4.064 % (ss_125C_1v71, 125 C); 3.883 % over the crossings (crossing runs build/b1, outside CI) | `dco` bench, extracted DCO |
 | Range ends with mismatch, 8 samples at ss and ff | 0.8 and 1.2 GHz | lowest frequency 0.7327 GHz at most (ff_n40C_1v89), highest 1.3093 GHz at least (ss_125C_1v71) | `dco_mismatch` bench, extracted DCO |
 | Analog power at 1.2 GHz | 12 mW | 9.060 mW tt | `power` bench, extracted DCO |
 | Logic power, and the total | 12 mW in all | 4.446 mW logic, 13.506 mW in all (goal missed, on signoff/pending) | `flow` bench, routed logic at typical Liberty, default activity; `power` bench |
